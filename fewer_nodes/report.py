@@ -1,0 +1,64 @@
+"""Reduction report, as JSON and Markdown, with the admittance-error plot."""
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+
+def admittance_error(full, model_ports, frequencies):
+    """Relative port-admittance error ||Y_model - Y_full||_2 / ||Y_full||_2 at each frequency."""
+    errors = []
+    for frequency in frequencies:
+        exact = full(frequency)
+        scale = np.linalg.norm(exact, 2)
+        errors.append(float(np.linalg.norm(model_ports(frequency) - exact, 2) / scale) if scale else 0.0)
+    return errors
+
+
+def markdown(report):
+    before, after = report["counts"]["full"], report["counts"]["reduced"]
+    lines = [f"# Reduction of {report['name']}", ""]
+    lines.append(f"Made by `{report['command']}` from {report['source']}, with f_max {report['f_max']:.3g} Hz "
+                 f"and datum {report['datum']}.")
+    lines += ["", "| count | full | reduced |", "|---|---|---|"]
+    for key in ("R", "C", "L", "K", "elements", "nodes", "devices"):
+        lines.append(f"| {key} | {before[key]} | {after[key]} |")
+    lines += ["", "| super nodes | count |", "|---|---|"]
+    for reason, count in report["super_nodes"].items():
+        lines.append(f"| {reason} | {count} |")
+    verdict = report["passivity"]
+    lines += ["", f"Passivity: {'passive' if verdict['passive'] else 'NOT passive'}, {verdict['reason']} "
+              f"(round-off floor {verdict['floor']:.3e})."]
+    moments = report["moments"]
+    lines.append(f"Largest relative error of the model against Y1: DC conductance {moments['dc_conductance']:.3e}, "
+                 f"grounded capacitance {moments['grounded_capacitance']:.3e}.")
+    sweep = report["admittance_error"]
+    lines.append(f"Port-admittance error up to f_max: at most {max(sweep['error']):.3e} "
+                 f"({len(sweep['error'])} frequencies).")
+    return "\n".join(lines) + "\n"
+
+
+def plot(report, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    sweep = report["admittance_error"]
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    axes.loglog(sweep["frequency"], np.maximum(sweep["error"], 1e-16), marker=".")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("relative port-admittance error")
+    axes.set_title(report["name"])
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def write(report, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{report['name']}.json").write_text(json.dumps(report, indent=1) + "\n")
+    (folder / f"{report['name']}.md").write_text(markdown(report))
+    plot(report, folder / f"{report['name']}.png")

@@ -1,0 +1,85 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from fewer_nodes import reduce as reduction
+from fewer_nodes.reduce import reduce_netlist
+
+from test_ladder import LADDER
+
+FF = 1e-15
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "invariants.py"
+spec = importlib.util.spec_from_file_location("invariants", BENCH)
+invariants = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(invariants)
+
+
+@pytest.fixture
+def ladder(tmp_path):
+    full = tmp_path / "ladder.spice"
+    full.write_text(LADDER)
+    reduced, report = reduce_netlist(full, f_max=1e9)
+    reduction.write(reduced, report, tmp_path / "build")
+    return full, tmp_path / "build" / "reduced" / "ladder.spice"
+
+
+def test_ngspice_invariants_match_the_hand_solved_ladder(ladder, tmp_path):
+    full, reduced = ladder
+    result = invariants.measure(full, reduced, tmp_path / "run")
+    full_g, full_c, reduced_g, reduced_c = result["values"]
+    assert list(full_g) == pytest.approx([1 / 600.0, 1 / 600.0], rel=1e-9)
+    assert list(full_c) == pytest.approx([11 / 6 * FF, 25 / 6 * FF], rel=1e-9)
+    assert list(reduced_c) == pytest.approx([11 / 6 * FF, 25 / 6 * FF], rel=1e-9)
+    assert result["dc_conductance_error"] < 1e-9
+    assert result["grounded_capacitance_error"] < 1e-9
+    assert result["element_ratio"] == pytest.approx(3 / 6)
+    assert result["node_ratio"] == pytest.approx(3 / 5)
+
+
+def scaled(path, target, name, factor):
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == name:
+            fields[3] = repr(float(fields[3]) * factor)
+            line = " ".join(fields)
+        lines.append(line)
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+@pytest.mark.parametrize("factor, over", [(1 + 2e-6, True), (1 + 0.5e-6, False)])
+def test_conductance_change_either_side_of_the_limit(ladder, tmp_path, factor, over):
+    full, reduced = ladder
+    changed = scaled(reduced, tmp_path / "changed.spice", "R0", factor)
+    result = invariants.measure(full, changed, tmp_path / "run")
+    assert (result["dc_conductance_error"] > 1e-6) == over
+
+
+@pytest.mark.parametrize("factor, over", [(1 + 2e-6, True), (1 + 0.5e-6, False)])
+def test_capacitance_change_either_side_of_the_limit(ladder, tmp_path, factor, over):
+    full, reduced = ladder
+    changed = scaled(reduced, tmp_path / "changed.spice", "C0", factor)
+    result = invariants.measure(full, changed, tmp_path / "run")
+    assert (result["grounded_capacitance_error"] > 1e-6) == over
+
+
+def test_dropped_port_loses_its_conductance(ladder, tmp_path):
+    full, reduced = ladder
+    text = reduced.read_text().replace("R0 P Q", "R0 P x").replace("C1 Q 0", "C1 x 0")
+    broken = tmp_path / "broken.spice"
+    broken.write_text(text)
+    result = invariants.measure(full, broken, tmp_path / "run")
+    assert result["dc_conductance_error"] == 1.0
+
+
+def test_missing_reduced_netlist_fails(ladder, tmp_path):
+    full, _ = ladder
+    assert invariants.main(["ladder", "--full", str(full), "--reduced", str(tmp_path / "absent.spice"),
+                            "--work", str(tmp_path / "run")]) == 1
+
+
+def test_garbled_ngspice_output_fails():
+    with pytest.raises(invariants.BenchError, match="no g1"):
+        invariants.parse("g0 = 1.0e-3\nc0 = 1e-15\nc1 = 2e-15\ng1 = one\n", 2, "test")

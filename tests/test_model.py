@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+
+from fewer_nodes import model as models, netlist as spice, network as nets, passivity, supernodes
+from fewer_nodes.model import RCModel, merge_small_shares, reduce_rc
+from fewer_nodes.reduce import relative_error
+
+
+
+def tree(tmp_path, nodes=150, sinks=8, seed=7):
+    """A random RC tree with one driver and several sinks, coupled to a second tree."""
+    generator = np.random.default_rng(seed)
+    lines = []
+    for net in ("a", "b"):
+        for node in range(1, nodes):
+            parent = int(generator.integers(0, node))
+            lines.append(f"R{net}{node} {net}{parent} {net}{node} {generator.uniform(5, 60):.4f}")
+            lines.append(f"C{net}{node} {net}{node} 0 {generator.uniform(0.05, 0.5):.4f}f")
+    for number in range(40):
+        first, second = generator.integers(1, nodes, size=2)
+        lines.append(f"Cx{number} a{first} b{second} {generator.uniform(0.01, 0.2):.4f}f")
+    ports = ["a0", "b0"] + [f"a{node}" for node in range(nodes - sinks, nodes)]
+    path = tmp_path / "tree.spice"
+    path.write_text("\n".join(["* tree", f".subckt tree {' '.join(ports)}", *lines, ".ends", ""]))
+    return nets.assemble(spice.read_netlist(path), ports=ports)
+
+
+def test_rc_tree_reduces_to_non_negative_elements(tmp_path):
+    network = tree(tmp_path)
+    chosen = supernodes.choose(network, 20e9)
+    model = reduce_rc(network, chosen.nodes)
+    assert len(model.nodes) < len(network.nodes)
+    assert min(value for _, _, value in model.conductances) > 0
+    assert min(value for _, _, value in model.capacitances) > 0
+    conductance, capacitance = model.matrices()
+    assert relative_error(np.diag(conductance), np.diag(model.y0)) < 1e-12
+    assert relative_error(capacitance.sum(axis=1), model.y1.sum(axis=1)) < 1e-12
+
+
+def test_rc_tree_keeps_each_net_pair_coupling(tmp_path):
+    network = tree(tmp_path)
+    model = reduce_rc(network, supernodes.choose(network, 20e9).nodes)
+    total = sum(value for first, second, value in network.capacitors if first is not None and second is not None)
+    coupled = sum(value for _, second, value in model.capacitances if second is not None)
+    assert coupled == pytest.approx(total, rel=1e-12)
+
+
+class Stub:
+    def __init__(self, nets_of_nodes):
+        self.labels = np.array(nets_of_nodes)
+        self.partition = self
+
+    def nets(self):
+        return self.labels
+
+    @property
+    def super_nodes(self):
+        return list(range(len(self.labels)))
+
+
+@pytest.mark.parametrize("share, kept", [(0.999e-3, False), (1.001e-3, True)])
+def test_coupling_share_at_the_floor(share, kept):
+    # nodes 0 and 1 on net 0, nodes 2 and 3 on net 1
+    stub = Stub([0, 0, 1, 1])
+    merged = merge_small_shares({(0, 2): 1.0 - share, (1, 3): share}, stub, stub)
+    assert ((1, 3) in merged) == kept
+    assert sum(merged.values()) == pytest.approx(1.0, rel=1e-15)
+
+
+@pytest.mark.parametrize("largest", [(0, 2), (1, 3)])
+def test_small_share_joins_the_largest_of_its_net_pair(largest):
+    stub = Stub([0, 0, 1, 1, 2])
+    shares = {(0, 2): 0.3, (1, 3): 0.3, (0, 3): 1e-5, (0, 4): 0.5}
+    shares[largest] = 0.6
+    merged = merge_small_shares(shares, stub, stub)
+    assert (0, 3) not in merged
+    assert merged[largest] == pytest.approx(0.6 + 1e-5)
+    assert merged[(0, 4)] == 0.5
+
+
+def ladder_model(conductance_to_datum=0.0, series=1e-3):
+    conductances = [(0, 1, series)]
+    if conductance_to_datum:
+        conductances.append((0, None, conductance_to_datum))
+    return RCModel("ladder", ["P", "Q"], "0", conductances, [(0, None, 1e-15), (1, None, 2e-15)],
+                   np.zeros((2, 2)), np.zeros((2, 2)))
+
+
+def realised(model):
+    from fewer_nodes.foster import realise_rc
+    return realise_rc(model, spice.Netlist("ladder", ["P", "Q"]))
+
+
+def test_passive_ladder_passes_the_test():
+    model = ladder_model()
+    verdict = passivity.test_rc(model, realised(model), [0, 1], 100e9)
+    assert verdict.passive
+    assert verdict.least_eigenvalue >= verdict.floor
+
+
+def test_branch_with_negative_conductance_fails_the_test():
+    model = ladder_model(conductance_to_datum=-1e-6)
+    verdict = passivity.test_rc(model, realised(model), [0, 1], 100e9)
+    assert not verdict.passive
+    assert "R1" in verdict.reason
+
+
+def test_negative_capacitor_fails_the_element_signs():
+    netlist = spice.Netlist("n", ["A"], [spice.Element("C1", ("A", "0"), -1e-15)])
+    assert passivity.element_signs(netlist) == ["C1"]
+
+
+def test_eigenvalue_just_below_the_floor_fails():
+    matrix = np.diag([1.0, 0.0])
+    floor = passivity.round_off_floor(matrix)
+    assert passivity.least_eigenvalue(np.diag([1.0, floor * 1.01])) < floor
+    assert passivity.least_eigenvalue(np.diag([1.0, floor * 0.99])) >= floor
+
+
+@pytest.mark.parametrize("values", [[2.0, -1.0, 3.0], [-1.0, 2.0, 3.0], [3.0, 2.0, -1.0]])
+def test_least_eigenvalue_in_any_order(values):
+    assert passivity.least_eigenvalue(np.diag(values)) == -1.0
+
+
+@pytest.mark.parametrize("value, exact", [([1.0, 2.0 * (1 + 1e-6)], [1.0, 2.0]), ([1.0 * (1 + 1e-6), 2.0], [1.0, 2.0])])
+def test_relative_error_picks_the_worst_in_either_order(value, exact):
+    assert relative_error(value, exact) == pytest.approx(1e-6, rel=1e-6)
+
+
+def test_relative_error_of_a_lost_conductance_is_one():
+    assert relative_error([0.0, 2.0], [1.0, 2.0]) == 1.0
+
+
+def test_model_of_an_inductive_network_is_refused(tmp_path):
+    path = tmp_path / "rl.spice"
+    path.write_text("* rl\n.subckt rl A B\nR1 A n 10\nL1 n B 1n\nC1 n 0 1f\n.ends\n")
+    network = nets.assemble(spice.read_netlist(path), ports=["A", "B"])
+    with pytest.raises(nets.NetworkError, match="without inductance"):
+        models.reduce_rc(network, ["A", "B"])

@@ -1,0 +1,116 @@
+import numpy as np
+import pytest
+from conftest import listed_miss
+
+from fewer_nodes import netlist as spice, network as nets, passivity, supernodes
+from fewer_nodes.admittance import SuperNodeAdmittance
+from fewer_nodes.model import reduce_rc
+
+
+def write(tmp_path, name, lines, ports):
+    path = tmp_path / f"{name}.spice"
+    path.write_text("\n".join([f"* {name}", f".subckt {name} {' '.join(ports)}", *lines, ".ends", ""]))
+    return nets.assemble(spice.read_netlist(path), ports=ports)
+
+
+def wire(tmp_path, segments, resistance=900.0, capacitance=200e-15):
+    lines = []
+    for number in range(segments):
+        lines.append(f"R{number} w{number} w{number + 1} {resistance / segments!r}")
+        lines.append(f"C{number} w{number + 1} 0 {capacitance / segments!r}")
+    lines.append(f"C{segments} w0 0 {capacitance / segments / 2!r}")
+    return write(tmp_path, f"wire{segments}", lines, ["w0", f"w{segments}"])
+
+
+def port_error(network, super_nodes, f_max):
+    model = reduce_rc(network, super_nodes)
+    conductance, capacitance = model.matrices()
+    position = {node: place for place, node in enumerate(model.nodes)}
+    ports = [position[port] for port in network.ports]
+    full = SuperNodeAdmittance(network, network.ports)
+    worst = 0.0
+    for frequency in np.geomspace(f_max / 1e3, f_max, 12):
+        exact = full.matrix(2j * np.pi * frequency)
+        reduced = passivity.port_admittance(conductance, capacitance, ports, 2 * np.pi * frequency)
+        worst = max(worst, np.linalg.norm(reduced - exact, 2) / np.linalg.norm(exact, 2))
+    return worst
+
+
+@pytest.mark.parametrize("f_max", [10e9, 40e9])
+def test_finer_cut_wire_gets_the_same_super_nodes(tmp_path, f_max):
+    positions = {}
+    for segments in (100, 500, 1000):
+        chosen = supernodes.choose(wire(tmp_path, segments), f_max)
+        positions[segments] = sorted(int(node[1:]) / segments for node, reason in chosen.reasons.items()
+                                     if reason == "island rule")
+    counts = [len(value) for value in positions.values()]
+    assert counts[0] > 0
+    assert max(counts) - min(counts) <= 1
+    if len(set(counts)) == 1:
+        assert np.allclose(positions[100], positions[1000], atol=0.011)
+
+
+@listed_miss("wire-admittance-error")
+@pytest.mark.parametrize("segments", [100, 500, 1000])
+def test_finer_cut_wire_meets_the_admittance_bound(tmp_path, segments):
+    network = wire(tmp_path, segments)
+    chosen = supernodes.choose(network, 10e9)
+    assert port_error(network, chosen.nodes, 10e9) < 0.01
+
+
+def single_node(tmp_path, capacitance):
+    # one internal node between two 1 kohm resistors: its pole is (2 / 1000) / C
+    return write(tmp_path, "single", ["R1 A n 1000", "R2 n B 1000", f"C1 n 0 {capacitance!r}"], ["A", "B"])
+
+
+def test_island_just_slower_than_the_limit_is_promoted(tmp_path):
+    network = single_node(tmp_path, 1e-15)
+    pole = 2e-3 / 1e-15
+    f_max = pole / (supernodes.POLE_MARGIN * 2 * np.pi) * (1 + 1e-6)
+    assert supernodes.choose(network, f_max).reasons.get("n") == "island rule"
+
+
+def test_island_just_faster_than_the_limit_is_eliminated(tmp_path):
+    network = single_node(tmp_path, 1e-15)
+    pole = 2e-3 / 1e-15
+    f_max = pole / (supernodes.POLE_MARGIN * 2 * np.pi) * (1 - 1e-6)
+    assert "n" not in supernodes.choose(network, f_max).nodes
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_node_of_largest_elmore_time_constant_is_promoted(tmp_path, order):
+    # a chain A - a - b - B; the node with the larger capacitance has the larger Elmore time constant
+    big, small = order
+    lines = ["R1 A a 1000", "R2 a b 1000", "R3 b B 1000", f"C1 {big} 0 5f", f"C2 {small} 0 1f"]
+    network = write(tmp_path, "chain", lines, ["A", "B"])
+    chosen = supernodes.choose(network, 1e12)
+    promoted = [node for node, reason in chosen.reasons.items() if reason == "island rule"]
+    assert promoted[0] == big
+
+
+def star(tmp_path, arms, capacitor):
+    lines = [f"R{arm} hub p{arm} 100" for arm in range(arms)]
+    lines += [f"C{arm} p{arm} 0 1f" for arm in range(arms)]
+    if capacitor:
+        lines.append("Chub hub 0 1f")
+    return write(tmp_path, f"star{arms}", lines, [f"p{arm}" for arm in range(arms)])
+
+
+def test_fill_rule_eliminates_a_node_that_adds_as_many_elements_as_it_removes(tmp_path):
+    # three arms and no capacitor: 3 resistors out, 3 in
+    assert "hub" not in supernodes.choose(star(tmp_path, 3, False), 1e9).nodes
+
+
+def test_fill_rule_keeps_a_node_that_adds_one_more_element(tmp_path):
+    # four arms and a capacitor: 5 elements out, 6 resistors in
+    assert supernodes.choose(star(tmp_path, 4, True), 1e9).reasons["hub"] == "fill rule"
+
+
+def test_fill_rule_eliminates_three_arms_with_a_capacitor(tmp_path):
+    assert "hub" not in supernodes.choose(star(tmp_path, 3, True), 1e9).nodes
+
+
+def test_datum_net_nodes_stay(tmp_path):
+    lines = ["R1 A n 100", "R2 n 0 100", "C1 n 0 1f", "C2 A 0 1f"]
+    network = write(tmp_path, "tied", lines, ["A"])
+    assert supernodes.choose(network, 1e9).reasons["n"] == "datum net"

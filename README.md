@@ -1,0 +1,35 @@
+# fewer-nodes
+
+fewer-nodes reduces the parasitic networks that Magic extracts from sky130_fd_sc_hd layouts with the super node algorithm (On Passivity of the Super Node Algorithm, sections III and VI), writes the reduced networks as ngspice subcircuits, and characterises the cells with their reduced parasitics into Liberty for OpenSTA and Yosys.
+
+## Setting up and running
+
+A fresh machine needs ngspice 45, Magic 8.3, netgen, OpenSTA (`sta`), Yosys, the sky130A kit in `$PDK_ROOT`, Python 3.11 with venv, and the sign-off command `signoff`. The Python packages (numpy, scipy, networkx, liberty-parser, matplotlib, pytest) come from PyPI into `.venv`, because scipy is on no Python of the machine.
+
+The main job extracts and checks every planned cell, reduces them, characterises the sample and merges the library of each corner:
+
+    make JOBS=2
+
+The tests:
+
+    make test
+
+Both commands create `.venv` first where it is missing. CI runs `.ci/run`, which does both, prints `signoff/pending` and runs `signoff run signoff/cells.toml` whole.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool and must be on the PATH. `signoff run signoff/cells.toml` judges the written Liberty against fresh ngspice runs of the full extraction and against the kit's own tables, and runs the project's benches. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures, each of which stands on `signoff/pending` with its reason. No release is cut while that list holds a row.
+
+## Flow
+
+| stage | command | writes |
+|---|---|---|
+| extract | `make extract` (Magic, extract/extract.tcl; netgen, extract/lvs.tcl) | build/extracted/CELL.spice, build/lvs/CELL.out |
+| reduce | `make reduce` (`fewer-nodes reduce`) | build/reduced/CELL.spice, build/reports/CELL.json, .md and .png |
+| characterise | `make characterise` (`fewer-nodes characterise`, ngspice) | build/cells/CORNER/CELL.lib |
+| library | `make library` (`fewer-nodes library`) | build/lib/fewer_nodes__CORNER.lib from the committed groups in lib/CORNER |
+| kit baseline | `make baseline`, outside CI | build/baseline/lib, from the full extractions |
+
+`make commit-lib` copies the freshly characterised groups of the sample into lib/, where they are committed. The sign-off's `rebuilt` check holds the committed groups to the ones that CI characterises afresh.
+
+The design is described in doc/, with the project's table of the design review's findings in doc/design_review.rst.
