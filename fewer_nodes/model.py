@@ -126,6 +126,12 @@ def reduce_rc(network, super_nodes):
         conductances.append((node, None, value))
 
     grounded, coupling = lumped_capacitance(network, admittance)
-    capacitances = [(node, None, value) for node, value in sorted(grounded.items()) if value > 0]
-    capacitances += [(first, second, value) for (first, second), value in sorted(coupling.items()) if value > 0]
+    capacitances = [(node, None, value) for node, value in sorted(grounded.items())]
+    capacitances += [(first, second, value) for (first, second), value in sorted(coupling.items())]
+    for first, second, value in capacitances:
+        if value < 0:
+            between = network.datum if second is None else super_nodes[second]
+            raise NetworkError(f"{network.name}: the lumped capacitance between {super_nodes[first]} and "
+                               f"{between} is negative ({value:.3e} F)")
+    capacitances = [item for item in capacitances if item[2] > 0]
     return RCModel(network.name, list(super_nodes), network.datum, conductances, capacitances, y0, y1)

@@ -182,7 +182,7 @@ def read_card(netlist, tokens, number, where):
             raise NetlistError(f"{where}: {name} needs two nodes and a value")
         nodes = (check_node(tokens[1], where), check_node(tokens[2], where))
         value = parse_value(tokens[3], where)
-        if value < 0 or (kind != "C" and value == 0):
+        if kind != "C" and value <= 0:
             raise NetlistError(f"{where}: {name} has the value {tokens[3]}, which no passive network has")
         if kind == "C" and value == 0:
             return

@@ -53,6 +53,7 @@ def test_continuation_lines(tmp_path):
     ("* t\n.subckt t A B\nR1 A B ten\n.ends\n", "cannot read the value"),
     ("* t\n.subckt t A B\nR1 A B(x) 10\n.ends\n", "cannot parse the node name"),
     ("* t\n.subckt t A B\nR1 A B -5\n.ends\n", "no passive network has"),
+    ("* t\n.subckt t A B\nL1 A B 0\n.ends\n", "no passive network has"),
     ("* t\n.subckt t A B\n.tran 1n 10n\n.ends\n", "control line"),
     ("* t\nR1 A B 10\n", "outside a .subckt"),
     ("* t\n", "no .subckt"),

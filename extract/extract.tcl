@@ -1,0 +1,112 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract/extract.tcl
+# with CELL, MAG, CDL and BUILD set in the environment
+
+crashbackups stop
+drc off
+
+proc fail {message} {
+    puts stderr "extract: $::env(CELL): $message"
+    exit 1
+}
+
+proc cdl_pins {cdl cell} {
+    set file [open $cdl]
+    set text [read $file]
+    close $file
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $cell} {
+            return [lrange $words 2 end]
+        }
+    }
+    fail "no .SUBCKT $cell in $cdl"
+}
+
+proc layout_pins {} {
+    set pins {}
+    set index [port first]
+    while {$index != -1} {
+        lappend pins [port $index name]
+        set index [port $index next]
+    }
+    return $pins
+}
+
+proc written_pins {netlist cell} {
+    set file [open $netlist]
+    set text [read $file]
+    close $file
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
+            return [lrange $words 2 end]
+        }
+    }
+    fail "$netlist has no .subckt $cell"
+}
+
+proc extract_cell {} {
+    set cell $::env(CELL)
+    set mag $::env(MAG)
+    set build [file normalize $::env(BUILD)]
+    set work $build/magic/$cell
+    set extracted $build/extracted/$cell.spice
+    set lvs $build/lvs/$cell.spice
+
+    if {![file isfile $mag]} {fail "no layout $mag"}
+    if {[file rootname [file tail $mag]] ne $cell} {fail "layout $mag is not named $cell"}
+    set pins [cdl_pins $::env(CDL) $cell]
+
+    # stale .res.ext files would be merged silently, so every run starts empty
+    file delete -force $work
+    file mkdir $work $build/extracted $build/lvs
+
+    load [file rootname $mag]
+    select top cell
+
+    # port order as in the CDL subckt
+    if {[layout_pins] ne $pins} {
+        set index [expr {[port last] + 1}]
+        foreach pin [layout_pins] {
+            port $pin index $index
+            incr index
+        }
+        set index 1
+        foreach pin $pins {
+            if {$pin ni [layout_pins]} {fail "CDL pin $pin is not a port of the layout"}
+            port $pin index $index
+            incr index
+        }
+        if {[layout_pins] ne $pins} {fail "layout ports [layout_pins] do not match the CDL pins $pins"}
+    }
+
+    cd $work
+    extract path .
+    extract all
+
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+    if {![file isfile $cell.res.ext]} {fail "extresist wrote no $cell.res.ext"}
+
+    # full rc netlist
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice extresist on
+    ext2spice -o $extracted
+
+    # lvs netlist without resistors, and without parasitic capacitors, which netgen would count as devices
+    ext2spice lvs
+    ext2spice extresist off
+    ext2spice -o $lvs
+
+    foreach netlist [list $extracted $lvs] {
+        if {[written_pins $netlist $cell] ne $pins} {
+            fail "$netlist has ports [written_pins $netlist $cell] where the CDL has $pins"
+        }
+    }
+}
+
+if {[catch extract_cell message]} {fail $message}
+quit -noprompt
