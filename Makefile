@@ -5,7 +5,8 @@ KIT = sky130_fd_sc_hd
 CELLS = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 sdfrtp_4 inv_1 dfrtp_1)
 SAMPLE = $(addprefix $(KIT)__,a221oi_1 inv_1)
 CORNER = tt_025C_1v80
-LIBRARY_CELLS = $(addprefix $(KIT)__,inv_1)
+# a221oi_1 and inv_1 miss the kit median at tt and are left out, as signoff/pending lists
+LIBRARY_CELLS =
 
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 REDUCED = $(CELLS:%=build/reduced/%.spice)

@@ -53,6 +53,7 @@ mkdir -p "$build/extracted" "$build/lvs" "$build/magic"
 
 while read -r cell mag; do
     extracted=$build/extracted/$cell.spice
+    raw=$build/magic/$cell/$cell.rc.spice
     lvs_netlist=$build/lvs/$cell.spice
     report=$build/lvs/$cell.out
     rm -f "$extracted" "$lvs_netlist" "$report"
@@ -65,9 +66,13 @@ while read -r cell mag; do
         grep '^extract: ' "$build/magic/$cell.log" >&2 || true
         reject "$cell: extraction failed, see $build/magic/$cell.log"
     fi
-    for file in "$extracted" "$lvs_netlist"; do
+    for file in "$raw" "$lvs_netlist"; do
         [ -s "$file" ] || reject "$cell: magic wrote no $file, see $build/magic/$cell.log"
     done
+
+    # extresist counts written coupling capacitors twice
+    PYTHONPATH="$root${PYTHONPATH:+:$PYTHONPATH}" "${PYTHON:-python3}" -m fewer_nodes.coupling "$raw" "$extracted" \
+        || reject "$cell: the coupling of $raw could not be counted once"
     end=$(date +%s.%N)
     devices=$(grep -c '^X' "$extracted" || true)
     resistors=$(grep -c '^R' "$extracted" || true)

@@ -50,7 +50,7 @@ proc extract_cell {} {
     set mag $::env(MAG)
     set build [file normalize $::env(BUILD)]
     set work $build/magic/$cell
-    set extracted $build/extracted/$cell.spice
+    set extracted $work/$cell.rc.spice
     set lvs $build/lvs/$cell.spice
 
     if {![file isfile $mag]} {fail "no layout $mag"}
@@ -59,25 +59,14 @@ proc extract_cell {} {
 
     # stale .res.ext files would be merged silently, so every run starts empty
     file delete -force $work
-    file mkdir $work $build/extracted $build/lvs
+    file mkdir $work $build/extracted $build/extracted-c $build/lvs
 
     load [file rootname $mag]
     select top cell
 
-    # port order as in the CDL subckt
-    if {[layout_pins] ne $pins} {
-        set index [expr {[port last] + 1}]
-        foreach pin [layout_pins] {
-            port $pin index $index
-            incr index
-        }
-        set index 1
-        foreach pin $pins {
-            if {$pin ni [layout_pins]} {fail "CDL pin $pin is not a port of the layout"}
-            port $pin index $index
-            incr index
-        }
-        if {[layout_pins] ne $pins} {fail "layout ports [layout_pins] do not match the CDL pins $pins"}
+    # Magic writes the layout's own port order, which must be the CDL's
+    if {[lsort [layout_pins]] ne [lsort $pins]} {
+        fail "layout ports [layout_pins] do not match the CDL pins $pins"
     }
 
     cd $work
@@ -90,11 +79,15 @@ proc extract_cell {} {
     extresist all
     if {![file isfile $cell.res.ext]} {fail "extresist wrote no $cell.res.ext"}
 
-    # full rc netlist
+    # full rc netlist, whose coupling extract.sh counts once
     ext2spice lvs
     ext2spice cthresh 0
     ext2spice extresist on
     ext2spice -o $extracted
+
+    # capacitance-only netlist, for the kit baseline study
+    ext2spice extresist off
+    ext2spice -o $build/extracted-c/$cell.spice
 
     # lvs netlist without resistors, and without parasitic capacitors, which netgen would count as devices
     ext2spice lvs

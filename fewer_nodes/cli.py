@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from . import reduce as reduction
+from .kit import KitError
 
 
 def run_reduce(arguments):
@@ -34,16 +35,22 @@ def parser():
     reduce_parser.add_argument("--datum", help="datum node (default: 0, else VNB)")
     reduce_parser.add_argument("--subckt", help="subcircuit to read where the file holds several")
     reduce_parser.add_argument("--build", default="build", help="output folder")
-    reduce_parser.set_defaults(handler=run_reduce)
+    reduce_parser.set_defaults(func=run_reduce)
     liberty_command.register(commands)
     return top
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    from .liberty.errors import LibertyError
+
     arguments = parser().parse_args(argv)
     arguments.raw = argv[1:]
-    return arguments.handler(arguments)
+    try:
+        return arguments.func(arguments)
+    except (KitError, LibertyError) as error:
+        print(f"fewer-nodes {arguments.command}: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -43,7 +43,7 @@ def test_lvs_passes_on_inv_1(tmp_path):
     assert "Property errors" not in report
 
 
-def test_ports_follow_reference_order(tmp_path):
+def test_reference_in_another_port_order_fails(tmp_path):
     pins = subckt_pins(kit().cdl, INV)
     reference = tmp_path / "reversed.cdl"
     reference.write_text(f".SUBCKT {INV} {' '.join(reversed(pins))}\n"
@@ -51,8 +51,9 @@ def test_ports_follow_reference_order(tmp_path):
                          "MMIP1 Y A VPWR VPB pfet_01v8_hvt m=1 w=1.0 l=0.15\n"
                          f".ENDS {INV}\n")
     result = run(tmp_path, INV, REFERENCE_CDL=str(reference))
-    assert result.returncode == 0, result.stderr
-    assert subckt_pins(tmp_path / "build" / "extracted" / f"{INV}.spice", INV) == pins[::-1]
+    assert result.returncode != 0
+    assert f"has ports {' '.join(pins)} where the CDL has {' '.join(reversed(pins))}" in result.stderr
+    assert not (tmp_path / "build" / "extracted" / f"{INV}.spice").exists()
 
 
 def test_lvs_fails_on_width_mismatch(tmp_path):

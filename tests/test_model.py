@@ -137,3 +137,21 @@ def test_model_of_an_inductive_network_is_refused(tmp_path):
     network = nets.assemble(spice.read_netlist(path), ports=["A", "B"])
     with pytest.raises(nets.NetworkError, match="without inductance"):
         models.reduce_rc(network, ["A", "B"])
+
+
+def test_negative_lumped_capacitance_is_refused(tmp_path):
+    path = tmp_path / "neg.spice"
+    path.write_text("* neg\n.subckt neg A B\nR1 A B 10\nC1 A 0 1f\nC2 A 0 -2f\n.ends\n")
+    network = nets.assemble(spice.read_netlist(path), ports=["A", "B"])
+    with pytest.raises(nets.NetworkError, match="lumped capacitance between A and 0 is negative"):
+        reduce_rc(network, ["A", "B"])
+
+
+def test_negative_extracted_capacitor_that_lumps_positive_is_accepted(tmp_path):
+    path = tmp_path / "mixed.spice"
+    path.write_text("* mixed\n.subckt mixed A B\nR1 A n 10\nR2 n B 10\nC1 n 0 1f\nC2 n 0 -0.2f\nC3 A 0 1f\n.ends\n")
+    network = nets.assemble(spice.read_netlist(path), ports=["A", "B"])
+    model = reduce_rc(network, ["A", "B"])
+    grounded = {model.nodes[first]: value for first, second, value in model.capacitances if second is None}
+    assert grounded["A"] == pytest.approx(1.4e-15)
+    assert grounded["B"] == pytest.approx(0.4e-15)

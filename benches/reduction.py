@@ -1,0 +1,109 @@
+"""Reduction bench: delay and slew of the reduced netlist against the full extraction at the
+geometric midpoints of the characterisation grid, for the slowest side state of every arc."""
+
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fewer_nodes.kit import KitError  # noqa: E402
+from fewer_nodes.liberty.arcs import timing_arcs  # noqa: E402
+from fewer_nodes.liberty.characterise import typical_max_capacitance  # noqa: E402
+from fewer_nodes.liberty.decks import make_setup  # noqa: E402
+from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
+from fewer_nodes.liberty.grid import TYPICAL_CORNER, load_index, slew_index  # noqa: E402
+from fewer_nodes.liberty.measure import measure  # noqa: E402
+
+BOUND_PERCENT = 5.0
+BOUND_SECONDS = 2e-12
+CI_MIDPOINTS = (1, 3, 5)
+EDGES = ("rise", "fall")
+
+
+def midpoints(values):
+    values = np.asarray(values, dtype=float)
+    return np.sqrt(values[:-1] * values[1:])
+
+
+def bound_ratio(reduced, full):
+    """|reduced - full| over max(5 percent of full, 2 ps), element by element."""
+    reduced, full = np.asarray(reduced, dtype=float), np.asarray(full, dtype=float)
+    if reduced.shape != full.shape or not np.all(np.isfinite(reduced)) or not np.all(np.isfinite(full)):
+        raise LibertyError(f"cannot compare arrays of shapes {reduced.shape} and {full.shape}")
+    return np.abs(reduced - full) / np.maximum(BOUND_PERCENT / 100.0 * np.abs(full), BOUND_SECONDS)
+
+
+def worst(reduced, full, arcs):
+    """The worst ratio over every arc, output edge, delay and slew, and where it was found."""
+    found = (-1.0, None)
+    for arc in arcs:
+        for edge in EDGES:
+            ours = reduced.slowest(arc.related_pin, arc.pin, edge, arc.states)
+            theirs = full.slowest(arc.related_pin, arc.pin, edge, arc.states)
+            for kind, mine, other in (("delay", ours.delay, theirs.delay),
+                                      ("slew", ours.transition, theirs.transition)):
+                ratio = bound_ratio(mine, other)
+                position = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
+                if ratio[position] > found[0]:
+                    error = (mine[position] - other[position]) / other[position]
+                    found = (float(ratio[position]),
+                             f"{arc.related_pin} to {arc.pin} {edge} {kind} at slew {position[0]} load "
+                             f"{position[1]}: {mine[position] * 1e12:.2f} ps against {other[position] * 1e12:.2f} ps "
+                             f"({100 * error:+.2f} percent)")
+    return found
+
+
+def grid(cell, reduced, corner, group, header, every):
+    setup = make_setup(cell, reduced, corner, "sky130A", header)
+    max_capacitance = typical_max_capacitance(setup, group)
+    chosen = slice(None) if every else list(CI_MIDPOINTS)
+    slews = midpoints(slew_index(setup.header))[chosen]
+    loads = {pin: midpoints(load_index(value, setup.header))[chosen] for pin, value in max_capacitance.items()}
+    return setup, slews, loads, max_capacitance
+
+
+def run(cell, reduced, full, corner, group, header, work, jobs, every=False):
+    setup, slews, loads, max_capacitance = grid(cell, reduced, corner, group, header, every)
+    common = dict(jobs=jobs, spice_header=header, max_capacitance=max_capacitance)
+    ours = measure(cell, reduced, corner, slews, loads, work=Path(work) / "reduced", **common)
+    theirs = measure(cell, full, corner, slews, loads, work=Path(work) / "full", **common)
+    ratio, where = worst(ours, theirs, timing_arcs(setup.cell))
+    return ratio, where, ours.transients + theirs.transients
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cell")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--full", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--reduced", default="build/reduced/{cell}.spice")
+    parser.add_argument("--group", default=f"lib/{TYPICAL_CORNER}/{{cell}}.lib")
+    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
+    parser.add_argument("--all", action="store_true", help="every midpoint, not the 9 that CI runs")
+    arguments = parser.parse_args(argv)
+    if not arguments.corner or not arguments.full:
+        parser.error("the corner and the full netlist come from --corner and --full or from signoff")
+    cell = arguments.cell
+    work = Path(arguments.work or tempfile.mkdtemp(prefix="reduction-")) / cell
+    try:
+        ratio, where, transients = run(cell, arguments.reduced.format(cell=cell), arguments.full, arguments.corner,
+                                       arguments.group.format(cell=cell), arguments.header, work, arguments.jobs,
+                                       arguments.all)
+    except (LibertyError, KitError) as error:
+        print(f"reduction: {cell} at {arguments.corner}: {error}", file=sys.stderr)
+        return 1
+    name = cell.split("__", 1)[-1]
+    print(f"# {cell} at {arguments.corner}: {transients} transients; worst {where}")
+    print(f"reduction_ratio_{name} = {ratio:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,125 @@
+fewer-nodes manual
+==================
+
+fewer-nodes reduces the RC networks that Magic extracts from sky130_fd_sc_hd layouts with the super node algorithm (On Passivity of the Super Node Algorithm, section III), writes each reduced network as an ngspice subcircuit with the cell's devices unchanged, and characterises the cells with their reduced parasitics into one Liberty library for each corner. The sign-off command ``signoff`` judges that Liberty against fresh ngspice runs of the full extraction and against the kit's own tables.
+
+Flow
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - command
+     - reads
+     - writes
+   * - extract
+     - ``extract/extract.sh CELL...``
+     - kit layout (.mag), kit CDL
+     - ``build/extracted/CELL.spice``, ``build/extracted-c/CELL.spice``, ``build/lvs/CELL.out``
+   * - reduce
+     - ``fewer-nodes reduce NETLIST...``
+     - an extracted netlist
+     - ``build/reduced/CELL.spice``, ``build/reports/CELL.json``, ``.md`` and ``.png``
+   * - characterise
+     - ``fewer-nodes characterise CELL --netlist N --corner C --out DIR``
+     - a cell netlist, the kit's Liberty header of the corner
+     - ``DIR/CELL.lib`` (the cell group) and ``DIR/CELL.json`` (every side state's raw figures)
+   * - library
+     - ``fewer-nodes library --corner C --out FILE GROUP...``
+     - cell groups
+     - ``build/lib/fewer_nodes__CORNER.lib``
+
+The Makefile drives these stages. ``make`` extracts and reduces the eight planned cells, characterises the sample (a221oi_1 and inv_1 at tt_025C_1v80) into ``build/cells`` and merges the committed groups of ``lib/CORNER`` that pass into the library. ``make commit-lib`` copies the sample's fresh groups into ``lib/``.
+
+Extraction
+----------
+
+``extract/extract.tcl`` runs Magic 8.3 with the kit's magicrc on the cell's .mag. It extracts with ``extresist`` and writes coupling capacitors of every size (``cthresh 0``), in the kit's port order, which the script takes from the CDL. Magic writes w, l, pd and ps in micrometres and ad and as in square micrometres, which is the kit's scale, so the netlist runs as it is with the combined models. The reader still rewrites a length with an SI suffix (the ``ngspice(si)`` extraction style) to that scale.
+
+``extresist`` adds every coupling capacitor of a net to the net's own capacitance and spreads that sum over the net's resistor nodes as capacitance to the substrate, while ``ext2spice`` still writes the coupling capacitors whose nodes survive, so that coupling is counted twice (Magic issue 550). ``fewer_nodes.coupling`` removes the written coupling of each net from that net's substrate capacitance, in proportion to each node's share. After the correction the per-net capacitance of inv_1 equals Magic's capacitance-only extraction within 1e-3 (``tests/test_coupling.py``). Coupling to a net whose node ``extresist`` removed stays as substrate capacitance.
+
+``extract/lvs.tcl`` compares a netlist without parasitics with the kit's CDL in netgen, with the kit's setup file. netgen exits 0 on a mismatch, so ``extract.sh`` reads the report's final result and stops the flow unless the circuits match uniquely.
+
+Reduction
+---------
+
+The reader takes R, C, L and K elements as the network and every X or M card as a device whose terminals become ports. A capacitor may be negative, because ``extresist`` writes a few small negative capacitors (ebufn_8 has one of -0.018 fF). A resistor or inductor of zero or negative value, an unknown element, a control card, a node name that cannot be parsed and a missing ``.ends`` are errors that name the line, and nothing is written.
+
+The network is assembled as in section II of the paper, with R, L, C and the incidence P as scipy sparse matrices. The datum is node 0 where the netlist has one, else VNB, because Magic returns substrate capacitance to VNB. Every part of the network must have a resistive or inductive path to a port or the datum.
+
+Super nodes
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - reason
+     - rule
+   * - port
+     - every subcircuit pin and every device terminal
+   * - datum net
+     - every node with a resistive path to the datum, because its capacitance cannot be moved with non-negative elements and exact port sums
+   * - island rule
+     - an island of eliminated nodes whose slowest pole, with its super nodes grounded, lies below 10 x 2 pi f_max has its node of largest Elmore time constant promoted, until every island passes
+   * - fill rule
+     - in minimum-degree order, a node whose elimination would add more written resistors and capacitors than it removes is kept
+
+f_max is 100 GHz for cell parasitics. The island rule depends on time constants and not on how finely a wire is cut.
+
+Model and realisation
+~~~~~~~~~~~~~~~~~~~~~
+
+Y1(s), Y1(0) and Y1'(0) are the Schur complement of equation 10, from a sparse LU factorisation of the internal block. Without inductance the model is G_red = Y1(0), exact, and a lumped capacitance. Each capacitor moves to the super nodes in proportion to the product of the DC weights of its two ends. A share to the datum becomes grounded capacitance and a share between two super nodes becomes coupling capacitance. A coupling share under 1e-3 of its net pair's total joins that pair's largest share. Each port therefore keeps its exact DC conductance and its exact total grounded capacitance, each pair of nets its exact coupling, and every element is non-negative. A lumped capacitance that comes out negative is an error.
+
+The realisation writes one resistor for each non-zero branch conductance and one capacitor for each non-zero capacitance, with the devices unchanged and the ports in the original order. The passivity test of such a model is the sign of every element. The least eigenvalue of Re Y at the ports, from f_max/10^6 to 10 f_max with DC and f_max, goes into the report, against the round-off floor -n eps ||G||_2.
+
+The report gives element and node counts before and after, the super nodes by reason, the slowest island pole, the passivity verdict, the model's largest error against Y1 in DC conductance and grounded capacitance, and the port-admittance error up to f_max, which is also plotted.
+
+Characterisation
+----------------
+
+The characteriser runs the deck templates in ``fewer_nodes/liberty/decks`` in ngspice 45 with the kit's combined models, one folder and one thread for each run, many points to a process through a ``.control`` loop that alters each input's PWL source and the load. Thresholds, slew derate, units and operating conditions are read from the header of the kit's Liberty of the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - definition
+   * - slews
+     - 7, geometric from 10 ps to 1.5 ns, the 20 to 80 percent time of a straight ramp
+   * - loads
+     - 7, geometric from 0.5 fF to the cell's maximum capacitance
+   * - maximum capacitance
+     - the load at which the slowest arc's output slew reaches 1.5 ns at the typical corner, with a 1.5 ns input slew, found by a secant search of at most 8 rounds
+   * - delay and slew
+     - at every point, the slowest of all sensitising side states, with the slew from that same state
+   * - pin capacitance
+     - input charge over the input ramp divided by the swing, rise and fall apart, at the middle slew and the least load
+
+A measurement that fails stops the cell with an error that names the cell, arc, side state, corner and point. The loads of the ss and ff corners come from the typical corner's group (``--max-cap-from``).
+
+Sign-off and benches
+--------------------
+
+``signoff run signoff/cells.toml`` judges the library of each corner with ``netlist = "build/extracted/{cell}.spice"``, so its arcs check compares the Liberty made from the reduced netlist with ngspice runs of the full extraction. A cell that misses the kit median or any arc is left out of the library and stands on ``signoff/pending`` with its measured error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - limit
+   * - invariants (``benches/invariants.py``)
+     - worst relative error of each port's DC conductance and of its total grounded capacitance, from ngspice runs of the written and the full network with the devices removed
+     - 1e-6
+   * - invariants
+     - written elements and nodes over the extraction's
+     - 1
+   * - reduction (``benches/reduction.py``)
+     - worst ratio of delay or slew error to max(5 percent, 2 ps), reduced against full, at the 9 midpoints of rows and columns 1, 3 and 5 of the midpoint grid, for the slowest side state of every arc, at each corner
+     - 1
+
+The DC conductance of a port is the current into it at 1 V with every other port at 0 V. Its total grounded capacitance is the imaginary part of its current divided by omega with every port driven together at 1 MHz. ``benches/reduction.py --all`` runs every midpoint.
+
+The fault ``tests/faults/port_dropped.patch`` drops one device terminal from the ports, and so from the super-node set, and the invariants row ``dc_conductance_a221oi_1`` must fail on it.

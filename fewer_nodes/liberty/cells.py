@@ -1,0 +1,84 @@
+"""Pins, functions and power pins of the characterised cells."""
+
+import re
+from dataclasses import dataclass
+
+from .errors import LibertyError
+from .function import Function
+
+POWER_PINS = (
+    ("VGND", "primary_ground"),
+    ("VNB", "pwell"),
+    ("VPB", "nwell"),
+    ("VPWR", "primary_power"),
+)
+POWERED = ("primary_power", "nwell")
+
+
+@dataclass(frozen=True)
+class Output:
+    name: str
+    function: str
+    three_state: str | None = None
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple[str, ...]
+    outputs: tuple[Output, ...]
+    power_pins: tuple[tuple[str, str], ...] = POWER_PINS
+
+    def full_name(self, kit):
+        return kit.cell_name(self.name)
+
+    def output(self, name):
+        for output in self.outputs:
+            if output.name == name:
+                return output
+        raise LibertyError(f"{self.name} has no output {name}")
+
+    def function(self, name):
+        return Function(self.output(name).function)
+
+    def pins(self):
+        return set(self.inputs) | {output.name for output in self.outputs} | {pin for pin, _ in self.power_pins}
+
+    def supply(self, pin, vdd):
+        pg_type = dict(self.power_pins)[pin]
+        return vdd if pg_type in POWERED else 0.0
+
+
+# functions as the kit's Liberty writes them
+CELLS = {
+    cell.name: cell
+    for cell in (
+        Cell("inv_1", ("A",), (Output("Y", "(!A)"),)),
+        Cell(
+            "a221oi_1",
+            ("A1", "A2", "B1", "B2", "C1"),
+            (Output("Y", "(!A1&!B1&!C1) | (!A1&!B2&!C1) | (!A2&!B1&!C1) | (!A2&!B2&!C1)"),),
+        ),
+    )
+}
+
+
+def cell(name):
+    short = name.split("__", 1)[1] if "__" in name else name
+    if short not in CELLS:
+        raise LibertyError(f"cell {name} is not described (known: {', '.join(sorted(CELLS))})")
+    return CELLS[short]
+
+
+def area(kit, described):
+    full = described.full_name(kit)
+    if not kit.lef.is_file():
+        raise LibertyError(f"kit {kit.name} has no LEF at {kit.lef}")
+    text = kit.lef.read_text()
+    macro = re.search(rf"^MACRO {re.escape(full)}\s*$(.*?)^END {re.escape(full)}\s*$", text, re.M | re.S)
+    if not macro:
+        raise LibertyError(f"{full}: no MACRO in {kit.lef.name}")
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1), re.M)
+    if not size:
+        raise LibertyError(f"{full}: MACRO in {kit.lef.name} has no SIZE")
+    return round(float(size.group(1)) * float(size.group(2)), 6)

@@ -1,0 +1,180 @@
+"""Characterisation of one cell at one corner into a Liberty cell group."""
+
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ..kit import kit as find_kit
+from .arcs import cases as arc_cases
+from .arcs import timing_arcs
+from .cells import area as lef_area
+from .capacitance import capacitance_points, collect_capacitance, plan_capacitance
+from .decks import make_setup
+from .errors import LibertyError
+from .grid import LOAD_COUNT, TYPICAL_CORNER, load_index, slew_index
+from .library import read_group
+from .maxcap import FIRST_LOADS, ROUNDS, SEARCH_SLEW, search
+from .measure import plan_measurement
+from .ngspice import run_all
+from .writer import GENERATOR, TABLES, Timing, cell_group, write_group
+
+RUN_KINDS = ("max_capacitance", "delay", "capacitance")
+
+
+def netlist_label(netlist):
+    netlist = Path(netlist).resolve()
+    try:
+        return str(netlist.relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return netlist.name
+
+
+def typical_max_capacitance(setup, group_path):
+    group = read_group(group_path)
+    if group.name != setup.subckt:
+        raise LibertyError(f"{group_path}: holds {group.name}, not {setup.subckt}")
+    if group.corner != TYPICAL_CORNER:
+        raise LibertyError(f"{group_path}: is for corner {group.corner}, not the typical {TYPICAL_CORNER}")
+    found = {}
+    for output in setup.cell.outputs:
+        if output.name not in group.max_capacitance:
+            raise LibertyError(f"{group_path}: pin {output.name} has no max_capacitance")
+        found[output.name] = group.max_capacitance[output.name] * setup.header.capacitance_scale
+    return found
+
+
+def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_header=None, max_cap_from=None,
+                 kit_name="sky130A", log=print):
+    started = time.monotonic()
+    setup = make_setup(cell_name, netlist, corner, kit_name, spice_header)
+    header = setup.header
+    work = Path(work) if work else Path("build") / "work" / "liberty" / corner / setup.cell.name
+    arcs = timing_arcs(setup.cell)
+    cases = arc_cases(arcs)
+    slews = slew_index(header)
+    if max_cap_from is None and corner != TYPICAL_CORNER:
+        raise LibertyError(f"{setup.where()}: the load index comes from the typical corner's group, "
+                           "so give --max-cap-from")
+
+    log(f"{setup.where()}: {len(cases)} cases (arcs, edges and side states), "
+        f"{len(slews)} slews by {LOAD_COUNT} loads")
+    searched = {}
+    search_runs = {"transients": 0, "processes": 0}
+    search_limit = {"transients": 0, "processes": 0}
+    if max_cap_from is not None:
+        max_capacitance = typical_max_capacitance(setup, max_cap_from)
+        source = netlist_label(max_cap_from)
+    else:
+        log(f"{setup.where()}: planned max capacitance search, at most {ROUNDS} rounds of one ngspice process "
+            f"and {len(cases)} transients ({len(cases) * len(FIRST_LOADS)} in the first)")
+        search_limit = {"transients": len(cases) * (ROUNDS + len(FIRST_LOADS) - 1), "processes": ROUNDS}
+        searched, search_runs["transients"], search_runs["processes"] = search(setup, cases, work / "maxcap", log)
+        max_capacitance = {pin: found.max_capacitance for pin, found in searched.items()}
+        source = "search"
+    loads = {pin: load_index(value, header) for pin, value in max_capacitance.items()}
+
+    planned = plan_measurement(setup, slews, loads, work=work, jobs=jobs, max_capacitance=max_capacitance,
+                               cases=cases)
+    capacitance = capacitance_points(setup, arcs, slews, loads)
+    capacitance_run = plan_capacitance(setup, capacitance, work, max_capacitance)
+    runs = {
+        "max_capacitance_limit": search_limit,
+        "max_capacitance": search_runs,
+        "delay": {"transients": len(planned.points), "processes": len(planned.runs)},
+        "capacitance": {"transients": len(capacitance), "processes": 1},
+    }
+    log(f"{setup.where()}: planned {len(planned.points)} delay transients in {len(planned.runs)} ngspice "
+        f"processes and {len(capacitance)} capacitance transients in 1, on {jobs} workers")
+
+    outputs = run_all(planned.runs + [capacitance_run], jobs)
+    measurement = planned.measurement(outputs[:-1])
+    capacitances = collect_capacitance(setup, capacitance_run, outputs[-1])
+
+    timings = []
+    arcs_record = []
+    for arc in arcs:
+        tables = {}
+        for name, edge, kind in TABLES:
+            slowest = measurement.slowest(arc.related_pin, arc.pin, edge, arc.states)
+            tables[name] = slowest.delay if kind == "delay" else slowest.transition
+            if kind == "delay":
+                arcs_record.append(arc_record(arc, edge, slowest, measurement, header))
+        timings.append(Timing(arc.related_pin, arc.pin, arc.sense, arc.when, slews, loads[arc.pin], tables))
+
+    label = netlist_label(netlist)
+    area = lef_area(find_kit(kit_name), setup.cell)
+    text = cell_group(setup.subckt, setup.cell, area, capacitances, max_capacitance, timings, header, label, corner)
+    elapsed = time.monotonic() - started
+    record = {
+        "generator": GENERATOR,
+        "cell": setup.subckt,
+        "corner": corner,
+        "netlist": label,
+        "models": models_label(spice_header, kit_name, setup.corner),
+        "thresholds_source": header.source,
+        "slews_ns": rounded([slew / header.time_scale for slew in slews]),
+        "loads_pf": {pin: rounded([load / header.capacitance_scale for load in values])
+                     for pin, values in loads.items()},
+        "max_capacitance": {pin: max_capacitance_record(value, searched.get(pin), source, header)
+                            for pin, value in max_capacitance.items()},
+        "pin_capacitance": capacitance_record(capacitance, capacitances, header),
+        "arcs": arcs_record,
+        "runs": runs,
+    }
+    group = write_group(out, setup.subckt, text, record)
+    log(f"{setup.where()}: wrote {group} in {elapsed:.1f} s "
+        f"({sum(runs[kind]['processes'] for kind in RUN_KINDS)} ngspice processes, "
+        f"{sum(runs[kind]['transients'] for kind in RUN_KINDS)} transients)")
+    return group
+
+
+def models_label(spice_header, kit_name, corner):
+    if spice_header:
+        return f"SPICE header {Path(spice_header).name}"
+    return f"kit {kit_name} {corner.process}"
+
+
+def rounded(values):
+    return np.round(np.asarray(values, dtype=float), 7).tolist()
+
+
+def arc_record(arc, output_edge, slowest, measurement, header):
+    sweeps = measurement.select(arc.related_pin, arc.pin, output_edge, arc.states)
+    return {
+        "related_pin": arc.related_pin,
+        "pin": arc.pin,
+        "sense": arc.sense,
+        "when": arc.when,
+        "input_edge": sweeps[0].case.input_edge,
+        "output_edge": output_edge,
+        "slowest_state": slowest.state.tolist(),
+        "states": [{"state": sweep.case.state_text(),
+                    "delay_ns": rounded(sweep.delay / header.time_scale),
+                    "transition_ns": rounded(sweep.transition / header.time_scale)} for sweep in sweeps],
+    }
+
+
+def max_capacitance_record(value, searched, source, header):
+    record = {"pf": round(value / header.capacitance_scale, 7), "from": source}
+    if searched is not None:
+        record["search_slew_ns"] = SEARCH_SLEW / header.time_scale
+        record["rounds"] = [{"load_pf": round(load / header.capacitance_scale, 7),
+                             "transition_ns": round(transition / header.time_scale, 7),
+                             "slowest": slowest}
+                            for load, transition, slowest
+                            in zip(searched.loads, searched.transitions, searched.slowest)]
+    return record
+
+
+def capacitance_record(points, capacitances, header):
+    record = {}
+    for point in points:
+        pin, edge = point.case.related_pin, point.case.input_edge
+        record.setdefault(pin, {})[edge] = {
+            "pf": round(capacitances[pin][edge] / header.capacitance_scale, 7),
+            "case": point.case.label(),
+            "slew_ns": round(point.slew / header.time_scale, 7),
+            "load_pf": round(point.load / header.capacitance_scale, 7),
+        }
+    return record

@@ -1,0 +1,38 @@
+"""characterise and library subcommands."""
+
+from .characterise import characterise
+from .library import merge
+
+
+def run_characterise(args):
+    characterise(args.cell, args.netlist, args.corner, args.out, jobs=args.jobs, work=args.work,
+                 spice_header=args.header, max_cap_from=args.max_cap_from, kit_name=args.kit)
+    return 0
+
+
+def run_library(args):
+    path = merge(args.corner, args.groups, args.out, kit_name=args.kit)
+    print(f"wrote {path} from {len(args.groups)} cell groups")
+    return 0
+
+
+def register(subparsers):
+    parser = subparsers.add_parser("characterise", help="characterise one cell at one corner into a cell group")
+    parser.add_argument("cell", help="cell name, e.g. a221oi_1")
+    parser.add_argument("--netlist", required=True, help="SPICE file holding the cell's subcircuit")
+    parser.add_argument("--corner", required=True, help="corner, e.g. tt_025C_1v80")
+    parser.add_argument("--out", required=True, help="folder for CELL.lib and CELL.json")
+    parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice processes")
+    parser.add_argument("--work", help="folder for the ngspice runs (default build/work/liberty/CORNER/CELL)")
+    parser.add_argument("--header", help="SPICE file with models and temperature, in place of the kit's")
+    parser.add_argument("--max-cap-from", help="typical corner's cell group, whose max_capacitance sets the loads")
+    parser.add_argument("--kit", default="sky130A")
+    parser.set_defaults(func=run_characterise)
+
+    parser = subparsers.add_parser("library", help="merge cell groups into the library of a corner")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--out", required=True, help="library file to write")
+    parser.add_argument("groups", nargs="*", help="cell group files; none gives a library without cells")
+    parser.add_argument("--kit", default="sky130A")
+    parser.set_defaults(func=run_library)
+

@@ -1,0 +1,2 @@
+class LibertyError(Exception):
+    pass

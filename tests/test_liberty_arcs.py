@@ -1,0 +1,110 @@
+import pytest
+
+from fewer_nodes.kit import Kit
+from fewer_nodes.liberty.arcs import cases, sensitising_states, timing_arcs
+from fewer_nodes.liberty.cells import Cell, Output, area, cell
+from fewer_nodes.liberty.errors import LibertyError
+from fewer_nodes.liberty.function import Function
+
+A221OI = cell("a221oi_1")
+
+
+def test_function_precedence_and_forms():
+    # xor binds tighter than and, which binds tighter than or
+    xor_and = Function("A ^ B & C")
+    assert xor_and({"A": 1, "B": 0, "C": 1}) == 1
+    assert xor_and({"A": 1, "B": 1, "C": 1}) == 0
+    assert Function("A | B & C")({"A": 0, "B": 1, "C": 0}) == 0
+    assert Function("A B + C")({"A": 1, "B": 1, "C": 0}) == 1
+    assert Function("A' * !B")({"A": 0, "B": 0}) == 1
+    assert Function("(A + 1) & 0")({"A": 1}) == 0
+    assert Function("(!A1&!B1&!C1) | (!A2&C1)").support() == ("A1", "B1", "C1", "A2")
+
+
+@pytest.mark.parametrize("text", ["(A&B", "A&", "A # B", "", "A)"])
+def test_garbled_function_fails(text):
+    with pytest.raises(LibertyError, match="function"):
+        Function(text)
+
+
+def test_function_without_value_fails():
+    with pytest.raises(LibertyError, match="no value for B"):
+        Function("A&B")({"A": 1})
+
+
+def test_a221oi_side_states():
+    function = A221OI.output("Y").function
+    a1 = sensitising_states(function, "A1", A221OI.inputs)
+    assert [dict(state) for state, _ in a1] == [
+        {"A2": 1, "B1": 0, "B2": 0, "C1": 0},
+        {"A2": 1, "B1": 0, "B2": 1, "C1": 0},
+        {"A2": 1, "B1": 1, "B2": 0, "C1": 0},
+    ]
+    assert {sense for _, sense in a1} == {"negative_unate"}
+    c1 = sensitising_states(function, "C1", A221OI.inputs)
+    assert len(c1) == 9
+    for state, _ in c1:
+        values = dict(state)
+        assert not (values["A1"] and values["A2"]) and not (values["B1"] and values["B2"])
+
+
+def test_a221oi_arcs_and_cases():
+    arcs = timing_arcs(A221OI)
+    assert [(arc.related_pin, len(arc.states), arc.sense, arc.when) for arc in arcs] == [
+        ("A1", 3, "negative_unate", None), ("A2", 3, "negative_unate", None),
+        ("B1", 3, "negative_unate", None), ("B2", 3, "negative_unate", None),
+        ("C1", 9, "negative_unate", None),
+    ]
+    found = cases(arcs)
+    assert len(found) == 42
+    assert {(case.input_edge, case.output_edge) for case in found} == {("rise", "fall"), ("fall", "rise")}
+
+
+def test_inv_1_has_one_empty_state():
+    arcs = timing_arcs(cell("sky130_fd_sc_hd__inv_1"))
+    assert [(arc.related_pin, arc.pin, arc.states, arc.sense) for arc in arcs] == [("A", "Y", ((),), "negative_unate")]
+    assert cases(arcs)[0].label() == "arc A rise to Y fall, side state none"
+
+
+def test_non_unate_arc_splits_by_sense_with_when():
+    xor = Cell("xor2_test", ("A", "B"), (Output("X", "A^B"),))
+    arcs = [arc for arc in timing_arcs(xor) if arc.related_pin == "A"]
+    assert [(arc.sense, arc.when) for arc in arcs] == [("positive_unate", "(!B)"), ("negative_unate", "(B)")]
+    assert cases(arcs)[0].output_edge == "rise" and cases(arcs)[-1].output_edge == "rise"
+
+
+def test_input_without_effect_and_unknown_pin_fail():
+    with pytest.raises(LibertyError, match="never changes"):
+        timing_arcs(Cell("odd", ("A", "B"), (Output("X", "A | (B & !B)"),)))
+    with pytest.raises(LibertyError, match="not inputs"):
+        timing_arcs(Cell("odd", ("A",), (Output("X", "A & C"),)))
+    with pytest.raises(LibertyError, match="three-state"):
+        timing_arcs(Cell("odd", ("A", "TE_B"), (Output("Z", "A", "TE_B"),)))
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(LibertyError, match="not described"):
+        cell("nand9_1")
+
+
+def lef_kit(tmp_path, text):
+    found = Kit("testkit", "sky130_fd_sc_hd", tmp_path)
+    found.lef.parent.mkdir(parents=True)
+    found.lef.write_text(text)
+    return found
+
+
+def test_area_from_lef(tmp_path):
+    found = lef_kit(tmp_path, "MACRO sky130_fd_sc_hd__inv_1\n  CLASS CORE ;\n  SIZE 1.500 BY 2.000 ;\n"
+                              "END sky130_fd_sc_hd__inv_1\n")
+    assert area(found, cell("inv_1")) == 3.0
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("MACRO sky130_fd_sc_hd__inv_1\n  CLASS CORE ;\nEND sky130_fd_sc_hd__inv_1\n", "no SIZE"),
+    ("MACRO sky130_fd_sc_hd__inv_2\n  SIZE 1 BY 2 ;\nEND sky130_fd_sc_hd__inv_2\n", "no MACRO"),
+    ("MACRO sky130_fd_sc_hd__inv_1\n  SIZE 1.5 BY ;\nEND sky130_fd_sc_hd__inv_1\n", "no SIZE"),
+])
+def test_area_missing_or_garbled_fails(tmp_path, text, reason):
+    with pytest.raises(LibertyError, match=reason):
+        area(lef_kit(tmp_path, text), cell("inv_1"))

@@ -1,0 +1,82 @@
+import importlib.util
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from fewer_nodes.liberty.errors import LibertyError
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "reduction.py"
+spec = importlib.util.spec_from_file_location("reduction_bench", BENCH)
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+PS = 1e-12
+
+
+def test_midpoints_are_geometric_and_off_the_grid():
+    grid = [10e-12, 40e-12, 160e-12]
+    middle = bench.midpoints(grid)
+    assert list(middle) == pytest.approx([20e-12, 80e-12])
+    assert not set(middle) & set(grid)
+
+
+@pytest.mark.parametrize("reduced, over", [(105.1 * PS, True), (104.9 * PS, False)])
+def test_five_percent_bound_either_side(reduced, over):
+    assert (bench.bound_ratio([reduced], [100 * PS])[0] > 1) == over
+
+
+@pytest.mark.parametrize("reduced, over", [(22.1 * PS, True), (21.9 * PS, False), (17.9 * PS, True)])
+def test_two_picosecond_bound_either_side(reduced, over):
+    assert (bench.bound_ratio([reduced], [20 * PS])[0] > 1) == over
+
+
+def test_garbled_comparison_fails():
+    with pytest.raises(LibertyError):
+        bench.bound_ratio([np.nan], [1e-10])
+    with pytest.raises(LibertyError):
+        bench.bound_ratio([1e-10, 2e-10], [1e-10])
+
+
+class Fake:
+    """A measurement whose slowest state has the given delay and transition for each arc and edge."""
+
+    def __init__(self, tables):
+        self.tables = tables
+
+    def slowest(self, related_pin, pin, edge, states):
+        delay, transition = self.tables[(related_pin, edge)]
+        return SimpleNamespace(delay=np.array(delay), transition=np.array(transition))
+
+
+ARCS = [SimpleNamespace(related_pin=pin, pin="Y", states=()) for pin in ("A", "B")]
+
+
+def tables(a_delay, b_delay):
+    base = [[100 * PS, 200 * PS]]
+    return {("A", "rise"): ([a_delay], base), ("A", "fall"): (base, base),
+            ("B", "rise"): ([b_delay], base), ("B", "fall"): (base, base)}
+
+
+@pytest.mark.parametrize("worse", ["A", "B"])
+def test_worst_arc_is_found_in_either_order(worse):
+    full = Fake(tables([100 * PS, 200 * PS], [100 * PS, 200 * PS]))
+    bad, mild = [100 * PS, 220 * PS], [101 * PS, 200 * PS]
+    reduced = Fake(tables(bad if worse == "A" else mild, bad if worse == "B" else mild))
+    ratio, where = bench.worst(reduced, full, ARCS)
+    assert ratio == pytest.approx(2.0)
+    assert where.startswith(f"{worse} to Y rise delay at slew 0 load 1")
+
+
+def test_netlist_is_found_through_an_include(tmp_path):
+    from fewer_nodes.liberty.decks import subckt_ports
+
+    inner = tmp_path / "inner" / "inv.spice"
+    inner.parent.mkdir()
+    inner.write_text("* inv\n.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    outer = tmp_path / "cells.spice"
+    outer.write_text('* cells\n.include "inner/inv.spice"\n')
+    assert subckt_ports(outer, "sky130_fd_sc_hd__inv_1") == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+    with pytest.raises(LibertyError, match="holds no .subckt sky130_fd_sc_hd__a221oi_1"):
+        subckt_ports(outer, "sky130_fd_sc_hd__a221oi_1")
