@@ -12,7 +12,7 @@ EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 REDUCED = $(CELLS:%=build/reduced/%.spice)
 GROUPS = $(SAMPLE:%=build/cells/$(CORNER)/%.lib)
 
-.PHONY: all setup test extract reduce characterise library commit-lib baseline clean
+.PHONY: all setup test extract reduce characterise library commit-lib commit-reports baseline clean
 
 all: reduce library characterise
 
@@ -50,6 +50,10 @@ build/lib/fewer_nodes__$(CORNER).lib: $(LIBRARY_CELLS:%=lib/$(CORNER)/%.lib) | s
 commit-lib: $(GROUPS)
 	mkdir -p lib/$(CORNER)
 	cp $(GROUPS) lib/$(CORNER)/
+
+commit-reports: $(SAMPLE:%=build/reduced/%.spice)
+	mkdir -p reports
+	cp $(SAMPLE:%=build/reports/%.md) reports/
 
 baseline: $(EXTRACTED) | setup
 	for cell in $(SAMPLE); do \

@@ -9,8 +9,8 @@ proc fail {message} {
     exit 1
 }
 
-proc cdl_pins {cdl cell} {
-    set file [open $cdl]
+proc subckt_pins {netlist cell} {
+    set file [open $netlist]
     set text [read $file]
     close $file
     foreach line [split $text \n] {
@@ -19,7 +19,7 @@ proc cdl_pins {cdl cell} {
             return [lrange $words 2 end]
         }
     }
-    fail "no .SUBCKT $cell in $cdl"
+    fail "$netlist has no .subckt $cell"
 }
 
 proc layout_pins {} {
@@ -32,19 +32,6 @@ proc layout_pins {} {
     return $pins
 }
 
-proc written_pins {netlist cell} {
-    set file [open $netlist]
-    set text [read $file]
-    close $file
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
-            return [lrange $words 2 end]
-        }
-    }
-    fail "$netlist has no .subckt $cell"
-}
-
 proc extract_cell {} {
     set cell $::env(CELL)
     set mag $::env(MAG)
@@ -55,7 +42,7 @@ proc extract_cell {} {
 
     if {![file isfile $mag]} {fail "no layout $mag"}
     if {[file rootname [file tail $mag]] ne $cell} {fail "layout $mag is not named $cell"}
-    set pins [cdl_pins $::env(CDL) $cell]
+    set pins [subckt_pins $::env(CDL) $cell]
 
     # stale .res.ext files would be merged silently, so every run starts empty
     file delete -force $work
@@ -95,8 +82,8 @@ proc extract_cell {} {
     ext2spice -o $lvs
 
     foreach netlist [list $extracted $lvs] {
-        if {[written_pins $netlist $cell] ne $pins} {
-            fail "$netlist has ports [written_pins $netlist $cell] where the CDL has $pins"
+        if {[subckt_pins $netlist $cell] ne $pins} {
+            fail "$netlist has ports [subckt_pins $netlist $cell] where the CDL has $pins"
         }
     }
 }

@@ -13,9 +13,9 @@ def realise_rc(model, netlist, header=()):
     elements = []
     for number, (first, second, conductance) in enumerate(model.conductances):
         nodes = (names[first], model.datum if second is None else names[second])
-        elements.append(Element(f"R{number}", nodes, 1.0 / conductance))
+        elements.append(Element(f"R{number}", nodes, float(1.0 / conductance)))
     for number, (first, second, capacitance) in enumerate(model.capacitances):
         nodes = (names[first], model.datum if second is None else names[second])
-        elements.append(Element(f"C{number}", nodes, capacitance))
+        elements.append(Element(f"C{number}", nodes, float(capacitance)))
     return Netlist(netlist.name, list(netlist.ports), elements, list(netlist.devices),
                    title=f"* {netlist.name} reduced by fewer-nodes", source=netlist.source)

@@ -86,5 +86,5 @@ def reduce_netlist(path, f_max=CELL_F_MAX, datum=None, subckt=None, command="few
 def write(reduced, report, build="build"):
     build = Path(build)
     spice.write_subckt(build / "reduced" / f"{reduced.name}.spice", reduced,
-                       header=[f"written by {report['command']} from {report['source']}"])
+                       header=[f"written by fewer-nodes reduce from {report['source']}, f_max {report['f_max']:.3g} Hz"])
     reports.write(report, build / "reports")

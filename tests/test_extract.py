@@ -80,7 +80,7 @@ def test_reference_without_cell_fails(tmp_path):
     reference.write_text(".SUBCKT sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ENDS\n")
     result = run(tmp_path, INV, REFERENCE_CDL=str(reference))
     assert result.returncode != 0
-    assert f"no .SUBCKT {INV}" in result.stderr
+    assert f"has no .subckt {INV}" in result.stderr
 
 
 def test_missing_layout_fails(tmp_path):

@@ -30,6 +30,6 @@ Both commands create `.venv` first where it is missing. CI runs `.ci/run`, which
 | library | `make library` (`fewer-nodes library`) | build/lib/fewer_nodes__CORNER.lib from the committed groups in lib/CORNER |
 | kit baseline | `make baseline`, outside CI | build/baseline/lib, from the full extractions |
 
-`make commit-lib` copies the freshly characterised groups of the sample into lib/, where they are committed. The sign-off's `rebuilt` check holds the committed groups to the ones that CI characterises afresh.
+`make commit-lib` copies the freshly characterised groups of the sample into lib/, and `make commit-reports` copies the sample's reduction reports into reports/, where both are committed. The sign-off's `rebuilt` check holds the committed groups to the ones that CI characterises afresh. reports/kit-baseline.md gives the kit median of the sample, from the full extraction and from the reduced netlist.
 
 The design is described in doc/, with the project's table of the design review's findings in doc/design_review.rst.

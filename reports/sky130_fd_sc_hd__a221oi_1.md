@@ -1,0 +1,25 @@
+# Reduction of sky130_fd_sc_hd__a221oi_1
+
+Made by `fewer-nodes reduce build/extracted/sky130_fd_sc_hd__a221oi_1.spice` from build/extracted/sky130_fd_sc_hd__a221oi_1.spice, with f_max 1e+11 Hz and datum VNB.
+
+| count | full | reduced |
+|---|---|---|
+| R | 49 | 52 |
+| C | 87 | 74 |
+| L | 0 | 0 |
+| K | 0 | 0 |
+| elements | 136 | 126 |
+| nodes | 63 | 50 |
+| devices | 10 | 10 |
+
+| super nodes | count |
+|---|---|
+| port | 49 |
+| datum net | 0 |
+| named | 0 |
+| island rule | 0 |
+| fill rule | 0 |
+
+Passivity: passive, pure RC with non-negative elements; least eigenvalue of Re Y over 202 frequencies is -8.759e-18 at 0 Hz (round-off floor -5.482e-16).
+Largest relative error of the model against Y1: DC conductance 1.551e-14, grounded capacitance 2.113e-15.
+Port-admittance error up to f_max: at most 1.195e-03 (20 frequencies).
