@@ -55,12 +55,10 @@ def sweep_rc(model, ports, f_max, points=200):
     """Least eigenvalue of Re Y at the ports from f_max/1e6 to 10 f_max, at DC and at f_max."""
     conductance, capacitance = model.matrices()
     frequencies = np.unique(np.concatenate([[0.0, f_max], np.geomspace(f_max / 1e6, 10 * f_max, points)]))
-    least, where = np.inf, 0.0
-    for frequency in frequencies:
-        value = least_eigenvalue(port_admittance(conductance, capacitance, ports, 2 * np.pi * frequency).real)
-        if value < least:
-            least, where = value, frequency
-    return least, where, len(frequencies)
+    least, where = min((least_eigenvalue(port_admittance(conductance, capacitance, ports,
+                                                         2 * np.pi * frequency).real), frequency)
+                       for frequency in frequencies)
+    return least, float(where), len(frequencies)
 
 
 def test_rc(model, netlist, ports, f_max, points=200):

@@ -83,3 +83,13 @@ def test_missing_reduced_netlist_fails(ladder, tmp_path):
 def test_garbled_ngspice_output_fails():
     with pytest.raises(invariants.BenchError, match="no g1"):
         invariants.parse("g0 = 1.0e-3\nc0 = 1e-15\nc1 = 2e-15\ng1 = one\n", 2, "test")
+
+
+@pytest.mark.parametrize("extra, ratio", [("", 1.0), ("Cextra Q 0 1f\n", 7 / 6)])
+def test_element_ratio_at_and_just_past_the_limit(ladder, tmp_path, extra, ratio):
+    full, _ = ladder
+    copy = tmp_path / "copy.spice"
+    copy.write_text(full.read_text().replace(".ends", extra + ".ends"))
+    result = invariants.measure(full, copy, tmp_path / "run")
+    assert result["element_ratio"] == pytest.approx(ratio)
+    assert result["node_ratio"] == 1.0

@@ -155,3 +155,20 @@ def test_negative_extracted_capacitor_that_lumps_positive_is_accepted(tmp_path):
     grounded = {model.nodes[first]: value for first, second, value in model.capacitances if second is None}
     assert grounded["A"] == pytest.approx(1.4e-15)
     assert grounded["B"] == pytest.approx(0.4e-15)
+
+
+@pytest.mark.parametrize("worst_at", ["low", "high"])
+def test_sweep_reports_the_least_eigenvalue_and_its_frequency(monkeypatch, worst_at):
+    model = ladder_model()
+    calls = []
+
+    def fake(matrix):
+        calls.append(len(calls))
+        return -1.0 if (worst_at == "low" and len(calls) == 2) or (worst_at == "high" and len(calls) == 200) else 1.0
+
+    monkeypatch.setattr(passivity, "least_eigenvalue", fake)
+    least, where, count = passivity.sweep_rc(model, [0, 1], 1e9, points=200)
+    frequencies = np.unique(np.concatenate([[0.0, 1e9], np.geomspace(1e3, 1e10, 200)]))
+    assert least == -1.0
+    assert where == frequencies[1 if worst_at == "low" else 199]
+    assert count == len(frequencies)
