@@ -4,7 +4,6 @@ of the written reduced network and of the full extraction, both with the devices
 import argparse
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -14,6 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fewer_nodes import netlist as spice  # noqa: E402
+from fewer_nodes.liberty import ngspice  # noqa: E402
+from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
 from fewer_nodes.reduce import cell_datum, relative_error  # noqa: E402
 
 AC_FREQUENCY = 1e6
@@ -47,21 +48,12 @@ def passive_deck(netlist, ports, datum):
     for number in range(len(ports)):
         lines.append(f"let c{number} = imag(-i(v{number})) / (2 * pi * {AC_FREQUENCY:g})")
         lines.append(f"print c{number}")
-    lines += [".endc", ".end", ""]
+    lines += [f'echo "{ngspice.END_OF_POINTS}"', ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def run_deck(deck, folder, count):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment)
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode})")
-    return parse(result.stdout, count, folder)
+    return parse(ngspice.run(ngspice.Run(f"invariants deck in {folder}", folder, deck)), count, folder)
 
 
 def parse(text, count, where):
@@ -118,7 +110,7 @@ def main(argv=None):
         name = short_name(cell)
         try:
             result = measure(arguments.full.format(cell=cell), arguments.reduced.format(cell=cell), work / name)
-        except (BenchError, spice.NetlistError) as error:
+        except (BenchError, LibertyError, spice.NetlistError) as error:
             print(f"invariants: {cell}: {error}", file=sys.stderr)
             failed = True
             continue
