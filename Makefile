@@ -4,15 +4,21 @@ JOBS ?= 2
 KIT = sky130_fd_sc_hd
 CELLS = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 sdfrtp_4 inv_1 dfrtp_1)
 SAMPLE = $(addprefix $(KIT)__,a221oi_1 inv_1)
-CORNER = tt_025C_1v80
-# a221oi_1 and inv_1 miss the kit median at tt and are left out, as signoff/pending lists
-LIBRARY_CELLS =
+TYPICAL = tt_025C_1v80
+CORNERS = tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95
+
+# the cells that meet the kit median at each corner, as reports/kit-agreement.md gives them
+LIBRARY_tt_025C_1v80 = $(addprefix $(KIT)__,a221oi_1 inv_1)
+LIBRARY_ss_n40C_1v60 = $(addprefix $(KIT)__,a221oi_1 inv_1)
+LIBRARY_ff_n40C_1v95 =
 
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 REDUCED = $(CELLS:%=build/reduced/%.spice)
-GROUPS = $(SAMPLE:%=build/cells/$(CORNER)/%.lib)
+GROUPS = $(foreach corner,$(CORNERS),$(LIBRARY_$(corner):%=build/cells/$(corner)/%.lib))
+SAMPLE_GROUPS = $(foreach corner,$(CORNERS),$(SAMPLE:%=build/cells/$(corner)/%.lib))
+LIBRARIES = $(CORNERS:%=build/lib/fewer_nodes__%.lib)
 
-.PHONY: all setup test extract reduce characterise library commit-lib commit-reports baseline clean
+.PHONY: all setup test extract reduce characterise characterise-sample library commit-lib commit-reports baseline clean
 
 all: reduce library characterise
 
@@ -38,30 +44,39 @@ build/reduced/%.spice: build/extracted/%.spice | setup
 
 characterise: $(GROUPS)
 
-build/cells/$(CORNER)/%.lib: build/reduced/%.spice | setup
-	$(FEWER_NODES) characterise $* --netlist $< --corner $(CORNER) --out build/cells/$(CORNER) \
-	    --jobs $(JOBS) --work build/work/$(CORNER)/$*
+characterise-sample: $(SAMPLE_GROUPS)
 
-library: build/lib/fewer_nodes__$(CORNER).lib
+# the other corners take their load index from the typical corner's group
+define corner_rules
+build/cells/$(1)/%.lib: build/reduced/%.spice $(if $(filter $(TYPICAL),$(1)),,build/cells/$(TYPICAL)/%.lib) | setup
+	$$(FEWER_NODES) characterise $$* --netlist $$< --corner $(1) --out build/cells/$(1) \
+	    --jobs $$(JOBS) --work build/work/$(1)/$$* $(if $(filter $(TYPICAL),$(1)),,--max-cap-from build/cells/$(TYPICAL)/$$*.lib)
 
-build/lib/fewer_nodes__$(CORNER).lib: $(LIBRARY_CELLS:%=lib/$(CORNER)/%.lib) | setup
-	$(FEWER_NODES) library --corner $(CORNER) --out $@ $(LIBRARY_CELLS:%=lib/$(CORNER)/%.lib)
+build/lib/fewer_nodes__$(1).lib: $$(LIBRARY_$(1):%=lib/$(1)/%.lib) | setup
+	$$(FEWER_NODES) library --corner $(1) --out $$@ $$(LIBRARY_$(1):%=lib/$(1)/%.lib)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+library: $(LIBRARIES)
 
 commit-lib: $(GROUPS)
-	mkdir -p lib/$(CORNER)
-	cp $(GROUPS) lib/$(CORNER)/
+	$(foreach corner,$(CORNERS),mkdir -p lib/$(corner) && $(if $(LIBRARY_$(corner)),cp $(LIBRARY_$(corner):%=build/cells/$(corner)/%.lib) lib/$(corner)/,true);)
 
 commit-reports: $(SAMPLE:%=build/reduced/%.spice)
 	mkdir -p reports
 	cp $(SAMPLE:%=build/reports/%.md) reports/
 
+# the sample characterised from the full extraction at every corner, on the committed load index
 baseline: $(EXTRACTED) | setup
-	for cell in $(SAMPLE); do \
-	    $(FEWER_NODES) characterise $$cell --netlist build/extracted/$$cell.spice --corner $(CORNER) \
-	        --out build/baseline/cells/$(CORNER) --jobs $(JOBS) --work build/baseline/work/$$cell || exit 1; \
+	for corner in $(CORNERS); do \
+	    for cell in $(SAMPLE); do \
+	        $(FEWER_NODES) characterise $$cell --netlist build/extracted/$$cell.spice --corner $$corner \
+	            --out build/baseline/cells/$$corner --jobs $(JOBS) --work build/baseline/work/$$corner/$$cell \
+	            --max-cap-from lib/$(TYPICAL)/$$cell.lib || exit 1; \
+	    done; \
+	    $(FEWER_NODES) library --corner $$corner --out build/baseline/lib/fewer_nodes__$$corner.lib \
+	        $(SAMPLE:%=build/baseline/cells/$$corner/%.lib) || exit 1; \
 	done
-	$(FEWER_NODES) library --corner $(CORNER) --out build/baseline/lib/fewer_nodes__$(CORNER).lib \
-	    $(SAMPLE:%=build/baseline/cells/$(CORNER)/%.lib)
 
 clean:
 	rm -rf build

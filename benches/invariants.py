@@ -71,6 +71,21 @@ def parse(text, count, where):
         np.array([values["c"][number] for number in range(count)])
 
 
+def without_layout_parameters(netlist):
+    """Devices that lack nrd=0 nrs=0 or a positive sa and sb."""
+    missing = []
+    for device in netlist.devices:
+        params = device.params
+        try:
+            ok = (float(params["nrd"]) == 0 and float(params["nrs"]) == 0
+                  and float(params["sa"]) > 0 and float(params["sb"]) > 0)
+        except (KeyError, ValueError):
+            ok = False
+        if not ok:
+            missing.append(device.name)
+    return missing
+
+
 def measure(full_path, reduced_path, folder):
     full = spice.read_netlist(full_path)
     reduced = spice.read_netlist(reduced_path)
@@ -89,6 +104,9 @@ def measure(full_path, reduced_path, folder):
         "element_ratio": after["elements"] / before["elements"],
         "node_ratio": after["nodes"] / before["nodes"],
         "counts": (before, after),
+        "devices": len(full.devices) + len(reduced.devices),
+        "without_layout_parameters": [f"full {name}" for name in without_layout_parameters(full)]
+        + [f"reduced {name}" for name in without_layout_parameters(reduced)],
         "values": (full_g, full_c, reduced_g, reduced_c),
     }
 
@@ -106,6 +124,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     work = Path(arguments.work or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="invariants-"))
     failed = False
+    lacking = 0
     for cell in arguments.cells:
         name = short_name(cell)
         try:
@@ -121,7 +140,14 @@ def main(argv=None):
         print(f"grounded_capacitance_error_{name} = {result['grounded_capacitance_error']:.6e}")
         print(f"element_ratio_{name} = {result['element_ratio']:.6f}")
         print(f"node_ratio_{name} = {result['node_ratio']:.6f}")
-    return 1 if failed else 0
+        missing = result["without_layout_parameters"]
+        lacking += len(missing)
+        print(f"# {cell}: {result['devices']} device lines, {len(missing)} without nrd=0 nrs=0 sa sb"
+              + (f" ({', '.join(missing[:6])})" if missing else ""))
+    if failed:
+        return 1
+    print(f"devices_without_layout_parameters = {lacking}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the fewer-nodes plan reported twelve findings. This table keeps, for each, the failing case, its severity, the fix, and the test or run that covers it in this project. A finding whose part is not built yet says so. Tests are named by file and function under ``tests/``; sign-off rows are named by their ``[[spec]]`` name in ``signoff/cells.toml``.
+The design review of the fewer-nodes plan reported twelve findings in its first round and seventeen in its second (13 to 29), of which 13 to 18 also came in as the six cases of a second reading of the plan. This table keeps, for each, the failing case, its severity, the fix, and the test or run that covers it in this project. A finding whose part is not built yet says so. Tests are named by file and function under ``tests/``; sign-off rows are named by their ``[[spec]]`` name in ``signoff/cells.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The design review of the fewer-nodes plan reported twelve findings. This table k
      - The RC distance rule summed R_b C_b, which falls as a wire is cut finer, so a 1000-segment wire promoted no node.
      - high
      - A node is promoted until the slowest pole of every eliminated island lies above 10 x 2 pi f_max.
-     - ``test_supernodes.py::test_finer_cut_wire_gets_the_same_super_nodes`` (same super nodes at 100, 500 and 1000 segments). The admittance bound of 1 percent is not met: ``test_finer_cut_wire_meets_the_admittance_bound`` measures 4.7 to 9.4 percent at f_max and stands as ``miss:wire-admittance-error`` on ``signoff/pending``.
+     - ``test_supernodes.py::test_finer_cut_wire_gets_the_same_super_nodes`` (same super nodes at 100, 500 and 1000 segments). The island rule alone leaves that wire 4.7 to 9.4 percent off at f_max (``test_island_rule_alone_misses_the_admittance_bound_on_a_cut_wire``), and the promotion loop of finding 13 brings it under 1 percent (``test_finer_cut_wire_meets_the_admittance_bound``).
    * - 4
      - With every device terminal kept and pole arms on each branch, a221oi_1 grew from 140 to about 600 elements.
      - high
@@ -61,7 +61,7 @@ The design review of the fewer-nodes plan reported twelve findings. This table k
      - Judged against the kit's tables, the full RC extractions at tt had median errors of 10.9 to 17.8 percent.
      - high
      - The baseline is measured first from the full extraction, and cells that miss are left out and listed. The wider class bound was not taken, because the sign-off's reference limit can only be tightened.
-     - ``make baseline`` and the report in ``reports/kit-baseline.md``, at tt only so far. The ss and ff corners are not characterised yet.
+     - The sign-off's reference check at every corner the kit ships, and ``reports/kit-agreement.md``, which gives each cell's median at each corner from the full extraction and from the reduced netlist, and the ladder of netlists from the kit schematic to the reduced netlist that splits the miss by cause. Cells that miss at a corner stand on ``signoff/pending`` with their figure.
    * - 11
      - The Liberty could sit 2 ps from the reduced netlist and that 2 ps from the extraction, so a short delay could be far off with every gate passing.
      - high
@@ -72,3 +72,88 @@ The design review of the fewer-nodes plan reported twelve findings. This table k
      - medium
      - Pure RC models are passive by construction, the least eigenvalue of the sparse Re Y is found by shift-invert, and meshes are ordered by nested dissection.
      - Not built yet: the mesh cases come with the interconnect issue. The element-sign test is built, and the sweep is dense, which serves cells only.
+   * - 13
+     - An RC wire whose slowest island pole lies just above the limit loses every internal node and is 16 percent off at f_max.
+     - high
+     - The island and electrical-length rules give the starting set, and islands are promoted until the port-admittance error is under 1 percent, for RC and RLC networks alike.
+     - Built for RC networks: ``test_supernodes.py::test_finer_cut_wire_meets_the_admittance_bound`` (100, 500 and 1000 segments under 1 percent), ``test_only_the_failing_wire_is_promoted``, ``test_promotion_stops_at_its_pass_count``, ``test_cluster_error_of_one_node_against_a_hand_calculation`` and ``test_cluster_lumping_is_the_models_own``. The RLC side comes with the stripline issues (``part:super-nodes``).
+   * - 14
+     - The round-off floor for E came from the conductance norm, so a stripline E with a negative eigenvalue of 0.1 pF counted as non-negative.
+     - high
+     - E has its own floor, -n eps ||C||_2, with C the nodal capacitance matrix.
+     - Not built yet: the passivity test of fitted models comes with the stripline issues (``part:passivity-test``).
+   * - 15
+     - A removal bound taken from clock-to-Q push-out lies on the captured side, so STA passes a release that captures one cycle early.
+     - high
+     - Removal is the latest release for which Q stays within 10 percent of its reset rail.
+     - Not built yet: sequential cells are not characterised (``sdfrtp_4`` and ``dfrtp_1`` stand on ``signoff/pending``).
+   * - 16
+     - An arm dropped after the passivity test removed real conductance where enforcement left the least eigenvalue at zero, so the written netlist was active.
+     - high
+     - Arms are dropped before the test, and the sign-off rows come from the written netlist.
+     - Not built yet: Foster arms come with the stripline issues (``part:foster``).
+   * - 17
+     - A one-port with a dip between two sweep samples passed a sampled test and sampled enforcement.
+     - high
+     - Crossings come from the half-size test matrix where D is positive definite, otherwise every local minimum is refined, and constraints sit at each violating interval's minimum.
+     - Not built yet (``part:passivity-test``, ``part:passivity-enforcement``).
+   * - 18
+     - The Foster realisation of the coarse stripline has more elements than the original.
+     - medium
+     - The count limit holds for RC networks only, and RLC counts are reported.
+     - The invariants rows ``elements_*`` and ``nodes_*`` hold every cell's RC network to the extraction's counts. The stripline report is not built yet.
+   * - 19
+     - The models' default nrd and nrs added access resistance on top of Magic's extracted diffusion and contact resistance, so it was counted twice.
+     - high
+     - The extract stage writes nrd=0 nrs=0 on every device and keeps Magic's resistance.
+     - ``test_devices.py::test_inv_1_on_resistance_is_channel_plus_extracted_resistors`` (within 2 percent of the channel with nrd=nrs=0 plus the extracted series resistors) and ``test_on_resistance_fails_where_access_resistance_is_counted_twice`` (13 and 16 percent off without the fix), the fault ``access_resistance_twice`` and the row ``device_parameters``.
+   * - 20
+     - Had only the characterised netlist carried nrd=0, the sign-off's own simulation of the extraction would have counted access resistance twice.
+     - high
+     - The rewrite happens in the extract stage, before ``build/extracted``, and the reducer keeps devices unchanged.
+     - The row ``device_parameters``, which counts device lines without nrd=0 nrs=0, sa and sb in both the full and the reduced netlist of every cell, and ``test_reduce_cells.py``, which requires the reduced devices to equal the extracted ones.
+   * - 21
+     - Folding a small arm with a slow pole into d and e set a stripline's E to -123 nF.
+     - high
+     - Only arms with poles above ten times 2 pi f_max are folded; others are removed by solving the branch again.
+     - Not built yet (``part:foster``).
+   * - 22
+     - Measuring the promotion loop's error against the dense Y1 of the 100 x 100 mesh took 18 to 20 minutes a pass.
+     - high
+     - The error is computed island by island, and every failing island is promoted in one pass.
+     - The error is computed cluster by cluster (eliminated nodes joined by resistors or coupling capacitors, by which the internal block is block diagonal), and every failing cluster is promoted in one pass. The mesh cases and their time and memory come with the interconnect issue (``part:cases-meshes``).
+   * - 23
+     - a221oi_1, left out for its kit median, also dropped out of the reduction gate.
+     - medium
+     - The reduction rows gate every sampled cell, in the library or not.
+     - ``reduction_a221oi_1`` and ``reduction_inv_1`` in ``signoff/cells.toml`` are binding at every corner.
+   * - 24
+     - With the count rule as a fallback, a fine stripline written unreduced would let the enforcement fault pass unseen.
+     - medium
+     - No fallback for RLC networks; a case that cannot be realised stops with an error.
+     - Not built yet (``part:cases-striplines``, ``part:fault-enforcement-skipped``).
+   * - 25
+     - Without sa and sb on the instance, every device ran at the models' reference length of diffusion, so the hvt pfet was too weak and the nfet too strong.
+     - high
+     - The extract stage measures sa and sb of every device on the kit's layout and writes them.
+     - ``test_devices.py::test_a221oi_1_sa_sb_from_layout`` (all ten gates against the layout's coordinates, 0.26 to 1.1 um), the fault ``sa_sb_dropped`` and the row ``device_parameters``.
+   * - 26
+     - In 78 of the 202 gates of the eight cells the diffusion ends at different distances across the width, so neither a bounding box nor the nearest end gives sa and sb.
+     - medium
+     - sa and sb are the BSIM4 width-weighted values over strips cut at every diffusion vertex.
+     - ``test_devices.py::test_sdfrtp_4_gate_of_three_diffusion_ends`` (0.659 and 0.577 um) and ``test_irregular_diffusion_by_the_width_weighted_rule``.
+   * - 27
+     - inv_1's layout distances equal the CDL's uniform 0.265 um, so it cannot show that layout values are the right ones.
+     - medium
+     - The choice rests on the physics of the layout and is written down, and the kit agreement report records what ebufn_8 shows.
+     - The ebufn_8 rows of ``reports/kit-agreement.md`` and the reasons in the manual's section on extraction.
+   * - 28
+     - The plan gave the wrong reference distance and range, and sa=0.26u was scaled twice.
+     - low
+     - Text corrected, sa and sb checked against the diffusion's own extent and written in plain micrometres.
+     - ``test_devices.py::test_sa_sb_past_the_diffusion_fail`` and ``test_reader_takes_sa_with_a_unit_suffix_as_metres``.
+   * - 29
+     - ext2spice numbers devices in its own order and the .ext file gives net names only, so identical parallel fingers could not be told apart.
+     - low
+     - Devices are matched through the .res.ext file, which carries the gate corner and the written terminal names.
+     - ``test_devices.py::test_ebufn_8_identical_fingers_each_get_their_own_gate``, ``test_device_matching_no_line_fails`` and ``test_device_matching_two_lines_fails``.

@@ -16,7 +16,7 @@ Flow
    * - extract
      - ``extract/extract.sh CELL...``
      - kit layout (.mag), kit CDL
-     - ``build/extracted/CELL.spice``, ``build/extracted-c/CELL.spice``, ``build/lvs/CELL.out``
+     - ``build/extracted/CELL.spice`` with nrd, nrs, sa and sb on every device, ``build/extracted-c/CELL.spice``, ``build/lvs/CELL.out``
    * - reduce
      - ``fewer-nodes reduce NETLIST...``
      - an extracted netlist
@@ -30,7 +30,7 @@ Flow
      - cell groups
      - ``build/lib/fewer_nodes__CORNER.lib``
 
-The Makefile drives these stages. ``make`` extracts and reduces the eight planned cells, characterises the sample (a221oi_1 and inv_1 at tt_025C_1v80) into ``build/cells`` and merges the committed groups of ``lib/CORNER`` that pass into the library. ``make commit-lib`` copies the sample's fresh groups into ``lib/``.
+The Makefile drives these stages. ``make`` extracts and reduces the eight planned cells, characterises the library cells of the sample (a221oi_1 and inv_1) at each corner into ``build/cells`` and merges the committed groups of ``lib/CORNER`` into each corner's library. ``make commit-lib`` copies those fresh groups into ``lib/``.
 
 Extraction
 ----------
@@ -38,6 +38,30 @@ Extraction
 ``extract/extract.tcl`` runs Magic 8.3 with the kit's magicrc on the cell's .mag. It extracts with ``extresist`` and writes coupling capacitors of every size (``cthresh 0``), in the kit's port order, which the script takes from the CDL. Magic writes w, l, pd and ps in micrometres and ad and as in square micrometres, which is the kit's scale, so the netlist runs as it is with the combined models. The reader still rewrites a length with an SI suffix (the ``ngspice(si)`` extraction style) to that scale.
 
 ``extresist`` adds every coupling capacitor of a net to the net's own capacitance and spreads that sum over the net's resistor nodes as capacitance to the substrate, while ``ext2spice`` still writes the coupling capacitors whose nodes survive, so that coupling is counted twice (Magic issue 550). ``fewer_nodes.coupling`` removes the written coupling of each net from that net's substrate capacitance, in proportion to each node's share. After the correction the per-net capacitance of inv_1 equals Magic's capacitance-only extraction within 1e-3 (``tests/test_coupling.py``). Coupling to a net whose node ``extresist`` removed stays as substrate capacitance.
+
+Device parameters
+~~~~~~~~~~~~~~~~~
+
+The kit's device subcircuits take two sets of parameters from the instance that Magic does not write, so ``fewer_nodes.devices`` adds them to every device line before ``build/extracted/CELL.spice`` is written. The characteriser, the benches and the sign-off all simulate that file, and the reducer writes the devices back unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - written
+     - reason
+   * - nrd, nrs
+     - 0
+     - The models default to 0.14/w squares of source and drain resistance with a sheet resistance set from w, about 259 ohm on each side of a 1 um hvt pfet. Magic's extraction already holds the diffusion and diffusion-contact resistance between every terminal and its net, for that terminal's own contacts and diffusion shape, so the models must add none.
+   * - sa, sb
+     - measured on the layout, in micrometres
+     - The BSIM4 cards carry length-of-diffusion stress parameters referred to saref and sbref of 1.1 um or more, which act only where the instance gives sa and sb. Without them every device runs at the reference distance, and the layouts run from 0.25 to 7 um.
+
+sa and sb are the BSIM4 width-weighted values for irregular diffusion. The gate is cut into strips at every vertex of its diffusion across the width, each strip is measured along the channel from the gate edge to the end of its diffusion, across other gates of the same diffusion, and the strips are combined by 1/(SA + L/2) = sum of (w_i/W)/(sa_i + L/2), and likewise for SB. SA lies on the side of the smaller coordinate along the channel. In 78 of the 202 gates of the eight cells the diffusion ends at different distances across the width. They are written in plain micrometres, the unit of w and l under the kit's ``scale=1e-6``, because a ``u`` suffix would be scaled twice, and the reader takes a length with a suffix as metres.
+
+Each device is matched to its gate through Magic's ``.res.ext`` file, whose device lines carry the gate's lower-left corner and the same terminal names (``A.t3``) as the written netlist. The ``.ext`` file gives only net names, which cannot tell identical parallel fingers apart. The gate is read from the cell's ``.mag`` file. The stage stops with an error where a device matches no device line or more than one, where its corner lies in no gate, where the matched gate's width and length are not the device's w and l, where a gate is not a rectangle, or where sa or sb reaches past the diffusion that holds the gate.
+
+The kit's CDL gives every device sa = sb = 0.265 um. The layout's values are written because they are the physics of the layout. inv_1's layout distances equal the CDL's. ebufn_8's fingers are where the two differ, and the kit agreement report gives both.
 
 ``extract/lvs.tcl`` compares a netlist without parasitics with the kit's CDL in netgen, with the kit's setup file. netgen exits 0 on a mismatch, so ``extract.sh`` reads the report's final result and stops the flow unless the circuits match uniquely.
 
@@ -62,10 +86,12 @@ Super nodes
      - every node with a resistive path to the datum, because its capacitance cannot be moved with non-negative elements and exact port sums
    * - island rule
      - an island of eliminated nodes whose slowest pole, with its super nodes grounded, lies below 10 x 2 pi f_max has its node of largest Elmore time constant promoted, until every island passes
+   * - admittance error
+     - while the port-admittance error of the model exceeds 1 percent at any of the report's frequencies up to f_max, every cluster of eliminated nodes whose own term misses 1 percent (or the worst cluster, where none does on its own) has its node of largest Elmore time constant promoted, at most 20 passes
    * - fill rule
      - in minimum-degree order, a node whose elimination would add more written resistors and capacitors than it removes is kept
 
-f_max is 100 GHz for cell parasitics. The island rule depends on time constants and not on how finely a wire is cut.
+f_max is 100 GHz for cell parasitics. The island rule depends on time constants and not on how finely a wire is cut, and gives only the starting set. An island at its pole limit has omega R C near 1 at f_max, so a uniform wire there is about 16 percent off and the promotion loop is the normal path for interconnect. A cluster is a set of eliminated nodes joined by resistors or coupling capacitors, so the internal block is block diagonal by cluster and each cluster's term, the exact Schur complement against G_red plus the lumped capacitance, is measured on its own small matrices. A network that still misses after the last pass stops with its error, and nothing is written. The eight cells meet the bound at the starting set.
 
 Model and realisation
 ~~~~~~~~~~~~~~~~~~~~~
@@ -99,6 +125,28 @@ The characteriser runs the deck templates in ``fewer_nodes/liberty/decks`` in ng
 
 A measurement that fails stops the cell with an error that names the cell, arc, side state, corner and point. The loads of the ss and ff corners come from the typical corner's group (``--max-cap-from``).
 
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+   * - tt_025C_1v80
+     - tt
+     - 1.80 V
+     - 25 C
+   * - ss_n40C_1v60
+     - ss
+     - 1.60 V
+     - -40 C
+   * - ff_n40C_1v95
+     - ff
+     - 1.95 V
+     - -40 C
+
+Each corner has one library, ``fewer_nodes__CORNER``, merged from the committed groups in ``lib/CORNER`` of the cells that meet the kit median and all their arcs at that corner. The Makefile names them in ``LIBRARY_CORNER``. ``make characterise`` characterises those groups afresh, which is what CI runs, and ``make characterise-sample`` characterises the sample at every corner, including the corners where a cell is left out. ``make baseline`` characterises the sample from the full extraction at every corner on the committed load index.
+
 Sign-off and benches
 --------------------
 
@@ -122,4 +170,20 @@ Sign-off and benches
 
 The DC conductance of a port is the current into it at 1 V with every other port at 0 V. Its total grounded capacitance is the imaginary part of its current divided by omega with every port driven together at 1 MHz. ``benches/reduction.py --all`` runs every midpoint.
 
-The fault ``tests/faults/port_dropped.patch`` drops one device terminal from the ports, and so from the super-node set, and the invariants row ``dc_conductance_a221oi_1`` must fail on it.
+The invariants bench also counts the MOS device lines of the full and the reduced netlist of every cell that lack nrd=0 nrs=0 or a positive sa and sb, and the row ``device_parameters`` allows none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - what it plants
+     - what must fail
+   * - ``port_dropped``
+     - one device terminal dropped from the ports, and so from the super-node set
+     - the invariants row ``dc_conductance_a221oi_1``
+   * - ``sa_sb_dropped``
+     - the extract stage writes no sa or sb
+     - ``tests/test_devices.py::test_a221oi_1_sa_sb_from_layout``
+   * - ``access_resistance_twice``
+     - the extract stage writes no nrd=0 nrs=0
+     - ``tests/test_devices.py::test_inv_1_on_resistance_is_channel_plus_extracted_resistors``, which compares the on-resistance of each inv_1 device's path, from a DC run at 10 mV with the gate held on, with the channel alone at nrd=nrs=0 plus the extracted series resistors, within 2 percent

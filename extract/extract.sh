@@ -71,8 +71,14 @@ while read -r cell mag; do
     done
 
     # extresist counts written coupling capacitors twice
-    PYTHONPATH="$root${PYTHONPATH:+:$PYTHONPATH}" "${PYTHON:-python3}" -m fewer_nodes.coupling "$raw" "$extracted" \
+    coupled=$build/magic/$cell/$cell.coupled.spice
+    PYTHONPATH="$root${PYTHONPATH:+:$PYTHONPATH}" "${PYTHON:-python3}" -m fewer_nodes.coupling "$raw" "$coupled" \
         || reject "$cell: the coupling of $raw could not be counted once"
+
+    # the models' access resistance and length of diffusion, as the layout has them
+    PYTHONPATH="$root${PYTHONPATH:+:$PYTHONPATH}" "${PYTHON:-python3}" -m fewer_nodes.devices \
+        "$coupled" "$mag" "$build/magic/$cell/$cell.res.ext" "$extracted" \
+        || reject "$cell: the device parameters of $coupled could not be taken from $mag"
     end=$(date +%s.%N)
     devices=$(grep -c '^X' "$extracted" || true)
     resistors=$(grep -c '^R' "$extracted" || true)

@@ -10,7 +10,7 @@ SUFFIXES = {
 }
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|mil|[tgkmunpfa])?([a-z]*)$", re.IGNORECASE)
 NODE = re.compile(r"^[A-Za-z0-9_#.\[\]<>/:$!|~-]+$")
-LENGTHS = {"w": 1e6, "l": 1e6, "pd": 1e6, "ps": 1e6}
+LENGTHS = {"w": 1e6, "l": 1e6, "pd": 1e6, "ps": 1e6, "sa": 1e6, "sb": 1e6, "sd": 1e6}
 AREAS = {"ad": 1e12, "as": 1e12}
 NETWORK_KINDS = "RCLK"
 DEVICE_KINDS = "XM"

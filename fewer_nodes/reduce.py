@@ -39,9 +39,28 @@ def reduce_netlist(path, f_max=CELL_F_MAX, datum=None, subckt=None, command="few
         original = spice.read_netlist(path, subckt)
         datum = datum or cell_datum(original)
         network = nets.assemble(original, datum)
-        chosen = supernodes.choose(network, f_max)
-        model = reduce_rc(network, chosen.nodes)
     except (spice.NetlistError, nets.NetworkError) as error:
+        raise ReductionError(str(error)) from None
+
+    full = SuperNodeAdmittance(network, network.ports)
+    frequencies = np.geomspace(f_max / 1e3, f_max, SWEEP_POINTS)
+    exact = [full.matrix(2j * np.pi * frequency) for frequency in frequencies]
+
+    def errors_of(model):
+        conductance, capacitance = model.matrices()
+        position = {node: place for place, node in enumerate(model.nodes)}
+        ports = [position[port] for port in network.ports]
+        return reports.admittance_error(
+            lambda index: exact[index],
+            lambda index: passivity.port_admittance(conductance, capacitance, ports,
+                                                    2 * np.pi * frequencies[index]),
+            range(len(frequencies)))
+
+    try:
+        chosen = supernodes.refine(network, f_max, lambda choice: max(errors_of(reduce_rc(network, choice.nodes))),
+                                   frequencies)
+        model = reduce_rc(network, chosen.nodes)
+    except nets.NetworkError as error:
         raise ReductionError(str(error)) from None
 
     reduced = foster.realise_rc(model, original)
@@ -52,12 +71,7 @@ def reduce_netlist(path, f_max=CELL_F_MAX, datum=None, subckt=None, command="few
         raise ReductionError(f"{original.name}: the reduced model is not passive: {verdict.reason}")
 
     conductance, capacitance = model.matrices()
-    full = SuperNodeAdmittance(network, network.ports)
-    frequencies = np.geomspace(f_max / 1e3, f_max, SWEEP_POINTS)
-    errors = reports.admittance_error(
-        lambda frequency: full.matrix(2j * np.pi * frequency),
-        lambda frequency: passivity.port_admittance(conductance, capacitance, ports, 2 * np.pi * frequency),
-        frequencies)
+    errors = errors_of(model)
     report = {
         "name": original.name,
         "source": str(path),
@@ -66,7 +80,8 @@ def reduce_netlist(path, f_max=CELL_F_MAX, datum=None, subckt=None, command="few
         "datum": network.datum,
         "counts": {"full": original.counts(), "reduced": reduced.counts()},
         "super_nodes": {reason: chosen.count(reason)
-                        for reason in ("port", "datum net", "named", "island rule", "fill rule")},
+                        for reason in ("port", "datum net", "named", "island rule", "admittance error", "fill rule")},
+        "promotion_passes": chosen.promotion_passes,
         "islands": {"eliminated": len(chosen.islands),
                     "slowest_pole_rad_s": min((pole for _, pole in chosen.islands), default=None),
                     "limit_rad_s": chosen.omega_limit},

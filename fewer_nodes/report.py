@@ -35,7 +35,7 @@ def markdown(report):
                  f"grounded capacitance {moments['grounded_capacitance']:.3e}.")
     sweep = report["admittance_error"]
     lines.append(f"Port-admittance error up to f_max: at most {max(sweep['error']):.3e} "
-                 f"({len(sweep['error'])} frequencies).")
+                 f"({len(sweep['error'])} frequencies), after {report['promotion_passes']} promotion passes.")
     return "\n".join(lines) + "\n"
 
 

@@ -19,6 +19,12 @@ from .network import NetworkError
 
 DENSE_ISLAND = 400
 POLE_MARGIN = 10.0
+ERROR_LIMIT = 0.01
+PROMOTION_PASSES = 20
+
+
+class MissError(NetworkError):
+    """A network whose model still misses the admittance limit after the last promotion pass."""
 
 
 @dataclass
@@ -27,6 +33,8 @@ class SuperNodes:
     reasons: dict
     islands: list = field(default_factory=list)
     omega_limit: float = 0.0
+    promotion_passes: int = 0
+    error: float | None = None
 
     def count(self, reason):
         return sum(1 for value in self.reasons.values() if value == reason)
@@ -151,7 +159,7 @@ def fill_rule(network, conductance, candidates):
     return kept
 
 
-def choose(network, f_max, keep=()):
+def choose(network, f_max, keep=(), promoted=()):
     """Super nodes of a network without inductance, by the island rule and the fill rule."""
     if network.has_inductance:
         raise NetworkError(f"{network.name}: the electrical-length rule for inductive networks is not built")
@@ -161,6 +169,8 @@ def choose(network, f_max, keep=()):
         reasons[index[port]] = "port"
     for node in keep:
         reasons.setdefault(index[node], "named")
+    for node in promoted:
+        reasons.setdefault(index[node], "admittance error")
 
     # nodes with a resistive path to the datum stay, because their capacitance
     # cannot be moved with non-negative elements and exact port sums
@@ -182,3 +192,119 @@ def choose(network, f_max, keep=()):
     nodes = [network.nodes[number] for number in sorted(reasons)]
     return SuperNodes(nodes, {network.nodes[number]: reason for number, reason in reasons.items()},
                       passed, omega_limit)
+
+
+
+def clusters(network, conductance, internal):
+    """Eliminated nodes joined by resistors or coupling capacitors; the internal block is block diagonal by them."""
+    if not internal:
+        return []
+    members = np.asarray(internal)
+    block = (abs(conductance[members][:, members]) + abs(network.C.tocsc()[members][:, members])).tocsr()
+    count, labels = connected_components(block, directed=False)
+    return [[int(members[position]) for position in np.flatnonzero(labels == label)] for label in range(count)]
+
+
+def cluster_matrices(network, conductance, cluster):
+    """Nodal G and C of the elements that touch a cluster, over its nodes followed by its super nodes."""
+    capacitance = network.C.tocsc()
+    inside = set(cluster)
+    boundary = set()
+    for node in cluster:
+        for matrix in (conductance, capacitance):
+            boundary.update(row for row in matrix[:, node].indices.tolist() if row not in inside)
+    local = list(cluster) + sorted(boundary)
+    position = {node: place for place, node in enumerate(local)}
+    g_local = np.zeros((len(local), len(local)))
+    c_local = np.zeros((len(local), len(local)))
+    resistances = network.R.diagonal()
+    for number, (first, second, _) in enumerate(network.branches):
+        if first in inside or second in inside:
+            stamp(g_local, position.get(first), position.get(second), 1.0 / resistances[number])
+    for first, second, value in network.capacitors:
+        if first in inside or second in inside:
+            stamp(c_local, position.get(first), position.get(second), value)
+    return g_local, c_local, len(cluster), [local[place] for place in range(len(cluster), len(local))]
+
+
+def stamp(matrix, first, second, value):
+    for node in (first, second):
+        if node is not None:
+            matrix[node, node] += value
+    if first is not None and second is not None:
+        matrix[first, second] -= value
+        matrix[second, first] -= value
+
+
+def lumped(c_local, size, weights):
+    """The model's capacitance over the super nodes: each capacitor moved by the DC weights of its two ends.
+
+    A share that lands on one super node at both ends is dropped, which keeps every element
+    non-negative; this is the nodal form of the model's own lumping.
+    """
+    rows = np.vstack([weights, np.eye(c_local.shape[0] - size)])
+    grounded = c_local.sum(axis=1)
+    coupling = np.diag(np.diag(c_local)) - c_local
+    # sum over capacitors of diag(r_i) s_j + diag(r_j) s_i - r_i r_j' - r_j r_i', with s the weight sums
+    return np.diag(rows.T @ (grounded + coupling @ rows.sum(axis=1))) - rows.T @ coupling @ rows
+
+
+def cluster_error(g_local, c_local, size, omegas):
+    """Worst relative error of one cluster's model term, G_red + s Y_C, against its exact Schur complement."""
+    weights = -np.linalg.solve(g_local[:size, :size], g_local[:size, size:])
+    g_red = g_local[size:, size:] + g_local[size:, :size] @ weights
+    c_model = lumped(c_local, size, weights)
+    worst = 0.0
+    for omega in omegas:
+        matrix = g_local + 1j * omega * c_local
+        exact = matrix[size:, size:] - matrix[size:, :size] @ np.linalg.solve(matrix[:size, :size],
+                                                                             matrix[:size, size:])
+        scale = np.linalg.norm(exact, 2)
+        if scale:
+            worst = max(worst, float(np.linalg.norm(g_red + 1j * omega * c_model - exact, 2) / scale))
+    return worst
+
+
+def elmore_node(g_local, c_local, size):
+    """The cluster's node of largest Elmore time constant, with its super nodes grounded."""
+    delays = np.linalg.solve(g_local[:size, :size], np.abs(c_local[:size]).sum(axis=1))
+    return int(np.argmax(delays))
+
+
+def to_promote(scored, limit):
+    """Nodes of every cluster whose error is over limit, or of the worst cluster where none is."""
+    failing = [node for error, node in scored if error > limit]
+    return failing or [max(scored, key=lambda item: item[0])[1]]
+
+
+def refine(network, f_max, port_error, frequencies, limit=ERROR_LIMIT, passes=PROMOTION_PASSES, keep=()):
+    """The starting super nodes, then promotion until the port-admittance error is under limit.
+
+    port_error maps a SuperNodes choice to its worst error over frequencies. Each pass promotes
+    the node of largest Elmore time constant in every cluster whose own term misses limit, or in
+    the worst cluster where none does on its own.
+    """
+    promoted = []
+    conductance = network.conductance()
+    omegas = 2 * np.pi * np.asarray(frequencies)
+    for number in range(passes + 1):
+        chosen = choose(network, f_max, keep=keep, promoted=promoted)
+        chosen.promotion_passes = number
+        chosen.error = port_error(chosen)
+        if chosen.error <= limit:
+            return chosen
+        if number == passes:
+            break
+        index = network.index
+        picked = {index[node] for node in chosen.nodes}
+        internal = [node for node in range(len(network.nodes)) if node not in picked]
+        scored = []
+        for cluster in clusters(network, conductance, internal):
+            g_local, c_local, size, _ = cluster_matrices(network, conductance, cluster)
+            error = cluster_error(g_local, c_local, size, omegas)
+            scored.append((error, cluster[elmore_node(g_local, c_local, size)]))
+        if not scored:
+            break
+        promoted += [network.nodes[node] for node in to_promote(scored, limit)]
+    raise MissError(f"{network.name}: port-admittance error {chosen.error:.3%} is over {limit:.0%} after "
+                    f"{passes} promotion passes")

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from fewer_nodes import netlist as spice
 from fewer_nodes import reduce as reduction
 from fewer_nodes.reduce import reduce_netlist
 
@@ -93,3 +94,28 @@ def test_element_ratio_at_and_just_past_the_limit(ladder, tmp_path, extra, ratio
     result = invariants.measure(full, copy, tmp_path / "run")
     assert result["element_ratio"] == pytest.approx(ratio)
     assert result["node_ratio"] == 1.0
+
+
+DEVICE = "X0 a g b b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"
+
+
+@pytest.mark.parametrize("params, lacking", [
+    ("nrd=0 nrs=0 sa=0.26 sb=0.5", []),
+    ("nrs=0 sa=0.26 sb=0.5", ["X0"]),
+    ("nrd=0.1 nrs=0 sa=0.26 sb=0.5", ["X0"]),
+    ("nrd=0 nrs=0 sa=0.26", ["X0"]),
+    ("nrd=0 nrs=0 sa=0 sb=0.5", ["X0"]),
+])
+def test_device_lines_without_layout_parameters(tmp_path, params, lacking):
+    path = tmp_path / "d.spice"
+    path.write_text(f"* d\n.subckt d a b g\n{DEVICE} {params}\nR0 a b 10\n.ends\n")
+    assert invariants.without_layout_parameters(spice.read_netlist(path)) == lacking
+
+
+def test_bench_counts_device_lines_of_both_netlists(tmp_path, capsys):
+    full = tmp_path / "full.spice"
+    full.write_text(f"* d\n.subckt d a b g\n{DEVICE} nrd=0 nrs=0 sa=0.26 sb=0.5\nR0 a b 10\nC0 a 0 1f\n.ends\n")
+    reduced = tmp_path / "reduced.spice"
+    reduced.write_text(f"* d\n.subckt d a b g\n{DEVICE}\nR0 a b 10\nC0 a 0 1f\n.ends\n")
+    assert invariants.main(["d", "--full", str(full), "--reduced", str(reduced), "--work", str(tmp_path / "run")]) == 0
+    assert "devices_without_layout_parameters = 1" in capsys.readouterr().out

@@ -3,10 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from fewer_nodes.kit import KitError, kit, parse_corner
+from fewer_nodes.kit import Kit, KitError, kit, parse_corner
 from fewer_nodes.liberty.decks import make_setup
 from fewer_nodes.liberty.errors import LibertyError
-from fewer_nodes.liberty.header import kit_header, read_header
+from fewer_nodes.liberty.header import header_text, kit_header, read_header
 
 CASE = Path(__file__).parent / "cases" / "liberty_header.lib"
 INVERTER = Path(__file__).parent / "cases" / "liberty_inv_1.spice"
@@ -90,3 +90,29 @@ def test_corner_the_kit_lacks_fails():
         make_setup("inv_1", INVERTER, "tt_025C_1v20")
     with pytest.raises(KitError, match="not of the form"):
         make_setup("inv_1", INVERTER, "typical")
+
+
+@pytest.mark.parametrize("corner, voltage, temperature", [("ss_n40C_1v60", 1.6, -40.0), ("ff_n40C_1v95", 1.95, -40.0)])
+def test_kit_header_of_slow_and_fast_corners(corner, voltage, temperature):
+    header = kit_header(kit("sky130A"), parse_corner(corner))
+    assert header.operating_conditions.name == corner
+    assert (header.nom_voltage, header.nom_temperature) == (voltage, temperature)
+    assert header.slew_derate > 0
+
+
+def test_corner_name_not_on_the_machine_fails():
+    with pytest.raises(KitError, match="nokit"):
+        make_setup("inv_1", INVERTER, "nokit")
+
+
+def test_corner_whose_shipped_header_lacks_a_threshold_fails(tmp_path):
+    shipped = kit("sky130A")
+    copy = Kit(shipped.name, shipped.library, tmp_path)
+    corner = parse_corner("ss_n40C_1v60")
+    header = header_text(shipped.liberty(corner.name))
+    assert "output_threshold_pct_fall" in header
+    folder = copy.ref / "lib"
+    folder.mkdir(parents=True)
+    (folder / f"{copy.library}__{corner.name}.lib").write_text(without("output_threshold_pct_fall", header))
+    with pytest.raises(LibertyError, match="output_threshold_pct_fall"):
+        kit_header(copy, corner)

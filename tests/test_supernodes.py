@@ -1,6 +1,5 @@
 import numpy as np
 import pytest
-from conftest import listed_miss
 
 from fewer_nodes import netlist as spice, network as nets, passivity, supernodes
 from fewer_nodes.admittance import SuperNodeAdmittance
@@ -50,12 +49,84 @@ def test_finer_cut_wire_gets_the_same_super_nodes(tmp_path, f_max):
         assert np.allclose(positions[100], positions[1000], atol=0.011)
 
 
-@listed_miss("wire-admittance-error")
+def refined(network, f_max, **options):
+    frequencies = np.geomspace(f_max / 1e3, f_max, 12)
+    return supernodes.refine(network, f_max, lambda chosen: port_error(network, chosen.nodes, f_max), frequencies,
+                             **options)
+
+
+@pytest.mark.parametrize("segments", [100, 500, 1000])
+def test_island_rule_alone_misses_the_admittance_bound_on_a_cut_wire(tmp_path, segments):
+    network = wire(tmp_path, segments)
+    assert port_error(network, supernodes.choose(network, 10e9).nodes, 10e9) > 0.04
+
+
 @pytest.mark.parametrize("segments", [100, 500, 1000])
 def test_finer_cut_wire_meets_the_admittance_bound(tmp_path, segments):
     network = wire(tmp_path, segments)
-    chosen = supernodes.choose(network, 10e9)
-    assert port_error(network, chosen.nodes, 10e9) < 0.01
+    chosen = refined(network, 10e9)
+    assert chosen.error == pytest.approx(port_error(network, chosen.nodes, 10e9))
+    assert chosen.error < 0.01
+    assert chosen.promotion_passes >= 1
+    assert chosen.count("admittance error") >= 1
+
+
+def test_promotion_stops_at_its_pass_count(tmp_path):
+    network = wire(tmp_path, 100)
+    with pytest.raises(supernodes.MissError, match=r"over 1% after 0 promotion passes"):
+        refined(network, 10e9, passes=0)
+
+
+def test_only_the_failing_wire_is_promoted(tmp_path):
+    lines = []
+    for name, resistance, capacitance in (("long", 900.0, 200e-15), ("short", 900.0, 0.2e-15)):
+        for number in range(50):
+            lines.append(f"R{name}{number} {name}{number} {name}{number + 1} {resistance / 50!r}")
+            lines.append(f"C{name}{number} {name}{number + 1} 0 {capacitance / 50!r}")
+    network = write(tmp_path, "two", lines, ["long0", "long50", "short0", "short50"])
+    chosen = refined(network, 10e9)
+    promoted = [node for node, reason in chosen.reasons.items() if reason == "admittance error"]
+    assert promoted and all(node.startswith("long") for node in promoted)
+    assert not any(node.startswith("short") for node in chosen.nodes if node not in network.ports)
+
+
+@pytest.mark.parametrize("scored, picked", [
+    ([(0.005, "a"), (0.008, "b")], ["b"]),
+    ([(0.008, "a"), (0.005, "b")], ["a"]),
+    ([(0.02, "a"), (0.001, "b"), (0.03, "c")], ["a", "c"]),
+    ([(0.0101, "a"), (0.0099, "b")], ["a"]),
+])
+def test_clusters_to_promote(scored, picked):
+    assert supernodes.to_promote(scored, 0.01) == picked
+
+
+def test_cluster_error_of_one_node_against_a_hand_calculation(tmp_path):
+    # A - 1 kohm - n - 1 kohm - B with C from n to ground: exact g - g^2 / (2 g + j w C) on every entry,
+    # against G_red and C/2 at each end
+    capacitance, omega = 100e-15, 2 * np.pi * 1e9
+    network = single_node(tmp_path, capacitance)
+    conductance = network.conductance()
+    g_local, c_local, size, boundary = supernodes.cluster_matrices(network, conductance, [network.index["n"]])
+    assert size == 1 and [network.nodes[node] for node in boundary] == ["A", "B"]
+    g = 1e-3
+    exact = g * np.eye(2) - g**2 / (2 * g + 1j * omega * capacitance) * np.ones((2, 2))
+    model = g / 2 * np.array([[1, -1], [-1, 1]]) + 1j * omega * capacitance / 2 * np.eye(2)
+    hand = np.linalg.norm(model - exact, 2) / np.linalg.norm(exact, 2)
+    assert supernodes.cluster_error(g_local, c_local, size, [omega]) == pytest.approx(hand, rel=1e-9)
+    assert 0.01 < hand < 0.5
+
+
+def test_cluster_lumping_is_the_models_own(tmp_path):
+    lines = ["R1 A a 100", "R2 a b 300", "R3 b B 200", "R4 b C 500", "C1 a 0 2f", "C2 b 0 3f", "C3 a b 1f",
+             "C4 a C 0.5f", "C5 b A 0.7f"]
+    network = write(tmp_path, "lumped", lines, ["A", "B", "C"])
+    conductance = network.conductance()
+    cluster = [network.index["a"], network.index["b"]]
+    g_local, c_local, size, boundary = supernodes.cluster_matrices(network, conductance, cluster)
+    weights = -np.linalg.solve(g_local[:size, :size], g_local[:size, size:])
+    ours = supernodes.lumped(c_local, size, weights)
+    model = reduce_rc(network, [network.nodes[node] for node in boundary])
+    assert ours == pytest.approx(model.matrices()[1], rel=1e-12, abs=1e-30)
 
 
 def single_node(tmp_path, capacitance):

@@ -19,48 +19,48 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
     }
     pin ("A1") {
         direction : "input";
-        capacitance : 0.0021689;
-        rise_capacitance : 0.0022430;
-        fall_capacitance : 0.0020948;
+        capacitance : 0.0021916;
+        rise_capacitance : 0.0022662;
+        fall_capacitance : 0.0021169;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
     pin ("A2") {
         direction : "input";
-        capacitance : 0.0021816;
-        rise_capacitance : 0.0022953;
-        fall_capacitance : 0.0020680;
+        capacitance : 0.0021999;
+        rise_capacitance : 0.0023084;
+        fall_capacitance : 0.0020915;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
     pin ("B1") {
         direction : "input";
-        capacitance : 0.0022167;
-        rise_capacitance : 0.0023509;
-        fall_capacitance : 0.0020824;
+        capacitance : 0.0022479;
+        rise_capacitance : 0.0023819;
+        fall_capacitance : 0.0021139;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
     pin ("B2") {
         direction : "input";
-        capacitance : 0.0022035;
-        rise_capacitance : 0.0023621;
-        fall_capacitance : 0.0020449;
+        capacitance : 0.0022170;
+        rise_capacitance : 0.0023732;
+        fall_capacitance : 0.0020609;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
     pin ("C1") {
         direction : "input";
-        capacitance : 0.0022418;
-        rise_capacitance : 0.0024705;
-        fall_capacitance : 0.0020131;
+        capacitance : 0.0022658;
+        rise_capacitance : 0.0024856;
+        fall_capacitance : 0.0020461;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
     pin ("Y") {
         direction : "output";
         function : "(!A1&!B1&!C1) | (!A1&!B2&!C1) | (!A2&!B1&!C1) | (!A2&!B2&!C1)";
-        max_capacitance : 0.0353751;
+        max_capacitance : 0.0411752;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
         timing () {
@@ -69,47 +69,47 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
             timing_type : "combinational";
             cell_rise ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.247988, 0.262164, 0.290804, 0.348311, 0.463978, 0.697877, 1.184427", \
-                        "0.251432, 0.265740, 0.294663, 0.352662, 0.468851, 0.702338, 1.189561", \
-                        "0.261523, 0.275856, 0.304929, 0.363326, 0.480371, 0.715373, 1.201213", \
-                        "0.287378, 0.301605, 0.330498, 0.388772, 0.506108, 0.742319, 1.230808", \
-                        "0.344306, 0.358437, 0.387021, 0.444775, 0.561467, 0.797391, 1.286501", \
-                        "0.457754, 0.473164, 0.503784, 0.563574, 0.679884, 0.914804, 1.401164", \
-                        "0.653800, 0.673170, 0.711060, 0.783600, 0.919600, 1.172130, 1.654060");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.217636, 0.230599, 0.257446, 0.312672, 0.426555, 0.662625, 1.161767", \
+                        "0.221262, 0.234340, 0.261439, 0.317135, 0.431518, 0.667241, 1.167251", \
+                        "0.231505, 0.244594, 0.271811, 0.327841, 0.442946, 0.680143, 1.178923", \
+                        "0.256405, 0.269414, 0.296451, 0.352346, 0.467723, 0.705959, 1.207688", \
+                        "0.309788, 0.322709, 0.349489, 0.404921, 0.519717, 0.757731, 1.259641", \
+                        "0.410427, 0.425078, 0.454794, 0.514144, 0.630194, 0.867374, 1.366924", \
+                        "0.573230, 0.592470, 0.630760, 0.704910, 0.844900, 1.106170, 1.604260");
             }
             rise_transition ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.190777, 0.209396, 0.247267, 0.324105, 0.479989, 0.796278, 1.480300", \
-                        "0.190794, 0.209406, 0.247274, 0.324106, 0.479984, 0.796267, 1.480261", \
-                        "0.190827, 0.209419, 0.247284, 0.324118, 0.479980, 0.796285, 1.480228", \
-                        "0.190867, 0.209455, 0.247307, 0.324122, 0.479989, 0.796280, 1.480190", \
-                        "0.191448, 0.209937, 0.247583, 0.324219, 0.479973, 0.796289, 1.480328", \
-                        "0.212829, 0.229786, 0.264677, 0.336896, 0.486390, 0.796640, 1.480330", \
-                        "0.278020, 0.296370, 0.333090, 0.406050, 0.550160, 0.838240, 1.493170");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.167206, 0.184232, 0.219766, 0.293741, 0.447664, 0.768074, 1.474060", \
+                        "0.167225, 0.184243, 0.219772, 0.293743, 0.447666, 0.768049, 1.474075", \
+                        "0.167254, 0.184257, 0.219785, 0.293742, 0.447666, 0.768060, 1.474032", \
+                        "0.167287, 0.184296, 0.219805, 0.293745, 0.447663, 0.768031, 1.474041", \
+                        "0.168670, 0.185396, 0.220443, 0.293952, 0.447680, 0.768015, 1.474038", \
+                        "0.195744, 0.211818, 0.243907, 0.311814, 0.457515, 0.769520, 1.474070", \
+                        "0.267070, 0.284180, 0.319170, 0.389970, 0.532250, 0.820710, 1.490700");
             }
             cell_fall ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.045141, 0.049254, 0.057296, 0.072727, 0.101945, 0.158385, 0.267652", \
-                        "0.049825, 0.053896, 0.061894, 0.077306, 0.106533, 0.162465, 0.271740", \
-                        "0.061246, 0.065119, 0.072852, 0.088019, 0.117199, 0.172974, 0.281392", \
-                        "0.088660, 0.092573, 0.100004, 0.113857, 0.141999, 0.197504, 0.305856", \
-                        "0.129488, 0.135115, 0.145818, 0.165322, 0.198989, 0.255036, 0.362756", \
-                        "0.177553, 0.185856, 0.201709, 0.230754, 0.281150, 0.363818, 0.493354", \
-                        "0.214310, 0.226690, 0.250480, 0.294310, 0.370990, 0.497370, 0.694770");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.045338, 0.049487, 0.057779, 0.074007, 0.105463, 0.167772, 0.292027", \
+                        "0.050086, 0.054197, 0.062451, 0.078698, 0.110168, 0.171895, 0.296229", \
+                        "0.061617, 0.065546, 0.073560, 0.089590, 0.121080, 0.182794, 0.306114", \
+                        "0.089562, 0.093479, 0.101090, 0.115767, 0.146358, 0.207940, 0.331302", \
+                        "0.132673, 0.138293, 0.149244, 0.169603, 0.205369, 0.266673, 0.389770", \
+                        "0.187489, 0.195760, 0.211942, 0.242203, 0.295586, 0.384357, 0.525524", \
+                        "0.242880, 0.255170, 0.279350, 0.324840, 0.405810, 0.541220, 0.755150");
             }
             fall_transition ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.057820, 0.062511, 0.071824, 0.090122, 0.125927, 0.196349, 0.338649", \
-                        "0.056992, 0.061757, 0.071174, 0.089622, 0.125476, 0.196435, 0.338921", \
-                        "0.055659, 0.060187, 0.069388, 0.088135, 0.124695, 0.195888, 0.339063", \
-                        "0.063997, 0.067603, 0.075127, 0.090912, 0.124328, 0.194529, 0.338760", \
-                        "0.092432, 0.096711, 0.104904, 0.120123, 0.147607, 0.206311, 0.340207", \
-                        "0.143856, 0.149904, 0.161335, 0.182032, 0.218207, 0.280057, 0.390234", \
-                        "0.233500, 0.242850, 0.260390, 0.291800, 0.344980, 0.431400, 0.570100");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.055321, 0.059976, 0.069444, 0.088471, 0.126642, 0.204084, 0.364873", \
+                        "0.054518, 0.059247, 0.068845, 0.088014, 0.126252, 0.204165, 0.365166", \
+                        "0.053065, 0.057609, 0.067055, 0.086690, 0.125665, 0.203792, 0.365309", \
+                        "0.061001, 0.064607, 0.072333, 0.088996, 0.125013, 0.202814, 0.365166", \
+                        "0.089372, 0.093616, 0.101908, 0.117562, 0.146609, 0.212102, 0.365463", \
+                        "0.140370, 0.146447, 0.158166, 0.179778, 0.217845, 0.283719, 0.407807", \
+                        "0.228840, 0.238230, 0.256260, 0.289060, 0.345370, 0.437800, 0.587250");
             }
         }
         timing () {
@@ -118,47 +118,47 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
             timing_type : "combinational";
             cell_rise ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.271371, 0.284898, 0.312332, 0.367605, 0.478483, 0.704261, 1.178867", \
-                        "0.275744, 0.289347, 0.316942, 0.372527, 0.484419, 0.708683, 1.183501", \
-                        "0.287475, 0.301152, 0.328870, 0.384748, 0.497133, 0.723525, 1.195693", \
-                        "0.314671, 0.328337, 0.356044, 0.411968, 0.524673, 0.751999, 1.227468", \
-                        "0.372106, 0.385718, 0.413312, 0.469036, 0.581525, 0.808841, 1.284671", \
-                        "0.488214, 0.502724, 0.531684, 0.588154, 0.700404, 0.927304, 1.400794", \
-                        "0.693020, 0.710780, 0.745840, 0.813770, 0.942810, 1.184930, 1.653850");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.237243, 0.249622, 0.275326, 0.328389, 0.437513, 0.664831, 1.150427", \
+                        "0.241680, 0.254140, 0.279993, 0.333336, 0.443301, 0.669529, 1.155451", \
+                        "0.253330, 0.265836, 0.291796, 0.345381, 0.455778, 0.683878, 1.167243", \
+                        "0.279475, 0.291958, 0.317897, 0.371513, 0.482212, 0.711100, 1.198058", \
+                        "0.333765, 0.346210, 0.372041, 0.425468, 0.535965, 0.764881, 1.251611", \
+                        "0.439524, 0.453214, 0.481144, 0.537304, 0.648204, 0.876774, 1.361514", \
+                        "0.615940, 0.633400, 0.668490, 0.737460, 0.869680, 1.119400, 1.602090");
             }
             rise_transition ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.212861, 0.230914, 0.267621, 0.342101, 0.493094, 0.799503, 1.466601", \
-                        "0.212867, 0.230916, 0.267626, 0.342104, 0.493103, 0.799492, 1.466621", \
-                        "0.212876, 0.230921, 0.267626, 0.342103, 0.493116, 0.799509, 1.466560", \
-                        "0.212869, 0.230925, 0.267640, 0.342095, 0.493088, 0.799504, 1.466604", \
-                        "0.213107, 0.231115, 0.267756, 0.342151, 0.493103, 0.799515, 1.466444", \
-                        "0.230773, 0.247589, 0.282025, 0.352763, 0.498400, 0.799770, 1.466510", \
-                        "0.294030, 0.311870, 0.347590, 0.418540, 0.558620, 0.839600, 1.479110");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.185007, 0.201468, 0.235820, 0.307292, 0.455987, 0.765477, 1.451805", \
+                        "0.185010, 0.201471, 0.235824, 0.307294, 0.455999, 0.765515, 1.451866", \
+                        "0.185008, 0.201471, 0.235827, 0.307302, 0.456002, 0.765450, 1.451913", \
+                        "0.185009, 0.201473, 0.235834, 0.307299, 0.455984, 0.765482, 1.451898", \
+                        "0.185583, 0.201942, 0.236099, 0.307388, 0.455987, 0.765495, 1.451726", \
+                        "0.209434, 0.224599, 0.256051, 0.322655, 0.464396, 0.766650, 1.451730", \
+                        "0.278190, 0.294750, 0.328680, 0.397360, 0.535360, 0.815630, 1.468040");
             }
             cell_fall ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.051653, 0.055706, 0.063649, 0.078922, 0.108094, 0.164384, 0.273622", \
-                        "0.056204, 0.060248, 0.068197, 0.083545, 0.112646, 0.168036, 0.277428", \
-                        "0.065892, 0.069858, 0.077700, 0.092952, 0.122203, 0.178245, 0.285833", \
-                        "0.087699, 0.091744, 0.099606, 0.114402, 0.143184, 0.199113, 0.307948", \
-                        "0.124837, 0.129862, 0.139471, 0.157267, 0.189388, 0.246868, 0.355922", \
-                        "0.173823, 0.181143, 0.195090, 0.220593, 0.264891, 0.338700, 0.462184", \
-                        "0.216500, 0.227670, 0.249040, 0.288280, 0.356380, 0.467910, 0.641770");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.051772, 0.055860, 0.064053, 0.080189, 0.111529, 0.173738, 0.297964", \
+                        "0.056509, 0.060590, 0.068787, 0.084974, 0.116524, 0.177590, 0.301857", \
+                        "0.066723, 0.070734, 0.078841, 0.094940, 0.126489, 0.188397, 0.310893", \
+                        "0.090066, 0.094116, 0.102167, 0.117709, 0.148862, 0.210789, 0.334615", \
+                        "0.130658, 0.135749, 0.145701, 0.164517, 0.198990, 0.261955, 0.386202", \
+                        "0.187326, 0.194758, 0.209263, 0.236307, 0.284034, 0.364736, 0.502444", \
+                        "0.248830, 0.260150, 0.282330, 0.323910, 0.397280, 0.518940, 0.711190");
             }
             fall_transition ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.057973, 0.062559, 0.071737, 0.089887, 0.125565, 0.196378, 0.338816", \
-                        "0.057546, 0.062154, 0.071372, 0.089512, 0.125365, 0.195948, 0.338548", \
-                        "0.056774, 0.061304, 0.070454, 0.088861, 0.124847, 0.195829, 0.338946", \
-                        "0.061234, 0.065237, 0.073478, 0.090396, 0.124904, 0.195137, 0.338766", \
-                        "0.081401, 0.085327, 0.093104, 0.108404, 0.138456, 0.202372, 0.340061", \
-                        "0.123681, 0.128546, 0.137969, 0.155760, 0.188588, 0.250041, 0.370472", \
-                        "0.202460, 0.209560, 0.223070, 0.247930, 0.291480, 0.365940, 0.496060");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.055416, 0.059980, 0.069312, 0.088217, 0.126388, 0.204119, 0.364964", \
+                        "0.055024, 0.059612, 0.068977, 0.087949, 0.126156, 0.203775, 0.364843", \
+                        "0.054134, 0.058668, 0.068093, 0.087289, 0.125744, 0.203751, 0.365246", \
+                        "0.058376, 0.062377, 0.070802, 0.088469, 0.125581, 0.203233, 0.365086", \
+                        "0.078748, 0.082680, 0.090641, 0.106555, 0.138517, 0.209099, 0.365768", \
+                        "0.121230, 0.126191, 0.135977, 0.154734, 0.189846, 0.256333, 0.393103", \
+                        "0.199700, 0.206990, 0.221190, 0.247660, 0.294680, 0.375810, 0.518610");
             }
         }
         timing () {
@@ -167,47 +167,47 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
             timing_type : "combinational";
             cell_rise ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.220088, 0.234509, 0.263648, 0.322102, 0.439579, 0.676902, 1.158107", \
-                        "0.222833, 0.237396, 0.266823, 0.325773, 0.443765, 0.680791, 1.162711", \
-                        "0.231790, 0.246371, 0.275932, 0.335273, 0.454145, 0.692749, 1.173283", \
-                        "0.256524, 0.271014, 0.300384, 0.359585, 0.478700, 0.718295, 1.200898", \
-                        "0.314248, 0.328637, 0.357713, 0.416402, 0.534892, 0.774321, 1.258441", \
-                        "0.435045, 0.451784, 0.484654, 0.547874, 0.666684, 0.905464, 1.389074", \
-                        "0.644780, 0.668280, 0.713380, 0.796800, 0.945890, 1.209530, 1.695600");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.190381, 0.203438, 0.230488, 0.286071, 0.400557, 0.637708, 1.133757", \
+                        "0.193345, 0.206529, 0.233835, 0.289873, 0.404834, 0.641738, 1.138331", \
+                        "0.202555, 0.215778, 0.243179, 0.299547, 0.415287, 0.653614, 1.148823", \
+                        "0.226741, 0.239859, 0.267074, 0.323286, 0.439228, 0.678502, 1.175428", \
+                        "0.282196, 0.295247, 0.322241, 0.378027, 0.493422, 0.732512, 1.230441", \
+                        "0.390924, 0.406981, 0.439054, 0.501624, 0.620154, 0.858884, 1.356234", \
+                        "0.568090, 0.591460, 0.637210, 0.722950, 0.876690, 1.148320, 1.650650");
             }
             rise_transition ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.194838, 0.213746, 0.252251, 0.330448, 0.489227, 0.811547, 1.466515", \
-                        "0.194850, 0.213752, 0.252257, 0.330445, 0.489225, 0.811606, 1.466436", \
-                        "0.194871, 0.213760, 0.252264, 0.330456, 0.489227, 0.811595, 1.466585", \
-                        "0.194883, 0.213782, 0.252277, 0.330450, 0.489197, 0.811617, 1.466583", \
-                        "0.197448, 0.215604, 0.253098, 0.330701, 0.489240, 0.811618, 1.466581", \
-                        "0.234321, 0.250223, 0.283199, 0.352944, 0.500539, 0.812430, 1.466530", \
-                        "0.331860, 0.350460, 0.387010, 0.457860, 0.595050, 0.870420, 1.481900");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.169089, 0.186232, 0.222075, 0.296751, 0.452325, 0.776455, 1.473960", \
+                        "0.169099, 0.186240, 0.222079, 0.296757, 0.452324, 0.776382, 1.474024", \
+                        "0.169100, 0.186251, 0.222083, 0.296755, 0.452332, 0.776410, 1.474075", \
+                        "0.169125, 0.186285, 0.222100, 0.296755, 0.452318, 0.776379, 1.474077", \
+                        "0.174364, 0.190622, 0.224782, 0.297356, 0.452379, 0.776394, 1.473901", \
+                        "0.216350, 0.231955, 0.262687, 0.326687, 0.468270, 0.778950, 1.474080", \
+                        "0.317030, 0.334700, 0.370090, 0.439480, 0.574720, 0.847460, 1.493710");
             }
             cell_fall ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.043738, 0.047148, 0.053896, 0.067157, 0.093260, 0.145754, 0.250902", \
-                        "0.048235, 0.051651, 0.058432, 0.071765, 0.097852, 0.150062, 0.255288", \
-                        "0.058752, 0.062136, 0.068894, 0.082267, 0.108582, 0.160615, 0.265202", \
-                        "0.082104, 0.086009, 0.093418, 0.106855, 0.132965, 0.185161, 0.289802", \
-                        "0.113062, 0.118979, 0.130196, 0.150510, 0.185311, 0.241965, 0.346815", \
-                        "0.143735, 0.152830, 0.170111, 0.201481, 0.255125, 0.341537, 0.474744", \
-                        "0.152090, 0.166060, 0.192670, 0.241150, 0.324390, 0.458550, 0.663460");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.042478, 0.045874, 0.052772, 0.066630, 0.094630, 0.152519, 0.271548", \
+                        "0.047077, 0.050483, 0.057409, 0.071370, 0.099428, 0.156778, 0.275907", \
+                        "0.057811, 0.061190, 0.068104, 0.082105, 0.110357, 0.167785, 0.285975", \
+                        "0.081625, 0.085553, 0.093176, 0.107261, 0.135371, 0.193037, 0.311156", \
+                        "0.114334, 0.120280, 0.131806, 0.153065, 0.190005, 0.251259, 0.369667", \
+                        "0.150861, 0.159961, 0.177654, 0.210376, 0.267150, 0.359662, 0.503774", \
+                        "0.175640, 0.189560, 0.216690, 0.267080, 0.354870, 0.497950, 0.718800");
             }
             fall_transition ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.053358, 0.057336, 0.065483, 0.082136, 0.116289, 0.185953, 0.328194", \
-                        "0.053068, 0.057094, 0.065304, 0.082069, 0.116161, 0.185652, 0.328135", \
-                        "0.052586, 0.056495, 0.064602, 0.081629, 0.116124, 0.185865, 0.327703", \
-                        "0.062753, 0.065905, 0.072553, 0.086806, 0.118007, 0.185795, 0.327935", \
-                        "0.093374, 0.097241, 0.104805, 0.119215, 0.145876, 0.201866, 0.331115", \
-                        "0.150477, 0.155873, 0.166270, 0.185646, 0.220319, 0.280762, 0.388664", \
-                        "0.251070, 0.259360, 0.275180, 0.304110, 0.354300, 0.437410, 0.571940");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.049622, 0.053583, 0.061885, 0.079295, 0.115784, 0.191702, 0.350902", \
+                        "0.049383, 0.053390, 0.061755, 0.079253, 0.115731, 0.191792, 0.350635", \
+                        "0.049041, 0.052922, 0.061174, 0.078893, 0.115569, 0.191592, 0.350270", \
+                        "0.059394, 0.062466, 0.069144, 0.083978, 0.117247, 0.191656, 0.350282", \
+                        "0.090020, 0.093839, 0.101481, 0.116289, 0.143967, 0.205567, 0.352211", \
+                        "0.146245, 0.151676, 0.162352, 0.182486, 0.218948, 0.282931, 0.402821", \
+                        "0.244590, 0.252930, 0.269200, 0.299470, 0.352660, 0.441420, 0.587280");
             }
         }
         timing () {
@@ -216,47 +216,47 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
             timing_type : "combinational";
             cell_rise ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.241766, 0.255285, 0.282712, 0.338003, 0.448948, 0.674606, 1.133397", \
-                        "0.245442, 0.259038, 0.286622, 0.342193, 0.454048, 0.678333, 1.137201", \
-                        "0.256017, 0.269688, 0.297390, 0.353243, 0.465602, 0.691981, 1.148193", \
-                        "0.282528, 0.296188, 0.323876, 0.379771, 0.492402, 0.719497, 1.178008", \
-                        "0.342488, 0.356102, 0.383702, 0.439430, 0.551887, 0.779101, 1.238941", \
-                        "0.472644, 0.487944, 0.518164, 0.576084, 0.688744, 0.915924, 1.375824", \
-                        "0.702810, 0.723960, 0.764950, 0.841920, 0.981660, 1.230830, 1.693100");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.210961, 0.223337, 0.249033, 0.302125, 0.411310, 0.638569, 1.118737", \
+                        "0.214802, 0.227254, 0.253104, 0.306433, 0.416333, 0.642577, 1.122681", \
+                        "0.225603, 0.238104, 0.264055, 0.317627, 0.428031, 0.656076, 1.133593", \
+                        "0.252150, 0.264624, 0.290554, 0.344147, 0.454788, 0.683555, 1.162968", \
+                        "0.312196, 0.324650, 0.350494, 0.403935, 0.514426, 0.743258, 1.223641", \
+                        "0.438654, 0.453264, 0.482644, 0.540514, 0.651884, 0.880814, 1.360954", \
+                        "0.652260, 0.673340, 0.715020, 0.794320, 0.938720, 1.195760, 1.678880");
             }
             rise_transition ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.212858, 0.230911, 0.267620, 0.342091, 0.493111, 0.799437, 1.421663", \
-                        "0.212863, 0.230913, 0.267621, 0.342090, 0.493093, 0.799495, 1.421645", \
-                        "0.212868, 0.230915, 0.267627, 0.342102, 0.493084, 0.799457, 1.421511", \
-                        "0.212857, 0.230915, 0.267633, 0.342107, 0.493118, 0.799466, 1.421563", \
-                        "0.213744, 0.231531, 0.267974, 0.342220, 0.493119, 0.799444, 1.421557", \
-                        "0.246079, 0.261680, 0.293957, 0.361296, 0.502560, 0.800030, 1.421670", \
-                        "0.347160, 0.364760, 0.399470, 0.466750, 0.596340, 0.857840, 1.436940");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.185005, 0.201466, 0.235820, 0.307291, 0.455991, 0.765516, 1.435576", \
+                        "0.185005, 0.201466, 0.235821, 0.307297, 0.455999, 0.765518, 1.435599", \
+                        "0.185000, 0.201465, 0.235824, 0.307300, 0.455999, 0.765531, 1.435532", \
+                        "0.184996, 0.201463, 0.235828, 0.307293, 0.455984, 0.765529, 1.435558", \
+                        "0.187424, 0.203282, 0.236557, 0.307474, 0.456009, 0.765529, 1.435443", \
+                        "0.226064, 0.240027, 0.269057, 0.331730, 0.468334, 0.766680, 1.435600", \
+                        "0.329620, 0.346350, 0.379880, 0.445660, 0.573340, 0.832520, 1.452470");
             }
             cell_fall ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.048779, 0.052183, 0.058927, 0.072154, 0.098338, 0.150729, 0.255802", \
-                        "0.053313, 0.056728, 0.063514, 0.076869, 0.102967, 0.154657, 0.259990", \
-                        "0.062530, 0.065948, 0.072745, 0.086151, 0.112523, 0.164820, 0.268704", \
-                        "0.081781, 0.085537, 0.092847, 0.106699, 0.133201, 0.185717, 0.290800", \
-                        "0.111734, 0.116849, 0.126590, 0.144474, 0.176304, 0.232770, 0.338829", \
-                        "0.145459, 0.153385, 0.168434, 0.195708, 0.242382, 0.318476, 0.443094", \
-                        "0.161300, 0.173920, 0.197890, 0.241290, 0.315280, 0.433530, 0.613710");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.047365, 0.050757, 0.057646, 0.071533, 0.099538, 0.157399, 0.276435", \
+                        "0.052027, 0.055431, 0.062359, 0.076356, 0.104544, 0.161398, 0.280511", \
+                        "0.061634, 0.065044, 0.071995, 0.086033, 0.114375, 0.172044, 0.289409", \
+                        "0.081819, 0.085597, 0.093105, 0.107604, 0.136097, 0.194066, 0.312664", \
+                        "0.113453, 0.118678, 0.128848, 0.147838, 0.182095, 0.243666, 0.363439", \
+                        "0.151151, 0.159262, 0.175005, 0.204056, 0.254447, 0.337544, 0.475624", \
+                        "0.177070, 0.189990, 0.215060, 0.261310, 0.341150, 0.469900, 0.668090");
             }
             fall_transition ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.053281, 0.057264, 0.065422, 0.082081, 0.116221, 0.185983, 0.328066", \
-                        "0.053178, 0.057176, 0.065350, 0.082080, 0.116262, 0.185919, 0.328192", \
-                        "0.052992, 0.056921, 0.065068, 0.081854, 0.116173, 0.185989, 0.327926", \
-                        "0.058507, 0.062013, 0.069365, 0.084810, 0.117519, 0.185984, 0.327988", \
-                        "0.080179, 0.083787, 0.091005, 0.105497, 0.134300, 0.195755, 0.329911", \
-                        "0.126686, 0.131141, 0.139885, 0.156718, 0.188345, 0.247863, 0.366227", \
-                        "0.214220, 0.220600, 0.232970, 0.256090, 0.297400, 0.369320, 0.495860");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.049595, 0.053559, 0.061874, 0.079276, 0.115648, 0.191912, 0.350922", \
+                        "0.049511, 0.053489, 0.061811, 0.079283, 0.115746, 0.191655, 0.350858", \
+                        "0.049349, 0.053264, 0.061575, 0.079128, 0.115732, 0.191833, 0.350242", \
+                        "0.055187, 0.058617, 0.066040, 0.082097, 0.116866, 0.191797, 0.350405", \
+                        "0.077424, 0.081009, 0.088359, 0.103286, 0.133544, 0.200836, 0.352266", \
+                        "0.124057, 0.128592, 0.137662, 0.155295, 0.188888, 0.253026, 0.384426", \
+                        "0.210780, 0.217350, 0.230320, 0.254930, 0.299480, 0.377640, 0.516350");
             }
         }
         timing () {
@@ -265,47 +265,47 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
             timing_type : "combinational";
             cell_rise ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.180321, 0.194066, 0.221821, 0.277561, 0.389206, 0.615525, 1.091127", \
-                        "0.182928, 0.196761, 0.224687, 0.280798, 0.393374, 0.618521, 1.094541", \
-                        "0.191832, 0.205658, 0.233618, 0.289932, 0.403000, 0.630207, 1.103733", \
-                        "0.216912, 0.230617, 0.258395, 0.314489, 0.427533, 0.655352, 1.131458", \
-                        "0.280184, 0.293623, 0.320973, 0.376462, 0.488739, 0.715967, 1.192701", \
-                        "0.424625, 0.440234, 0.470464, 0.527164, 0.636434, 0.861744, 1.337614", \
-                        "0.662020, 0.684990, 0.729430, 0.812350, 0.959560, 1.208020, 1.680980");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.155466, 0.168027, 0.194004, 0.247498, 0.357242, 0.585105, 1.072357", \
+                        "0.158278, 0.170911, 0.197052, 0.250851, 0.361370, 0.588357, 1.075921", \
+                        "0.167256, 0.179876, 0.206040, 0.260003, 0.371020, 0.599763, 1.085183", \
+                        "0.191804, 0.204301, 0.230285, 0.284023, 0.395001, 0.624332, 1.112128", \
+                        "0.253398, 0.265433, 0.290831, 0.343913, 0.454111, 0.682859, 1.171771", \
+                        "0.383661, 0.399093, 0.429630, 0.487844, 0.596384, 0.823074, 1.312044", \
+                        "0.585930, 0.608620, 0.653530, 0.738880, 0.892480, 1.154080, 1.643880");
             }
             rise_transition ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.212282, 0.230473, 0.267360, 0.342013, 0.493107, 0.799446, 1.466587", \
-                        "0.212151, 0.230374, 0.267310, 0.341990, 0.493109, 0.799512, 1.466513", \
-                        "0.211786, 0.230098, 0.267154, 0.341948, 0.493102, 0.799499, 1.466524", \
-                        "0.209841, 0.228617, 0.266308, 0.341667, 0.493054, 0.799510, 1.466501", \
-                        "0.210936, 0.228289, 0.264000, 0.338078, 0.492297, 0.799471, 1.466606", \
-                        "0.263250, 0.278159, 0.308154, 0.370755, 0.505049, 0.798280, 1.466620", \
-                        "0.371910, 0.392680, 0.432500, 0.506270, 0.638500, 0.884010, 1.484990");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.184434, 0.201038, 0.235576, 0.307226, 0.455979, 0.765503, 1.451863", \
+                        "0.184294, 0.200935, 0.235521, 0.307207, 0.455982, 0.765516, 1.451889", \
+                        "0.183847, 0.200601, 0.235339, 0.307157, 0.455958, 0.765522, 1.451860", \
+                        "0.180878, 0.198356, 0.234086, 0.306773, 0.455957, 0.765499, 1.451852", \
+                        "0.187167, 0.202501, 0.234954, 0.304381, 0.454601, 0.765530, 1.451790", \
+                        "0.242250, 0.257934, 0.288110, 0.346446, 0.474992, 0.766110, 1.451870", \
+                        "0.347810, 0.368260, 0.408170, 0.482950, 0.617840, 0.865550, 1.476200");
             }
             cell_fall ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.022718, 0.024664, 0.028549, 0.036315, 0.051833, 0.084053, 0.148077", \
-                        "0.027558, 0.029522, 0.033477, 0.041324, 0.056982, 0.088671, 0.153140", \
-                        "0.038262, 0.040595, 0.044879, 0.052805, 0.068535, 0.100346, 0.164351", \
-                        "0.053053, 0.056721, 0.063486, 0.075299, 0.094635, 0.126800, 0.190734", \
-                        "0.068800, 0.074636, 0.085414, 0.104173, 0.134696, 0.181775, 0.251898", \
-                        "0.076382, 0.085664, 0.102828, 0.132757, 0.181526, 0.256019, 0.365497", \
-                        "0.049900, 0.064550, 0.091750, 0.139280, 0.217010, 0.335810, 0.509320");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.022513, 0.024527, 0.028655, 0.037004, 0.054331, 0.090737, 0.166698", \
+                        "0.027465, 0.029506, 0.033684, 0.042228, 0.059507, 0.095728, 0.171557", \
+                        "0.038478, 0.040879, 0.045367, 0.053963, 0.071580, 0.107457, 0.182386", \
+                        "0.054205, 0.057987, 0.065100, 0.077681, 0.098532, 0.135063, 0.210005", \
+                        "0.072515, 0.078515, 0.089830, 0.109813, 0.142736, 0.193773, 0.272908", \
+                        "0.086979, 0.096492, 0.114445, 0.146257, 0.198583, 0.279362, 0.399013", \
+                        "0.077830, 0.092820, 0.121260, 0.171640, 0.254790, 0.383320, 0.572520");
             }
             fall_transition ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0010169, 0.0020680, 0.0042057, 0.0085531, 0.0173944, 0.0353751");
-                values ("0.028274, 0.030874, 0.036160, 0.046834, 0.068426, 0.111540, 0.198685", \
-                        "0.028301, 0.030864, 0.036128, 0.046857, 0.068216, 0.111927, 0.199328", \
-                        "0.032981, 0.034940, 0.039188, 0.048467, 0.068831, 0.111507, 0.200032", \
-                        "0.050373, 0.052129, 0.055722, 0.062646, 0.078422, 0.115966, 0.199633", \
-                        "0.083722, 0.085956, 0.090495, 0.099525, 0.116492, 0.147215, 0.214966", \
-                        "0.144104, 0.147161, 0.153404, 0.165754, 0.188950, 0.230140, 0.299363", \
-                        "0.252630, 0.257070, 0.266150, 0.284200, 0.318070, 0.377070, 0.474050");
+                index_2 ("0.0005000, 0.0010429, 0.0021753, 0.0045374, 0.0094641, 0.0197405, 0.0411752");
+                values ("0.026956, 0.029629, 0.035177, 0.046677, 0.070438, 0.119407, 0.220928", \
+                        "0.026969, 0.029611, 0.035163, 0.046691, 0.070379, 0.119542, 0.221182", \
+                        "0.031533, 0.033542, 0.037996, 0.048037, 0.070491, 0.119441, 0.221218", \
+                        "0.048948, 0.050710, 0.054335, 0.061655, 0.079221, 0.121337, 0.221302", \
+                        "0.082083, 0.084366, 0.089095, 0.098654, 0.116909, 0.150624, 0.233189", \
+                        "0.141432, 0.144624, 0.151261, 0.164638, 0.189910, 0.234842, 0.309621", \
+                        "0.247750, 0.252390, 0.262100, 0.281760, 0.318990, 0.383990, 0.490270");
             }
         }
     }

@@ -19,16 +19,16 @@ cell ("sky130_fd_sc_hd__inv_1") {
     }
     pin ("A") {
         direction : "input";
-        capacitance : 0.0023766;
-        rise_capacitance : 0.0024159;
-        fall_capacitance : 0.0023373;
+        capacitance : 0.0024263;
+        rise_capacitance : 0.0024445;
+        fall_capacitance : 0.0024080;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
     pin ("Y") {
         direction : "output";
         function : "(!A)";
-        max_capacitance : 0.1310884;
+        max_capacitance : 0.1605090;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
         timing () {
@@ -37,47 +37,47 @@ cell ("sky130_fd_sc_hd__inv_1") {
             timing_type : "combinational";
             cell_rise ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0012649, 0.0032001, 0.0080959, 0.0204817, 0.0518162, 0.1310884");
-                values ("0.026889, 0.033543, 0.049572, 0.088624, 0.185769, 0.431325, 1.052247", \
-                        "0.032070, 0.038605, 0.054662, 0.094025, 0.191665, 0.436610, 1.057161", \
-                        "0.045686, 0.051959, 0.067718, 0.107054, 0.205092, 0.450858, 1.069413", \
-                        "0.070373, 0.080154, 0.099467, 0.138522, 0.236480, 0.482790, 1.103218", \
-                        "0.110495, 0.126164, 0.156856, 0.210932, 0.310327, 0.556486, 1.177861", \
-                        "0.177438, 0.201927, 0.250760, 0.337103, 0.477574, 0.728004, 1.349134", \
-                        "0.297900, 0.333990, 0.408080, 0.543930, 0.768050, 1.117500, 1.745710");
+                index_2 ("0.0005000, 0.0013084, 0.0034236, 0.0089585, 0.0234417, 0.0613401, 0.1605090");
+                values ("0.022618, 0.028285, 0.042414, 0.078075, 0.169986, 0.410378, 1.039167", \
+                        "0.027764, 0.033321, 0.047465, 0.083380, 0.175686, 0.415594, 1.043971", \
+                        "0.040278, 0.046283, 0.060139, 0.096023, 0.188651, 0.429138, 1.055853", \
+                        "0.060127, 0.069847, 0.089282, 0.126275, 0.218825, 0.459774, 1.087948", \
+                        "0.089734, 0.105416, 0.136719, 0.192182, 0.289562, 0.530355, 1.159391", \
+                        "0.134364, 0.158507, 0.208108, 0.297393, 0.443274, 0.694344, 1.323144", \
+                        "0.207380, 0.242310, 0.316280, 0.455820, 0.690180, 1.057370, 1.702030");
             }
             rise_transition ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0012649, 0.0032001, 0.0080959, 0.0204817, 0.0518162, 0.1310884");
-                values ("0.021881, 0.030443, 0.052152, 0.107090, 0.246095, 0.597751, 1.487337", \
-                        "0.021871, 0.030442, 0.052152, 0.107098, 0.246091, 0.597767, 1.487231", \
-                        "0.024823, 0.031922, 0.052153, 0.107096, 0.246094, 0.597759, 1.487319", \
-                        "0.038829, 0.045678, 0.060688, 0.108457, 0.246107, 0.597755, 1.487233", \
-                        "0.063363, 0.073338, 0.093251, 0.132206, 0.250322, 0.597753, 1.487237", \
-                        "0.103888, 0.120272, 0.151813, 0.206748, 0.306323, 0.606270, 1.487380", \
-                        "0.170250, 0.195800, 0.247200, 0.336570, 0.478700, 0.730360, 1.501430");
+                index_2 ("0.0005000, 0.0013084, 0.0034236, 0.0089585, 0.0234417, 0.0613401, 0.1605090");
+                values ("0.017985, 0.025335, 0.044620, 0.095120, 0.227299, 0.573198, 1.478230", \
+                        "0.017954, 0.025325, 0.044621, 0.095122, 0.227288, 0.573170, 1.478270", \
+                        "0.022808, 0.028304, 0.045196, 0.095130, 0.227313, 0.573172, 1.478274", \
+                        "0.037002, 0.043454, 0.056884, 0.098245, 0.227314, 0.573211, 1.478290", \
+                        "0.060968, 0.070973, 0.090818, 0.127895, 0.234796, 0.573203, 1.478310", \
+                        "0.099274, 0.115974, 0.148743, 0.205111, 0.302226, 0.587023, 1.478180", \
+                        "0.162860, 0.188070, 0.240830, 0.334880, 0.482850, 0.732640, 1.499150");
             }
             cell_fall ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0012649, 0.0032001, 0.0080959, 0.0204817, 0.0518162, 0.1310884");
-                values ("0.014855, 0.017736, 0.024669, 0.041668, 0.084188, 0.191925, 0.464655", \
-                        "0.019463, 0.022355, 0.029373, 0.046506, 0.089169, 0.196648, 0.469213", \
-                        "0.026356, 0.031004, 0.040175, 0.057750, 0.100563, 0.208135, 0.479825", \
-                        "0.034040, 0.041392, 0.055916, 0.081744, 0.126895, 0.234638, 0.506430", \
-                        "0.038995, 0.050675, 0.073740, 0.114628, 0.181976, 0.295744, 0.567822", \
-                        "0.030615, 0.049106, 0.085724, 0.150692, 0.257105, 0.425163, 0.708984", \
-                        "-0.018270, 0.010520, 0.067970, 0.170730, 0.339650, 0.604670, 1.015210");
+                index_2 ("0.0005000, 0.0013084, 0.0034236, 0.0089585, 0.0234417, 0.0613401, 0.1605090");
+                values ("0.015123, 0.018216, 0.025895, 0.045343, 0.095663, 0.227324, 0.572240", \
+                        "0.019892, 0.022983, 0.030758, 0.050364, 0.100826, 0.232170, 0.576962", \
+                        "0.027730, 0.032529, 0.042234, 0.062042, 0.112678, 0.244294, 0.587948", \
+                        "0.037763, 0.045317, 0.060606, 0.088299, 0.140083, 0.271896, 0.615780", \
+                        "0.048688, 0.060572, 0.084672, 0.128274, 0.201324, 0.335520, 0.679832", \
+                        "0.055525, 0.074042, 0.111768, 0.180383, 0.295153, 0.479794, 0.826864", \
+                        "0.044460, 0.072850, 0.131100, 0.238020, 0.418380, 0.707820, 1.165600");
             }
             fall_transition ("delay_7x7") {
                 index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0012649, 0.0032001, 0.0080959, 0.0204817, 0.0518162, 0.1310884");
-                values ("0.008947, 0.012453, 0.021325, 0.043792, 0.100578, 0.244215, 0.607471", \
-                        "0.010026, 0.013001, 0.021328, 0.043763, 0.100585, 0.244147, 0.607534", \
-                        "0.016057, 0.019142, 0.025645, 0.044801, 0.100587, 0.244137, 0.607762", \
-                        "0.026990, 0.031471, 0.040573, 0.057856, 0.104050, 0.244257, 0.607694", \
-                        "0.046494, 0.053466, 0.067182, 0.092063, 0.136095, 0.252319, 0.607755", \
-                        "0.081244, 0.092301, 0.113851, 0.151876, 0.215847, 0.325112, 0.623317", \
-                        "0.144900, 0.162300, 0.196420, 0.256290, 0.354340, 0.513110, 0.783400");
+                index_2 ("0.0005000, 0.0013084, 0.0034236, 0.0089585, 0.0234417, 0.0613401, 0.1605090");
+                values ("0.008890, 0.012601, 0.022293, 0.047644, 0.114001, 0.287589, 0.741803", \
+                        "0.009814, 0.012996, 0.022282, 0.047656, 0.113989, 0.287610, 0.741866", \
+                        "0.015784, 0.018917, 0.025922, 0.048170, 0.114008, 0.287619, 0.741818", \
+                        "0.026621, 0.031267, 0.040809, 0.059377, 0.115731, 0.287601, 0.741870", \
+                        "0.045631, 0.052904, 0.067495, 0.094182, 0.142586, 0.290986, 0.741885", \
+                        "0.079540, 0.090887, 0.113677, 0.154713, 0.224408, 0.349395, 0.745960", \
+                        "0.142330, 0.159880, 0.195310, 0.259260, 0.366430, 0.542030, 0.867050");
             }
         }
     }

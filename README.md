@@ -6,7 +6,7 @@ fewer-nodes reduces the parasitic networks that Magic extracts from sky130_fd_sc
 
 A fresh machine needs ngspice 45, Magic 8.3, netgen, OpenSTA (`sta`), Yosys, the sky130A kit in `$PDK_ROOT`, Python 3.11 with venv, and the sign-off command `signoff`. The Python packages (numpy, scipy, networkx, liberty-parser, matplotlib, pytest) come from PyPI into `.venv`, because scipy is on no Python of the machine.
 
-The main job extracts and checks every planned cell, reduces them, characterises the sample and merges the library of each corner:
+The main job extracts and checks every planned cell, reduces them, characterises the sample's library cells at each corner and merges the library of each corner:
 
     make JOBS=2
 
@@ -26,10 +26,10 @@ Both commands create `.venv` first where it is missing. CI runs `.ci/run`, which
 |---|---|---|
 | extract | `make extract` (Magic, extract/extract.tcl; netgen, extract/lvs.tcl) | build/extracted/CELL.spice, build/lvs/CELL.out |
 | reduce | `make reduce` (`fewer-nodes reduce`) | build/reduced/CELL.spice, build/reports/CELL.json, .md and .png |
-| characterise | `make characterise` (`fewer-nodes characterise`, ngspice) | build/cells/CORNER/CELL.lib |
+| characterise | `make characterise` (`fewer-nodes characterise`, ngspice), at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 | build/cells/CORNER/CELL.lib |
 | library | `make library` (`fewer-nodes library`) | build/lib/fewer_nodes__CORNER.lib from the committed groups in lib/CORNER |
-| kit baseline | `make baseline`, outside CI | build/baseline/lib, from the full extractions |
+| kit baseline | `make baseline` and `make characterise-sample`, outside CI | build/baseline/lib from the full extractions, and the sample at every corner |
 
-`make commit-lib` copies the freshly characterised groups of the sample into lib/, and `make commit-reports` copies the sample's reduction reports into reports/, where both are committed. The sign-off's `rebuilt` check holds the committed groups to the ones that CI characterises afresh. reports/kit-baseline.md gives the kit median of the sample, from the full extraction and from the reduced netlist.
+The extract stage writes nrd=0 nrs=0 and the layout's sa and sb on every device, as the manual's section on extraction explains. `make commit-lib` copies the freshly characterised groups of each corner's library cells into lib/, and `make commit-reports` copies the sample's reduction reports into reports/, where both are committed. The sign-off's `rebuilt` check holds the committed groups to the ones that CI characterises afresh. reports/kit-agreement.md gives the kit median of the sample at each corner, from the full extraction and from the reduced netlist, and splits the miss by cause.
 
 The design is described in doc/, with the project's table of the design review's findings in doc/design_review.rst.
