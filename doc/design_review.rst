@@ -143,7 +143,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - sa and sb are the BSIM4 width-weighted values over strips cut at every diffusion vertex.
      - ``test_devices.py::test_sdfrtp_4_gate_of_three_diffusion_ends`` (0.659 and 0.577 um) and ``test_irregular_diffusion_by_the_width_weighted_rule``.
    * - 27
-     - inv_1's layout distances equal the CDL's uniform 0.265 um, so it cannot show that layout values are the right ones.
+     - inv_1's layout distances (0.26 um) lie within 5 nm of the CDL's uniform 0.265 um, so it cannot show that layout values are the right ones.
      - medium
      - The choice rests on the physics of the layout and is written down, and the kit agreement report records what ebufn_8 shows.
      - The ebufn_8 rows of ``reports/kit-agreement.md`` and the reasons in the manual's section on extraction.

@@ -61,7 +61,7 @@ sa and sb are the BSIM4 width-weighted values for irregular diffusion. The gate 
 
 Each device is matched to its gate through Magic's ``.res.ext`` file, whose device lines carry the gate's lower-left corner and the same terminal names (``A.t3``) as the written netlist. The ``.ext`` file gives only net names, which cannot tell identical parallel fingers apart. The gate is read from the cell's ``.mag`` file. The stage stops with an error where a device matches no device line or more than one, where its corner lies in no gate, where the matched gate's width and length are not the device's w and l, where a gate is not a rectangle, or where sa or sb reaches past the diffusion that holds the gate.
 
-The kit's CDL gives every device sa = sb = 0.265 um. The layout's values are written because they are the physics of the layout. inv_1's layout distances equal the CDL's. ebufn_8's fingers are where the two differ, and the kit agreement report gives both.
+The kit's CDL gives every device sa = sb = 0.265 um. The layout's values are written because they are the physics of the layout. inv_1's layout distances (0.26 um) lie within 5 nm of the CDL's. ebufn_8's fingers are where the two differ, and the kit agreement report gives both.
 
 ``extract/lvs.tcl`` compares a netlist without parasitics with the kit's CDL in netgen, with the kit's setup file. netgen exits 0 on a mismatch, so ``extract.sh`` reads the report's final result and stops the flow unless the circuits match uniquely.
 
@@ -167,6 +167,8 @@ Sign-off and benches
    * - reduction (``benches/reduction.py``)
      - worst ratio of delay or slew error to max(5 percent, 2 ps), reduced against full, at the 9 midpoints of rows and columns 1, 3 and 5 of the midpoint grid, for the slowest side state of every arc, at each corner
      - 1
+
+``python -m fewer_nodes.agreement`` splits each cell's kit median by cause, outside CI. Its ``ladder`` runs a ladder of netlists from the kit's schematic through Magic's device lines, the layout's sa and sb, grounded capacitance, coupling and resistance to the reduced netlist, characterises every rung on one load index, judges each rung's library with the sign-off's reference check and names the rung that moves each figure most. ``figures`` gives each cell's median and the signed median of each table kind from the sign-off's table of entries, in which a negative kit delay keeps its sense through |kit|. ``ebufn_8`` measures that cell's A-to-Z arcs with the layout's and the CDL's sa and sb at the kit's own index points. The results are in ``reports/kit-agreement.md``.
 
 The DC conductance of a port is the current into it at 1 V with every other port at 0 V. Its total grounded capacitance is the imaginary part of its current divided by omega with every port driven together at 1 MHz. ``benches/reduction.py --all`` runs every midpoint.
 

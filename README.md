@@ -28,7 +28,7 @@ Both commands create `.venv` first where it is missing. CI runs `.ci/run`, which
 | reduce | `make reduce` (`fewer-nodes reduce`) | build/reduced/CELL.spice, build/reports/CELL.json, .md and .png |
 | characterise | `make characterise` (`fewer-nodes characterise`, ngspice), at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 | build/cells/CORNER/CELL.lib |
 | library | `make library` (`fewer-nodes library`) | build/lib/fewer_nodes__CORNER.lib from the committed groups in lib/CORNER |
-| kit baseline | `make baseline` and `make characterise-sample`, outside CI | build/baseline/lib from the full extractions, and the sample at every corner |
+| kit agreement | `make baseline`, `make characterise-sample` and `python -m fewer_nodes.agreement`, outside CI | build/baseline/lib from the full extractions, the sample at every corner, and the ladder of netlists in build/agreement |
 
 The extract stage writes nrd=0 nrs=0 and the layout's sa and sb on every device, as the manual's section on extraction explains. `make commit-lib` copies the freshly characterised groups of each corner's library cells into lib/, and `make commit-reports` copies the sample's reduction reports into reports/, where both are committed. The sign-off's `rebuilt` check holds the committed groups to the ones that CI characterises afresh. reports/kit-agreement.md gives the kit median of the sample at each corner, from the full extraction and from the reduced netlist, and splits the miss by cause.
 

@@ -18,8 +18,9 @@ Made by `fewer-nodes reduce build/extracted/sky130_fd_sc_hd__a221oi_1.spice` fro
 | datum net | 0 |
 | named | 0 |
 | island rule | 0 |
+| admittance error | 0 |
 | fill rule | 0 |
 
-Passivity: passive, pure RC with non-negative elements; least eigenvalue of Re Y over 202 frequencies is -8.759e-18 at 0 Hz (round-off floor -5.482e-16).
-Largest relative error of the model against Y1: DC conductance 1.551e-14, grounded capacitance 2.113e-15.
-Port-admittance error up to f_max: at most 1.195e-03 (20 frequencies).
+Passivity: passive, pure RC with non-negative elements; least eigenvalue of Re Y over 202 frequencies is -1.043e-17 at 0 Hz (round-off floor -5.482e-16).
+Largest relative error of the model against Y1: DC conductance 1.047e-14, grounded capacitance 3.178e-15.
+Port-admittance error up to f_max: at most 1.195e-03 (20 frequencies), after 0 promotion passes.

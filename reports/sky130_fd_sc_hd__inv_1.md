@@ -18,8 +18,9 @@ Made by `fewer-nodes reduce build/extracted/sky130_fd_sc_hd__inv_1.spice` from b
 | datum net | 0 |
 | named | 0 |
 | island rule | 0 |
+| admittance error | 0 |
 | fill rule | 0 |
 
-Passivity: passive, pure RC with non-negative elements; least eigenvalue of Re Y over 202 frequencies is -2.611e-18 at 0 Hz (round-off floor -4.767e-17).
-Largest relative error of the model against Y1: DC conductance 4.376e-16, grounded capacitance 7.235e-16.
-Port-admittance error up to f_max: at most 4.952e-04 (20 frequencies).
+Passivity: passive, pure RC with non-negative elements; least eigenvalue of Re Y over 202 frequencies is -6.161e-19 at 0 Hz (round-off floor -4.767e-17).
+Largest relative error of the model against Y1: DC conductance 6.564e-16, grounded capacitance 7.598e-16.
+Port-admittance error up to f_max: at most 4.942e-04 (20 frequencies), after 0 promotion passes.

@@ -1,0 +1,150 @@
+# Kit agreement
+
+The sign-off's reference check compares every entry of a library's delay and transition tables with the kit's own tables and bounds the median of |own - kit| / |kit| at 10 percent for extracted netlists. This report gives that median for a221oi_1 and inv_1 at each corner the kit ships, from the full extraction and from the reduced netlist, and splits it by cause. A ladder of netlists runs from the kit's schematic to the reduced netlist, each rung adding one thing to the rung above it. Every rung is characterised by the project's own characteriser with the same slews and loads, and each rung's library is judged by the sign-off's reference check.
+
+## Medians at each corner
+
+Each cell's figure is the median over its own entries of the sign-off's table of entries, and the library figure is the sign-off's own. The full extraction and the reduced netlist give the same figure to 0.01 percent at every corner. A cell is in a corner's library where it meets 10 percent there, so both cells are in the libraries of tt_025C_1v80 and ss_n40C_1v60 and left out of ff_n40C_1v95, whose library holds no cell.
+
+| corner | cell | full extraction | reduced | cell_rise | rise_transition | cell_fall | fall_transition | in the library |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | a221oi_1 | 9.06 % | 9.06 % | +7.5 % | +10.3 % | +9.8 % | +8.5 % | yes |
+| tt_025C_1v80 | inv_1 | 7.22 % | 7.22 % | +10.2 % | +12.9 % | +4.8 % | +3.9 % | yes |
+| ss_n40C_1v60 | a221oi_1 | 7.57 % | 7.57 % | -6.9 % | -6.8 % | -10.0 % | -6.2 % | yes |
+| ss_n40C_1v60 | inv_1 | 3.74 % | 3.74 % | -1.5 % | -3.1 % | -5.5 % | -4.8 % | yes |
+| ff_n40C_1v95 | a221oi_1 | 39.40 % | 39.40 % | +45.7 % | +54.6 % | +24.7 % | +20.9 % | no |
+| ff_n40C_1v95 | inv_1 | 16.97 % | 16.97 % | +17.6 % | +27.3 % | +21.3 % | +3.6 % | no |
+
+The signed medians are those of the reduced netlist, which the library holds. The library medians of both cells together are 8.92 percent at tt_025C_1v80, 6.78 percent at ss_n40C_1v60 and 34.44 percent at ff_n40C_1v95.
+
+| figure | commands |
+|---|---|
+| full extraction | `make baseline`, then `signoff run signoff/cells.toml --only reference -D libdir=build/baseline/lib`, whose ff_n40C_1v95 item fails as the table shows |
+| reduced | `make characterise-sample`, `fewer-nodes library --corner CORNER --out build/sample-lib/fewer_nodes__CORNER.lib build/cells/CORNER/*.lib` for each corner, then the same sign-off command with `-D libdir=build/sample-lib` |
+| each cell's medians | `.venv/bin/python -m fewer_nodes.agreement figures` on the three models/reference.CORNER.csv tables of each sign-off run |
+
+At ff_n40C_1v95 the miss lies mostly in the device models. The kit's schematic alone, with no parasitics, rises 20 and 25 percent slower than the kit's ff tables, where at tt_025C_1v80 it is 10 percent faster for a221oi_1 and 19 percent slower for inv_1. The schematic alone misses the bound there (13.0 and 12.7 percent), and every rung of the ff ladder below is slower than the kit on rise, with each parasitic rung slowing it further. The corner stays out of the library, and both cells stand on signoff/pending by name with these figures.
+
+## Ladder at tt_025C_1v80
+
+| rung | netlist | library median (1176 entries) |
+|---|---|---|
+| schematic | the kit's SPICE netlist of the cell, as it stands (w and l only) | 13.40 % |
+| + ad, as, pd, ps | Magic's device lines (w, l, ad, as, pd, ps), no parasitics, no sa, sb, nrd or nrs | 5.96 % |
+| + sa, sb | the same with the layout's sa and sb | 5.17 % |
+| + grounded capacitance | the same with every net's capacitance to the substrate (VNB) | 3.23 % |
+| + coupling | the same with every capacitor between two other nets | 5.77 % |
+| + resistance | the full extraction as it stands (resistors, nrd=0 nrs=0, sa, sb) | 8.92 % |
+| reduced | the reduced netlist | 8.92 % |
+
+The four middle rungs are derived from the full extraction. Every resistive net is collapsed onto one node, named as its pin, or as its smallest node name where it has no pin. Every resistor is dropped, a capacitor whose ends fall on one node is dropped, and nrd and nrs are dropped because no extracted resistance is left, so the models add their own access resistance. On the rung without sa and sb the models run at their reference length of diffusion.
+
+The load index of each cell is the one of its typical group from the reduced netlist (max_capacitance 41.1752 fF for a221oi_1 and 160.509 fF for inv_1), copied once into build/agreement/max-cap, so every rung is run at exactly the same points. The library median is the sign-off's own figure. The per-cell figures below are computed from the sign-off's table of entries (build/agreement/RUNG/reference.csv), as the median of |own - kit| / kit over the cell's entries and the signed median of (own - kit) / kit over the entries of each table kind.
+
+## Medians
+
+In the command column, `ladder` stands for `.venv/bin/python -m fewer_nodes.agreement ladder --jobs 4`. All rows were measured in one run of `ladder` without `--rungs`, which runs every rung in turn.
+
+### a221oi_1 (980 entries)
+
+| rung | kit median | cell_rise | rise_transition | cell_fall | fall_transition | command |
+|---|---|---|---|---|---|---|
+| schematic | 13.4 % | -9.9 % | -15.5 % | -17.1 % | -13.8 % | `ladder --rungs schematic` |
+| + ad, as, pd, ps | 5.7 % | +0.5 % | -3.1 % | -8.7 % | -5.6 % | `ladder --rungs diffusion` |
+| + sa, sb | 5.5 % | -6.4 % | -8.2 % | -2.8 % | -4.2 % | `ladder --rungs stress` |
+| + grounded capacitance | 3.2 % | -2.4 % | -4.3 % | +1.9 % | -0.5 % | `ladder --rungs grounded` |
+| + coupling | 5.7 % | +4.0 % | +4.8 % | +9.2 % | +6.4 % | `ladder --rungs coupling` |
+| + resistance | 9.1 % | +7.5 % | +10.3 % | +9.8 % | +8.5 % | `ladder --rungs resistance` |
+| reduced | 9.1 % | +7.5 % | +10.3 % | +9.8 % | +8.5 % | `ladder --rungs reduced` |
+
+### inv_1 (196 entries)
+
+| rung | kit median | cell_rise | rise_transition | cell_fall | fall_transition | command |
+|---|---|---|---|---|---|---|
+| schematic | 13.1 % | +18.7 % | +9.4 % | -10.5 % | -7.4 % | `ladder --rungs schematic` |
+| + ad, as, pd, ps | 9.4 % | +22.2 % | +19.1 % | -7.7 % | -4.5 % | `ladder --rungs diffusion` |
+| + sa, sb | 3.3 % | +6.0 % | +6.1 % | +0.8 % | -1.1 % | `ladder --rungs stress` |
+| + grounded capacitance | 3.1 % | +6.8 % | +8.1 % | +1.7 % | -0.7 % | `ladder --rungs grounded` |
+| + coupling | 6.2 % | +9.3 % | +12.9 % | +2.8 % | +1.8 % | `ladder --rungs coupling` |
+| + resistance | 7.2 % | +10.2 % | +12.9 % | +4.8 % | +3.9 % | `ladder --rungs resistance` |
+| reduced | 7.2 % | +10.2 % | +12.9 % | +4.8 % | +3.9 % | `ladder --rungs reduced` |
+
+### Rung that moves each figure most
+
+The move is the change in percentage points from the rung above. The table is made by `.venv/bin/python -m fewer_nodes.agreement tables`.
+
+| cell | figure | rung | move |
+|---|---|---|---|
+| a221oi_1 | kit median | + ad, as, pd, ps | -7.7 |
+| a221oi_1 | cell_rise | + ad, as, pd, ps | +10.4 |
+| a221oi_1 | rise_transition | + ad, as, pd, ps | +12.3 |
+| a221oi_1 | cell_fall | + ad, as, pd, ps | +8.4 |
+| a221oi_1 | fall_transition | + ad, as, pd, ps | +8.2 |
+| inv_1 | kit median | + sa, sb | -6.2 |
+| inv_1 | cell_rise | + sa, sb | -16.2 |
+| inv_1 | rise_transition | + sa, sb | -13.0 |
+| inv_1 | cell_fall | + sa, sb | +8.5 |
+| inv_1 | fall_transition | + sa, sb | +3.4 |
+
+### What the ladder shows
+
+The full extraction meets the bar at tt. Its library median is 8.92 percent, 9.1 percent for a221oi_1 and 7.2 percent for inv_1. Every one of the 1176 entries is slower than the kit's. The reduced netlist gives every entry within 0.01 ps of the full extraction, the resolution of the sign-off's table.
+
+The kit's schematic alone is 13.4 and 13.1 percent off, in opposite directions. Every a221oi_1 table is faster than the kit's, while inv_1 rises slower and falls faster. The layout's device parameters take most of that error away. Adding the layout's diffusion areas and perimeters slows a221oi_1 by 8 to 12 points in each table kind. Adding the layout's sa and sb (0.26 um on both inv_1 devices) makes the inv_1 rise 16 points faster and its fall 8.5 points slower, because at these distances the length-of-diffusion terms of the models strengthen the pfet and weaken the nfet against their reference.
+
+The kit's tables lie closest to the rung with grounded capacitance only, at 3.2 and 3.1 percent. Coupling then adds 1 to 9 points to every signed median, and resistance adds up to 5.5 more. The extraction adds 265 and 236 ohm around the inv_1 pfet and 167 and 153 ohm around its nfet, which slow cell_rise by 0.9 points and cell_fall by 2.0 points. In the RC extraction the internal nets of a221oi_1 (a_109_297 and a_193_297) have only capacitance to the substrate, while Magic's capacitance-only netlist gives them coupling to Y and VPWR, so that coupling stands in the grounded rung.
+
+## Ladders at ss_n40C_1v60 and ff_n40C_1v95
+
+The same ladder was run at the other two corners, on the typical corner's load index, by `.venv/bin/python -m fewer_nodes.agreement ladder --corner CORNER --out build/agreement/CORNER --max-cap-from build/agreement/max-cap --jobs 4`. Each cell gives the kit median, then the signed medians of cell_rise, rise_transition, cell_fall and fall_transition.
+
+| rung | a221oi_1 at ss | inv_1 at ss | a221oi_1 at ff | inv_1 at ff |
+|---|---|---|---|---|
+| schematic | 25.5 % (-18.2, -25.5, -29.8, -26.8) | 16.5 % (+13.3, +6.6, -19.6, -15.8) | 13.0 % (+20.2, +23.7, +3.3, -2.0) | 12.7 % (+24.9, +23.5, -1.0, -5.1) |
+| + ad, as, pd, ps | 16.8 % (-8.5, -12.7, -23.2, -19.9) | 15.1 % (+16.9, +14.7, -15.9, -15.0) | 22.6 % (+33.3, +35.5, +9.0, +7.0) | 14.0 % (+26.1, +33.5, +1.7, -2.9) |
+| + sa, sb | 19.3 % (-18.4, -22.4, -18.9, -16.5) | 7.4 % (-3.6, -6.6, -10.1, -8.3) | 18.5 % (+24.7, +27.3, +12.9, +8.4) | 10.6 % (+13.1, +20.4, +11.2, -1.0) |
+| + grounded capacitance | 16.6 % (-15.8, -18.7, -16.4, -14.7) | 7.1 % (-3.2, -6.1, -9.4, -8.1) | 24.4 % (+31.3, +34.3, +15.8, +11.8) | 11.4 % (+14.1, +22.2, +12.6, -0.2) |
+| + coupling | 9.7 % (-9.4, -9.1, -10.6, -8.2) | 3.8 % (-2.0, -3.2, -7.0, -7.5) | 33.5 % (+39.1, +46.8, +23.6, +18.9) | 15.6 % (+16.9, +27.3, +17.3, +2.5) |
+| + resistance | 7.6 % (-6.9, -6.8, -10.0, -6.2) | 3.7 % (-1.5, -3.1, -5.5, -4.8) | 39.4 % (+45.7, +54.6, +24.7, +20.9) | 17.0 % (+17.6, +27.3, +21.3, +3.6) |
+| reduced | 7.6 % (-6.9, -6.8, -10.0, -6.2) | 3.7 % (-1.5, -3.1, -5.5, -4.8) | 39.4 % (+45.7, +54.6, +24.7, +20.9) | 17.0 % (+17.6, +27.3, +21.3, +3.6) |
+
+At ss_n40C_1v60 the schematic is faster than the kit in every table of a221oi_1 and in inv_1's fall, and the parasitics bring both cells within the bound. The rung that moves most is again the layout's sa and sb for inv_1 and the diffusion areas and perimeters for a221oi_1's kit median. At ff_n40C_1v95 every rung is slower than the kit on rise, from the schematic on.
+
+## ebufn_8
+
+ebufn_8's A-to-Z arc was measured with TE_B held low, so the driver is on. In the kit's Liberty that arc is one timing group of pin Z with related_pin A, combinational and positive_unate, with no when, and the measured arc is the same. The arc was run at exactly the index_1 slews and index_2 loads of the kit's tables, so nothing is interpolated, and the thresholds are those of the corner's header as the characteriser reads them. The two netlists differ only in sa and sb. One is the full extraction with the layout's values (0.26 to 7.08 um), and the other sets every device's sa and sb to the CDL's uniform 0.265 um.
+
+The kit's index_2 of the A-to-Z tables is the index_2 of Z's power tables plus 9.75 fF at each of the seven points, and 9.75 fF is Z's capacitance in the kit's Liberty. The errors at the kit's index fall with load (rise_transition from +68 percent at the smallest load to -6 percent at the largest, with the layout's sa and sb), as an extra load of fixed size would make them. Each netlist was therefore also run with the loads less 9.75 fF.
+
+Each cell holds the median of |own - kit| / kit and the signed median of (own - kit) / kit over the 49 entries of the table kind. The kit median is over all 196 entries. Every row is made by `.venv/bin/python -m fewer_nodes.agreement ebufn_8 --jobs 4`.
+
+| sa, sb | loads | kit median | cell_rise | rise_transition | cell_fall | fall_transition |
+|---|---|---|---|---|---|---|
+| layout | index_2 | 9.2 % | 10.1 %, +10.1 % | 26.8 %, +26.8 % | 3.8 %, +3.8 % | 20.6 %, +20.6 % |
+| 0.265 um | index_2 | 12.4 % | 13.0 %, +5.7 % | 17.3 %, +12.7 % | 3.0 %, +0.5 % | 22.8 %, +22.8 % |
+| layout | index_2 less 9.75 fF | 4.3 % | 6.4 %, -6.1 % | 8.3 %, -8.3 % | 1.3 %, -1.3 % | 3.6 %, -2.5 % |
+| 0.265 um | index_2 less 9.75 fF | 5.0 % | 11.3 %, -10.1 % | 19.0 %, -19.0 % | 3.8 %, -3.8 % | 1.4 %, +0.3 % |
+
+The layout's sa and sb agree better with the kit's tables than the uniform 0.265 um, at the kit's index (9.2 against 12.4 percent) and with the pin's capacitance taken off (4.3 against 5.0 percent). At the kit's index the table kinds split, and the uniform value is closer in rise_transition and cell_fall. With Z's capacitance taken off the difference is mostly in the rise, whose transition is 19 percent faster than the kit's with the uniform value and 8.3 percent faster with the layout's. The output fingers share diffusion that runs 6.5 to 7.1 um in all (sa + sb), which the uniform value replaces with the stress of a short diffusion. Taking Z's capacitance off the loads at least halves the kit median, so a characterisation of ebufn_8 for the library must settle which load the kit's index_2 stands for before its figures are judged.
+
+## Coupling counted twice
+
+Magic's extresist counted each written coupling capacitor twice, once as coupling and once spread over the net's resistor nodes as substrate capacitance (Magic issue 550). fewer_nodes.coupling removes the second count. After the correction each pin's net capacitance of inv_1 equals Magic's capacitance-only extraction within 1e-4. The figures below are from the earlier extraction, which wrote neither nrd and nrs nor sa and sb, and were made at the commit that added the kit baseline with JOBS=2.
+
+| library (earlier extraction) | median of both cells | a221oi_1 | inv_1 | command |
+|---|---|---|---|---|
+| before the correction | 25.48 % | 26.1 % | 15.0 % | `make baseline` with each cell characterised from build/magic/CELL/CELL.rc.spice, then `signoff run signoff/cells.toml --only reference -D libdir=build/baseline/lib` |
+| after the correction | 17.96 % | 18.28 % | 11.47 % | `make baseline`, then the same sign-off command |
+
+## Not measured
+
+The ladder was run for a221oi_1 and inv_1 only, in full at tt_025C_1v80 and with the kit median and signed medians at the other two corners. Each move is measured in the ladder's order, so a move with the rungs taken in another order is not known. The sign-off's arcs check was not run on the ladder's libraries. For ebufn_8 only the A-to-Z arc with TE_B low was measured. Its TE_B arcs, Z's capacitance with the driver off and its power were not measured, and no ladder was run for it. Which load the kit's ebufn_8 index_2 stands for is shown only by the two load readings above, not by the kit's own characterisation setup, which the kit does not ship.
+
+## Commands
+
+The ladder takes its netlists from build/extracted and build/reduced (`make extract reduce`). Where build/agreement/max-cap lacks a cell's group, the first run copies it from build/cells/tt_025C_1v80, which `make characterise` writes from the reduced netlist.
+
+    .venv/bin/python -m fewer_nodes.agreement ladder --jobs 4
+    .venv/bin/python -m fewer_nodes.agreement ebufn_8 --jobs 4
+
+`ladder` writes build/agreement/RUNG/CELL.spice, the cell groups and the library of each rung, runs `signoff run signoff/cells.toml --only reference -D libdir=build/agreement/RUNG/lib --out build/agreement/RUNG/lib/signoff`, keeps the table of entries as build/agreement/RUNG/reference.csv and writes build/agreement/ladder.md. With `--reuse` it takes the groups already characterised. `tables` rewrites ladder.md from the kept tables. `ebufn_8` writes build/agreement/ebufn_8/ebufn_8.md and ebufn_8.json. The ladder takes about six minutes and ebufn_8 about two, each with four ngspice processes.
