@@ -140,6 +140,9 @@ def measure(netlist_path, device_name, corner_name, work, kit_name="sky130A"):
         drain, source, drain_pin, source_pin = source, drain, source_pin, drain_pin
     voltages = bias(kind, corner.voltage, drain_pin, gate_pin)
     where = f"{netlist.name} {device_name} at {corner.name}"
+    undriven = [pin for pin in netlist.ports if pin not in voltages]
+    if undriven:
+        raise ResistanceError(f"{where}: the bias serves an inverter, and {', '.join(undriven)} would float")
     work = Path(work)
 
     cell = [f'.include "{netlist_path.resolve()}"', f"x1 {' '.join(netlist.ports)} {netlist.name}"]

@@ -138,6 +138,13 @@ def test_on_resistance_of_missing_device_fails(extracted, tmp_path):
         onresistance.measure(extracted / "extracted" / f"{KIT}inv_1.spice", "X9", CORNER, tmp_path)
 
 
+def test_on_resistance_of_a_cell_with_more_inputs_fails(extracted, tmp_path):
+    with pytest.raises(onresistance.ResistanceError, match="would float"):
+        onresistance.measure(extracted / "extracted" / f"{KIT}a221oi_1.spice", "X9", CORNER, tmp_path)
+    with pytest.raises(onresistance.ResistanceError, match="not on a pin's net"):
+        onresistance.measure(extracted / "extracted" / f"{KIT}a221oi_1.spice", "X0", CORNER, tmp_path)
+
+
 def test_garbled_ngspice_current_fails():
     with pytest.raises(onresistance.ResistanceError, match="no current"):
         onresistance.read_current("current = nan\n", "test")
