@@ -193,7 +193,6 @@ def choose(network, f_max, keep=(), promoted=()):
                       passed, omega_limit)
 
 
-
 def clusters(network, conductance, internal):
     """Eliminated nodes joined by resistors or coupling capacitors; the internal block is block diagonal by them."""
     if not internal:
@@ -266,7 +265,7 @@ def cluster_error(g_local, c_local, size, omegas):
 
 def elmore_node(g_local, c_local, size):
     """The cluster's node of largest Elmore time constant, with its super nodes grounded."""
-    delays = np.linalg.solve(g_local[:size, :size], np.abs(c_local[:size]).sum(axis=1))
+    delays = np.linalg.solve(g_local[:size, :size], c_local[:size, :size].sum(axis=1))
     return int(np.argmax(delays))
 
 
@@ -306,4 +305,4 @@ def refine(network, f_max, port_error, frequencies, limit=ERROR_LIMIT, passes=PR
             break
         promoted += [network.nodes[node] for node in to_promote(scored, limit)]
     raise MissError(f"{network.name}: port-admittance error {chosen.error:.3%} is over {limit:.0%} after "
-                    f"{passes} promotion passes")
+                    f"{chosen.promotion_passes} promotion passes")

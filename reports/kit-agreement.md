@@ -129,7 +129,7 @@ The layout's sa and sb agree better with the kit's tables than the uniform 0.265
 
 ## Coupling counted twice
 
-Magic's extresist counted each written coupling capacitor twice, once as coupling and once spread over the net's resistor nodes as substrate capacitance (Magic issue 550). fewer_nodes.coupling removes the second count. After the correction each pin's net capacitance of inv_1 equals Magic's capacitance-only extraction within 1e-4. The figures below are from the earlier extraction, which wrote neither nrd and nrs nor sa and sb, and were made at the commit that added the kit baseline with JOBS=2.
+Magic's extresist counted each written coupling capacitor twice, once as coupling and once spread over the net's resistor nodes as substrate capacitance (Magic issue 550). fewer_nodes.coupling removes the second count. After the correction each net's capacitance of inv_1 equals Magic's capacitance-only extraction within 1e-3, the tolerance of tests/test_coupling.py. The figures below are from the earlier extraction, which wrote neither nrd and nrs nor sa and sb, and were made at the commit that added the kit baseline with JOBS=2.
 
 | library (earlier extraction) | median of both cells | a221oi_1 | inv_1 | command |
 |---|---|---|---|---|
