@@ -4,6 +4,7 @@ JOBS ?= 2
 KIT = sky130_fd_sc_hd
 CELLS = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 sdfrtp_4 inv_1 dfrtp_1)
 SAMPLE = $(addprefix $(KIT)__,a221oi_1 inv_1)
+STRIPLINES = stripline_coarse stripline_fine
 TYPICAL = tt_025C_1v80
 CORNERS = tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95
 
@@ -18,9 +19,9 @@ GROUPS = $(foreach corner,$(CORNERS),$(LIBRARY_$(corner):%=build/cells/$(corner)
 SAMPLE_GROUPS = $(foreach corner,$(CORNERS),$(SAMPLE:%=build/cells/$(corner)/%.lib))
 LIBRARIES = $(CORNERS:%=build/lib/fewer_nodes__%.lib)
 
-.PHONY: all setup test extract reduce characterise characterise-sample library commit-lib commit-reports baseline clean
+.PHONY: all setup test extract reduce striplines characterise characterise-sample library commit-lib commit-reports baseline clean
 
-all: reduce library characterise
+all: reduce striplines library characterise
 
 setup: .venv/bin/python
 
@@ -40,6 +41,12 @@ build/extracted/%.spice:
 reduce: $(REDUCED)
 
 build/reduced/%.spice: build/extracted/%.spice | setup
+	$(FEWER_NODES) reduce $<
+
+# the stripline cases, reduced at the f_max that each case file states
+striplines: $(STRIPLINES:%=build/reduced/%.spice)
+
+build/reduced/stripline_%.spice: tests/cases/stripline_%.spice | setup
 	$(FEWER_NODES) reduce $<
 
 characterise: $(GROUPS)
@@ -62,9 +69,9 @@ library: $(LIBRARIES)
 commit-lib: $(GROUPS)
 	$(foreach corner,$(CORNERS),mkdir -p lib/$(corner) && $(if $(LIBRARY_$(corner)),cp $(LIBRARY_$(corner):%=build/cells/$(corner)/%.lib) lib/$(corner)/,true);)
 
-commit-reports: $(SAMPLE:%=build/reduced/%.spice)
+commit-reports: $(SAMPLE:%=build/reduced/%.spice) $(STRIPLINES:%=build/reduced/%.spice)
 	mkdir -p reports
-	cp $(SAMPLE:%=build/reports/%.md) reports/
+	cp $(SAMPLE:%=build/reports/%.md) $(STRIPLINES:%=build/reports/%.md) reports/
 
 # the sample characterised from the full extraction at every corner, on the committed load index
 baseline: $(EXTRACTED) | setup

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the fewer-nodes plan reported twelve findings in its first round and seventeen in its second (13 to 29), of which 13 to 18 also came in as the six cases of a second reading of the plan. This table keeps, for each, the failing case, its severity, the fix, and the test or run that covers it in this project. A finding whose part is not built yet says so. Tests are named by file and function under ``tests/``; sign-off rows are named by their ``[[spec]]`` name in ``signoff/cells.toml``.
+The design review of the fewer-nodes plan reported twelve findings in its first round and seventeen in its second (13 to 29), of which 13 to 18 also came in as the six cases of a second reading of the plan. This table keeps, for each, the failing case, its severity, the fix, and the test or run that covers it in this project. A finding whose part is not built yet says so. Tests are named by file and function under ``tests/``; sign-off rows are named by their ``[[spec]]`` name in ``signoff/cells.toml`` or ``signoff/nets.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - The paper-sized stripline mesh resonates inside its band and its RL pencil had repeated poles, so no netlist was written.
      - high
      - f_max is set for each case, a fine stripline mesh, repeated poles merged, m no larger than the number of distinct poles.
-     - Not built yet: the stripline cases and the fit come with the stripline issue.
+     - Each case states its f_max and reason (``tests/cases/striplines.py``). ``test_rlc.py::test_repeated_poles_are_merged_and_order_follows_the_distinct_count`` and ``test_fit_with_every_pole_is_exact``. A netlist is written for both cases, and both meet the admittance row (``admittance_error_pct_stripline_coarse`` 0.78 percent, ``..._fine`` 0.58 percent, in ``signoff run signoff/nets.toml``). ``test_striplines.py::test_fine_stripline_keeps_fewer_super_nodes_than_nodes``: the fine mesh keeps 8 of 34 nodes at 1 GHz. Not met in full: the paper's mesh keeps all 10 nodes at its f_max of 4 GHz, where its transient passes (0.15 percent), and the fine mesh's transient misses (46.8 percent); both stand as ``miss:`` rows.
    * - 7
      - A setup probe after the capture window left Q still, and a failed measure was taken as an error, so no constraint could be written.
      - medium
@@ -66,7 +66,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - The Liberty could sit 2 ps from the reduced netlist and that 2 ps from the extraction, so a short delay could be far off with every gate passing.
      - high
      - The sign-off's netlist is the full extraction, so its arcs check judges reduction and characterisation together.
-     - ``netlist = "build/extracted/{cell}.spice"`` in ``signoff/cells.toml``. The arcs check judges every cell in the written library, which is empty at tt while both cells miss the kit median.
+     - ``netlist = "build/extracted/{cell}.spice"`` in ``signoff/cells.toml``. The arcs check judges every cell in each corner's written library (a221oi_1 and inv_1 at tt and ss).
    * - 12
      - The 100 x 100 mesh kept 3,018 super nodes, and each passivity pass needed 202 dense eigenproblems.
      - medium
@@ -101,7 +101,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - The Foster realisation of the coarse stripline has more elements than the original.
      - medium
      - The count limit holds for RC networks only, and RLC counts are reported.
-     - The invariants rows ``elements_*`` and ``nodes_*`` hold every cell's RC network to the extraction's counts. The stripline report is not built yet.
+     - The invariants rows ``elements_*`` and ``nodes_*`` hold every cell's RC network to the extraction's counts. The stripline reports (``reports/stripline_coarse.md`` and ``reports/stripline_fine.md``) print the written counts beside the original's and bound neither: 59 elements to 516 on the paper's mesh, 611 to 332 on the fine one.
    * - 19
      - The models' default nrd and nrs added access resistance on top of Magic's extracted diffusion and contact resistance, so it was counted twice.
      - high
@@ -116,7 +116,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - Folding a small arm with a slow pole into d and e set a stripline's E to -123 nF.
      - high
      - Only arms with poles above ten times 2 pi f_max are folded; others are removed by solving the branch again.
-     - Not built yet (``part:foster``).
+     - ``test_rlc.py::test_small_slow_arm_is_solved_away_and_folding_it_fails``: an arm at -1e5 rad/s under 1e-6 of its branch is solved away with the error under 1 percent, and a copy that folds it is over 100 percent off. ``test_only_an_arm_above_ten_times_f_max_is_folded`` and ``test_arm_just_past_the_small_share_is_kept`` take each bound from both sides, and ``test_drop_that_would_pass_the_limit_is_undone``.
    * - 22
      - Measuring the promotion loop's error against the dense Y1 of the 100 x 100 mesh took 18 to 20 minutes a pass.
      - high
@@ -131,7 +131,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - With the count rule as a fallback, a fine stripline written unreduced would let the enforcement fault pass unseen.
      - medium
      - No fallback for RLC networks; a case that cannot be realised stops with an error.
-     - Not built yet (``part:cases-striplines``, ``part:fault-enforcement-skipped``).
+     - ``reduce_inductive`` has no count rule and no fallback; a network whose loop currents lack R or L (``test_rlc.py::test_branch_without_inductance_is_refused``) or whose fit misses at every order (``test_fit_that_misses_at_every_order_is_an_error``) stops with an error. The fault ``residue_sign_flipped`` runs on the written reduced model of ``stripline_coarse`` and fails ``admittance_error_pct_stripline_coarse`` (147 percent). The enforcement fault is not built yet (``part:fault-enforcement-skipped``).
    * - 25
      - Without sa and sb on the instance, every device ran at the models' reference length of diffusion, so the hvt pfet was too weak and the nfet too strong.
      - high

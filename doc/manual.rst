@@ -19,7 +19,7 @@ Flow
      - ``build/extracted/CELL.spice`` with nrd, nrs, sa and sb on every device, ``build/extracted-c/CELL.spice``, ``build/lvs/CELL.out``
    * - reduce
      - ``fewer-nodes reduce NETLIST...``
-     - an extracted netlist
+     - an extracted netlist or a case file (``--f-max`` defaults to the f_max the file states, else 100 GHz)
      - ``build/reduced/CELL.spice``, ``build/reports/CELL.json``, ``.md`` and ``.png``
    * - characterise
      - ``fewer-nodes characterise CELL --netlist N --corner C --out DIR``
@@ -30,7 +30,7 @@ Flow
      - cell groups
      - ``build/lib/fewer_nodes__CORNER.lib``
 
-The Makefile drives these stages. ``make`` extracts and reduces the eight planned cells, characterises the library cells of the sample (a221oi_1 and inv_1) at each corner into ``build/cells`` and merges the committed groups of ``lib/CORNER`` into each corner's library. ``make commit-lib`` copies those fresh groups into ``lib/``.
+The Makefile drives these stages. ``make`` extracts and reduces the eight planned cells, characterises the library cells of the sample (a221oi_1 and inv_1) at each corner into ``build/cells`` and merges the committed groups of ``lib/CORNER`` into each corner's library. ``make commit-lib`` copies those fresh groups into ``lib/``. ``make striplines`` reduces the stripline cases of ``tests/cases`` at the f_max each states, and ``make commit-reports`` copies the sample's and the striplines' reduction reports into ``reports/``.
 
 Extraction
 ----------
@@ -68,9 +68,9 @@ The kit's CDL gives every device sa = sb = 0.265 um. The layout's values are wri
 Reduction
 ---------
 
-The reader takes R, C, L and K elements as the network and every X or M card as a device whose terminals become ports. A capacitor may be negative, because ``extresist`` writes a few small negative capacitors (ebufn_8 has one of -0.018 fF). A resistor or inductor of zero or negative value, an unknown element, a control card, a node name that cannot be parsed and a missing ``.ends`` are errors that name the line, and nothing is written.
+The reader takes R, C, L and K elements as the network and every X or M card as a device whose terminals become ports. A capacitor may be negative, because ``extresist`` writes a few small negative capacitors (ebufn_8 has one of -0.018 fF). A resistor or inductor of zero or negative value (the nets bench reads a written fitted model, which may hold negative resistors, with that check off), an unknown element, a control card, a node name that cannot be parsed and a missing ``.ends`` are errors that name the line, and nothing is written.
 
-The network is assembled as in section II of the paper, with R, L, C and the incidence P as scipy sparse matrices. The datum is node 0 where the netlist has one, else VNB, because Magic returns substrate capacitance to VNB. Every part of the network must have a resistive or inductive path to a port or the datum.
+The network is assembled as in section II of the paper, with R, L, C and the incidence P as scipy sparse matrices. The datum is node 0 where the netlist has one, else VNB, because Magic returns substrate capacitance to VNB. Every part of the network must have a resistive or inductive path to a port or the datum. In a network with inductance, a node that joins only two R or L elements, and is no port, touches no capacitor and no device, is not a node of the network. The series chain through it is one branch whose resistance is the sum of its resistors and whose inductance, mutual terms included, is that of its inductors carrying one current. A case written with a resistor and an inductor for each segment therefore has the paper's nodes and branches.
 
 Super nodes
 ~~~~~~~~~~~
@@ -89,9 +89,13 @@ Super nodes
    * - admittance error
      - while the port-admittance error of the model exceeds 1 percent at any of the report's frequencies up to f_max, every cluster of eliminated nodes whose own term misses 1 percent (or the worst cluster, where none does on its own) has its node of largest Elmore time constant promoted, at most 20 passes
    * - fill rule
-     - in minimum-degree order, a node whose elimination would add more written resistors and capacitors than it removes is kept
+     - in minimum-degree order, a node whose elimination would add more written resistors and capacitors than it removes is kept (networks without inductance)
+   * - electrical length
+     - with inductance, the node farthest from every super node in electrical length, the sum of sqrt(L_b C_b) along the shortest path, is promoted while that length exceeds a tenth of the period at f_max; C_b is the mean total capacitance of the branch's ends off the datum
 
 f_max is 100 GHz for cell parasitics. The island rule depends on time constants and not on how finely a wire is cut, and gives only the starting set. An island at its pole limit has omega R C near 1 at f_max, so a uniform wire there is about 16 percent off and the promotion loop is the normal path for interconnect. A cluster is a set of eliminated nodes joined by resistors or coupling capacitors, so the internal block is block diagonal by cluster and each cluster's term, the exact Schur complement against G_red plus the lumped capacitance, is measured on its own small matrices. A network that still misses after the last pass stops with its error, and nothing is written. The eight cells meet the bound at the starting set.
+
+With inductance the same loop runs on Y3 = Y_RL + s Y_C. Mutual inductance joins every branch, so the islands (eliminated nodes joined by branches or coupling capacitors) only say where to look. Each island's term is measured on the branches and capacitors that touch it, with the mutual terms among those branches, and the node of the island farthest in electrical length is promoted. The pass's verdict is always the error of the whole model at the ports. The fill rule does not apply, because Y_RL is dense.
 
 Model and realisation
 ~~~~~~~~~~~~~~~~~~~~~
@@ -101,6 +105,19 @@ Y1(s), Y1(0) and Y1'(0) are the Schur complement of equation 10, from a sparse L
 The realisation writes one resistor for each non-zero branch conductance and one capacitor for each non-zero capacitance, with the devices unchanged and the ports in the original order. The passivity test of such a model is the sign of every element. The least eigenvalue of Re Y at the ports, from f_max/10^6 to 10 f_max with DC and f_max, goes into the report, against the round-off floor -n eps ||G||_2.
 
 The report gives element and node counts before and after, the super nodes by reason, the slowest island pole, the passivity verdict, the model's largest error against Y1 in DC conductance and grounded capacitance, and the port-admittance error up to f_max, which is also plotted.
+
+Networks with inductance
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Y_RL has the pole-residue form of equation 14. Psi spans the null space of P_N'^T, the poles are the eigenvalues of -A x = lambda B x with A = Psi^T R Psi and B = Psi^T L Psi (scipy.linalg.eigh, so they are real and negative), and H_i = v_i v_i^T with v_i = P_N^T Psi x_i. A and B must be positive definite, so every loop of branch currents needs resistance and inductance, and a network where they are not stops with an error. Y_C is the lumped capacitance of the RC model.
+
+Each branch of Y3 (equations 16 and 17) is fitted to y(s) = d + s e + sum of c_l/(s - lambda_l), with poles common to the network. Poles within 1e-9 of each other are merged. For order m the slowest ceil(m/2) and the fastest floor(m/2) distinct poles are kept, and the branch is solved by least squares at m+1 points on the negative real axis under two equalities, y(0) equal to Y3's DC branch value and y'(0) equal to its first moment. One point lies at a hundredth of the slowest pole, and m lie log-spaced from twice the fastest kept pole to 2 pi f_max. The DC end is already held by the equalities, and on the real axis one point cannot tell d from s e, so the points go where the branch rises to f_max. Each row is weighted by the branch's own size at that point. m starts at 2 and rises one step at a time, to 8 or the number of distinct poles, until the port-admittance error of the fit is under 1 percent at every report frequency. A network that misses at every order stops with each order's error, and nothing is written.
+
+An arm whose admittance stays under 1e-3 of its branch's at every report frequency is then dropped. If its pole lies above 10 x 2 pi f_max, its DC value and first moment are folded into d and e. Otherwise the branch is solved again without that pole, under the same equalities, because the folded replacement c/sigma - s c/sigma^2 of a slow arm swings e far beyond the branch (the unit test's arm at -1e5 rad/s, under 1e-6 of its branch, moves e by 5 pF against a 1 pF branch when folded). The error is measured after every drop, and a drop that would take it over 1 percent is undone.
+
+Each branch is written in Foster form (equation 19). A residue c > 0 gives a series R-L arm with R = sigma/c and L = 1/c. A residue c < 0 gives a series R-C arm with R = sigma/|c| and C = |c|/sigma^2, whose conductance at high frequency, |c|/sigma, is taken off d. d and e are written as a resistor and a capacitor where they exceed 1e-12 of the network's largest DC branch value and first moment, so they may be negative. Every arm adds a node, and every pair of super nodes has a branch, so the counts are reported beside the original's and are not a limit. The report adds the fit's order, poles, match points and the error at each order tried, and the arms dropped, folded or kept.
+
+The positive-realness test and passivity enforcement are not built yet, so the report gives no passivity verdict for a fitted model.
 
 Characterisation
 ----------------
@@ -147,6 +164,32 @@ A measurement that fails stops the cell with an error that names the cell, arc, 
 
 Each corner has one library, ``fewer_nodes__CORNER``, merged from the committed groups in ``lib/CORNER`` of the cells that meet the kit median and all their arcs at that corner. The Makefile names them in ``LIBRARY_CORNER``. ``make characterise`` characterises those groups afresh, which is what CI runs, and ``make characterise-sample`` characterises the sample at every corner, including the corners where a cell is left out. ``make baseline`` characterises the sample from the full extraction at every corner on the committed load index.
 
+Stripline cases
+---------------
+
+``tests/cases/striplines.py`` writes the two parallel printed striplines of the paper (sections IV and VII.A): strips 1 mm wide and 15 mm long in 35 um copper, 0.5 mm apart, on 0.8 mm of FR-4 with a relative permittivity of 4.4. Each segment is a resistor from the copper section in series with an inductor. Self and mutual partial inductances come from the parallel-filament formula with the rectangular bar's geometric mean distance, and every pair of inductors is coupled. Capacitance to the plane comes from the Hammerstad-Jensen microstrip formulas and capacitance between the strips from the Garg and Bahl coupled-microstrip formula, each lumped half to the ends of its segment.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - segments a strip
+     - nodes, branches
+     - f_max
+     - reason
+   * - ``stripline_coarse``
+     - 4
+     - 10, 8 (the paper's mesh)
+     - 4 GHz
+     - near the mesh's first resonance, so that the model follows the paper's stimulus; no node can be eliminated at this band
+   * - ``stripline_fine``
+     - 16
+     - 34, 32
+     - 1 GHz
+     - low enough that the promotion loop eliminates most nodes; the stimulus's 1 ps edges put much of the output's spectrum above it
+
+The strips' R/L poles lie near 1e6 rad/s, decades below either f_max. The paper's stimulus is played back in ngspice (``benches/stripline.sp``) on the full case and on the written model: a trapezoid of 1 V with 1 ps edges and 1 ns width drives IN1 through 50 ohm, OUT1 returns to ground through 50 ohm, a 50 ohm resistor joins IN2 and OUT2, and v(IN2) - v(OUT2) is the output, at a fixed 0.1 ps step to 4 ns.
+
 Sign-off and benches
 --------------------
 
@@ -172,6 +215,26 @@ Sign-off and benches
 
 The DC conductance of a port is the current into it at 1 V with every other port at 0 V. Its total grounded capacitance is the imaginary part of its current divided by omega with every port driven together at 1 MHz. ``benches/reduction.py --all`` runs every midpoint.
 
+``signoff run signoff/nets.toml`` judges the stripline cases through the nets bench (``benches/nets.py``), which reads the written model as a netlist and assembles it again from its own elements.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+     - limit
+   * - ``rhp_poles_CASE``
+     - eigenvalues of the written netlist's pencil -G^ x = s C^ x with the ports shorted, after the unknowns that no L or C touches are eliminated; a pole counts where its real part exceeds 1e-9 of the largest pole's magnitude
+     - 0
+   * - ``admittance_error_pct_CASE``
+     - worst relative 2-norm error of the written port admittance against the full case's, at the report's 20 frequencies from f_max/1000 to f_max
+     - 1 percent
+   * - ``transient_error_pct_CASE``
+     - worst difference of the written model's output from the full case's over the playback, the model's waveform interpolated onto the full one's times, in percent of the full peak
+     - 2 percent
+
+A row that misses stands on ``signoff/pending`` as a ``miss:`` row with its figure, and is printed with ``stretch = true`` until it passes, because signoff's lock keeps rows of the nets configuration off the pending list.
+
 The invariants bench also counts the MOS device lines of the full and the reduced netlist of every cell that lack nrd=0 nrs=0 or a positive sa and sb, and the row ``device_parameters`` allows none.
 
 .. list-table::
@@ -186,6 +249,9 @@ The invariants bench also counts the MOS device lines of the full and the reduce
    * - ``sa_sb_dropped``
      - the extract stage writes no sa or sb
      - ``tests/test_devices.py::test_a221oi_1_sa_sb_from_layout``
+   * - ``residue_sign_flipped`` (nets)
+     - the largest residue of a fitted model is written with its sign flipped
+     - ``admittance_error_pct_stripline_coarse``
    * - ``access_resistance_twice``
      - the extract stage writes no nrd=0 nrs=0
      - ``tests/test_devices.py::test_inv_1_on_resistance_is_channel_plus_extracted_resistors``, which compares the on-resistance of each inv_1 device's path, from a DC run at 10 mV with the gate held on, with the channel alone at nrd=nrs=0 plus the extracted series resistors, within 2 percent

@@ -106,3 +106,16 @@ def branch_admittances(matrix):
     branches = -np.array(matrix, copy=True)
     np.fill_diagonal(branches, np.asarray(matrix).sum(axis=1))
     return branches
+
+
+def eliminate(matrix, kept):
+    """The matrix seen from the kept rows, with every other node eliminated (a Schur complement)."""
+    matrix = np.asarray(matrix)
+    kept = list(kept)
+    marked = set(kept)
+    inner = [node for node in range(matrix.shape[0]) if node not in marked]
+    if not inner:
+        return matrix[np.ix_(kept, kept)]
+    cross = matrix[np.ix_(kept, inner)]
+    return matrix[np.ix_(kept, kept)] - cross @ np.linalg.solve(matrix[np.ix_(inner, inner)],
+                                                                matrix[np.ix_(inner, kept)])

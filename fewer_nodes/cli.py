@@ -20,8 +20,12 @@ def run_reduce(arguments):
         before, after = report["counts"]["full"], report["counts"]["reduced"]
         print(f"{report['name']}: elements {before['elements']} -> {after['elements']}, "
               f"nodes {before['nodes']} -> {after['nodes']}, "
-              f"{'passive' if report['passivity']['passive'] else 'not passive'}, {report['seconds']:.2f} s")
+              f"{passivity_word(report['passivity']['passive'])}, {report['seconds']:.2f} s")
     return 1 if failed else 0
+
+
+def passivity_word(passive):
+    return {True: "passive", False: "not passive", None: "passivity not tested"}[passive]
 
 
 def parser():
@@ -31,7 +35,8 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True)
     reduce_parser = commands.add_parser("reduce", help="reduce extracted netlists")
     reduce_parser.add_argument("netlists", nargs="+")
-    reduce_parser.add_argument("--f-max", type=float, default=reduction.CELL_F_MAX, help="maximum frequency (Hz)")
+    reduce_parser.add_argument("--f-max", type=float,
+                               help="maximum frequency in Hz (default: the one the file states, else 100 GHz)")
     reduce_parser.add_argument("--datum", help="datum node (default: 0, else VNB)")
     reduce_parser.add_argument("--subckt", help="subcircuit to read where the file holds several")
     reduce_parser.add_argument("--build", default="build", help="output folder")

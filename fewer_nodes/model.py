@@ -1,14 +1,16 @@
 """The full-frequency-range model Y3(s) = Y_RL(s) + s Y_C (On Passivity of the Super Node Algorithm, section III.B, equation 13).
 
 Without inductance Y_RL is the exact Schur complement G_red of the
-conductance matrix, and Y_C lumps the capacitance of every eliminated node
-onto the super nodes by its DC voltage weights.
+conductance matrix. With inductance it is the pole-residue form of equation 14.
+Y_C lumps the capacitance of every eliminated node onto the super nodes by its
+DC voltage weights.
 """
 
 from collections import defaultdict
 from dataclasses import dataclass
 
 import numpy as np
+import scipy.linalg as la
 
 from .admittance import SuperNodeAdmittance
 from .network import NetworkError
@@ -29,16 +31,7 @@ class RCModel:
     def matrices(self):
         """Nodal G and C of the written elements, over the super nodes."""
         size = len(self.nodes)
-        conductance = np.zeros((size, size))
-        capacitance = np.zeros((size, size))
-        for matrix, elements in ((conductance, self.conductances), (capacitance, self.capacitances)):
-            for first, second, value in elements:
-                matrix[first, first] += value
-                if second is not None:
-                    matrix[second, second] += value
-                    matrix[first, second] -= value
-                    matrix[second, first] -= value
-        return conductance, capacitance
+        return nodal(self.conductances, size), nodal(self.capacitances, size)
 
 
 def weight_rows(admittance):
@@ -135,3 +128,72 @@ def reduce_rc(network, super_nodes):
                                f"{between} is negative ({value:.3e} F)")
     capacitances = [item for item in capacitances if item[2] > 0]
     return RCModel(network.name, list(super_nodes), network.datum, conductances, capacitances, y0, y1)
+
+
+def nodal(elements, size):
+    """Nodal matrix of (first, second, value) elements over size super nodes; second None is the datum."""
+    matrix = np.zeros((size, size))
+    for first, second, value in elements:
+        matrix[first, first] += value
+        if second is not None:
+            matrix[second, second] += value
+            matrix[first, second] -= value
+            matrix[second, first] -= value
+    return matrix
+
+
+@dataclass
+class RLCModel:
+    """Y3(s) = sum_i H_i / (s - lambda_i) + s Y_C, with H_i = v_i v_i^T (equation 14)."""
+    name: str
+    nodes: list
+    datum: str
+    poles: np.ndarray
+    vectors: np.ndarray
+    y_c: np.ndarray
+    y0: np.ndarray
+    y1: np.ndarray
+
+    def rl(self, s):
+        return (self.vectors / (s - self.poles)) @ self.vectors.T
+
+    def matrix(self, s):
+        return self.rl(s) + s * self.y_c
+
+    def moments(self):
+        """Y3(0) and Y3'(0) of the model."""
+        return (self.vectors / -self.poles) @ self.vectors.T, \
+            (self.vectors / -self.poles ** 2) @ self.vectors.T + self.y_c
+
+
+def rl_poles(network, super_nodes):
+    """Poles and residue vectors of Y_RL (Algorithm 1): -A x = lambda B x on the null space of P_N'^T."""
+    partition = SuperNodeAdmittance(network, super_nodes).partition
+    incidence = network.P.toarray()
+    psi = la.null_space(incidence[:, partition.internal].T) if partition.internal else np.eye(incidence.shape[0])
+    if psi.shape[1] == 0:
+        return np.zeros(0), np.zeros((len(super_nodes), 0))
+    resistance = psi.T @ network.R.toarray() @ psi
+    inductance = psi.T @ network.L.toarray() @ psi
+    for matrix, what in ((resistance, "resistance"), (inductance, "inductance")):
+        least = la.eigvalsh((matrix + matrix.T) / 2)[0]
+        if least <= 0:
+            raise NetworkError(f"{network.name}: the {what} of the loop currents is not positive definite "
+                               f"(least eigenvalue {least:.3e}); every branch needs both R and L")
+    poles, modes = la.eigh(-(resistance + resistance.T) / 2, (inductance + inductance.T) / 2)
+    vectors = incidence[:, partition.super_nodes].T @ psi @ modes
+    return poles, vectors
+
+
+def reduce_rlc(network, super_nodes):
+    """Equation 13 for a network with inductance: exact Y_RL in pole-residue form, and Y_C by DC weights."""
+    if not network.has_inductance:
+        raise NetworkError(f"{network.name}: the RLC model needs a network with inductance")
+    admittance = SuperNodeAdmittance(network, super_nodes)
+    y0, y1 = admittance.moments()
+    poles, vectors = rl_poles(network, super_nodes)
+    grounded, coupling = lumped_capacitance(network, admittance)
+    size = len(super_nodes)
+    elements = [(node, None, value) for node, value in grounded.items()]
+    elements += [(first, second, value) for (first, second), value in coupling.items()]
+    return RLCModel(network.name, list(super_nodes), network.datum, poles, vectors, nodal(elements, size), y0, y1)

@@ -127,7 +127,8 @@ def check_node(node, where):
     return node
 
 
-def read_netlist(path, subckt=None):
+def read_netlist(path, subckt=None, passive=True):
+    """One subcircuit; passive=False also reads negative R and L, as a fitted model may have."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -166,7 +167,7 @@ def read_netlist(path, subckt=None):
             continue
         if not inside:
             raise NetlistError(f"{where}: element {tokens[0]} outside a .subckt")
-        read_card(netlist, tokens, number, where)
+        read_card(netlist, tokens, number, where, passive)
     if inside:
         raise NetlistError(f"{path}: .subckt {netlist.name if netlist else subckt} has no .ends")
     if netlist is None:
@@ -174,7 +175,7 @@ def read_netlist(path, subckt=None):
     return netlist
 
 
-def read_card(netlist, tokens, number, where):
+def read_card(netlist, tokens, number, where, passive=True):
     name = tokens[0]
     kind = name[0].upper()
     if kind in "RCL":
@@ -182,7 +183,7 @@ def read_card(netlist, tokens, number, where):
             raise NetlistError(f"{where}: {name} needs two nodes and a value")
         nodes = (check_node(tokens[1], where), check_node(tokens[2], where))
         value = parse_value(tokens[3], where)
-        if kind != "C" and value <= 0:
+        if kind != "C" and (value == 0 or passive and value < 0):
             raise NetlistError(f"{where}: {name} has the value {tokens[3]}, which no passive network has")
         if kind == "C" and value == 0:
             return

@@ -5,6 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 import scipy.linalg as la
 
+from .admittance import eliminate
+
 
 @dataclass
 class Verdict:
@@ -43,12 +45,7 @@ def element_signs(netlist):
 
 def port_admittance(conductance, capacitance, ports, omega):
     """Admittance of the model at its ports, with the other super nodes eliminated."""
-    matrix = conductance + 1j * omega * capacitance
-    inner = [node for node in range(matrix.shape[0]) if node not in set(ports)]
-    if not inner:
-        return matrix[np.ix_(ports, ports)]
-    cross = matrix[np.ix_(ports, inner)]
-    return matrix[np.ix_(ports, ports)] - cross @ la.solve(matrix[np.ix_(inner, inner)], matrix[np.ix_(inner, ports)])
+    return eliminate(conductance + 1j * omega * capacitance, ports)
 
 
 def sweep_rc(model, ports, f_max, points=200):

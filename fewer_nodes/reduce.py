@@ -1,17 +1,19 @@
 """The reduce stage: read, assemble, choose super nodes, model, test and realise one network."""
 
+import re
 import time
 from pathlib import Path
 
 import numpy as np
 
-from . import foster, netlist as spice, network as nets, passivity, report as reports, supernodes
-from .admittance import SuperNodeAdmittance
-from .model import reduce_rc
+from . import fit as fits, foster, netlist as spice, network as nets, passivity, report as reports, supernodes
+from .admittance import SuperNodeAdmittance, eliminate
+from .model import reduce_rc, reduce_rlc
 
 CELL_F_MAX = 100e9
 CELL_DATUM = "VNB"
 SWEEP_POINTS = 20
+STATED_F_MAX = re.compile(r"^\*\s*f_max\s*=\s*(\S+)\s*Hz\b")
 
 
 class ReductionError(Exception):
@@ -32,37 +34,78 @@ def relative_error(value, exact):
     return float(errors.max()) if errors.size else 0.0
 
 
-def reduce_netlist(path, f_max=CELL_F_MAX, datum=None, subckt=None, command="fewer-nodes reduce"):
+def stated_f_max(path):
+    """The f_max that a case file states in its '* f_max = 1e9 Hz' line, or None."""
+    found = []
+    for line in Path(path).read_text().splitlines():
+        match = STATED_F_MAX.match(line.strip())
+        if match:
+            found.append(float(match.group(1)))
+    if len(found) > 1:
+        raise ReductionError(f"{path}: f_max is stated {len(found)} times")
+    if found and not found[0] > 0:
+        raise ReductionError(f"{path}: the stated f_max {found[0]:g} Hz is not positive")
+    return found[0] if found else None
+
+
+def reduce_netlist(path, f_max=None, datum=None, subckt=None, command="fewer-nodes reduce"):
     """Reduce one netlist; returns the reduced netlist and its report, and writes nothing."""
     started = time.perf_counter()
     try:
         original = spice.read_netlist(path, subckt)
+        f_max = f_max or stated_f_max(path) or CELL_F_MAX
         datum = datum or cell_datum(original)
         network = nets.assemble(original, datum)
     except (spice.NetlistError, nets.NetworkError) as error:
         raise ReductionError(str(error)) from None
 
-    full = SuperNodeAdmittance(network, network.ports)
-    frequencies = np.geomspace(f_max / 1e3, f_max, SWEEP_POINTS)
-    exact = [full.matrix(2j * np.pi * frequency) for frequency in frequencies]
-
-    def errors_of(model):
-        conductance, capacitance = model.matrices()
-        position = {node: place for place, node in enumerate(model.nodes)}
-        ports = [position[port] for port in network.ports]
-        return reports.admittance_error(
-            lambda index: exact[index],
-            lambda index: passivity.port_admittance(conductance, capacitance, ports,
-                                                    2 * np.pi * frequencies[index]),
-            range(len(frequencies)))
-
+    sweep = Sweep(network, f_max)
+    frequencies, errors_of = sweep.frequencies, sweep.errors
+    reduce_kind = reduce_inductive if network.has_inductance else reduce_resistive
     try:
-        chosen = supernodes.refine(network, f_max, lambda choice: max(errors_of(reduce_rc(network, choice.nodes))),
-                                   frequencies)
-        model = reduce_rc(network, chosen.nodes)
+        reduced, report = reduce_kind(original, network, f_max, frequencies, errors_of)
     except nets.NetworkError as error:
         raise ReductionError(str(error)) from None
+    report.update({
+        "name": original.name,
+        "source": str(path),
+        "command": command,
+        "f_max": f_max,
+        "datum": network.datum,
+        "counts": {"full": original.counts(), "reduced": reduced.counts(),
+                   "network": {"nodes": len(network.nodes), "branches": len(network.branches)}},
+        "seconds": round(time.perf_counter() - started, 3),
+    })
+    return reduced, report
 
+
+class Sweep:
+    """The full network's port admittance at SWEEP_POINTS frequencies up to f_max, to measure models against."""
+
+    def __init__(self, network, f_max):
+        self.ports = list(network.ports)
+        self.frequencies = np.geomspace(f_max / 1e3, f_max, SWEEP_POINTS)
+        full = SuperNodeAdmittance(network, network.ports)
+        self.exact = [full.matrix(2j * np.pi * frequency) for frequency in self.frequencies]
+
+    def errors(self, matrix_at, nodes):
+        """Port-admittance error at every frequency of a model given as its nodal Y(s) over nodes."""
+        position = {node: place for place, node in enumerate(nodes)}
+        ports = [position[port] for port in self.ports]
+        return reports.admittance_error(
+            lambda index: self.exact[index],
+            lambda index: eliminate(matrix_at(2j * np.pi * self.frequencies[index]), ports),
+            range(len(self.frequencies)))
+
+
+def reduce_resistive(original, network, f_max, frequencies, errors_of):
+    def rc_errors(model):
+        conductance, capacitance = model.matrices()
+        return errors_of(lambda s: conductance + s * capacitance, model.nodes)
+
+    chosen = supernodes.refine(network, f_max, lambda choice: max(rc_errors(reduce_rc(network, choice.nodes))),
+                               frequencies)
+    model = reduce_rc(network, chosen.nodes)
     reduced = foster.realise_rc(model, original)
     position = {node: place for place, node in enumerate(model.nodes)}
     ports = [position[port] for port in network.ports]
@@ -71,14 +114,7 @@ def reduce_netlist(path, f_max=CELL_F_MAX, datum=None, subckt=None, command="few
         raise ReductionError(f"{original.name}: the reduced model is not passive: {verdict.reason}")
 
     conductance, capacitance = model.matrices()
-    errors = errors_of(model)
     report = {
-        "name": original.name,
-        "source": str(path),
-        "command": command,
-        "f_max": f_max,
-        "datum": network.datum,
-        "counts": {"full": original.counts(), "reduced": reduced.counts()},
         "super_nodes": {reason: chosen.count(reason)
                         for reason in ("port", "datum net", "named", "island rule", "admittance error", "fill rule")},
         "promotion_passes": chosen.promotion_passes,
@@ -90,11 +126,52 @@ def reduce_netlist(path, f_max=CELL_F_MAX, datum=None, subckt=None, command="few
                       "frequency": verdict.frequency},
         "moments": {"dc_conductance": relative_error(np.diag(conductance), np.diag(model.y0)),
                     "grounded_capacitance": relative_error(capacitance.sum(axis=1), model.y1.sum(axis=1))},
-        "admittance_error": {"frequency": frequencies.tolist(), "error": errors},
-        "seconds": round(time.perf_counter() - started, 3),
+        "admittance_error": {"frequency": frequencies.tolist(), "error": rc_errors(model)},
     }
     if report["islands"]["slowest_pole_rad_s"] == np.inf:
         report["islands"]["slowest_pole_rad_s"] = None
+    return reduced, report
+
+
+def fit_inductive(network, f_max, frequencies, errors_of):
+    """Super nodes, the model, its fit and the small arms dropped, ahead of any realisation."""
+    chosen = supernodes.refine(network, f_max,
+                               lambda choice: max(errors_of(reduce_rlc(network, choice.nodes).matrix, choice.nodes)),
+                               frequencies)
+    model = reduce_rlc(network, chosen.nodes)
+
+    def fit_error(fitted):
+        return max(errors_of(fitted.matrix, model.nodes))
+
+    fitted = fits.fit_model(model, f_max, fit_error)
+    fitted_error = fit_error(fitted)
+    drops = foster.drop_small_arms(fitted, f_max, frequencies, fit_error, fits.ERROR_LIMIT)
+    return chosen, model, fitted, fitted_error, drops
+
+
+def reduce_inductive(original, network, f_max, frequencies, errors_of):
+    """Electrical-length rule and promotion, the real-pole fit, small arms dropped, and Foster arms."""
+    chosen, model, fitted, fitted_error, drops = fit_inductive(network, f_max, frequencies, errors_of)
+    reduced = foster.realise_rlc(fitted, model.nodes, network.datum, original)
+
+    y0, y1 = model.y0, model.y1
+    fitted_y0, fitted_y1 = fits.nodal(fitted.branches_at_dc()), fits.nodal(fitted.slope_branches())
+    report = {
+        "super_nodes": {reason: chosen.count(reason)
+                        for reason in ("port", "datum net", "named", "electrical length", "admittance error")},
+        "promotion_passes": chosen.promotion_passes,
+        "model_error": chosen.error,
+        "fit": {"order": fitted.order, "poles_rad_s": fitted.poles.tolist(),
+                "distinct_poles": len(fits.distinct_poles(model.poles)), "history": fitted.history,
+                "match_points_rad_s": fitted.points.tolist(), "error_before_drops": fitted_error,
+                "arms": {"written": int(np.count_nonzero(np.triu(fitted.c).reshape(fitted.order, -1))),
+                         **drops}},
+        "passivity": {"passive": None, "reason": "the positive-realness test of fitted models is not built yet",
+                      "least_eigenvalue": None, "floor": None, "frequency": None},
+        "moments": {"dc_conductance": relative_error(np.diag(fitted_y0), np.diag(y0)),
+                    "grounded_capacitance": relative_error(fitted_y1.sum(axis=1), y1.sum(axis=1))},
+        "admittance_error": {"frequency": frequencies.tolist(), "error": errors_of(fitted.matrix, model.nodes)},
+    }
     return reduced, report
 
 

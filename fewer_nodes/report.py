@@ -24,12 +24,26 @@ def markdown(report):
     lines += ["", "| count | full | reduced |", "|---|---|---|"]
     for key in ("R", "C", "L", "K", "elements", "nodes", "devices"):
         lines.append(f"| {key} | {before[key]} | {after[key]} |")
-    lines += ["", "| super nodes | count |", "|---|---|"]
+    network = report["counts"]["network"]
+    lines += ["", f"The assembled network has {network['nodes']} nodes off the datum and {network['branches']} branches, "
+              f"of which {sum(report['super_nodes'].values())} nodes are kept as super nodes.",
+              "", "| super nodes | count |", "|---|---|"]
     for reason, count in report["super_nodes"].items():
         lines.append(f"| {reason} | {count} |")
     verdict = report["passivity"]
-    lines += ["", f"Passivity: {'passive' if verdict['passive'] else 'NOT passive'}, {verdict['reason']} "
-              f"(round-off floor {verdict['floor']:.3e})."]
+    if verdict["passive"] is None:
+        lines += ["", f"Passivity: not tested, {verdict['reason']}."]
+    else:
+        lines += ["", f"Passivity: {'passive' if verdict['passive'] else 'NOT passive'}, {verdict['reason']} "
+                  f"(round-off floor {verdict['floor']:.3e})."]
+    fit = report.get("fit")
+    if fit:
+        arms = fit["arms"]
+        lines.append(f"Fit: {fit['order']} of {fit['distinct_poles']} distinct poles "
+                     f"({', '.join(f'{pole:.4g}' for pole in fit['poles_rad_s'])} rad/s), "
+                     + "; ".join(f"m = {item['order']} gave {item['error']:.3e}" for item in fit["history"])
+                     + f". Small arms: {arms['solved again']} solved again without them, {arms['folded']} folded, "
+                     f"{arms['kept']} kept because the error would pass the limit.")
     moments = report["moments"]
     lines.append(f"Largest relative error of the model against Y1: DC conductance {moments['dc_conductance']:.3e}, "
                  f"grounded capacitance {moments['grounded_capacitance']:.3e}.")

@@ -1,8 +1,10 @@
 """Choice of super nodes (On Passivity of the Super Node Algorithm, section III.A).
 
-Every port is a super node. An internal node is promoted where an eliminated
-island would be too slow for f_max, and kept where eliminating it would add
-more written elements than it removes.
+Every port is a super node. Without inductance an internal node is promoted
+where an eliminated island would be too slow for f_max, and kept where
+eliminating it would add more written elements than it removes. With
+inductance a node is promoted where it lies more than a tenth of a period at
+f_max, in electrical length, from every super node.
 """
 
 import heapq
@@ -20,6 +22,7 @@ DENSE_ISLAND = 400
 POLE_MARGIN = 10.0
 ERROR_LIMIT = 0.01
 PROMOTION_PASSES = 20
+LENGTH_SHARE = 0.1
 
 
 class MissError(NetworkError):
@@ -159,23 +162,10 @@ def fill_rule(network, conductance, candidates):
 
 
 def choose(network, f_max, keep=(), promoted=()):
-    """Super nodes of a network without inductance, by the island rule and the fill rule."""
+    """Super nodes by the island rule and the fill rule, or by the electrical-length rule with inductance."""
+    reasons = starting_reasons(network, keep, promoted)
     if network.has_inductance:
-        raise NetworkError(f"{network.name}: the electrical-length rule for inductive networks is not built")
-    index = network.index
-    reasons = {}
-    for port in network.ports:
-        reasons[index[port]] = "port"
-    for node in keep:
-        reasons.setdefault(index[node], "named")
-    for node in promoted:
-        reasons.setdefault(index[node], "admittance error")
-
-    # nodes with a resistive path to the datum stay, because their capacitance
-    # cannot be moved with non-negative elements and exact port sums
-    for number, net in enumerate(network.nets()):
-        if net == -1:
-            reasons.setdefault(number, "datum net")
+        return choose_rlc(network, f_max, reasons)
 
     conductance = network.conductance()
     capacitance = network.C.tocsc()
@@ -193,8 +183,100 @@ def choose(network, f_max, keep=(), promoted=()):
                       passed, omega_limit)
 
 
+def starting_reasons(network, keep, promoted):
+    index = network.index
+    reasons = {}
+    for port in network.ports:
+        reasons[index[port]] = "port"
+    for node in keep:
+        reasons.setdefault(index[node], "named")
+    for node in promoted:
+        reasons.setdefault(index[node], "admittance error")
+
+    # nodes with a resistive path to the datum stay, because their capacitance
+    # cannot be moved with non-negative elements and exact port sums
+    for number, net in enumerate(network.nets()):
+        if net == -1:
+            reasons.setdefault(number, "datum net")
+    return reasons
+
+
+def branch_delays(network):
+    """sqrt(L_b C_b) of every branch, with C_b the mean capacitance of its ends off the datum."""
+    node_capacitance = network.C.diagonal()
+    inductance = network.L.diagonal()
+    delays = []
+    for number, (first, second, _) in enumerate(network.branches):
+        ends = [node_capacitance[node] for node in (first, second) if node is not None]
+        delays.append(float(np.sqrt(inductance[number] * sum(ends) / len(ends))))
+    return delays
+
+
+def electrical_lengths(network, sources, delays=None):
+    """Shortest sum of sqrt(L_b C_b) from any source node to every node; unreachable nodes get inf."""
+    delays = branch_delays(network) if delays is None else delays
+    neighbours = [[] for _ in network.nodes]
+    for number, (first, second, _) in enumerate(network.branches):
+        if first is not None and second is not None:
+            neighbours[first].append((second, delays[number]))
+            neighbours[second].append((first, delays[number]))
+    lengths = np.full(len(network.nodes), np.inf)
+    queue = [(0.0, node) for node in sources]
+    for _, node in queue:
+        lengths[node] = 0.0
+    heapq.heapify(queue)
+    while queue:
+        length, node = heapq.heappop(queue)
+        if length > lengths[node]:
+            continue
+        for other, delay in neighbours[node]:
+            if length + delay < lengths[other]:
+                lengths[other] = length + delay
+                heapq.heappush(queue, (length + delay, other))
+    return lengths
+
+
+def choose_rlc(network, f_max, reasons):
+    """Promote the node farthest in electrical length until every node lies within a tenth of a period at f_max."""
+    limit = LENGTH_SHARE / f_max
+    delays = branch_delays(network)
+    while True:
+        lengths = electrical_lengths(network, sorted(reasons), delays)
+        farthest = int(np.argmax(np.where(np.isfinite(lengths), lengths, -1.0)))
+        if lengths[farthest] <= limit:
+            break
+        reasons[farthest] = "electrical length"
+    nodes = [network.nodes[number] for number in sorted(reasons)]
+    return SuperNodes(nodes, {network.nodes[number]: reason for number, reason in reasons.items()},
+                      omega_limit=2 * np.pi * f_max)
+
+
+def rlc_island_error(network, island, super_nodes, omegas):
+    """Worst relative error of one island's model term, Y_RL + s Y_C, against its exact Schur complement."""
+    from .admittance import SuperNodeAdmittance
+    from .model import reduce_rlc
+
+    local = network.around(island)
+    boundary = [node for node in local.nodes if node in super_nodes]
+    if not local.has_inductance or not boundary:
+        return 0.0
+    exact = SuperNodeAdmittance(local, boundary)
+    model = reduce_rlc(local, boundary)
+    worst = 0.0
+    for omega in omegas:
+        expected = exact.matrix(1j * omega)
+        scale = np.linalg.norm(expected, 2)
+        if scale:
+            worst = max(worst, float(np.linalg.norm(model.matrix(1j * omega) - expected, 2) / scale))
+    return worst
+
+
 def clusters(network, conductance, internal):
-    """Eliminated nodes joined by resistors or coupling capacitors; the internal block is block diagonal by them."""
+    """Eliminated nodes joined by branches or coupling capacitors; the internal block is block diagonal by them.
+
+    With inductance the mutual terms join every branch, so the islands are only
+    where the error is looked for; the loop's verdict is the whole port error.
+    """
     if not internal:
         return []
     members = np.asarray(internal)
@@ -283,7 +365,7 @@ def refine(network, f_max, port_error, frequencies, limit=ERROR_LIMIT, passes=PR
     the worst cluster where none does on its own.
     """
     promoted = []
-    conductance = network.conductance()
+    conductance = network.incidence_laplacian() if network.has_inductance else network.conductance()
     omegas = 2 * np.pi * np.asarray(frequencies)
     for number in range(passes + 1):
         chosen = choose(network, f_max, keep=keep, promoted=promoted)
@@ -297,10 +379,16 @@ def refine(network, f_max, port_error, frequencies, limit=ERROR_LIMIT, passes=PR
         picked = {index[node] for node in chosen.nodes}
         internal = [node for node in range(len(network.nodes)) if node not in picked]
         scored = []
-        for cluster in clusters(network, conductance, internal):
-            g_local, c_local, size, _ = cluster_matrices(network, conductance, cluster)
-            error = cluster_error(g_local, c_local, size, omegas)
-            scored.append((error, cluster[elmore_node(g_local, c_local, size)]))
+        if network.has_inductance:
+            lengths = electrical_lengths(network, sorted(picked))
+            for cluster in clusters(network, conductance, internal):
+                error = rlc_island_error(network, cluster, set(chosen.nodes), omegas)
+                scored.append((error, max(cluster, key=lambda node: (lengths[node], node))))
+        else:
+            for cluster in clusters(network, conductance, internal):
+                g_local, c_local, size, _ = cluster_matrices(network, conductance, cluster)
+                error = cluster_error(g_local, c_local, size, omegas)
+                scored.append((error, cluster[elmore_node(g_local, c_local, size)]))
         if not scored:
             break
         promoted += [network.nodes[node] for node in to_promote(scored, limit)]

@@ -1,0 +1,131 @@
+"""Nets bench: each written reduced case against its full network, from the written netlist's own elements."""
+
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+import scipy.linalg as la
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fewer_nodes import netlist as spice, network as nets, playback  # noqa: E402
+from fewer_nodes.admittance import SuperNodeAdmittance  # noqa: E402
+from fewer_nodes.reduce import ReductionError, SWEEP_POINTS, stated_f_max  # noqa: E402
+
+POLE_TOLERANCE = 1e-9
+
+
+class BenchError(Exception):
+    pass
+
+
+def case_network(path, passive=True):
+    netlist = spice.read_netlist(path, passive=passive)
+    return netlist, nets.assemble(netlist, "0", ports=list(netlist.ports))
+
+
+def pencil_poles(network):
+    """Natural frequencies with the ports shorted: eigenvalues of -G^ x = s C^ x.
+
+    Unknowns that no L or C touches are eliminated first, so that the pencil has
+    no infinite eigenvalue for round-off to turn into a large finite one.
+    """
+    admittance = SuperNodeAdmittance(network, network.ports)
+    conductance, storage = admittance.g_hat.toarray(), admittance.c_hat.toarray()
+    stored = np.flatnonzero(np.abs(storage).sum(axis=0) + np.abs(storage).sum(axis=1))
+    static = np.setdiff1d(np.arange(conductance.shape[0]), stored)
+    reduced = conductance[np.ix_(stored, stored)]
+    if len(static):
+        reduced = reduced - conductance[np.ix_(stored, static)] @ np.linalg.solve(
+            conductance[np.ix_(static, static)], conductance[np.ix_(static, stored)])
+    values = la.eigvals(-reduced, storage[np.ix_(stored, stored)])
+    return values[np.isfinite(values)]
+
+
+def right_half_plane(poles):
+    """Poles whose real part is positive beyond round-off, relative to the largest pole."""
+    if not len(poles):
+        return np.zeros(0)
+    scale = np.abs(poles).max()
+    return poles[poles.real > POLE_TOLERANCE * scale]
+
+
+def admittance_errors(full, reduced, frequencies):
+    """Relative 2-norm error of the reduced port admittance at each frequency."""
+    exact = SuperNodeAdmittance(full, full.ports)
+    model = SuperNodeAdmittance(reduced, reduced.ports)
+    errors = []
+    for frequency in frequencies:
+        expected = exact.matrix(2j * np.pi * frequency)
+        errors.append(float(np.linalg.norm(model.matrix(2j * np.pi * frequency) - expected, 2)
+                            / np.linalg.norm(expected, 2)))
+    return errors
+
+
+def measure(case_path, reduced_path, folder):
+    try:
+        f_max = stated_f_max(case_path)
+    except (OSError, ReductionError) as error:
+        raise BenchError(f"{case_path}: {error}") from None
+    if f_max is None:
+        raise BenchError(f"{case_path}: the case states no f_max")
+    full_netlist, full = case_network(case_path)
+    reduced_netlist, reduced = case_network(reduced_path, passive=False)
+    if reduced_netlist.ports != full_netlist.ports:
+        raise BenchError(f"{reduced_path}: ports {' '.join(reduced_netlist.ports)} differ from the case's "
+                         f"{' '.join(full_netlist.ports)}")
+    frequencies = np.geomspace(f_max / 1e3, f_max, SWEEP_POINTS)
+    errors = admittance_errors(full, reduced, frequencies)
+    poles = pencil_poles(reduced)
+    unstable = right_half_plane(poles)
+    result = {
+        "f_max": f_max,
+        "counts": (full_netlist.counts(), reduced_netlist.counts()),
+        "poles": len(poles),
+        "rhp_poles": len(unstable),
+        "fastest_rhp_pole": float(unstable.real.max()) if len(unstable) else None,
+        "admittance_error_pct": 100 * max(errors),
+        "worst_frequency": float(frequencies[int(np.argmax(errors))]),
+    }
+    if full.has_inductance:
+        transient = playback.playback(case_path, reduced_path, folder)
+        result["transient"] = transient
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cases", nargs="+")
+    parser.add_argument("--case", default="tests/cases/{case}.spice")
+    parser.add_argument("--reduced", default="build/reduced/{case}.spice")
+    parser.add_argument("--work", help="run folder (default: a fresh temporary folder)")
+    arguments = parser.parse_args(argv)
+    work = Path(arguments.work or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="nets-"))
+    failed = False
+    for case in arguments.cases:
+        try:
+            result = measure(arguments.case.format(case=case), arguments.reduced.format(case=case), work / case)
+        except (BenchError, spice.NetlistError, nets.NetworkError, playback.PlaybackError) as error:
+            print(f"nets: {case}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        before, after = result["counts"]
+        print(f"# {case}: f_max {result['f_max']:.3g} Hz, elements {before['elements']} -> {after['elements']}, "
+              f"nodes {before['nodes']} -> {after['nodes']}, {result['poles']} poles, worst admittance error at "
+              f"{result['worst_frequency']:.3g} Hz")
+        print(f"rhp_poles_{case} = {result['rhp_poles']}")
+        print(f"admittance_error_pct_{case} = {result['admittance_error_pct']:.6f}")
+        if "transient" in result:
+            transient = result["transient"]
+            print(f"# {case}: full peak {transient.peak_volts:.6f} V, worst difference "
+                  f"{transient.difference_volts:.6f} V at {transient.difference_time:.4g} s, "
+                  f"{transient.samples} samples")
+            print(f"transient_error_pct_{case} = {transient.error_percent:.6f}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

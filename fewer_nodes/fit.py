@@ -1,0 +1,187 @@
+"""Real-pole fit of the branch admittances (On Passivity of the Super Node Algorithm, section III.C, equation 18).
+
+    y(s) = d + s e + sum_l c_l / (s - lambda_l)
+
+with poles common to every branch of one network, matched on the negative real
+axis and held to each branch's DC value and first moment.
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+import scipy.linalg as la
+
+from .admittance import branch_admittances
+from .network import NetworkError
+
+REPEATED = 1e-9
+FIRST_ORDER = 2
+LAST_ORDER = 8
+ERROR_LIMIT = 0.01
+ZERO_BRANCH = 1e-13
+
+
+class FitError(NetworkError):
+    """A network whose fit misses the admittance limit at every order."""
+
+
+def distinct_poles(poles):
+    """Poles from slowest to fastest, those within REPEATED of the previous one merged."""
+    ordered = sorted(float(pole) for pole in poles)[::-1]
+    merged = []
+    for pole in ordered:
+        if pole >= 0:
+            raise NetworkError(f"the pole {pole:.4e} rad/s is not in the left half plane")
+        if merged and abs(pole - merged[-1]) <= REPEATED * abs(merged[-1]):
+            continue
+        merged.append(pole)
+    return np.array(merged)
+
+
+def kept_poles(distinct, order):
+    """The slowest half of order and the fastest rest, as the paper's step 3 takes them."""
+    if order >= len(distinct):
+        return np.array(distinct)
+    slow = (order + 1) // 2
+    return np.concatenate([distinct[:slow], distinct[len(distinct) - (order - slow):]])
+
+
+def match_points(kept, f_max, count):
+    """One point below the slowest pole and count - 1 log-spaced from twice the fastest kept pole to 2 pi f_max.
+
+    The two equalities already hold the branch at DC, so the points go where d,
+    s e and the residues part: a single fast point cannot tell d from s e on the
+    real axis, and the striplines' poles all lie decades below f_max.
+    """
+    slowest, fastest = abs(kept[0]), abs(kept[-1])
+    top = max(2 * np.pi * f_max, 4 * fastest)
+    fast = count - 1
+    points = np.concatenate([[slowest / 100], np.geomspace(2 * fastest, top, fast) if fast > 1 else [top] * fast])
+    return -points
+
+
+def constraints(poles, omega_reference):
+    """The DC value and first moment of a branch, in the scaled unknowns (d, e w_ref, c_l / sigma_l)."""
+    sigmas = -poles
+    return np.vstack([np.concatenate([[1.0, 0.0], np.ones(len(poles))]),
+                      np.concatenate([[0.0, 1.0], -omega_reference / sigmas])])
+
+
+def design(points, poles, omega_reference):
+    sigmas = -poles
+    return np.column_stack([np.ones(len(points)), points / omega_reference,
+                            *(sigma / (points - pole) for sigma, pole in zip(sigmas, poles))])
+
+
+def solve_branch(poles, points, values, dc, slope, omega_reference):
+    """d, e and the residues of one branch: least squares at the points under its two equalities.
+
+    Each row is weighted by the branch's own size there, so that the small values
+    of the fast group count as much as the DC end.
+    """
+    poles = np.asarray(poles, dtype=float)
+    bound = constraints(poles, omega_reference)
+    target = np.array([dc, slope * omega_reference])
+    particular = la.lstsq(bound, target)[0]
+    free = la.null_space(bound)
+    rows = design(points, poles, omega_reference)
+    weights = 1.0 / np.maximum(np.abs(values), np.finfo(float).tiny)
+    scaled = np.array(particular)
+    if free.shape[1]:
+        reduced = (rows @ free) * weights[:, None]
+        scaled = particular + free @ la.lstsq(reduced, (values - rows @ particular) * weights)[0]
+    return scaled[0], scaled[1] / omega_reference, scaled[2:] * -poles
+
+
+@dataclass
+class Fit:
+    """Branch matrices of d, e and the residues; branch (i, i) runs from node i to the datum."""
+    poles: np.ndarray
+    d: np.ndarray
+    e: np.ndarray
+    c: np.ndarray
+    points: np.ndarray
+    values: np.ndarray
+    dc: np.ndarray
+    slope: np.ndarray
+    omega_reference: float
+    history: list = field(default_factory=list)
+
+    @property
+    def order(self):
+        return len(self.poles)
+
+    def branches(self, s):
+        return self.d + s * self.e + np.tensordot(1.0 / (s - self.poles), self.c, axes=1)
+
+    def matrix(self, s):
+        return nodal(self.branches(s))
+
+    def branches_at_dc(self):
+        return self.d - np.tensordot(1.0 / self.poles, self.c, axes=1)
+
+    def slope_branches(self):
+        return self.e - np.tensordot(1.0 / self.poles ** 2, self.c, axes=1)
+
+    def refit(self, first, second, kept):
+        """Solve one branch again with only the kept poles, under the same equalities."""
+        d, e, residues = solve_branch(self.poles[kept], self.points, self.values[:, first, second],
+                                      self.dc[first, second], self.slope[first, second], self.omega_reference)
+        c = np.zeros(len(self.poles))
+        c[kept] = residues
+        return d, e, c
+
+    def set_branch(self, first, second, d, e, c):
+        for i, j in {(first, second), (second, first)}:
+            self.d[i, j], self.e[i, j] = d, e
+            self.c[:, i, j] = c
+
+
+def nodal(branches):
+    """Equations 16 and 17 read backwards: Y_ij = -y_ij and Y_ii the sum of node i's branches."""
+    matrix = -np.array(branches, copy=True)
+    np.fill_diagonal(matrix, 0.0)
+    np.fill_diagonal(matrix, np.diag(branches) - matrix.sum(axis=1))
+    return matrix
+
+
+def fit_order(model, order, f_max):
+    """Fit every branch of the model with order poles at order + 1 match points."""
+    distinct = distinct_poles(model.poles)
+    poles = kept_poles(distinct, order)
+    points = match_points(poles, f_max, len(poles) + 1)
+    values = np.array([branch_admittances(model.matrix(point)).real for point in points])
+    y0, y1 = model.moments()
+    dc, slope = branch_admittances(y0), branch_admittances(y1)
+    size = len(model.nodes)
+    fit = Fit(poles, np.zeros((size, size)), np.zeros((size, size)), np.zeros((len(poles), size, size)),
+              points, values, dc, slope, 2 * np.pi * f_max)
+    scale = np.abs(values).max()
+    for first in range(size):
+        for second in range(first, size):
+            if np.abs(values[:, first, second]).max() <= ZERO_BRANCH * scale:
+                continue
+            fit.set_branch(first, second, *fit.refit(first, second, np.arange(len(poles))))
+    return fit
+
+
+def fit_model(model, f_max, port_error, limit=ERROR_LIMIT, last=LAST_ORDER):
+    """Raise the order from FIRST_ORDER until the port-admittance error is under limit.
+
+    port_error maps a Fit to its worst error up to f_max. The order never exceeds the
+    number of distinct poles, and each order tried is kept in the history.
+    """
+    distinct = distinct_poles(model.poles)
+    if not len(distinct):
+        raise FitError(f"{model.name}: Y_RL has no pole to fit")
+    orders = range(min(FIRST_ORDER, len(distinct)), min(last, len(distinct)) + 1)
+    history = []
+    for order in orders:
+        fit = fit_order(model, order, f_max)
+        error = port_error(fit)
+        history.append({"order": order, "error": error, "poles": fit.poles.tolist()})
+        if error <= limit:
+            fit.history = history
+            return fit
+    tried = ", ".join(f"m = {item['order']}: {item['error']:.3%}" for item in history)
+    raise FitError(f"{model.name}: the fit misses {limit:.0%} at every order ({tried})")

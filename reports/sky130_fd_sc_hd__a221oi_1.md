@@ -12,6 +12,8 @@ Made by `fewer-nodes reduce build/extracted/sky130_fd_sc_hd__a221oi_1.spice` fro
 | nodes | 63 | 50 |
 | devices | 10 | 10 |
 
+The assembled network has 62 nodes off the datum and 49 branches, of which 49 nodes are kept as super nodes.
+
 | super nodes | count |
 |---|---|
 | port | 49 |

@@ -12,6 +12,8 @@ Made by `fewer-nodes reduce build/extracted/sky130_fd_sc_hd__inv_1.spice` from b
 | nodes | 16 | 14 |
 | devices | 2 | 2 |
 
+The assembled network has 15 nodes off the datum and 11 branches, of which 13 nodes are kept as super nodes.
+
 | super nodes | count |
 |---|---|
 | port | 13 |
