@@ -13,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fewer_nodes import netlist as spice, network as nets, playback  # noqa: E402
 from fewer_nodes.admittance import SuperNodeAdmittance  # noqa: E402
-from fewer_nodes.reduce import ReductionError, SWEEP_POINTS, stated_f_max  # noqa: E402
+from fewer_nodes.passivity import SWEEP_POINTS, round_off_floor  # noqa: E402
+from fewer_nodes.reduce import ReductionError, stated_f_max, sweep_frequencies  # noqa: E402
 
 POLE_TOLERANCE = 1e-9
 
@@ -65,6 +66,34 @@ def admittance_errors(full, reduced, frequencies):
     return errors
 
 
+def resistor_conductance(netlist, network):
+    """Nodal conductance of the written resistors alone, over the network's nodes."""
+    index = network.index
+    matrix = np.zeros((len(network.nodes), len(network.nodes)))
+    for item in netlist.elements:
+        if item.kind != "R":
+            continue
+        ends = [index.get(node) for node in item.nodes]
+        for node in ends:
+            if node is not None:
+                matrix[node, node] += 1.0 / item.value
+        if None not in ends:
+            matrix[ends[0], ends[1]] -= 1.0 / item.value
+            matrix[ends[1], ends[0]] -= 1.0 / item.value
+    return matrix
+
+
+def least_real_part(netlist, network, f_max, points=SWEEP_POINTS):
+    """Least eigenvalue of Re Y at the ports over f_max/1e6 to 10 f_max, at DC and at f_max, with its
+    frequency, and the round-off floor -n eps ||G||_2 of the written netlist's own nodal conductance,
+    whose solve every port admittance goes through."""
+    admittance = SuperNodeAdmittance(network, network.ports)
+    frequencies = np.unique(np.concatenate([[0.0, f_max], np.geomspace(f_max / 1e6, 10 * f_max, points)]))
+    least, where = min((float(la.eigvalsh(admittance.matrix(2j * np.pi * frequency).real)[0]), frequency)
+                       for frequency in frequencies)
+    return least, float(where), round_off_floor(resistor_conductance(netlist, network))
+
+
 def measure(case_path, reduced_path, folder):
     try:
         f_max = stated_f_max(case_path)
@@ -77,10 +106,11 @@ def measure(case_path, reduced_path, folder):
     if reduced_netlist.ports != full_netlist.ports:
         raise BenchError(f"{reduced_path}: ports {' '.join(reduced_netlist.ports)} differ from the case's "
                          f"{' '.join(full_netlist.ports)}")
-    frequencies = np.geomspace(f_max / 1e3, f_max, SWEEP_POINTS)
+    frequencies = sweep_frequencies(f_max, full.has_inductance)
     errors = admittance_errors(full, reduced, frequencies)
     poles = pencil_poles(reduced)
     unstable = right_half_plane(poles)
+    least, where, floor = least_real_part(reduced_netlist, reduced, f_max)
     result = {
         "f_max": f_max,
         "counts": (full_netlist.counts(), reduced_netlist.counts()),
@@ -89,6 +119,9 @@ def measure(case_path, reduced_path, folder):
         "fastest_rhp_pole": float(unstable.real.max()) if len(unstable) else None,
         "admittance_error_pct": 100 * max(errors),
         "worst_frequency": float(frequencies[int(np.argmax(errors))]),
+        "least_eigenvalue": least,
+        "least_frequency": where,
+        "floor": floor,
     }
     if full.has_inductance:
         transient = playback.playback(case_path, reduced_path, folder)
@@ -118,6 +151,9 @@ def main(argv=None):
               f"{result['worst_frequency']:.3g} Hz")
         print(f"rhp_poles_{case} = {result['rhp_poles']}")
         print(f"admittance_error_pct_{case} = {result['admittance_error_pct']:.6f}")
+        print(f"# {case}: least eigenvalue of Re Y {result['least_eigenvalue']:.4e} S at "
+              f"{result['least_frequency']:.4g} Hz, round-off floor {result['floor']:.4e} S")
+        print(f"least_eigenvalue_floors_{case} = {result['least_eigenvalue'] / abs(result['floor']):.6f}")
         if "transient" in result:
             transient = result["transient"]
             print(f"# {case}: full peak {transient.peak_volts:.6f} V, worst difference "

@@ -16,7 +16,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - The passivity test added D to the residues, and its sweep stopped below every cell pole, so a fit with a negative Re Y at 700 THz passed.
      - high
      - The value at infinity is D. The test checks D and E and sweeps to ten times the fastest kept pole.
-     - Built for RC models only: ``test_model.py::test_passive_ladder_passes_the_test`` and ``test_branch_with_negative_conductance_fails_the_test`` (a negative branch conductance, which is D of an RC branch). The pole-residue test with D, E and the sweep to ten times the fastest pole belongs to the fit, which is not built yet.
+     - ``test_passivity_fit.py::test_negative_d_fails`` (D), ``test_dip_above_ten_times_f_max_below_ten_times_the_fastest_pole_fails`` (the sweep reaches ten times the fastest pole: a dip at 30 f_max is found), ``test_stripline_e_with_a_negative_tenth_picofarad_fails_where_a_conductance_floor_passes`` (E), and for RC models ``test_model.py::test_passive_ladder_passes_the_test`` and ``test_branch_with_negative_conductance_fails_the_test``.
    * - 2
      - Eliminating a capacitive node between two super nodes gave a negative first moment, so RC nets needed R-L arms or negative capacitors and no SPEF could be written.
      - high
@@ -41,7 +41,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - The paper-sized stripline mesh resonates inside its band and its RL pencil had repeated poles, so no netlist was written.
      - high
      - f_max is set for each case, a fine stripline mesh, repeated poles merged, m no larger than the number of distinct poles.
-     - Each case states its f_max and reason (``tests/cases/striplines.py``). ``test_rlc.py::test_repeated_poles_are_merged_and_order_follows_the_distinct_count`` and ``test_fit_with_every_pole_is_exact``. A netlist is written for both cases, and both meet the admittance row (``admittance_error_pct_stripline_coarse`` 0.78 percent, ``..._fine`` 0.58 percent, in ``signoff run signoff/nets.toml``). ``test_striplines.py::test_fine_stripline_keeps_fewer_super_nodes_than_nodes``: the fine mesh keeps 8 of 34 nodes at 1 GHz. Not met in full: the paper's mesh keeps all 10 nodes at its f_max of 4 GHz, where its transient passes (0.15 percent), and the fine mesh's transient misses (46.8 percent); both stand as ``miss:`` rows.
+     - Each case states its f_max and reason (``tests/cases/striplines.py``). ``test_rlc.py::test_repeated_poles_are_merged_and_order_follows_the_distinct_count`` and ``test_fit_with_every_pole_is_exact``. A passive netlist is written for both cases, and both meet the admittance row (``admittance_error_pct_stripline_coarse`` 0.0003 percent at the full order of 8 poles, ``..._fine`` 0.58 percent at 6 of 6, in ``signoff run signoff/nets.toml``). ``test_striplines.py::test_fine_stripline_keeps_fewer_super_nodes_than_nodes``: the fine mesh keeps 8 of 34 nodes at 1 GHz. Not met in full: the paper's mesh keeps all 10 nodes at its f_max of 4 GHz, where its transient passes (0.09 percent), and the fine mesh's transient misses (46.8 percent); both stand as ``miss:`` rows.
    * - 7
      - A setup probe after the capture window left Q still, and a failed measure was taken as an error, so no constraint could be written.
      - medium
@@ -81,7 +81,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - The round-off floor for E came from the conductance norm, so a stripline E with a negative eigenvalue of 0.1 pF counted as non-negative.
      - high
      - E has its own floor, -n eps ||C||_2, with C the nodal capacitance matrix.
-     - Not built yet: the passivity test of fitted models comes with the stripline issues (``part:passivity-test``).
+     - ``test_passivity_fit.py::test_stripline_e_with_a_negative_tenth_picofarad_fails_where_a_conductance_floor_passes``: the paper's mesh at full order with E lowered to -0.1 pF fails, and that eigenvalue lies above the conductance floor -4.4e-12. ``test_e_just_past_its_own_floor`` takes the E floor from both sides.
    * - 15
      - A removal bound taken from clock-to-Q push-out lies on the captured side, so STA passes a release that captures one cycle early.
      - high
@@ -91,17 +91,17 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - An arm dropped after the passivity test removed real conductance where enforcement left the least eigenvalue at zero, so the written netlist was active.
      - high
      - Arms are dropped before the test, and the sign-off rows come from the written netlist.
-     - Not built yet: Foster arms come with the stripline issues (``part:foster``).
+     - ``reduce.fit_inductive`` drops arms before ``passivity.test_fitted``. The nets rows ``least_eigenvalue_stripline_coarse`` and ``..._fine`` come from the written netlist assembled again from its own elements (-0.015 and -0.022 floors, against a limit of -1), and ``rhp_poles_*`` from its own pencil (0 and 0).
    * - 17
      - A one-port with a dip between two sweep samples passed a sampled test and sampled enforcement.
      - high
      - Crossings come from the half-size test matrix where D is positive definite, otherwise every local minimum is refined, and constraints sit at each violating interval's minimum.
-     - Not built yet (``part:passivity-test``, ``part:passivity-enforcement``).
+     - ``test_passivity_fit.py::test_one_port_dip_between_samples_is_found_at_its_crossings``: the half-size test matrix gives crossings at 3.081 p and 3.245 p and the test fails with -0.182 uS at 3.162 p. ``test_one_port_with_a_capacitance_is_repaired_and_keeps_both_equalities``. Not met as written: the one-port with no capacitance cannot be repaired with both equalities kept (``test_one_port_without_capacitance_has_no_correction_that_keeps_both_equalities``, listed as ``miss:one-port-without-capacitance``).
    * - 18
      - The Foster realisation of the coarse stripline has more elements than the original.
      - medium
      - The count limit holds for RC networks only, and RLC counts are reported.
-     - The invariants rows ``elements_*`` and ``nodes_*`` hold every cell's RC network to the extraction's counts. The stripline reports (``reports/stripline_coarse.md`` and ``reports/stripline_fine.md``) print the written counts beside the original's and bound neither: 59 elements to 516 on the paper's mesh, 611 to 332 on the fine one.
+     - The invariants rows ``elements_*`` and ``nodes_*`` hold every cell's RC network to the extraction's counts. The stripline reports (``reports/stripline_coarse.md`` and ``reports/stripline_fine.md``) print the written counts beside the original's and bound neither: 59 elements to 644 on the paper's mesh, 611 to 303 on the fine one.
    * - 19
      - The models' default nrd and nrs added access resistance on top of Magic's extracted diffusion and contact resistance, so it was counted twice.
      - high
@@ -131,7 +131,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - With the count rule as a fallback, a fine stripline written unreduced would let the enforcement fault pass unseen.
      - medium
      - No fallback for RLC networks; a case that cannot be realised stops with an error.
-     - ``reduce_inductive`` has no count rule and no fallback; a network whose loop currents lack R or L (``test_rlc.py::test_branch_without_inductance_is_refused``) or whose fit misses at every order (``test_fit_that_misses_at_every_order_is_an_error``) stops with an error. The fault ``residue_sign_flipped`` runs on the written reduced model of ``stripline_coarse`` and fails ``admittance_error_pct_stripline_coarse`` (147 percent). The enforcement fault is not built yet (``part:fault-enforcement-skipped``).
+     - ``reduce_inductive`` has no count rule and no fallback; a network whose loop currents lack R or L (``test_rlc.py::test_branch_without_inductance_is_refused``) or whose fit misses at every order (``test_fit_that_misses_at_every_order_is_an_error``) stops with an error. The fault ``residue_sign_flipped`` runs on the written reduced model of ``stripline_coarse`` and fails ``admittance_error_pct_stripline_coarse``. The enforcement fault is not built yet (``part:fault-enforcement-skipped``).
    * - 25
      - Without sa and sb on the instance, every device ran at the models' reference length of diffusion, so the hvt pfet was too weak and the nfet too strong.
      - high

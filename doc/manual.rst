@@ -117,7 +117,26 @@ An arm whose admittance stays under 1e-3 of its branch's at every report frequen
 
 Each branch is written in Foster form (equation 19). A residue c > 0 gives a series R-L arm with R = sigma/c and L = 1/c. A residue c < 0 gives a series R-C arm with R = sigma/|c| and C = |c|/sigma^2, whose conductance at high frequency, |c|/sigma, is taken off d. d and e are written as a resistor and a capacitor where they exceed 1e-12 of the network's largest DC branch value and first moment, so they may be negative. Every arm adds a node, and every pair of super nodes has a branch, so the counts are reported beside the original's and are not a limit. The report adds the fit's order, poles, match points and the error at each order tried, and the arms dropped, folded or kept.
 
-The positive-realness test and passivity enforcement are not built yet, so the report gives no passivity verdict for a fitted model.
+Passivity of a fitted model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At each order that meets the admittance limit, the small arms are dropped first, so that the test and enforcement see exactly the model that is written. The test takes Y(s) = D + s E + sum of C_l/(s - lambda_l) with D, E and C_l the nodal forms of the branch values (On Passivity of the Super Node Algorithm, section V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - how it is tested
+   * - no pole in the right half plane, finite values
+     - every lambda_l negative, and every value of the model finite
+   * - D and E non-negative
+     - eigenvalues of D down to -n eps ||G||_2, of E down to -n eps ||C||_2, with G the super nodes' DC conductance Y1(0) and C the lumped capacitance Y_C
+   * - Re Y(j omega) non-negative
+     - where D clears its floor's size, the frequencies at which an eigenvalue of Re Y crosses zero are the square roots of the real positive eigenvalues of the half-size test matrix S = A (B D^-1 C - A), with A = diag(lambda_l I), B = [I ... I] and C = [C_1 ... C_m], and each interval between them is searched for its minimum; otherwise every local minimum of the least eigenvalue over 200 points from f_max/10^6 to ten times the fastest pole (never short of f_max) is refined by a golden-section search of 40 steps in log frequency; DC and f_max are taken too, against the floor of D
+
+A model that fails is corrected by the linearised least-squares method of Gustavsen and Semlyen (section VI). The poles stay fixed. The unknowns are the changes of d, e and the residues of every branch, in the null space of that branch's two equalities, so that each port keeps its exact DC conductance and total grounded capacitance. The objective is the squared change of every branch admittance over the 200 sweep points, each weighted by the branch's own size there, so its Hessian is block diagonal by branch. Every point where the test found a violation (the minimum of a violating interval, or D, or E) stays constrained in every later pass. At each such point every eigenpair gives a constraint: a violated eigenvalue must rise by half its depth above zero, and every other may fall to the floor and no further. The step is the least-distance point of these constraints, found through its dual by non-negative least squares (Lawson and Hanson), and it is halved, at most ten times, until the worst violation in units of its floor falls. A dual with no solution, or a model that still fails after 20 passes, is not passive at that order, and the loop goes on to the next order. The last order is the number of distinct poles, where the fit is the model itself (the merged residues of equation 14, d = 0 and e = Y_C), which is passive because every H_i is semidefinite and Y_C has non-negative elements. There a residue under 1e-13 of the largest is an exact zero, since it is round-off where the model has none (a floating strip's path to the datum). Where the fit with its small arms dropped fails the test but the fit without the drops passes, the drops are undone, because solving a branch again by least squares can leave an exact fit short of passive. A network with no passive order stops with each order's outcome, and nothing is written.
+
+The report gives, for each order tried, its error, the least eigenvalue the test found, and the enforcement's passes, time and result.
 
 Characterisation
 ----------------
@@ -229,9 +248,14 @@ The DC conductance of a port is the current into it at 1 V with every other port
    * - ``admittance_error_pct_CASE``
      - worst relative 2-norm error of the written port admittance against the full case's, at the report's 20 frequencies from f_max/1000 to f_max
      - 1 percent
+   * - ``least_eigenvalue_CASE``
+     - least eigenvalue of Re Y at the written netlist's ports over the sweep, in units of its round-off floor
+     - -1 (at least)
    * - ``transient_error_pct_CASE``
      - worst difference of the written model's output from the full case's over the playback, the model's waveform interpolated onto the full one's times, in percent of the full peak
      - 2 percent
+
+The rows ``least_eigenvalue_CASE`` give the least eigenvalue of Re Y at the ports of the written netlist over 200 points from f_max/10^6 to 10 f_max, at DC and at f_max, in units of the round-off floor -n eps ||G||_2 of the written netlist's own resistors (n its node count), through whose solve every port admittance goes. The limit is -1, the floor. Element values are written with 17 significant digits, because with 12 the rounding alone took the paper's mesh below the floor.
 
 A row that misses stands on ``signoff/pending`` as a ``miss:`` row with its figure, and is printed with ``stretch = true`` until it passes, because signoff's lock keeps rows of the nets configuration off the pending list.
 

@@ -90,7 +90,10 @@ def solve_branch(poles, points, values, dc, slope, omega_reference):
     if free.shape[1]:
         reduced = (rows @ free) * weights[:, None]
         scaled = particular + free @ la.lstsq(reduced, (values - rows @ particular) * weights)[0]
-    return scaled[0], scaled[1] / omega_reference, scaled[2:] * -poles
+    residues = scaled[2:] * -poles
+
+    # both equalities closed in plain units, so that round-off in the scaled solve does not reach Y(0)
+    return dc + np.sum(residues / poles), slope + np.sum(residues / poles ** 2), residues
 
 
 @dataclass
@@ -145,43 +148,94 @@ def nodal(branches):
     return matrix
 
 
+def pole_groups(poles, distinct):
+    """The distinct pole that each pole of the model was merged into."""
+    return [int(np.argmin(np.abs(distinct - pole))) for pole in poles]
+
+
+def full_order(model, f_max):
+    """The model itself at the number of its distinct poles: merged residues, d = 0 and e = Y_C.
+
+    Least squares would give the same fit, with round-off in d that the passivity
+    test's floor can see on networks with large DC conductance.
+    """
+    distinct = distinct_poles(model.poles)
+    residues = np.zeros((len(distinct), *model.y_c.shape))
+    for pole, group in enumerate(pole_groups(model.poles, distinct)):
+        residues[group] += np.outer(model.vectors[:, pole], model.vectors[:, pole])
+    y0, y1 = model.moments()
+    size = len(model.nodes)
+
+    # residues at round-off, such as a floating strip's path to the datum, are exact zeros
+    residues = np.array([branch_admittances(residue) for residue in residues])
+    residues[np.abs(residues) <= ZERO_BRANCH * np.abs(residues).max()] = 0.0
+
+    # the match points stay with the fit, so that a small arm can be solved away later
+    points = match_points(distinct, f_max, len(distinct) + 1)
+    values = np.array([branch_admittances(model.matrix(point)).real for point in points])
+    return Fit(distinct, np.zeros((size, size)), branch_admittances(model.y_c), residues, points, values,
+               branch_admittances(y0), branch_admittances(y1), 2 * np.pi * f_max)
+
+
 def fit_order(model, order, f_max):
     """Fit every branch of the model with order poles at order + 1 match points."""
     distinct = distinct_poles(model.poles)
+    if order >= len(distinct):
+        return full_order(model, f_max)
     poles = kept_poles(distinct, order)
-    points = match_points(poles, f_max, len(poles) + 1)
+    return fit_at(model, poles, match_points(poles, f_max, len(poles) + 1), f_max)
+
+
+def fit_at(model, poles, points, f_max):
+    """Fit every branch of the model with the poles given, by least squares at the points given."""
     values = np.array([branch_admittances(model.matrix(point)).real for point in points])
     y0, y1 = model.moments()
     dc, slope = branch_admittances(y0), branch_admittances(y1)
     size = len(model.nodes)
-    fit = Fit(poles, np.zeros((size, size)), np.zeros((size, size)), np.zeros((len(poles), size, size)),
-              points, values, dc, slope, 2 * np.pi * f_max)
+    fit = Fit(np.asarray(poles), np.zeros((size, size)), np.zeros((size, size)), np.zeros((len(poles), size, size)),
+              np.asarray(points), values, dc, slope, 2 * np.pi * f_max)
     scale = np.abs(values).max()
     for first in range(size):
         for second in range(first, size):
-            if np.abs(values[:, first, second]).max() <= ZERO_BRANCH * scale:
+            resistive = values[:, first, second] - points * slope[first, second]
+            if max(np.abs(resistive).max(), abs(dc[first, second])) <= ZERO_BRANCH * scale:
+                # a branch with no R or L part beyond round-off, such as a floating strip's path to the datum
+                fit.set_branch(first, second, 0.0, slope[first, second], np.zeros(len(poles)))
                 continue
             fit.set_branch(first, second, *fit.refit(first, second, np.arange(len(poles))))
     return fit
 
 
-def fit_model(model, f_max, port_error, limit=ERROR_LIMIT, last=LAST_ORDER):
+def orders(model, last=LAST_ORDER):
+    distinct = len(distinct_poles(model.poles))
+    if not distinct:
+        raise FitError(f"{model.name}: Y_RL has no pole to fit")
+    return range(min(FIRST_ORDER, distinct), min(last, distinct) + 1)
+
+
+def fit_model(model, f_max, port_error, limit=ERROR_LIMIT, last=LAST_ORDER, accept=None):
     """Raise the order from FIRST_ORDER until the port-admittance error is under limit.
 
     port_error maps a Fit to its worst error up to f_max. The order never exceeds the
-    number of distinct poles, and each order tried is kept in the history.
+    number of distinct poles, and each order tried is kept in the history. accept, where
+    given, takes a fit that meets the limit and returns whether it stands and what to record;
+    a fit it refuses sends the loop to the next order.
     """
-    distinct = distinct_poles(model.poles)
-    if not len(distinct):
-        raise FitError(f"{model.name}: Y_RL has no pole to fit")
-    orders = range(min(FIRST_ORDER, len(distinct)), min(last, len(distinct)) + 1)
     history = []
-    for order in orders:
+    for order in orders(model, last):
         fit = fit_order(model, order, f_max)
         error = port_error(fit)
-        history.append({"order": order, "error": error, "poles": fit.poles.tolist()})
-        if error <= limit:
-            fit.history = history
-            return fit
-    tried = ", ".join(f"m = {item['order']}: {item['error']:.3%}" for item in history)
-    raise FitError(f"{model.name}: the fit misses {limit:.0%} at every order ({tried})")
+        item = {"order": order, "error": error, "poles": fit.poles.tolist()}
+        history.append(item)
+        if error > limit:
+            continue
+        if accept is not None:
+            standing, record = accept(fit)
+            item.update(record)
+            if not standing:
+                continue
+        fit.history = history
+        return fit
+    tried = ", ".join(f"m = {item['order']}: {item['error']:.3%}" + (f" ({item['refused']})" if "refused" in item else "")
+                      for item in history)
+    raise FitError(f"{model.name}: no order meets {limit:.0%} with a passive model ({tried})")

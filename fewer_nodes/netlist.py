@@ -217,7 +217,7 @@ def write_subckt(path, netlist, header=()):
     lines.append(f".subckt {netlist.name} {' '.join(netlist.ports)}")
     lines += [device.text() for device in netlist.devices]
     for item in netlist.elements:
-        value = item.value if item.kind == "K" else f"{item.value:.12g}"
+        value = item.value if item.kind == "K" else f"{item.value:.17g}"
         lines.append(f"{item.name} {item.nodes[0]} {item.nodes[1]} {value}")
     lines.append(".ends")
     Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -1,12 +1,13 @@
 """The reduce stage: read, assemble, choose super nodes, model, test and realise one network."""
 
+import copy
 import re
 import time
 from pathlib import Path
 
 import numpy as np
 
-from . import fit as fits, foster, netlist as spice, network as nets, passivity, report as reports, supernodes
+from . import enforcement, fit as fits, foster, netlist as spice, network as nets, passivity, report as reports, supernodes
 from .admittance import SuperNodeAdmittance, eliminate
 from .model import reduce_rc, reduce_rlc
 
@@ -48,8 +49,11 @@ def stated_f_max(path):
     return found[0] if found else None
 
 
-def reduce_netlist(path, f_max=None, datum=None, subckt=None, command="fewer-nodes reduce"):
-    """Reduce one netlist; returns the reduced netlist and its report, and writes nothing."""
+def reduce_netlist(path, f_max=None, datum=None, subckt=None, command="fewer-nodes reduce", kept=None):
+    """Reduce one netlist; returns the reduced netlist and its report, and writes nothing.
+
+    kept, a dict where given, receives the network, the model and, with inductance, the fit.
+    """
     started = time.perf_counter()
     try:
         original = spice.read_netlist(path, subckt)
@@ -62,8 +66,10 @@ def reduce_netlist(path, f_max=None, datum=None, subckt=None, command="fewer-nod
     sweep = Sweep(network, f_max)
     frequencies, errors_of = sweep.frequencies, sweep.errors
     reduce_kind = reduce_inductive if network.has_inductance else reduce_resistive
+    kept = {} if kept is None else kept
+    kept["network"] = network
     try:
-        reduced, report = reduce_kind(original, network, f_max, frequencies, errors_of)
+        reduced, report = reduce_kind(original, network, f_max, frequencies, errors_of, kept)
     except nets.NetworkError as error:
         raise ReductionError(str(error)) from None
     report.update({
@@ -79,12 +85,17 @@ def reduce_netlist(path, f_max=None, datum=None, subckt=None, command="fewer-nod
     return reduced, report
 
 
+def sweep_frequencies(f_max, inductive=False):
+    """The report's frequencies, from f_max/1e3 to f_max."""
+    return np.geomspace(f_max / 1e3, f_max, SWEEP_POINTS)
+
+
 class Sweep:
     """The full network's port admittance at SWEEP_POINTS frequencies up to f_max, to measure models against."""
 
     def __init__(self, network, f_max):
         self.ports = list(network.ports)
-        self.frequencies = np.geomspace(f_max / 1e3, f_max, SWEEP_POINTS)
+        self.frequencies = sweep_frequencies(f_max, network.has_inductance)
         full = SuperNodeAdmittance(network, network.ports)
         self.exact = [full.matrix(2j * np.pi * frequency) for frequency in self.frequencies]
 
@@ -98,7 +109,7 @@ class Sweep:
             range(len(self.frequencies)))
 
 
-def reduce_resistive(original, network, f_max, frequencies, errors_of):
+def reduce_resistive(original, network, f_max, frequencies, errors_of, kept):
     def rc_errors(model):
         conductance, capacitance = model.matrices()
         return errors_of(lambda s: conductance + s * capacitance, model.nodes)
@@ -106,6 +117,7 @@ def reduce_resistive(original, network, f_max, frequencies, errors_of):
     chosen = supernodes.refine(network, f_max, lambda choice: max(rc_errors(reduce_rc(network, choice.nodes))),
                                frequencies)
     model = reduce_rc(network, chosen.nodes)
+    kept["model"] = model
     reduced = foster.realise_rc(model, original)
     position = {node: place for place, node in enumerate(model.nodes)}
     ports = [position[port] for port in network.ports]
@@ -134,7 +146,9 @@ def reduce_resistive(original, network, f_max, frequencies, errors_of):
 
 
 def fit_inductive(network, f_max, frequencies, errors_of):
-    """Super nodes, the model, its fit and the small arms dropped, ahead of any realisation."""
+    """Super nodes, the model and a passive fit: at each order that meets the admittance limit the small
+    arms are dropped, the model is tested and, where it fails, enforced; an order that cannot be made
+    passive sends the loop to the next."""
     chosen = supernodes.refine(network, f_max,
                                lambda choice: max(errors_of(reduce_rlc(network, choice.nodes).matrix, choice.nodes)),
                                frequencies)
@@ -143,18 +157,60 @@ def fit_inductive(network, f_max, frequencies, errors_of):
     def fit_error(fitted):
         return max(errors_of(fitted.matrix, model.nodes))
 
-    fitted = fits.fit_model(model, f_max, fit_error)
-    fitted_error = fit_error(fitted)
-    drops = foster.drop_small_arms(fitted, f_max, frequencies, fit_error, fits.ERROR_LIMIT)
-    return chosen, model, fitted, fitted_error, drops
+    def accept(fitted):
+        whole = copy.deepcopy(fitted)
+        record = {"arms": foster.drop_small_arms(fitted, f_max, frequencies, fit_error, fits.ERROR_LIMIT),
+                  "error_after_drops": fit_error(fitted)}
+        verdict = passivity.test_fitted(fitted, f_max, model.y0, model.y_c)
+        record["test"] = verdict.summary
+        if verdict.passive:
+            return True, record
+
+        # a drop solves its branch again by least squares, which can leave a passive fit short of it
+        if record["arms"]["solved again"] or record["arms"]["folded"]:
+            kept = passivity.test_fitted(whole, f_max, model.y0, model.y_c)
+            if kept.passive:
+                restore(fitted, whole)
+                record.update(test=kept.summary, drops_undone="the fit without its drops is passive")
+                return True, record
+        try:
+            done = enforcement.enforce(fitted, f_max, model.y0, model.y_c)
+        except enforcement.EnforcementError as error:
+            record["enforcement"] = enforcement_record(error.record)
+            record["refused"] = str(error)
+            return False, record
+        record["enforcement"] = enforcement_record(done)
+        record["error_after_enforcement"] = fit_error(fitted)
+        if record["error_after_enforcement"] > fits.ERROR_LIMIT:
+            record["refused"] = f"enforcement took the error to {record['error_after_enforcement']:.3%}"
+            return False, record
+        return True, record
+
+    fitted = fits.fit_model(model, f_max, fit_error, accept=accept)
+    return chosen, model, fitted
 
 
-def reduce_inductive(original, network, f_max, frequencies, errors_of):
-    """Electrical-length rule and promotion, the real-pole fit, small arms dropped, and Foster arms."""
-    chosen, model, fitted, fitted_error, drops = fit_inductive(network, f_max, frequencies, errors_of)
+def restore(fitted, whole):
+    fitted.d, fitted.e, fitted.c = whole.d, whole.e, whole.c
+
+
+def enforcement_record(done):
+    if done is None:
+        return None
+    return {"passes": done.passes, "seconds": round(done.seconds, 3), "before": done.before.summary,
+            "after": done.after.summary, "history": done.history}
+
+
+def reduce_inductive(original, network, f_max, frequencies, errors_of, kept):
+    """Electrical-length rule and promotion, the real-pole fit, small arms dropped, the passivity test
+    and enforcement, and Foster arms."""
+    chosen, model, fitted = fit_inductive(network, f_max, frequencies, errors_of)
+    kept.update(model=model, fit=fitted)
     reduced = foster.realise_rlc(fitted, model.nodes, network.datum, original)
+    final = fitted.history[-1]
+    verdict = final.get("enforcement", {}) or {}
+    verdict = verdict.get("after") if verdict else final["test"]
 
-    y0, y1 = model.y0, model.y1
     fitted_y0, fitted_y1 = fits.nodal(fitted.branches_at_dc()), fits.nodal(fitted.slope_branches())
     report = {
         "super_nodes": {reason: chosen.count(reason)
@@ -163,13 +219,12 @@ def reduce_inductive(original, network, f_max, frequencies, errors_of):
         "model_error": chosen.error,
         "fit": {"order": fitted.order, "poles_rad_s": fitted.poles.tolist(),
                 "distinct_poles": len(fits.distinct_poles(model.poles)), "history": fitted.history,
-                "match_points_rad_s": fitted.points.tolist(), "error_before_drops": fitted_error,
+                "match_points_rad_s": fitted.points.tolist(),
                 "arms": {"written": int(np.count_nonzero(np.triu(fitted.c).reshape(fitted.order, -1))),
-                         **drops}},
-        "passivity": {"passive": None, "reason": "the positive-realness test of fitted models is not built yet",
-                      "least_eigenvalue": None, "floor": None, "frequency": None},
-        "moments": {"dc_conductance": relative_error(np.diag(fitted_y0), np.diag(y0)),
-                    "grounded_capacitance": relative_error(fitted_y1.sum(axis=1), y1.sum(axis=1))},
+                         **final["arms"]}},
+        "passivity": verdict,
+        "moments": {"dc_conductance": relative_error(np.diag(fitted_y0), np.diag(model.y0)),
+                    "grounded_capacitance": relative_error(fitted_y1.sum(axis=1), model.y1.sum(axis=1))},
         "admittance_error": {"frequency": frequencies.tolist(), "error": errors_of(fitted.matrix, model.nodes)},
     }
     return reduced, report

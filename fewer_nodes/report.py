@@ -40,10 +40,14 @@ def markdown(report):
     if fit:
         arms = fit["arms"]
         lines.append(f"Fit: {fit['order']} of {fit['distinct_poles']} distinct poles "
-                     f"({', '.join(f'{pole:.4g}' for pole in fit['poles_rad_s'])} rad/s), "
-                     + "; ".join(f"m = {item['order']} gave {item['error']:.3e}" for item in fit["history"])
-                     + f". Small arms: {arms['solved again']} solved again without them, {arms['folded']} folded, "
+                     f"({', '.join(f'{pole:.4g}' for pole in fit['poles_rad_s'])} rad/s). Small arms of the written "
+                     f"order: {arms['solved again']} solved again without them, {arms['folded']} folded, "
                      f"{arms['kept']} kept because the error would pass the limit.")
+        lines += ["", "| m | admittance error | least eigenvalue of Re Y, tested | enforcement | outcome |",
+                  "|---|---|---|---|---|"]
+        for item in fit["history"]:
+            lines.append(order_row(item))
+        lines.append("")
     moments = report["moments"]
     lines.append(f"Largest relative error of the model against Y1: DC conductance {moments['dc_conductance']:.3e}, "
                  f"grounded capacitance {moments['grounded_capacitance']:.3e}.")
@@ -51,6 +55,20 @@ def markdown(report):
     lines.append(f"Port-admittance error up to f_max: at most {max(sweep['error']):.3e} "
                  f"({len(sweep['error'])} frequencies), after {report['promotion_passes']} promotion passes.")
     return "\n".join(lines) + "\n"
+
+
+def order_row(item):
+    if "test" not in item:
+        return f"| {item['order']} | {item['error']:.3e} | | | over the limit |"
+    test = item["test"]
+    tested = f"{test['least_eigenvalue']:.3e} S at {test['frequency']:.4g} Hz"
+    done = item.get("enforcement")
+    if not done:
+        return f"| {item['order']} | {item['error']:.3e} | {tested} | not needed | written |"
+    after = done["after"]
+    enforced = (f"{done['passes']} passes, {done['seconds']:.1f} s, to {after['least_eigenvalue']:.3e} S "
+                f"(D {after['least_d']:.3e} S, E {after['least_e']:.3e} F)")
+    return f"| {item['order']} | {item['error']:.3e} | {tested} | {enforced} | {item.get('refused', 'written')} |"
 
 
 def plot(report, path):

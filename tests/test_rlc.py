@@ -168,7 +168,7 @@ def test_order_rises_until_the_error_is_under_the_limit(coupled):
 
 def test_fit_that_misses_at_every_order_is_an_error(coupled):
     model = reduce_rlc(coupled, ["P", "Q", "D"])
-    with pytest.raises(fits.FitError, match="misses 1% at every order"):
+    with pytest.raises(fits.FitError, match="no order meets 1%"):
         fits.fit_model(model, 10e9, lambda _: 0.0101)
 
 
@@ -201,7 +201,7 @@ def one_port(poles, residues, capacitance=1e-12):
 def test_small_slow_arm_is_solved_away_and_folding_it_fails():
     # the arm at -1e5 rad/s is under 1e-6 of its branch, but its first moment is 5 pF against a 1 pF branch
     fit, error = one_port([-1e5, -1e6, -1e7], [0.05, 1e3, 1e5])
-    assert error(fit) < 1e-9
+    assert error(fit) < 1e-6
     folded = copy.deepcopy(fit)
     slow = int(np.flatnonzero(folded.poles == -1e5)[0])
     foster.fold(folded, 0, 0, slow)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fewer_nodes import foster, netlist as spice, network as nets, reduce as reduction
+from fewer_nodes import netlist as spice, reduce as reduction
 from fewer_nodes.admittance import eliminate
 from fewer_nodes.liberty import ngspice
 
@@ -21,7 +21,12 @@ CURRENT = re.compile(r"^current(\d+) = ([-+0-9.eE]+),\s*([-+0-9.eE]+)$")
 
 @pytest.fixture(scope="module")
 def reductions():
-    return {name: reduction.reduce_netlist(CASES / f"{name}.spice") for name in ("stripline_coarse", "stripline_fine")}
+    done = {}
+    for name in ("stripline_coarse", "stripline_fine"):
+        kept = {}
+        reduced, report = reduction.reduce_netlist(CASES / f"{name}.spice", kept=kept)
+        done[name] = (reduced, report, kept)
+    return done
 
 
 def test_cases_state_their_f_max():
@@ -30,29 +35,24 @@ def test_cases_state_their_f_max():
 
 
 def test_fine_stripline_keeps_fewer_super_nodes_than_nodes(reductions):
-    _, report = reductions["stripline_fine"]
+    _, report, _ = reductions["stripline_fine"]
     kept = sum(report["super_nodes"].values())
     assert kept < report["counts"]["network"]["nodes"]
     assert max(report["admittance_error"]["error"]) < 0.01
 
 
 def test_coarse_stripline_meets_the_admittance_bound_with_a_fit(reductions):
-    _, report = reductions["stripline_coarse"]
+    _, report, _ = reductions["stripline_coarse"]
     assert report["counts"]["network"] == {"nodes": 10, "branches": 8}
     assert 2 <= report["fit"]["order"] <= report["fit"]["distinct_poles"]
     assert max(report["admittance_error"]["error"]) < 0.01
     assert report["moments"]["dc_conductance"] < 1e-9
 
 
-def test_written_model_against_an_ngspice_ac_run(tmp_path):
+def test_written_model_against_an_ngspice_ac_run(tmp_path, reductions):
     # the fitted Y(s) at the ports, column of IN1, against the currents of the written netlist
-    path = CASES / "stripline_coarse.spice"
-    original = spice.read_netlist(path)
-    network = nets.assemble(original)
-    f_max = reduction.stated_f_max(path)
-    sweep = reduction.Sweep(network, f_max)
-    _, model, fitted, _, _ = reduction.fit_inductive(network, f_max, sweep.frequencies, sweep.errors)
-    written = foster.realise_rlc(fitted, model.nodes, network.datum, original)
+    written, _, kept = reductions["stripline_fine"]
+    original, model, fitted = written, kept["model"], kept["fit"]
     netlist_path = tmp_path / "reduced.spice"
     spice.write_subckt(netlist_path, written)
 
