@@ -5,6 +5,7 @@ KIT = sky130_fd_sc_hd
 CELLS = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 sdfrtp_4 inv_1 dfrtp_1)
 SAMPLE = $(addprefix $(KIT)__,a221oi_1 inv_1)
 STRIPLINES = stripline_coarse stripline_fine
+INTERCONNECT = rc_ladder rc_tree_balanced rc_tree_unbalanced rc_mesh_10x10 coupled_wires_2 coupled_wires_3
 TYPICAL = tt_025C_1v80
 CORNERS = tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95
 
@@ -19,9 +20,9 @@ GROUPS = $(foreach corner,$(CORNERS),$(LIBRARY_$(corner):%=build/cells/$(corner)
 SAMPLE_GROUPS = $(foreach corner,$(CORNERS),$(SAMPLE:%=build/cells/$(corner)/%.lib))
 LIBRARIES = $(CORNERS:%=build/lib/fewer_nodes__%.lib)
 
-.PHONY: all setup test extract reduce striplines characterise characterise-sample library commit-lib commit-reports baseline clean
+.PHONY: all setup test extract reduce striplines interconnect mesh-benchmark characterise characterise-sample library commit-lib commit-reports baseline clean
 
-all: reduce striplines library characterise
+all: reduce striplines interconnect library characterise
 
 setup: .venv/bin/python
 
@@ -49,6 +50,18 @@ striplines: $(STRIPLINES:%=build/reduced/%.spice)
 build/reduced/stripline_%.spice: tests/cases/stripline_%.spice | setup
 	$(FEWER_NODES) reduce $<
 
+# the RC interconnect cases, with their SPEF and PRIMA peers; the 100 x 100 mesh is the scaling benchmark
+interconnect: $(INTERCONNECT:%=build/reduced/%.spice)
+
+build/reduced/rc_%.spice: tests/cases/rc_%.spice | setup
+	$(FEWER_NODES) reduce $<
+
+build/reduced/coupled_%.spice: tests/cases/coupled_%.spice | setup
+	$(FEWER_NODES) reduce $<
+
+mesh-benchmark: | setup
+	$(PYTHON) benches/mesh_scale.py tests/cases/rc_mesh_100x100.spice
+
 characterise: $(GROUPS)
 
 characterise-sample: $(SAMPLE_GROUPS)
@@ -69,9 +82,9 @@ library: $(LIBRARIES)
 commit-lib: $(GROUPS)
 	$(foreach corner,$(CORNERS),mkdir -p lib/$(corner) && $(if $(LIBRARY_$(corner)),cp $(LIBRARY_$(corner):%=build/cells/$(corner)/%.lib) lib/$(corner)/,true);)
 
-commit-reports: $(SAMPLE:%=build/reduced/%.spice) $(STRIPLINES:%=build/reduced/%.spice)
+commit-reports: $(SAMPLE:%=build/reduced/%.spice) $(STRIPLINES:%=build/reduced/%.spice) $(INTERCONNECT:%=build/reduced/%.spice)
 	mkdir -p reports
-	cp $(SAMPLE:%=build/reports/%.md) $(STRIPLINES:%=build/reports/%.md) reports/
+	cp $(SAMPLE:%=build/reports/%.md) $(STRIPLINES:%=build/reports/%.md) $(INTERCONNECT:%=build/reports/%.md) reports/
 
 # the sample characterised from the full extraction at every corner, on the committed load index
 baseline: $(EXTRACTED) | setup

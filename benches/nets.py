@@ -11,10 +11,11 @@ import scipy.linalg as la
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from fewer_nodes import netlist as spice, network as nets, playback  # noqa: E402
+import invariants  # noqa: E402
+from fewer_nodes import netlist as spice, network as nets, playback, spef, sta  # noqa: E402
 from fewer_nodes.admittance import SuperNodeAdmittance  # noqa: E402
 from fewer_nodes.passivity import SWEEP_POINTS, round_off_floor  # noqa: E402
-from fewer_nodes.reduce import ReductionError, stated_f_max, sweep_frequencies  # noqa: E402
+from fewer_nodes.reduce import ReductionError, has_header, stated_f_max, sweep_frequencies  # noqa: E402
 
 POLE_TOLERANCE = 1e-9
 
@@ -94,7 +95,7 @@ def least_real_part(netlist, network, f_max, points=SWEEP_POINTS):
     return least, float(where), round_off_floor(resistor_conductance(netlist, network))
 
 
-def measure(case_path, reduced_path, folder):
+def measure(case_path, reduced_path, folder, spef_path=None, liberty=None):
     try:
         f_max = stated_f_max(case_path)
     except (OSError, ReductionError) as error:
@@ -126,6 +127,19 @@ def measure(case_path, reduced_path, folder):
     if full.has_inductance:
         transient = playback.playback(case_path, reduced_path, folder)
         result["transient"] = transient
+    else:
+        try:
+            result["invariants"] = invariants.measure(case_path, reduced_path, Path(folder) / "invariants")
+        except invariants.BenchError as error:
+            raise BenchError(str(error)) from None
+    if spef_path is not None:
+        try:
+            header = spef.read_header(case_path)
+            result["annotation"] = sta.read_in_opensta(liberty, Path(case_path).with_suffix(".v"),
+                                                       f"{full_netlist.name}_top", spef_path, Path(folder) / "sta",
+                                                       nets=list(header["nets"]))
+        except spef.SpefError as error:
+            raise BenchError(str(error)) from None
     return result
 
 
@@ -134,13 +148,17 @@ def main(argv=None):
     parser.add_argument("cases", nargs="+")
     parser.add_argument("--case", default="tests/cases/{case}.spice")
     parser.add_argument("--reduced", default="build/reduced/{case}.spice")
+    parser.add_argument("--spef", help="written SPEF of each case, read in OpenSTA (e.g. build/spef/{case}.spef)")
+    parser.add_argument("--liberty", default="build/lib/fewer_nodes__tt_025C_1v80.lib")
     parser.add_argument("--work", help="run folder (default: a fresh temporary folder)")
     arguments = parser.parse_args(argv)
     work = Path(arguments.work or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="nets-"))
     failed = False
     for case in arguments.cases:
         try:
-            result = measure(arguments.case.format(case=case), arguments.reduced.format(case=case), work / case)
+            case_path = arguments.case.format(case=case)
+            spef_path = arguments.spef.format(case=case) if arguments.spef and has_header(case_path) else None
+            result = measure(case_path, arguments.reduced.format(case=case), work / case, spef_path, arguments.liberty)
         except (BenchError, spice.NetlistError, nets.NetworkError, playback.PlaybackError) as error:
             print(f"nets: {case}: {error}", file=sys.stderr)
             failed = True
@@ -154,6 +172,18 @@ def main(argv=None):
         print(f"# {case}: least eigenvalue of Re Y {result['least_eigenvalue']:.4e} S at "
               f"{result['least_frequency']:.4g} Hz, round-off floor {result['floor']:.4e} S")
         print(f"least_eigenvalue_floors_{case} = {result['least_eigenvalue'] / abs(result['floor']):.6f}")
+        if "invariants" in result:
+            checked = result["invariants"]
+            print(f"dc_conductance_error_{case} = {checked['dc_conductance_error']:.6e}")
+            print(f"grounded_capacitance_error_{case} = {checked['grounded_capacitance_error']:.6e}")
+            print(f"element_ratio_{case} = {checked['element_ratio']:.6f}")
+            print(f"node_ratio_{case} = {checked['node_ratio']:.6f}")
+        if "annotation" in result:
+            counts = result["annotation"]
+            # read_in_opensta raises on a warning or on any case net it finds not annotated
+            print(f"# {case}: OpenSTA read the SPEF with no warning and annotated all {counts['case_nets']} of the "
+                  f"case's nets; it lists {counts['unannotated']} unannotated drivers off them")
+            print(f"spef_unannotated_nets_{case} = 0")
         if "transient" in result:
             transient = result["transient"]
             print(f"# {case}: full peak {transient.peak_volts:.6f} V, worst difference "

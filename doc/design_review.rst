@@ -21,7 +21,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - Eliminating a capacitive node between two super nodes gave a negative first moment, so RC nets needed R-L arms or negative capacitors and no SPEF could be written.
      - high
      - RC networks use equation 13 without poles: G_red is exact and the capacitance of eliminated nodes moves to super nodes by DC weights.
-     - ``test_ladder.py::test_reduced_ladder_has_only_non_negative_elements``, ``test_model.py::test_rc_tree_reduces_to_non_negative_elements`` and the invariants rows (``dc_conductance_*``, ``grounded_capacitance_*``) for all eight cells. SPEF output is not built yet.
+     - ``test_ladder.py::test_reduced_ladder_has_only_non_negative_elements``, ``test_model.py::test_rc_tree_reduces_to_non_negative_elements`` and the invariants rows (``dc_conductance_*``, ``grounded_capacitance_*``) for all eight cells. SPEF is written for the six RC cases of ``tests/cases/interconnect.py`` (``test_spef.py`` checks the writer on the ladder by hand), and the nets rows ``spef_*`` have OpenSTA read each written SPEF onto the case's Verilog with the typical library, with no warning and every case net annotated.
    * - 3
      - The RC distance rule summed R_b C_b, which falls as a wire is cut finer, so a 1000-segment wire promoted no node.
      - high
@@ -71,7 +71,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - The 100 x 100 mesh kept 3,018 super nodes, and each passivity pass needed 202 dense eigenproblems.
      - medium
      - Pure RC models are passive by construction, the least eigenvalue of the sparse Re Y is found by shift-invert, and meshes are ordered by nested dissection.
-     - Not built yet: the mesh cases come with the interconnect issue. The element-sign test is built, and the sweep is dense, which serves cells only.
+     - The element-sign test decides an RC model's passivity, and the report's Re Y sweep and every port-admittance error go through a sparse LU of the model (``admittance.eliminate``), and the floor's norm through a sparse singular value. ``make mesh-benchmark`` (``benches/mesh_scale.py``) reduces ``rc_mesh_100x100``. Not met: it takes longer and more memory than the budget of 60 s and 2 GB (``miss:mesh-budget``), and meshes are not ordered by nested dissection, since the dense DC weights of several thousand super nodes dominate.
    * - 13
      - An RC wire whose slowest island pole lies just above the limit loses every internal node and is 16 percent off at f_max.
      - high

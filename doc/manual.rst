@@ -30,7 +30,7 @@ Flow
      - cell groups
      - ``build/lib/fewer_nodes__CORNER.lib``
 
-The Makefile drives these stages. ``make`` extracts and reduces the eight planned cells, characterises the library cells of the sample (a221oi_1 and inv_1) at each corner into ``build/cells`` and merges the committed groups of ``lib/CORNER`` into each corner's library. ``make commit-lib`` copies those fresh groups into ``lib/``. ``make striplines`` reduces the stripline cases of ``tests/cases`` at the f_max each states, and ``make commit-reports`` copies the sample's and the striplines' reduction reports into ``reports/``.
+The Makefile drives these stages. ``make`` extracts and reduces the eight planned cells, characterises the library cells of the sample (a221oi_1 and inv_1) at each corner into ``build/cells`` and merges the committed groups of ``lib/CORNER`` into each corner's library. ``make commit-lib`` copies those fresh groups into ``lib/``. ``make striplines`` and ``make interconnect`` reduce the stripline and RC cases of ``tests/cases`` at the f_max each states, ``make mesh-benchmark`` times the 100 x 100 mesh, and ``make commit-reports`` copies the sample's and the cases' reduction reports into ``reports/``.
 
 Extraction
 ----------
@@ -209,6 +209,41 @@ Stripline cases
 
 The strips' R/L poles lie near 1e6 rad/s, decades below either f_max. The paper's stimulus is played back in ngspice (``benches/stripline.sp``) on the full case and on the written model: a trapezoid of 1 V with 1 ps edges and 1 ns width drives IN1 through 50 ohm, OUT1 returns to ground through 50 ohm, a 50 ohm resistor joins IN2 and OUT2, and v(IN2) - v(OUT2) is the output, at a fixed 0.1 ps step to 4 ns.
 
+Interconnect cases
+------------------
+
+``tests/cases/interconnect.py`` writes RC cases in sky130 first metal (0.125 ohm per square at 0.14 um, 0.15 fF/um to ground, 0.05 fF/um between neighbouring wires), each with a Verilog design whose instances are cells of the written library, so that OpenSTA can read the case's SPEF against it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - content
+   * - ``rc_ladder``
+     - the three-section ladder of the unit tests
+   * - ``rc_tree_balanced``, ``rc_tree_unbalanced``
+     - a binary tree of 129 nodes with 16 sinks, and a random tree of 143 nodes with 10 sinks
+   * - ``rc_mesh_10x10``, ``rc_mesh_100x100``
+     - square grids at 5 um pitch, driven at a corner, with sinks at the other corners and the centre; the larger is the scaling benchmark
+   * - ``coupled_wires_2``, ``coupled_wires_3``
+     - two and three parallel wires of 100 segments, each its own net with a driver and a sink, coupled between neighbours
+
+Each case states its f_max, from its driver edge (20 ps, 20 to 80 percent, gives a knee of 0.5/t_10-90 = 15 GHz), and names its nets and the instance pin of each port in ``* net`` and ``* pin`` lines. For such a case the reduce stage also writes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - content
+   * - ``build/spef/CASE.spef``
+     - IEEE 1481 SPEF of the written model: a ``*D_NET`` for each net with its total capacitance (grounded plus every coupling with an end on it), ``*CONN`` with the instance pins and their directions, ``*CAP`` with grounded and coupling entries (a coupling capacitor in both nets' sections) and ``*RES``. A model with an inductor, a negative element or a device gets none, and the report says why.
+   * - moments in the report
+     - for each sink, the Elmore delay m1 and D2M = ln 2 m1^2 / sqrt(m2) of the full and the reduced network, with the net's driver stepped, the other drivers held at 0 and the other ports open, and a histogram of the differences (``build/reports/CASE.sinks.png``)
+   * - ``build/prima/CASE.spice``
+     - the PRIMA peer (block Arnoldi about 2 pi f_max/1000 on the internal block, congruence projection, port rows kept) at one block of the port count or at the super-node model's internal count, whichever is larger, realised with resistors and capacitors; the report compares its order, elements, admittance error and the time of one ngspice AC run with the super-node model's
+
+The super-node model keeps each port's DC conductance and first moment, so the Elmore delays agree to round-off, and D2M, which also reads m2, differs by up to 8.6 percent on the unbalanced tree (reports/rc_tree_unbalanced.md).
+
 Sign-off and benches
 --------------------
 
@@ -256,6 +291,8 @@ The DC conductance of a port is the current into it at 1 V with every other port
      - 2 percent
 
 The rows ``least_eigenvalue_CASE`` give the least eigenvalue of Re Y at the ports of the written netlist over 200 points from f_max/10^6 to 10 f_max, at DC and at f_max, in units of the round-off floor -n eps ||G||_2 of the written netlist's own resistors (n its node count), through whose solve every port admittance goes. The limit is -1, the floor. Element values are written with 17 significant digits, because with 12 the rounding alone took the paper's mesh below the floor.
+
+For the RC cases the nets bench also prints, as the invariants bench does for cells, the worst relative errors of each port's DC conductance and total grounded capacitance from ngspice runs of the written and the full network (limit 1e-6) and the written elements and nodes over the case's (limit 1), and it has OpenSTA (``sta/read_spef.tcl``) read the written SPEF onto the case's Verilog with the typical corner's library. Any OpenSTA warning or error, or a case net that ``report_parasitic_annotation`` lists as not annotated, fails the bench; the row ``spef_CASE`` counts the unannotated case nets.
 
 A row that misses stands on ``signoff/pending`` as a ``miss:`` row with its figure, and is printed with ``stretch = true`` until it passes, because signoff's lock keeps rows of the nets configuration off the pending list.
 

@@ -109,11 +109,24 @@ def branch_admittances(matrix):
 
 
 def eliminate(matrix, kept):
-    """The matrix seen from the kept rows, with every other node eliminated (a Schur complement)."""
-    matrix = np.asarray(matrix)
+    """The matrix seen from the kept rows, with every other node eliminated (a Schur complement).
+
+    A sparse matrix is eliminated through a sparse LU of its inner block, so that a
+    model with thousands of super nodes costs a factorisation and not a dense solve.
+    """
     kept = list(kept)
     marked = set(kept)
-    inner = [node for node in range(matrix.shape[0]) if node not in marked]
+    size = matrix.shape[0]
+    inner = [node for node in range(size) if node not in marked]
+    if sp.issparse(matrix):
+        matrix = matrix.tocsc()
+        outer = dense(matrix[kept][:, kept])
+        if not inner:
+            return outer
+        cross = matrix[kept][:, inner]
+        solved = sla.splu(matrix[inner][:, inner].tocsc()).solve(dense(matrix[inner][:, kept]))
+        return outer - cross @ solved
+    matrix = np.asarray(matrix)
     if not inner:
         return matrix[np.ix_(kept, kept)]
     cross = matrix[np.ix_(kept, inner)]

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 import scipy.linalg as la
+import scipy.sparse as sp
 
 from .admittance import SuperNodeAdmittance
 from .network import NetworkError
@@ -32,6 +33,11 @@ class RCModel:
         """Nodal G and C of the written elements, over the super nodes."""
         size = len(self.nodes)
         return nodal(self.conductances, size), nodal(self.capacitances, size)
+
+    def sparse_matrices(self):
+        """The same as sparse matrices, for models with thousands of super nodes."""
+        size = len(self.nodes)
+        return sparse_nodal(self.conductances, size), sparse_nodal(self.capacitances, size)
 
 
 def weight_rows(admittance):
@@ -140,6 +146,19 @@ def nodal(elements, size):
             matrix[first, second] -= value
             matrix[second, first] -= value
     return matrix
+
+
+def sparse_nodal(elements, size):
+    rows, columns, values = [], [], []
+    for first, second, value in elements:
+        rows.append(first)
+        columns.append(first)
+        values.append(value)
+        if second is not None:
+            rows += [second, first, second]
+            columns += [second, second, first]
+            values += [value, -value, -value]
+    return sp.coo_matrix((values, (rows, columns)), shape=(size, size)).tocsc()
 
 
 @dataclass

@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 import scipy.linalg as la
+import scipy.sparse as sp
+import scipy.sparse.linalg as sla
 
 from .admittance import eliminate
 from .fit import nodal
@@ -20,6 +22,13 @@ class Verdict:
 
 def round_off_floor(matrix):
     """-n eps ||G||_2: an eigenvalue down to this counts as non-negative."""
+    if sp.issparse(matrix):
+        if matrix.shape[0] == 0:
+            return 0.0
+        if matrix.shape[0] > LARGE:
+            norm = float(sla.svds(matrix.astype(float), k=1, return_singular_vectors=False, random_state=0)[0])
+            return -matrix.shape[0] * np.finfo(float).eps * norm
+        matrix = matrix.toarray()
     matrix = np.asarray(matrix)
     if matrix.size == 0:
         return 0.0
@@ -51,7 +60,7 @@ def port_admittance(conductance, capacitance, ports, omega):
 
 def sweep_rc(model, ports, f_max, points=200):
     """Least eigenvalue of Re Y at the ports from f_max/1e6 to 10 f_max, at DC and at f_max."""
-    conductance, capacitance = model.matrices()
+    conductance, capacitance = model.sparse_matrices()
     frequencies = np.unique(np.concatenate([[0.0, f_max], np.geomspace(f_max / 1e6, 10 * f_max, points)]))
     least, where = min((least_eigenvalue(port_admittance(conductance, capacitance, ports,
                                                          2 * np.pi * frequency).real), frequency)
@@ -62,7 +71,7 @@ def sweep_rc(model, ports, f_max, points=200):
 def test_rc(model, netlist, ports, f_max, points=200):
     """An RC model is passive by construction where every element is non-negative; the sweep is for the report."""
     wrong = element_signs(netlist)
-    conductance, _ = model.matrices()
+    conductance, _ = model.sparse_matrices()
     floor = round_off_floor(conductance)
     least, where, count = sweep_rc(model, ports, f_max, points)
     if wrong:
@@ -75,6 +84,7 @@ def test_rc(model, netlist, ports, f_max, points=200):
 
 
 SWEEP_POINTS = 200
+LARGE = 400
 GOLDEN_STEPS = 40
 GOLDEN = (np.sqrt(5) - 1) / 2
 

@@ -2,18 +2,22 @@
 
 import copy
 import re
+import tempfile
 import time
 from pathlib import Path
 
 import numpy as np
 
-from . import enforcement, fit as fits, foster, netlist as spice, network as nets, passivity, report as reports, supernodes
+from . import enforcement, fit as fits, foster, moments, netlist as spice, network as nets, passivity, prima
+from . import report as reports, spef, supernodes
 from .admittance import SuperNodeAdmittance, eliminate
+from .liberty import ngspice as ngspice_runner
 from .model import reduce_rc, reduce_rlc
 
 CELL_F_MAX = 100e9
 CELL_DATUM = "VNB"
 SWEEP_POINTS = 20
+PRIMA_STATES = 200
 STATED_F_MAX = re.compile(r"^\*\s*f_max\s*=\s*(\S+)\s*Hz\b")
 
 
@@ -72,12 +76,14 @@ def reduce_netlist(path, f_max=None, datum=None, subckt=None, command="fewer-nod
         reduced, report = reduce_kind(original, network, f_max, frequencies, errors_of, kept)
     except nets.NetworkError as error:
         raise ReductionError(str(error)) from None
+    report.update(interconnect(path, original, network, reduced, kept.get("model"), sweep))
     report.update({
         "name": original.name,
         "source": str(path),
         "command": command,
         "f_max": f_max,
         "datum": network.datum,
+        "super_nodes_total": len(kept["model"].nodes),
         "counts": {"full": original.counts(), "reduced": reduced.counts(),
                    "network": {"nodes": len(network.nodes), "branches": len(network.branches)}},
         "seconds": round(time.perf_counter() - started, 3),
@@ -88,6 +94,63 @@ def reduce_netlist(path, f_max=None, datum=None, subckt=None, command="fewer-nod
 def sweep_frequencies(f_max, inductive=False):
     """The report's frequencies, from f_max/1e3 to f_max."""
     return np.geomspace(f_max / 1e3, f_max, SWEEP_POINTS)
+
+
+def interconnect(path, original, network, reduced, model, sweep):
+    """Moments, SPEF and the PRIMA peer of a case whose header names its nets and pins; a cell gets none."""
+    try:
+        header = spef.read_header(path) if has_header(path) else None
+    except spef.SpefError as error:
+        raise ReductionError(str(error)) from None
+    if header is None:
+        return {"spef": {"written": False, "reason": "the netlist names no nets or pins, as a cell's parasitics do; "
+                                                     "they go to the characteriser with its devices"}}
+    extras = {}
+    try:
+        extras["spef_text"] = spef.write_spef(reduced, header, f"{original.name}_top")
+        extras["spef"] = {"written": True}
+    except spef.SpefError as error:
+        extras["spef"] = {"written": False, "reason": str(error)}
+    if network.has_inductance:
+        extras["prima"] = {"compared": False, "reason": "the PRIMA peer is built for RC networks"}
+        return extras
+
+    reduced_network = nets.assemble(reduced, network.datum, ports=list(network.ports))
+    rows = moments.compare(moments.sink_moments(network, header["nets"], header["pins"]),
+                           moments.sink_moments(reduced_network, header["nets"], header["pins"]))
+    extras["sinks"] = rows
+
+    # PRIMA's states are dense, so a model of thousands of super nodes is met at a capped order
+    natural = max(len(model.nodes) - len(network.ports), 1)
+    peer = prima.reduce_prima(network, min(natural, PRIMA_STATES), sweep.frequencies[-1])
+    peer_netlist = prima.realise(peer, original.name, list(network.ports))
+    extras["prima"] = {"compared": True, "order": peer.order, "capped": natural > PRIMA_STATES,
+                       "elements": peer_netlist.counts()["elements"],
+                       "error": sweep.errors(peer.matrix, list(network.ports)),
+                       "seconds_ngspice": ngspice_seconds(peer_netlist, sweep.frequencies),
+                       "seconds_ngspice_super_nodes": ngspice_seconds(reduced, sweep.frequencies)}
+    extras["prima_netlist"] = peer_netlist
+    return extras
+
+
+def ngspice_seconds(netlist, frequencies):
+    """Wall time of one ngspice AC run of a written netlist over the sweep, every port driven at once."""
+    with tempfile.TemporaryDirectory(prefix="fewer-nodes-") as folder:
+        folder = Path(folder)
+        spice.write_subckt(folder / "model.spice", netlist)
+        ports = " ".join(f"p{index}" for index in range(len(netlist.ports)))
+        deck = "\n".join([f"* ac run of {netlist.name}", f".include {folder / 'model.spice'}",
+                          f"x1 {ports} {netlist.name}",
+                          *(f"v{index} p{index} 0 dc 0 ac 1" for index in range(len(netlist.ports))),
+                          ".control", f"ac dec 20 {frequencies[0]:.6g} {frequencies[-1]:.6g}",
+                          f'echo "{ngspice_runner.END_OF_POINTS}"', ".endc", ".end", ""])
+        started = time.perf_counter()
+        ngspice_runner.run(ngspice_runner.Run(f"ac run of {netlist.name}", folder / "run", deck))
+        return round(time.perf_counter() - started, 3)
+
+
+def has_header(path):
+    return any(line.startswith("* net ") for line in Path(path).read_text().splitlines())
 
 
 class Sweep:
@@ -111,7 +174,7 @@ class Sweep:
 
 def reduce_resistive(original, network, f_max, frequencies, errors_of, kept):
     def rc_errors(model):
-        conductance, capacitance = model.matrices()
+        conductance, capacitance = model.sparse_matrices()
         return errors_of(lambda s: conductance + s * capacitance, model.nodes)
 
     chosen = supernodes.refine(network, f_max, lambda choice: max(rc_errors(reduce_rc(network, choice.nodes))),
@@ -234,4 +297,12 @@ def write(reduced, report, build="build"):
     build = Path(build)
     spice.write_subckt(build / "reduced" / f"{reduced.name}.spice", reduced,
                        header=[f"written by fewer-nodes reduce from {report['source']}, f_max {report['f_max']:.3g} Hz"])
+    report = dict(report)
+    text, peer = report.pop("spef_text", None), report.pop("prima_netlist", None)
+    if text is not None:
+        (build / "spef").mkdir(parents=True, exist_ok=True)
+        (build / "spef" / f"{reduced.name}.spef").write_text(text)
+    if peer is not None:
+        spice.write_subckt(build / "prima" / f"{reduced.name}.spice", peer,
+                           header=[f"PRIMA peer of {report['source']}, written by fewer-nodes reduce"])
     reports.write(report, build / "reports")

@@ -54,7 +54,41 @@ def markdown(report):
     sweep = report["admittance_error"]
     lines.append(f"Port-admittance error up to f_max: at most {max(sweep['error']):.3e} "
                  f"({len(sweep['error'])} frequencies), after {report['promotion_passes']} promotion passes.")
+    written = report.get("spef", {})
+    lines.append("SPEF: written." if written.get("written") else f"SPEF: not written, because {written.get('reason')}.")
+    lines += sink_lines(report.get("sinks"))
+    lines += prima_lines(report.get("prima"), report)
     return "\n".join(lines) + "\n"
+
+
+def sink_lines(rows):
+    if not rows:
+        return []
+    elmore = max(rows, key=lambda row: abs(row["elmore_error"]))
+    d2m = max(rows, key=lambda row: abs(row["d2m_error"]))
+    lines = ["", f"Moments of {len(rows)} sinks, reduced against full: worst Elmore difference "
+             f"{elmore['elmore_error']:+.3e} ({elmore['net']}/{elmore['sink']}), worst D2M difference "
+             f"{d2m['d2m_error']:+.3e} ({d2m['net']}/{d2m['sink']}).", "",
+             "| net | sink | Elmore full (ps) | Elmore reduced (ps) | D2M full (ps) | D2M reduced (ps) |",
+             "|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['net']} | {row['sink']} | {row['elmore_full'] * 1e12:.4f} | "
+                     f"{row['elmore_reduced'] * 1e12:.4f} | {row['d2m_full'] * 1e12:.4f} | {row['d2m_reduced'] * 1e12:.4f} |")
+    return lines
+
+
+def prima_lines(peer, report):
+    if not peer:
+        return []
+    if not peer["compared"]:
+        return ["", f"PRIMA peer: not compared, because {peer['reason']}."]
+    counts = report["counts"]["reduced"]
+    return ["", "| model | order | elements | worst admittance error up to f_max | ngspice AC run (s) |",
+            "|---|---|---|---|---|",
+            f"| super nodes | {report['super_nodes_total']} super nodes | {counts['elements']} | "
+            f"{max(report['admittance_error']['error']):.3e} | {peer['seconds_ngspice_super_nodes']:.3f} |",
+            f"| PRIMA | {peer['order']} states and the ports{' (capped)' if peer.get('capped') else ''} | "
+            f"{peer['elements']} | {max(peer['error']):.3e} | {peer['seconds_ngspice']:.3f} |"]
 
 
 def order_row(item):
@@ -78,11 +112,33 @@ def plot(report, path):
 
     sweep = report["admittance_error"]
     figure, axes = plt.subplots(figsize=(6, 3.5))
-    axes.loglog(sweep["frequency"], np.maximum(sweep["error"], 1e-16), marker=".")
+    axes.loglog(sweep["frequency"], np.maximum(sweep["error"], 1e-16), marker=".", label="super nodes")
+    peer = report.get("prima") or {}
+    if peer.get("compared"):
+        axes.loglog(sweep["frequency"], np.maximum(peer["error"], 1e-16), marker=".", label="PRIMA")
+        axes.legend()
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("relative port-admittance error")
     axes.set_title(report["name"])
     axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def plot_sinks(report, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    rows = report["sinks"]
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    for place, key, title in ((0, "elmore_error", "Elmore delay"), (1, "d2m_error", "D2M")):
+        axes[place].hist([row[key] for row in rows], bins=20)
+        axes[place].set_xlabel("(reduced - full) / full")
+        axes[place].set_title(title)
+    axes[0].set_ylabel("sinks")
+    figure.suptitle(report["name"])
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)
@@ -94,3 +150,5 @@ def write(report, folder):
     (folder / f"{report['name']}.json").write_text(json.dumps(report, indent=1) + "\n")
     (folder / f"{report['name']}.md").write_text(markdown(report))
     plot(report, folder / f"{report['name']}.png")
+    if report.get("sinks"):
+        plot_sinks(report, folder / f"{report['name']}.sinks.png")

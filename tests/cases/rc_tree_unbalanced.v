@@ -1,0 +1,34 @@
+module rc_tree_unbalanced_top (
+  a, tie_a1, tie_a2, tie_b1, tie_b2, tie_c1,
+  y1, y2, y3, y4, y5, y6, y7, y8, y9, y10
+);
+  input a;
+  input tie_a1;
+  input tie_a2;
+  input tie_b1;
+  input tie_b2;
+  input tie_c1;
+  output y1;
+  output y2;
+  output y3;
+  output y4;
+  output y5;
+  output y6;
+  output y7;
+  output y8;
+  output y9;
+  output y10;
+  wire tree;
+
+  sky130_fd_sc_hd__inv_1 u_drv (.A(a), .Y(tree));
+  sky130_fd_sc_hd__inv_1 u_sink1 (.A(tree), .Y(y1));
+  sky130_fd_sc_hd__inv_1 u_sink2 (.A(tree), .Y(y2));
+  sky130_fd_sc_hd__a221oi_1 u_sink3 (.A1(tree), .A2(tie_a2), .B1(tie_b1), .B2(tie_b2), .C1(tie_c1), .Y(y3));
+  sky130_fd_sc_hd__inv_1 u_sink4 (.A(tree), .Y(y4));
+  sky130_fd_sc_hd__inv_1 u_sink5 (.A(tree), .Y(y5));
+  sky130_fd_sc_hd__a221oi_1 u_sink6 (.A1(tie_a1), .A2(tree), .B1(tie_b1), .B2(tie_b2), .C1(tie_c1), .Y(y6));
+  sky130_fd_sc_hd__inv_1 u_sink7 (.A(tree), .Y(y7));
+  sky130_fd_sc_hd__inv_1 u_sink8 (.A(tree), .Y(y8));
+  sky130_fd_sc_hd__a221oi_1 u_sink9 (.A1(tie_a1), .A2(tie_a2), .B1(tree), .B2(tie_b2), .C1(tie_c1), .Y(y9));
+  sky130_fd_sc_hd__inv_1 u_sink10 (.A(tree), .Y(y10));
+endmodule

@@ -26,3 +26,4 @@ The assembled network has 62 nodes off the datum and 49 branches, of which 49 no
 Passivity: passive, pure RC with non-negative elements; least eigenvalue of Re Y over 202 frequencies is -1.043e-17 at 0 Hz (round-off floor -5.482e-16).
 Largest relative error of the model against Y1: DC conductance 1.047e-14, grounded capacitance 3.178e-15.
 Port-admittance error up to f_max: at most 1.195e-03 (20 frequencies), after 0 promotion passes.
+SPEF: not written, because the netlist names no nets or pins, as a cell's parasitics do; they go to the characteriser with its devices.

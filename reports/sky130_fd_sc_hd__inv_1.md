@@ -26,3 +26,4 @@ The assembled network has 15 nodes off the datum and 11 branches, of which 13 no
 Passivity: passive, pure RC with non-negative elements; least eigenvalue of Re Y over 202 frequencies is -6.161e-19 at 0 Hz (round-off floor -4.767e-17).
 Largest relative error of the model against Y1: DC conductance 6.564e-16, grounded capacitance 7.598e-16.
 Port-admittance error up to f_max: at most 4.942e-04 (20 frequencies), after 0 promotion passes.
+SPEF: not written, because the netlist names no nets or pins, as a cell's parasitics do; they go to the characteriser with its devices.

@@ -30,8 +30,9 @@ Fit: 6 of 6 distinct poles (-4.098e+05, -7.085e+05, -1.217e+06, -1.383e+06, -1.4
 | 2 | 1.911e+02 | | | over the limit |
 | 3 | 1.089e+00 | | | over the limit |
 | 4 | 1.792e-02 | | | over the limit |
-| 5 | 5.829e-03 | -4.555e-04 S at 4.338e+05 Hz | 20 passes, 22.9 s, to -9.346e-07 S (D -3.360e-12 S, E 2.027e-13 F) | not passive after 20 passes: the least eigenvalue of Re Y is -9.346e-07 S at 6.474e+05 Hz, below -3.487e-12 |
+| 5 | 5.829e-03 | -4.555e-04 S at 4.338e+05 Hz | 20 passes, 20.3 s, to -9.346e-07 S (D -3.360e-12 S, E 2.027e-13 F) | not passive after 20 passes: the least eigenvalue of Re Y is -9.346e-07 S at 6.474e+05 Hz, below -3.487e-12 |
 | 6 | 5.828e-03 | -6.885e-13 S at 2.057e+04 Hz | not needed | written |
 
 Largest relative error of the model against Y1: DC conductance 8.380e-15, grounded capacitance 1.841e-06.
 Port-admittance error up to f_max: at most 5.828e-03 (20 frequencies), after 2 promotion passes.
+SPEF: not written, because the netlist names no nets or pins, as a cell's parasitics do; they go to the characteriser with its devices.
