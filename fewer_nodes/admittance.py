@@ -11,6 +11,7 @@ from dataclasses import dataclass
 import numpy as np
 import scipy.sparse as sp
 import scipy.sparse.linalg as sla
+from scipy.sparse.csgraph import connected_components
 
 
 @dataclass
@@ -95,6 +96,55 @@ class SuperNodeAdmittance:
         if self.g_hat.shape[0] == 0:
             return np.zeros((0, len(self.partition.super_nodes)))
         return self.dc_solution[1][branches:, :]
+
+
+class IslandAdmittance:
+    """Y1(0), Y1'(0) and the DC weights of an RC network island by island, as sparse matrices.
+
+    Without inductance the internal conductance block is block diagonal by island, so each
+    island's weights T = -G_II^-1 G_IB involve only its own boundary. Solving every super node
+    as a dense column instead costs gigabytes on a mesh of thousands of super nodes.
+    """
+
+    def __init__(self, network, super_nodes):
+        self.network = network
+        self.partition = Partition.of(network, super_nodes)
+        conductance = network.conductance().tocsr()
+        capacitance = network.C.tocsr()
+        supers, internal = self.partition.super_nodes, self.partition.internal
+        self.g_super = conductance[supers][:, supers]
+        self.g_cross = conductance[supers][:, internal]
+        self.c_super = capacitance[supers][:, supers]
+        self.c_cross = capacitance[supers][:, internal]
+        self.c_internal = capacitance[internal][:, internal]
+        g_internal = conductance[internal][:, internal].tocsr()
+        g_boundary = conductance[internal][:, supers].tocsr()
+        count, labels = connected_components(g_internal, directed=False)
+        rows, columns, values = [], [], []
+        for label in range(count):
+            island = np.flatnonzero(labels == label)
+            boundary = g_boundary[island]
+            touched = np.unique(boundary.indices)
+            if not len(touched):
+                continue
+            block = g_internal[island][:, island].toarray()
+            solved = -np.linalg.solve(block, boundary[:, touched].toarray())
+            for place, node in enumerate(island):
+                rows += [node] * len(touched)
+                columns += touched.tolist()
+                values += solved[place].tolist()
+        self._weights = sp.csr_matrix((values, (rows, columns)), shape=(len(internal), len(supers)))
+
+    def weights(self):
+        return self._weights
+
+    def moments(self):
+        """Y1(0) = G_SS + G_SI T and Y1'(0) = [I; T]^T C [I; T], sparse."""
+        weights = self._weights
+        y0 = (self.g_super + self.g_cross @ weights).tocsr()
+        y1 = (self.c_super + self.c_cross @ weights + (self.c_cross @ weights).T
+              + weights.T @ self.c_internal @ weights).tocsr()
+        return y0, y1
 
 
 def dense(matrix):

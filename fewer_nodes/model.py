@@ -13,10 +13,11 @@ import numpy as np
 import scipy.linalg as la
 import scipy.sparse as sp
 
-from .admittance import SuperNodeAdmittance
+from .admittance import IslandAdmittance, SuperNodeAdmittance
 from .network import NetworkError
 
 SHARE_FLOOR = 1e-3
+ISLAND_SUPER_NODES = 1000
 
 
 @dataclass
@@ -47,9 +48,17 @@ def weight_rows(admittance):
     for position, node in enumerate(partition.super_nodes):
         rows[node] = {position: 1.0}
     weights = admittance.weights()
-    for position, node in enumerate(partition.internal):
-        row = weights[position]
-        rows[node] = {column: row[column] for column in np.flatnonzero(row)}
+    if sp.issparse(weights):
+        weights = weights.tocsr()
+        for position, node in enumerate(partition.internal):
+            start, end = weights.indptr[position], weights.indptr[position + 1]
+            order = np.argsort(weights.indices[start:end], kind="stable")
+            rows[node] = {int(weights.indices[start + place]): float(weights.data[start + place])
+                          for place in order if weights.data[start + place] != 0}
+    else:
+        for position, node in enumerate(partition.internal):
+            row = weights[position]
+            rows[node] = {column: row[column] for column in np.flatnonzero(row)}
     rows[None] = {}
     return rows
 
@@ -108,19 +117,21 @@ def datum_conductances(network, partition):
 def reduce_rc(network, super_nodes):
     if network.has_inductance:
         raise NetworkError(f"{network.name}: the RC model needs a network without inductance")
-    admittance = SuperNodeAdmittance(network, super_nodes)
+    if len(super_nodes) > ISLAND_SUPER_NODES:
+        admittance = IslandAdmittance(network, super_nodes)
+    else:
+        admittance = SuperNodeAdmittance(network, super_nodes)
     y0, y1 = admittance.moments()
-    size = len(super_nodes)
     conductances = []
-    for first in range(size):
-        for second in range(first + 1, size):
-            value = -y0[first, second]
-            if value == 0:
-                continue
-            if value < 0:
-                raise NetworkError(f"{network.name}: negative conductance {value:g} S between "
-                                   f"{super_nodes[first]} and {super_nodes[second]}")
-            conductances.append((first, second, value))
+    upper = sp.triu(sp.csr_matrix(y0), k=1).tocoo()
+    for first, second, entry in sorted(zip(upper.row.tolist(), upper.col.tolist(), upper.data.tolist())):
+        value = -entry
+        if value == 0:
+            continue
+        if value < 0:
+            raise NetworkError(f"{network.name}: negative conductance {value:g} S between "
+                               f"{super_nodes[first]} and {super_nodes[second]}")
+        conductances.append((first, second, value))
     for node, value in sorted(datum_conductances(network, admittance.partition).items()):
         conductances.append((node, None, value))
 

@@ -188,7 +188,7 @@ def reduce_resistive(original, network, f_max, frequencies, errors_of, kept):
     if not verdict.passive:
         raise ReductionError(f"{original.name}: the reduced model is not passive: {verdict.reason}")
 
-    conductance, capacitance = model.matrices()
+    conductance, capacitance = model.sparse_matrices()
     report = {
         "super_nodes": {reason: chosen.count(reason)
                         for reason in ("port", "datum net", "named", "island rule", "admittance error", "fill rule")},
@@ -199,8 +199,9 @@ def reduce_resistive(original, network, f_max, frequencies, errors_of, kept):
         "passivity": {"passive": verdict.passive, "reason": verdict.reason,
                       "least_eigenvalue": verdict.least_eigenvalue, "floor": verdict.floor,
                       "frequency": verdict.frequency},
-        "moments": {"dc_conductance": relative_error(np.diag(conductance), np.diag(model.y0)),
-                    "grounded_capacitance": relative_error(capacitance.sum(axis=1), model.y1.sum(axis=1))},
+        "moments": {"dc_conductance": relative_error(conductance.diagonal(), model.y0.diagonal()),
+                    "grounded_capacitance": relative_error(np.asarray(capacitance.sum(axis=1)).ravel(),
+                                                           np.asarray(model.y1.sum(axis=1)).ravel())},
         "admittance_error": {"frequency": frequencies.tolist(), "error": rc_errors(model)},
     }
     if report["islands"]["slowest_pole_rad_s"] == np.inf:

@@ -172,3 +172,29 @@ def test_sweep_reports_the_least_eigenvalue_and_its_frequency(monkeypatch, worst
     assert least == -1.0
     assert where == frequencies[1 if worst_at == "low" else 199]
     assert count == len(frequencies)
+
+
+def test_island_admittance_equals_the_dense_schur_complement(tmp_path):
+    from fewer_nodes.admittance import IslandAdmittance, SuperNodeAdmittance
+
+    network = tree(tmp_path)
+    chosen = supernodes.choose(network, 20e9).nodes
+    dense, islands = SuperNodeAdmittance(network, chosen), IslandAdmittance(network, chosen)
+    for exact, sparse in zip(dense.moments(), islands.moments()):
+        scale = np.abs(exact).max()
+        assert np.abs(sparse.toarray() - exact).max() <= 1e-12 * scale
+    assert np.abs(islands.weights().toarray() - dense.weights()).max() <= 1e-12
+
+
+def test_model_built_island_by_island_is_the_same_model(tmp_path, monkeypatch):
+    network = tree(tmp_path)
+    chosen = supernodes.choose(network, 20e9).nodes
+    dense = reduce_rc(network, chosen)
+    monkeypatch.setattr(models, "ISLAND_SUPER_NODES", 0)
+    islands = reduce_rc(network, chosen)
+    assert [item[:2] for item in islands.conductances] == [item[:2] for item in dense.conductances]
+    assert [item[2] for item in islands.conductances] == pytest.approx([item[2] for item in dense.conductances],
+                                                                         rel=1e-10)
+    assert [item[:2] for item in islands.capacitances] == [item[:2] for item in dense.capacitances]
+    assert [item[2] for item in islands.capacitances] == pytest.approx([item[2] for item in dense.capacitances],
+                                                                         rel=1e-10)
