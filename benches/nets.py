@@ -14,8 +14,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import invariants  # noqa: E402
 from fewer_nodes import netlist as spice, network as nets, playback, spef, sta  # noqa: E402
 from fewer_nodes.admittance import SuperNodeAdmittance  # noqa: E402
+from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
 from fewer_nodes.passivity import SWEEP_POINTS, round_off_floor  # noqa: E402
 from fewer_nodes.reduce import ReductionError, has_header, stated_f_max, sweep_frequencies  # noqa: E402
+from fewer_nodes.report import admittance_error  # noqa: E402
 
 POLE_TOLERANCE = 1e-9
 
@@ -59,12 +61,8 @@ def admittance_errors(full, reduced, frequencies):
     """Relative 2-norm error of the reduced port admittance at each frequency."""
     exact = SuperNodeAdmittance(full, full.ports)
     model = SuperNodeAdmittance(reduced, reduced.ports)
-    errors = []
-    for frequency in frequencies:
-        expected = exact.matrix(2j * np.pi * frequency)
-        errors.append(float(np.linalg.norm(model.matrix(2j * np.pi * frequency) - expected, 2)
-                            / np.linalg.norm(expected, 2)))
-    return errors
+    return admittance_error(lambda frequency: exact.matrix(2j * np.pi * frequency),
+                            lambda frequency: model.matrix(2j * np.pi * frequency), frequencies)
 
 
 def resistor_conductance(netlist, network):
@@ -107,7 +105,7 @@ def measure(case_path, reduced_path, folder, spef_path=None, liberty=None):
     if reduced_netlist.ports != full_netlist.ports:
         raise BenchError(f"{reduced_path}: ports {' '.join(reduced_netlist.ports)} differ from the case's "
                          f"{' '.join(full_netlist.ports)}")
-    frequencies = sweep_frequencies(f_max, full.has_inductance)
+    frequencies = sweep_frequencies(f_max)
     errors = admittance_errors(full, reduced, frequencies)
     poles = pencil_poles(reduced)
     unstable = right_half_plane(poles)
@@ -159,7 +157,7 @@ def main(argv=None):
             case_path = arguments.case.format(case=case)
             spef_path = arguments.spef.format(case=case) if arguments.spef and has_header(case_path) else None
             result = measure(case_path, arguments.reduced.format(case=case), work / case, spef_path, arguments.liberty)
-        except (BenchError, spice.NetlistError, nets.NetworkError, playback.PlaybackError) as error:
+        except (BenchError, LibertyError, spice.NetlistError, nets.NetworkError, playback.PlaybackError) as error:
             print(f"nets: {case}: {error}", file=sys.stderr)
             failed = True
             continue

@@ -91,7 +91,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - An arm dropped after the passivity test removed real conductance where enforcement left the least eigenvalue at zero, so the written netlist was active.
      - high
      - Arms are dropped before the test, and the sign-off rows come from the written netlist.
-     - ``reduce.fit_inductive`` drops arms before ``passivity.test_fitted``. The nets rows ``least_eigenvalue_stripline_coarse`` and ``..._fine`` come from the written netlist assembled again from its own elements (-0.015 and -0.022 floors, against a limit of -1), and ``rhp_poles_*`` from its own pencil (0 and 0).
+     - ``reduce.fit_inductive`` drops arms before ``passivity.test_fitted``. The nets rows ``least_eigenvalue_stripline_coarse`` and ``..._fine`` come from the written netlist assembled again from its own elements (-0.015 and -0.022 floors, against a limit of -1, in ``signoff run signoff/nets.toml`` at the head that added them), and ``rhp_poles_*`` from its own pencil (0 and 0).
    * - 17
      - A one-port with a dip between two sweep samples passed a sampled test and sampled enforcement.
      - high

@@ -242,7 +242,7 @@ Each case states its f_max, from its driver edge (20 ps, 20 to 80 percent, gives
    * - ``build/prima/CASE.spice``
      - the PRIMA peer (block Arnoldi about 2 pi f_max/1000 on the internal block, congruence projection, port rows kept) at one block of the port count or at the super-node model's internal count, whichever is larger, realised with resistors and capacitors; the report compares its order, elements, admittance error and the time of one ngspice AC run with the super-node model's
 
-A model of more than 1,000 super nodes, such as the 100 x 100 mesh's 4,961, takes its DC weights island by island as sparse columns, because solving every super node as a dense column took 4.4 GB there. The super-node model keeps each port's DC conductance and first moment, so the Elmore delays agree to round-off, and D2M, which also reads m2, differs by up to 8.6 percent on the unbalanced tree (reports/rc_tree_unbalanced.md).
+A model of more than 1,000 super nodes, such as the 100 x 100 mesh's 4,961, takes its DC weights island by island as sparse columns, because solving every super node as a dense column took 4.4 GB there in a ``make mesh-benchmark`` run before this was built. The super-node model keeps each port's DC conductance and first moment, so the Elmore delays agree to round-off, and D2M, which also reads m2, differs by up to 8.6 percent on the unbalanced tree (reports/rc_tree_unbalanced.md).
 
 Sign-off and benches
 --------------------

@@ -99,9 +99,9 @@ def correction(fit, verdict, points, frequencies):
     constrained point to a small level above zero."""
     size = fit.d.shape[0]
     omegas = 2 * np.pi * np.asarray(frequencies)
-    branches = [(first, second) for first in range(size) for second in range(first, size)]
-    active = [(first, second) for first, second in branches
-              if fit.d[first, second] or fit.e[first, second] or np.any(fit.c[:, first, second])]
+    # a branch without residues has no change that keeps both its equalities, so it stays as it is
+    active = [(first, second) for first in range(size) for second in range(first, size)
+              if np.any(fit.c[:, first, second])]
 
     # per-branch Hessian over the sweep, weighted by each branch's own size, in the null space of its equalities
     blocks = []

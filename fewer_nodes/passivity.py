@@ -10,6 +10,11 @@ import scipy.sparse.linalg as sla
 from .admittance import eliminate
 from .fit import nodal
 
+SWEEP_POINTS = 200
+LARGE = 400
+GOLDEN_STEPS = 40
+GOLDEN = (np.sqrt(5) - 1) / 2
+
 
 @dataclass
 class Verdict:
@@ -81,12 +86,6 @@ def test_rc(model, netlist, ports, f_max, points=200):
                        f"round-off floor {floor:.3e}", least, floor, where)
     return Verdict(True, f"pure RC with non-negative elements; least eigenvalue of Re Y over {count} "
                    f"frequencies is {least:.3e} at {where:.3g} Hz", least, floor, where)
-
-
-SWEEP_POINTS = 200
-LARGE = 400
-GOLDEN_STEPS = 40
-GOLDEN = (np.sqrt(5) - 1) / 2
 
 
 @dataclass

@@ -91,7 +91,7 @@ def reduce_netlist(path, f_max=None, datum=None, subckt=None, command="fewer-nod
     return reduced, report
 
 
-def sweep_frequencies(f_max, inductive=False):
+def sweep_frequencies(f_max):
     """The report's frequencies, from f_max/1e3 to f_max."""
     return np.geomspace(f_max / 1e3, f_max, SWEEP_POINTS)
 
@@ -158,7 +158,7 @@ class Sweep:
 
     def __init__(self, network, f_max):
         self.ports = list(network.ports)
-        self.frequencies = sweep_frequencies(f_max, network.has_inductance)
+        self.frequencies = sweep_frequencies(f_max)
         full = SuperNodeAdmittance(network, network.ports)
         self.exact = [full.matrix(2j * np.pi * frequency) for frequency in self.frequencies]
 
@@ -235,7 +235,9 @@ def fit_inductive(network, f_max, frequencies, errors_of):
             kept = passivity.test_fitted(whole, f_max, model.y0, model.y_c)
             if kept.passive:
                 restore(fitted, whole)
-                record.update(test=kept.summary, drops_undone="the fit without its drops is passive")
+                record.update(test=kept.summary, arms_undone=record["arms"],
+                              arms={"folded": 0, "solved again": 0, "kept": 0},
+                              drops_undone="the fit without its drops is passive")
                 return True, record
         try:
             done = enforcement.enforce(fitted, f_max, model.y0, model.y_c)
