@@ -4,23 +4,28 @@ JOBS ?= 2
 KIT = sky130_fd_sc_hd
 CELLS = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 sdfrtp_4 inv_1 dfrtp_1)
 SAMPLE = $(addprefix $(KIT)__,a221oi_1 inv_1)
-STRIPLINES = stripline_coarse stripline_fine
+# the cells whose arcs the characteriser builds, at every corner
+CHARACTERISED = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 inv_1)
+STRIPLINES = stripline_coarse stripline_fine stripline_indefinite
 INTERCONNECT = rc_ladder rc_tree_balanced rc_tree_unbalanced rc_mesh_10x10 coupled_wires_2 coupled_wires_3
 TYPICAL = tt_025C_1v80
 CORNERS = tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95
 
 # the cells that meet the kit median at each corner, as reports/kit-agreement.md gives them
-LIBRARY_tt_025C_1v80 = $(addprefix $(KIT)__,a221oi_1 inv_1)
-LIBRARY_ss_n40C_1v60 = $(addprefix $(KIT)__,a221oi_1 inv_1)
+LIBRARY_tt_025C_1v80 = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 inv_1)
+LIBRARY_ss_n40C_1v60 = $(addprefix $(KIT)__,a221oi_1 xnor3_1 inv_1)
 LIBRARY_ff_n40C_1v95 =
 
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 REDUCED = $(CELLS:%=build/reduced/%.spice)
 GROUPS = $(foreach corner,$(CORNERS),$(LIBRARY_$(corner):%=build/cells/$(corner)/%.lib))
-SAMPLE_GROUPS = $(foreach corner,$(CORNERS),$(SAMPLE:%=build/cells/$(corner)/%.lib))
+# the groups that CI characterises afresh and signoff/cells.toml's rebuilt entries compare with lib/
+REBUILT_CORNERS = tt_025C_1v80 ss_n40C_1v60
+SAMPLE_GROUPS = $(foreach corner,$(REBUILT_CORNERS),$(SAMPLE:%=build/cells/$(corner)/%.lib))
+ALL_GROUPS = $(foreach corner,$(CORNERS),$(CHARACTERISED:%=build/cells/$(corner)/%.lib))
 LIBRARIES = $(CORNERS:%=build/lib/fewer_nodes__%.lib)
 
-.PHONY: all setup test extract reduce striplines interconnect mesh-benchmark characterise characterise-sample library commit-lib commit-reports baseline clean
+.PHONY: all setup test extract reduce striplines interconnect mesh-benchmark characterise characterise-sample characterise-all library commit-lib commit-reports baseline clean
 
 all: reduce striplines interconnect library characterise
 
@@ -66,6 +71,9 @@ characterise: $(GROUPS)
 
 characterise-sample: $(SAMPLE_GROUPS)
 
+# every characterised cell at every corner, outside CI; make -j1 JOBS=N runs one cell at a time on N workers
+characterise-all: $(ALL_GROUPS)
+
 # the other corners take their load index from the typical corner's group
 define corner_rules
 build/cells/$(1)/%.lib: build/reduced/%.spice $(if $(filter $(TYPICAL),$(1)),,build/cells/$(TYPICAL)/%.lib) | setup
@@ -79,8 +87,10 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
 library: $(LIBRARIES)
 
-commit-lib: $(GROUPS)
-	$(foreach corner,$(CORNERS),mkdir -p lib/$(corner) && $(if $(LIBRARY_$(corner)),cp $(LIBRARY_$(corner):%=build/cells/$(corner)/%.lib) lib/$(corner)/,true);)
+# every characterised group is committed, in the library or not, since the reduction bench takes each
+# cell's load index from its typical group
+commit-lib: $(ALL_GROUPS)
+	$(foreach corner,$(CORNERS),mkdir -p lib/$(corner) && cp $(CHARACTERISED:%=build/cells/$(corner)/%.lib) lib/$(corner)/;)
 
 commit-reports: $(SAMPLE:%=build/reduced/%.spice) $(STRIPLINES:%=build/reduced/%.spice) $(INTERCONNECT:%=build/reduced/%.spice)
 	mkdir -p reports

@@ -20,6 +20,7 @@ from fewer_nodes.reduce import ReductionError, has_header, stated_f_max, sweep_f
 from fewer_nodes.report import admittance_error  # noqa: E402
 
 POLE_TOLERANCE = 1e-9
+PARTS = ("network", "transient")
 
 
 class BenchError(Exception):
@@ -93,7 +94,9 @@ def least_real_part(netlist, network, f_max, points=SWEEP_POINTS):
     return least, float(where), round_off_floor(resistor_conductance(netlist, network))
 
 
-def measure(case_path, reduced_path, folder, spef_path=None, liberty=None):
+def measure(case_path, reduced_path, folder, spef_path=None, liberty=None, parts=PARTS):
+    """The figures of one case: its network rows (poles, admittance error, least eigenvalue, and for RC
+    cases the invariants and SPEF) and, with inductance, its transient."""
     try:
         f_max = stated_f_max(case_path)
     except (OSError, ReductionError) as error:
@@ -105,14 +108,22 @@ def measure(case_path, reduced_path, folder, spef_path=None, liberty=None):
     if reduced_netlist.ports != full_netlist.ports:
         raise BenchError(f"{reduced_path}: ports {' '.join(reduced_netlist.ports)} differ from the case's "
                          f"{' '.join(full_netlist.ports)}")
+    result = {"f_max": f_max, "counts": (full_netlist.counts(), reduced_netlist.counts())}
+    if "transient" in parts and full.has_inductance:
+        # a run that stops, as one whose response grows does, leaves its row without a figure
+        try:
+            result["transient"] = playback.playback(case_path, reduced_path, folder)
+        except playback.PlaybackError as error:
+            result["transient_failure"] = str(error)
+    if "network" not in parts:
+        return result
+
     frequencies = sweep_frequencies(f_max)
     errors = admittance_errors(full, reduced, frequencies)
     poles = pencil_poles(reduced)
     unstable = right_half_plane(poles)
     least, where, floor = least_real_part(reduced_netlist, reduced, f_max)
-    result = {
-        "f_max": f_max,
-        "counts": (full_netlist.counts(), reduced_netlist.counts()),
+    result.update({
         "poles": len(poles),
         "rhp_poles": len(unstable),
         "fastest_rhp_pole": float(unstable.real.max()) if len(unstable) else None,
@@ -121,11 +132,8 @@ def measure(case_path, reduced_path, folder, spef_path=None, liberty=None):
         "least_eigenvalue": least,
         "least_frequency": where,
         "floor": floor,
-    }
-    if full.has_inductance:
-        transient = playback.playback(case_path, reduced_path, folder)
-        result["transient"] = transient
-    else:
+    })
+    if not full.has_inductance:
         try:
             result["invariants"] = invariants.measure(case_path, reduced_path, Path(folder) / "invariants")
         except invariants.BenchError as error:
@@ -149,27 +157,32 @@ def main(argv=None):
     parser.add_argument("--spef", help="written SPEF of each case, read in OpenSTA (e.g. build/spef/{case}.spef)")
     parser.add_argument("--liberty", default="build/lib/fewer_nodes__tt_025C_1v80.lib")
     parser.add_argument("--work", help="run folder (default: a fresh temporary folder)")
+    parser.add_argument("--parts", choices=("all", *PARTS), default="all",
+                        help="the network rows, the transient row, or both")
     arguments = parser.parse_args(argv)
+    parts = PARTS if arguments.parts == "all" else (arguments.parts,)
     work = Path(arguments.work or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="nets-"))
     failed = False
     for case in arguments.cases:
         try:
             case_path = arguments.case.format(case=case)
             spef_path = arguments.spef.format(case=case) if arguments.spef and has_header(case_path) else None
-            result = measure(case_path, arguments.reduced.format(case=case), work / case, spef_path, arguments.liberty)
+            result = measure(case_path, arguments.reduced.format(case=case), work / case, spef_path, arguments.liberty,
+                             parts)
         except (BenchError, LibertyError, spice.NetlistError, nets.NetworkError, playback.PlaybackError) as error:
             print(f"nets: {case}: {error}", file=sys.stderr)
             failed = True
             continue
         before, after = result["counts"]
         print(f"# {case}: f_max {result['f_max']:.3g} Hz, elements {before['elements']} -> {after['elements']}, "
-              f"nodes {before['nodes']} -> {after['nodes']}, {result['poles']} poles, worst admittance error at "
-              f"{result['worst_frequency']:.3g} Hz")
-        print(f"rhp_poles_{case} = {result['rhp_poles']}")
-        print(f"admittance_error_pct_{case} = {result['admittance_error_pct']:.6f}")
-        print(f"# {case}: least eigenvalue of Re Y {result['least_eigenvalue']:.4e} S at "
-              f"{result['least_frequency']:.4g} Hz, round-off floor {result['floor']:.4e} S")
-        print(f"least_eigenvalue_floors_{case} = {result['least_eigenvalue'] / abs(result['floor']):.6f}")
+              f"nodes {before['nodes']} -> {after['nodes']}")
+        if "poles" in result:
+            print(f"# {case}: {result['poles']} poles, worst admittance error at {result['worst_frequency']:.3g} Hz")
+            print(f"rhp_poles_{case} = {result['rhp_poles']}")
+            print(f"admittance_error_pct_{case} = {result['admittance_error_pct']:.6f}")
+            print(f"# {case}: least eigenvalue of Re Y {result['least_eigenvalue']:.4e} S at "
+                  f"{result['least_frequency']:.4g} Hz, round-off floor {result['floor']:.4e} S")
+            print(f"least_eigenvalue_floors_{case} = {result['least_eigenvalue'] / abs(result['floor']):.6f}")
         if "invariants" in result:
             checked = result["invariants"]
             print(f"dc_conductance_error_{case} = {checked['dc_conductance_error']:.6e}")
@@ -188,6 +201,10 @@ def main(argv=None):
                   f"{transient.difference_volts:.6f} V at {transient.difference_time:.4g} s, "
                   f"{transient.samples} samples")
             print(f"transient_error_pct_{case} = {transient.error_percent:.6f}")
+        if "transient_failure" in result:
+            print(f"# {case}: no transient figure, the run failed: {result['transient_failure']}")
+            print(f"nets: {case}: transient: {result['transient_failure']}", file=sys.stderr)
+            failed = True
     return 1 if failed else 0
 
 

@@ -1,5 +1,9 @@
 """Reduction bench: delay and slew of the reduced netlist against the full extraction at the
-geometric midpoints of the characterisation grid, for the slowest side state of every arc."""
+geometric midpoints of the characterisation grid, for the slowest side state of every arc and edge.
+
+The slowest state is the one of largest delay when every sensitising state of the full
+extraction is run at the centre midpoint; both netlists then run that state at every midpoint.
+"""
 
 import argparse
 import os
@@ -12,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fewer_nodes.kit import KitError  # noqa: E402
-from fewer_nodes.liberty.arcs import timing_arcs  # noqa: E402
+from fewer_nodes.liberty.arcs import Case, timing_arcs  # noqa: E402
 from fewer_nodes.liberty.characterise import typical_max_capacitance  # noqa: E402
 from fewer_nodes.liberty.decks import make_setup  # noqa: E402
 from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
@@ -22,6 +26,8 @@ from fewer_nodes.liberty.measure import measure  # noqa: E402
 BOUND_PERCENT = 5.0
 BOUND_SECONDS = 2e-12
 CI_MIDPOINTS = (1, 3, 5)
+# the middle of the CI midpoints, where every side state is screened
+CENTRE = 1
 EDGES = ("rise", "fall")
 
 
@@ -38,23 +44,35 @@ def bound_ratio(reduced, full):
     return np.abs(reduced - full) / np.maximum(BOUND_PERCENT / 100.0 * np.abs(full), BOUND_SECONDS)
 
 
-def worst(reduced, full, arcs):
-    """The worst ratio over every arc, output edge, delay and slew, and where it was found."""
-    found = (-1.0, None)
+def slowest_states(centre, arcs):
+    """(arc, output edge, side state) of the largest delay of every arc and edge at the one point of centre."""
+    chosen = []
     for arc in arcs:
         for edge in EDGES:
-            ours = reduced.slowest(arc.related_pin, arc.pin, edge, arc.states)
-            theirs = full.slowest(arc.related_pin, arc.pin, edge, arc.states)
-            for kind, mine, other in (("delay", ours.delay, theirs.delay),
-                                      ("slew", ours.transition, theirs.transition)):
-                ratio = bound_ratio(mine, other)
-                position = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
-                if ratio[position] > found[0]:
-                    error = (mine[position] - other[position]) / other[position]
-                    found = (float(ratio[position]),
-                             f"{arc.related_pin} to {arc.pin} {edge} {kind} at slew {position[0]} load "
-                             f"{position[1]}: {mine[position] * 1e12:.2f} ps against {other[position] * 1e12:.2f} ps "
-                             f"({100 * error:+.2f} percent)")
+            sweeps = centre.select(arc.related_pin, arc.pin, edge, arc.states)
+            delays = [float(np.asarray(sweep.delay).ravel()[0]) for sweep in sweeps]
+            if not all(np.isfinite(delays)):
+                raise LibertyError(f"{arc.related_pin} to {arc.pin} {edge}: a side state has no delay")
+            chosen.append((arc, edge, sweeps[int(np.argmax(delays))].case.state))
+    return chosen
+
+
+def worst(reduced, full, chosen):
+    """The worst ratio over every chosen arc, output edge and state, delay and slew, and where it was found."""
+    found = (-1.0, None)
+    for arc, edge, state in chosen:
+        ours = reduced.slowest(arc.related_pin, arc.pin, edge, (state,))
+        theirs = full.slowest(arc.related_pin, arc.pin, edge, (state,))
+        for kind, mine, other in (("delay", ours.delay, theirs.delay),
+                                  ("slew", ours.transition, theirs.transition)):
+            ratio = bound_ratio(mine, other)
+            position = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
+            if ratio[position] > found[0]:
+                error = (mine[position] - other[position]) / other[position]
+                found = (float(ratio[position]),
+                         f"{arc.related_pin} to {arc.pin} {edge} {kind} at slew {position[0]} load "
+                         f"{position[1]}: {mine[position] * 1e12:.2f} ps against {other[position] * 1e12:.2f} ps "
+                         f"({100 * error:+.2f} percent)")
     return found
 
 
@@ -68,12 +86,24 @@ def grid(cell, reduced, corner, group, header, every):
 
 
 def run(cell, reduced, full, corner, group, header, work, jobs, every=False):
+    """The slowest side state of every arc and edge, from every state of the full extraction at the centre
+    midpoint, then both netlists in that state at the midpoints."""
     setup, slews, loads, max_capacitance = grid(cell, reduced, corner, group, header, every)
     common = dict(jobs=jobs, spice_header=header, max_capacitance=max_capacitance)
-    ours = measure(cell, reduced, corner, slews, loads, work=Path(work) / "reduced", **common)
-    theirs = measure(cell, full, corner, slews, loads, work=Path(work) / "full", **common)
-    ratio, where = worst(ours, theirs, timing_arcs(setup.cell))
-    return ratio, where, ours.transients + theirs.transients
+    centre = CENTRE if not every else len(slews) // 2
+    arcs = timing_arcs(setup.cell)
+    screen = measure(cell, full, corner, [slews[centre]], {pin: [values[centre]] for pin, values in loads.items()},
+                     work=Path(work) / "screen", **common)
+    chosen = slowest_states(screen, arcs)
+    cases = [Case(arc.related_pin, arc.pin, input_edge(arc, edge), edge, state) for arc, edge, state in chosen]
+    ours = measure(cell, reduced, corner, slews, loads, work=Path(work) / "reduced", cases=cases, **common)
+    theirs = measure(cell, full, corner, slews, loads, work=Path(work) / "full", cases=cases, **common)
+    ratio, where = worst(ours, theirs, chosen)
+    return ratio, where, screen.transients + ours.transients + theirs.transients, len(screen.sweeps)
+
+
+def input_edge(arc, output_edge):
+    return next(edge for edge in EDGES if arc.output_edge(edge) == output_edge)
 
 
 def main(argv=None):
@@ -93,14 +123,15 @@ def main(argv=None):
     cell = arguments.cell
     work = Path(arguments.work or tempfile.mkdtemp(prefix="reduction-")) / cell
     try:
-        ratio, where, transients = run(cell, arguments.reduced.format(cell=cell), arguments.full, arguments.corner,
-                                       arguments.group.format(cell=cell), arguments.header, work, arguments.jobs,
-                                       arguments.all)
+        ratio, where, transients, states = run(cell, arguments.reduced.format(cell=cell), arguments.full,
+                                               arguments.corner, arguments.group.format(cell=cell),
+                                               arguments.header, work, arguments.jobs, arguments.all)
     except (LibertyError, KitError) as error:
         print(f"reduction: {cell} at {arguments.corner}: {error}", file=sys.stderr)
         return 1
     name = cell.split("__", 1)[-1]
-    print(f"# {cell} at {arguments.corner}: {transients} transients; worst {where}")
+    print(f"# {cell} at {arguments.corner}: {states} side states and input edges screened at the centre "
+          f"midpoint, {transients} transients; worst {where}")
     print(f"reduction_ratio_{name} = {ratio:.6f}")
     return 0
 

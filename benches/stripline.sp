@@ -1,7 +1,7 @@
 * stripline transient of {subckt}, lower strip driven, upper strip terminated in Rout
 .include "{netlist}"
 
-vsource source 0 pulse(0 1 0 1p 1p 1n 100n)
+vsource source 0 pulse(0 1 0 {edge} {edge} 1n 100n)
 rsource source {in1} 50
 rload {out1} 0 50
 rout {in2} {out2} 50

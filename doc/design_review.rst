@@ -81,7 +81,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - The round-off floor for E came from the conductance norm, so a stripline E with a negative eigenvalue of 0.1 pF counted as non-negative.
      - high
      - E has its own floor, -n eps ||C||_2, with C the nodal capacitance matrix.
-     - ``test_passivity_fit.py::test_stripline_e_with_a_negative_tenth_picofarad_fails_where_a_conductance_floor_passes``: the paper's mesh at full order with E lowered to -0.1 pF fails, and that eigenvalue lies above the conductance floor -4.4e-12. ``test_e_just_past_its_own_floor`` takes the E floor from both sides.
+     - ``test_passivity_fit.py::test_stripline_e_with_a_negative_tenth_picofarad_fails_where_a_conductance_floor_passes``: the paper's mesh at full order with E lowered to -0.1 pF fails, and that eigenvalue lies above the conductance floor -4.4e-12. ``test_e_just_past_its_own_floor`` takes the E floor from both sides. An indefinite E is repaired by enforcement on ``stripline_indefinite`` (E from -1.8e-15 to +6.1e-15 F, ``test_indefinite_e_is_caught_and_repaired_by_enforcement``).
    * - 15
      - A removal bound taken from clock-to-Q push-out lies on the captured side, so STA passes a release that captures one cycle early.
      - high
@@ -91,12 +91,12 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - An arm dropped after the passivity test removed real conductance where enforcement left the least eigenvalue at zero, so the written netlist was active.
      - high
      - Arms are dropped before the test, and the sign-off rows come from the written netlist.
-     - ``reduce.fit_inductive`` drops arms before ``passivity.test_fitted``. The nets rows ``least_eigenvalue_stripline_coarse`` and ``..._fine`` come from the written netlist assembled again from its own elements (-0.015 and -0.022 floors, against a limit of -1, in ``signoff run signoff/nets.toml`` at the head that added them), and ``rhp_poles_*`` from its own pencil (0 and 0).
+     - ``reduce.fit_inductive`` drops arms before ``passivity.test_fitted``. The nets rows ``least_eigenvalue_stripline_coarse`` and ``..._fine`` come from the written netlist assembled again from its own elements (-0.015 and -0.022 floors, against a limit of -1, in ``signoff run signoff/nets.toml`` at the head that added them), and ``rhp_poles_*`` from its own pencil (0 for every stripline case). ``test_passivity_fit.py::test_indefinite_e_is_caught_and_repaired_by_enforcement`` drops the arms of ``stripline_indefinite`` as the reduce stage does, and its realisation without enforcement has right-half-plane poles.
    * - 17
      - A one-port with a dip between two sweep samples passed a sampled test and sampled enforcement.
      - high
      - Crossings come from the half-size test matrix where D is positive definite, otherwise every local minimum is refined, and constraints sit at each violating interval's minimum.
-     - ``test_passivity_fit.py::test_one_port_dip_between_samples_is_found_at_its_crossings``: the half-size test matrix gives crossings at 3.081 p and 3.245 p and the test fails with -0.182 uS at 3.162 p. ``test_one_port_with_a_capacitance_is_repaired_and_keeps_both_equalities``. Not met as written: the one-port with no capacitance cannot be repaired with both equalities kept (``test_one_port_without_capacitance_has_no_correction_that_keeps_both_equalities``, listed as ``miss:one-port-without-capacitance``).
+     - ``test_passivity_fit.py::test_one_port_dip_between_samples_is_found_at_its_crossings``: the half-size test matrix gives crossings at 3.081 p and 3.245 p and the test fails with -0.182 uS at 3.162 p. ``test_one_port_with_a_capacitance_is_repaired_and_keeps_both_equalities``. Not met as written: the one-port with no capacitance cannot be repaired with both equalities kept (``test_one_port_without_capacitance_has_no_correction_that_keeps_both_equalities``, listed as ``miss:one-port-without-capacitance``). On the stripline cases the violations lay at sweep minima near the slow poles, and enforcement reaches the floor in 2 to 8 passes (``test_indefinite_e_is_caught_and_repaired_by_enforcement``).
    * - 18
      - The Foster realisation of the coarse stripline has more elements than the original.
      - medium
@@ -131,7 +131,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - With the count rule as a fallback, a fine stripline written unreduced would let the enforcement fault pass unseen.
      - medium
      - No fallback for RLC networks; a case that cannot be realised stops with an error.
-     - ``reduce_inductive`` has no count rule and no fallback; a network whose loop currents lack R or L (``test_rlc.py::test_branch_without_inductance_is_refused``) or whose fit misses at every order (``test_fit_that_misses_at_every_order_is_an_error``) stops with an error. The fault ``residue_sign_flipped`` runs on the written reduced model of ``stripline_coarse`` and fails ``admittance_error_pct_stripline_coarse``. The enforcement fault is not built yet (``part:fault-enforcement-skipped``).
+     - ``reduce_inductive`` has no count rule and no fallback; a network whose loop currents lack R or L (``test_rlc.py::test_branch_without_inductance_is_refused``) or whose fit misses at every order (``test_fit_that_misses_at_every_order_is_an_error``) stops with an error. The fault ``residue_sign_flipped`` runs on the written reduced model of ``stripline_coarse`` and fails ``admittance_error_pct_stripline_coarse``. The fault ``enforcement_skipped`` runs on the written reduced model of ``stripline_indefinite``, whose stated fit has an indefinite E, and fails ``rhp_poles_stripline_indefinite``.
    * - 25
      - Without sa and sb on the instance, every device ran at the models' reference length of diffusion, so the hvt pfet was too weak and the nfet too strong.
      - high

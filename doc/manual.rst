@@ -111,7 +111,7 @@ Networks with inductance
 
 Y_RL has the pole-residue form of equation 14. Psi spans the null space of P_N'^T, the poles are the eigenvalues of -A x = lambda B x with A = Psi^T R Psi and B = Psi^T L Psi (scipy.linalg.eigh, so they are real and negative), and H_i = v_i v_i^T with v_i = P_N^T Psi x_i. A and B must be positive definite, so every loop of branch currents needs resistance and inductance, and a network where they are not stops with an error. Y_C is the lumped capacitance of the RC model.
 
-Each branch of Y3 (equations 16 and 17) is fitted to y(s) = d + s e + sum of c_l/(s - lambda_l), with poles common to the network. Poles within 1e-9 of each other are merged. For order m the slowest ceil(m/2) and the fastest floor(m/2) distinct poles are kept, and the branch is solved by least squares at m+1 points on the negative real axis under two equalities, y(0) equal to Y3's DC branch value and y'(0) equal to its first moment. One point lies at a hundredth of the slowest pole, and m lie log-spaced from twice the fastest kept pole to 2 pi f_max. The DC end is already held by the equalities, and on the real axis one point cannot tell d from s e, so the points go where the branch rises to f_max. Each row is weighted by the branch's own size at that point. m starts at 2 and rises one step at a time, to 8 or the number of distinct poles, until the port-admittance error of the fit is under 1 percent at every report frequency. A network that misses at every order stops with each order's error, and nothing is written.
+Each branch of Y3 (equations 16 and 17) is fitted to y(s) = d + s e + sum of c_l/(s - lambda_l), with poles common to the network. Poles within 1e-9 of each other are merged. For order m the slowest ceil(m/2) and the fastest floor(m/2) distinct poles are kept, and the branch is solved by least squares at m+1 points on the negative real axis under two equalities, y(0) equal to Y3's DC branch value and y'(0) equal to its first moment. One point lies at a hundredth of the slowest pole, and m lie log-spaced from twice the fastest kept pole to 2 pi f_max. The DC end is already held by the equalities, and on the real axis one point cannot tell d from s e, so the points go where the branch rises to f_max. Each point is weighted by the inverse of the largest branch value there, one weight for all branches, so every branch is solved by the same linear map. A mode that Y_RL takes to zero at every frequency, the common mode of a strip with no R-L path to the datum, therefore stays out of every fitted residue as it is out of the data, up to the accuracy of the solve (1.3e-7 of the largest residue on ``stripline_indefinite``). With a weight of each branch's own, the paper's mesh fitted at m = 5 had 6 percent of its residues on those modes, and Re Y went negative near the slow poles by more than enforcement could follow. m starts at 2 and rises one step at a time, to 8 or the number of distinct poles, until the port-admittance error of the fit is under 1 percent at every report frequency. A network that misses at every order stops with each order's error, and nothing is written. A case file may state one fit instead of the order loop, in a line ``* fit = 4 poles at 6798 ... rad/s`` with the m + 1 match points as magnitudes on the negative real axis, and that fit alone is tried under the same limit. A residue under 1e-13 of the network's largest is round-off, and it becomes an exact zero after the fit and after every enforcement pass, with its branch's equalities closed again. Written as an arm it was a resistor of some tera-ohms on a fraction of an attofarad, and such arms gave the pencil of the written ``stripline_indefinite`` a right-half-plane eigenvalue of 1.3e10 rad/s that changed from run to run.
 
 An arm whose admittance stays under 1e-3 of its branch's at every report frequency is then dropped. If its pole lies above 10 x 2 pi f_max, its DC value and first moment are folded into d and e. Otherwise the branch is solved again without that pole, under the same equalities, because the folded replacement c/sigma - s c/sigma^2 of a slow arm swings e far beyond the branch (the unit test's arm at -1e5 rad/s, under 1e-6 of its branch, moves e by 5 pF against a 1 pF branch when folded). The error is measured after every drop, and a drop that would take it over 1 percent is undone.
 
@@ -134,9 +134,59 @@ At each order that meets the admittance limit, the small arms are dropped first,
    * - Re Y(j omega) non-negative
      - where D clears its floor's size, the frequencies at which an eigenvalue of Re Y crosses zero are the square roots of the real positive eigenvalues of the half-size test matrix S = A (B D^-1 C - A), with A = diag(lambda_l I), B = [I ... I] and C = [C_1 ... C_m], and each interval between them is searched for its minimum; otherwise every local minimum of the least eigenvalue over 200 points from f_max/10^6 to ten times the fastest pole (never short of f_max) is refined by a golden-section search of 40 steps in log frequency; DC and f_max are taken too, against the floor of D
 
-A model that fails is corrected by the linearised least-squares method of Gustavsen and Semlyen (section VI). The poles stay fixed. The unknowns are the changes of d, e and the residues of every branch, in the null space of that branch's two equalities, so that each port keeps its exact DC conductance and total grounded capacitance. The objective is the squared change of every branch admittance over the 200 sweep points, each weighted by the branch's own size there, so its Hessian is block diagonal by branch. Every point where the test found a violation (the minimum of a violating interval, or D, or E) stays constrained in every later pass. At each such point every eigenpair gives a constraint: a violated eigenvalue must rise by half its depth above zero, and every other may fall to the floor and no further. The step is the least-distance point of these constraints, found through its dual by non-negative least squares (Lawson and Hanson), and it is halved, at most ten times, until the worst violation in units of its floor falls. A dual with no solution, or a model that still fails after 20 passes, is not passive at that order, and the loop goes on to the next order. The last order is the number of distinct poles, where the fit is the model itself (the merged residues of equation 14, d = 0 and e = Y_C), which is passive because every H_i is semidefinite and Y_C has non-negative elements. There a residue under 1e-13 of the largest is an exact zero, since it is round-off where the model has none (a floating strip's path to the datum). Where the fit with its small arms dropped fails the test but the fit without the drops passes, the drops are undone, because solving a branch again by least squares can leave an exact fit short of passive. A network with no passive order stops with each order's outcome, and nothing is written.
+A model that fails is corrected by the linearised least-squares method of Gustavsen and Semlyen (section VI). The poles stay fixed. The unknowns are the changes of d, e and the residues of every branch, in the null space of that branch's two equalities, so that each port keeps its exact DC conductance and total grounded capacitance. The objective is the squared change of every branch admittance over the 200 sweep points, each point weighted as the fit weighs its match points, so its Hessian is block diagonal by branch.
+
+The constraints are of three kinds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - constraint
+   * - every residue on the common modes (the null space of Y1(0) within its floor)
+     - its change takes it to zero, so that round-off of the fit and a branch solved again for a dropped arm are cleared
+   * - D and E, from the first pass
+     - every eigenvalue of their Schur complement on the other modes must reach a level, and the change of that complement is held diagonal in its own eigenvectors, so that each eigenvalue moves by exactly its row, since D and E are linear in the unknowns
+   * - Re Y at each point where the test found a violation, in every later pass
+     - every eigenvalue of its complement on the other modes must reach a level
+
+A violated eigenvalue must rise above zero by half its depth and at least ten floors, and every other may fall to ten floors above zero and no lower than it is. The equalities are eliminated through their least-norm solution and an orthonormal basis of their null space, and the step is the least-distance point of the inequalities in that basis, found through its dual by non-negative least squares (Lawson and Hanson). It is halved, at most ten times, until the worst violation in units of its floor falls. A dual with no solution, or a model that still fails after 20 passes, is not passive at that order, and the loop goes on to the next order. Without the common-mode rows a strip's common-mode eigenvalue, which is zero at every frequency, was pushed below the floor by each step, and the paper's mesh at m = 5 to 7 was still 1e-5 to 1e-7 S short after 20 passes. Without the diagonal rows D crept from one pass to the next through the eigenvalues that its own step moved.
+
+The last order is the number of distinct poles, where the fit is the model itself (the merged residues of equation 14, d = 0 and e = Y_C), which is passive because every H_i is semidefinite and Y_C has non-negative elements. There a residue under 1e-13 of the largest is an exact zero, since it is round-off where the model has none (a floating strip's path to the datum). Where the fit with its small arms dropped fails the test but the fit without the drops passes, the drops are undone, because solving a branch again by least squares can leave an exact fit short of passive. A network with no passive order stops with each order's outcome, and nothing is written.
 
 The report gives, for each order tried, its error, the least eigenvalue the test found, and the enforcement's passes, time and result.
+
+.. list-table:: Passivity of the stripline cases (``make striplines``)
+   :header-rows: 1
+
+   * - case
+     - order written
+     - before enforcement (Re Y, D, E)
+     - after
+     - passes, time
+     - admittance error after
+   * - stripline_coarse
+     - 5 of 8 (m = 4 met 1 percent, but enforcement took it to 4.1 percent)
+     - -6.2e-10 S, -8.0e-9 S, +1.8e-13 F
+     - -6.6e-13 S, -1.1e-13 S, +1.8e-13 F, against floors of -4.4e-12 S and -1.1e-27 F
+     - 7, 15.8 s
+     - 0.20 percent
+   * - stripline_fine
+     - 4 of 6
+     - -9.2e-4 S, -9.8e-4 S, +1.6e-13 F
+     - -5.3e-13 S, +1.3e-14 S, +9.1e-14 F
+     - 2, 3.2 s
+     - 0.81 percent
+   * - stripline_indefinite
+     - 6 of 8, stated
+     - -2.4e-4 S, -2.6e-4 S, -1.4e-14 F
+     - -6.4e-13 S, -9.0e-14 S, +1.8e-15 F
+     - 2, 3.7 s
+     - 0.38 percent
+
+No crossings were found on these fits, because D is singular wherever a strip floats, so the sweep path ran. The paper reports 1.06 s for enforcement on 100 samples; most of the time here goes on the test after each pass.
+
+``stripline_indefinite`` is the paper's mesh at an f_max of 2 GHz, where it keeps every node, with a stated fit of six poles chosen by its pole count and match points so that its E has a negative eigenvalue (-14 fF). Written without enforcement, its netlist has two right-half-plane poles (1.4e10 and 1.0e13 1/s) and ngspice stops the transient with a time step too small. The fault ``enforcement_skipped`` of ``signoff/nets.toml`` is caught by the pole row. Its network rows and its transient run as two benches, since a simulation that fails voids every row of its bench, and a voided row is an error to the sign-off rather than a failure. Its stimulus has 250 ps edges, stated in the case file, so that the edge's knee lies near f_max.
 
 Characterisation
 ----------------
@@ -160,6 +210,36 @@ The characteriser runs the deck templates in ``fewer_nodes/liberty/decks`` in ng
      - input charge over the input ramp divided by the swing, rise and fall apart, at the middle slew and the least load
 
 A measurement that fails stops the cell with an error that names the cell, arc, side state, corner and point. The loads of the ss and ff corners come from the typical corner's group (``--max-cap-from``).
+
+The arcs come from each output's function. For every input the function depends on, each assignment of the other inputs is a sensitising side state where changing that input changes the output, and its sense is positive where the output follows the input. An input with states of one sense gets one timing group. An input with states of both senses (every input of xnor3_1, S0 and S1 of mux4_2, every input to SUM of fa_2) gets a positive_unate and a negative_unate group for the same related pin, each with a ``when`` that lists its own states. The characteriser prints the count of groups and side states for each cell.
+
+.. list-table:: Arcs of the characterised cells
+   :header-rows: 1
+
+   * - cell
+     - timing groups
+     - side states
+     - cases with both input edges
+   * - inv_1
+     - 1
+     - 1
+     - 2
+   * - a221oi_1
+     - 5, negative unate
+     - 21
+     - 42
+   * - xnor3_1
+     - 6, A, B and C in both senses
+     - 12
+     - 24
+   * - mux4_2
+     - 8, A0 to A3 positive unate, S0 and S1 in both senses
+     - 64
+     - 128
+   * - fa_2
+     - 9, A, B and CIN positive unate to COUT and in both senses to SUM
+     - 18
+     - 36
 
 .. list-table::
    :header-rows: 1
@@ -262,7 +342,7 @@ Sign-off and benches
      - written elements and nodes over the extraction's
      - 1
    * - reduction (``benches/reduction.py``)
-     - worst ratio of delay or slew error to max(5 percent, 2 ps), reduced against full, at the 9 midpoints of rows and columns 1, 3 and 5 of the midpoint grid, for the slowest side state of every arc, at each corner
+     - worst ratio of delay or slew error to max(5 percent, 2 ps), reduced against full, at the 9 midpoints of rows and columns 1, 3 and 5 of the midpoint grid, for the slowest side state of every timing group and output edge, at each corner; the slowest state is the one of largest delay when every state of the full extraction is run at the centre of those midpoints
      - 1
 
 ``python -m fewer_nodes.agreement`` splits each cell's kit median by cause, outside CI. Its ``ladder`` runs a ladder of netlists from the kit's schematic through Magic's device lines, the layout's sa and sb, grounded capacitance, coupling and resistance to the reduced netlist, characterises every rung on one load index, judges each rung's library with the sign-off's reference check and names the rung that moves each figure most. ``figures`` gives each cell's median and the signed median of each table kind from the sign-off's table of entries, in which a negative kit delay keeps its sense through |kit|. ``ebufn_8`` measures that cell's A-to-Z arcs with the layout's and the CDL's sa and sb at the kit's own index points. The results are in ``reports/kit-agreement.md``.

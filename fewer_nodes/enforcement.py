@@ -14,7 +14,7 @@ import numpy as np
 import scipy.linalg as la
 from scipy.optimize import nnls
 
-from . import passivity
+from . import fit as fits, passivity
 from .network import NetworkError
 
 PASSES = 20
@@ -23,6 +23,8 @@ OVERSHOOT = 0.5
 RIDGE = 1e-12
 NNLS_ITERATIONS = 10000
 HALVINGS = 10
+EQUALITY_RCOND = 1e-10
+MOVABLE = 1e-9
 
 
 class EnforcementError(NetworkError):
@@ -42,10 +44,12 @@ class Enforcement:
     history: list = field(default_factory=list)
 
 
-def branch_weights(vector, size):
-    """v^T Y v as a sum over branches: (v_i - v_j)^2 for a branch between i and j, v_i^2 to the datum."""
-    weights = np.subtract.outer(vector, vector) ** 2
-    np.fill_diagonal(weights, vector ** 2)
+def pair_weights(first, second):
+    """a^T Y b as a sum over branches: (a_i - a_j)(b_i - b_j) for a branch between i and j, a_i b_i to the datum."""
+    weights = np.multiply.outer(first, second)
+    weights = weights + weights.T
+    weights = (np.diag(weights)[:, None] + np.diag(weights)[None, :]) / 2 - weights
+    np.fill_diagonal(weights, first * second)
     return weights
 
 
@@ -55,10 +59,14 @@ def response_rows(fit, kept, omega):
 
 
 def real_rows(fit, kept, where, omega):
+    """d/d(d, e, c_l) of one branch's part of what a constraint bounds: Re y at omega, d, e, or the
+    residue of one pole."""
     if where == "D":
         return np.concatenate([[1.0, 0.0], np.zeros(len(kept))])
     if where == "E":
         return np.concatenate([[0.0, 1.0], np.zeros(len(kept))])
+    if where == "C":
+        return np.concatenate([[0.0, 0.0], (kept == omega).astype(float)])
     return response_rows(fit, kept, omega).real
 
 
@@ -72,71 +80,144 @@ def branch_null_space(fit, kept, omega_top):
     return scale @ la.null_space(bound @ scale)
 
 
-def constraint_rows(fit, points, verdict):
-    """(where, frequency, eigenvalue, vector, level) for every eigenpair at every constrained point, as it is now.
+def level(value, floor):
+    """The least value an eigenvalue may take after the step. A violated one must rise above zero by half
+    its depth and at least LEVEL floors, which the next linearisation then eats into; any other may fall
+    to LEVEL floors above zero, and no lower than it now is."""
+    margin = -LEVEL * floor
+    if value < floor:
+        return max(margin, -OVERSHOOT * value)
+    return min(value, margin)
 
-    A violated eigenvalue must rise above zero by half its depth, which the
-    linearisation's error then eats into. Every other may fall to the round-off
-    floor and no further, so that a pass that lifts one eigenvalue cannot push
-    another below zero in the same linearisation.
+
+def restricted(matrix, modes, floor):
+    """The matrix's Schur complement on the complement Q of the common modes, with the basis Q.
+
+    The residues' change is zero on the common modes, so only the block on Q moves,
+    and the matrix is non-negative where its block on the modes is and this
+    complement is. A block on the modes at round-off, such as D's, counts as zero.
     """
-    rows = []
+    if not modes.shape[1]:
+        return matrix, np.eye(len(matrix))
+    others = la.null_space(modes.T)
+    on_modes, across = modes.T @ matrix @ modes, others.T @ matrix @ modes
+    values, vectors = la.eigh((on_modes + on_modes.T) / 2)
+    inverse = sum((np.outer(vector, vector) / value for value, vector in zip(values, vectors.T) if value > -floor),
+                  np.zeros_like(on_modes))
+    return others.T @ matrix @ others - across @ inverse @ across.T, others
+
+
+def constraint_rows(fit, points, verdict, modes):
+    """Inequalities (where, frequency, first vector, second vector, least change) on a^T (Delta M) b, and
+    equalities of the same form with their exact change.
+
+    At each point of Re Y, and for D and E, every eigenpair of the matrix's
+    restriction to the complement of the common modes gives an inequality. D and E
+    are linear in the unknowns, so their restriction's change is also held diagonal
+    in its own eigenvectors, and each of their eigenvalues then moves by exactly its
+    row. Every residue is taken to zero on the common modes.
+    """
+    least, equal = [], []
     for where, frequency in points:
         if where == "Re Y":
-            matrix = passivity.real_part(fit, 2 * np.pi * frequency)
+            matrix, floor = passivity.real_part(fit, 2 * np.pi * frequency), verdict.floor
         else:
             matrix = passivity.nodal(fit.d if where == "D" else fit.e)
+            floor = verdict.capacitance_floor if where == "E" else verdict.floor
+        matrix, others = restricted(matrix, modes, floor)
         values, vectors = la.eigh((matrix + matrix.T) / 2)
-        floor = verdict.capacitance_floor if where == "E" else verdict.floor
-        for index, value in enumerate(values):
-            level = max(-LEVEL * floor, -OVERSHOOT * value) if value < floor else floor
-            rows.append((where, frequency, value, vectors[:, index], level))
-    return rows
+        vectors = others @ vectors
+        least += [(where, frequency, vector, vector, level(value, floor) - value)
+                  for value, vector in zip(values, vectors.T)]
+        if where != "Re Y":
+            equal += [(where, frequency, vectors[:, first], vectors[:, second], 0.0)
+                      for first in range(len(values)) for second in range(first + 1, len(values))]
+    # the fit keeps the common modes out of every residue up to the accuracy of its solve, which on a
+    # floating strip can lie above the floor, and a small arm solved again brings them back: each pass
+    # takes them out
+    for pole in range(len(fit.poles)):
+        leaks = modes.T @ passivity.nodal(fit.c[pole])
+        equal += [("C", pole, mode, column, -leak) for mode, row in zip(modes.T, leaks)
+                  for column, leak in zip(np.eye(fit.d.shape[0]), row)]
+    return least, equal
 
 
-def correction(fit, verdict, points, frequencies):
-    """One linearised step: the least weighted change that lifts the least eigenvalue at every
-    constrained point to a small level above zero."""
-    size = fit.d.shape[0]
-    omegas = 2 * np.pi * np.asarray(frequencies)
-    # a branch without residues has no change that keeps both its equalities, so it stays as it is
-    active = [(first, second) for first in range(size) for second in range(first, size)
-              if np.any(fit.c[:, first, second])]
+class Unknowns:
+    """The changes of every branch that has residues, in the null space of its two equalities, scaled to
+    w = L^T z so that the objective, the weighted squared change of every branch admittance over the
+    sweep, is |w|^2. A branch without residues has no change that keeps both its equalities."""
 
-    # per-branch Hessian over the sweep, weighted by each branch's own size, in the null space of its equalities
-    blocks = []
-    for first, second in active:
-        kept = np.flatnonzero(fit.c[:, first, second])
-        null = branch_null_space(fit, kept, omegas[-1])
-        rows = np.array([response_rows(fit, kept, omega) for omega in omegas])
-        values = np.array([fit.branches(1j * omega)[first, second] for omega in omegas])
-        weights = 1.0 / np.maximum(np.abs(values), np.finfo(float).tiny)
-        weighted = (rows * weights[:, None]) @ null
-        hessian = (weighted.conj().T @ weighted).real
-        hessian += RIDGE * np.trace(hessian) / max(len(hessian), 1) * np.eye(len(hessian))
-        blocks.append((kept, null, hessian))
+    def __init__(self, fit, frequencies):
+        self.fit = fit
+        size = fit.d.shape[0]
+        omegas = 2 * np.pi * np.asarray(frequencies)
+        self.active = [(first, second) for first in range(size) for second in range(first, size)
+                       if np.any(fit.c[:, first, second])]
+        # one weight for each sweep point, the inverse of the largest branch there, as the fit weighs its points
+        sizes = fits.point_weights(np.array([fit.branches(1j * omega) for omega in omegas]))
+        self.blocks = []
+        for first, second in self.active:
+            kept = np.flatnonzero(fit.c[:, first, second])
+            null = branch_null_space(fit, kept, omegas[-1])
+            rows = np.array([response_rows(fit, kept, omega) for omega in omegas])
+            weights = sizes
+            weighted = (rows * weights[:, None]) @ null
+            hessian = (weighted.conj().T @ weighted).real
+            hessian += RIDGE * np.trace(hessian) / max(len(hessian), 1) * np.eye(len(hessian))
+            self.blocks.append((kept, null, la.cholesky(hessian, lower=True)))
+        self.size = sum(factor.shape[0] for _, _, factor in self.blocks)
 
-    # constraints v^T Re(dY) v >= level - lambda
-    targets, rows_by_branch = [], []
-    for where, frequency, value, vector, level in constraint_rows(fit, points, verdict):
-        targets.append(level - value)
-        weights = branch_weights(vector, size)
-        rows_by_branch.append([weights[first, second] * real_rows(fit, kept, where, 2 * np.pi * frequency) @ null
-                               for (first, second), (kept, null, _) in zip(active, blocks)])
+    def row(self, where, frequency, first_vector, second_vector):
+        """a^T (Delta M) b as a row over w, where M is Re Y at frequency, D, E or the residue of pole frequency."""
+        weights = pair_weights(first_vector, second_vector)
+        argument = frequency if where == "C" else 2 * np.pi * frequency
+        return np.concatenate([la.solve_triangular(factor, weights[first, second]
+                                                   * real_rows(self.fit, kept, where, argument) @ null, lower=True)
+                               for (first, second), (kept, null, factor) in zip(self.active, self.blocks)])
 
-    # w = L^T z per branch turns the objective into |w|^2, so the step is the least-distance point of
-    # M w >= t, found through its dual by non-negative least squares (Lawson and Hanson)
-    targets = np.array(targets)
-    factors = [la.cholesky(hessian, lower=True) for _, _, hessian in blocks]
-    rows = np.array([np.concatenate([la.solve_triangular(factor, part, lower=True)
-                                     for factor, part in zip(factors, row)]) for row in rows_by_branch])
+    def rows(self, items):
+        return np.array([self.row(*item[:4]) for item in items]).reshape(len(items), self.size)
+
+    def steps(self, distance):
+        """Each branch's change in (d, e, c_l) from w."""
+        steps, start = [], 0
+        for branch, (kept, null, factor) in zip(self.active, self.blocks):
+            size = factor.shape[0]
+            steps.append((branch, kept, null @ la.solve_triangular(factor, distance[start:start + size],
+                                                                   lower=True, trans="T")))
+            start += size
+        return steps
+
+
+def correction(fit, verdict, points, frequencies, modes):
+    """One linearised step: the least weighted change that lifts every constrained eigenvalue to its level."""
+    unknowns = Unknowns(fit, frequencies)
+    least, equal = constraint_rows(fit, points, verdict, modes)
+    rows, targets = unknowns.rows(least), np.array([item[4] for item in least])
+
+    # the equalities are eliminated: w = w_0 + Z u, with w_0 their least-norm solution and Z an orthonormal
+    # basis of their null space, so that |w|^2 = |w_0|^2 + |u|^2; a row that Z takes to round-off of its
+    # own size cannot move
+    held, changes = unknowns.rows(equal), np.array([item[4] for item in equal])
+    particular = la.lstsq(held, changes)[0] if equal else np.zeros(unknowns.size)
+    basis = la.null_space(held, rcond=EQUALITY_RCOND) if equal else np.eye(unknowns.size)
+    targets = targets - rows @ particular
+    whole = np.linalg.norm(rows, axis=1)
+    rows = rows @ basis
+
+    # the step is the least-distance point of M u >= t, found through its dual by non-negative least
+    # squares (Lawson and Hanson)
     sizes = np.linalg.norm(rows, axis=1)
-    movable = sizes > 0
-    if np.any(targets[~movable] > 0):
-        raise EnforcementError(f"the dual has no solution: {int(np.sum(targets[~movable] > 0))} violated "
-                               f"eigenvalues lie where no branch can move with both equalities kept")
+    movable = sizes > MOVABLE * whole
+    stuck = [item for item, target, free in zip(least, targets, movable) if target > 0 and not free]
+    if stuck:
+        where, frequency = stuck[0][:2]
+        place = where if where in ("D", "E") else f"{where} at {frequency:.4g} Hz"
+        raise EnforcementError(f"the dual has no solution: {len(stuck)} violated eigenvalues, the first of "
+                               f"{place}, lie where no branch can move with both equalities kept")
     rows, targets = rows[movable] / sizes[movable, None], targets[movable] / sizes[movable]
-
+    if not len(targets):
+        return unknowns.steps(particular)
     stacked = np.vstack([rows.T, targets[None, :]])
     unit = np.zeros(stacked.shape[0])
     unit[-1] = 1.0
@@ -145,14 +226,7 @@ def correction(fit, verdict, points, frequencies):
     if abs(residual[-1]) < np.finfo(float).eps:
         raise EnforcementError(f"the dual has no solution: the {len(targets)} constraints cannot all be met "
                                f"with the poles fixed and both equalities kept")
-    distance = -residual[:-1] / residual[-1]
-
-    changes, start = [], 0
-    for factor in factors:
-        size = factor.shape[0]
-        changes.append(la.solve_triangular(factor, distance[start:start + size], lower=True, trans="T"))
-        start += size
-    return [(branch, kept, null @ change) for branch, (kept, null, _), change in zip(active, blocks, changes)]
+    return unknowns.steps(particular + basis @ (-residual[:-1] / residual[-1]))
 
 
 def apply(fit, steps, share=1.0):
@@ -185,6 +259,7 @@ def step(fit, steps, f_max, floor, capacitance_floor):
             break
         share /= 2
     apply(fit, steps, share)
+    fit.zero_round_off()
     return share
 
 
@@ -198,14 +273,16 @@ def enforce(fit, f_max, conductance, capacitance, passes=PASSES):
     before = verdict = passivity.test_fitted(fit, f_max, conductance, capacitance)
     low, high = passivity.sweep_band(fit, f_max)
     frequencies = np.geomspace(low, high, passivity.SWEEP_POINTS)
-    points, history = [], []
+    modes = fit.common_modes()
+    # D and E are held from the first pass, so that no pass takes them below zero
+    points, history = [("D", np.inf), ("E", np.inf)], []
     for number in range(passes):
         if verdict.passive:
             return Enforcement(before, verdict, number, time.perf_counter() - started, history)
         found = [(violation.where, violation.frequency) for violation in verdict.violations]
         points += [point for point in dict.fromkeys(found) if point not in points]
         try:
-            steps = correction(fit, verdict, points, frequencies)
+            steps = correction(fit, verdict, points, frequencies, modes)
         except EnforcementError as error:
             raise EnforcementError(str(error), Enforcement(before, verdict, number, time.perf_counter() - started,
                                                            history)) from None

@@ -73,19 +73,27 @@ def design(points, poles, omega_reference):
                             *(sigma / (points - pole) for sigma, pole in zip(sigmas, poles))])
 
 
-def solve_branch(poles, points, values, dc, slope, omega_reference):
-    """d, e and the residues of one branch: least squares at the points under its two equalities.
+def point_weights(values):
+    """One weight for each match point, the inverse of the largest branch there, the same for every branch.
 
-    Each row is weighted by the branch's own size there, so that the small values
-    of the fast group count as much as the DC end.
+    The small values of the fast group then count as much as the DC end. Because
+    every branch is solved by one linear map, a mode that Y_RL does not see, such
+    as the common mode of a floating strip, stays out of every residue matrix, as
+    it is out of the data.
     """
+    sizes = np.abs(np.asarray(values)).reshape(len(values), -1).max(axis=1)
+    return 1.0 / np.maximum(sizes, np.finfo(float).tiny)
+
+
+def solve_branch(poles, points, values, dc, slope, omega_reference, weights):
+    """d, e and the residues of one branch: least squares at the points, weighted by point, under its two
+    equalities."""
     poles = np.asarray(poles, dtype=float)
     bound = constraints(poles, omega_reference)
     target = np.array([dc, slope * omega_reference])
     particular = la.lstsq(bound, target)[0]
     free = la.null_space(bound)
     rows = design(points, poles, omega_reference)
-    weights = 1.0 / np.maximum(np.abs(values), np.finfo(float).tiny)
     scaled = np.array(particular)
     if free.shape[1]:
         reduced = (rows @ free) * weights[:, None]
@@ -109,6 +117,11 @@ class Fit:
     slope: np.ndarray
     omega_reference: float
     history: list = field(default_factory=list)
+    # the common mode of each floating net, which Y_RL does not see at any frequency, as columns
+    modes: np.ndarray | None = None
+
+    def common_modes(self):
+        return self.modes if self.modes is not None else np.zeros((self.d.shape[0], 0))
 
     @property
     def order(self):
@@ -129,10 +142,20 @@ class Fit:
     def refit(self, first, second, kept):
         """Solve one branch again with only the kept poles, under the same equalities."""
         d, e, residues = solve_branch(self.poles[kept], self.points, self.values[:, first, second],
-                                      self.dc[first, second], self.slope[first, second], self.omega_reference)
+                                      self.dc[first, second], self.slope[first, second], self.omega_reference,
+                                      point_weights(self.values))
         c = np.zeros(len(self.poles))
         c[kept] = residues
         return d, e, c
+
+    def zero_round_off(self):
+        """Residues under ZERO_BRANCH of the largest are round-off, and become exact zeros with both equalities
+        of their branch closed again; as arms they would hold tera-ohm resistors on femtofarads."""
+        small = (np.abs(self.c) <= ZERO_BRANCH * np.abs(self.c).max()) & (self.c != 0)
+        for first, second in {tuple(sorted(pair)) for pair in zip(*np.nonzero(small.any(axis=0)))}:
+            c = np.where(small[:, first, second], 0.0, self.c[:, first, second])
+            self.set_branch(first, second, self.dc[first, second] + np.sum(c / self.poles),
+                            self.slope[first, second] + np.sum(c / self.poles ** 2), c)
 
     def set_branch(self, first, second, d, e, c):
         for i, j in {(first, second), (second, first)}:
@@ -146,6 +169,18 @@ def nodal(branches):
     np.fill_diagonal(matrix, 0.0)
     np.fill_diagonal(matrix, np.diag(branches) - matrix.sum(axis=1))
     return matrix
+
+
+def common_modes(conductance):
+    """The null space of Y_RL(0) within its round-off floor, -n eps ||G||_2.
+
+    Y_RL(0) = -sum_p r_p r_p^T / lambda_p with every lambda_p negative, so a vector
+    it takes to zero is orthogonal to every residue vector and Y_RL(s) takes it to
+    zero at every s: the common mode of a net with no R-L path to the datum.
+    """
+    values, vectors = la.eigh(conductance)
+    floor = conductance.shape[0] * np.finfo(float).eps * np.abs(values).max() if len(values) else 0.0
+    return vectors[:, np.abs(values) <= floor]
 
 
 def pole_groups(poles, distinct):
@@ -174,7 +209,7 @@ def full_order(model, f_max):
     points = match_points(distinct, f_max, len(distinct) + 1)
     values = np.array([branch_admittances(model.matrix(point)).real for point in points])
     return Fit(distinct, np.zeros((size, size)), branch_admittances(model.y_c), residues, points, values,
-               branch_admittances(y0), branch_admittances(y1), 2 * np.pi * f_max)
+               branch_admittances(y0), branch_admittances(y1), 2 * np.pi * f_max, modes=common_modes(y0))
 
 
 def fit_order(model, order, f_max):
@@ -193,7 +228,7 @@ def fit_at(model, poles, points, f_max):
     dc, slope = branch_admittances(y0), branch_admittances(y1)
     size = len(model.nodes)
     fit = Fit(np.asarray(poles), np.zeros((size, size)), np.zeros((size, size)), np.zeros((len(poles), size, size)),
-              np.asarray(points), values, dc, slope, 2 * np.pi * f_max)
+              np.asarray(points), values, dc, slope, 2 * np.pi * f_max, modes=common_modes(y0))
     scale = np.abs(values).max()
     for first in range(size):
         for second in range(first, size):
@@ -203,6 +238,7 @@ def fit_at(model, poles, points, f_max):
                 fit.set_branch(first, second, 0.0, slope[first, second], np.zeros(len(poles)))
                 continue
             fit.set_branch(first, second, *fit.refit(first, second, np.arange(len(poles))))
+    fit.zero_round_off()
     return fit
 
 
@@ -213,17 +249,27 @@ def orders(model, last=LAST_ORDER):
     return range(min(FIRST_ORDER, distinct), min(last, distinct) + 1)
 
 
-def fit_model(model, f_max, port_error, limit=ERROR_LIMIT, last=LAST_ORDER, accept=None):
+def fit_model(model, f_max, port_error, limit=ERROR_LIMIT, last=LAST_ORDER, accept=None, stated=None):
     """Raise the order from FIRST_ORDER until the port-admittance error is under limit.
 
     port_error maps a Fit to its worst error up to f_max. The order never exceeds the
     number of distinct poles, and each order tried is kept in the history. accept, where
     given, takes a fit that meets the limit and returns whether it stands and what to record;
-    a fit it refuses sends the loop to the next order.
+    a fit it refuses sends the loop to the next order. stated, where given, is the one
+    (order, match points) that a case file states, and is the only fit tried.
     """
     history = []
-    for order in orders(model, last):
-        fit = fit_order(model, order, f_max)
+    if stated is not None:
+        order, points = stated
+        distinct = distinct_poles(model.poles)
+        if not FIRST_ORDER <= order <= len(distinct) or len(points) != order + 1:
+            raise FitError(f"{model.name}: the stated fit of {order} poles at {len(points)} points needs "
+                           f"{FIRST_ORDER} to {len(distinct)} poles and one point more than poles")
+        candidates = [(order, lambda: fit_at(model, kept_poles(distinct, order), -np.asarray(points), f_max))]
+    else:
+        candidates = [(order, lambda order=order: fit_order(model, order, f_max)) for order in orders(model, last)]
+    for order, make in candidates:
+        fit = make()
         error = port_error(fit)
         item = {"order": order, "error": error, "poles": fit.poles.tolist()}
         history.append(item)

@@ -1,6 +1,7 @@
 """Stripline transient of the full and the reduced network (On Passivity of the Super Node Algorithm, sections IV and VII.A)."""
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +15,10 @@ DECK = Path(__file__).resolve().parent.parent / "benches" / "stripline.sp"
 PORTS = ("IN1", "OUT1", "IN2", "OUT2", "OUT3")
 STEP = 0.1e-12
 STOP = 4e-9
+# the paper's stimulus edge, 0 to 100 percent, unless the case file states another in a '* stimulus edge = 5e-10 s' line
+PAPER_EDGE = 1e-12
+STATED_EDGE = re.compile(r"^\*\s*stimulus edge\s*=")
+STATED_EDGE_FORM = re.compile(r"^\*\s*stimulus edge\s*=\s*(\S+)\s*s\s*$")
 WAVEFORM = "stripline.txt"
 SPAN_TOLERANCE = 1e-6
 
@@ -42,9 +47,28 @@ def subcircuit(path, subckt=None):
     return netlist
 
 
-def deck(netlist, step=STEP, stop=STOP):
+def stated_edge(path):
+    """The stimulus edge in seconds that a case file states, or the paper's."""
+    found = []
+    for line in Path(path).read_text().splitlines():
+        if not STATED_EDGE.match(line.strip()):
+            continue
+        match = STATED_EDGE_FORM.match(line.strip())
+        try:
+            edge = float(match.group(1)) if match else math.nan
+        except ValueError:
+            edge = math.nan
+        if not edge > 0:
+            raise PlaybackError(f"{path}: the line {line.strip()!r} is not '* stimulus edge = T s' with T positive")
+        found.append(edge)
+    if len(found) > 1:
+        raise PlaybackError(f"{path}: the stimulus edge is stated {len(found)} times")
+    return found[0] if found else PAPER_EDGE
+
+
+def deck(netlist, step=STEP, stop=STOP, edge=PAPER_EDGE):
     nodes = dict(zip((port.lower() for port in PORTS), netlist.ports))
-    return DECK.read_text().format(netlist=Path(netlist.source).resolve(), subckt=netlist.name,
+    return DECK.read_text().format(netlist=Path(netlist.source).resolve(), subckt=netlist.name, edge=f"{edge:.6g}",
                                    step=f"{step:.6g}", stop=f"{stop:.6g}", waveform=WAVEFORM, **nodes)
 
 
@@ -104,6 +128,7 @@ def worst_difference(times, full, reduced_times, reduced):
 
 def playback(full_netlist, reduced_netlist, folder, subckt=None):
     netlists = {"full": subcircuit(full_netlist, subckt), "reduced": subcircuit(reduced_netlist, subckt)}
+    edge = stated_edge(full_netlist)
 
     waveforms = {}
     for side, netlist in netlists.items():
@@ -111,7 +136,7 @@ def playback(full_netlist, reduced_netlist, folder, subckt=None):
         # a run that writes no waveform must not pass on one left by an earlier run
         (run_folder / WAVEFORM).unlink(missing_ok=True)
         try:
-            ngspice.run(ngspice.Run(f"{side} netlist {netlist.source}", run_folder, deck(netlist)))
+            ngspice.run(ngspice.Run(f"{side} netlist {netlist.source}", run_folder, deck(netlist, edge=edge)))
         except LibertyError as error:
             raise PlaybackError(str(error)) from error
         waveforms[side] = read_waveform(run_folder / WAVEFORM)

@@ -1,6 +1,7 @@
 """The reduce stage: read, assemble, choose super nodes, model, test and realise one network."""
 
 import copy
+import functools
 import re
 import tempfile
 import time
@@ -19,6 +20,8 @@ CELL_DATUM = "VNB"
 SWEEP_POINTS = 20
 PRIMA_STATES = 200
 STATED_F_MAX = re.compile(r"^\*\s*f_max\s*=\s*(\S+)\s*Hz\b")
+STATED_FIT = re.compile(r"^\*\s*fit\s*=")
+STATED_FIT_FORM = re.compile(r"^\*\s*fit\s*=\s*(\d+)\s+poles\s+at\s+(.+?)\s+rad/s\s*$")
 
 
 class ReductionError(Exception):
@@ -53,6 +56,29 @@ def stated_f_max(path):
     return found[0] if found else None
 
 
+def stated_fit(path):
+    """The (order, match points in rad/s) that a case file states in its '* fit = 6 poles at 1e3 ... rad/s'
+    line, or None."""
+    found = []
+    for line in Path(path).read_text().splitlines():
+        if not STATED_FIT.match(line.strip()):
+            continue
+        match = STATED_FIT_FORM.match(line.strip())
+        if not match:
+            raise ReductionError(f"{path}: the fit line {line.strip()!r} is not '* fit = N poles at W ... rad/s'")
+        try:
+            points = [float(word) for word in match.group(2).split()]
+        except ValueError:
+            raise ReductionError(f"{path}: the fit line {line.strip()!r} has a point that is not a number") from None
+        if not all(point > 0 for point in points):
+            raise ReductionError(f"{path}: the fit line's match points must all be positive, on the negative "
+                                 "real axis as magnitudes")
+        found.append((int(match.group(1)), points))
+    if len(found) > 1:
+        raise ReductionError(f"{path}: the fit is stated {len(found)} times")
+    return found[0] if found else None
+
+
 def reduce_netlist(path, f_max=None, datum=None, subckt=None, command="fewer-nodes reduce", kept=None):
     """Reduce one netlist; returns the reduced netlist and its report, and writes nothing.
 
@@ -67,9 +93,12 @@ def reduce_netlist(path, f_max=None, datum=None, subckt=None, command="fewer-nod
     except (spice.NetlistError, nets.NetworkError) as error:
         raise ReductionError(str(error)) from None
 
+    stated = stated_fit(path)
+    if stated is not None and not network.has_inductance:
+        raise ReductionError(f"{path}: a fit is stated, but the network has no inductance to fit")
     sweep = Sweep(network, f_max)
     frequencies, errors_of = sweep.frequencies, sweep.errors
-    reduce_kind = reduce_inductive if network.has_inductance else reduce_resistive
+    reduce_kind = functools.partial(reduce_inductive, stated=stated) if network.has_inductance else reduce_resistive
     kept = {} if kept is None else kept
     kept["network"] = network
     try:
@@ -209,7 +238,7 @@ def reduce_resistive(original, network, f_max, frequencies, errors_of, kept):
     return reduced, report
 
 
-def fit_inductive(network, f_max, frequencies, errors_of):
+def fit_inductive(network, f_max, frequencies, errors_of, stated=None):
     """Super nodes, the model and a passive fit: at each order that meets the admittance limit the small
     arms are dropped, the model is tested and, where it fails, enforced; an order that cannot be made
     passive sends the loop to the next."""
@@ -252,7 +281,7 @@ def fit_inductive(network, f_max, frequencies, errors_of):
             return False, record
         return True, record
 
-    fitted = fits.fit_model(model, f_max, fit_error, accept=accept)
+    fitted = fits.fit_model(model, f_max, fit_error, accept=accept, stated=stated)
     return chosen, model, fitted
 
 
@@ -267,10 +296,10 @@ def enforcement_record(done):
             "after": done.after.summary, "history": done.history}
 
 
-def reduce_inductive(original, network, f_max, frequencies, errors_of, kept):
+def reduce_inductive(original, network, f_max, frequencies, errors_of, kept, stated=None):
     """Electrical-length rule and promotion, the real-pole fit, small arms dropped, the passivity test
     and enforcement, and Foster arms."""
-    chosen, model, fitted = fit_inductive(network, f_max, frequencies, errors_of)
+    chosen, model, fitted = fit_inductive(network, f_max, frequencies, errors_of, stated)
     kept.update(model=model, fit=fitted)
     reduced = foster.realise_rlc(fitted, model.nodes, network.datum, original)
     final = fitted.history[-1]

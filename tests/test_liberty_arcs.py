@@ -108,3 +108,60 @@ def test_area_from_lef(tmp_path):
 def test_area_missing_or_garbled_fails(tmp_path, text, reason):
     with pytest.raises(LibertyError, match=reason):
         area(lef_kit(tmp_path, text), cell("inv_1"))
+
+
+def senses(name):
+    """{(related pin, output): senses} of a described cell, from its function alone."""
+    found = {}
+    for arc in timing_arcs(cell(name)):
+        found.setdefault((arc.related_pin, arc.pin), []).append(arc.sense)
+    return found
+
+
+def test_xnor3_every_pin_has_both_senses():
+    assert senses("xnor3_1") == {(pin, "X"): ["positive_unate", "negative_unate"] for pin in ("A", "B", "C")}
+    arcs = [arc for arc in timing_arcs(cell("xnor3_1")) if arc.related_pin == "A"]
+    # X = !(A ^ B ^ C): A rises X where B ^ C is 1
+    assert [(arc.sense, arc.when, len(arc.states)) for arc in arcs] == [
+        ("positive_unate", "(!B&C) | (B&!C)", 2), ("negative_unate", "(!B&!C) | (B&C)", 2)]
+
+
+def test_mux4_data_pins_have_one_sense_and_selects_both():
+    found = senses("mux4_2")
+    assert {pin: found[(pin, "X")] for pin in ("A0", "A1", "A2", "A3")} == {
+        pin: ["positive_unate"] for pin in ("A0", "A1", "A2", "A3")}
+    assert found[("S0", "X")] == found[("S1", "X")] == ["positive_unate", "negative_unate"]
+    arcs = {(arc.related_pin, arc.sense): arc for arc in timing_arcs(cell("mux4_2"))}
+    # A0 passes with both selects low, whatever the other data pins hold
+    assert {tuple(value for name, value in state if name in ("S0", "S1")) for state in arcs[("A0", "positive_unate")].states} == {(0, 0)}
+    assert len(arcs[("A0", "positive_unate")].states) == 8
+    # S0 switches X between two data pins that differ: 8 states of each sense
+    assert len(arcs[("S0", "positive_unate")].states) == len(arcs[("S0", "negative_unate")].states) == 8
+    assert arcs[("A0", "positive_unate")].when is None
+
+
+def test_fa_2_has_two_outputs_carry_positive_and_sum_both():
+    found = senses("fa_2")
+    assert {key: value for key, value in found.items() if key[1] == "COUT"} == {
+        (pin, "COUT"): ["positive_unate"] for pin in ("A", "B", "CIN")}
+    assert {key: value for key, value in found.items() if key[1] == "SUM"} == {
+        (pin, "SUM"): ["positive_unate", "negative_unate"] for pin in ("A", "B", "CIN")}
+    # the carry follows A only where B and CIN differ
+    carry = next(arc for arc in timing_arcs(cell("fa_2")) if (arc.related_pin, arc.pin) == ("A", "COUT"))
+    assert [dict(state) for state in carry.states] == [{"B": 0, "CIN": 1}, {"B": 1, "CIN": 0}]
+
+
+@pytest.mark.parametrize("name, count", [("xnor3_1", 24), ("mux4_2", 128), ("fa_2", 36)])
+def test_central_cells_case_counts(name, count):
+    # every arc, sensitising side state and input edge
+    assert len(cases(timing_arcs(cell(name)))) == count
+
+
+def test_cell_with_a_garbled_function_fails():
+    with pytest.raises(LibertyError, match="function"):
+        timing_arcs(Cell("garbled", ("A", "B"), (Output("X", "(A & B"),)))
+
+
+def test_cell_the_kit_does_not_have_fails():
+    with pytest.raises(LibertyError, match="nokit is not described"):
+        cell("nokit")

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from fewer_nodes import enforcement, fit as fits, foster, netlist as spice, network as nets, passivity
+from fewer_nodes import reduce as reduction, supernodes
 from fewer_nodes.liberty import ngspice
 from fewer_nodes.model import reduce_rlc
 
@@ -142,10 +143,10 @@ def test_model_with_a_value_that_is_not_finite_fails():
     assert "not finite" in verdict.reason
 
 
-def test_enforcement_that_runs_out_of_passes_is_an_error():
-    with pytest.raises(enforcement.EnforcementError, match="not passive after 1 passes") as caught:
-        enforcement.enforce(model([-P], -1e-3, 1e-12, [1e3]), F_MAX, *FLOORS, passes=1)
-    assert caught.value.record.passes == 1
+def test_enforcement_with_no_feasible_correction_is_an_error():
+    # E = 1e-12 - c / p^2 and D = -c / p cannot both be non-negative once the equalities are kept
+    with pytest.raises(enforcement.EnforcementError, match="dual has no solution"):
+        enforcement.enforce(model([-P], -1e-3, 1e-12, [1e3]), F_MAX, *FLOORS)
 
 
 AC = re.compile(r"^current = ([-+0-9.eE]+),\s*([-+0-9.eE]+)$")
@@ -191,28 +192,84 @@ def test_bench_least_eigenvalue_of_a_written_one_port_by_hand(tmp_path):
                                   rel=1e-9)
 
 
-# six of the paper's mesh's eight poles, matched at points chosen so that e takes a wrong sign
-INDEFINITE_POINTS = [2304.0, 4126.0, 2713649.0, 9563071.0, 25752607.0, 97515330.0, 862446373.0]
+F_MAX_INDEFINITE = 2e9
 
 
-def test_indefinite_e_is_caught_and_enforcement_lifts_it(tmp_path):
-    built, _ = coarse_full_order()
-    poles = fits.kept_poles(fits.distinct_poles(built.poles), 6)
-    fit = fits.fit_at(built, poles, -np.array(INDEFINITE_POINTS), 4e9)
-    verdict = passivity.test_fitted(fit, 4e9, built.y0, built.y_c)
+def indefinite_case(drops=True):
+    """The stated fit of the indefinite-E case on its own super nodes, with its small arms dropped as the
+    reduce stage drops them ahead of the test."""
+    path = ROOT / "tests" / "cases" / "stripline_indefinite.spice"
+    network = nets.assemble(spice.read_netlist(path))
+    sweep = reduction.Sweep(network, F_MAX_INDEFINITE)
+    chosen = supernodes.refine(network, F_MAX_INDEFINITE, lambda choice: max(sweep.errors(reduce_rlc(network, choice.nodes).matrix,
+                                                                             choice.nodes)), sweep.frequencies)
+    built = reduce_rlc(network, chosen.nodes)
+    order, points = reduction.stated_fit(path)
+    poles = fits.kept_poles(fits.distinct_poles(built.poles), order)
+    fit = fits.fit_at(built, poles, -np.array(points), F_MAX_INDEFINITE)
+    if drops:
+        foster.drop_small_arms(fit, F_MAX_INDEFINITE, sweep.frequencies,
+                               lambda model: max(sweep.errors(model.matrix, built.nodes)), fits.ERROR_LIMIT)
+    return path, built, fit
+
+
+def test_indefinite_e_is_caught_and_repaired_by_enforcement():
+    path, built, fit = indefinite_case()
+    verdict = passivity.test_fitted(fit, F_MAX_INDEFINITE, built.y0, built.y_c)
     assert not verdict.passive
-    assert verdict.least_e == pytest.approx(-3.13e-14, rel=1e-2)
+    assert verdict.least_e == pytest.approx(-1.401e-14, rel=1e-2)
+    assert verdict.least_e < verdict.capacitance_floor
 
     # the unenforced realisation grows: right-half-plane poles of its own pencil
-    path = ROOT / "tests" / "cases" / "stripline_coarse.spice"
     original = spice.read_netlist(path)
     written = foster.realise_rlc(fit, built.nodes, "0", original)
-    unstable = bench.right_half_plane(bench.pencil_poles(nets.assemble(written, "0", ports=list(original.ports))))
-    assert unstable.real.max() > 1e9
+    assert len(bench.right_half_plane(bench.pencil_poles(nets.assemble(written, "0", ports=list(original.ports)))))
 
-    # enforcement lifts E and takes Re Y up by three orders, but stops short of the round-off floors
-    with pytest.raises(enforcement.EnforcementError, match="not passive after 20 passes") as caught:
-        enforcement.enforce(fit, 4e9, built.y0, built.y_c)
-    record = caught.value.record
-    assert record.after.least_e >= record.after.capacitance_floor
-    assert record.after.least_eigenvalue > 1e-3 * record.before.least_eigenvalue
+    done = enforcement.enforce(fit, F_MAX_INDEFINITE, built.y0, built.y_c)
+    assert done.before.least_eigenvalue == pytest.approx(-2.385e-4, rel=1e-2)
+    assert done.after.passive
+    assert done.after.least_e >= done.after.capacitance_floor
+    assert done.after.least_eigenvalue >= done.after.floor
+    assert done.after.least_d >= done.after.floor
+    written = foster.realise_rlc(fit, built.nodes, "0", original)
+    assert not len(bench.right_half_plane(bench.pencil_poles(nets.assemble(written, "0",
+                                                                            ports=list(original.ports)))))
+
+
+def leak(fit):
+    """The largest residue on the common modes, over the largest residue."""
+    scale = max(np.abs(fits.nodal(residue)).max() for residue in fit.c)
+    return max(np.abs(fits.nodal(residue) @ fit.common_modes()).max() for residue in fit.c) / scale
+
+
+def test_fit_keeps_the_common_modes_out_and_enforcement_takes_them_out():
+    _, built, fit = indefinite_case(drops=False)
+    # one common mode for each floating strip
+    assert fit.common_modes().shape[1] == 2
+    # up to the accuracy of the least-squares solve, against 6 percent with a weight for each branch
+    assert leak(fit) < 1e-6
+
+    _, built, fit = indefinite_case()
+    enforcement.enforce(fit, F_MAX_INDEFINITE, built.y0, built.y_c)
+    assert leak(fit) < 1e-12
+
+
+def test_enforcement_that_runs_out_of_passes_is_an_error():
+    _, built, fit = indefinite_case()
+    with pytest.raises(enforcement.EnforcementError, match="not passive after 1 passes") as caught:
+        enforcement.enforce(fit, F_MAX_INDEFINITE, built.y0, built.y_c, passes=1)
+    assert caught.value.record.passes == 1
+
+
+def test_schur_complement_on_the_complement_of_the_common_modes_by_hand():
+    matrix = np.array([[2.0, 1.0], [1.0, 1.0]])
+    mode = np.array([[1.0], [0.0]])
+    # 1 - 1 * (1/2) * 1 on the second node
+    complement, basis = enforcement.restricted(matrix, mode, -1e-15)
+    assert complement.ravel() == pytest.approx([0.5])
+    assert np.abs(basis.ravel()) == pytest.approx([0.0, 1.0])
+    # a block on the modes at round-off counts as zero, so the complement is the block on the rest
+    complement, _ = enforcement.restricted(np.array([[1e-16, 0.0], [0.0, 3.0]]), mode, -1e-15)
+    assert complement.ravel() == pytest.approx([3.0])
+    complement, basis = enforcement.restricted(matrix, np.zeros((2, 0)), -1e-15)
+    assert complement is matrix and basis == pytest.approx(np.eye(2))

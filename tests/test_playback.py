@@ -1,6 +1,6 @@
 import pytest
 
-from fewer_nodes.playback import PlaybackError, playback, read_waveform, worst_difference
+from fewer_nodes.playback import PlaybackError, playback, read_waveform, stated_edge, worst_difference
 
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
@@ -122,3 +122,25 @@ def test_changed_resistor_gives_the_hand_difference(tmp_path):
     assert result.difference_volts == pytest.approx(difference, rel=0.01)
     assert result.error_percent == pytest.approx(100 * difference / plateau(100), rel=0.01)
     assert PLATEAU[0] - 1e-15 <= result.difference_time <= PLATEAU[1] + 1e-15
+
+
+def test_stimulus_edge_is_the_papers_unless_stated(tmp_path):
+    plain = tmp_path / "plain.spice"
+    plain.write_text("* f_max = 1e9 Hz\n")
+    assert stated_edge(plain) == 1e-12
+    stated = tmp_path / "stated.spice"
+    stated.write_text("* stimulus edge = 5e-10 s\n* stimulus edge reason: slower\n")
+    assert stated_edge(stated) == 5e-10
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("* stimulus edge = fast s\n", "is not"),
+    ("* stimulus edge = -1e-10 s\n", "is not"),
+    ("* stimulus edge = 1e-10\n", "is not"),
+    ("* stimulus edge = 1e-10 s\n* stimulus edge = 2e-10 s\n", "stated 2 times"),
+])
+def test_garbled_or_repeated_stimulus_edge_fails(tmp_path, text, reason):
+    path = tmp_path / "case.spice"
+    path.write_text(text)
+    with pytest.raises(PlaybackError, match=reason):
+        stated_edge(path)

@@ -64,9 +64,36 @@ def test_worst_arc_is_found_in_either_order(worse):
     full = Fake(tables([100 * PS, 200 * PS], [100 * PS, 200 * PS]))
     bad, mild = [100 * PS, 220 * PS], [101 * PS, 200 * PS]
     reduced = Fake(tables(bad if worse == "A" else mild, bad if worse == "B" else mild))
-    ratio, where = bench.worst(reduced, full, ARCS)
+    chosen = [(arc, edge, ()) for arc in ARCS for edge in ("rise", "fall")]
+    ratio, where = bench.worst(reduced, full, chosen)
     assert ratio == pytest.approx(2.0)
     assert where.startswith(f"{worse} to Y rise delay at slew 0 load 1")
+
+
+class Centre:
+    """A measurement at one point whose sweeps carry the given delay for each side state."""
+
+    def __init__(self, delays):
+        self.delays = delays
+
+    def select(self, related_pin, pin, edge, states):
+        return [SimpleNamespace(delay=np.array([[delay]]), case=SimpleNamespace(state=state))
+                for state, delay in self.delays.items() if state in states]
+
+
+XOR_A = SimpleNamespace(related_pin="A", pin="X", states=((("B", 0),), (("B", 1),)))
+
+
+@pytest.mark.parametrize("first, second, slowest", [(30 * PS, 40 * PS, (("B", 1),)), (40 * PS, 30 * PS, (("B", 0),))])
+def test_slowest_side_state_in_either_order(first, second, slowest):
+    centre = Centre({(("B", 0),): first, (("B", 1),): second})
+    chosen = bench.slowest_states(centre, [XOR_A])
+    assert [(edge, state) for _, edge, state in chosen] == [("rise", slowest), ("fall", slowest)]
+
+
+def test_side_state_without_a_delay_fails():
+    with pytest.raises(LibertyError, match="has no delay"):
+        bench.slowest_states(Centre({(("B", 0),): np.nan, (("B", 1),): 30 * PS}), [XOR_A])
 
 
 def test_netlist_is_found_through_an_include(tmp_path):

@@ -155,3 +155,75 @@ def test_bench_fails_on_a_case_without_f_max(tmp_path, capsys):
                        "--work", str(tmp_path / "work")])
     assert code == 1
     assert "states no f_max" in capsys.readouterr().err
+
+
+def test_indefinite_case_states_its_fit():
+    order, points = reduction.stated_fit(CASES / "stripline_indefinite.spice")
+    assert order == 6
+    assert points == [31652.0, 134395.0, 327885.0, 66936097.0, 71107527.0, 86403428.0, 605707984.0]
+    assert reduction.stated_fit(CASES / "stripline_coarse.spice") is None
+
+
+@pytest.mark.parametrize("line, reason", [
+    ("* fit = 4 poles at 1e3 2e6 rad/s\n* fit = 4 poles at 1e3 2e6 rad/s\n", "stated 2 times"),
+    ("* fit = four poles at 1e3 rad/s\n", "is not"),
+    ("* fit = 4 poles at 1e3 x2 rad/s\n", "not a number"),
+    ("* fit = 2 poles at 1e3 -2e6 3e9 rad/s\n", "must all be positive"),
+])
+def test_garbled_or_repeated_fit_line_fails(tmp_path, line, reason):
+    path = tmp_path / "fit.spice"
+    path.write_text(line + (CASES / "stripline_coarse.spice").read_text())
+    with pytest.raises(reduction.ReductionError, match=reason):
+        reduction.stated_fit(path)
+
+
+@pytest.mark.parametrize("line", ["* fit = 4 poles at 1e3 2e6 3e9 rad/s\n", "* fit = 99 poles at 1 2 3 rad/s\n"])
+def test_stated_fit_with_the_wrong_count_fails(tmp_path, line):
+    # a fit needs one point more than it has poles, and no more poles than the model's distinct ones
+    path = tmp_path / "fit.spice"
+    path.write_text(line + (CASES / "stripline_coarse.spice").read_text())
+    with pytest.raises(reduction.ReductionError, match="stated fit of"):
+        reduction.reduce_netlist(path)
+
+
+def test_fit_stated_for_an_rc_network_fails(tmp_path):
+    path = tmp_path / "rc.spice"
+    path.write_text("* fit = 2 poles at 1 2 3 rad/s\n" + (CASES / "rc_ladder.spice").read_text())
+    with pytest.raises(reduction.ReductionError, match="no inductance to fit"):
+        reduction.reduce_netlist(path)
+
+
+def growing_copy(tmp_path, capacitance):
+    """The coarse case with a negative 5 ohm across a capacitor at IN2, a right-half-plane pole."""
+    text = (CASES / "stripline_coarse.spice").read_text()
+    path = tmp_path / "stripline_coarse.spice"
+    path.write_text(text.replace(".ends", f"RNEG IN2 0 -5\nCNEG IN2 0 {capacitance}\n.ends"))
+    return path
+
+
+def test_bench_parts_print_their_own_rows(tmp_path, capsys):
+    common = ["stripline_coarse", "--case", str(CASES / "{case}.spice"), "--reduced", str(CASES / "{case}.spice"),
+              "--work", str(tmp_path / "work")]
+    assert bench.main(common + ["--parts", "network"]) == 0
+    printed = capsys.readouterr().out
+    assert "rhp_poles_stripline_coarse = 0" in printed and "transient_error_pct" not in printed
+    assert bench.main(common + ["--parts", "transient"]) == 0
+    printed = capsys.readouterr().out
+    assert "transient_error_pct_stripline_coarse = 0.000000" in printed and "rhp_poles" not in printed
+
+
+@pytest.mark.parametrize("capacitance, stops", [(1e-12, False), (1e-18, True)])
+def test_bench_transient_of_a_growing_response_fails(tmp_path, capsys, capacitance, stops):
+    # a pole of some 1e11 1/s grows to an enormous figure; one of some 1e17 1/s makes ngspice stop
+    code = bench.main(["stripline_coarse", "--case", str(CASES / "{case}.spice"),
+                       "--reduced", str(growing_copy(tmp_path, capacitance)), "--work", str(tmp_path / "work"),
+                       "--parts", "transient"])
+    captured = capsys.readouterr()
+    if stops:
+        assert code == 1
+        assert "transient_error_pct" not in captured.out
+        assert "Timestep too small" in captured.err
+    else:
+        assert code == 0
+        figure = re.search(r"^transient_error_pct_stripline_coarse = (\S+)$", captured.out, re.M)
+        assert float(figure.group(1)) > 1e6

@@ -59,6 +59,18 @@ CELLS = {
             ("A1", "A2", "B1", "B2", "C1"),
             (Output("Y", "(!A1&!B1&!C1) | (!A1&!B2&!C1) | (!A2&!B1&!C1) | (!A2&!B2&!C1)"),),
         ),
+        Cell("xnor3_1", ("A", "B", "C"), (Output("X", "(!A&!B&!C) | (A&B&!C) | (A&!B&C) | (!A&B&C)"),)),
+        Cell(
+            "mux4_2",
+            ("A0", "A1", "A2", "A3", "S0", "S1"),
+            (Output("X", "(A0&!S0&!S1) | (A1&S0&!S1) | (A2&!S0&S1) | (A3&S0&S1)"),),
+        ),
+        Cell(
+            "fa_2",
+            ("A", "B", "CIN"),
+            (Output("COUT", "(A&B) | (A&CIN) | (B&CIN)"),
+             Output("SUM", "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)")),
+        ),
     )
 }
 

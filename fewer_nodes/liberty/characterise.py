@@ -57,7 +57,8 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
         raise LibertyError(f"{setup.where()}: the load index comes from the typical corner's group, "
                            "so give --max-cap-from")
 
-    log(f"{setup.where()}: {len(cases)} cases (arcs, edges and side states), "
+    log(f"{setup.where()}: {len(arcs)} timing groups with {sum(len(arc.states) for arc in arcs)} sensitising "
+        f"side states from the function, {len(cases)} cases with both input edges, "
         f"{len(slews)} slews by {LOAD_COUNT} loads")
     searched = {}
     search_runs = {"transients": 0, "processes": 0}

@@ -271,7 +271,7 @@ def plan_measurement(setup, slews, loads, *, work, jobs=1, max_capacitance=None,
 
 
 def measure(cell, netlist, corner, slews, loads, *, work, jobs=1, spice_header=None, kit_name="sky130A",
-            max_capacitance=None):
+            max_capacitance=None, cases=None):
     """Delay and transition of every arc, input edge and sensitising side state of cell.
 
     slews are table slews in seconds and loads are in farads (a list for every output, or a
@@ -279,8 +279,10 @@ def measure(cell, netlist, corner, slews, loads, *, work, jobs=1, spice_header=N
     the kit at corner, or from spice_header, which must then hold the models and temperature of
     that corner. Thresholds are always the kit Liberty's of corner. max_capacitance (farads, one
     value or one for each output) only sizes the transient windows, and defaults to the largest
-    load. The result holds one Sweep for each case, with arrays indexed [slew, load] in seconds.
+    load. cases, where given, are the only ones run. The result holds one Sweep for each case, with
+    arrays indexed [slew, load] in seconds.
     """
     setup = make_setup(cell, netlist, corner, kit_name, spice_header)
-    planned = plan_measurement(setup, slews, loads, work=work, jobs=jobs, max_capacitance=max_capacitance)
+    planned = plan_measurement(setup, slews, loads, work=work, jobs=jobs, max_capacitance=max_capacitance,
+                               cases=cases)
     return planned.measurement(run_all(planned.runs, jobs))

@@ -34,7 +34,9 @@ def run(job):
     (folder / "ngspice.out").write_text(result.stdout)
     (folder / "ngspice.err").write_text(result.stderr)
     if result.returncode != 0:
-        raise LibertyError(f"{job.name}: ngspice exited with {result.returncode}, see {folder / 'ngspice.err'}")
+        first = next((line.strip() for line in result.stderr.splitlines() if line.strip()), "no message")
+        raise LibertyError(f"{job.name}: ngspice exited with {result.returncode} ({first}), "
+                           f"see {folder / 'ngspice.err'}")
     if END_OF_POINTS not in result.stdout.splitlines():
         raise LibertyError(f"{job.name}: ngspice stopped before the end of its points, see {folder / 'ngspice.out'}")
     return result.stdout

@@ -21,8 +21,8 @@ LIGHT = 299792458.0
 EPSILON0 = 1.0 / (MU0 * LIGHT**2)
 FREE_SPACE_IMPEDANCE = MU0 * LIGHT
 
-SEGMENTS = {"stripline_coarse": 4, "stripline_fine": 16}
-F_MAX = {"stripline_coarse": 4e9, "stripline_fine": 1e9}
+SEGMENTS = {"stripline_coarse": 4, "stripline_fine": 16, "stripline_indefinite": 4}
+F_MAX = {"stripline_coarse": 4e9, "stripline_fine": 1e9, "stripline_indefinite": 2e9}
 PORTS = ("IN1", "OUT1", "IN2", "OUT2", "OUT3")
 REASONS = {
     "stripline_coarse": "f_max is set near the mesh's first resonance so that the reduced model follows the paper's "
@@ -30,6 +30,22 @@ REASONS = {
                         "which the fine mesh is for.",
     "stripline_fine": "f_max is set low enough that the promotion loop eliminates most of the mesh's nodes; "
                       "the stimulus's 1 ps edges put much of the output's spectrum above it.",
+    "stripline_indefinite": "half the coarse case's f_max, where the paper's mesh still keeps every node, so that "
+                            "a fit of six poles can be chosen whose E is indefinite while it meets the admittance "
+                            "limit.",
+}
+# a fit that a case states instead of the order loop: poles, match points on the negative real axis in rad/s,
+# and why
+FITS = {
+    "stripline_indefinite": (6, (31652, 134395, 327885, 66936097, 71107527, 86403428, 605707984),
+                             "chosen by its pole count and match points so that its E has a negative eigenvalue "
+                             "and its unenforced transient grows; the passivity test must catch it and "
+                             "enforcement repair it"),
+}
+# the stimulus's edge, 0 to 100 percent, where a case states one other than the paper's 1 ps, and why
+EDGES = {
+    "stripline_indefinite": (250e-12, "the edge's knee, 0.5 over its 10 to 90 percent time, lies near f_max, "
+                                      "so the stimulus stays within the band that the model is fitted over"),
 }
 HERE = Path(__file__).resolve().parent
 
@@ -150,6 +166,18 @@ def number(value):
     return f"{float(mantissa):g}e{int(exponent)}"
 
 
+def stated_lines(name):
+    lines = []
+    if name in FITS:
+        order, points, reason = FITS[name]
+        lines += [f"* fit = {order} poles at {' '.join(str(point) for point in points)} rad/s",
+                  f"* fit reason: {reason}"]
+    if name in EDGES:
+        edge, reason = EDGES[name]
+        lines += [f"* stimulus edge = {number(edge)} s", f"* stimulus edge reason: {reason}"]
+    return lines
+
+
 def case_lines(name, segments, f_max):
     if segments < 2 or segments % 2:
         raise CaseError(f"{name}: {segments} segments; OUT3 needs an even count of at least 2")
@@ -169,6 +197,7 @@ def case_lines(name, segments, f_max):
         f"{GAP * 1e3:g} mm apart, on {HEIGHT * 1e3:g} mm FR-4 of relative permittivity {PERMITTIVITY:g}",
         f"* f_max = {number(f_max)} Hz",
         f"* f_max reason: {REASONS[name]}",
+        *stated_lines(name),
         f"* first resonance with the ports shorted: {resonance / 1e9:.2f} GHz "
         "(half wave, per-length partial L and C)",
         "* stimulus in the paper: 50 ohm source, 1 ns pulse with 1 ps edges",

@@ -6,7 +6,7 @@ fewer-nodes reduces the parasitic networks that Magic extracts from sky130_fd_sc
 
 A fresh machine needs ngspice 45, Magic 8.3, netgen, OpenSTA (`sta`), Yosys, the sky130A kit in `$PDK_ROOT`, Python 3.11 with venv, and the sign-off command `signoff`. The Python packages (numpy, scipy, networkx, liberty-parser, matplotlib, pytest) come from PyPI into `.venv`, because scipy is on no Python of the machine.
 
-The main job extracts and checks every planned cell, reduces them, characterises the sample's library cells at each corner and merges the library of each corner:
+The main job extracts and checks every planned cell, reduces them and the interconnect and stripline cases, characterises each corner's library cells and merges the library of each corner:
 
     make JOBS=2
 
@@ -14,7 +14,7 @@ The tests:
 
     make test
 
-Both commands create `.venv` first where it is missing. CI runs `.ci/run`, which does both, prints `signoff/pending` and runs `signoff run signoff/cells.toml` whole.
+Both commands create `.venv` first where it is missing. CI runs `.ci/run`, which runs the tests, builds the cells, cases and libraries afresh (characterising only the sample, a221oi_1 and inv_1 at tt_025C_1v80 and ss_n40C_1v60), prints `signoff/pending`, and runs `signoff run signoff/cells.toml` and `signoff run signoff/nets.toml` whole.
 
 ## Sign-off
 
@@ -26,10 +26,10 @@ Both commands create `.venv` first where it is missing. CI runs `.ci/run`, which
 |---|---|---|
 | extract | `make extract` (Magic, extract/extract.tcl; netgen, extract/lvs.tcl) | build/extracted/CELL.spice, build/lvs/CELL.out |
 | reduce | `make reduce` (`fewer-nodes reduce`) | build/reduced/CELL.spice, build/reports/CELL.json, .md and .png |
-| characterise | `make characterise` (`fewer-nodes characterise`, ngspice), at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 | build/cells/CORNER/CELL.lib |
+| characterise | `make characterise` (`fewer-nodes characterise`, ngspice) for each corner's library cells; `make characterise-all JOBS=N` for a221oi_1, xnor3_1, mux4_2, fa_2 and inv_1 at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95, outside CI; `make characterise-sample` for the sample that CI runs | build/cells/CORNER/CELL.lib and .json |
 | library | `make library` (`fewer-nodes library`) | build/lib/fewer_nodes__CORNER.lib from the committed groups in lib/CORNER |
 | kit agreement | `make baseline`, `make characterise-sample` and `python -m fewer_nodes.agreement`, outside CI | build/baseline/lib from the full extractions, the sample at every corner, and the ladder of netlists in build/agreement |
 
-The extract stage writes nrd=0 nrs=0 and the layout's sa and sb on every device, as the manual's section on extraction explains. `make commit-lib` copies the freshly characterised groups of each corner's library cells into lib/, and `make commit-reports` copies the sample's reduction reports into reports/, where both are committed. The sign-off's `rebuilt` check holds the committed groups to the ones that CI characterises afresh. reports/kit-agreement.md gives the kit median of the sample at each corner, from the full extraction and from the reduced netlist, and splits the miss by cause.
+The extract stage writes nrd=0 nrs=0 and the layout's sa and sb on every device, as the manual's section on extraction explains. `make commit-lib` copies every freshly characterised group into lib/CORNER, in the library or not, because the reduction bench takes each cell's load index from its typical group. The Makefile's `LIBRARY_CORNER` lists name the cells that meet the kit median at each corner, and only those are merged into the corner's library. `make commit-reports` copies the sample's and the cases' reduction reports into reports/, where both are committed. The sign-off's `rebuilt` check holds the committed groups to the ones that CI characterises afresh. reports/kit-agreement.md gives the kit median of every characterised cell at each corner, and for the sample it gives the figure from the full extraction and from the reduced netlist and splits the miss by cause.
 
 The design is described in doc/, with the project's table of the design review's findings in doc/design_review.rst.

@@ -1,6 +1,6 @@
 # Kit agreement
 
-The sign-off's reference check compares every entry of a library's delay and transition tables with the kit's own tables and bounds the median of |own - kit| / |kit| at 10 percent for extracted netlists. This report gives that median for a221oi_1 and inv_1 at each corner the kit ships, from the full extraction and from the reduced netlist, and splits it by cause. A ladder of netlists runs from the kit's schematic to the reduced netlist, each rung adding one thing to the rung above it. Every rung is characterised by the project's own characteriser with the same slews and loads, and each rung's library is judged by the sign-off's reference check.
+The sign-off's reference check compares every entry of a library's delay and transition tables with the kit's own tables and bounds the median of |own - kit| / |kit| at 10 percent for extracted netlists. This report gives that median for a221oi_1 and inv_1 at each corner the kit ships, from the full extraction and from the reduced netlist, and splits it by cause. For xnor3_1, mux4_2 and fa_2 it gives the median from the reduced netlist at each corner. A ladder of netlists runs from the kit's schematic to the reduced netlist, each rung adding one thing to the rung above it. Every rung is characterised by the project's own characteriser with the same slews and loads, and each rung's library is judged by the sign-off's reference check.
 
 ## Medians at each corner
 
@@ -20,10 +20,28 @@ The signed medians are those of the reduced netlist, which the library holds. Th
 | figure | commands |
 |---|---|
 | full extraction | `make baseline`, then `signoff run signoff/cells.toml --only reference -D libdir=build/baseline/lib`, whose ff_n40C_1v95 item fails as the table shows |
-| reduced | `make characterise-sample`, `fewer-nodes library --corner CORNER --out build/sample-lib/fewer_nodes__CORNER.lib build/cells/CORNER/*.lib` for each corner, then the same sign-off command with `-D libdir=build/sample-lib` |
+| reduced | `make characterise-sample` (the figures above were made when it still covered ff_n40C_1v95; `make characterise-all` covers it now), `fewer-nodes library --corner CORNER --out build/sample-lib/fewer_nodes__CORNER.lib build/cells/CORNER/*.lib` for each corner, then the same sign-off command with `-D libdir=build/sample-lib` |
 | each cell's medians | `.venv/bin/python -m fewer_nodes.agreement figures` on the three models/reference.CORNER.csv tables of each sign-off run |
 
 At ff_n40C_1v95 the miss lies mostly in the device models. The kit's schematic alone, with no parasitics, rises 20 and 25 percent slower than the kit's ff tables, where at tt_025C_1v80 it is 10 percent faster for a221oi_1 and 19 percent slower for inv_1. The schematic alone misses the bound there (13.0 and 12.7 percent), and every rung of the ff ladder below is slower than the kit on rise, with each parasitic rung slowing it further. The corner stays out of the library, and both cells stand on signoff/pending by name with these figures.
+
+## Central cells
+
+xnor3_1, mux4_2 and fa_2 were characterised from their reduced netlists at every corner by `make characterise-all`. The reference check was run on a library of the new cells at each corner, `signoff run signoff/cells.toml --only reference -D libdir=DIR`, and each cell's medians come from `.venv/bin/python -m fewer_nodes.agreement figures` on its table of entries. Their full extractions were not characterised, and no ladder was run for them.
+
+| corner | cell | entries | kit median | cell_rise | rise_transition | cell_fall | fall_transition | in the library |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | xnor3_1 | 1176 | 5.14 % | +4.5 % | +10.4 % | +2.7 % | +5.0 % | yes |
+| tt_025C_1v80 | mux4_2 | 1568 | 4.19 % | +1.3 % | +4.7 % | +3.9 % | +6.1 % | yes |
+| tt_025C_1v80 | fa_2 | 1764 | 2.37 % | -0.4 % | +4.4 % | -1.7 % | +1.5 % | yes |
+| ss_n40C_1v60 | xnor3_1 | 1176 | 8.78 % | -7.2 % | -6.8 % | -12.8 % | -9.3 % | yes |
+| ss_n40C_1v60 | mux4_2 | 1568 | 10.83 % | -9.4 % | -11.1 % | -12.2 % | -10.7 % | no |
+| ss_n40C_1v60 | fa_2 | 1764 | 12.32 % | -12.8 % | -12.4 % | -12.5 % | -10.2 % | no |
+| ff_n40C_1v95 | xnor3_1 | 1176 | 22.80 % | +22.3 % | +29.2 % | +22.0 % | +14.0 % | no |
+| ff_n40C_1v95 | mux4_2 | 1568 | 17.26 % | +13.8 % | +20.4 % | +17.1 % | +12.0 % | no |
+| ff_n40C_1v95 | fa_2 | 1764 | 18.36 % | +18.3 % | +23.7 % | +18.4 % | +10.3 % | no |
+
+At tt_025C_1v80 all three meet the bound with room. At ss_n40C_1v60 every table of the three is faster than the kit's, as a221oi_1's are, and mux4_2 and fa_2 miss by 0.8 and 2.3 points. At ff_n40C_1v95 every table is slower than the kit's, as for the sample, whose ladder puts most of that miss in the device models. Each cell that misses is left out of that corner's library and stands on signoff/pending with its figure. The library of tt_025C_1v80 holds all five characterised cells, that of ss_n40C_1v60 holds a221oi_1, xnor3_1 and inv_1, and that of ff_n40C_1v95 holds none.
 
 ## Ladder at tt_025C_1v80
 
