@@ -41,7 +41,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - The paper-sized stripline mesh resonates inside its band and its RL pencil had repeated poles, so no netlist was written.
      - high
      - f_max is set for each case, a fine stripline mesh, repeated poles merged, m no larger than the number of distinct poles.
-     - Each case states its f_max and reason (``tests/cases/striplines.py``). ``test_rlc.py::test_repeated_poles_are_merged_and_order_follows_the_distinct_count`` and ``test_fit_with_every_pole_is_exact``. A passive netlist is written for both cases, and both meet the admittance row (``admittance_error_pct_stripline_coarse`` 0.0003 percent at the full order of 8 poles, ``..._fine`` 0.58 percent at 6 of 6, in ``signoff run signoff/nets.toml``). ``test_striplines.py::test_fine_stripline_keeps_fewer_super_nodes_than_nodes``: the fine mesh keeps 8 of 34 nodes at 1 GHz. Not met in full: the paper's mesh keeps all 10 nodes at its f_max of 4 GHz, where its transient passes (0.09 percent), and the fine mesh's transient misses (46.8 percent); both stand as ``miss:`` rows.
+     - Each case states its f_max and reason (``tests/cases/striplines.py``). ``test_rlc.py::test_repeated_poles_are_merged_and_order_follows_the_distinct_count`` and ``test_fit_with_every_pole_is_exact``. A passive netlist is written for both cases, and both meet the admittance row (``admittance_error_pct_stripline_coarse`` 0.40 percent at 5 of 8 poles, ``..._fine`` 0.81 percent at 4 of 6, in ``signoff run signoff/nets.toml`` at the head that wrote the central cells). ``test_striplines.py::test_fine_stripline_keeps_fewer_super_nodes_than_nodes``: the fine mesh keeps 8 of 34 nodes at 1 GHz. Not met in full: the paper's mesh keeps all 10 nodes at its f_max of 4 GHz, where its transient passes (0.16 percent), and the fine mesh's transient misses (43.9 percent); both stand as ``miss:`` rows.
    * - 7
      - A setup probe after the capture window left Q still, and a failed measure was taken as an error, so no constraint could be written.
      - medium
@@ -51,12 +51,12 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - The reduction bench printed one worst ratio over every cell and corner, so one rightly left-out cell failed the gate.
      - medium
      - One figure for each cell and corner; only cells in the written library are gated.
-     - The reduction bench prints ``reduction_ratio_CELL`` once for each corner it runs at, and ``test_reduction_bench.py`` tests the bound and the worst pick. Both characterised cells are left out of the library, so their rows ``reduction_a221oi_1`` and ``reduction_inv_1`` are printed and gate nothing.
+     - The reduction bench prints ``reduction_ratio_CELL`` once for each corner it runs at, and ``test_reduction_bench.py`` tests the bound, the worst pick and the slowest side state. Finding 23 later made every sampled cell's row binding, in the library or not, since the row judges the reducer: ``reduction_a221oi_1``, ``..._inv_1``, ``..._xnor3_1``, ``..._mux4_2`` and ``..._fa_2`` are binding at every corner.
    * - 9
      - The reduction bench and full characterisation needed far more transients than the budget allows.
      - high
      - Transient step from the input slew, 3 x 3 constraint tables, faults aimed at cheap rows, and a planned run count for each stage.
-     - The characteriser prints its planned transients and ngspice processes for each cell, and ``.ci/run`` prints each stage's time. Constraint tables are not built yet.
+     - The characteriser prints its planned transients and ngspice processes for each cell, and ``.ci/run`` prints each stage's time. CI characterises only the sample that the rebuilt check names, and the other cells' groups are committed from ``make characterise-all``. The reduction bench runs every side state once, at the centre midpoint on the full extraction, and the slowest of each timing group and edge at the 9 midpoints (416 transients for mux4_2 at a corner, against 2304 for every state). Constraint tables are not built yet.
    * - 10
      - Judged against the kit's tables, the full RC extractions at tt had median errors of 10.9 to 17.8 percent.
      - high

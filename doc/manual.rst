@@ -261,7 +261,7 @@ The arcs come from each output's function. For every input the function depends 
      - 1.95 V
      - -40 C
 
-Each corner has one library, ``fewer_nodes__CORNER``, merged from the committed groups in ``lib/CORNER`` of the cells that meet the kit median and all their arcs at that corner. The Makefile names them in ``LIBRARY_CORNER``. ``make characterise`` characterises those groups afresh, which is what CI runs, and ``make characterise-sample`` characterises the sample at every corner, including the corners where a cell is left out. ``make baseline`` characterises the sample from the full extraction at every corner on the committed load index.
+Each corner has one library, ``fewer_nodes__CORNER``, merged from the committed groups in ``lib/CORNER`` of the cells that meet the kit median and all their arcs at that corner. The Makefile names them in ``LIBRARY_CORNER``. ``make characterise`` characterises those groups afresh. ``make characterise-all`` characterises every cell that has arcs (a221oi_1, xnor3_1, mux4_2, fa_2 and inv_1) at every corner, including the corners where a cell is left out, and ``make commit-lib`` commits all of those groups, since the reduction bench takes each cell's load index from its typical group. CI runs ``make characterise-sample``, a221oi_1 and inv_1 at tt_025C_1v80 and ss_n40C_1v60, which the sign-off's rebuilt check compares with the committed groups. ``make baseline`` characterises the sample from the full extraction at every corner on the committed load index.
 
 Stripline cases
 ---------------

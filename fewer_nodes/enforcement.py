@@ -2,8 +2,9 @@
 (On Passivity of the Super Node Algorithm, section VI, equations 24 to 26).
 
 The poles stay fixed. d, e and the residues of every branch move by the least
-weighted change of the branch admittances over the sweep, under one constraint
-at each violation the test finds and the two equalities of every branch.
+weighted change of the branch admittances over the sweep, under constraints at
+each violation the test finds, on D and E, and on the common modes of floating
+nets, with the two equalities of every branch kept.
 """
 
 import copy
@@ -58,16 +59,16 @@ def response_rows(fit, kept, omega):
     return np.concatenate([[1.0, 1j * omega], 1.0 / (1j * omega - fit.poles[kept])])
 
 
-def real_rows(fit, kept, where, omega):
-    """d/d(d, e, c_l) of one branch's part of what a constraint bounds: Re y at omega, d, e, or the
-    residue of one pole."""
+def real_rows(fit, kept, where, at):
+    """d/d(d, e, c_l) of one branch's part of what a constraint bounds: Re y at omega = at, d, e, or the
+    residue of the pole whose index is at."""
     if where == "D":
         return np.concatenate([[1.0, 0.0], np.zeros(len(kept))])
     if where == "E":
         return np.concatenate([[0.0, 1.0], np.zeros(len(kept))])
     if where == "C":
-        return np.concatenate([[0.0, 0.0], (kept == omega).astype(float)])
-    return response_rows(fit, kept, omega).real
+        return np.concatenate([[0.0, 0.0], (kept == at).astype(float)])
+    return response_rows(fit, kept, at).real
 
 
 def branch_null_space(fit, kept, omega_top):
