@@ -111,7 +111,7 @@ Networks with inductance
 
 Y_RL has the pole-residue form of equation 14. Psi spans the null space of P_N'^T, the poles are the eigenvalues of -A x = lambda B x with A = Psi^T R Psi and B = Psi^T L Psi (scipy.linalg.eigh, so they are real and negative), and H_i = v_i v_i^T with v_i = P_N^T Psi x_i. A and B must be positive definite, so every loop of branch currents needs resistance and inductance, and a network where they are not stops with an error. Y_C is the lumped capacitance of the RC model.
 
-Each branch of Y3 (equations 16 and 17) is fitted to y(s) = d + s e + sum of c_l/(s - lambda_l), with poles common to the network. Poles within 1e-9 of each other are merged. For order m the slowest ceil(m/2) and the fastest floor(m/2) distinct poles are kept, and the branch is solved by least squares at m+1 points on the negative real axis under two equalities, y(0) equal to Y3's DC branch value and y'(0) equal to its first moment. One point lies at a hundredth of the slowest pole, and m lie log-spaced from twice the fastest kept pole to 2 pi f_max. The DC end is already held by the equalities, and on the real axis one point cannot tell d from s e, so the points go where the branch rises to f_max. Each point is weighted by the inverse of the largest branch value there, one weight for all branches, so every branch is solved by the same linear map. A mode that Y_RL takes to zero at every frequency, the common mode of a strip with no R-L path to the datum, therefore stays out of every fitted residue as it is out of the data, up to the accuracy of the solve (1.3e-7 of the largest residue on ``stripline_indefinite``). With a weight of each branch's own, the paper's mesh fitted at m = 5 had 6 percent of its residues on those modes, and Re Y went negative near the slow poles by more than enforcement could follow. m starts at 2 and rises one step at a time, to 8 or the number of distinct poles, until the port-admittance error of the fit is under 1 percent at every report frequency. A network that misses at every order stops with each order's error, and nothing is written. A case file may state one fit instead of the order loop, in a line ``* fit = 4 poles at 6798 ... rad/s`` with the m + 1 match points as magnitudes on the negative real axis, and that fit alone is tried under the same limit. A residue under 1e-13 of the network's largest is round-off, and it becomes an exact zero after the fit and after every enforcement pass, with its branch's equalities closed again. Written as an arm it was a resistor of some tera-ohms on a fraction of an attofarad, and such arms gave the pencil of the written ``stripline_indefinite`` a right-half-plane eigenvalue of 1.3e10 rad/s that changed from run to run.
+Each branch of Y3 (equations 16 and 17) is fitted to y(s) = d + s e + sum of c_l/(s - lambda_l), with poles common to the network. Poles within 1e-9 of each other are merged. For order m the slowest ceil(m/2) and the fastest floor(m/2) distinct poles are kept, and the branch is solved by least squares at m+1 points on the negative real axis under two equalities, y(0) equal to Y3's DC branch value and y'(0) equal to its first moment. One point lies at a hundredth of the slowest pole, and m lie log-spaced from twice the fastest kept pole to 2 pi f_max. The DC end is already held by the equalities, and on the real axis one point cannot tell d from s e, so the points go where the branch rises to f_max. Each point is weighted by the inverse of the largest branch value there, one weight for all branches, so every branch is solved by the same linear map. A mode that Y_RL takes to zero at every frequency, the common mode of a strip with no R-L path to the datum, therefore stays out of every fitted residue as it is out of the data, up to the accuracy of the solve (1.3e-7 of the largest residue on ``stripline_indefinite``). With a weight of each branch's own, the paper's mesh fitted at m = 5 had 6 percent of its residues on those modes, and Re Y went negative near the slow poles by more than enforcement could follow. m starts at 2 and rises one step at a time, to 8 or the number of distinct poles, until the port-admittance error of the fit is under 1 percent at every report frequency. A network that misses at every order stops with each order's error, and nothing is written. A case file may state one fit instead of the order loop, in a line ``* fit = 6 poles at 31652 ... rad/s`` with the m + 1 match points as magnitudes on the negative real axis, and that fit alone is tried under the same limit. A residue under 1e-13 of the network's largest is round-off, and it becomes an exact zero after the fit and after every enforcement pass, with its branch's equalities closed again. Written as an arm it was a resistor of some tera-ohms on a fraction of an attofarad, and such arms gave the pencil of the written ``stripline_indefinite`` a right-half-plane eigenvalue of 1.3e10 rad/s that changed from run to run.
 
 An arm whose admittance stays under 1e-3 of its branch's at every report frequency is then dropped. If its pole lies above 10 x 2 pi f_max, its DC value and first moment are folded into d and e. Otherwise the branch is solved again without that pole, under the same equalities, because the folded replacement c/sigma - s c/sigma^2 of a slow arm swings e far beyond the branch (the unit test's arm at -1e5 rad/s, under 1e-6 of its branch, moves e by 5 pF against a 1 pF branch when folded). The error is measured after every drop, and a drop that would take it over 1 percent is undone.
 
