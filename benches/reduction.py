@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fewer_nodes.kit import KitError  # noqa: E402
-from fewer_nodes.liberty.arcs import Case, timing_arcs  # noqa: E402
+from fewer_nodes.liberty.arcs import timing_arcs  # noqa: E402
 from fewer_nodes.liberty.characterise import typical_max_capacitance  # noqa: E402
 from fewer_nodes.liberty.decks import make_setup  # noqa: E402
 from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
@@ -45,7 +45,7 @@ def bound_ratio(reduced, full):
 
 
 def slowest_states(centre, arcs):
-    """(arc, output edge, side state) of the largest delay of every arc and edge at the one point of centre."""
+    """(arc, output edge, case) of the largest delay of every arc and edge at the one point of centre."""
     chosen = []
     for arc in arcs:
         for edge in EDGES:
@@ -53,16 +53,16 @@ def slowest_states(centre, arcs):
             delays = [float(np.asarray(sweep.delay).ravel()[0]) for sweep in sweeps]
             if not all(np.isfinite(delays)):
                 raise LibertyError(f"{arc.related_pin} to {arc.pin} {edge}: a side state has no delay")
-            chosen.append((arc, edge, sweeps[int(np.argmax(delays))].case.state))
+            chosen.append((arc, edge, sweeps[int(np.argmax(delays))].case))
     return chosen
 
 
 def worst(reduced, full, chosen):
     """The worst ratio over every chosen arc, output edge and state, delay and slew, and where it was found."""
     found = (-1.0, None)
-    for arc, edge, state in chosen:
-        ours = reduced.slowest(arc.related_pin, arc.pin, edge, (state,))
-        theirs = full.slowest(arc.related_pin, arc.pin, edge, (state,))
+    for arc, edge, case in chosen:
+        ours = reduced.slowest(arc.related_pin, arc.pin, edge, (case.state,))
+        theirs = full.slowest(arc.related_pin, arc.pin, edge, (case.state,))
         for kind, mine, other in (("delay", ours.delay, theirs.delay),
                                   ("slew", ours.transition, theirs.transition)):
             ratio = bound_ratio(mine, other)
@@ -95,15 +95,12 @@ def run(cell, reduced, full, corner, group, header, work, jobs, every=False):
     screen = measure(cell, full, corner, [slews[centre]], {pin: [values[centre]] for pin, values in loads.items()},
                      work=Path(work) / "screen", **common)
     chosen = slowest_states(screen, arcs)
-    cases = [Case(arc.related_pin, arc.pin, input_edge(arc, edge), edge, state) for arc, edge, state in chosen]
+    cases = [case for _, _, case in chosen]
     ours = measure(cell, reduced, corner, slews, loads, work=Path(work) / "reduced", cases=cases, **common)
     theirs = measure(cell, full, corner, slews, loads, work=Path(work) / "full", cases=cases, **common)
     ratio, where = worst(ours, theirs, chosen)
     return ratio, where, screen.transients + ours.transients + theirs.transients, len(screen.sweeps)
 
-
-def input_edge(arc, output_edge):
-    return next(edge for edge in EDGES if arc.output_edge(edge) == output_edge)
 
 
 def main(argv=None):

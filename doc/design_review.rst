@@ -41,7 +41,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - The paper-sized stripline mesh resonates inside its band and its RL pencil had repeated poles, so no netlist was written.
      - high
      - f_max is set for each case, a fine stripline mesh, repeated poles merged, m no larger than the number of distinct poles.
-     - Each case states its f_max and reason (``tests/cases/striplines.py``). ``test_rlc.py::test_repeated_poles_are_merged_and_order_follows_the_distinct_count`` and ``test_fit_with_every_pole_is_exact``. A passive netlist is written for both cases, and both meet the admittance row (``admittance_error_pct_stripline_coarse`` 0.40 percent at 5 of 8 poles, ``..._fine`` 0.81 percent at 4 of 6, in ``signoff run signoff/nets.toml`` at the head that wrote the central cells). ``test_striplines.py::test_fine_stripline_keeps_fewer_super_nodes_than_nodes``: the fine mesh keeps 8 of 34 nodes at 1 GHz. Not met in full: the paper's mesh keeps all 10 nodes at its f_max of 4 GHz, where its transient passes (0.16 percent), and the fine mesh's transient misses (43.9 percent); both stand as ``miss:`` rows.
+     - Each case states its f_max and reason (``tests/cases/striplines.py``). ``test_rlc.py::test_repeated_poles_are_merged_and_order_follows_the_distinct_count`` and ``test_fit_with_every_pole_is_exact``. A passive netlist is written for both cases, and both meet the admittance row (``admittance_error_pct_stripline_coarse`` 0.40 percent at 5 of 8 poles, ``..._fine`` 0.81 percent at 4 of 6, in ``signoff run signoff/nets.toml`` at commit 5654991). ``test_striplines.py::test_fine_stripline_keeps_fewer_super_nodes_than_nodes``: the fine mesh keeps 8 of 34 nodes at 1 GHz. Not met in full: the paper's mesh keeps all 10 nodes at its f_max of 4 GHz, where its transient passes (0.16 percent), and the fine mesh's transient misses (43.9 percent); both stand as ``miss:`` rows.
    * - 7
      - A setup probe after the capture window left Q still, and a failed measure was taken as an error, so no constraint could be written.
      - medium

@@ -156,7 +156,7 @@ The last order is the number of distinct poles, where the fit is the model itsel
 
 The report gives, for each order tried, its error, the least eigenvalue the test found, and the enforcement's passes, time and result.
 
-.. list-table:: Passivity of the stripline cases (``make striplines``)
+.. list-table:: Passivity of the stripline cases (``make striplines`` with OMP_NUM_THREADS=1 at commit 5654991, in ``reports/stripline_*.md``)
    :header-rows: 1
 
    * - case

@@ -161,8 +161,7 @@ class Unknowns:
             kept = np.flatnonzero(fit.c[:, first, second])
             null = branch_null_space(fit, kept, omegas[-1])
             rows = np.array([response_rows(fit, kept, omega) for omega in omegas])
-            weights = sizes
-            weighted = (rows * weights[:, None]) @ null
+            weighted = (rows * sizes[:, None]) @ null
             hessian = (weighted.conj().T @ weighted).real
             hessian += RIDGE * np.trace(hessian) / max(len(hessian), 1) * np.eye(len(hessian))
             self.blocks.append((kept, null, la.cholesky(hessian, lower=True)))

@@ -150,7 +150,7 @@ class Fit:
 
     def zero_round_off(self):
         """Residues under ZERO_BRANCH of the largest are round-off, and become exact zeros with both equalities
-        of their branch closed again; as arms they would hold tera-ohm resistors on femtofarads."""
+        of their branch closed again; as arms they would hold tera-ohm resistors on fractions of an attofarad."""
         small = (np.abs(self.c) <= ZERO_BRANCH * np.abs(self.c).max()) & (self.c != 0)
         for first, second in {tuple(sorted(pair)) for pair in zip(*np.nonzero(small.any(axis=0)))}:
             c = np.where(small[:, first, second], 0.0, self.c[:, first, second])

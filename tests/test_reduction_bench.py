@@ -64,7 +64,7 @@ def test_worst_arc_is_found_in_either_order(worse):
     full = Fake(tables([100 * PS, 200 * PS], [100 * PS, 200 * PS]))
     bad, mild = [100 * PS, 220 * PS], [101 * PS, 200 * PS]
     reduced = Fake(tables(bad if worse == "A" else mild, bad if worse == "B" else mild))
-    chosen = [(arc, edge, ()) for arc in ARCS for edge in ("rise", "fall")]
+    chosen = [(arc, edge, SimpleNamespace(state=())) for arc in ARCS for edge in ("rise", "fall")]
     ratio, where = bench.worst(reduced, full, chosen)
     assert ratio == pytest.approx(2.0)
     assert where.startswith(f"{worse} to Y rise delay at slew 0 load 1")
@@ -88,7 +88,7 @@ XOR_A = SimpleNamespace(related_pin="A", pin="X", states=((("B", 0),), (("B", 1)
 def test_slowest_side_state_in_either_order(first, second, slowest):
     centre = Centre({(("B", 0),): first, (("B", 1),): second})
     chosen = bench.slowest_states(centre, [XOR_A])
-    assert [(edge, state) for _, edge, state in chosen] == [("rise", slowest), ("fall", slowest)]
+    assert [(edge, case.state) for _, edge, case in chosen] == [("rise", slowest), ("fall", slowest)]
 
 
 def test_side_state_without_a_delay_fails():

@@ -27,7 +27,7 @@ At ff_n40C_1v95 the miss lies mostly in the device models. The kit's schematic a
 
 ## Central cells
 
-xnor3_1, mux4_2 and fa_2 were characterised from their reduced netlists at every corner by `make characterise-all`. The reference check was run on a library of the new cells at each corner, `signoff run signoff/cells.toml --only reference -D libdir=DIR`, and each cell's medians come from `.venv/bin/python -m fewer_nodes.agreement figures` on its table of entries. Their full extractions were not characterised, and no ladder was run for them.
+xnor3_1, mux4_2 and fa_2 were characterised from their reduced netlists at every corner by `make characterise-all`, with the code of commit 5654991, which wrote their groups into lib/. The reference check was run on a library of the new cells at each corner, `signoff run signoff/cells.toml --only reference -D libdir=DIR`, and each cell's medians come from `.venv/bin/python -m fewer_nodes.agreement figures` on its table of entries. Their full extractions were not characterised, and no ladder was run for them.
 
 | corner | cell | entries | kit median | cell_rise | rise_transition | cell_fall | fall_transition | in the library |
 |---|---|---|---|---|---|---|---|---|
