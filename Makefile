@@ -91,6 +91,7 @@ library: $(LIBRARIES)
 # cell's load index from its typical group
 commit-lib: $(ALL_GROUPS)
 	$(foreach corner,$(CORNERS),mkdir -p lib/$(corner) && cp $(CHARACTERISED:%=build/cells/$(corner)/%.lib) lib/$(corner)/;)
+	$(FEWER_NODES) refinement build/cells --out reports/grid-refinement.md
 
 commit-reports: $(SAMPLE:%=build/reduced/%.spice) $(STRIPLINES:%=build/reduced/%.spice) $(INTERCONNECT:%=build/reduced/%.spice)
 	mkdir -p reports

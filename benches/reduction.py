@@ -22,10 +22,8 @@ from fewer_nodes.liberty.decks import make_setup  # noqa: E402
 from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
 from fewer_nodes.liberty.grid import TYPICAL_CORNER, load_index, slew_index  # noqa: E402
 from fewer_nodes.liberty.measure import measure  # noqa: E402
+from fewer_nodes.liberty.refine import CI_MIDPOINTS, bound_ratio  # noqa: E402
 
-BOUND_PERCENT = 5.0
-BOUND_SECONDS = 2e-12
-CI_MIDPOINTS = (1, 3, 5)
 # the middle of the CI midpoints, where every side state is screened
 CENTRE = 1
 EDGES = ("rise", "fall")
@@ -34,14 +32,6 @@ EDGES = ("rise", "fall")
 def midpoints(values):
     values = np.asarray(values, dtype=float)
     return np.sqrt(values[:-1] * values[1:])
-
-
-def bound_ratio(reduced, full):
-    """|reduced - full| over max(5 percent of full, 2 ps), element by element."""
-    reduced, full = np.asarray(reduced, dtype=float), np.asarray(full, dtype=float)
-    if reduced.shape != full.shape or not np.all(np.isfinite(reduced)) or not np.all(np.isfinite(full)):
-        raise LibertyError(f"cannot compare arrays of shapes {reduced.shape} and {full.shape}")
-    return np.abs(reduced - full) / np.maximum(BOUND_PERCENT / 100.0 * np.abs(full), BOUND_SECONDS)
 
 
 def slowest_states(centre, arcs):

@@ -199,9 +199,9 @@ The characteriser runs the deck templates in ``fewer_nodes/liberty/decks`` in ng
    * - item
      - definition
    * - slews
-     - 7, geometric from 10 ps to 1.5 ns, the 20 to 80 percent time of a straight ramp
+     - 7, geometric from 10 ps to 1.5 ns, the 20 to 80 percent time of a straight ramp, and the points that refinement adds
    * - loads
-     - 7, geometric from 0.5 fF to the cell's maximum capacitance
+     - 7, geometric from 0.5 fF to the cell's maximum capacitance, and the points that refinement adds
    * - maximum capacitance
      - the load at which the slowest arc's output slew reaches 1.5 ns at the typical corner, with a 1.5 ns input slew, found by a secant search of at most 8 rounds
    * - delay and slew
@@ -262,6 +262,30 @@ The arcs come from each output's function. For every input the function depends 
      - -40 C
 
 Each corner has one library, ``fewer_nodes__CORNER``, merged from the committed groups in ``lib/CORNER`` of the cells that meet the kit median and all their arcs at that corner. The Makefile names them in ``LIBRARY_CORNER``. ``make characterise`` characterises those groups afresh. ``make characterise-all`` characterises every cell that has arcs (a221oi_1, xnor3_1, mux4_2, fa_2 and inv_1) at every corner, including the corners where a cell is left out, and ``make commit-lib`` commits all of those groups, since the reduction bench takes each cell's load index from its typical group. CI runs ``make characterise-sample``, a221oi_1 and inv_1 at tt_025C_1v80 and ss_n40C_1v60, which the sign-off's rebuilt check compares with the committed groups. ``make baseline`` characterises the sample from the full extraction at every corner on the committed load index.
+
+Grid refinement
+~~~~~~~~~~~~~~~
+
+Each timing group starts on the 7 x 7 grid and gains index points where a reading between its nodes would miss. Its four tables share one index_1 and one index_2, so a group that gains points is written with a larger template (``delay_9x8``, for example) and the other groups of the cell keep theirs. The bound is the arcs check's, 5 percent or 2 ps, whichever is larger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - when
+     - where the point goes
+   * - the slowest state changes
+     - once, on the first grid, between two neighbouring nodes whose slowest side states differ, unless the two states lie within a tenth of the bound of the table's value in both delay and slew at both nodes (such states count as one, as mux4_2's exact ties do)
+     - the interval between the two nodes
+   * - a checked point misses
+     - in each round, at a point whose bilinear reading of any of the four tables misses the slowest side state run there by more than half the bound
+     - the point's interval in the index whose nodes show more than twice the other's interpolation error there (a parabola through three neighbouring nodes against the straight line), else in both
+
+A new point is the geometric midpoint of its interval, rounded as the index is, and the new row or column is run in every side state of the group. The points checked in the first round are the 9 midpoints of rows and columns 1, 3 and 5 of the first grid's midpoint grid, and the midpoints of the halves of every interval where the slowest state changes, at the midpoints of the intervals on either side of the switching node in the other index. A later round checks the midpoints of the halves of every interval that a miss split. Each round runs its new nodes and its checks in one set of ngspice processes. A group that still misses after 3 rounds, or that needs more than 12 added points, is left out of the cell group, which names it in a comment with the reason and the worst ratio, and it stands on ``signoff/pending`` as ``leftout:CELL/CORNER/RELATED-PIN-SENSE``.
+
+The slew of a table comes from the state of largest delay, so where the slowest state changes, the slew table has a step of the two states' slew difference. Points narrow the interval that holds the step but cannot remove it, and a group whose step exceeds the bound keeps missing at the checked point nearest the step until it is left out.
+
+``CELL.json`` keeps, for each group, the added points with their reasons and every checked point with its ratio to the bound in each table, as first checked and read again on the written tables. ``fewer-nodes refinement build/cells --out reports/grid-refinement.md`` tabulates them, and ``make commit-lib`` runs it.
 
 Stripline cases
 ---------------

@@ -1,7 +1,11 @@
+import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
+
+from conftest import pending_keys
 
 from fewer_nodes.kit import kit, parse_corner
 from fewer_nodes.liberty.arcs import timing_arcs
@@ -140,3 +144,35 @@ def test_table_that_disagrees_with_its_template_fails(tmp_path, header):
     path.write_text(path.read_text().replace('cell_rise ("delay_3x4")', 'cell_rise ("power_3x3")'))
     with pytest.raises(LibertyError, match="unknown template"):
         read_group(path)
+
+
+ROOT = Path(__file__).resolve().parent.parent
+LEFT_OUT = re.compile(r"^\s*/\* left out: (\S+): (.*) \*/$", re.M)
+
+
+def library_cells():
+    """Each corner's library cells, as the Makefile lists them."""
+    found = {}
+    for corner, cells in re.findall(r"^LIBRARY_(\w+) =(.*)$", (ROOT / "Makefile").read_text(), re.M):
+        listed = re.fullmatch(r"\s*(?:\$\(addprefix \$\(KIT\)__,([^)]*)\))?\s*", cells)
+        assert listed, f"LIBRARY_{corner} is not read: {cells!r}"
+        found[corner] = (listed.group(1) or "").split()
+    assert found, "no LIBRARY_ lists in the Makefile"
+    return found
+
+
+def test_every_arc_left_out_of_a_library_cell_stands_on_pending():
+    keys = {key for key in pending_keys() if key.startswith("leftout:")}
+    left_out = set()
+    for corner, cells in library_cells().items():
+        for name in cells:
+            text = (ROOT / "lib" / corner / f"sky130_fd_sc_hd__{name}.lib").read_text()
+            left_out |= {f"leftout:{name}/{corner}/{key}" for key, _ in LEFT_OUT.findall(text)}
+    assert left_out <= keys, f"not on signoff/pending: {sorted(left_out - keys)}"
+    assert keys <= left_out, f"on signoff/pending but not left out: {sorted(keys - left_out)}"
+
+
+def test_left_out_arc_is_named_in_the_group(header):
+    text = cell_group("sky130_fd_sc_hd__inv_1", cell("inv_1"), 4.5, {"A": {"rise": 1e-15, "fall": 1e-15}},
+                      {"Y": 30e-15}, [], header, "x.spice", CORNER, [("A-Y-negative_unate", "needs 13 points")])
+    assert LEFT_OUT.findall(text) == [("A-Y-negative_unate", "needs 13 points")]

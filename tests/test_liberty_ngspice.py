@@ -7,13 +7,14 @@ from pathlib import Path
 import pytest
 
 from fewer_nodes.kit import kit
-from fewer_nodes.liberty import grid
+from fewer_nodes.liberty import grid, refine
 from fewer_nodes.liberty.arcs import cases, timing_arcs
 from fewer_nodes.liberty.characterise import characterise
 from fewer_nodes.liberty.decks import make_setup
 from fewer_nodes.liberty.library import read_group
 from fewer_nodes.liberty.maxcap import search
 from fewer_nodes.liberty.measure import measure
+from fewer_nodes.liberty.tables import read_table
 
 INVERTER = Path(__file__).parent / "cases" / "liberty_inv_1.spice"
 CORNER = "tt_025C_1v80"
@@ -53,6 +54,8 @@ cload Y 0 {load:.6e}
 def test_small_characterisation_agrees_with_plain_deck(tmp_path, monkeypatch):
     monkeypatch.setattr(grid, "SLEW_COUNT", 2)
     monkeypatch.setattr(grid, "LOAD_COUNT", 2)
+    # a 2 x 2 grid over the whole range misses at its midpoint, and this test reads the nodes
+    monkeypatch.setattr(refine, "CHECK_ROUNDS", 0)
     typical = tmp_path / "typical.lib"
     typical.write_text(f"/* fewer_nodes.liberty characterise: netlist inv.spice, corner {CORNER} */\n"
                        'cell ("sky130_fd_sc_hd__inv_1") {\n    pin ("Y") {\n        direction : "output";\n'
@@ -97,3 +100,35 @@ def test_max_capacitance_gives_the_limit_transition(tmp_path):
     plain = plain_deck(tmp_path / "plain", load, grid.SLEW_LAST / 0.6)
     slowest = max(plain["rise_transition"], plain["fall_transition"])
     assert slowest == pytest.approx(grid.MAX_TRANSITION, rel=0.02)
+
+
+def test_midpoint_record_agrees_with_a_plain_deck_and_the_written_table(tmp_path, monkeypatch):
+    # a grid narrow enough that its one midpoint reads within the bound, so the group is written
+    monkeypatch.setattr(grid, "SLEW_FIRST", 0.1e-9)
+    monkeypatch.setattr(grid, "SLEW_LAST", 0.2e-9)
+    monkeypatch.setattr(grid, "SLEW_COUNT", 2)
+    monkeypatch.setattr(grid, "LOAD_FIRST", 0.05e-12)
+    monkeypatch.setattr(grid, "LOAD_COUNT", 2)
+    monkeypatch.setattr(refine, "CHECK_ROUNDS", 1)
+    typical = tmp_path / "typical.lib"
+    typical.write_text(f"/* fewer_nodes.liberty characterise: netlist inv.spice, corner {CORNER} */\n"
+                       'cell ("sky130_fd_sc_hd__inv_1") {\n    pin ("Y") {\n        direction : "output";\n'
+                       "        max_capacitance : 0.1300000;\n    }\n}\n")
+    group = characterise("inv_1", INVERTER, CORNER, tmp_path / "out", jobs=2, work=tmp_path / "work",
+                         max_cap_from=typical, log=lambda line: None)
+    record = json.loads(group.with_suffix(".json").read_text())
+    assert record["left_out"] == []
+    checks = record["arcs"][0]["checks"]
+    assert len(checks) == 1
+    point = checks[0]
+    assert (point["slew_ns"], point["load_pf"]) == (pytest.approx(0.1414214), pytest.approx(0.0806226))
+
+    plain = plain_deck(tmp_path / "plain", point["load_pf"] * 1e-12, point["slew_ns"] * 1e-9 / 0.6)
+    names = {"cell_rise": "rise_delay", "rise_transition": "rise_transition", "cell_fall": "fall_delay",
+             "fall_transition": "fall_transition"}
+    for table, plain_name in names.items():
+        read, truth = point["read_ns_ngspice_ns"][table]
+        assert truth * 1e-9 == pytest.approx(plain[plain_name], rel=0.01)
+        written = read_table(group, "Y", "A", table).read(point["slew_ns"], point["load_pf"])
+        assert read == pytest.approx(written, abs=2e-6)
+        assert point["ratios"][table] == pytest.approx(abs(read - truth) / max(0.05 * truth, 0.002), abs=1e-3)

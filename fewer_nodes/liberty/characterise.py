@@ -15,11 +15,12 @@ from .errors import LibertyError
 from .grid import LOAD_COUNT, TYPICAL_CORNER, load_index, slew_index
 from .library import read_group
 from .maxcap import FIRST_LOADS, ROUNDS, SEARCH_SLEW, search
-from .measure import plan_measurement
+from .measure import plan_measurement, reference_loads, run_points
 from .ngspice import run_all
+from .refine import CHECK_ROUNDS, MAX_ADDED_POINTS, MISS_SHARE, Group, refine, worst_ratio
 from .writer import GENERATOR, TABLES, Timing, cell_group, write_group
 
-RUN_KINDS = ("max_capacitance", "delay", "capacitance")
+RUN_KINDS = ("max_capacitance", "delay", "refinement", "capacitance")
 
 
 def netlist_label(netlist):
@@ -92,20 +93,40 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
     measurement = planned.measurement(outputs[:-1])
     capacitances = collect_capacitance(setup, capacitance_run, outputs[-1])
 
+    groups = grid_groups(setup, arcs, measurement)
+    refinement = {"transients": 0, "processes": 0}
+    references = reference_loads(planned.loads, max_capacitance)
+
+    def evaluate(label, keys):
+        found, processes = run_points(setup, label, keys, work, jobs, references)
+        refinement["transients"] += len(keys)
+        refinement["processes"] += processes
+        return found
+
+    rounds = refine(groups, evaluate, log=lambda line: log(f"{setup.where()}: {line}"))
+    runs["refinement"] = dict(refinement, rounds=rounds)
+
     timings = []
     arcs_record = []
-    for arc in arcs:
+    for group in groups:
+        arc = group.arc
+        if group.left_out:
+            arcs_record.append(refinement_record(group, header))
+            continue
         tables = {}
         for name, edge, kind in TABLES:
-            slowest = measurement.slowest(arc.related_pin, arc.pin, edge, arc.states)
-            tables[name] = slowest.delay if kind == "delay" else slowest.transition
-            if kind == "delay":
-                arcs_record.append(arc_record(arc, edge, slowest, measurement, header))
-        timings.append(Timing(arc.related_pin, arc.pin, arc.sense, arc.when, slews, loads[arc.pin], tables))
+            delay, transition, _ = group.tables(edge)
+            tables[name] = delay if kind == "delay" else transition
+        for edge in ("rise", "fall"):
+            arcs_record.append(arc_record(group, edge, header))
+        timings.append(Timing(arc.related_pin, arc.pin, arc.sense, arc.when, tuple(group.slews),
+                              tuple(group.loads), tables))
+    left_out = [(group.key(), group.left_out) for group in groups if group.left_out]
 
     label = netlist_label(netlist)
     area = lef_area(find_kit(kit_name), setup.cell)
-    text = cell_group(setup.subckt, setup.cell, area, capacitances, max_capacitance, timings, header, label, corner)
+    text = cell_group(setup.subckt, setup.cell, area, capacitances, max_capacitance, timings, header, label, corner,
+                      left_out)
     elapsed = time.monotonic() - started
     record = {
         "generator": GENERATOR,
@@ -121,7 +142,12 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
                             for pin, value in max_capacitance.items()},
         "pin_capacitance": capacitance_record(capacitance, capacitances, header),
         "arcs": arcs_record,
+        "refinement_limits": {"added_points": MAX_ADDED_POINTS, "check_rounds": CHECK_ROUNDS,
+                              "miss_share": MISS_SHARE},
+        "left_out": [{"arc": label, "reason": reason} for label, reason in left_out],
         "runs": runs,
+        "seconds": round(elapsed, 1),
+        "jobs": jobs,
     }
     group = write_group(out, setup.subckt, text, record)
     log(f"{setup.where()}: wrote {group} in {elapsed:.1f} s "
@@ -140,20 +166,72 @@ def rounded(values):
     return np.round(np.asarray(values, dtype=float), 7).tolist()
 
 
-def arc_record(arc, output_edge, slowest, measurement, header):
-    sweeps = measurement.select(arc.related_pin, arc.pin, output_edge, arc.states)
+def grid_groups(setup, arcs, measurement):
+    """A group for each timing arc, holding every side state's figures on the first grid."""
+    units = (setup.header.time_scale, setup.header.capacitance_scale)
+    groups = []
+    for arc in arcs:
+        cases = tuple(arc_cases([arc]))
+        group = Group(arc, cases, list(measurement.slews), list(measurement.loads[arc.pin]), units)
+        for sweep in measurement.sweeps:
+            if sweep.case not in cases:
+                continue
+            for row, slew in enumerate(group.slews):
+                for column, load in enumerate(group.loads):
+                    group.values[(sweep.case, slew, load)] = (float(sweep.delay[row, column]),
+                                                              float(sweep.transition[row, column]))
+        groups.append(group)
+    return groups
+
+
+def refinement_record(group, header):
+    time, capacitance = header.time_scale, header.capacitance_scale
     return {
-        "related_pin": arc.related_pin,
-        "pin": arc.pin,
-        "sense": arc.sense,
-        "when": arc.when,
-        "input_edge": sweeps[0].case.input_edge,
-        "output_edge": output_edge,
-        "slowest_state": slowest.state.tolist(),
-        "states": [{"state": sweep.case.state_text(),
-                    "delay_ns": rounded(sweep.delay / header.time_scale),
-                    "transition_ns": rounded(sweep.transition / header.time_scale)} for sweep in sweeps],
+        "related_pin": group.arc.related_pin,
+        "pin": group.arc.pin,
+        "sense": group.arc.sense,
+        "when": group.arc.when,
+        "left_out": group.left_out,
+        "added": [dict(point, value=round(point["value"] / (time if point["index"] == "slew" else capacitance), 7))
+                  for point in group.added],
+        "checks": [check_record(check, time, capacitance) for check in group.checks],
+        "worst_ratio": {when: {name: round(worst_ratio(group, name, when), 4) for name, _, _ in TABLES}
+                        for when in ("ratios", "final")} if group.checks and group.left_out is None else None,
     }
+
+
+def check_record(check, time, capacitance):
+    """A checked point with each table's ratio to the bound and its reading and ngspice value in ns, as first
+    checked and on the written tables."""
+    record = {"slew_ns": round(check["slew"] / time, 7), "load_pf": round(check["load"] / capacitance, 7),
+              "round": check["round"]}
+    for when in ("ratios", "final"):
+        if when in check:
+            record[when] = {name: round(value, 4) for name, value in check[when].items()}
+    for when, key in (("values", "read_ns_ngspice_ns"), ("final_values", "final_read_ns_ngspice_ns")):
+        if when in check:
+            record[key] = {name: [round(read / time, 7), round(truth / time, 7)]
+                           for name, (read, truth) in check[when].items()}
+    return record
+
+
+def arc_record(group, output_edge, header):
+    delays, transitions = group.stack(output_edge)
+    _, _, state = group.tables(output_edge)
+    cases = group.edge_cases(output_edge)
+    record = refinement_record(group, header)
+    record.update({
+        "input_edge": cases[0].input_edge,
+        "output_edge": output_edge,
+        "slews_ns": rounded([slew / header.time_scale for slew in group.slews]),
+        "loads_pf": rounded([load / header.capacitance_scale for load in group.loads]),
+        "slowest_state": state.tolist(),
+        "states": [{"state": case.state_text(),
+                    "delay_ns": rounded(delays[index] / header.time_scale),
+                    "transition_ns": rounded(transitions[index] / header.time_scale)}
+                   for index, case in enumerate(cases)],
+    })
+    return record
 
 
 def max_capacitance_record(value, searched, source, header):

@@ -1,7 +1,10 @@
-"""characterise and library subcommands."""
+"""characterise, library and refinement subcommands."""
+
+from pathlib import Path
 
 from .characterise import characterise
 from .library import merge
+from .refinement import report
 
 
 def run_characterise(args):
@@ -13,6 +16,15 @@ def run_characterise(args):
 def run_library(args):
     path = merge(args.corner, args.groups, args.out, kit_name=args.kit)
     print(f"wrote {path} from {len(args.groups)} cell groups")
+    return 0
+
+
+def run_refinement(args):
+    text = report(args.folder, f"fewer-nodes refinement {args.folder}")
+    if args.out:
+        Path(args.out).write_text(text)
+    else:
+        print(text, end="")
     return 0
 
 
@@ -36,3 +48,7 @@ def register(subparsers):
     parser.add_argument("--kit", default="sky130A")
     parser.set_defaults(func=run_library)
 
+    parser = subparsers.add_parser("refinement", help="table of the index points added and the midpoint checks")
+    parser.add_argument("folder", help="folder of CORNER/CELL.json records, e.g. build/cells")
+    parser.add_argument("--out", help="Markdown file to write (default: standard output)")
+    parser.set_defaults(func=run_refinement)

@@ -238,6 +238,17 @@ def collect(setup, runs, outputs, slews, loads, cases):
     return [Sweep(case, delay[case], transition[case]) for case in cases]
 
 
+def run_points(setup, label, keys, work, jobs, reference_loads):
+    """(delay, transition) of each (case, slew, load), and the number of ngspice processes run."""
+    points = [Point(case, slew, load, None) for case, slew, load in keys]
+    runs = plan(label, setup, points, work, jobs, reference_loads)
+    found = {}
+    for run, stdout in zip(runs, run_all(runs, jobs)):
+        for point, values in zip(run.points, read_points(setup, run, stdout, DELAY_FIELDS)):
+            found[(point.case, point.slew, point.load)] = delay_and_transition(setup, point, values)
+    return found, len(runs)
+
+
 def reference_loads(loads, max_capacitance):
     if max_capacitance is None:
         return {pin: max(values) for pin, values in loads.items()}

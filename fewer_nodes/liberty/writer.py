@@ -61,10 +61,13 @@ def table_lines(name, timing, values, header):
     return lines
 
 
-def cell_group(subckt, cell, area, capacitances, max_capacitances, timings, header, netlist, corner):
-    """Liberty cell group; capacitances in farads by input and edge, max_capacitances by output."""
+def cell_group(subckt, cell, area, capacitances, max_capacitances, timings, header, netlist, corner, left_out=()):
+    """Liberty cell group; capacitances in farads by input and edge, max_capacitances by output, and the
+    timing groups left out, each with its reason."""
     scale = header.capacitance_scale
-    lines = [first_line(netlist, corner), f'cell ("{subckt}") {{', f"    area : {number(area, 6)};"]
+    lines = [first_line(netlist, corner), f'cell ("{subckt}") {{']
+    lines += [f"    /* left out: {label}: {reason} */" for label, reason in left_out]
+    lines.append(f"    area : {number(area, 6)};")
     for pin, pg_type in cell.power_pins:
         lines += [f'    pg_pin ("{pin}") {{', f'        pg_type : "{pg_type}";',
                   f'        voltage_name : "{pin}";', "    }"]
