@@ -369,7 +369,7 @@ Sign-off and benches
      - worst ratio of delay or slew error to max(5 percent, 2 ps), reduced against full, at the 9 midpoints of rows and columns 1, 3 and 5 of the midpoint grid, for the slowest side state of every timing group and output edge, at each corner; the slowest state is the one of largest delay when every state of the full extraction is run at the centre of those midpoints
      - 1
 
-``python -m fewer_nodes.agreement`` splits each cell's kit median by cause, outside CI. Its ``ladder`` runs a ladder of netlists from the kit's schematic through Magic's device lines, the layout's sa and sb, grounded capacitance, coupling and resistance to the reduced netlist, characterises every rung on one load index, judges each rung's library with the sign-off's reference check and names the rung that moves each figure most. ``figures`` gives each cell's median and the signed median of each table kind from the sign-off's table of entries, in which a negative kit delay keeps its sense through |kit|. ``ebufn_8`` measures that cell's A-to-Z arcs with the layout's and the CDL's sa and sb at the kit's own index points. The results are in ``reports/kit-agreement.md``.
+``python -m fewer_nodes.agreement`` splits each cell's kit median by cause, outside CI. Its ``ladder`` runs a ladder of netlists from the kit's schematic through Magic's device lines, the layout's sa and sb, grounded capacitance, coupling and resistance to the reduced netlist, characterises every rung on one load index, judges each rung's library with the sign-off's reference check and names the rung that moves each figure most. ``figures`` gives each cell's median and the signed median of each table kind from the sign-off's table of entries, in which a negative kit delay keeps its sense through |kit|. ``ebufn_8`` measures that cell's A-to-Z arcs with the layout's and the CDL's sa and sb at the kit's own index points. ``models`` runs the kit's schematics of a221oi_1 and inv_1 with the kit's continuous models and with its binned ones at the kit's own index points of each corner, and compares each corner's delays over the typical corner's with the kit's. The results are in ``reports/kit-agreement.md``.
 
 The DC conductance of a port is the current into it at 1 V with every other port at 0 V. Its total grounded capacitance is the imaginary part of its current divided by omega with every port driven together at 1 MHz. ``benches/reduction.py --all`` runs every midpoint.
 

@@ -2,9 +2,11 @@ import shutil
 from collections import defaultdict
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from fewer_nodes import agreement
+from fewer_nodes import kit as kit_module
 from fewer_nodes import netlist as spice
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
@@ -188,3 +190,225 @@ def test_figure_table_gives_each_cell_of_each_table(tmp_path):
     assert len(rows) == 2
     # X: |errors| 0.1 0.05 0.3 0.25 0.1 0.05 0.25, median 0.1; cell_rise signed median of 0.1 -0.05 0.3 is 0.1
     assert rows[0].split(" | ")[1:5] == ["X", "7", "10.00 %", "+10.0 %"]
+
+
+def tables(cell_rise, rise_transition, cell_fall, fall_transition):
+    return {kind: np.array([values], dtype=float) for kind, values in
+            zip(agreement.KINDS, (cell_rise, rise_transition, cell_fall, fall_transition))}
+
+
+TT, FF = "tt_025C_1v80", "ff_n40C_1v95"
+# own ratios ff / tt: cell_rise 0.8 0.75 0.9, rise_transition 0.75 0.825 0.9, cell_fall 0.825 0.9 (the third
+# has a negative own delay at ff), fall_transition 0.99 0.8 0.7
+# the kit's: 0.7 0.8 0.8, 0.8 0.8 0.8, 0.85 0.8, 0.9 0.9 0.9
+OWN = {TT: tables([100, 200, 50], [40, 40, 40], [20, 30, 10], [10, 10, 10]),
+       FF: tables([80, 150, 45], [30, 33, 36], [16.5, 27, -2], [9.9, 8, 7])}
+KIT = {TT: tables([100, 100, 50], [40, 40, 40], [20, 30, 10], [10, 10, 10]),
+       FF: tables([70, 80, 40], [32, 32, 32], [17, 24, 3], [9, 9, 9])}
+
+
+def test_kit_figures_worked_by_hand():
+    # errors: cell_rise +0.1 -0.1 +0.3, rise_transition +0.25 0 -0.25, cell_fall +0.75 (-10 against -40) +0.05 -0.1,
+    # fall_transition -0.25 +0.1 0; the twelve sizes have 0.1 at both middle places
+    own = tables([110, 90, 130], [50, 40, 30], [-10, 21, 18], [30, 44, 40])
+    kit = tables([100, 100, 100], [40, 40, 40], [-40, 20, 20], [40, 40, 40])
+    figures = agreement.kit_figures(own, kit)
+    assert figures["kit median"] == pytest.approx(0.1)
+    assert [figures[kind] for kind in agreement.KINDS] == pytest.approx([0.1, 0.0, 0.05, 0.0])
+
+    # with own and kit swapped cell_rise would be -10 / 110
+    swapped = agreement.kit_figures(kit, own)
+    assert swapped["cell_rise"] == pytest.approx(-1 / 11)
+
+
+def test_corner_ratios_worked_by_hand():
+    figures = agreement.corner_ratios(OWN, KIT, FF, TT)
+    assert (figures["entries"], figures["left out"]) == (11, 1)
+    assert [figures["own"][kind] for kind in agreement.KINDS] == pytest.approx([0.8, 0.825, 0.8625, 0.8])
+    assert [figures["kit"][kind] for kind in agreement.KINDS] == pytest.approx([0.8, 0.8, 0.825, 0.9])
+    # own / kit - 1: cell_rise +1/7 -1/16 +1/8, rise_transition -1/16 +1/32 +1/8, cell_fall -1/34 +1/8,
+    # fall_transition +0.1 -1/9 -2/9
+    assert [figures["signed"][kind] for kind in agreement.KINDS] == pytest.approx(
+        [1 / 8, 1 / 32, (1 / 8 - 1 / 34) / 2, -1 / 9])
+    assert figures["all"] == pytest.approx(1 / 32)
+    assert (figures["own delay"], figures["kit delay"]) == pytest.approx((0.825, 0.8))
+
+
+def test_corner_ratios_swapped_give_another_answer():
+    right = agreement.corner_ratios(OWN, KIT, FF, TT)
+    corners = agreement.corner_ratios(OWN, KIT, TT, FF)
+    sides = agreement.corner_ratios(KIT, OWN, FF, TT)
+    # tt / ff turns cell_rise's own / kit - 1 into -1/8 +1/15 -1/9, and kit / own gives the same three
+    assert corners["signed"]["cell_rise"] == pytest.approx(-1 / 9)
+    assert sides["signed"]["cell_rise"] == pytest.approx(-1 / 9)
+    assert corners["own"]["cell_rise"] == pytest.approx(1.25)
+    assert sides["own delay"] == pytest.approx(right["kit delay"])
+    for wrong in (corners, sides):
+        assert wrong["signed"]["cell_rise"] != pytest.approx(right["signed"]["cell_rise"])
+        assert wrong["all"] != pytest.approx(right["all"])
+
+
+def without(tables_by_corner, corner, kind):
+    return {name: {each: values for each, values in by_kind.items() if (name, each) != (corner, kind)}
+            for name, by_kind in tables_by_corner.items()}
+
+
+def reshaped(tables_by_corner, corner, kind):
+    changed = {name: dict(by_kind) for name, by_kind in tables_by_corner.items()}
+    changed[corner][kind] = changed[corner][kind][:, :2]
+    return changed
+
+
+@pytest.mark.parametrize("own, kit, message", [
+    (without(OWN, FF, "cell_fall"), KIT, "own tables have no cell_fall"),
+    (OWN, without(KIT, TT, "fall_transition"), "kit tables have no fall_transition"),
+    (reshaped(OWN, FF, "cell_rise"), KIT, "cell_rise: own tables of shape"),
+    ({TT: OWN[TT]}, KIT, "own tables have no corner ff_n40C_1v95"),
+    (OWN, {FF: KIT[FF]}, "kit tables have no corner tt_025C_1v80"),
+    (reshaped(OWN, FF, "rise_transition"), reshaped(KIT, FF, "rise_transition"), "rise_transition: tables of shape"),
+    ({TT: OWN[TT], FF: OWN[FF] | {"cell_rise": np.array([[80, np.nan, 45]])}}, KIT, "not a number"),
+])
+def test_garbled_ratio_input_fails(own, kit, message):
+    with pytest.raises(agreement.AgreementError, match=message):
+        agreement.corner_ratios(own, kit, FF, TT)
+
+
+def test_ratio_of_a_corner_to_itself_fails():
+    with pytest.raises(agreement.AgreementError, match="two corners"):
+        agreement.corner_ratios(OWN, KIT, TT, TT)
+
+
+def test_garbled_kit_figure_input_fails():
+    with pytest.raises(agreement.AgreementError, match="own tables have no cell_rise"):
+        agreement.kit_figures(without({TT: OWN[TT]}, TT, "cell_rise")[TT], KIT[TT])
+    with pytest.raises(agreement.AgreementError, match="fall_transition: own tables of shape"):
+        agreement.kit_figures(reshaped({TT: OWN[TT]}, TT, "fall_transition")[TT], KIT[TT])
+    with pytest.raises(agreement.AgreementError, match="kit entry is zero"):
+        agreement.kit_figures(OWN[TT], KIT[TT] | {"cell_fall": np.array([[20, 0, 10]])})
+
+
+MODEL_LIBRARY = """* models
+.lib tt
+.include "tt/models.spice"
+.endl tt
+
+.lib ff
+.include "ff/models.spice"
+.endl ff
+"""
+
+
+def model_kit(tmp_path, library=MODEL_LIBRARY, scale="1.0u", definitions=1):
+    tech = tmp_path / "sky130A" / "libs.tech" / "combined"
+    tech.mkdir(parents=True)
+    (tech / "sky130.lib.spice").write_text(library)
+    for process in ("tt", "ff"):
+        (tech / process).mkdir()
+        (tech / process / "models.spice").write_text(
+            f".option scale={scale}\n" + ".subckt sky130_fd_pr__nfet_01v8 d g s b\n.ends\n" * definitions)
+    return kit_module.Kit("sky130A", "sky130_fd_sc_hd", tmp_path)
+
+
+def test_model_set_check_finds_sections_scale_and_devices(tmp_path):
+    found = agreement.check_model_set(model_kit(tmp_path), "continuous", {"sky130_fd_pr__nfet_01v8"}, (TT, FF))
+    assert list(found["sections"]) == ["ff", "tt"]
+    assert found["sections"]["tt"]["scale"] == ["sky130A/libs.tech/combined/tt/models.spice: .option scale=1.0u"]
+    assert found["sections"]["ff"]["devices"] == {
+        "sky130_fd_pr__nfet_01v8": "sky130A/libs.tech/combined/ff/models.spice"}
+
+
+@pytest.mark.parametrize("options, corners, message", [
+    ({}, (TT, "ss_n40C_1v60"), "no section ss"),
+    ({"scale": "1.0"}, (TT,), "sets scale 1, not 1e-06"),
+    ({"scale": "1.0u\n.option scale=1n"}, (TT,), "sets scale 1e-09"),
+    ({"definitions": 2}, (TT,), "defined 2 times"),
+    ({"definitions": 0}, (TT,), "defined 0 times"),
+    ({"library": MODEL_LIBRARY.replace(".endl ff\n", "")}, (FF,), "section ff has no .endl"),
+    ({"library": MODEL_LIBRARY.replace("tt/models", "tt/other")}, (TT,), "which is not there"),
+])
+def test_model_set_check_refuses(tmp_path, options, corners, message):
+    kit = model_kit(tmp_path, **options)
+    with pytest.raises(agreement.AgreementError, match=message):
+        agreement.check_model_set(kit, "continuous", {"sky130_fd_pr__nfet_01v8"}, corners)
+
+
+def test_model_set_without_scale_is_refused(tmp_path):
+    kit = model_kit(tmp_path)
+    (kit.tech / "combined" / "tt" / "models.spice").write_text(".subckt sky130_fd_pr__nfet_01v8 d g s b\n.ends\n")
+    with pytest.raises(agreement.AgreementError, match="sets no scale"):
+        agreement.check_model_set(kit, "continuous", {"sky130_fd_pr__nfet_01v8"}, (TT,))
+
+
+def test_first_point_ratio_worked_by_hand():
+    # ff / tt at the first slew and load: cell_rise 80 / 100, cell_fall 16.5 / 20; the kit's 70 / 100 and 17 / 20
+    assert agreement.first_point_ratio(OWN, FF, TT) == pytest.approx((0.8 + 0.825) / 2)
+    assert agreement.first_point_ratio(KIT, FF, TT) == pytest.approx((0.7 + 0.85) / 2)
+    assert agreement.first_point_ratio(OWN, TT, FF) == pytest.approx((1 / 0.8 + 1 / 0.825) / 2)
+
+
+@pytest.mark.parametrize("tables, message", [
+    ({TT: OWN[TT]}, "no cell_rise and cell_fall tables at ff_n40C_1v95"),
+    (without(OWN, TT, "cell_fall"), "no cell_rise and cell_fall tables at tt_025C_1v80"),
+    ({TT: OWN[TT], FF: OWN[FF] | {"cell_fall": np.array([[-1.0, 27, 5]])}}, "not positive"),
+    ({TT: OWN[TT], FF: OWN[FF] | {"cell_rise": np.ones((2, 1, 3))}}, "2 arcs at ff_n40C_1v95 against 1"),
+])
+def test_garbled_first_point_input_fails(tables, message):
+    with pytest.raises(agreement.AgreementError, match=message):
+        agreement.first_point_ratio(tables, FF, TT)
+
+
+def test_currents_are_read_from_the_result_line():
+    stdout = "Circuit: drive\ncurrent nfet 4.57389e-04 pfet 1.6404e-04\nend of points\n"
+    currents = agreement.read_currents("deck", stdout)
+    assert currents == {"nfet": pytest.approx(4.57389e-4), "pfet": pytest.approx(1.6404e-4)}
+
+
+@pytest.mark.parametrize("stdout, message", [
+    ("end of points\n", "no single result line"),
+    ("current pfet 1e-4 nfet 4e-4\n", "no single result line"),
+    ("current nfet 4e-4 pfet 1e-4\ncurrent nfet 4e-4 pfet 1e-4\n", "no single result line"),
+    ("current nfet 4e-4 pfet\n", "no single result line"),
+    ("current nfet 4e-4 pfet i(vpd)\n", "pfet current 'i\\(vpd\\)' is not a number"),
+    ("current nfet -4e-4 pfet 1e-4\n", "nfet current -4e-4 is not a positive number"),
+    ("current nfet nan pfet 1e-4\n", "nfet current nan is not a positive number"),
+])
+def test_garbled_currents_fail(stdout, message):
+    with pytest.raises(agreement.AgreementError, match=message):
+        agreement.read_currents("deck", stdout)
+
+
+KIT_CELL = """* cell from the kit
+.subckt cell A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+"""
+
+
+def test_device_sizes_are_the_kit_words(tmp_path):
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text(KIT_CELL)
+    second.write_text(KIT_CELL.replace("X1", "X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\nX1"))
+    assert agreement.device_sizes([first, second]) == {
+        "nfet": ("sky130_fd_pr__nfet_01v8", "650000u", "150000u"),
+        "pfet": ("sky130_fd_pr__pfet_01v8_hvt", "1e+06u", "150000u")}
+
+    second.write_text(KIT_CELL.replace("w=650000u", "w=420000u"))
+    with pytest.raises(agreement.AgreementError, match="2 sizes of nfet"):
+        agreement.device_sizes([first, second])
+    second.write_text(KIT_CELL.replace("l=150000u\nX1", "l=150000u sa=0.265\nX1"))
+    with pytest.raises(agreement.AgreementError, match="X0 is not an nfet or pfet with w and l alone"):
+        agreement.device_sizes([second])
+    second.write_text(KIT_CELL.replace("X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n", ""))
+    with pytest.raises(agreement.AgreementError, match="0 sizes of pfet"):
+        agreement.device_sizes([second])
+
+
+def test_drive_table_gives_each_corner_over_tt():
+    sizes = {"nfet": ("n", "650000u", "150000u"), "pfet": ("p", "1e+06u", "150000u")}
+    currents = {"continuous": {"tt_025C_1v80": {"nfet": 4e-4, "pfet": 2e-4},
+                               "ss_n40C_1v60": {"nfet": 3e-4, "pfet": 1e-4},
+                               "ff_n40C_1v95": {"nfet": 5e-4, "pfet": 3e-4}}}
+    rows = agreement.drive_table(currents, sizes).splitlines()[2:]
+    assert rows == ["| n | 0.65 / 0.15 | continuous | 400.0 | 0.750 | 1.250 |",
+                    "| p | 1 / 0.15 | continuous | 200.0 | 0.500 | 1.500 |"]
