@@ -1,6 +1,6 @@
 # Kit agreement
 
-The sign-off's reference check compares every entry of a library's delay and transition tables with the kit's own tables and bounds the median of |own - kit| / |kit| at 10 percent for extracted netlists. This report gives that median for a221oi_1 and inv_1 at each corner the kit ships, from the full extraction and from the reduced netlist, and splits it by cause. For xnor3_1, mux4_2 and fa_2 it gives the median from the reduced netlist at each corner. A ladder of netlists runs from the kit's schematic to the reduced netlist, each rung adding one thing to the rung above it. Every rung is characterised by the project's own characteriser with the same slews and loads, and each rung's library is judged by the sign-off's reference check.
+The sign-off's reference check compares every entry of a library's delay and transition tables with the kit's own tables and bounds the median of |own - kit| / |kit| at 10 percent for extracted netlists. This report gives that median for a221oi_1 and inv_1 at each corner the kit ships, from the full extraction and from the reduced netlist, and splits it by cause. For xnor3_1, mux4_2 and fa_2 it gives the median from the reduced netlist at each corner. A ladder of netlists runs from the kit's schematic to the reduced netlist, each rung adding one thing to the rung above it. Every rung is characterised by the project's own characteriser with the same slews and loads, and each rung's library is judged by the sign-off's reference check. The kit's schematics are also run with the kit's binned models, so that each model set's spread between corners can be set against the kit's tables.
 
 ## Medians at each corner
 
@@ -23,7 +23,7 @@ The signed medians are those of the reduced netlist, which the library holds. Th
 | reduced | `make characterise-sample` (the figures above were made when it still covered ff_n40C_1v95; `make characterise-all` covers it now), `fewer-nodes library --corner CORNER --out build/sample-lib/fewer_nodes__CORNER.lib build/cells/CORNER/*.lib` for each corner, then the same sign-off command with `-D libdir=build/sample-lib` |
 | each cell's medians | `.venv/bin/python -m fewer_nodes.agreement figures` on the three models/reference.CORNER.csv tables of each sign-off run |
 
-At ff_n40C_1v95 the miss lies mostly in the device models. The kit's schematic alone, with no parasitics, rises 20 and 25 percent slower than the kit's ff tables, where at tt_025C_1v80 it is 10 percent faster for a221oi_1 and 19 percent slower for inv_1. The schematic alone misses the bound there (13.0 and 12.7 percent), and every rung of the ff ladder below is slower than the kit on rise, with each parasitic rung slowing it further. The corner stays out of the library, and both cells stand on signoff/pending by name with these figures.
+At ff_n40C_1v95 the miss lies mostly in the device models. The kit's schematic alone, with no parasitics, rises 20 and 25 percent slower than the kit's ff tables, where at tt_025C_1v80 it is 10 percent faster for a221oi_1 and 19 percent slower for inv_1. The schematic alone misses the bound there (13.0 and 12.7 percent), and every rung of the ff ladder below is slower than the kit on rise, with each parasitic rung slowing it further. The corner stays out of the library, and both cells stand on signoff/pending by name with these figures. The kit's ff tables follow the corner spread of the kit's binned models more closely than that of the continuous models that the project and the sign-off simulate with, as the section on model sets shows.
 
 ## Central cells
 
@@ -128,6 +128,97 @@ The same ladder was run at the other two corners, on the typical corner's load i
 
 At ss_n40C_1v60 the schematic is faster than the kit in every table of a221oi_1 and in inv_1's fall, and the parasitics bring both cells within the bound. The rung that moves most is again the layout's sa and sb for inv_1 and the diffusion areas and perimeters for a221oi_1's kit median. At ff_n40C_1v95 every rung is slower than the kit on rise, from the schematic on.
 
+## Model sets
+
+The project and the sign-off simulate with the kit's continuous models (libs.tech/combined/sky130.lib.spice). The kit also ships its original binned models (libs.tech/ngspice/sky130.lib.spice). The kit's schematics of a221oi_1 and inv_1, as the ladder's schematic rung takes them, were run with both sets at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95. Each cell was run at the index_1 slews and index_2 loads of its tables in the kit's Liberty of that corner, so nothing is interpolated. Every arc takes its slowest sensitising side state, as the characteriser does, and the thresholds are those of the corner's Liberty. The models reach the characteriser as a SPICE header with the two lines that the project writes for its own runs, `.lib "LIBRARY" PROCESS` and `.temp T`.
+
+Both libraries define the sections tt, ss and ff, and every one of these sections sets `.option scale=1.0u`, so the kit's w and l (650000u and 150000u, read as 0.65 and 0.15 um) load unchanged with either set. The continuous set sets the scale in continuous/models_global.spice and again in corners/all.spice, each time with `.options parser scale=1.0u` as well. The binned set sets it once, in the all.spice that each corner file includes, with no parser scale. Each section defines sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt once, in continuous/models_fet.spice for the continuous set and in the corner's own .pm3.spice files of libs.ref/sky130_fd_pr/spice for the binned set. The study checks the sections, the scale and the single definitions before it runs. Neither set needed anything else. A binned process spends about 28 s loading its models, against about 8 s for the continuous set.
+
+Every arc of a cell has one index at a given corner, but the index is not the same at the three corners. Each corner was run at its own index. Only the first slew and load (0.01 ns, 0.0005 pF) are common to all three.
+
+| cell | corner | index_1 (ns) | index_2 (pF) |
+|---|---|---|---|
+| a221oi_1 | tt_025C_1v80 | 0.01 to 1.5 | 0.0005 to 0.0549416 |
+| a221oi_1 | ss_n40C_1v60 | 0.01 to 5 | 0.0005 to 0.088511 |
+| a221oi_1 | ff_n40C_1v95 | 0.01 to 1.5, as at tt | 0.0005 to 0.0759987 |
+| inv_1 | tt_025C_1v80 | 0.01 to 1.5 | 0.0005 to 0.181284 |
+| inv_1 | ss_n40C_1v60 | 0.01 to 5 | 0.0005 to 0.325785 |
+| inv_1 | ff_n40C_1v95 | 0.01 to 1.5, as at tt | 0.0005 to 0.237131 |
+
+### Against the kit's tables
+
+The kit median is the median of |own - kit| / |kit| over the cell's 980 (a221oi_1) or 196 (inv_1) delay and transition entries. Each table kind gives the signed median of (own - kit) / |kit|, in which a negative kit delay keeps its sense, as in the sign-off's table of entries.
+
+| model set | cell | corner | kit median | cell_rise | rise_transition | cell_fall | fall_transition |
+|---|---|---|---|---|---|---|---|
+| continuous | a221oi_1 | tt_025C_1v80 | 12.5 % | -8.8 % | -13.8 % | -16.1 % | -12.4 % |
+| binned | a221oi_1 | tt_025C_1v80 | 20.8 % | -13.6 % | -21.6 % | -25.8 % | -22.4 % |
+| continuous | a221oi_1 | ss_n40C_1v60 | 21.3 % | -11.5 % | -21.3 % | -29.3 % | -21.1 % |
+| binned | a221oi_1 | ss_n40C_1v60 | 16.8 % | -4.3 % | -12.3 % | -19.4 % | -21.5 % |
+| continuous | a221oi_1 | ff_n40C_1v95 | 13.0 % | +22.7 % | +27.6 % | +5.0 % | -1.3 % |
+| binned | a221oi_1 | ff_n40C_1v95 | 14.6 % | +4.3 % | -0.8 % | -27.5 % | -15.9 % |
+| continuous | inv_1 | tt_025C_1v80 | 12.9 % | +19.0 % | +9.9 % | -10.7 % | -7.0 % |
+| binned | inv_1 | tt_025C_1v80 | 14.9 % | +12.5 % | +0.4 % | -19.5 % | -16.9 % |
+| continuous | inv_1 | ss_n40C_1v60 | 16.1 % | +15.8 % | +6.9 % | -20.5 % | -15.1 % |
+| binned | inv_1 | ss_n40C_1v60 | 17.4 % | +21.2 % | +18.2 % | -15.6 % | -16.4 % |
+| continuous | inv_1 | ff_n40C_1v95 | 11.8 % | +23.3 % | +26.4 % | -1.1 % | -4.4 % |
+| binned | inv_1 | ff_n40C_1v95 | 12.5 % | +11.2 % | +0.6 % | -22.9 % | -14.1 % |
+
+The continuous figures at tt_025C_1v80 and ff_n40C_1v95 lie within 4 points of the ladder's schematic rung, which ran on the project's own load index.
+
+### Corner over typical
+
+For ss_n40C_1v60 and ff_n40C_1v95, each entry's ratio own_corner / own_tt is set against the kit's kit_corner / kit_tt at the same arc and the same place in the table. Since the index differs between corners, such a ratio holds the index's change as well as the corner's, but the two ratios share their points, so their quotient is the model set's corner spread against the kit's. A ratio means nothing where a delay is zero or negative, as the kit's ff_n40C_1v95 cell_fall is at its slowest slews and lightest loads, so an entry is kept only where both delays of both corners are positive. The entries column counts the kept entries. Each table kind gives the median own ratio, the median kit ratio and the signed median of own_ratio / kit_ratio - 1, and "all kinds" is that signed median over every kept entry.
+
+| model set | cell | corner | entries | all kinds | cell_rise | rise_transition | cell_fall | fall_transition |
+|---|---|---|---|---|---|---|---|---|
+| continuous | a221oi_1 | ss_n40C_1v60 | 978 | -10.2 % | 2.763 / 2.976, -7.4 % | 2.212 / 2.423, -9.5 % | 1.957 / 2.289, -16.3 % | 1.666 / 1.876, -11.6 % |
+| binned | a221oi_1 | ss_n40C_1v60 | 978 | +5.8 % | 3.283 / 2.976, +9.1 % | 2.738 / 2.423, +11.9 % | 2.432 / 2.289, +3.1 % | 1.891 / 1.876, +1.1 % |
+| continuous | a221oi_1 | ff_n40C_1v95 | 961 | +29.7 % | 0.866 / 0.656, +36.8 % | 0.945 / 0.673, +43.9 % | 0.740 / 0.648, +14.0 % | 0.882 / 0.757, +12.7 % |
+| binned | a221oi_1 | ff_n40C_1v95 | 946 | +14.5 % | 0.798 / 0.656, +20.9 % | 0.825 / 0.673, +24.3 % | 0.669 / 0.655, +1.2 % | 0.863 / 0.757, +8.7 % |
+| continuous | inv_1 | ss_n40C_1v60 | 194 | -4.8 % | 3.033 / 3.126, -3.1 % | 2.393 / 2.550, -4.5 % | 2.230 / 2.478, -9.5 % | 1.903 / 2.036, -8.1 % |
+| binned | inv_1 | ss_n40C_1v60 | 193 | +2.8 % | 3.568 / 3.126, +12.3 % | 3.028 / 2.550, +20.1 % | 2.494 / 2.478, +3.7 % | 2.061 / 2.036, +0.7 % |
+| continuous | inv_1 | ff_n40C_1v95 | 190 | +8.9 % | 0.940 / 0.892, +10.1 % | 1.028 / 0.894, +17.4 % | 0.791 / 0.725, +8.0 % | 0.913 / 0.895, +2.8 % |
+| binned | inv_1 | ff_n40C_1v95 | 186 | +0.5 % | 0.877 / 0.892, -1.5 % | 0.880 / 0.894, -1.1 % | 0.753 / 0.756, +1.0 % | 0.920 / 0.895, +3.3 % |
+
+The delay ratio below is the median of the cell_rise and cell_fall ratios together, over the kept entries and at the first entry alone, where both corners share the slew and the load. The kit's ratio over the kept entries depends on which entries a model set keeps, so two values are given where the sets differ.
+
+| cell | corner | entries | continuous | binned | kit |
+|---|---|---|---|---|---|
+| a221oi_1 | ss_n40C_1v60 | all | 2.424 | 2.885 | 2.644 |
+| a221oi_1 | ss_n40C_1v60 | first | 1.561 | 1.865 | 1.841 |
+| a221oi_1 | ff_n40C_1v95 | all | 0.828 | 0.751 | 0.652 or 0.656 |
+| a221oi_1 | ff_n40C_1v95 | first | 0.761 | 0.657 | 0.542 |
+| inv_1 | ss_n40C_1v60 | all | 2.665 | 3.121 | 2.738 or 2.757 |
+| inv_1 | ss_n40C_1v60 | first | 1.483 | 1.745 | 1.633 |
+| inv_1 | ff_n40C_1v95 | all | 0.877 | 0.842 | 0.835 or 0.838 |
+| inv_1 | ff_n40C_1v95 | first | 0.806 | 0.716 | 0.717 |
+
+### Device currents
+
+The same run takes one operating point of each device at the size it has in both cells, with the corner's full supply from gate to source and from drain to source, the body tied to the source, at the corner's temperature. The table gives the drain current.
+
+| device | w / l (um) | model set | tt_025C_1v80 (uA) | ss_n40C_1v60 / tt | ff_n40C_1v95 / tt |
+|---|---|---|---|---|---|
+| sky130_fd_pr__nfet_01v8 | 0.65 / 0.15 | continuous | 296.2 | 0.707 | 1.544 |
+| sky130_fd_pr__nfet_01v8 | 0.65 / 0.15 | binned | 335.7 | 0.634 | 1.550 |
+| sky130_fd_pr__pfet_01v8_hvt | 1 / 0.15 | continuous | 133.7 | 0.464 | 1.227 |
+| sky130_fd_pr__pfet_01v8_hvt | 1 / 0.15 | binned | 148.3 | 0.371 | 1.502 |
+
+### What the model sets show
+
+At ff_n40C_1v95 the kit's corner spread is much closer to that of the binned models than to that of the continuous ones. Over all kept entries the binned ff/tt ratios stand 0.5 percent above the kit's for inv_1 and 14.5 percent above for a221oi_1, against 8.9 and 29.7 percent with the continuous models. At the first entry the binned inv_1 delay ratio is 0.716 and the kit's 0.717, where the continuous set gives 0.806. For a221oi_1 the binned set still gains less from tt to ff than the kit in the rise (+20.9 and +24.3 percent). The difference between the sets lies mostly in the rise, which the pfets drive, and the device currents show why. The continuous pfet_01v8_hvt gains 23 percent from tt to ff and the binned one 50 percent, while the nfet gains 54 and 55 percent in the two sets.
+
+At ss_n40C_1v60 neither set matches the kit's spread, and they miss on opposite sides. The continuous set spreads less than the kit in every table kind (-3 to -16 percent), and the binned set spreads more in the rise (+9 to +20 percent) and within 4 percent in the fall.
+
+The binned set does not bring the schematic closer to the kit's tables in general. Its kit median is lower only for a221oi_1 at ss_n40C_1v60 (16.8 against 21.3 percent) and higher for the other cell and corners. At tt_025C_1v80 the binned nfet and pfet carry 13 and 11 percent more current than the continuous ones, so the binned schematic is faster in every table of a221oi_1 and in inv_1's fall, and further from the kit (kit median 20.8 and 14.9 percent, against 12.5 and 12.9). The schematic has no parasitics, so these kit medians say little about an extracted library, and the ratios are the figures that carry over.
+
+The libraries stay characterised with the continuous models, because the sign-off simulates with them. No cell enters a library on this study, and the Makefile's library lists are unchanged.
+
+Two kinds of message appear in the ngspice logs at ff_n40C_1v95. With the continuous set ngspice warns that the size-dependent Eta0 of sky130_fd_pr__nfet_01v8 at 0.65 / 0.15 um is negative (-0.0328). The figures are taken with the models as they stand, and the effect of that value was not studied. The binned runs print a convergence note after the stop condition of 735 of their 2156 transients. One binned deck of a221oi_1 with 229 such notes was run again without its stop condition, outside the study, and gave the same crossings at all 686 of its points.
+
+The figures were made by `.venv/bin/python -m fewer_nodes.agreement models --jobs 3` at commit 4c11fb5, which ran 12936 transients and 6 operating points in 30 ngspice processes in 473 s. It writes build/agreement/models/models.md and models.json. With `--reuse` it takes the tables and currents of the last models.json and writes the figures again.
+
 ## ebufn_8
 
 ebufn_8's A-to-Z arc was measured with TE_B held low, so the driver is on. In the kit's Liberty that arc is one timing group of pin Z with related_pin A, combinational and positive_unate, with no when, and the measured arc is the same. The arc was run at exactly the index_1 slews and index_2 loads of the kit's tables, so nothing is interpolated, and the thresholds are those of the corner's header as the characteriser reads them. The two netlists differ only in sa and sb. One is the full extraction with the layout's values (0.26 to 7.08 um), and the other sets every device's sa and sb to the CDL's uniform 0.265 um.
@@ -156,7 +247,7 @@ Magic's extresist counted each written coupling capacitor twice, once as couplin
 
 ## Not measured
 
-The ladder was run for a221oi_1 and inv_1 only, in full at tt_025C_1v80 and with the kit median and signed medians at the other two corners. Each move is measured in the ladder's order, so a move with the rungs taken in another order is not known. The sign-off's arcs check was not run on the ladder's libraries. For ebufn_8 only the A-to-Z arc with TE_B low was measured. Its TE_B arcs, Z's capacitance with the driver off and its power were not measured, and no ladder was run for it. Which load the kit's ebufn_8 index_2 stands for is shown only by the two load readings above, not by the kit's own characterisation setup, which the kit does not ship.
+The ladder was run for a221oi_1 and inv_1 only, in full at tt_025C_1v80 and with the kit median and signed medians at the other two corners. Each move is measured in the ladder's order, so a move with the rungs taken in another order is not known. The sign-off's arcs check was not run on the ladder's libraries. For ebufn_8 only the A-to-Z arc with TE_B low was measured. Its TE_B arcs, Z's capacitance with the driver off and its power were not measured, and no ladder was run for it. Which load the kit's ebufn_8 index_2 stands for is shown only by the two load readings above, not by the kit's own characterisation setup, which the kit does not ship. The model sets were run on the kit's schematics of a221oi_1 and inv_1 only. No extracted or reduced netlist and no other cell was run with the binned models, no group or library was characterised with them, and the sign-off's checks were not run on them.
 
 ## Commands
 
@@ -164,5 +255,6 @@ The ladder takes its netlists from build/extracted and build/reduced (`make extr
 
     .venv/bin/python -m fewer_nodes.agreement ladder --jobs 4
     .venv/bin/python -m fewer_nodes.agreement ebufn_8 --jobs 4
+    .venv/bin/python -m fewer_nodes.agreement models --jobs 3
 
-`ladder` writes build/agreement/RUNG/CELL.spice, the cell groups and the library of each rung, runs `signoff run signoff/cells.toml --only reference -D libdir=build/agreement/RUNG/lib --out build/agreement/RUNG/lib/signoff`, keeps the table of entries as build/agreement/RUNG/reference.csv and writes build/agreement/ladder.md. With `--reuse` it takes the groups already characterised. `tables` rewrites ladder.md from the kept tables. `ebufn_8` writes build/agreement/ebufn_8/ebufn_8.md and ebufn_8.json. The ladder takes about six minutes and ebufn_8 about two, each with four ngspice processes.
+`ladder` writes build/agreement/RUNG/CELL.spice, the cell groups and the library of each rung, runs `signoff run signoff/cells.toml --only reference -D libdir=build/agreement/RUNG/lib --out build/agreement/RUNG/lib/signoff`, keeps the table of entries as build/agreement/RUNG/reference.csv and writes build/agreement/ladder.md. With `--reuse` it takes the groups already characterised. `tables` rewrites ladder.md from the kept tables. `ebufn_8` writes build/agreement/ebufn_8/ebufn_8.md and ebufn_8.json. The ladder takes about six minutes and ebufn_8 about two, each with four ngspice processes. `models` takes about eight minutes with three.
