@@ -217,7 +217,7 @@ The libraries stay characterised with the continuous models, because the sign-of
 
 Two kinds of message appear in the ngspice logs at ff_n40C_1v95. With the continuous set ngspice warns that the size-dependent Eta0 of sky130_fd_pr__nfet_01v8 at 0.65 / 0.15 um is negative (-0.0328). The figures are taken with the models as they stand, and the effect of that value was not studied. The binned runs print a convergence note after the stop condition of 735 of their 2156 transients. One binned deck of a221oi_1 with 229 such notes was run again without its stop condition, outside the study, and gave the same crossings at all 686 of its points.
 
-The figures were made by `.venv/bin/python -m fewer_nodes.agreement models --jobs 3` at commit 4c11fb5, which ran 12936 transients and 6 operating points in 30 ngspice processes in 473 s. It writes build/agreement/models/models.md and models.json. With `--reuse` it takes the tables and currents of the last models.json and writes the figures again.
+The figures were made by `.venv/bin/python -m fewer_nodes.agreement models --jobs 3` at commit bf0bc9e, which ran 12936 transients and 6 operating points in 30 ngspice processes in 473 s. It writes build/agreement/models/models.md and models.json. With `--reuse` it takes the tables and currents of the last models.json and writes the figures again.
 
 ## ebufn_8
 
