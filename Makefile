@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 FEWER_NODES = $(PYTHON) -m fewer_nodes.cli
 JOBS ?= 2
 KIT = sky130_fd_sc_hd
-CELLS = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 sdfrtp_4 inv_1 dfrtp_1)
+CELLS = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 sdfrtp_4 inv_1 dfrtp_1 buf_1 nand2_1)
 SAMPLE = $(addprefix $(KIT)__,a221oi_1 inv_1)
 # the cells whose arcs the characteriser builds, at every corner
 CHARACTERISED = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 inv_1)

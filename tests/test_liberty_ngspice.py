@@ -51,15 +51,21 @@ cload Y 0 {load:.6e}
     return {name: float(found[name]) for name in names}
 
 
+def typical_group(tmp_path):
+    """A typical group of inv_1 that gives the load index its 130 fF."""
+    typical = tmp_path / "typical.lib"
+    typical.write_text(f"/* fewer_nodes.liberty characterise: netlist inv.spice, corner {CORNER} */\n"
+                       'cell ("sky130_fd_sc_hd__inv_1") {\n    pin ("Y") {\n        direction : "output";\n'
+                       "        max_capacitance : 0.1300000;\n    }\n}\n")
+    return typical
+
+
 def test_small_characterisation_agrees_with_plain_deck(tmp_path, monkeypatch):
     monkeypatch.setattr(grid, "SLEW_COUNT", 2)
     monkeypatch.setattr(grid, "LOAD_COUNT", 2)
     # a 2 x 2 grid over the whole range misses at its midpoint, and this test reads the nodes
     monkeypatch.setattr(refine, "CHECK_ROUNDS", 0)
-    typical = tmp_path / "typical.lib"
-    typical.write_text(f"/* fewer_nodes.liberty characterise: netlist inv.spice, corner {CORNER} */\n"
-                       'cell ("sky130_fd_sc_hd__inv_1") {\n    pin ("Y") {\n        direction : "output";\n'
-                       "        max_capacitance : 0.1300000;\n    }\n}\n")
+    typical = typical_group(tmp_path)
     lines = []
     group = characterise("inv_1", INVERTER, CORNER, tmp_path / "out", jobs=2, work=tmp_path / "work",
                          max_cap_from=typical, log=lines.append)
@@ -110,10 +116,7 @@ def test_midpoint_record_agrees_with_a_plain_deck_and_the_written_table(tmp_path
     monkeypatch.setattr(grid, "LOAD_FIRST", 0.05e-12)
     monkeypatch.setattr(grid, "LOAD_COUNT", 2)
     monkeypatch.setattr(refine, "CHECK_ROUNDS", 1)
-    typical = tmp_path / "typical.lib"
-    typical.write_text(f"/* fewer_nodes.liberty characterise: netlist inv.spice, corner {CORNER} */\n"
-                       'cell ("sky130_fd_sc_hd__inv_1") {\n    pin ("Y") {\n        direction : "output";\n'
-                       "        max_capacitance : 0.1300000;\n    }\n}\n")
+    typical = typical_group(tmp_path)
     group = characterise("inv_1", INVERTER, CORNER, tmp_path / "out", jobs=2, work=tmp_path / "work",
                          max_cap_from=typical, log=lambda line: None)
     record = json.loads(group.with_suffix(".json").read_text())

@@ -1,10 +1,11 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import listed_miss
+from conftest import pending_keys
 from fewer_nodes.liberty import refine
 from fewer_nodes.liberty.arcs import Arc, cases, timing_arcs
 from fewer_nodes.liberty.cells import cell
@@ -132,7 +133,7 @@ def test_group_that_needs_one_more_point_than_allowed_is_left_out(monkeypatch):
     found = group()
     refine.refine([found], bumped(1.5 * PS), log=lambda line: None)
     assert found.left_out == ("needs 2 added index points, more than the 1 allowed; cell_rise at slew "
-                              "1.859459e-10 load 1.09961e-14 is 0.750 of the bound in round 1")
+                              "185.95 ps, load 10.996 fF is 0.750 of the bound in round 1")
     assert (found.slews, found.loads, found.added) == (SLEWS, LOADS, [])
 
     monkeypatch.setattr(refine, "MAX_ADDED_POINTS", 2)
@@ -157,7 +158,7 @@ def jump(first_slow):
 def test_step_in_the_slowest_states_slew_is_refined_then_left_out(first_slow):
     found = group()
     refine.refine([found], jump(first_slow), log=lambda line: None)
-    assert found.added[0]["reason"].startswith("slowest side state changes between load")
+    assert found.added[0]["reason"] == "slowest side state changes between load 7.071 and 17.1 fF"
     assert "transition" in found.left_out and "after 3 rounds of midpoints" in found.left_out
 
 
@@ -191,23 +192,28 @@ def test_garbled_state_record_fails():
         group().stack("rise")
 
 
-def fa_2_case(tmp_path):
-    """CIN to COUT fall_transition read from the committed typical group at 687.8 ps and 21.696 fF, and
-    ngspice on the full extraction there in the slowest side state."""
-    table = read_table(FA_2_TYPICAL, "COUT", "CIN", "fall_transition")
-    read = table.read(0.6878, 0.021696) * 1e-9
+def test_fa_2_cin_to_cout_step_at_the_drawn_point(tmp_path):
+    """At 687.8 ps and 21.696 fF the two states of CIN to COUT tie in delay within a tenth of the bound, but
+    their fall slews differ by more than the bound, so the slowest state's slew steps there and no table of
+    it reads within the bound on both sides. The committed typical group leaves the arc out and names its
+    measured error, and the arc stands on signoff/pending."""
+    text = FA_2_TYPICAL.read_text()
+    left_out = dict(re.findall(r"/\* left out: (\S+): (.*) \*/", text))
+    assert "CIN-COUT-positive_unate" in left_out
+    ratios = [float(value) for value in re.findall(r"is (\d+\.\d+) of the bound", left_out["CIN-COUT-positive_unate"])]
+    assert ratios and max(ratios) > refine.MISS_SHARE
+    assert "leftout:fa_2/tt_025C_1v80/CIN-COUT-positive_unate" in pending_keys()
+    with pytest.raises(LibertyError, match="0 tables"):
+        read_table(FA_2_TYPICAL, "COUT", "CIN", "fall_transition")
+
     arcs = [arc for arc in timing_arcs(cell("fa_2")) if (arc.related_pin, arc.pin) == ("CIN", "COUT")]
     falling = [case for case in cases(arcs) if case.output_edge == "fall"]
     found = measure("fa_2", FA_2, "tt_025C_1v80", [687.8e-12], {"COUT": [21.696e-15], "SUM": [21.696e-15]},
                     work=tmp_path, jobs=2, max_capacitance={"COUT": 0.2767662e-12, "SUM": 0.272929e-12},
                     cases=falling)
-    slowest = found.slowest("CIN", "COUT", "fall")
-    return read, float(slowest.transition[0, 0]), [dict(state) for state in slowest.states][slowest.state[0, 0]]
-
-
-@listed_miss("fa_2-cin-to-cout-fall-transition-tt")
-def test_fa_2_cin_to_cout_fall_transition_between_points(tmp_path):
-    read, truth, state = fa_2_case(tmp_path)
-    assert state == {"A": 0, "B": 1}
-    assert truth == pytest.approx(113.21e-12, abs=0.05e-12)
-    assert bound_ratio(read, truth) <= 1.0
+    states = {sweep.case.state: (float(sweep.delay[0, 0]), float(sweep.transition[0, 0])) for sweep in found.sweeps}
+    (first_delay, first_slew), (second_delay, second_slew) = states[(("A", 0), ("B", 1))], states[(("A", 1), ("B", 0))]
+    assert first_delay > second_delay
+    assert first_slew == pytest.approx(113.21e-12, abs=0.05e-12)
+    assert abs(first_delay - second_delay) < refine.TIE_SHARE * refine.bound(first_delay)
+    assert bound_ratio(second_slew, first_slew) > 1.0

@@ -185,8 +185,9 @@ def switch_splits(group):
 
 def apply_switch_splits(group, splits):
     for (axis, (low, high)), across in splits.items():
+        scale, unit = ((1e12, "ps"), (1e15, "fF"))[axis]
         halves = group.split(axis, low, high, f"slowest side state changes between {AXES[axis]} "
-                                              f"{low:.7g} and {high:.7g}")
+                                              f"{low * scale:.4g} and {high * scale:.4g} {unit}")
         group.queue(*((halves, across) if axis == 0 else (across, halves)))
 
 
@@ -286,9 +287,9 @@ def refine_checked(group, record, intervals, round_number):
         if interval is None:
             halves.append([value])
         else:
-            halves.append(group.split(axis, *interval, f"midpoint of round {round_number} at {AXES[0]} "
-                                                       f"{record['slew']:.7g}, {AXES[1]} {record['load']:.7g} "
-                                                       f"missed {record['worst']:.3f} of the bound"))
+            halves.append(group.split(axis, *interval, f"midpoint of round {round_number} at "
+                                                       f"{place(record['slew'], record['load'])} missed "
+                                                       f"{record['worst']:.3f} of the bound"))
     group.queue(*halves)
 
 
@@ -309,10 +310,14 @@ def measure_missing(groups, evaluate, label):
     return len(wanted)
 
 
+def place(slew, load):
+    return f"slew {slew * 1e12:.2f} ps, load {load * 1e15:.3f} fF"
+
+
 def worst_text(records):
     worst = max(records, key=lambda record: record["worst"])
     table = max(worst["ratios"], key=worst["ratios"].get)
-    return f"{table} at slew {worst['slew']:.7g} load {worst['load']:.7g} is {worst['worst']:.3f} of the bound"
+    return f"{table} at {place(worst['slew'], worst['load'])} is {worst['worst']:.3f} of the bound"
 
 
 def needs(group, count):
