@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the fewer-nodes plan reported twelve findings in its first round and seventeen in its second (13 to 29), of which 13 to 18 also came in as the six cases of a second reading of the plan. This table keeps, for each, the failing case, its severity, the fix, and the test or run that covers it in this project. A finding whose part is not built yet says so. Tests are named by file and function under ``tests/``; sign-off rows are named by their ``[[spec]]`` name in ``signoff/cells.toml`` or ``signoff/nets.toml``.
+The design review of the fewer-nodes plan reported twelve findings in its first round and seventeen in its second (13 to 29), of which 13 to 18 also came in as the six cases of a second reading of the plan. Its third and fourth rounds (30 to 41) are added here as their parts are built. This table keeps, for each, the failing case, its severity, the fix, and the test or run that covers it in this project. A finding whose part is not built yet says so. Tests are named by file and function under ``tests/``; sign-off rows are named by their ``[[spec]]`` name in ``signoff/cells.toml`` or ``signoff/nets.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,8 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - low
      - Devices are matched through the .res.ext file, which carries the gate corner and the written terminal names.
      - ``test_devices.py::test_ebufn_8_identical_fingers_each_get_their_own_gate``, ``test_device_matching_no_line_fails`` and ``test_device_matching_two_lines_fails``.
+   * - 35
+     - A random draw of off-grid points found fa_2's CIN to COUT fall_transition at tt 1.02 times the bound at (687.8 ps, 21.696 fF), because a neighbouring node held the slew of another side state that was slowest there by 2.8 ps.
+     - medium
+     - Index points are added where neighbouring nodes hold different slowest states, and each table is read at fixed midpoints against ngspice, with a point added wherever one misses half the bound, for a fixed number of rounds and points.
+     - ``test_liberty_refine.py``: the switch between two states in both orders, two states that tie within a tenth of the bound and two just past it, a midpoint just past and just under half the bound, a curvature along one index that adds points to that index only, a group that needs one more point than allowed, a step in the slowest state's slew that is left out after three rounds, and a missing or garbled state record. ``test_liberty_tables.py`` tests the bilinear lookup off the grid in both indices and in the last interval on a table whose corners all differ, and ``test_liberty_ngspice.py::test_midpoint_record_agrees_with_a_plain_deck_and_the_written_table`` compares a checked midpoint with a second simulation. fa_2's case is ``test_fa_2_cin_to_cout_step_at_the_drawn_point``. ``reports/grid-refinement.md`` gives the points added and the worst checked midpoint of every cell and corner.

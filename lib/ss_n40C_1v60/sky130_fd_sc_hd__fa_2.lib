@@ -1,5 +1,7 @@
 /* fewer_nodes.liberty characterise: netlist build/reduced/sky130_fd_sc_hd__fa_2.spice, corner ss_n40C_1v60 */
 cell ("sky130_fd_sc_hd__fa_2") {
+    /* left out: B-COUT-positive_unate: rise_transition at slew 556.42 ps, load 0.650 fF is 0.921 of the bound after 3 rounds of midpoints */
+    /* left out: A-SUM-negative_unate: fall_transition at slew 15.18 ps, load 78.403 fF is 0.940 of the bound after 3 rounds of midpoints */
     area : 22.521600;
     pg_pin ("VGND") {
         pg_type : "primary_ground";
@@ -97,101 +99,56 @@ cell ("sky130_fd_sc_hd__fa_2") {
             }
         }
         timing () {
-            related_pin : "B";
-            timing_sense : "positive_unate";
-            timing_type : "combinational";
-            cell_rise ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014327, 0.0041054, 0.0117636, 0.0337079, 0.0965879, 0.2767662");
-                values ("0.231276, 0.242600, 0.269517, 0.331546, 0.485459, 0.909939, 2.121727", \
-                        "0.238091, 0.249419, 0.276345, 0.338406, 0.492503, 0.916392, 2.127301", \
-                        "0.252861, 0.264188, 0.291125, 0.353194, 0.507351, 0.931846, 2.139653", \
-                        "0.284035, 0.295367, 0.322311, 0.384373, 0.538524, 0.963088, 2.175488", \
-                        "0.353361, 0.364671, 0.391561, 0.453512, 0.607534, 1.032241, 2.244271", \
-                        "0.506184, 0.516904, 0.543884, 0.606674, 0.760794, 1.185624, 2.397724", \
-                        "0.789300, 0.802630, 0.833390, 0.900340, 1.058070, 1.484800, 2.696980");
-            }
-            rise_transition ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014327, 0.0041054, 0.0117636, 0.0337079, 0.0965879, 0.2767662");
-                values ("0.046946, 0.056217, 0.080576, 0.146433, 0.339757, 0.914049, 2.561166", \
-                        "0.046954, 0.056225, 0.080584, 0.146441, 0.339772, 0.914042, 2.561120", \
-                        "0.046966, 0.056234, 0.080596, 0.146453, 0.339776, 0.914053, 2.561170", \
-                        "0.046963, 0.056231, 0.080597, 0.146457, 0.339783, 0.914062, 2.561120", \
-                        "0.046906, 0.056193, 0.080586, 0.146483, 0.339793, 0.914053, 2.561090", \
-                        "0.045260, 0.054080, 0.083330, 0.148180, 0.340170, 0.914050, 2.561020", \
-                        "0.057100, 0.067110, 0.092110, 0.156670, 0.346360, 0.916190, 2.560860");
-            }
-            cell_fall ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014327, 0.0041054, 0.0117636, 0.0337079, 0.0965879, 0.2767662");
-                values ("0.684234, 0.698751, 0.729768, 0.787927, 0.891287, 1.086597, 1.517897", \
-                        "0.690296, 0.704819, 0.735860, 0.794055, 0.897610, 1.092561, 1.522511", \
-                        "0.704211, 0.718726, 0.749761, 0.807968, 0.911612, 1.106323, 1.534223", \
-                        "0.738015, 0.752511, 0.783514, 0.841679, 0.945358, 1.140328, 1.569318", \
-                        "0.821281, 0.835781, 0.866761, 0.924881, 1.028541, 1.223621, 1.654121", \
-                        "1.023554, 1.038044, 1.069014, 1.127114, 1.230784, 1.425894, 1.856804", \
-                        "1.501190, 1.515670, 1.546610, 1.604640, 1.708250, 1.903420, 2.334570");
-            }
-            fall_transition ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014327, 0.0041054, 0.0117636, 0.0337079, 0.0965879, 0.2767662");
-                values ("0.081304, 0.087824, 0.103090, 0.135918, 0.206888, 0.378068, 0.867240", \
-                        "0.081304, 0.087825, 0.103090, 0.135920, 0.206880, 0.378104, 0.867020", \
-                        "0.081304, 0.087827, 0.103091, 0.135922, 0.206882, 0.378018, 0.867160", \
-                        "0.081304, 0.087828, 0.103091, 0.135922, 0.206875, 0.378110, 0.866980", \
-                        "0.081310, 0.087830, 0.103090, 0.135930, 0.206880, 0.378110, 0.867300", \
-                        "0.081310, 0.087820, 0.103090, 0.135940, 0.206900, 0.378080, 0.867330", \
-                        "0.081310, 0.087840, 0.103150, 0.136040, 0.206990, 0.378220, 0.867100");
-            }
-        }
-        timing () {
             related_pin : "CIN";
             timing_sense : "positive_unate";
             timing_type : "combinational";
-            cell_rise ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014327, 0.0041054, 0.0117636, 0.0337079, 0.0965879, 0.2767662");
-                values ("0.222409, 0.233797, 0.260782, 0.322871, 0.476755, 0.901030, 2.112707", \
-                        "0.228420, 0.239811, 0.266797, 0.328909, 0.482959, 0.906759, 2.117791", \
-                        "0.242276, 0.253660, 0.280658, 0.342778, 0.496900, 0.921102, 2.129893", \
-                        "0.273879, 0.285266, 0.312271, 0.374366, 0.528452, 0.952898, 2.163788", \
-                        "0.346769, 0.358121, 0.385059, 0.447003, 0.600931, 1.025621, 2.237511", \
-                        "0.507734, 0.519524, 0.547174, 0.609634, 0.763574, 1.188384, 2.400704", \
-                        "0.789100, 0.802980, 0.834150, 0.900780, 1.057420, 1.483230, 2.695410");
+            cell_rise ("delay_8x8") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 0.9879849, 1.5000000");
+                index_2 ("0.0005000, 0.0014327, 0.0041054, 0.0117636, 0.0337079, 0.0965879, 0.1635000, 0.2767662");
+                values ("0.222409, 0.233797, 0.260782, 0.322871, 0.476755, 0.901030, 1.353157, 2.112707", \
+                        "0.228420, 0.239811, 0.266797, 0.328909, 0.482959, 0.906759, 1.358261, 2.117791", \
+                        "0.242276, 0.253660, 0.280658, 0.342778, 0.496900, 0.921102, 1.372493, 2.129893", \
+                        "0.273879, 0.285266, 0.312271, 0.374366, 0.528452, 0.952898, 1.404868, 2.163788", \
+                        "0.346769, 0.358121, 0.385059, 0.447003, 0.600931, 1.025621, 1.477891, 2.237511", \
+                        "0.507734, 0.519524, 0.547174, 0.609634, 0.763574, 1.188384, 1.640794, 2.400704", \
+                        "0.630359, 0.642929, 0.671919, 0.736129, 0.891439, 1.316219, 1.768579, 2.528599", \
+                        "0.789100, 0.802980, 0.834150, 0.900780, 1.057420, 1.483230, 1.935430, 2.695410");
             }
-            rise_transition ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014327, 0.0041054, 0.0117636, 0.0337079, 0.0965879, 0.2767662");
-                values ("0.047342, 0.056544, 0.080796, 0.146529, 0.339778, 0.914033, 2.561100", \
-                        "0.047348, 0.056552, 0.080804, 0.146537, 0.339788, 0.914047, 2.561164", \
-                        "0.047361, 0.056565, 0.080816, 0.146545, 0.339795, 0.914041, 2.561180", \
-                        "0.047376, 0.056575, 0.080828, 0.146571, 0.339806, 0.914039, 2.561160", \
-                        "0.047396, 0.056612, 0.080891, 0.146644, 0.339823, 0.914026, 2.561040", \
-                        "0.050350, 0.059400, 0.083180, 0.147890, 0.340060, 0.914040, 2.560970", \
-                        "0.063280, 0.071890, 0.094540, 0.156770, 0.345060, 0.915430, 2.560790");
+            rise_transition ("delay_8x8") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 0.9879849, 1.5000000");
+                index_2 ("0.0005000, 0.0014327, 0.0041054, 0.0117636, 0.0337079, 0.0965879, 0.1635000, 0.2767662");
+                values ("0.047342, 0.056544, 0.080796, 0.146529, 0.339778, 0.914033, 1.525616, 2.561100", \
+                        "0.047348, 0.056552, 0.080804, 0.146537, 0.339788, 0.914047, 1.525611, 2.561164", \
+                        "0.047361, 0.056565, 0.080816, 0.146545, 0.339795, 0.914041, 1.525622, 2.561180", \
+                        "0.047376, 0.056575, 0.080828, 0.146571, 0.339806, 0.914039, 1.525609, 2.561160", \
+                        "0.047396, 0.056612, 0.080891, 0.146644, 0.339823, 0.914026, 1.525590, 2.561040", \
+                        "0.050350, 0.059400, 0.083180, 0.147890, 0.340060, 0.914040, 1.525590, 2.560970", \
+                        "0.055280, 0.064150, 0.087590, 0.151650, 0.341990, 0.914090, 1.525560, 2.560950", \
+                        "0.063280, 0.071890, 0.094540, 0.156770, 0.345060, 0.915430, 1.525880, 2.560790");
             }
-            cell_fall ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014327, 0.0041054, 0.0117636, 0.0337079, 0.0965879, 0.2767662");
-                values ("0.624087, 0.638346, 0.668832, 0.726059, 0.828213, 1.021667, 1.452517", \
-                        "0.630433, 0.644697, 0.675197, 0.732461, 0.834656, 1.028091, 1.456841", \
-                        "0.645304, 0.659557, 0.690070, 0.747346, 0.849619, 1.043443, 1.469623", \
-                        "0.681116, 0.695354, 0.725836, 0.783095, 0.885408, 1.079488, 1.508398", \
-                        "0.767251, 0.781491, 0.811961, 0.869191, 0.971491, 1.165711, 1.595841", \
-                        "0.972284, 0.986524, 1.016984, 1.074174, 1.176494, 1.370764, 1.801394", \
-                        "1.451850, 1.466060, 1.496470, 1.553590, 1.655860, 1.850210, 2.282340");
+            cell_fall ("delay_8x8") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 0.9879849, 1.5000000");
+                index_2 ("0.0005000, 0.0014327, 0.0041054, 0.0117636, 0.0337079, 0.0965879, 0.1635000, 0.2767662");
+                values ("0.624087, 0.638346, 0.668832, 0.726059, 0.828213, 1.021667, 1.190397, 1.452517", \
+                        "0.630433, 0.644697, 0.675197, 0.732461, 0.834656, 1.028091, 1.194731, 1.456841", \
+                        "0.645304, 0.659557, 0.690070, 0.747346, 0.849619, 1.043443, 1.211223, 1.469623", \
+                        "0.681116, 0.695354, 0.725836, 0.783095, 0.885408, 1.079488, 1.247828, 1.508398", \
+                        "0.767251, 0.781491, 0.811961, 0.869191, 0.971491, 1.165711, 1.334321, 1.595841", \
+                        "0.972284, 0.986524, 1.016984, 1.074174, 1.176494, 1.370764, 1.539504, 1.801394", \
+                        "1.162179, 1.176409, 1.206859, 1.264029, 1.366309, 1.560609, 1.729399, 1.991459", \
+                        "1.451850, 1.466060, 1.496470, 1.553590, 1.655860, 1.850210, 2.019030, 2.282340");
             }
-            fall_transition ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014327, 0.0041054, 0.0117636, 0.0337079, 0.0965879, 0.2767662");
-                values ("0.079317, 0.085733, 0.100752, 0.133096, 0.204061, 0.376327, 0.866430", \
-                        "0.079316, 0.085733, 0.100752, 0.133098, 0.204067, 0.376359, 0.866370", \
-                        "0.079316, 0.085734, 0.100753, 0.133099, 0.204053, 0.376357, 0.866150", \
-                        "0.079318, 0.085737, 0.100756, 0.133100, 0.204065, 0.376280, 0.866420", \
-                        "0.079327, 0.085739, 0.100760, 0.133110, 0.204070, 0.376380, 0.866290", \
-                        "0.079320, 0.085740, 0.100760, 0.133130, 0.204150, 0.376400, 0.866300", \
-                        "0.079360, 0.085800, 0.100870, 0.133360, 0.204390, 0.376420, 0.882240");
+            fall_transition ("delay_8x8") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 0.9879849, 1.5000000");
+                index_2 ("0.0005000, 0.0014327, 0.0041054, 0.0117636, 0.0337079, 0.0965879, 0.1635000, 0.2767662");
+                values ("0.079317, 0.085733, 0.100752, 0.133096, 0.204061, 0.376327, 0.554484, 0.866430", \
+                        "0.079316, 0.085733, 0.100752, 0.133098, 0.204067, 0.376359, 0.554593, 0.866370", \
+                        "0.079316, 0.085734, 0.100753, 0.133099, 0.204053, 0.376357, 0.554510, 0.866150", \
+                        "0.079318, 0.085737, 0.100756, 0.133100, 0.204065, 0.376280, 0.554540, 0.866420", \
+                        "0.079327, 0.085739, 0.100760, 0.133110, 0.204070, 0.376380, 0.554630, 0.866290", \
+                        "0.079320, 0.085740, 0.100760, 0.133130, 0.204150, 0.376400, 0.554550, 0.866300", \
+                        "0.079310, 0.085730, 0.100760, 0.133180, 0.204220, 0.376430, 0.554500, 0.882270", \
+                        "0.079360, 0.085800, 0.100870, 0.133360, 0.204390, 0.376420, 0.554690, 0.882240");
             }
         }
     }
@@ -249,56 +206,6 @@ cell ("sky130_fd_sc_hd__fa_2") {
                         "0.110880, 0.116150, 0.129120, 0.158660, 0.225940, 0.392770, 0.862840", \
                         "0.110890, 0.116150, 0.129130, 0.158670, 0.225940, 0.392720, 0.862850", \
                         "0.110860, 0.116110, 0.129110, 0.158700, 0.226000, 0.392850, 0.862930");
-            }
-        }
-        timing () {
-            related_pin : "A";
-            timing_sense : "negative_unate";
-            timing_type : "combinational";
-            when : "(!B&CIN) | (B&!CIN)";
-            cell_rise ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014294, 0.0040863, 0.0116818, 0.0333956, 0.0954706, 0.2729290");
-                values ("1.034997, 1.045967, 1.072027, 1.132417, 1.284057, 1.704557, 2.902517", \
-                        "1.041701, 1.052681, 1.078741, 1.139141, 1.291141, 1.710921, 2.906721", \
-                        "1.058713, 1.069693, 1.095753, 1.156173, 1.308293, 1.728943, 2.922653", \
-                        "1.098998, 1.109968, 1.136038, 1.196468, 1.348638, 1.769478, 2.966038", \
-                        "1.188721, 1.199701, 1.225771, 1.286171, 1.438381, 1.859441, 3.057181", \
-                        "1.390604, 1.401584, 1.427634, 1.488034, 1.640284, 2.061364, 3.259244", \
-                        "1.853830, 1.864810, 1.890870, 1.951280, 2.103540, 2.524600, 3.722630");
-            }
-            rise_transition ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014294, 0.0040863, 0.0116818, 0.0333956, 0.0954706, 0.2729290");
-                values ("0.051920, 0.060470, 0.083720, 0.148810, 0.341560, 0.909660, 2.545350", \
-                        "0.051930, 0.060470, 0.083720, 0.148820, 0.341570, 0.909660, 2.545380", \
-                        "0.051930, 0.060470, 0.083730, 0.148810, 0.341560, 0.909650, 2.545380", \
-                        "0.051940, 0.060480, 0.083720, 0.148810, 0.341580, 0.909660, 2.545380", \
-                        "0.051950, 0.060480, 0.083730, 0.148820, 0.341560, 0.909660, 2.545390", \
-                        "0.051950, 0.060500, 0.083740, 0.148830, 0.341580, 0.909660, 2.545380", \
-                        "0.052000, 0.060540, 0.083790, 0.148850, 0.341580, 0.909640, 2.545310");
-            }
-            cell_fall ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014294, 0.0040863, 0.0116818, 0.0333956, 0.0954706, 0.2729290");
-                values ("0.703878, 0.714921, 0.738912, 0.785241, 0.870641, 1.044967, 1.464537", \
-                        "0.710091, 0.721124, 0.745098, 0.791440, 0.876985, 1.050691, 1.468961", \
-                        "0.724091, 0.735076, 0.759076, 0.805389, 0.890976, 1.064593, 1.479753", \
-                        "0.754490, 0.765478, 0.789504, 0.835784, 0.921338, 1.094068, 1.513618", \
-                        "0.823291, 0.834321, 0.858341, 0.904601, 0.990091, 1.161951, 1.581911", \
-                        "0.976824, 0.987854, 1.011874, 1.058124, 1.143604, 1.314764, 1.732524", \
-                        "1.273350, 1.284410, 1.308480, 1.354730, 1.440190, 1.611370, 2.024480");
-            }
-            fall_transition ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014294, 0.0040863, 0.0116818, 0.0333956, 0.0954706, 0.2729290");
-                values ("0.074412, 0.079056, 0.090546, 0.116954, 0.179218, 0.371040, 0.841300", \
-                        "0.074411, 0.079055, 0.090545, 0.116953, 0.179222, 0.371000, 0.841190", \
-                        "0.074409, 0.079055, 0.090543, 0.116951, 0.179228, 0.371023, 0.841180", \
-                        "0.074409, 0.079056, 0.090544, 0.116948, 0.179236, 0.371030, 0.841090", \
-                        "0.074410, 0.079050, 0.090540, 0.116950, 0.179210, 0.371020, 0.841010", \
-                        "0.074420, 0.079060, 0.090550, 0.116960, 0.179230, 0.342670, 0.841210", \
-                        "0.074540, 0.079200, 0.090720, 0.117140, 0.179380, 0.342720, 0.841320");
             }
         }
         timing () {

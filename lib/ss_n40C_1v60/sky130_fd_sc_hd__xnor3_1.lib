@@ -152,49 +152,57 @@ cell ("sky130_fd_sc_hd__xnor3_1") {
             timing_sense : "positive_unate";
             timing_type : "combinational";
             when : "(!A&C) | (A&!C)";
-            cell_rise ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0012786, 0.0032698, 0.0083618, 0.0213832, 0.0546827, 0.1398381");
-                values ("0.231073, 0.245902, 0.278999, 0.352502, 0.525477, 0.960380, 2.068877", \
-                        "0.237942, 0.252787, 0.285902, 0.359449, 0.532784, 0.967081, 2.074071", \
-                        "0.252912, 0.267762, 0.300885, 0.374452, 0.547818, 0.981943, 2.086753", \
-                        "0.282539, 0.297396, 0.330545, 0.404109, 0.577510, 1.012178, 2.119858", \
-                        "0.348365, 0.362775, 0.395158, 0.468188, 0.641346, 1.075991, 2.184971", \
-                        "0.488704, 0.503504, 0.536474, 0.609654, 0.782334, 1.216594, 2.325254", \
-                        "0.733350, 0.749450, 0.784280, 0.859260, 1.033230, 1.468550, 2.576990");
+            cell_rise ("delay_9x8") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 1.5000000");
+                index_2 ("0.0005000, 0.0012786, 0.0032698, 0.0052289, 0.0083618, 0.0213832, 0.0546827, 0.1398381");
+                values ("0.231073, 0.245902, 0.278999, 0.308368, 0.352502, 0.525477, 0.960380, 2.068877", \
+                        "0.237942, 0.252787, 0.285902, 0.315284, 0.359449, 0.532784, 0.967081, 2.074071", \
+                        "0.252912, 0.267762, 0.300885, 0.330277, 0.374452, 0.547818, 0.981943, 2.086753", \
+                        "0.282539, 0.297396, 0.330545, 0.359940, 0.404109, 0.577510, 1.012178, 2.119858", \
+                        "0.308256, 0.323133, 0.356272, 0.385646, 0.429780, 0.603076, 1.037665, 2.145655", \
+                        "0.348365, 0.362775, 0.395158, 0.424120, 0.468188, 0.641346, 1.075991, 2.184971", \
+                        "0.407949, 0.422367, 0.454727, 0.483644, 0.527357, 0.700080, 1.134380, 2.242910", \
+                        "0.488704, 0.503504, 0.536474, 0.565754, 0.609654, 0.782334, 1.216594, 2.325254", \
+                        "0.733350, 0.749450, 0.784280, 0.814480, 0.859260, 1.033230, 1.468550, 2.576990");
             }
-            rise_transition ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0012786, 0.0032698, 0.0083618, 0.0213832, 0.0546827, 0.1398381");
-                values ("0.054185, 0.068231, 0.102150, 0.186970, 0.409903, 0.994588, 2.497231", \
-                        "0.054201, 0.068249, 0.102166, 0.186983, 0.409909, 0.994566, 2.497271", \
-                        "0.054244, 0.068294, 0.102213, 0.187028, 0.409929, 0.994575, 2.497270", \
-                        "0.054309, 0.068357, 0.102293, 0.187110, 0.409951, 0.994575, 2.497270", \
-                        "0.052410, 0.066458, 0.100587, 0.187097, 0.409914, 0.994555, 2.497240", \
-                        "0.054430, 0.068440, 0.102400, 0.187140, 0.409890, 0.994660, 2.497450", \
-                        "0.061060, 0.074760, 0.107870, 0.191160, 0.412910, 0.996200, 2.497480");
+            rise_transition ("delay_9x8") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 1.5000000");
+                index_2 ("0.0005000, 0.0012786, 0.0032698, 0.0052289, 0.0083618, 0.0213832, 0.0546827, 0.1398381");
+                values ("0.054185, 0.068231, 0.102150, 0.134739, 0.186970, 0.409903, 0.994588, 2.497231", \
+                        "0.054201, 0.068249, 0.102166, 0.134756, 0.186983, 0.409909, 0.994566, 2.497271", \
+                        "0.054244, 0.068294, 0.102213, 0.134805, 0.187028, 0.409929, 0.994575, 2.497270", \
+                        "0.054309, 0.068357, 0.102293, 0.134888, 0.187110, 0.409951, 0.994575, 2.497270", \
+                        "0.054291, 0.068344, 0.102292, 0.134903, 0.187129, 0.409955, 0.994581, 2.497280", \
+                        "0.052410, 0.066458, 0.100587, 0.134854, 0.187097, 0.409914, 0.994555, 2.497240", \
+                        "0.052624, 0.066605, 0.100654, 0.133498, 0.186127, 0.409745, 0.994630, 2.497480", \
+                        "0.054430, 0.068440, 0.102400, 0.134960, 0.187140, 0.409890, 0.994660, 2.497450", \
+                        "0.061060, 0.074760, 0.107870, 0.139760, 0.191160, 0.412910, 0.996200, 2.497480");
             }
-            cell_fall ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0012786, 0.0032698, 0.0083618, 0.0213832, 0.0546827, 0.1398381");
-                values ("0.664904, 0.679582, 0.708414, 0.761444, 0.859783, 1.050467, 1.459007", \
-                        "0.670097, 0.684769, 0.713603, 0.766646, 0.864794, 1.054221, 1.460761", \
-                        "0.685313, 0.699983, 0.728795, 0.781879, 0.880099, 1.070643, 1.474313", \
-                        "0.723167, 0.737833, 0.766611, 0.819723, 0.918008, 1.108838, 1.515528", \
-                        "0.813361, 0.827981, 0.856771, 0.909861, 1.008171, 1.199231, 1.607111", \
-                        "1.016934, 1.031574, 1.060364, 1.113374, 1.211674, 1.402894, 1.811484", \
-                        "1.469860, 1.484480, 1.513240, 1.566250, 1.664570, 1.855870, 2.264650");
+            cell_fall ("delay_9x8") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 1.5000000");
+                index_2 ("0.0005000, 0.0012786, 0.0032698, 0.0052289, 0.0083618, 0.0213832, 0.0546827, 0.1398381");
+                values ("0.664904, 0.679582, 0.708414, 0.730961, 0.761444, 0.859783, 1.050467, 1.459007", \
+                        "0.670097, 0.684769, 0.713603, 0.736159, 0.766646, 0.864794, 1.054221, 1.460761", \
+                        "0.685313, 0.699983, 0.728795, 0.751373, 0.781879, 0.880099, 1.070643, 1.474313", \
+                        "0.723167, 0.737833, 0.766611, 0.789212, 0.819723, 0.918008, 1.108838, 1.515528", \
+                        "0.758757, 0.773420, 0.802190, 0.824783, 0.855285, 0.953585, 1.144515, 1.551765", \
+                        "0.813361, 0.827981, 0.856771, 0.879341, 0.909861, 1.008171, 1.199231, 1.607111", \
+                        "0.895960, 0.910610, 0.939410, 0.961980, 0.992470, 1.090770, 1.281860, 1.689540", \
+                        "1.016934, 1.031574, 1.060364, 1.082894, 1.113374, 1.211674, 1.402894, 1.811484", \
+                        "1.469860, 1.484480, 1.513240, 1.535780, 1.566250, 1.664570, 1.855870, 2.264650");
             }
-            fall_transition ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0012786, 0.0032698, 0.0083618, 0.0213832, 0.0546827, 0.1398381");
-                values ("0.067838, 0.075127, 0.091684, 0.129060, 0.212229, 0.400273, 0.871520", \
-                        "0.067838, 0.075128, 0.091686, 0.129055, 0.212246, 0.400267, 0.871580", \
-                        "0.067839, 0.075128, 0.091688, 0.129057, 0.212236, 0.400258, 0.871440", \
-                        "0.067840, 0.075127, 0.091691, 0.129067, 0.212256, 0.400290, 0.871610", \
-                        "0.067830, 0.075120, 0.091700, 0.129090, 0.212270, 0.400360, 0.871330", \
-                        "0.067830, 0.075120, 0.091710, 0.129160, 0.212370, 0.400380, 0.871610", \
-                        "0.068120, 0.075420, 0.092000, 0.129420, 0.212510, 0.400360, 0.871570");
+            fall_transition ("delay_9x8") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 1.5000000");
+                index_2 ("0.0005000, 0.0012786, 0.0032698, 0.0052289, 0.0083618, 0.0213832, 0.0546827, 0.1398381");
+                values ("0.067838, 0.075127, 0.091684, 0.106631, 0.129060, 0.212229, 0.400273, 0.871520", \
+                        "0.067838, 0.075128, 0.091686, 0.106631, 0.129055, 0.212246, 0.400267, 0.871580", \
+                        "0.067839, 0.075128, 0.091688, 0.106633, 0.129057, 0.212236, 0.400258, 0.871440", \
+                        "0.067840, 0.075127, 0.091691, 0.106637, 0.129067, 0.212256, 0.400290, 0.871610", \
+                        "0.067837, 0.075126, 0.091693, 0.106644, 0.129074, 0.212260, 0.400230, 0.871310", \
+                        "0.067830, 0.075120, 0.091700, 0.106650, 0.129090, 0.212270, 0.400360, 0.871330", \
+                        "0.067840, 0.075130, 0.091690, 0.106650, 0.129110, 0.212290, 0.400350, 0.871530", \
+                        "0.067830, 0.075120, 0.091710, 0.106690, 0.129160, 0.212370, 0.400380, 0.871610", \
+                        "0.068120, 0.075420, 0.092000, 0.106950, 0.129420, 0.212510, 0.400360, 0.871570");
             }
         }
         timing () {
@@ -252,8 +260,8 @@ cell ("sky130_fd_sc_hd__xnor3_1") {
             timing_sense : "positive_unate";
             timing_type : "combinational";
             when : "(!A&B) | (A&!B)";
-            cell_rise ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
+            cell_rise ("delay_8x7") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 0.9879849, 1.5000000");
                 index_2 ("0.0005000, 0.0012786, 0.0032698, 0.0083618, 0.0213832, 0.0546827, 0.1398381");
                 values ("0.141972, 0.156114, 0.187905, 0.259387, 0.430411, 0.863309, 1.969687", \
                         "0.147520, 0.161670, 0.193491, 0.265110, 0.436391, 0.868653, 1.974661", \
@@ -261,10 +269,11 @@ cell ("sky130_fd_sc_hd__xnor3_1") {
                         "0.190893, 0.205001, 0.236793, 0.308572, 0.480416, 0.913568, 2.020238", \
                         "0.257312, 0.271408, 0.303175, 0.374953, 0.546958, 0.980551, 2.087851", \
                         "0.371330, 0.385592, 0.417786, 0.490714, 0.664414, 1.098264, 2.205774", \
+                        "0.453569, 0.468109, 0.500509, 0.573309, 0.747459, 1.182799, 2.290459", \
                         "0.557050, 0.572360, 0.605540, 0.678640, 0.852210, 1.289500, 2.397440");
             }
-            rise_transition ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
+            rise_transition ("delay_8x7") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 0.9879849, 1.5000000");
                 index_2 ("0.0005000, 0.0012786, 0.0032698, 0.0083618, 0.0213832, 0.0546827, 0.1398381");
                 values ("0.051723, 0.065657, 0.099634, 0.185298, 0.409716, 0.994828, 2.497271", \
                         "0.051736, 0.065671, 0.099642, 0.185287, 0.409716, 0.994835, 2.497211", \
@@ -272,10 +281,11 @@ cell ("sky130_fd_sc_hd__xnor3_1") {
                         "0.051642, 0.065605, 0.099603, 0.185244, 0.409673, 0.994827, 2.497280", \
                         "0.051727, 0.065579, 0.099443, 0.185038, 0.409544, 0.994800, 2.497280", \
                         "0.053002, 0.066895, 0.101170, 0.187933, 0.411530, 0.994840, 2.497270", \
+                        "0.055550, 0.068880, 0.102260, 0.187970, 0.413500, 0.996600, 2.497310", \
                         "0.061040, 0.073480, 0.105260, 0.189030, 0.413560, 0.998780, 2.497630");
             }
-            cell_fall ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
+            cell_fall ("delay_8x7") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 0.9879849, 1.5000000");
                 index_2 ("0.0005000, 0.0012786, 0.0032698, 0.0083618, 0.0213832, 0.0546827, 0.1398381");
                 values ("0.326224, 0.340294, 0.368099, 0.419830, 0.516488, 0.707129, 1.114607", \
                         "0.330542, 0.344584, 0.372446, 0.424285, 0.521197, 0.710720, 1.116211", \
@@ -283,10 +293,11 @@ cell ("sky130_fd_sc_hd__xnor3_1") {
                         "0.373127, 0.387053, 0.414807, 0.466626, 0.563726, 0.753875, 1.160178", \
                         "0.452997, 0.466883, 0.494523, 0.546227, 0.643305, 0.833591, 1.240941", \
                         "0.647314, 0.660774, 0.687814, 0.738924, 0.835564, 1.025644, 1.433644", \
+                        "0.831329, 0.844339, 0.870409, 0.920149, 1.015479, 1.204639, 1.611969", \
                         "1.088600, 1.103400, 1.132050, 1.183400, 1.278580, 1.467100, 1.874420");
             }
-            fall_transition ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
+            fall_transition ("delay_8x7") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 0.9879849, 1.5000000");
                 index_2 ("0.0005000, 0.0012786, 0.0032698, 0.0083618, 0.0213832, 0.0546827, 0.1398381");
                 values ("0.063018, 0.071000, 0.088745, 0.127595, 0.211819, 0.400249, 0.871665", \
                         "0.062955, 0.070941, 0.088682, 0.127518, 0.211763, 0.400208, 0.871550", \
@@ -294,6 +305,7 @@ cell ("sky130_fd_sc_hd__xnor3_1") {
                         "0.062517, 0.070531, 0.088316, 0.127178, 0.211472, 0.400068, 0.871451", \
                         "0.061887, 0.069973, 0.087880, 0.126847, 0.211193, 0.399851, 0.871500", \
                         "0.059360, 0.067660, 0.085900, 0.125280, 0.210040, 0.399200, 0.871100", \
+                        "0.058560, 0.066030, 0.083230, 0.122220, 0.207480, 0.397620, 0.870620", \
                         "0.069090, 0.076320, 0.091890, 0.126650, 0.208080, 0.397100, 0.870290");
             }
         }

@@ -272,49 +272,57 @@ cell ("sky130_fd_sc_hd__mux4_2") {
             timing_sense : "positive_unate";
             timing_type : "combinational";
             when : "(!A0&!A1&!A2&A3&S1) | (!A0&A1&!A2&!A3&!S1) | (!A0&A1&!A2&A3&!S1) | (!A0&A1&!A2&A3&S1) | (!A0&A1&A2&!A3&!S1) | (!A0&A1&A2&A3&!S1) | (A0&!A1&!A2&A3&S1) | (A0&A1&!A2&A3&S1)";
-            cell_rise ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014394, 0.0041437, 0.0119287, 0.0343400, 0.0988572, 0.2845877");
-                values ("0.177311, 0.185531, 0.204453, 0.245298, 0.337153, 0.573849, 1.243437", \
-                        "0.181724, 0.189950, 0.208876, 0.249735, 0.341642, 0.578073, 1.247881", \
-                        "0.191681, 0.199907, 0.218837, 0.259709, 0.351651, 0.588244, 1.257263", \
-                        "0.214384, 0.222601, 0.241532, 0.282441, 0.374331, 0.610987, 1.280228", \
-                        "0.262275, 0.270507, 0.289533, 0.330359, 0.422055, 0.658708, 1.328301", \
-                        "0.337150, 0.346330, 0.367011, 0.409983, 0.503394, 0.740544, 1.410424", \
-                        "0.417210, 0.428690, 0.454210, 0.503840, 0.602520, 0.841370, 1.511740");
+            cell_rise ("delay_9x8") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.4286161, 0.6507428, 0.9879849, 1.5000000");
+                index_2 ("0.0005000, 0.0014394, 0.0041437, 0.0119287, 0.0202394, 0.0343400, 0.0988572, 0.2845877");
+                values ("0.177311, 0.185531, 0.204453, 0.245298, 0.281485, 0.337153, 0.573849, 1.243437", \
+                        "0.181724, 0.189950, 0.208876, 0.249735, 0.285946, 0.341642, 0.578073, 1.247881", \
+                        "0.191681, 0.199907, 0.218837, 0.259709, 0.295928, 0.351651, 0.588244, 1.257263", \
+                        "0.214384, 0.222601, 0.241532, 0.282441, 0.318635, 0.374331, 0.610987, 1.280228", \
+                        "0.262275, 0.270507, 0.289533, 0.330359, 0.366462, 0.422055, 0.658708, 1.328301", \
+                        "0.296971, 0.305605, 0.325252, 0.366858, 0.403226, 0.458922, 0.695590, 1.365460", \
+                        "0.337150, 0.346330, 0.367011, 0.409983, 0.447064, 0.503394, 0.740544, 1.410424", \
+                        "0.379319, 0.389469, 0.412009, 0.457399, 0.495589, 0.552729, 0.790729, 1.460699", \
+                        "0.417210, 0.428690, 0.454210, 0.503840, 0.543950, 0.602520, 0.841370, 1.511740");
             }
-            rise_transition ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014394, 0.0041437, 0.0119287, 0.0343400, 0.0988572, 0.2845877");
-                values ("0.036766, 0.042923, 0.058398, 0.097875, 0.207083, 0.534033, 1.498223", \
-                        "0.036776, 0.042931, 0.058408, 0.097877, 0.207074, 0.534046, 1.498205", \
-                        "0.036794, 0.042947, 0.058424, 0.097882, 0.207093, 0.534068, 1.498072", \
-                        "0.036806, 0.042960, 0.058434, 0.097875, 0.207079, 0.534084, 1.498084", \
-                        "0.037107, 0.043270, 0.058650, 0.097902, 0.207094, 0.534024, 1.498184", \
-                        "0.042967, 0.049156, 0.064412, 0.102778, 0.210113, 0.534830, 1.498240", \
-                        "0.057770, 0.064950, 0.081050, 0.117470, 0.218880, 0.537920, 1.499170");
+            rise_transition ("delay_9x8") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.4286161, 0.6507428, 0.9879849, 1.5000000");
+                index_2 ("0.0005000, 0.0014394, 0.0041437, 0.0119287, 0.0202394, 0.0343400, 0.0988572, 0.2845877");
+                values ("0.036766, 0.042923, 0.058398, 0.097875, 0.138207, 0.207083, 0.534033, 1.498223", \
+                        "0.036776, 0.042931, 0.058408, 0.097877, 0.138207, 0.207074, 0.534046, 1.498205", \
+                        "0.036794, 0.042947, 0.058424, 0.097882, 0.138211, 0.207093, 0.534068, 1.498072", \
+                        "0.036806, 0.042960, 0.058434, 0.097875, 0.138205, 0.207079, 0.534084, 1.498084", \
+                        "0.037107, 0.043270, 0.058650, 0.097902, 0.138224, 0.207094, 0.534024, 1.498184", \
+                        "0.039324, 0.045440, 0.060768, 0.099568, 0.139418, 0.207779, 0.534130, 1.498210", \
+                        "0.042967, 0.049156, 0.064412, 0.102778, 0.142280, 0.210113, 0.534830, 1.498240", \
+                        "0.049150, 0.055570, 0.070830, 0.108220, 0.146720, 0.213360, 0.536230, 1.498330", \
+                        "0.057770, 0.064950, 0.081050, 0.117470, 0.154360, 0.218880, 0.537920, 1.499170");
             }
-            cell_fall ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014394, 0.0041437, 0.0119287, 0.0343400, 0.0988572, 0.2845877");
-                values ("0.409525, 0.420311, 0.444440, 0.491235, 0.576033, 0.736821, 1.088597", \
-                        "0.413986, 0.424775, 0.448913, 0.495728, 0.580577, 0.740940, 1.091741", \
-                        "0.425613, 0.436414, 0.460544, 0.507362, 0.592260, 0.753176, 1.101813", \
-                        "0.454422, 0.465219, 0.489341, 0.536139, 0.621035, 0.782142, 1.132998", \
-                        "0.523969, 0.534767, 0.558895, 0.605677, 0.690542, 0.851721, 1.203191", \
-                        "0.688594, 0.699394, 0.723524, 0.770304, 0.855184, 1.016474, 1.368374", \
-                        "1.030210, 1.042210, 1.068830, 1.119510, 1.209010, 1.373970, 1.727450");
+            cell_fall ("delay_9x8") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.4286161, 0.6507428, 0.9879849, 1.5000000");
+                index_2 ("0.0005000, 0.0014394, 0.0041437, 0.0119287, 0.0202394, 0.0343400, 0.0988572, 0.2845877");
+                values ("0.409525, 0.420311, 0.444440, 0.491235, 0.527358, 0.576033, 0.736821, 1.088597", \
+                        "0.413986, 0.424775, 0.448913, 0.495728, 0.531884, 0.580577, 0.740940, 1.091741", \
+                        "0.425613, 0.436414, 0.460544, 0.507362, 0.543530, 0.592260, 0.753176, 1.101813", \
+                        "0.454422, 0.465219, 0.489341, 0.536139, 0.572301, 0.621035, 0.782142, 1.132998", \
+                        "0.523969, 0.534767, 0.558895, 0.605677, 0.641823, 0.690542, 0.851721, 1.203191", \
+                        "0.588998, 0.599802, 0.623930, 0.670720, 0.706860, 0.755580, 0.916800, 1.268460", \
+                        "0.688594, 0.699394, 0.723524, 0.770304, 0.806454, 0.855184, 1.016474, 1.368374", \
+                        "0.835919, 0.846959, 0.871469, 0.918689, 0.955029, 1.003929, 1.165529, 1.517759", \
+                        "1.030210, 1.042210, 1.068830, 1.119510, 1.157950, 1.209010, 1.373970, 1.727450");
             }
-            fall_transition ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014394, 0.0041437, 0.0119287, 0.0343400, 0.0988572, 0.2845877");
-                values ("0.073065, 0.078195, 0.090156, 0.115878, 0.173321, 0.314448, 0.708252", \
-                        "0.073057, 0.078189, 0.090149, 0.115870, 0.173320, 0.314472, 0.708375", \
-                        "0.073046, 0.078176, 0.090138, 0.115864, 0.173303, 0.314470, 0.708239", \
-                        "0.073015, 0.078146, 0.090111, 0.115842, 0.173294, 0.314407, 0.708352", \
-                        "0.073003, 0.078136, 0.090100, 0.115842, 0.173318, 0.314436, 0.708300", \
-                        "0.073400, 0.078510, 0.090470, 0.116190, 0.173640, 0.314720, 0.708000", \
-                        "0.091090, 0.095580, 0.106270, 0.129930, 0.184300, 0.320870, 0.710380");
+            fall_transition ("delay_9x8") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.4286161, 0.6507428, 0.9879849, 1.5000000");
+                index_2 ("0.0005000, 0.0014394, 0.0041437, 0.0119287, 0.0202394, 0.0343400, 0.0988572, 0.2845877");
+                values ("0.073065, 0.078195, 0.090156, 0.115878, 0.138627, 0.173321, 0.314448, 0.708252", \
+                        "0.073057, 0.078189, 0.090149, 0.115870, 0.138629, 0.173320, 0.314472, 0.708375", \
+                        "0.073046, 0.078176, 0.090138, 0.115864, 0.138613, 0.173303, 0.314470, 0.708239", \
+                        "0.073015, 0.078146, 0.090111, 0.115842, 0.138609, 0.173294, 0.314407, 0.708352", \
+                        "0.073003, 0.078136, 0.090100, 0.115842, 0.138618, 0.173318, 0.314436, 0.708300", \
+                        "0.073104, 0.078236, 0.090195, 0.115935, 0.138710, 0.173410, 0.314590, 0.708390", \
+                        "0.073400, 0.078510, 0.090470, 0.116190, 0.138960, 0.173640, 0.314720, 0.708000", \
+                        "0.077950, 0.082710, 0.093920, 0.118520, 0.140750, 0.174950, 0.315340, 0.708600", \
+                        "0.091090, 0.095580, 0.106270, 0.129930, 0.151330, 0.184300, 0.320870, 0.710380");
             }
         }
         timing () {
@@ -372,49 +380,53 @@ cell ("sky130_fd_sc_hd__mux4_2") {
             timing_sense : "positive_unate";
             timing_type : "combinational";
             when : "(!A0&!A1&!A2&A3&S0) | (!A0&!A1&A2&!A3&!S0) | (!A0&!A1&A2&A3&!S0) | (!A0&!A1&A2&A3&S0) | (!A0&A1&A2&!A3&!S0) | (!A0&A1&A2&A3&!S0) | (A0&!A1&!A2&A3&S0) | (A0&!A1&A2&A3&S0)";
-            cell_rise ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014394, 0.0041437, 0.0119287, 0.0343400, 0.0988572, 0.2845877");
-                values ("0.129257, 0.137443, 0.156301, 0.197019, 0.288524, 0.524664, 1.193577", \
-                        "0.133924, 0.142108, 0.160971, 0.201705, 0.293317, 0.529142, 1.197961", \
-                        "0.144587, 0.152772, 0.171637, 0.212366, 0.304003, 0.539967, 1.208193", \
-                        "0.168384, 0.176558, 0.195390, 0.236009, 0.327537, 0.563855, 1.233548", \
-                        "0.220612, 0.228769, 0.247588, 0.288060, 0.379402, 0.615720, 1.285501", \
-                        "0.295889, 0.305432, 0.326294, 0.368717, 0.461634, 0.699084, 1.368714", \
-                        "0.378850, 0.391060, 0.418040, 0.468770, 0.566160, 0.804070, 1.475190");
+            cell_rise ("delay_8x8") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 0.9879849, 1.5000000");
+                index_2 ("0.0005000, 0.0014394, 0.0041437, 0.0119287, 0.0202394, 0.0343400, 0.0988572, 0.2845877");
+                values ("0.129257, 0.137443, 0.156301, 0.197019, 0.233088, 0.288524, 0.524664, 1.193577", \
+                        "0.133924, 0.142108, 0.160971, 0.201705, 0.237807, 0.293317, 0.529142, 1.197961", \
+                        "0.144587, 0.152772, 0.171637, 0.212366, 0.248466, 0.304003, 0.539967, 1.208193", \
+                        "0.168384, 0.176558, 0.195390, 0.236009, 0.272032, 0.327537, 0.563855, 1.233548", \
+                        "0.220612, 0.228769, 0.247588, 0.288060, 0.323980, 0.379402, 0.615720, 1.285501", \
+                        "0.295889, 0.305432, 0.326294, 0.368717, 0.405465, 0.461634, 0.699084, 1.368714", \
+                        "0.337579, 0.348399, 0.371979, 0.417349, 0.454999, 0.511629, 0.749499, 1.419769", \
+                        "0.378850, 0.391060, 0.418040, 0.468770, 0.508410, 0.566160, 0.804070, 1.475190");
             }
-            rise_transition ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014394, 0.0041437, 0.0119287, 0.0343400, 0.0988572, 0.2845877");
-                values ("0.036308, 0.042413, 0.057823, 0.097019, 0.206274, 0.533527, 1.497802", \
-                        "0.036311, 0.042417, 0.057826, 0.097019, 0.206260, 0.533533, 1.497712", \
-                        "0.036299, 0.042402, 0.057814, 0.097023, 0.206270, 0.533495, 1.497811", \
-                        "0.036128, 0.042242, 0.057685, 0.096968, 0.206264, 0.533471, 1.497827", \
-                        "0.037310, 0.043283, 0.058476, 0.097440, 0.206417, 0.533519, 1.497773", \
-                        "0.047771, 0.053299, 0.066887, 0.103270, 0.210370, 0.535110, 1.497900", \
-                        "0.066260, 0.073360, 0.088730, 0.121610, 0.218870, 0.538230, 1.499910");
+            rise_transition ("delay_8x8") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 0.9879849, 1.5000000");
+                index_2 ("0.0005000, 0.0014394, 0.0041437, 0.0119287, 0.0202394, 0.0343400, 0.0988572, 0.2845877");
+                values ("0.036308, 0.042413, 0.057823, 0.097019, 0.137324, 0.206274, 0.533527, 1.497802", \
+                        "0.036311, 0.042417, 0.057826, 0.097019, 0.137330, 0.206260, 0.533533, 1.497712", \
+                        "0.036299, 0.042402, 0.057814, 0.097023, 0.137329, 0.206270, 0.533495, 1.497811", \
+                        "0.036128, 0.042242, 0.057685, 0.096968, 0.137314, 0.206264, 0.533471, 1.497827", \
+                        "0.037310, 0.043283, 0.058476, 0.097440, 0.137615, 0.206417, 0.533519, 1.497773", \
+                        "0.047771, 0.053299, 0.066887, 0.103270, 0.142374, 0.210370, 0.535110, 1.497900", \
+                        "0.056170, 0.062310, 0.076090, 0.110050, 0.147150, 0.213260, 0.536920, 1.498460", \
+                        "0.066260, 0.073360, 0.088730, 0.121610, 0.156030, 0.218870, 0.538230, 1.499910");
             }
-            cell_fall ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014394, 0.0041437, 0.0119287, 0.0343400, 0.0988572, 0.2845877");
-                values ("0.241189, 0.251770, 0.275583, 0.321867, 0.405461, 0.564340, 0.914125", \
-                        "0.245937, 0.256519, 0.280329, 0.326646, 0.410336, 0.568858, 0.917522", \
-                        "0.257136, 0.267718, 0.291483, 0.337758, 0.421490, 0.580538, 0.927036", \
-                        "0.283400, 0.293950, 0.317640, 0.363783, 0.447445, 0.606548, 0.954828", \
-                        "0.338817, 0.349220, 0.372601, 0.418306, 0.501639, 0.660816, 1.011021", \
-                        "0.457274, 0.468214, 0.492484, 0.538634, 0.621324, 0.779924, 1.129724", \
-                        "0.639820, 0.653710, 0.685030, 0.744350, 0.842130, 1.009970, 1.366120");
+            cell_fall ("delay_8x8") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 0.9879849, 1.5000000");
+                index_2 ("0.0005000, 0.0014394, 0.0041437, 0.0119287, 0.0202394, 0.0343400, 0.0988572, 0.2845877");
+                values ("0.241189, 0.251770, 0.275583, 0.321867, 0.357518, 0.405461, 0.564340, 0.914125", \
+                        "0.245937, 0.256519, 0.280329, 0.326646, 0.362343, 0.410336, 0.568858, 0.917522", \
+                        "0.257136, 0.267718, 0.291483, 0.337758, 0.373460, 0.421490, 0.580538, 0.927036", \
+                        "0.283400, 0.293950, 0.317640, 0.363783, 0.399431, 0.447445, 0.606548, 0.954828", \
+                        "0.338817, 0.349220, 0.372601, 0.418306, 0.453759, 0.501639, 0.660816, 1.011021", \
+                        "0.457274, 0.468214, 0.492484, 0.538634, 0.573864, 0.621324, 0.779924, 1.129724", \
+                        "0.539569, 0.551949, 0.579529, 0.631339, 0.669429, 0.719149, 0.881069, 1.232149", \
+                        "0.639820, 0.653710, 0.685030, 0.744350, 0.787550, 0.842130, 1.009970, 1.366120");
             }
-            fall_transition ("delay_7x7") {
-                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5000000");
-                index_2 ("0.0005000, 0.0014394, 0.0041437, 0.0119287, 0.0343400, 0.0988572, 0.2845877");
-                values ("0.069549, 0.074848, 0.087083, 0.113056, 0.170691, 0.311771, 0.705762", \
-                        "0.069528, 0.074826, 0.087064, 0.113041, 0.170682, 0.311800, 0.705893", \
-                        "0.069389, 0.074692, 0.086947, 0.112956, 0.170628, 0.311774, 0.706040", \
-                        "0.068913, 0.074242, 0.086555, 0.112697, 0.170484, 0.311597, 0.705944", \
-                        "0.066875, 0.072351, 0.084985, 0.111636, 0.169877, 0.311368, 0.705797", \
-                        "0.074491, 0.079388, 0.090480, 0.114140, 0.169890, 0.310940, 0.705400", \
-                        "0.102370, 0.109070, 0.123790, 0.150410, 0.199440, 0.328810, 0.715560");
+            fall_transition ("delay_8x8") {
+                index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 0.9879849, 1.5000000");
+                index_2 ("0.0005000, 0.0014394, 0.0041437, 0.0119287, 0.0202394, 0.0343400, 0.0988572, 0.2845877");
+                values ("0.069549, 0.074848, 0.087083, 0.113056, 0.135918, 0.170691, 0.311771, 0.705762", \
+                        "0.069528, 0.074826, 0.087064, 0.113041, 0.135902, 0.170682, 0.311800, 0.705893", \
+                        "0.069389, 0.074692, 0.086947, 0.112956, 0.135848, 0.170628, 0.311774, 0.706040", \
+                        "0.068913, 0.074242, 0.086555, 0.112697, 0.135651, 0.170484, 0.311597, 0.705944", \
+                        "0.066875, 0.072351, 0.084985, 0.111636, 0.134849, 0.169877, 0.311368, 0.705797", \
+                        "0.074491, 0.079388, 0.090480, 0.114140, 0.135830, 0.169890, 0.310940, 0.705400", \
+                        "0.087980, 0.093580, 0.105860, 0.129290, 0.149140, 0.180580, 0.317050, 0.707550", \
+                        "0.102370, 0.109070, 0.123790, 0.150410, 0.170320, 0.199440, 0.328810, 0.715560");
             }
         }
         timing () {

@@ -43,6 +43,30 @@ xnor3_1, mux4_2 and fa_2 were characterised from their reduced netlists at every
 
 At tt_025C_1v80 all three meet the bound with room. At ss_n40C_1v60 every table of the three is faster than the kit's, as a221oi_1's are, and mux4_2 and fa_2 miss by 0.8 and 2.3 points. At ff_n40C_1v95 every table is slower than the kit's, as for the sample, whose ladder puts most of that miss in the device models. Each cell that misses is left out of that corner's library and stands on signoff/pending with its figure. The library of tt_025C_1v80 holds all five characterised cells, that of ss_n40C_1v60 holds a221oi_1, xnor3_1 and inv_1, and that of ff_n40C_1v95 holds none.
 
+## With refined grids
+
+Every characterised cell was characterised again at every corner once grid refinement was built, by `make -j3 characterise-all JOBS=2` with the code of commit 0f6bc3f, and its groups were committed in lib/. The groups that leave a timing group out (fa_2 at every corner, a221oi_1 at ff_n40C_1v95) were characterised again with the code of commit 5ea0b5b, which differs only in the units of the reasons it writes, so that every committed reason is in ps and fF. Each corner's medians come from `signoff run signoff/cells.toml --only reference -D libdir=build/alllib`, where build/alllib holds a library of all five cells at each corner made by `fewer-nodes library`, and `.venv/bin/python -m fewer_nodes.agreement figures` on its three tables of entries. A refined group has more entries than the 7 x 7 grid, so the entry counts differ from the tables above. fa_2 leaves four timing groups out at tt_025C_1v80 and ff_n40C_1v95 and two at ss_n40C_1v60, and a221oi_1 two at ff_n40C_1v95 (reports/grid-refinement.md), so their figures cover the groups that remain.
+
+| corner | cell | entries | kit median | cell_rise | rise_transition | cell_fall | fall_transition | in the library |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | a221oi_1 | 1408 | 8.79 % | +7.3 % | +9.5 % | +10.0 % | +7.8 % | yes |
+| tt_025C_1v80 | xnor3_1 | 1500 | 5.01 % | +4.5 % | +10.4 % | +2.5 % | +4.8 % | yes |
+| tt_025C_1v80 | mux4_2 | 1720 | 4.22 % | +1.4 % | +4.5 % | +4.0 % | +6.1 % | yes |
+| tt_025C_1v80 | fa_2 | 1092 | 2.36 % | +0.6 % | +4.8 % | -2.2 % | +0.9 % | yes, without four groups |
+| tt_025C_1v80 | inv_1 | 440 | 7.58 % | +10.7 % | +8.9 % | +6.7 % | +3.7 % | yes |
+| ss_n40C_1v60 | a221oi_1 | 1160 | 7.73 % | -7.0 % | -6.8 % | -9.9 % | -6.1 % | yes |
+| ss_n40C_1v60 | xnor3_1 | 1296 | 8.71 % | -7.1 % | -6.8 % | -12.3 % | -9.3 % | yes |
+| ss_n40C_1v60 | mux4_2 | 1568 | 10.83 % | -9.4 % | -11.1 % | -12.2 % | -10.7 % | no |
+| ss_n40C_1v60 | fa_2 | 1432 | 12.29 % | -12.8 % | -12.4 % | -12.6 % | -10.4 % | no |
+| ss_n40C_1v60 | inv_1 | 360 | 3.95 % | -1.1 % | -3.1 % | -5.6 % | -4.4 % | yes |
+| ff_n40C_1v95 | a221oi_1 | 1120 | 41.99 % | +44.5 % | +55.1 % | +37.9 % | +20.4 % | no |
+| ff_n40C_1v95 | xnor3_1 | 1576 | 22.18 % | +22.3 % | +29.2 % | +21.7 % | +13.8 % | no |
+| ff_n40C_1v95 | mux4_2 | 2064 | 16.99 % | +14.0 % | +20.3 % | +16.7 % | +12.1 % | no |
+| ff_n40C_1v95 | fa_2 | 1092 | 22.79 % | +22.6 % | +23.6 % | +30.1 % | +15.0 % | no |
+| ff_n40C_1v95 | inv_1 | 440 | 17.07 % | +16.5 % | +22.1 % | +29.2 % | +3.9 % | no |
+
+Every cell stays on the same side of the bound at every corner as before refinement, and no figure moved by more than 0.62 points (xnor3_1 at ff_n40C_1v95) except fa_2 at ff_n40C_1v95 (18.36 to 22.79 percent, with four of its groups left out) and a221oi_1 at ff_n40C_1v95 (39.4 to 42.0 percent, with two left out). The libraries of the Makefile's lists, merged from the committed groups, have a median of 5.19 percent at tt_025C_1v80 (five cells) and 7.88 percent at ss_n40C_1v60 (a221oi_1, xnor3_1 and inv_1) in the sign-off's reference check, and its arcs check passed 323 of 323 items on them.
+
 ## Ladder at tt_025C_1v80
 
 | rung | netlist | library median (1176 entries) |
