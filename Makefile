@@ -90,7 +90,7 @@ library: $(LIBRARIES)
 # every characterised group is committed, in the library or not, since the reduction bench takes each
 # cell's load index from its typical group
 commit-lib: $(ALL_GROUPS)
-	$(foreach corner,$(CORNERS),mkdir -p lib/$(corner) && cp $(CHARACTERISED:%=build/cells/$(corner)/%.lib) lib/$(corner)/;)
+	$(foreach corner,$(CORNERS),mkdir -p lib/$(corner) && cp $(CHARACTERISED:%=build/cells/$(corner)/%.lib) $(CHARACTERISED:%=build/cells/$(corner)/%.states.json) lib/$(corner)/;)
 	$(FEWER_NODES) refinement build/cells --out reports/grid-refinement.md
 
 commit-reports: $(SAMPLE:%=build/reduced/%.spice) $(STRIPLINES:%=build/reduced/%.spice) $(INTERCONNECT:%=build/reduced/%.spice)

@@ -64,3 +64,40 @@ def test_each_output_is_searched():
     found = secant(["COUT", "SUM"], evaluate, "test", 1e-12, log=lambda line: None)
     assert found["COUT"].max_capacitance == pytest.approx(1.4e-9 / 5e4, rel=1e-4)
     assert found["SUM"].max_capacitance == pytest.approx(1.4e-9 / 3e4, rel=1e-4)
+
+
+LOADS = [1e-15, 10e-15, 40e-15]
+NS = 1e-9
+
+
+def test_crossing_between_loads_by_hand():
+    # 1.2 ns at 10 fF and 1.8 ns at 40 fF reach 1.5 ns halfway, at 25 fF
+    assert maxcap.crossing(LOADS, [0.3 * NS, 1.2 * NS, 1.8 * NS]) == pytest.approx(25e-15)
+
+
+def test_slew_at_the_last_load_under_the_limit_gives_the_last_load():
+    # a fast corner: the slowest slew at the last load is 1.4 ns, short of 1.5 ns
+    assert maxcap.crossing(LOADS, [0.3 * NS, 0.9 * NS, 1.4 * NS]) == 40e-15
+    assert maxcap.crossing(LOADS, [0.3 * NS, 0.9 * NS, 1.5 * NS]) == pytest.approx(40e-15)
+    assert maxcap.crossing(LOADS, [0.3 * NS, 0.9 * NS, 1.5001 * NS]) < 40e-15
+
+
+def test_slowest_row_sets_the_limit_in_both_orders():
+    slow, fast = (LOADS, [0.3 * NS, 1.2 * NS, 1.8 * NS]), (LOADS, [0.2 * NS, 0.6 * NS, 1.4 * NS])
+    assert maxcap.table_limits({"Y": [slow, fast]}) == {"Y": pytest.approx(25e-15)}
+    assert maxcap.table_limits({"Y": [fast, slow]}) == {"Y": pytest.approx(25e-15)}
+
+
+@pytest.mark.parametrize("loads, transitions", [
+    (LOADS, [0.3 * NS, 1.2 * NS]),
+    ([1e-15, 1e-15, 40e-15], [0.3 * NS, 1.2 * NS, 1.8 * NS]),
+    ([], []),
+])
+def test_garbled_transition_row_fails(loads, transitions):
+    with pytest.raises(LibertyError, match="increasing loads"):
+        maxcap.crossing(loads, transitions)
+
+
+def test_output_without_rows_fails():
+    with pytest.raises(LibertyError, match="no transition row"):
+        maxcap.table_limits({"Y": []})

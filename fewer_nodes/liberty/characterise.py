@@ -1,5 +1,6 @@
 """Characterisation of one cell at one corner into a Liberty cell group."""
 
+import json
 import time
 from pathlib import Path
 
@@ -12,9 +13,9 @@ from .cells import area as lef_area
 from .capacitance import capacitance_points, collect_capacitance, plan_capacitance
 from .decks import make_setup
 from .errors import LibertyError
-from .grid import LOAD_COUNT, TYPICAL_CORNER, load_index, slew_index
+from .grid import LOAD_COUNT, MAX_TRANSITION, TYPICAL_CORNER, load_index, slew_index
 from .library import read_group
-from .maxcap import FIRST_LOADS, ROUNDS, SEARCH_SLEW, search
+from .maxcap import FIRST_LOADS, ROUNDS, SEARCH_SLEW, search, table_limits
 from .measure import plan_measurement, reference_loads, run_points
 from .ngspice import run_all
 from .refine import CHECK_ROUNDS, MAX_ADDED_POINTS, MISS_SHARE, Group, refine, worst_ratio
@@ -122,11 +123,12 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
         timings.append(Timing(arc.related_pin, arc.pin, arc.sense, arc.when, tuple(group.slews),
                               tuple(group.loads), tables))
     left_out = [(group.key(), group.left_out) for group in groups if group.left_out]
+    limits = output_limits(groups, max_capacitance, searched)
 
     label = netlist_label(netlist)
     area = lef_area(find_kit(kit_name), setup.cell)
-    text = cell_group(setup.subckt, setup.cell, area, capacitances, max_capacitance, timings, header, label, corner,
-                      left_out)
+    text = cell_group(setup.subckt, setup.cell, area, capacitances, limits, timings, header, label, corner,
+                      left_out, MAX_TRANSITION)
     elapsed = time.monotonic() - started
     record = {
         "generator": GENERATOR,
@@ -138,8 +140,9 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
         "slews_ns": rounded([slew / header.time_scale for slew in slews]),
         "loads_pf": {pin: rounded([load / header.capacitance_scale for load in values])
                      for pin, values in loads.items()},
-        "max_capacitance": {pin: max_capacitance_record(value, searched.get(pin), source, header)
+        "max_capacitance": {pin: max_capacitance_record(value, limits[pin], searched.get(pin), source, header)
                             for pin, value in max_capacitance.items()},
+        "max_transition_ns": round(MAX_TRANSITION / header.time_scale, 7),
         "pin_capacitance": capacitance_record(capacitance, capacitances, header),
         "arcs": arcs_record,
         "refinement_limits": {"added_points": MAX_ADDED_POINTS, "check_rounds": CHECK_ROUNDS,
@@ -150,6 +153,7 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
         "jobs": jobs,
     }
     group = write_group(out, setup.subckt, text, record)
+    write_states(out, setup.subckt, corner, groups, header)
     log(f"{setup.where()}: wrote {group} in {elapsed:.1f} s "
         f"({sum(runs[kind]['processes'] for kind in RUN_KINDS)} ngspice processes, "
         f"{sum(runs[kind]['transients'] for kind in RUN_KINDS)} transients)")
@@ -234,8 +238,44 @@ def arc_record(group, output_edge, header):
     return record
 
 
-def max_capacitance_record(value, searched, source, header):
-    record = {"pf": round(value / header.capacitance_scale, 7), "from": source}
+def output_limits(groups, max_capacitance, searched):
+    """max_capacitance of each output: the searched load at the typical corner, elsewhere the least load at
+    which any group's transition at the last slew reaches MAX_TRANSITION, never past the last load."""
+    if searched:
+        return dict(max_capacitance)
+    rows = {}
+    for group in groups:
+        for edge in ("rise", "fall"):
+            _, transition, _ = group.tables(edge)
+            if group.slews[-1] != max(group.slews):
+                raise LibertyError(f"{group.label()}: slews are not in order")
+            rows.setdefault(group.arc.pin, []).append((group.loads, transition[-1]))
+    return table_limits(rows)
+
+
+def write_states(out, subckt, corner, groups, header):
+    """The slowest side state at every node of each delay table, for benches that tie side inputs to it."""
+    tables = []
+    for group in groups:
+        if group.left_out:
+            continue
+        for edge in ("rise", "fall"):
+            _, _, state = group.tables(edge)
+            cases = group.edge_cases(edge)
+            tables.append({"related_pin": group.arc.related_pin, "pin": group.arc.pin, "sense": group.arc.sense,
+                           "when": group.arc.when, "table": f"cell_{edge}", "input_edge": cases[0].input_edge,
+                           "slews_ns": rounded([slew / header.time_scale for slew in group.slews]),
+                           "loads_pf": rounded([load / header.capacitance_scale for load in group.loads]),
+                           "states": [dict(case.state) for case in cases], "slowest": state.tolist()})
+    path = Path(out) / f"{subckt}.states.json"
+    path.write_text(json.dumps({"generator": GENERATOR, "cell": subckt, "corner": corner, "tables": tables},
+                               indent=1, sort_keys=True) + "\n")
+    return path
+
+
+def max_capacitance_record(value, limit, searched, source, header):
+    record = {"pf": round(value / header.capacitance_scale, 7), "from": source,
+              "limit_pf": round(limit / header.capacitance_scale, 7)}
     if searched is not None:
         record["search_slew_ns"] = SEARCH_SLEW / header.time_scale
         record["rounds"] = [{"load_pf": round(load / header.capacitance_scale, 7),

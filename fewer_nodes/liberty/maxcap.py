@@ -92,3 +92,28 @@ def search(setup, cases, work, log=print):
     pins = [output.name for output in setup.cell.outputs]
     searches = secant(pins, evaluate, setup.where(), setup.header.capacitance_scale, log)
     return searches, count["transients"], count["processes"]
+
+
+def crossing(loads, transitions, limit=MAX_TRANSITION):
+    """Least load at which a transition row reaches limit, linear between loads, or the last load where it
+    never does."""
+    loads, transitions = list(loads), list(transitions)
+    if len(loads) != len(transitions) or not loads or any(b <= a for a, b in zip(loads, loads[1:])):
+        raise LibertyError(f"a row of {len(transitions)} transitions over {len(loads)} increasing loads is needed")
+    for index, (load, transition) in enumerate(zip(loads, transitions)):
+        if transition >= limit:
+            if index == 0:
+                return load
+            low, before = loads[index - 1], transitions[index - 1]
+            return low + (load - low) * (limit - before) / (transition - before)
+    return loads[-1]
+
+
+def table_limits(rows, limit=MAX_TRANSITION):
+    """Per output, the least crossing over its (loads, transitions) rows at the last slew."""
+    found = {}
+    for pin, entries in rows.items():
+        if not entries:
+            raise LibertyError(f"output {pin} has no transition row to take its max_capacitance from")
+        found[pin] = min(crossing(loads, transitions, limit) for loads, transitions in entries)
+    return found

@@ -61,9 +61,10 @@ def table_lines(name, timing, values, header):
     return lines
 
 
-def cell_group(subckt, cell, area, capacitances, max_capacitances, timings, header, netlist, corner, left_out=()):
-    """Liberty cell group; capacitances in farads by input and edge, max_capacitances by output, and the
-    timing groups left out, each with its reason."""
+def cell_group(subckt, cell, area, capacitances, max_capacitances, timings, header, netlist, corner, left_out=(),
+               max_transition=None):
+    """Liberty cell group; capacitances in farads by input and edge, max_capacitances by output, the timing
+    groups left out, each with its reason, and max_transition in seconds on every input."""
     scale = header.capacitance_scale
     lines = [first_line(netlist, corner), f'cell ("{subckt}") {{']
     lines += [f"    /* left out: {label}: {reason} */" for label, reason in left_out]
@@ -80,7 +81,10 @@ def cell_group(subckt, cell, area, capacitances, max_capacitances, timings, head
         lines += [f'    pin ("{pin}") {{', '        direction : "input";',
                   f"        capacitance : {number((rise + fall) / 2 / scale, 7)};",
                   f"        rise_capacitance : {number(rise / scale, 7)};",
-                  f"        fall_capacitance : {number(fall / scale, 7)};",
+                  f"        fall_capacitance : {number(fall / scale, 7)};"]
+        if max_transition is not None:
+            lines.append(f"        max_transition : {number(max_transition / header.time_scale, 7)};")
+        lines += [
                   f'        related_ground_pin : "{ground}";',
                   f'        related_power_pin : "{power}";', "    }"]
     for output in cell.outputs:
