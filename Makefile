@@ -7,7 +7,9 @@ SAMPLE = $(addprefix $(KIT)__,a221oi_1 inv_1)
 # the cells whose arcs the characteriser builds, at every corner
 CHARACTERISED = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 inv_1)
 STRIPLINES = stripline_coarse stripline_fine stripline_indefinite
-INTERCONNECT = rc_ladder rc_tree_balanced rc_tree_unbalanced rc_mesh_10x10 coupled_wires_2 coupled_wires_3
+INTERCONNECT = rc_ladder rc_tree_balanced rc_tree_unbalanced rc_mesh_10x10 coupled_wires_2 coupled_wires_3 rc_wire_li1
+# the nets of the timed paths, each an RC case under the path's pin names (tests/cases/paths.py)
+PATH_NETS = $(basename $(notdir $(wildcard tests/cases/path_*.spice)))
 TYPICAL = tt_025C_1v80
 CORNERS = tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95
 
@@ -56,12 +58,15 @@ build/reduced/stripline_%.spice: tests/cases/stripline_%.spice | setup
 	$(FEWER_NODES) reduce $<
 
 # the RC interconnect cases, with their SPEF and PRIMA peers; the 100 x 100 mesh is the scaling benchmark
-interconnect: $(INTERCONNECT:%=build/reduced/%.spice)
+interconnect: $(INTERCONNECT:%=build/reduced/%.spice) $(PATH_NETS:%=build/reduced/%.spice)
 
 build/reduced/rc_%.spice: tests/cases/rc_%.spice | setup
 	$(FEWER_NODES) reduce $<
 
 build/reduced/coupled_%.spice: tests/cases/coupled_%.spice | setup
+	$(FEWER_NODES) reduce $<
+
+build/reduced/path_%.spice: tests/cases/path_%.spice | setup
 	$(FEWER_NODES) reduce $<
 
 mesh-benchmark: | setup

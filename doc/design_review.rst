@@ -36,7 +36,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - Per-cell Liberty files with copied headers named one library, and OpenSTA warned on a path through two cells.
      - medium
      - One library for each corner, fewer_nodes__CORNER, merged from committed cell groups.
-     - ``test_liberty_library.py::test_merged_library_reads_in_opensta_and_yosys_without_warning`` and the sign-off's liberty check. The paths bench is not built yet.
+     - ``test_liberty_library.py::test_merged_library_reads_in_opensta_and_yosys_without_warning``, the sign-off's liberty check, and the paths bench (``benches/paths.py``), which reads each corner's merged library beside the SPEF of every net of a path through every cell kind of that library and fails on any OpenSTA warning (rows ``path_tt`` and ``path_ss`` of ``signoff/cells.toml``; ``test_paths.py::test_missing_or_garbled_sta_report_fails`` takes a warning as a failure).
    * - 6
      - The paper-sized stripline mesh resonates inside its band and its RL pencil had repeated poles, so no netlist was written.
      - high
@@ -157,6 +157,11 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - low
      - Devices are matched through the .res.ext file, which carries the gate corner and the written terminal names.
      - ``test_devices.py::test_ebufn_8_identical_fingers_each_get_their_own_gate``, ``test_device_matching_no_line_fails`` and ``test_device_matching_two_lines_fails``.
+   * - 33
+     - max_capacitance was the load for a 1.5 ns slew, but the load index comes from tt, so at ff that load lay past the last index and OpenSTA extrapolated between them with ``report_check_types -max_capacitance`` passing.
+     - medium
+     - max_capacitance is never more than the last load index.
+     - ``test_liberty_maxcap.py::test_slew_at_the_last_load_under_the_limit_gives_the_last_load`` (a corner whose slowest slew at the last load is 1.4 ns gets the last load, one at 1.5001 ns a load inside the table), ``test_crossing_between_loads_by_hand`` and ``test_slowest_row_sets_the_limit_in_both_orders``. Every input carries ``max_transition`` at the last slew index, and the paths bench fails on any pin that ``report_check_types -max_slew -max_capacitance -violators`` lists (``test_paths.py::test_missing_or_garbled_sta_report_fails``).
    * - 35
      - A random draw of off-grid points found fa_2's CIN to COUT fall_transition at tt 1.02 times the bound at (687.8 ps, 21.696 fF), because a neighbouring node held the slew of another side state that was slowest there by 2.8 ps.
      - medium

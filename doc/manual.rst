@@ -202,14 +202,20 @@ The characteriser runs the deck templates in ``fewer_nodes/liberty/decks`` in ng
      - 7, geometric from 10 ps to 1.5 ns, the 20 to 80 percent time of a straight ramp, and the points that refinement adds
    * - loads
      - 7, geometric from 0.5 fF to the cell's maximum capacitance, and the points that refinement adds
-   * - maximum capacitance
-     - the load at which the slowest arc's output slew reaches 1.5 ns at the typical corner, with a 1.5 ns input slew, found by a secant search of at most 8 rounds
+   * - load index top
+     - the load at which the slowest arc's output slew reaches 1.5 ns at the typical corner, with a 1.5 ns input slew, found by a secant search of at most 8 rounds, and taken by the other corners from the typical group
+   * - ``max_capacitance`` of an output
+     - at the typical corner the load index top; at the other corners the least load at which any timing group's transition at the 1.5 ns slew reaches 1.5 ns, read linearly between the group's loads, and the last load where none reaches it (at ff_n40C_1v95 that load would lie up to 1.25 times past the table)
+   * - ``max_transition`` of an input
+     - the last slew index, 1.5 ns
    * - delay and slew
      - at every point, the slowest of all sensitising side states, with the slew from that same state
    * - pin capacitance
      - input charge over the input ramp divided by the swing, rise and fall apart, at the middle slew and the least load
 
-A measurement that fails stops the cell with an error that names the cell, arc, side state, corner and point. The loads of the ss and ff corners come from the typical corner's group (``--max-cap-from``).
+A measurement that fails stops the cell with an error that names the cell, arc, side state, corner and point. The loads of the ss and ff corners come from the typical corner's group (``--max-cap-from``). OpenSTA's ``report_check_types -max_slew -max_capacitance`` then names every pin of a design that leaves the tables, where OpenSTA would otherwise extrapolate them without a word.
+
+Beside each group the characteriser writes ``CELL.states.json``, the slowest side state at every node of each delay table, because a table without ``when`` cannot say which state it holds and ``set_case_analysis`` cannot choose another table. ``make commit-lib`` commits it with the group.
 
 The arcs come from each output's function. For every input the function depends on, each assignment of the other inputs is a sensitising side state where changing that input changes the output, and its sense is positive where the output follows the input. An input with states of one sense gets one timing group. An input with states of both senses (every input of xnor3_1, S0 and S1 of mux4_2, every input to SUM of fa_2) gets a positive_unate and a negative_unate group for the same related pin, each with a ``when`` that lists its own states. The characteriser prints the count of groups and side states for each cell.
 
@@ -318,7 +324,7 @@ The strips' R/L poles lie near 1e6 rad/s, decades below either f_max. The paper'
 Interconnect cases
 ------------------
 
-``tests/cases/interconnect.py`` writes RC cases in sky130 first metal (0.125 ohm per square at 0.14 um, 0.15 fF/um to ground, 0.05 fF/um between neighbouring wires), each with a Verilog design whose instances are cells of the written library, so that OpenSTA can read the case's SPEF against it.
+``tests/cases/interconnect.py`` writes RC cases in sky130 first metal (0.125 ohm per square at 0.14 um, 0.15 fF/um to ground, 0.05 fF/um between neighbouring wires) and one in local interconnect, each with a Verilog design whose instances are cells of the written library, so that OpenSTA can read the case's SPEF against it.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +339,8 @@ Interconnect cases
      - square grids at 5 um pitch, driven at a corner, with sinks at the other corners and the centre; the larger is the scaling benchmark
    * - ``coupled_wires_2``, ``coupled_wires_3``
      - two and three parallel wires of 100 segments, each its own net with a driver and a sink, coupled between neighbours
+   * - ``rc_wire_li1``
+     - a 100 um li1 wire at minimum width in 50 segments, whose resistance (7.5 kilo-ohm) makes its own delay a large share of the delay of an inv_1 that drives it
 
 Each case states its f_max, from its driver edge (20 ps, 20 to 80 percent, gives a knee of 0.5/t_10-90 = 15 GHz), and names its nets and the instance pin of each port in ``* net`` and ``* pin`` lines. For such a case the reduce stage also writes:
 
@@ -349,6 +357,46 @@ Each case states its f_max, from its driver edge (20 ps, 20 to 80 percent, gives
      - the PRIMA peer (block Arnoldi about 2 pi f_max/1000 on the internal block, congruence projection, port rows kept) at one block of the port count or at the super-node model's internal count, whichever is larger, realised with resistors and capacitors; the report compares its order, elements, admittance error and the time of one ngspice AC run with the super-node model's
 
 A model of more than 1,000 super nodes, such as the 100 x 100 mesh's 4,961, takes its DC weights island by island as sparse columns, because solving every super node as a dense column took 4.4 GB there in a ``make mesh-benchmark`` run before this was built. The super-node model keeps each port's DC conductance and first moment, so the Elmore delays agree to round-off, and D2M, which also reads m2, differs by up to 8.6 percent on the unbalanced tree (reports/rc_tree_unbalanced.md).
+
+Timed paths
+-----------
+
+A path design is a chain of cells from an input port to an output port through one corner's library, with one stage for each cell kind that the library holds, and an RC interconnect case as every net. ``tests/cases/paths.py`` writes each design's Verilog (``path_CORNER.v``), a description that the bench reads (``path_CORNER.json``), and one case file for each net (``path_CORNER_NET.spice``), which is the named case's network with its ports renamed to the path's pins. A case's first sink is the next stage's input, and every other sink is loaded by an inv_1 whose output is left open. ``make interconnect`` reduces the net cases like the others and writes their SPEF. The li1 wire case ``rc_wire_li1`` (100 um at 0.17 um, 12.8 ohm per square, 0.09 fF/um) follows inv_1 in every path, so that the wire's own delay is a large share of the stage that drives it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - stages
+     - nets from the input port
+   * - ``path_tt`` (tt_025C_1v80)
+     - inv_1 A to Y, a221oi_1 A1 to Y, xnor3_1 A to X (positive unate), mux4_2 A0 to X, fa_2 A to COUT
+     - rc_ladder, rc_wire_li1, rc_ladder, rc_tree_unbalanced, rc_mesh_10x10, rc_ladder
+   * - ``path_ss`` (ss_n40C_1v60)
+     - inv_1 A to Y, a221oi_1 A1 to Y, xnor3_1 A to X (positive unate), inv_1 A to Y
+     - rc_ladder, rc_wire_li1, rc_ladder, rc_ladder, rc_tree_unbalanced
+
+``benches/paths.py`` times each design of its corner for a rising and a falling input. OpenSTA (``sta/paths.tcl``) reads the corner's merged library, the Verilog and every net's SPEF, sets the input transition (0.1 ns, in the library's slew measure) and the output load (5 fF), ties every side input with ``set_case_analysis`` and reports the path with its default delay calculator, dmp_ceff_elmore. A side input takes the level of the state that its stage's table holds at the stage's own input slew and load, read at the nearest node of ``CELL.states.json``. The first run takes the state held at most nodes of each table, and the ties are chosen again from each run's points until they no longer change, in at most 3 runs. Any OpenSTA warning, a path net without parasitics in ``report_parasitic_annotation`` or a pin in ``report_check_types -max_slew -max_capacitance -violators`` stops the bench with an error, because the figures would then come from extrapolated tables.
+
+ngspice runs the same path with every cell's full extraction and every net's full network from ``tests/cases``, the same ties, an ideal ramp at the input port whose 20 to 80 percent time is the input transition, the same load, the sign-off's models and a 1 ps step, and measures 50 percent crossings. OpenSTA's arrival at the output port is its path delay, and the ngspice path delay runs from the input port's crossing to the output port's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+     - limit
+   * - ``path_error_pct_CORNER``
+     - the larger over both input edges of abs(OpenSTA - ngspice) / ngspice
+     - 10 percent
+   * - ``long_wire_share_pct_CORNER``
+     - the li1 wire's delay in OpenSTA over the delay of the stage that drives it, the less over both edges
+     - at least 20 percent
+   * - ``sdf_complaints_CORNER``
+     - warnings when OpenSTA reads the SDF that it wrote for the design (``write_sdf``) back onto the same netlist (``sta/read_sdf.tcl``), and arcs that ``report_annotated_delay`` finds without a delay
+     - 0
+
+The bench prints each stage's delay and output slew from both tools as comments, which are not gated.
 
 Sign-off and benches
 --------------------

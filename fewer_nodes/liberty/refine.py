@@ -367,6 +367,12 @@ def refine(groups, evaluate, log=print):
                 continue
             for record, planned in plans:
                 refine_checked(group, record, planned, round_number)
+    # nodes that no round ran, where there are no rounds of checks
+    kept = [group for group in groups if group.left_out is None]
+    for group in kept:
+        group.pending = set()
+    if any(group.missing() for group in kept):
+        runs["nodes"] = measure_missing(kept, evaluate, "nodes")
     for group in groups:
         if group.left_out is None:
             for record in group.checks:
@@ -374,10 +380,13 @@ def refine(groups, evaluate, log=print):
                 record["final"] = ratios(record["final_values"])
         if group.left_out:
             log(f"left out {group.label()}: {group.left_out}")
-        elif group.added:
+        elif group.added and group.checks:
             log(f"{group.label()}: {len(group.added)} index points added, {len(group.slews)} slews by "
                 f"{len(group.loads)} loads, worst checked point {worst_ratio(group, when='ratios'):.3f} of the "
                 f"bound when first checked and {worst_ratio(group):.3f} on the final tables")
+        elif group.added:
+            log(f"{group.label()}: {len(group.added)} index points added, {len(group.slews)} slews by "
+                f"{len(group.loads)} loads, no point checked")
     return runs
 
 

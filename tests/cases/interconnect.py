@@ -1,4 +1,4 @@
-"""RC interconnect cases on sky130 met1, each a parasitic netlist with a structural Verilog top."""
+"""RC interconnect cases on sky130 met1 and li1, each a parasitic netlist with a structural Verilog top."""
 
 import argparse
 import re
@@ -13,6 +13,13 @@ SHEET_RESISTANCE = 0.125
 WIDTH = 0.14e-6
 GROUND_CAPACITANCE = 0.15e-9
 COUPLING_CAPACITANCE = 0.05e-9
+
+# li1 at minimum width, for a wire whose own delay is a large share of its driver's
+LI1_SHEET_RESISTANCE = 12.8
+LI1_WIDTH = 0.17e-6
+LI1_CAPACITANCE = 0.09e-9
+LI1_SEGMENTS = 50
+LI1_SEGMENT = 2e-6
 
 DRIVER_EDGE = 20e-12
 TREE_SEGMENT = 4e-6
@@ -33,6 +40,7 @@ INVERTER = "sky130_fd_sc_hd__inv_1"
 AOI = "sky130_fd_sc_hd__a221oi_1"
 AOI_INPUTS = ("A1", "A2", "B1", "B2", "C1")
 WRITER = "tests/cases/interconnect.py"
+WRITERS = (WRITER, "tests/cases/paths.py")
 HERE = Path(__file__).resolve().parent
 
 
@@ -72,10 +80,10 @@ class Case:
     def ground(self, node, value):
         self.grounded[node] = self.grounded.get(node, 0.0) + value
 
-    def segment(self, first, second, length):
-        self.resistor(first, second, SHEET_RESISTANCE * length / WIDTH)
-        self.ground(first, GROUND_CAPACITANCE * length / 2)
-        self.ground(second, GROUND_CAPACITANCE * length / 2)
+    def segment(self, first, second, length, sheet=SHEET_RESISTANCE, width=WIDTH, capacitance=GROUND_CAPACITANCE):
+        self.resistor(first, second, sheet * length / width)
+        self.ground(first, capacitance * length / 2)
+        self.ground(second, capacitance * length / 2)
 
     def route(self, start, end, lengths):
         nodes = [start] + [self.fresh() for _ in lengths[1:]] + [end]
@@ -189,6 +197,17 @@ def coupled_wires(name, count):
     return case
 
 
+def li1_wire(name):
+    length = LI1_SEGMENTS * LI1_SEGMENT
+    case = Case(name, f"{length * 1e6:g} um li1 wire at minimum width, {LI1_SEGMENTS} segments, driven at one end "
+                      "with its sink at the other")
+    nodes = ["drive"] + [case.fresh() for _ in range(LI1_SEGMENTS - 1)] + ["sink1"]
+    case.net("line", "drive", [("sink1", 1)])
+    for first, second in zip(nodes, nodes[1:]):
+        case.segment(first, second, LI1_SEGMENT, LI1_SHEET_RESISTANCE, LI1_WIDTH, LI1_CAPACITANCE)
+    return case
+
+
 CASES = {
     "rc_ladder": ladder,
     "rc_tree_balanced": balanced_tree,
@@ -197,6 +216,7 @@ CASES = {
     "rc_mesh_100x100": partial(mesh, size=100),
     "coupled_wires_2": partial(coupled_wires, count=2),
     "coupled_wires_3": partial(coupled_wires, count=3),
+    "rc_wire_li1": li1_wire,
 }
 
 
@@ -211,7 +231,7 @@ def short(value):
     return f"{float(mantissa):g}e{int(exponent)}"
 
 
-def netlist_lines(case):
+def netlist_lines(case, writer=WRITER):
     ports = [port for ports in case.nets.values() for port in ports]
     lines = [
         f"* {case.name}: {case.title}",
@@ -221,8 +241,9 @@ def netlist_lines(case):
         f"* driver edge: {DRIVER_EDGE * 1e12:g} ps, 20 to 80 percent",
     ]
     lines += [f"* net {net} {' '.join(members)}" for net, members in case.nets.items()]
-    lines += [f"* pin {port} {instance}/{pin} {direction}" for port, (instance, pin, direction) in case.pins.items()]
-    lines += [f"* written by {WRITER}, not edited by hand", "", f".subckt {case.name} {' '.join(ports)}"]
+    lines += [f"* pin {port} {f'{instance}/' if instance else ''}{pin} {direction}"
+              for port, (instance, pin, direction) in case.pins.items()]
+    lines += [f"* written by {writer}, not edited by hand", "", f".subckt {case.name} {' '.join(ports)}"]
 
     lines += [f"R{number} {first} {second} {value:.6g}"
               for number, (first, second, value) in enumerate(case.resistors, 1)]
@@ -289,8 +310,8 @@ HEADER_FORMS = {
     "f_max reason": re.compile(r"^\* f_max reason: \S.*$"),
     "driver edge": re.compile(r"^\* driver edge: (\S+) ps, 20 to 80 percent$"),
     "net": re.compile(r"^\* net (\S+)((?: \S+)+)$"),
-    "pin": re.compile(r"^\* pin (\S+) (\S+)/(\S+) ([IO])$"),
-    "written by": re.compile(rf"^\* written by {re.escape(WRITER)}, not edited by hand$"),
+    "pin": re.compile(r"^\* pin (\S+) (?:(\S+)/)?(\S+) ([IO])$"),
+    "written by": re.compile(rf"^\* written by ({'|'.join(map(re.escape, WRITERS))}), not edited by hand$"),
 }
 HEADER_KEY = re.compile(r"^\*\s*(f_max\s*reason|f_max|driver\s+edge|net|pin|written\s+by)\b")
 
@@ -361,6 +382,7 @@ def read_case_header(path):
     # pins
     pins = {}
     for where, (port, instance, pin, direction) in found["pin"]:
+        instance = instance or ""
         if port in pins:
             raise ValueError(f"{where}: the port {port} has a second pin line")
         if (instance, pin) in {(first, second) for first, second, _ in pins.values()}:
