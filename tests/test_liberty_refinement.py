@@ -33,6 +33,7 @@ def write(tmp_path, found):
     folder = tmp_path / "cells" / "tt_025C_1v80"
     folder.mkdir(parents=True)
     (folder / "sky130_fd_sc_hd__a221oi_1.json").write_text(json.dumps(found))
+    (folder / "sky130_fd_sc_hd__a221oi_1.states.json").write_text(json.dumps({"generator": GENERATOR, "tables": []}))
     return tmp_path / "cells"
 
 

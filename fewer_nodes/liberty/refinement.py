@@ -13,6 +13,8 @@ KINDS = [name for name, _, _ in TABLES]
 def read_records(folder):
     records = []
     for path in sorted(Path(folder).glob("*/*.json")):
+        if path.name.endswith(".states.json"):
+            continue
         record = json.loads(path.read_text())
         if record.get("generator") != GENERATOR:
             continue

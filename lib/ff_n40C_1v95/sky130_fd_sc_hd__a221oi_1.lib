@@ -24,6 +24,7 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
         capacitance : 0.0023319;
         rise_capacitance : 0.0024828;
         fall_capacitance : 0.0021809;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -32,6 +33,7 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
         capacitance : 0.0022917;
         rise_capacitance : 0.0024264;
         fall_capacitance : 0.0021571;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -40,6 +42,7 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
         capacitance : 0.0023721;
         rise_capacitance : 0.0025598;
         fall_capacitance : 0.0021844;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -48,6 +51,7 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
         capacitance : 0.0022958;
         rise_capacitance : 0.0024760;
         fall_capacitance : 0.0021155;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -56,6 +60,7 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
         capacitance : 0.0023323;
         rise_capacitance : 0.0025293;
         fall_capacitance : 0.0021353;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }

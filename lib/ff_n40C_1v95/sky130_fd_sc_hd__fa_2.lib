@@ -26,6 +26,7 @@ cell ("sky130_fd_sc_hd__fa_2") {
         capacitance : 0.0078055;
         rise_capacitance : 0.0078703;
         fall_capacitance : 0.0077408;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -34,6 +35,7 @@ cell ("sky130_fd_sc_hd__fa_2") {
         capacitance : 0.0072305;
         rise_capacitance : 0.0074276;
         fall_capacitance : 0.0070333;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -42,6 +44,7 @@ cell ("sky130_fd_sc_hd__fa_2") {
         capacitance : 0.0052631;
         rise_capacitance : 0.0052894;
         fall_capacitance : 0.0052367;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }

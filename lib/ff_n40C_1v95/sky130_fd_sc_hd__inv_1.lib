@@ -22,6 +22,7 @@ cell ("sky130_fd_sc_hd__inv_1") {
         capacitance : 0.0024743;
         rise_capacitance : 0.0024832;
         fall_capacitance : 0.0024654;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }

@@ -22,6 +22,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0017703;
         rise_capacitance : 0.0018168;
         fall_capacitance : 0.0017238;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -30,6 +31,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0018009;
         rise_capacitance : 0.0018482;
         fall_capacitance : 0.0017536;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -38,6 +40,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0017568;
         rise_capacitance : 0.0018018;
         fall_capacitance : 0.0017119;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -46,6 +49,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0017301;
         rise_capacitance : 0.0017763;
         fall_capacitance : 0.0016839;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -54,6 +58,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0056550;
         rise_capacitance : 0.0057963;
         fall_capacitance : 0.0055137;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -62,6 +67,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0033757;
         rise_capacitance : 0.0034824;
         fall_capacitance : 0.0032690;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }

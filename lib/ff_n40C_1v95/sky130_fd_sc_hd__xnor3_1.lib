@@ -22,6 +22,7 @@ cell ("sky130_fd_sc_hd__xnor3_1") {
         capacitance : 0.0022741;
         rise_capacitance : 0.0023791;
         fall_capacitance : 0.0021690;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -30,6 +31,7 @@ cell ("sky130_fd_sc_hd__xnor3_1") {
         capacitance : 0.0056086;
         rise_capacitance : 0.0057553;
         fall_capacitance : 0.0054618;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -38,6 +40,7 @@ cell ("sky130_fd_sc_hd__xnor3_1") {
         capacitance : 0.0037373;
         rise_capacitance : 0.0038952;
         fall_capacitance : 0.0035795;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }

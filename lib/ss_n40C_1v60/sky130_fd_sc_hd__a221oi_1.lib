@@ -22,6 +22,7 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
         capacitance : 0.0019950;
         rise_capacitance : 0.0020373;
         fall_capacitance : 0.0019528;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -30,6 +31,7 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
         capacitance : 0.0020020;
         rise_capacitance : 0.0020839;
         fall_capacitance : 0.0019201;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -38,6 +40,7 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
         capacitance : 0.0019997;
         rise_capacitance : 0.0020849;
         fall_capacitance : 0.0019145;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -46,6 +49,7 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
         capacitance : 0.0020039;
         rise_capacitance : 0.0021216;
         fall_capacitance : 0.0018863;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -54,13 +58,14 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
         capacitance : 0.0020604;
         rise_capacitance : 0.0022643;
         fall_capacitance : 0.0018565;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
     pin ("Y") {
         direction : "output";
         function : "(!A1&!B1&!C1) | (!A1&!B2&!C1) | (!A2&!B1&!C1) | (!A2&!B2&!C1)";
-        max_capacitance : 0.0411752;
+        max_capacitance : 0.0214214;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
         timing () {

@@ -24,6 +24,7 @@ cell ("sky130_fd_sc_hd__fa_2") {
         capacitance : 0.0071727;
         rise_capacitance : 0.0072309;
         fall_capacitance : 0.0071146;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -32,6 +33,7 @@ cell ("sky130_fd_sc_hd__fa_2") {
         capacitance : 0.0066008;
         rise_capacitance : 0.0067253;
         fall_capacitance : 0.0064764;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -40,13 +42,14 @@ cell ("sky130_fd_sc_hd__fa_2") {
         capacitance : 0.0048779;
         rise_capacitance : 0.0049046;
         fall_capacitance : 0.0048512;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
     pin ("COUT") {
         direction : "output";
         function : "(A&B) | (A&CIN) | (B&CIN)";
-        max_capacitance : 0.2767662;
+        max_capacitance : 0.1605460;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
         timing () {
@@ -155,7 +158,7 @@ cell ("sky130_fd_sc_hd__fa_2") {
     pin ("SUM") {
         direction : "output";
         function : "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)";
-        max_capacitance : 0.2729290;
+        max_capacitance : 0.1589929;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
         timing () {

@@ -22,13 +22,14 @@ cell ("sky130_fd_sc_hd__inv_1") {
         capacitance : 0.0021556;
         rise_capacitance : 0.0022645;
         fall_capacitance : 0.0020467;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
     pin ("Y") {
         direction : "output";
         function : "(!A)";
-        max_capacitance : 0.1605090;
+        max_capacitance : 0.0991179;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
         timing () {

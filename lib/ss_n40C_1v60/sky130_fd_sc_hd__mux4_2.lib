@@ -22,6 +22,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0015908;
         rise_capacitance : 0.0016254;
         fall_capacitance : 0.0015561;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -30,6 +31,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0016248;
         rise_capacitance : 0.0016579;
         fall_capacitance : 0.0015917;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -38,6 +40,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0015852;
         rise_capacitance : 0.0016162;
         fall_capacitance : 0.0015541;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -46,6 +49,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0015554;
         rise_capacitance : 0.0015887;
         fall_capacitance : 0.0015221;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -54,6 +58,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0051633;
         rise_capacitance : 0.0052410;
         fall_capacitance : 0.0050855;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -62,13 +67,14 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0030292;
         rise_capacitance : 0.0031254;
         fall_capacitance : 0.0029330;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
     pin ("X") {
         direction : "output";
         function : "(A0&!S0&!S1) | (A1&S0&!S1) | (A2&!S0&S1) | (A3&S0&S1)";
-        max_capacitance : 0.2845877;
+        max_capacitance : 0.1632569;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
         timing () {

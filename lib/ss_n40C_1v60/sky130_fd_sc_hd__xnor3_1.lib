@@ -22,6 +22,7 @@ cell ("sky130_fd_sc_hd__xnor3_1") {
         capacitance : 0.0020265;
         rise_capacitance : 0.0021242;
         fall_capacitance : 0.0019287;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -30,6 +31,7 @@ cell ("sky130_fd_sc_hd__xnor3_1") {
         capacitance : 0.0052115;
         rise_capacitance : 0.0053591;
         fall_capacitance : 0.0050640;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -38,13 +40,14 @@ cell ("sky130_fd_sc_hd__xnor3_1") {
         capacitance : 0.0032502;
         rise_capacitance : 0.0033740;
         fall_capacitance : 0.0031264;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
     pin ("X") {
         direction : "output";
         function : "(!A&!B&!C) | (A&B&!C) | (A&!B&C) | (!A&B&C)";
-        max_capacitance : 0.1398381;
+        max_capacitance : 0.0831589;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
         timing () {

@@ -22,6 +22,7 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
         capacitance : 0.0021916;
         rise_capacitance : 0.0022662;
         fall_capacitance : 0.0021169;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -30,6 +31,7 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
         capacitance : 0.0021999;
         rise_capacitance : 0.0023084;
         fall_capacitance : 0.0020915;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -38,6 +40,7 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
         capacitance : 0.0022479;
         rise_capacitance : 0.0023819;
         fall_capacitance : 0.0021139;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -46,6 +49,7 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
         capacitance : 0.0022170;
         rise_capacitance : 0.0023732;
         fall_capacitance : 0.0020609;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -54,6 +58,7 @@ cell ("sky130_fd_sc_hd__a221oi_1") {
         capacitance : 0.0022658;
         rise_capacitance : 0.0024856;
         fall_capacitance : 0.0020461;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }

@@ -26,6 +26,7 @@ cell ("sky130_fd_sc_hd__fa_2") {
         capacitance : 0.0076754;
         rise_capacitance : 0.0077361;
         fall_capacitance : 0.0076147;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -34,6 +35,7 @@ cell ("sky130_fd_sc_hd__fa_2") {
         capacitance : 0.0070598;
         rise_capacitance : 0.0072113;
         fall_capacitance : 0.0069082;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -42,6 +44,7 @@ cell ("sky130_fd_sc_hd__fa_2") {
         capacitance : 0.0051606;
         rise_capacitance : 0.0051761;
         fall_capacitance : 0.0051451;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }

@@ -22,6 +22,7 @@ cell ("sky130_fd_sc_hd__inv_1") {
         capacitance : 0.0024263;
         rise_capacitance : 0.0024445;
         fall_capacitance : 0.0024080;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }

@@ -22,6 +22,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0017279;
         rise_capacitance : 0.0017670;
         fall_capacitance : 0.0016887;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -30,6 +31,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0017598;
         rise_capacitance : 0.0017989;
         fall_capacitance : 0.0017207;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -38,6 +40,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0017174;
         rise_capacitance : 0.0017539;
         fall_capacitance : 0.0016808;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -46,6 +49,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0016898;
         rise_capacitance : 0.0017270;
         fall_capacitance : 0.0016526;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -54,6 +58,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0055044;
         rise_capacitance : 0.0056264;
         fall_capacitance : 0.0053824;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -62,6 +67,7 @@ cell ("sky130_fd_sc_hd__mux4_2") {
         capacitance : 0.0032792;
         rise_capacitance : 0.0033734;
         fall_capacitance : 0.0031850;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }

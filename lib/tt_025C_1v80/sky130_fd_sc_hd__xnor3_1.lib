@@ -22,6 +22,7 @@ cell ("sky130_fd_sc_hd__xnor3_1") {
         capacitance : 0.0022123;
         rise_capacitance : 0.0023145;
         fall_capacitance : 0.0021101;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -30,6 +31,7 @@ cell ("sky130_fd_sc_hd__xnor3_1") {
         capacitance : 0.0055552;
         rise_capacitance : 0.0057032;
         fall_capacitance : 0.0054072;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
@@ -38,6 +40,7 @@ cell ("sky130_fd_sc_hd__xnor3_1") {
         capacitance : 0.0035839;
         rise_capacitance : 0.0037257;
         fall_capacitance : 0.0034421;
+        max_transition : 1.5000000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
     }
