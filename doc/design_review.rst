@@ -157,6 +157,11 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - low
      - Devices are matched through the .res.ext file, which carries the gate corner and the written terminal names.
      - ``test_devices.py::test_ebufn_8_identical_fingers_each_get_their_own_gate``, ``test_device_matching_no_line_fails`` and ``test_device_matching_two_lines_fails``.
+   * - 30
+     - ``abc -liberty`` failed on the five combinational cells of the tt library (status B), on the same with nand2_1 and with buf_1 alone, and mapped only with both buf_1 and nand2_1; the ss set had the same gap, and after ``dfflibmap`` ``equiv_simple`` stopped for want of a model of an asynchronous-reset flop.
+     - high
+     - buf_1 and nand2_1 join inv_1 and dfrtp_1 as mapping cells, characterised at every corner; the proof runs ``async2sync`` on both netlists; a library that cannot map is a listed miss naming the cells it lacks.
+     - ``make mapping`` in CI on every written library (``fewer_nodes.mapping``, ``synth/map.tcl``, ``synth/prove.tcl``). ``test_mapping.py``: two gates mapped onto inv_1, buf_1 and nand2_1 and proven, with the area of two nand2_1 from the LEF; the misses of inv_1 alone, of inv_1 with nand2_1 and of buf_1 with nand2_1, each naming the cell it lacks with ABC's message; the proof failing on a copy with one cell swapped; the registered top left unmapped without a flip-flop.
    * - 33
      - max_capacitance was the load for a 1.5 ns slew, but the load index comes from tt, so at ff that load lay past the last index and OpenSTA extrapolated between them with ``report_check_types -max_capacitance`` passing.
      - medium

@@ -246,6 +246,14 @@ The arcs come from each output's function. For every input the function depends 
      - 9, A, B and CIN positive unate to COUT and in both senses to SUM
      - 18
      - 36
+   * - buf_1
+     - 1
+     - 1
+     - 2
+   * - nand2_1
+     - 2, negative unate
+     - 2
+     - 4
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +275,7 @@ The arcs come from each output's function. For every input the function depends 
      - 1.95 V
      - -40 C
 
-Each corner has one library, ``fewer_nodes__CORNER``, merged from the committed groups in ``lib/CORNER`` of the cells that meet the kit median and all their arcs at that corner. The Makefile names them in ``LIBRARY_CORNER``. ``make characterise`` characterises those groups afresh. ``make characterise-all`` characterises every cell that has arcs (a221oi_1, xnor3_1, mux4_2, fa_2 and inv_1) at every corner, including the corners where a cell is left out, and ``make commit-lib`` commits all of those groups, since the reduction bench takes each cell's load index from its typical group. CI runs ``make characterise-sample``, a221oi_1 and inv_1 at tt_025C_1v80 and ss_n40C_1v60, which the sign-off's rebuilt check compares with the committed groups. ``make baseline`` characterises the sample from the full extraction at every corner on the committed load index.
+Each corner has one library, ``fewer_nodes__CORNER``, merged from the committed groups in ``lib/CORNER`` of the cells that meet the kit median and all their arcs at that corner. The Makefile names them in ``LIBRARY_CORNER``. ``make characterise`` characterises those groups afresh. ``make characterise-all`` characterises every cell that has arcs (a221oi_1, xnor3_1, mux4_2, fa_2, inv_1, buf_1 and nand2_1) at every corner, including the corners where a cell is left out, and ``make commit-lib`` commits all of those groups, since the reduction bench takes each cell's load index from its typical group. CI runs ``make characterise-sample``, a221oi_1 and inv_1 at tt_025C_1v80 and ss_n40C_1v60, which the sign-off's rebuilt check compares with the committed groups. ``make baseline`` characterises the sample from the full extraction at every corner on the committed load index.
 
 Grid refinement
 ~~~~~~~~~~~~~~~
@@ -397,6 +405,29 @@ ngspice runs the same path with every cell's full extraction and every net's ful
      - 0
 
 The bench prints each stage's delay and output slew from both tools as comments, which are not gated.
+
+Mapping
+-------
+
+``synth/datapath.v`` holds a small design: a 4-bit adder, a less-than and an equality comparator, and a two-level mux tree of four words (``datapath``), and a second top that registers every output on a clock with an asynchronous active-low reset (``datapath_registered``). ``make mapping`` runs ``fewer_nodes.mapping`` on each corner's merged library, which runs Yosys twice and OpenSTA once for each top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - script
+     - what it does
+   * - map
+     - ``synth/map.tcl``
+     - ``synth -flatten``, ``dfflibmap`` where the library holds a flip-flop, ``abc -liberty``, a check that no cell outside the library is left, ``stat -liberty`` and the mapped netlist
+   * - prove
+     - ``synth/prove.tcl``
+     - the RTL and the mapped netlist, whose cells come from the library's own functions (``read_liberty``), each flattened with ``async2sync``, then ``equiv_make``, ``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert``
+   * - time
+     - ``sta/mapped.tcl``
+     - OpenSTA reads the mapped netlist with the same library and reports its longest path, from and to a virtual clock of 10 ns (or the design's clock), with 0.1 ns input transitions and 5 fF output loads
+
+``async2sync`` is needed on both sides because ``equiv_simple`` has no model of a flip-flop with an asynchronous reset. ABC needs an inverter, a buffer and a NAND2 or AND2 equivalent in the library, so a library without inv_1, buf_1 and nand2_1 cannot be mapped. Where ABC fails, the run prints a miss that names the mapping cells the library lacks with Yosys's own error line, and exits 0, since the corner's missing cells already stand on ``signoff/pending``. A library without a flip-flop maps only the combinational top. Any other failure, a cell outside the library or an equivalence that does not hold, stops the run with an error.
 
 Sign-off and benches
 --------------------

@@ -54,6 +54,8 @@ CELLS = {
     cell.name: cell
     for cell in (
         Cell("inv_1", ("A",), (Output("Y", "(!A)"),)),
+        Cell("buf_1", ("A",), (Output("X", "(A)"),)),
+        Cell("nand2_1", ("A", "B"), (Output("Y", "(!A) | (!B)"),)),
         Cell(
             "a221oi_1",
             ("A1", "A2", "B1", "B2", "C1"),

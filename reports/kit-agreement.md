@@ -67,6 +67,21 @@ Every characterised cell was characterised again at every corner once grid refin
 
 Every cell stays on the same side of the bound at every corner as before refinement, and no figure moved by more than 0.62 points (xnor3_1 at ff_n40C_1v95) except fa_2 at ff_n40C_1v95 (18.36 to 22.79 percent, with four of its groups left out) and a221oi_1 at ff_n40C_1v95 (39.4 to 42.0 percent, with two left out). The libraries of the Makefile's lists, merged from the committed groups, have a median of 5.19 percent at tt_025C_1v80 (five cells) and 7.88 percent at ss_n40C_1v60 (a221oi_1, xnor3_1 and inv_1) in the sign-off's reference check, and its arcs check passed 323 of 323 items on them.
 
+## Mapping cells
+
+buf_1 and nand2_1 were extracted, checked by LVS, reduced and characterised from their reduced netlists at every corner with refined grids, and each corner's medians come from `signoff run signoff/cells.toml --only reference -D libdir=DIR` on a library of the two cells and `.venv/bin/python -m fewer_nodes.agreement figures` on its tables of entries. Their full extractions were not characterised, and no ladder was run for them.
+
+| corner | cell | entries | kit median | cell_rise | rise_transition | cell_fall | fall_transition | in the library |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | buf_1 | 224 | 4.80 % | +7.2 % | +7.3 % | +2.8 % | +4.7 % | yes |
+| tt_025C_1v80 | nand2_1 | 648 | 7.88 % | +8.1 % | +9.4 % | +8.1 % | +7.1 % | yes |
+| ss_n40C_1v60 | buf_1 | 196 | 12.57 % | -15.1 % | -12.4 % | -10.9 % | -11.7 % | no |
+| ss_n40C_1v60 | nand2_1 | 612 | 9.56 % | -5.7 % | -9.0 % | -12.2 % | -12.5 % | yes |
+| ff_n40C_1v95 | buf_1 | 288 | 12.80 % | +30.5 % | +20.0 % | +7.0 % | +9.0 % | no |
+| ff_n40C_1v95 | nand2_1 | 880 | 17.71 % | +14.7 % | +21.1 % | +30.3 % | +7.8 % | no |
+
+Both tables of ss_n40C_1v60 are faster than the kit's, and both of ff_n40C_1v95 slower, as for the other cells. The ss library therefore holds nand2_1 and not buf_1, so ABC cannot map onto it, and that miss stands on signoff/pending with the cell it lacks.
+
 ## Ladder at tt_025C_1v80
 
 | rung | netlist | library median (1176 entries) |
