@@ -65,7 +65,7 @@ Every characterised cell was characterised again at every corner once grid refin
 | ff_n40C_1v95 | fa_2 | 1092 | 22.79 % | +22.6 % | +23.6 % | +30.1 % | +15.0 % | no |
 | ff_n40C_1v95 | inv_1 | 440 | 17.07 % | +16.5 % | +22.1 % | +29.2 % | +3.9 % | no |
 
-Every cell stays on the same side of the bound at every corner as before refinement, and no figure moved by more than 0.62 points (xnor3_1 at ff_n40C_1v95) except fa_2 at ff_n40C_1v95 (18.36 to 22.79 percent, with four of its groups left out) and a221oi_1 at ff_n40C_1v95 (39.4 to 42.0 percent, with two left out). The libraries of the Makefile's lists, merged from the committed groups, have a median of 5.19 percent at tt_025C_1v80 (five cells) and 7.88 percent at ss_n40C_1v60 (a221oi_1, xnor3_1 and inv_1) in the sign-off's reference check, and its arcs check passed 323 of 323 items on them.
+Every cell stays on the same side of the bound at every corner as before refinement, and no figure moved by more than 0.62 points (xnor3_1 at ff_n40C_1v95) except fa_2 at ff_n40C_1v95 (18.36 to 22.79 percent, with four of its groups left out) and a221oi_1 at ff_n40C_1v95 (39.4 to 42.0 percent, with two left out). The libraries of the Makefile's lists, merged from the committed groups, had a median of 5.19 percent at tt_025C_1v80 (five cells) and 7.88 percent at ss_n40C_1v60 (a221oi_1, xnor3_1 and inv_1) in the sign-off's reference check, and its arcs check passed 323 of 323 items on them. With buf_1 and nand2_1 at tt_025C_1v80 and nand2_1 at ss_n40C_1v60 (section Mapping cells), the `.ci/run` of commit b693725 gives 5.45 and 8.07 percent, and 368 of 368 arcs items.
 
 ## Mapping cells
 
