@@ -21,7 +21,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - Eliminating a capacitive node between two super nodes gave a negative first moment, so RC nets needed R-L arms or negative capacitors and no SPEF could be written.
      - high
      - RC networks use equation 13 without poles: G_red is exact and the capacitance of eliminated nodes moves to super nodes by DC weights.
-     - ``test_ladder.py::test_reduced_ladder_has_only_non_negative_elements``, ``test_model.py::test_rc_tree_reduces_to_non_negative_elements`` and the invariants rows (``dc_conductance_*``, ``grounded_capacitance_*``) for all eight cells. SPEF is written for the six RC cases of ``tests/cases/interconnect.py`` (``test_spef.py`` checks the writer on the ladder by hand), and the nets rows ``spef_*`` have OpenSTA read each written SPEF onto the case's Verilog with the typical library, with no warning and every case net annotated.
+     - ``test_ladder.py::test_reduced_ladder_has_only_non_negative_elements``, ``test_model.py::test_rc_tree_reduces_to_non_negative_elements`` and the invariants rows (``dc_conductance_*``, ``grounded_capacitance_*``) for all ten cells. SPEF is written for the seven RC cases of ``tests/cases/interconnect.py`` and the nets of the path designs (``test_spef.py`` checks the writer on the ladder by hand), and the nets rows ``spef_*`` have OpenSTA read each written SPEF onto the case's Verilog with the typical library, with no warning and every case net annotated.
    * - 3
      - The RC distance rule summed R_b C_b, which falls as a wire is cut finer, so a 1000-segment wire promoted no node.
      - high

@@ -30,7 +30,7 @@ Flow
      - cell groups
      - ``build/lib/fewer_nodes__CORNER.lib``
 
-The Makefile drives these stages. ``make`` extracts and reduces the eight planned cells, characterises the library cells of the sample (a221oi_1 and inv_1) at each corner into ``build/cells`` and merges the committed groups of ``lib/CORNER`` into each corner's library. ``make commit-lib`` copies those fresh groups into ``lib/``. ``make striplines`` and ``make interconnect`` reduce the stripline and RC cases of ``tests/cases`` at the f_max each states, ``make mesh-benchmark`` times the 100 x 100 mesh, and ``make commit-reports`` copies the sample's and the cases' reduction reports into ``reports/``.
+The Makefile drives these stages. ``make`` extracts and reduces the ten planned cells, characterises the library cells of the sample (a221oi_1 and inv_1) at each corner into ``build/cells`` and merges the committed groups of ``lib/CORNER`` into each corner's library. ``make commit-lib`` copies those fresh groups into ``lib/``. ``make striplines`` and ``make interconnect`` reduce the stripline and RC cases of ``tests/cases`` at the f_max each states, ``make mesh-benchmark`` times the 100 x 100 mesh, and ``make commit-reports`` copies the sample's and the cases' reduction reports into ``reports/``.
 
 Extraction
 ----------
@@ -93,7 +93,7 @@ Super nodes
    * - electrical length
      - with inductance, the node farthest from every super node in electrical length, the sum of sqrt(L_b C_b) along the shortest path, is promoted while that length exceeds a tenth of the period at f_max; C_b is the mean total capacitance of the branch's ends off the datum
 
-f_max is 100 GHz for cell parasitics. The island rule depends on time constants and not on how finely a wire is cut, and gives only the starting set. An island at its pole limit has omega R C near 1 at f_max, so a uniform wire there is about 16 percent off and the promotion loop is the normal path for interconnect. A cluster is a set of eliminated nodes joined by resistors or coupling capacitors, so the internal block is block diagonal by cluster and each cluster's term, the exact Schur complement against G_red plus the lumped capacitance, is measured on its own small matrices. A network that still misses after the last pass stops with its error, and nothing is written. The eight cells meet the bound at the starting set.
+f_max is 100 GHz for cell parasitics. The island rule depends on time constants and not on how finely a wire is cut, and gives only the starting set. An island at its pole limit has omega R C near 1 at f_max, so a uniform wire there is about 16 percent off and the promotion loop is the normal path for interconnect. A cluster is a set of eliminated nodes joined by resistors or coupling capacitors, so the internal block is block diagonal by cluster and each cluster's term, the exact Schur complement against G_red plus the lumped capacitance, is measured on its own small matrices. A network that still misses after the last pass stops with its error, and nothing is written. The ten cells meet the bound at the starting set.
 
 With inductance the same loop runs on Y3 = Y_RL + s Y_C. Mutual inductance joins every branch, so the islands (eliminated nodes joined by branches or coupling capacitors) only say where to look. Each island's term is measured on the branches and capacitors that touch it, with the mutual terms among those branches, and the node of the island farthest in electrical length is promoted. The pass's verdict is always the error of the whole model at the ports. The fill rule does not apply, because Y_RL is dense.
 
