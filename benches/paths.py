@@ -3,6 +3,7 @@ full extractions and full nets, for a rising and a falling input, and its SDF wr
 
 import argparse
 import os
+import re
 import sys
 import tempfile
 from pathlib import Path
@@ -18,6 +19,7 @@ from fewer_nodes.paths import (TIE_PASSES, PathError, load_path, parse_spice, pa
                                run_spice, run_sta, spice_deck, tie_levels, worst)
 
 EDGES = ("rise", "fall")
+CELL = re.compile(r'^\s*cell\s*\(\s*"?[^")\s]+"?\s*\)', re.M)
 # the ngspice window: the OpenSTA delay this many times over, and a settling margin
 WINDOW_FACTOR = 2.0
 WINDOW_MARGIN = 2e-9
@@ -27,12 +29,12 @@ def points(timing):
     return [(stage["input_slew"] * 1e9, stage["load"] * 1e12) for stage in timing.stages]
 
 
-def settled_sta(path, library, spef, states, edge, work):
+def settled_sta(path, library, spef, states, edge, work, sdf=None):
     """OpenSTA with every side input at the state its table holds at the stage's own point, which the first
-    run finds."""
+    run finds; the SDF, where asked for, is the settled run's."""
     levels = tie_levels(path, states, edge)
     for _ in range(TIE_PASSES):
-        timing = run_sta(path, library, spef, levels, edge, work)
+        timing = run_sta(path, library, spef, levels, edge, work, sdf=sdf)
         chosen = tie_levels(path, states, edge, points(timing))
         if chosen == levels:
             return levels, timing
@@ -69,10 +71,11 @@ def bench(design, corner, library, states, models, work):
     if missing:
         raise PathError(f"{path['top']}: no SPEF {', '.join(missing)} (make interconnect)")
     errors, shares, lines = {}, [], []
+    sdf = Path(work) / tag / f"{path['top']}.sdf"
     for edge in EDGES:
         folder = Path(work) / tag / edge
         folder.mkdir(parents=True, exist_ok=True)
-        levels, sta = settled_sta(path, library, spef, states, edge, folder)
+        levels, sta = settled_sta(path, library, spef, states, edge, folder, sdf if edge == EDGES[-1] else None)
         stop = WINDOW_FACTOR * sta.delay + WINDOW_MARGIN
         deck = spice_deck(path, levels, edge, models, corner, stop)
         spice = parse_spice(run_spice(deck, folder / "ngspice"), path)
@@ -82,8 +85,6 @@ def bench(design, corner, library, states, models, work):
                      f"{errors[edge]:+.2f} percent; ties {' '.join(f'{port}={level}' for port, level in sorted(levels.items()))}")
         lines += stage_lines(tag, edge, sta, spice)
 
-    sdf = Path(work) / tag / f"{path['top']}.sdf"
-    run_sta(path, library, spef, levels, EDGES[-1], Path(work) / tag / EDGES[-1], sdf=sdf)
     complaints = read_back_sdf(path, library, sdf, Path(work) / tag)
     lines += [f"# {tag} SDF: {complaint}" for complaint in complaints]
     edge, error = worst(errors)
@@ -110,15 +111,18 @@ def main(argv=None):
     for design in sorted(Path(arguments.designs).glob("path_*.json")):
         if load_path(design)["corner"] == corner:
             designs.append(design)
-    if not designs:
-        print(f"# no path design at {corner}, whose library holds no cell")
-        return 0
     try:
-        models = (f'.include "{Path(arguments.header).resolve()}"' if arguments.header
-                  else model_lines(find_kit(), parse_corner(corner)))
         library = Path(arguments.libdir) / f"fewer_nodes__{corner}.lib"
         if not library.is_file():
             raise PathError(f"no library at {library}")
+        cells = CELL.findall(library.read_text())
+        if not designs:
+            if cells:
+                raise PathError(f"no path design for the {len(cells)} cells of {library}")
+            print(f"# no path design at {corner}, whose library holds no cell")
+            return 0
+        models = (f'.include "{Path(arguments.header).resolve()}"' if arguments.header
+                  else model_lines(find_kit(), parse_corner(corner)))
         for design in designs:
             for line in bench(design, corner, library.resolve(), Path("lib") / corner, models, work):
                 print(line)

@@ -69,10 +69,9 @@ def classify(label, top, returncode, log, cells, needed):
         return None
     errors = [line.strip() for line in log.splitlines() if line.startswith("ERROR")]
     message = errors[-1] if errors else "no error line"
-    if "ABC" in message:
-        missing = lacking(cells, needed)
-        named = ", ".join(missing) if missing else "none of the mapping cells"
-        return Result(label, top, False, f"miss: the library lacks {named}; Yosys: {message}")
+    missing = lacking(cells, needed)
+    if "ABC" in message and missing:
+        return Result(label, top, False, f"miss: the library lacks {', '.join(missing)}; Yosys: {message}")
     raise MappingError(f"mapping {label} {top}: Yosys failed: {message}")
 
 

@@ -15,7 +15,6 @@ from .liberty.grid import full_ramp
 from .liberty.header import kit_header
 from .liberty.ngspice import SPICEINIT
 
-LIMIT_PERCENT = 10.0
 TIE_PASSES = 3
 STEP = 1e-12
 POWER = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
@@ -109,7 +108,10 @@ def tie_levels(path, states_folder, input_edge, points=None):
         point = points[number] if points else (None, None)
         state = slowest_state(table, *point)
         for pin, port in stage["ties"].items():
-            levels[port] = int(state.get(pin, 0))
+            if pin not in state:
+                raise PathError(f"{stage['instance']} ({stage['cell']}): the recorded state {state} gives no level "
+                                f"for side input {pin}")
+            levels[port] = int(state[pin])
     return levels
 
 
@@ -151,11 +153,14 @@ def parse_sta(text, path):
         into, out = f"{stage['instance']}/{stage['input']}", f"{stage['instance']}/{stage['output']}"
         if into not in by_pin or out not in by_pin:
             raise PathError(f"the reported path does not run through {into} to {out}")
-        timing.stages.append({"instance": stage["instance"], "input_arrival": float(by_pin[into]["arrival"]),
-                              "input_slew": float(by_pin[into]["slew"]),
-                              "output_arrival": float(by_pin[out]["arrival"]),
-                              "output_slew": float(by_pin[out]["slew"]),
-                              "load": float(by_pin[out]["capacitance"])})
+        try:
+            timing.stages.append({"instance": stage["instance"], "input_arrival": float(by_pin[into]["arrival"]),
+                                  "input_slew": float(by_pin[into]["slew"]),
+                                  "output_arrival": float(by_pin[out]["arrival"]),
+                                  "output_slew": float(by_pin[out]["slew"]),
+                                  "load": float(by_pin[out]["capacitance"])})
+        except (KeyError, TypeError, ValueError) as error:
+            raise PathError(f"the path report gives no arrival, slew or load at {into} to {out} ({error})") from error
     if not math.isfinite(timing.delay):
         raise PathError(f"the reported path does not reach {path['output']}")
     return timing
@@ -242,18 +247,27 @@ def spice_deck(path, levels, input_edge, models, corner_name, stop, kit_name="sk
         lines.append(net_line(net, root))
     lines.append(f"cload {path['output']} 0 {path['output_load_pf'] * 1e-12:.6e}")
 
+    # delay and slew thresholds of the corner's Liberty header, as the characteriser takes them
     edges, output_edge = stage_edges(path["stages"], input_edge)
-    half = vdd / 2
-    measures = [f".meas tran input_mid when v({path['input']})={half:g} {input_edge}=1",
-                f".meas tran output_mid when v({path['output']})={half:g} {output_edge}=1"]
+
+    def level(percent):
+        return f"{vdd * percent / 100.0:.6g}"
+
+    measures = [f".meas tran input_mid when v({path['input']})={level(header.input_threshold[input_edge])} "
+                f"{input_edge}=1",
+                f".meas tran output_mid when v({path['output']})={level(header.output_threshold[output_edge])} "
+                f"{output_edge}=1"]
     for stage, edge in zip(path["stages"], edges):
         out_edge = edge if stage["sense"] == "positive_unate" else FLIP[edge]
         into, out = node(stage["instance"], stage["input"]), node(stage["instance"], stage["output"])
-        low, high = (0.2, 0.8) if out_edge == "rise" else (0.8, 0.2)
-        measures += [f".meas tran {stage['instance']}_in when v({into})={half:g} {edge}=1",
-                     f".meas tran {stage['instance']}_out when v({out})={half:g} {out_edge}=1",
-                     f".meas tran {stage['instance']}_first when v({out})={vdd * low:g} {out_edge}=1",
-                     f".meas tran {stage['instance']}_last when v({out})={vdd * high:g} {out_edge}=1"]
+        low, high = header.slew_lower[out_edge], header.slew_upper[out_edge]
+        first, last = (low, high) if out_edge == "rise" else (high, low)
+        measures += [f".meas tran {stage['instance']}_in when v({into})={level(header.input_threshold[edge])} "
+                     f"{edge}=1",
+                     f".meas tran {stage['instance']}_out when v({out})={level(header.output_threshold[out_edge])} "
+                     f"{out_edge}=1",
+                     f".meas tran {stage['instance']}_first when v({out})={level(first)} {out_edge}=1",
+                     f".meas tran {stage['instance']}_last when v({out})={level(last)} {out_edge}=1"]
     return "\n".join(lines + ["", f".tran {STEP:.3e} {stop:.6e}"] + measures + [".end"]) + "\n"
 
 

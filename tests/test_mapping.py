@@ -79,3 +79,9 @@ def test_yosys_failure_other_than_abc_is_an_error():
     with pytest.raises(MappingError, match="Yosys failed: ERROR: Assertion failed"):
         mapping.classify("tt", "datapath", 1, "ERROR: Assertion failed: selection is not empty\n",
                          ["sky130_fd_sc_hd__inv_1"], mapping.MAPPING_CELLS)
+
+
+def test_abc_failure_on_a_library_with_every_mapping_cell_is_an_error():
+    with pytest.raises(MappingError, match="Yosys failed: ERROR: ABC failed"):
+        mapping.classify("tt", "datapath", 1, "ERROR: ABC failed with status B\n", list(mapping.MAPPING_CELLS),
+                         mapping.MAPPING_CELLS)

@@ -29,7 +29,7 @@ PATH = {"input": "in", "output": "out",
 def test_path_error_is_against_ngspice():
     assert path_error(110.0, 100.0) == pytest.approx(10.0)
     assert path_error(100.0, 110.0) == pytest.approx(-9.0909, abs=1e-4)
-    assert path_error(110.01, 100.0) > paths.LIMIT_PERCENT
+    assert path_error(110.01, 100.0) > 10.0
 
 
 def test_worst_error_in_both_orders():
@@ -222,3 +222,20 @@ def test_sdf_read_back_counts_warnings_and_arcs_left_unannotated():
     assert len(paths.sdf_complaints(warned)) == 1
     with pytest.raises(PathError, match="cannot be read"):
         paths.sdf_complaints("no report\n")
+
+
+def test_recorded_state_without_a_side_input_fails(tmp_path):
+    (tmp_path / "sky130_fd_sc_hd__inv_1.states.json").write_text(json.dumps({"tables": [
+        dict(TABLE, related_pin="A", input_edge=edge, states=[{}], slowest=[[0]], slews_ns=[0.01],
+             loads_pf=[0.001]) for edge in ("rise", "fall")]}))
+    (tmp_path / "sky130_fd_sc_hd__a221oi_1.states.json").write_text(json.dumps({"tables": [
+        dict(TABLE, input_edge=edge, states=[{"A2": 1, "B1": 0, "B2": 0}] * 2) for edge in ("rise", "fall")]}))
+    with pytest.raises(PathError, match="no level for side input C1"):
+        tie_levels(PATH, tmp_path, "fall")
+
+
+def test_sta_report_without_a_load_fails():
+    points = [dict(point) for point in REPORT_PATH["checks"][0]["source_path"]]
+    del points[4]["capacitance"]
+    with pytest.raises(PathError, match="no arrival, slew or load at u2/A1 to u2/Y"):
+        parse_sta(report(path=json.dumps({"checks": [{"source_path": points}]})), PATH)
