@@ -39,7 +39,7 @@ def slowest_states(centre, arcs):
     chosen = []
     for arc in arcs:
         for edge in EDGES:
-            sweeps = centre.select(arc.related_pin, arc.pin, edge, arc.states)
+            sweeps = centre.select(arc.related_pin, arc.pin, edge, arc.states, arc.timing_type)
             delays = [float(np.asarray(sweep.delay).ravel()[0]) for sweep in sweeps]
             if not all(np.isfinite(delays)):
                 raise LibertyError(f"{arc.related_pin} to {arc.pin} {edge}: a side state has no delay")
@@ -47,20 +47,25 @@ def slowest_states(centre, arcs):
     return chosen
 
 
+def arc_kind(arc):
+    return arc.sense if arc.timing_type == "combinational" else arc.timing_type
+
+
 def worst(reduced, full, chosen):
     """The worst ratio over every chosen arc, output edge and state, delay and slew, and where it was found."""
     found = (-1.0, None)
     for arc, edge, case in chosen:
-        ours = reduced.slowest(arc.related_pin, arc.pin, edge, (case.state,))
-        theirs = full.slowest(arc.related_pin, arc.pin, edge, (case.state,))
+        ours = reduced.slowest(arc.related_pin, arc.pin, edge, (case.state,), arc.timing_type)
+        theirs = full.slowest(arc.related_pin, arc.pin, edge, (case.state,), arc.timing_type)
+        # a disable arc has a delay alone
         for kind, mine, other in (("delay", ours.delay, theirs.delay),
-                                  ("slew", ours.transition, theirs.transition)):
+                                  ("slew", ours.transition, theirs.transition))[:len(arc.kinds())]:
             ratio = bound_ratio(mine, other)
             position = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
             if ratio[position] > found[0]:
                 error = (mine[position] - other[position]) / other[position]
                 found = (float(ratio[position]),
-                         f"{arc.related_pin} to {arc.pin} {edge} {kind} at slew {position[0]} load "
+                         f"{arc.related_pin} to {arc.pin} {edge} {arc_kind(arc)} {kind} at slew {position[0]} load "
                          f"{position[1]}: {mine[position] * 1e12:.2f} ps against {other[position] * 1e12:.2f} ps "
                          f"({100 * error:+.2f} percent)")
     return found

@@ -78,8 +78,39 @@ def test_input_without_effect_and_unknown_pin_fail():
         timing_arcs(Cell("odd", ("A", "B"), (Output("X", "A | (B & !B)"),)))
     with pytest.raises(LibertyError, match="not inputs"):
         timing_arcs(Cell("odd", ("A",), (Output("X", "A & C"),)))
-    with pytest.raises(LibertyError, match="three-state"):
-        timing_arcs(Cell("odd", ("A", "TE_B"), (Output("Z", "A", "TE_B"),)))
+
+
+def test_three_state_arcs_of_ebufn_8():
+    arcs = timing_arcs(cell("ebufn_8"))
+    assert [(arc.related_pin, arc.sense, arc.timing_type) for arc in arcs] == [
+        ("A", "positive_unate", "combinational"),
+        ("TE_B", "negative_unate", "three_state_enable"),
+        ("TE_B", "positive_unate", "three_state_disable")]
+    assert arcs[0].states == ((("TE_B", 0),),)
+    found = [(case.input_edge, case.output_edge, case.state) for case in cases(arcs[1:])]
+    # enable: Z leaves high impedance for the level of A; disable: 0 to Z is the rise table, 1 to Z the fall
+    assert found == [("fall", "fall", (("A", 0),)), ("fall", "rise", (("A", 1),)),
+                     ("rise", "rise", (("A", 0),)), ("rise", "fall", (("A", 1),))]
+    assert arcs[1].kinds() == ("delay", "transition") and arcs[2].kinds() == ("delay",)
+
+
+def test_active_high_enable_swaps_the_edges():
+    arcs = timing_arcs(Cell("ebuf_test", ("A", "TE"), (Output("Z", "A", "!TE"),)))
+    enable, disable = arcs[1:]
+    assert (enable.sense, enable.input_edge(), disable.sense, disable.input_edge()) == (
+        "positive_unate", "rise", "negative_unate", "fall")
+    assert arcs[0].states == ((("TE", 1),),)
+
+
+def test_odd_three_state_outputs_fail():
+    with pytest.raises(LibertyError, match="both in its function and its three_state"):
+        timing_arcs(Cell("odd", ("A", "TE_B"), (Output("Z", "A & TE_B", "TE_B"),)))
+    with pytest.raises(LibertyError, match="never driven"):
+        timing_arcs(Cell("odd", ("A", "TE_B"), (Output("Z", "A", "TE_B | !TE_B"),)))
+    with pytest.raises(LibertyError, match="driven in 3 states"):
+        timing_arcs(Cell("odd", ("A", "E1", "E2"), (Output("Z", "A", "E1 & E2"),)))
+    with pytest.raises(LibertyError, match="not inputs"):
+        timing_arcs(Cell("odd", ("A",), (Output("Z", "A", "OE"),)))
 
 
 def test_unknown_cell_fails():

@@ -5,6 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from fewer_nodes.liberty.arcs import Arc
 from fewer_nodes.liberty.errors import LibertyError
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "reduction.py"
@@ -45,12 +46,12 @@ class Fake:
     def __init__(self, tables):
         self.tables = tables
 
-    def slowest(self, related_pin, pin, edge, states):
+    def slowest(self, related_pin, pin, edge, states, timing_type):
         delay, transition = self.tables[(related_pin, edge)]
         return SimpleNamespace(delay=np.array(delay), transition=np.array(transition))
 
 
-ARCS = [SimpleNamespace(related_pin=pin, pin="Y", states=()) for pin in ("A", "B")]
+ARCS = [Arc(pin, "Y", "negative_unate", ((),)) for pin in ("A", "B")]
 
 
 def tables(a_delay, b_delay):
@@ -67,7 +68,17 @@ def test_worst_arc_is_found_in_either_order(worse):
     chosen = [(arc, edge, SimpleNamespace(state=())) for arc in ARCS for edge in ("rise", "fall")]
     ratio, where = bench.worst(reduced, full, chosen)
     assert ratio == pytest.approx(2.0)
-    assert where.startswith(f"{worse} to Y rise delay at slew 0 load 1")
+    assert where.startswith(f"{worse} to Y rise negative_unate delay at slew 0 load 1")
+
+
+def test_disable_arc_is_judged_by_its_delay_alone():
+    disable = Arc("TE_B", "Z", "positive_unate", ((("A", 0),),), None, "three_state_disable", ("rise",))
+    nothing = [[np.nan, np.nan]]
+    full = Fake({("TE_B", "rise"): ([[100 * PS, 200 * PS]], nothing)})
+    reduced = Fake({("TE_B", "rise"): ([[100 * PS, 204 * PS]], nothing)})
+    ratio, where = bench.worst(reduced, full, [(disable, "rise", SimpleNamespace(state=(("A", 0),)))])
+    assert ratio == pytest.approx(0.4)
+    assert "three_state_disable delay" in where
 
 
 class Centre:
@@ -76,12 +87,12 @@ class Centre:
     def __init__(self, delays):
         self.delays = delays
 
-    def select(self, related_pin, pin, edge, states):
+    def select(self, related_pin, pin, edge, states, timing_type):
         return [SimpleNamespace(delay=np.array([[delay]]), case=SimpleNamespace(state=state))
                 for state, delay in self.delays.items() if state in states]
 
 
-XOR_A = SimpleNamespace(related_pin="A", pin="X", states=((("B", 0),), (("B", 1),)))
+XOR_A = Arc("A", "X", "positive_unate", ((("B", 0),), (("B", 1),)))
 
 
 @pytest.mark.parametrize("first, second, slowest", [(30 * PS, 40 * PS, (("B", 1),)), (40 * PS, 30 * PS, (("B", 0),))])

@@ -7,6 +7,11 @@ from .errors import LibertyError
 from .function import Function
 
 EDGES = ("rise", "fall")
+COMBINATIONAL = "combinational"
+ENABLE = "three_state_enable"
+DISABLE = "three_state_disable"
+# a disable arc has no transition of its own, since the output is left to whatever else drives the net
+TABLE_KINDS = {COMBINATIONAL: ("delay", "transition"), ENABLE: ("delay", "transition"), DISABLE: ("delay",)}
 
 
 @dataclass(frozen=True)
@@ -16,12 +21,14 @@ class Case:
     input_edge: str
     output_edge: str
     state: tuple[tuple[str, int], ...]
+    timing_type: str = COMBINATIONAL
 
     def state_text(self):
         return " ".join(f"{name}={value}" for name, value in self.state) or "none"
 
     def label(self):
-        return (f"arc {self.related_pin} {self.input_edge} to {self.pin} {self.output_edge}, "
+        kind = "" if self.timing_type == COMBINATIONAL else f" {self.timing_type}"
+        return (f"arc {self.related_pin} {self.input_edge} to {self.pin} {self.output_edge}{kind}, "
                 f"side state {self.state_text()}")
 
 
@@ -32,11 +39,28 @@ class Arc:
     sense: str
     states: tuple[tuple[tuple[str, int], ...], ...]
     when: str | None = None
+    timing_type: str = COMBINATIONAL
+    # the output edge of each state of a three-state arc, whose input switches one way only
+    edges: tuple[str, ...] = ()
 
     def output_edge(self, input_edge):
         if self.sense == "positive_unate":
             return input_edge
         return "fall" if input_edge == "rise" else "rise"
+
+    def kinds(self):
+        return TABLE_KINDS[self.timing_type]
+
+    def input_edge(self):
+        """The one edge of a three-state arc's input."""
+        return "rise" if self.sense == "positive_unate" else "fall"
+
+    def cases(self):
+        if self.timing_type == COMBINATIONAL:
+            return [Case(self.related_pin, self.pin, edge, self.output_edge(edge), state)
+                    for state in self.states for edge in EDGES]
+        return [Case(self.related_pin, self.pin, self.input_edge(), edge, state, self.timing_type)
+                for state, edge in zip(self.states, self.edges)]
 
 
 def sensitising_states(function, pin, inputs):
@@ -59,18 +83,69 @@ def condition(states):
     return " | ".join(f"({term})" for term in terms)
 
 
+def support(cell, output, text):
+    function = Function(text)
+    unknown = set(function.support()) - set(cell.inputs)
+    if unknown:
+        raise LibertyError(f"{cell.name}: {text!r} of {output.name} uses {', '.join(sorted(unknown))}, "
+                           "which are not inputs")
+    return function, [name for name in cell.inputs if name in function.support()]
+
+
+def enabling_states(cell, output):
+    """Assignments of the three-state pins under which output drives, or one empty state."""
+    if not output.three_state:
+        return [()]
+    three_state, pins = support(cell, output, output.three_state)
+    found = [tuple(zip(pins, values)) for values in itertools.product((0, 1), repeat=len(pins))
+             if not three_state(dict(zip(pins, values)))]
+    if not found:
+        raise LibertyError(f"{cell.name}: {output.name} is never driven")
+    return found
+
+
+def three_state_arcs(cell, output, function, side):
+    """Enable and disable arcs of each three-state pin, one state for each level the output takes."""
+    three_state, pins = support(cell, output, output.three_state)
+    if set(pins) & set(side):
+        raise LibertyError(f"{cell.name}: {output.name} has pins both in its function and its three_state")
+    arcs = []
+    for pin in pins:
+        others = [name for name in pins if name != pin] + side
+        states, edges, senses = [], [], set()
+        for values in itertools.product((0, 1), repeat=len(others)):
+            state = dict(zip(others, values))
+            low, high = three_state({**state, pin: 0}), three_state({**state, pin: 1})
+            if low == high:
+                continue
+            states.append(tuple(sorted(state.items(), key=lambda item: cell.inputs.index(item[0]))))
+            edges.append("rise" if function(state) else "fall")
+            # the output leaves high impedance on the edge that clears three_state
+            senses.add("negative_unate" if high else "positive_unate")
+        if not states:
+            raise LibertyError(f"{cell.name}: {pin} never turns {output.name} on or off")
+        if len(senses) != 1:
+            raise LibertyError(f"{cell.name}: {pin} turns {output.name} on with either edge")
+        enable = senses.pop()
+        disable = "positive_unate" if enable == "negative_unate" else "negative_unate"
+        # a disable leaves the output from the level it held, so its edge is the opposite one
+        arcs.append(Arc(pin, output.name, enable, tuple(states), None, ENABLE, tuple(edges)))
+        arcs.append(Arc(pin, output.name, disable, tuple(states), None, DISABLE,
+                        tuple("fall" if edge == "rise" else "rise" for edge in edges)))
+    return arcs
+
+
 def timing_arcs(cell):
-    """One arc for each input and output; a non-unate pair becomes one arc per sense, each with a when."""
+    """One arc for each input and output; a non-unate pair becomes one arc per sense, each with a when.
+    A three-state output's arcs hold its enabling state, and its three-state pins get enable and disable
+    arcs."""
     arcs = []
     for output in cell.outputs:
-        if output.three_state:
-            raise LibertyError(f"{cell.name}: three-state output {output.name} is not characterised yet")
-        function = Function(output.function)
-        unknown = set(function.support()) - set(cell.inputs)
-        if unknown:
-            raise LibertyError(f"{cell.name}: function of {output.name} uses {', '.join(sorted(unknown))}, "
-                               "which are not inputs")
-        side = [name for name in cell.inputs if name in function.support()]
+        function, side = support(cell, output, output.function)
+        enabling = enabling_states(cell, output)
+        if len(enabling) != 1:
+            raise LibertyError(f"{cell.name}: {output.name} is driven in {len(enabling)} states of its "
+                               "three-state pins, and only one is characterised")
         for pin in side:
             found = sensitising_states(function, pin, side)
             if not found:
@@ -79,14 +154,11 @@ def timing_arcs(cell):
             for sense in senses:
                 states = tuple(state for state, each in found if each == sense)
                 when = condition(states) if len(senses) > 1 else None
-                arcs.append(Arc(pin, output.name, sense, states, when))
+                arcs.append(Arc(pin, output.name, sense, tuple(state + enabling[0] for state in states), when))
+        if output.three_state:
+            arcs += three_state_arcs(cell, output, function, side)
     return arcs
 
 
 def cases(arcs):
-    found = []
-    for arc in arcs:
-        for state in arc.states:
-            for edge in EDGES:
-                found.append(Case(arc.related_pin, arc.pin, edge, arc.output_edge(edge), state))
-    return found
+    return [case for arc in arcs for case in arc.cases()]

@@ -2,10 +2,10 @@
 
 from pathlib import Path
 
-from .arcs import EDGES, Case
+from .arcs import DISABLE, EDGES, Case
 from .decks import render
 from .errors import LibertyError
-from .measure import Point, base_row, describe, input_crossing, read_points
+from .measure import Point, base_row, describe, input_crossing, read_points, three_state_fields
 from .ngspice import Run
 
 CAPACITANCE_FIELDS = ("input_mid", "charge")
@@ -30,6 +30,23 @@ def capacitance_points(setup, arcs, slews, loads):
     return points
 
 
+def output_points(setup, arcs, slews):
+    """Both edges of each three-state output, driven through its hold with no load while the first state of
+    its disable arc keeps the driver off."""
+    points = []
+    for output in setup.cell.outputs:
+        if not output.three_state:
+            continue
+        arc = next((arc for arc in arcs if arc.pin == output.name and arc.timing_type == DISABLE), None)
+        if arc is None:
+            raise LibertyError(f"{setup.cell.name}: three-state output {output.name} has no disable arc")
+        off = arc.states[0] + ((arc.related_pin, 1 if arc.input_edge() == "rise" else 0),)
+        for edge in EDGES:
+            case = Case(output.name, output.name, edge, edge, off, "capacitance")
+            points.append(Point(case, slews[len(slews) // 2], 0.0, (0, 0)))
+    return points
+
+
 def capacitance_row(setup, point, reference_load):
     row = base_row(setup, point, reference_load)
     row.update({
@@ -38,6 +55,10 @@ def capacitance_row(setup, point, reference_load):
         "input_mid": setup.vdd * setup.header.input_threshold[point.case.input_edge] / 100.0,
         "source": f"v{point.case.related_pin}",
     })
+    if point.case.timing_type == "capacitance":
+        swing = (0.0, setup.vdd) if point.case.input_edge == "rise" else (setup.vdd, 0.0)
+        row.update(three_state_fields(setup, point.case, held=swing))
+        row["source"] = f"vhold_{point.case.pin.lower()}"
     row["stop"] = row["ramp_end"] + row["step"]
     return row
 

@@ -56,6 +56,7 @@ CELLS = {
         Cell("inv_1", ("A",), (Output("Y", "(!A)"),)),
         Cell("buf_1", ("A",), (Output("X", "(A)"),)),
         Cell("nand2_1", ("A", "B"), (Output("Y", "(!A) | (!B)"),)),
+        Cell("ebufn_8", ("A", "TE_B"), (Output("Z", "(A)", "(TE_B)"),)),
         Cell(
             "a221oi_1",
             ("A1", "A2", "B1", "B2", "C1"),

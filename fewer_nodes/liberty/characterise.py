@@ -10,7 +10,7 @@ from ..kit import kit as find_kit
 from .arcs import cases as arc_cases
 from .arcs import timing_arcs
 from .cells import area as lef_area
-from .capacitance import capacitance_points, collect_capacitance, plan_capacitance
+from .capacitance import capacitance_points, collect_capacitance, output_points, plan_capacitance
 from .decks import make_setup
 from .errors import LibertyError
 from .grid import LOAD_COUNT, MAX_TRANSITION, TYPICAL_CORNER, load_index, slew_index
@@ -33,6 +33,8 @@ def netlist_label(netlist):
 
 
 def typical_max_capacitance(setup, group_path):
+    """The external load limit of each output in the typical group: its max_capacitance, less a three-state
+    output's own capacitance, which its index and limit hold."""
     group = read_group(group_path)
     if group.name != setup.subckt:
         raise LibertyError(f"{group_path}: holds {group.name}, not {setup.subckt}")
@@ -42,7 +44,26 @@ def typical_max_capacitance(setup, group_path):
     for output in setup.cell.outputs:
         if output.name not in group.max_capacitance:
             raise LibertyError(f"{group_path}: pin {output.name} has no max_capacitance")
-        found[output.name] = group.max_capacitance[output.name] * setup.header.capacitance_scale
+        own = 0.0
+        if output.three_state:
+            if output.name not in group.three_state_capacitance:
+                raise LibertyError(f"{group_path}: three-state pin {output.name} has no capacitance")
+            own = group.three_state_capacitance[output.name]
+        found[output.name] = (group.max_capacitance[output.name] - own) * setup.header.capacitance_scale
+    return found
+
+
+def own_capacitance(cell, capacitances):
+    """Each output's capacitance as its net's load counts it: a three-state output's with the driver off, the
+    mean of both edges, and none for an output that always drives."""
+    found = {}
+    for output in cell.outputs:
+        if not output.three_state:
+            found[output.name] = 0.0
+        elif set(capacitances.get(output.name, {})) != {"rise", "fall"}:
+            raise LibertyError(f"{cell.name}: no rise and fall capacitance for three-state output {output.name}")
+        else:
+            found[output.name] = (capacitances[output.name]["rise"] + capacitances[output.name]["fall"]) / 2
     return found
 
 
@@ -79,7 +100,7 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
 
     planned = plan_measurement(setup, slews, loads, work=work, jobs=jobs, max_capacitance=max_capacitance,
                                cases=cases)
-    capacitance = capacitance_points(setup, arcs, slews, loads)
+    capacitance = capacitance_points(setup, arcs, slews, loads) + output_points(setup, arcs, slews)
     capacitance_run = plan_capacitance(setup, capacitance, work, max_capacitance)
     runs = {
         "max_capacitance_limit": search_limit,
@@ -93,6 +114,7 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
     outputs = run_all(planned.runs + [capacitance_run], jobs)
     measurement = planned.measurement(outputs[:-1])
     capacitances = collect_capacitance(setup, capacitance_run, outputs[-1])
+    own = own_capacitance(setup.cell, capacitances)
 
     groups = grid_groups(setup, arcs, measurement)
     refinement = {"transients": 0, "processes": 0}
@@ -116,14 +138,18 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
             continue
         tables = {}
         for name, edge, kind in TABLES:
+            if kind not in arc.kinds():
+                continue
             delay, transition, _ = group.tables(edge)
             tables[name] = delay if kind == "delay" else transition
         for edge in ("rise", "fall"):
-            arcs_record.append(arc_record(group, edge, header))
+            arcs_record.append(arc_record(group, edge, header, own[arc.pin]))
+        # a three-state output's index holds its own capacitance, as OpenSTA counts it in the net's load
         timings.append(Timing(arc.related_pin, arc.pin, arc.sense, arc.when, tuple(group.slews),
-                              tuple(group.loads), tables))
+                              tuple(load + own[arc.pin] for load in group.loads), tables, arc.timing_type))
     left_out = [(group.key(), group.left_out) for group in groups if group.left_out]
-    limits = output_limits(groups, max_capacitance, searched)
+    external = output_limits(groups, max_capacitance, searched)
+    limits = {pin: value + own[pin] for pin, value in external.items()}
 
     label = netlist_label(netlist)
     area = lef_area(find_kit(kit_name), setup.cell)
@@ -142,6 +168,8 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
                      for pin, values in loads.items()},
         "max_capacitance": {pin: max_capacitance_record(value, limits[pin], searched.get(pin), source, header)
                             for pin, value in max_capacitance.items()},
+        "own_capacitance_in_index_pf": {pin: round(value / header.capacitance_scale, 7)
+                                        for pin, value in own.items() if value},
         "max_transition_ns": round(MAX_TRANSITION / header.time_scale, 7),
         "pin_capacitance": capacitance_record(capacitance, capacitances, header),
         "arcs": arcs_record,
@@ -153,7 +181,7 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
         "jobs": jobs,
     }
     group = write_group(out, setup.subckt, text, record)
-    write_states(out, setup.subckt, corner, groups, header)
+    write_states(out, setup.subckt, corner, groups, header, own)
     log(f"{setup.where()}: wrote {group} in {elapsed:.1f} s "
         f"({sum(runs[kind]['processes'] for kind in RUN_KINDS)} ngspice processes, "
         f"{sum(runs[kind]['transients'] for kind in RUN_KINDS)} transients)")
@@ -199,7 +227,8 @@ def refinement_record(group, header):
         "added": [dict(point, value=round(point["value"] / (time if point["index"] == "slew" else capacitance), 7))
                   for point in group.added],
         "checks": [check_record(check, time, capacitance) for check in group.checks],
-        "worst_ratio": {when: {name: round(worst_ratio(group, name, when), 4) for name, _, _ in TABLES}
+        "worst_ratio": {when: {name: round(worst_ratio(group, name, when), 4) for name, _, kind in TABLES
+                               if kind in group.arc.kinds()}
                         for when in ("ratios", "final")} if group.checks and group.left_out is None else None,
     }
 
@@ -219,20 +248,25 @@ def check_record(check, time, capacitance):
     return record
 
 
-def arc_record(group, output_edge, header):
+def arc_record(group, output_edge, header, own=0.0):
+    """The arc's figures at its nodes; loads_pf are the external loads simulated, and the written index_2 adds
+    own, the output's own capacitance."""
     delays, transitions = group.stack(output_edge)
     _, _, state = group.tables(output_edge)
     cases = group.edge_cases(output_edge)
     record = refinement_record(group, header)
     record.update({
+        "timing_type": group.arc.timing_type,
         "input_edge": cases[0].input_edge,
         "output_edge": output_edge,
         "slews_ns": rounded([slew / header.time_scale for slew in group.slews]),
         "loads_pf": rounded([load / header.capacitance_scale for load in group.loads]),
+        "index_2_pf": rounded([(load + own) / header.capacitance_scale for load in group.loads]),
         "slowest_state": state.tolist(),
         "states": [{"state": case.state_text(),
-                    "delay_ns": rounded(delays[index] / header.time_scale),
-                    "transition_ns": rounded(transitions[index] / header.time_scale)}
+                    "delay_ns": rounded(delays[index] / header.time_scale)}
+                   | ({"transition_ns": rounded(transitions[index] / header.time_scale)}
+                      if "transition" in group.arc.kinds() else {})
                    for index, case in enumerate(cases)],
     })
     return record
@@ -245,6 +279,8 @@ def output_limits(groups, max_capacitance, searched):
         return dict(max_capacitance)
     rows = {}
     for group in groups:
+        if "transition" not in group.arc.kinds():
+            continue
         for edge in ("rise", "fall"):
             _, transition, _ = group.tables(edge)
             if group.slews[-1] != max(group.slews):
@@ -253,8 +289,9 @@ def output_limits(groups, max_capacitance, searched):
     return table_limits(rows)
 
 
-def write_states(out, subckt, corner, groups, header):
-    """The slowest side state at every node of each delay table, for benches that tie side inputs to it."""
+def write_states(out, subckt, corner, groups, header, own):
+    """The slowest side state at every node of each delay table, for benches that tie side inputs to it; loads
+    are the written index_2, which holds a three-state output's own capacitance."""
     tables = []
     for group in groups:
         if group.left_out:
@@ -263,9 +300,11 @@ def write_states(out, subckt, corner, groups, header):
             _, _, state = group.tables(edge)
             cases = group.edge_cases(edge)
             tables.append({"related_pin": group.arc.related_pin, "pin": group.arc.pin, "sense": group.arc.sense,
-                           "when": group.arc.when, "table": f"cell_{edge}", "input_edge": cases[0].input_edge,
+                           "when": group.arc.when, "timing_type": group.arc.timing_type, "table": f"cell_{edge}",
+                           "input_edge": cases[0].input_edge,
                            "slews_ns": rounded([slew / header.time_scale for slew in group.slews]),
-                           "loads_pf": rounded([load / header.capacitance_scale for load in group.loads]),
+                           "loads_pf": rounded([(load + own[group.arc.pin]) / header.capacitance_scale
+                                                for load in group.loads]),
                            "states": [dict(case.state) for case in cases], "slowest": state.tolist()})
     path = Path(out) / f"{subckt}.states.json"
     path.write_text(json.dumps({"generator": GENERATOR, "cell": subckt, "corner": corner, "tables": tables},

@@ -116,6 +116,7 @@ def render(kind, setup, rows):
         for pin in cell.inputs
     ]
     load_alters = [f"  alter c{output.name} = $load_{output.name.lower()}[$point]" for output in cell.outputs]
+    three_state, three_state_alters = three_state_lines(cell)
     template = (TEMPLATES / f"{kind}.sp").read_text()
     return fill(template, {
         "cell": setup.subckt,
@@ -131,4 +132,29 @@ def render(kind, setup, rows):
         "points": " ".join(str(index + 1) for index in range(len(rows))),
         "input_alters": "\n".join(input_alters),
         "load_alters": "\n".join(load_alters),
+        "three_state": three_state,
+        "three_state_alters": three_state_alters,
     })
+
+
+def three_state_lines(cell):
+    """A switched hold and a pull resistor on each three-state output, off unless a point's row sets them."""
+    elements, alters = [], []
+    for output in cell.outputs:
+        if not output.three_state:
+            continue
+        pin, name = output.name, output.name.lower()
+        elements += [f"shold_{name} {pin} hold_{name} hold_{name}_on 0 hold_switch",
+                     f"vhold_{name} hold_{name} 0 pwl(0 0)",
+                     f"vhold_{name}_on hold_{name}_on 0 pwl(0 0)",
+                     f"rpull_{name} {pin} pull_{name} 1e15",
+                     f"vpull_{name} pull_{name} 0 pwl(0 0)"]
+        alters += [f"  alter @vhold_{name}[pwl] = [ 0 $hold_{name}_from[$point] $ramp_start[$point] "
+                   f"$hold_{name}_from[$point] $ramp_end[$point] $hold_{name}_to[$point] ]",
+                   f"  alter @vhold_{name}_on[pwl] = [ 0 $hold_{name}_on[$point] $release_start[$point] "
+                   f"$hold_{name}_on[$point] $release_end[$point] $hold_{name}_after[$point] ]",
+                   f"  alter rpull_{name} = $pull_{name}_r[$point]",
+                   f"  alter @vpull_{name}[pwl] = [ 0 $pull_{name}[$point] 1 $pull_{name}[$point] ]"]
+    if elements:
+        elements.append(".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15")
+    return "\n".join(elements), "\n".join(alters)

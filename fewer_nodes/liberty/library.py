@@ -27,6 +27,7 @@ class Group:
     pg_pins: dict
     max_capacitance: dict
     templates: dict
+    three_state_capacitance: dict
 
 
 def unquote(value):
@@ -53,6 +54,8 @@ def read_group(path):
     pg_pins = {unquote(pin.args[0]): unquote(pin["pg_type"]) for pin in cell.get_groups("pg_pin")}
     max_capacitance = {unquote(pin.args[0]): float(pin["max_capacitance"])
                        for pin in cell.get_groups("pin") if pin.get("max_capacitance") is not None}
+    three_state_capacitance = {unquote(pin.args[0]): float(pin["capacitance"]) for pin in cell.get_groups("pin")
+                               if pin.get("three_state") is not None and pin.get("capacitance") is not None}
     templates = {}
     for pin in cell.get_groups("pin"):
         for timing in pin.get_groups("timing"):
@@ -66,7 +69,7 @@ def read_group(path):
                     raise LibertyError(f"{path}: table {table.group_name} is {rows} x {columns}, not as {name}")
                 templates[name] = (shape.group(1), rows, columns)
     return Group(path, unquote(cell.args[0]), first.group(2), first.group(1), text, pg_pins, max_capacitance,
-                 templates)
+                 templates, three_state_capacitance)
 
 
 def number(value):

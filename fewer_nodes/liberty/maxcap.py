@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from .errors import LibertyError
 from .grid import MAX_TRANSITION, SLEW_LAST, rounded
-from .measure import Point, collect, plan
+from .measure import Point, collect, deck_kind, plan
 from .ngspice import run_all
 
 # the slowest input ramp of the index gives the slowest output, so no table entry passes MAX_TRANSITION
@@ -71,7 +71,7 @@ def search(setup, cases, work, log=print):
     count = {"transients": 0, "processes": 0}
 
     def evaluate(round_number, loads):
-        chosen = [case for case in cases if case.pin in loads]
+        chosen = [case for case in cases if case.pin in loads and deck_kind(case) == "delay"]
         points = [Point(case, SEARCH_SLEW, load, (0, column))
                   for case in chosen for column, load in enumerate(loads[case.pin])]
         # windows are sized for the least trial load, which overestimates the transition

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .arcs import COMBINATIONAL, DISABLE, ENABLE
 from .arcs import cases as arc_cases
 from .arcs import timing_arcs
 from .decks import make_setup, render
@@ -19,6 +20,15 @@ from .ngspice import Run, run_all
 # of every list, so a deck holds at most this many points
 MAX_POINTS_PER_DECK = 900
 DELAY_FIELDS = ("output_mid", "output_lower", "output_upper")
+DISABLE_FIELDS = ("output_start", "output_moved")
+DECK_FIELDS = {"delay": DELAY_FIELDS, "disable": DISABLE_FIELDS}
+# a disabled output is pulled to the other rail through this resistor, and its delay runs until it has moved
+# this share of the supply from where the driver held it
+PULL_RESISTANCE = 10e3
+DISABLE_MOVE = 0.1
+OPEN_RESISTANCE = 1e15
+# an enabled output is held at the other rail until this time, half of the ramp's start
+HOLD_RELEASE = (RAMP_START / 2, RAMP_START * 3 / 4)
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -66,16 +76,18 @@ class Measurement:
     transients: int
     processes: int
 
-    def select(self, related_pin, pin, output_edge, states=None):
+    def select(self, related_pin, pin, output_edge, states=None, timing_type=COMBINATIONAL):
         found = [sweep for sweep in self.sweeps
-                 if (sweep.case.related_pin, sweep.case.pin, sweep.case.output_edge) == (related_pin, pin, output_edge)
+                 if (sweep.case.related_pin, sweep.case.pin, sweep.case.output_edge, sweep.case.timing_type)
+                 == (related_pin, pin, output_edge, timing_type)
                  and (states is None or sweep.case.state in states)]
         if not found:
-            raise LibertyError(f"{self.cell} at {self.corner}: no sweep of {related_pin} to {pin} {output_edge}")
+            raise LibertyError(f"{self.cell} at {self.corner}: no sweep of {related_pin} to {pin} {output_edge} "
+                               f"{timing_type}")
         return found
 
-    def slowest(self, related_pin, pin, output_edge, states=None):
-        found = self.select(related_pin, pin, output_edge, states)
+    def slowest(self, related_pin, pin, output_edge, states=None, timing_type=COMBINATIONAL):
+        found = self.select(related_pin, pin, output_edge, states, timing_type)
         delay, transition, state = slowest([sweep.delay for sweep in found], [sweep.transition for sweep in found])
         return Slowest(delay, transition, state, tuple(sweep.case.state for sweep in found))
 
@@ -96,6 +108,41 @@ def describe(setup, point):
 
 def level(setup, percent):
     return setup.vdd * percent / 100.0
+
+
+def deck_kind(case):
+    return "disable" if case.timing_type == DISABLE else "delay"
+
+
+def other_rail(setup, output_edge):
+    """The rail an output leaves on its way to output_edge."""
+    return 0.0 if output_edge == "rise" else setup.vdd
+
+
+def three_state_fields(setup, case, held=None):
+    """Hold and pull of every three-state output: an enabled output starts held at the other rail and a
+    disabled one is pulled there; held = (from, to) drives the output through its hold for the whole run."""
+    if not any(output.three_state for output in setup.cell.outputs):
+        return {}
+    row = {"release_start": HOLD_RELEASE[0], "release_end": HOLD_RELEASE[1]}
+    for output in setup.cell.outputs:
+        if not output.three_state:
+            continue
+        name = output.name.lower()
+        row.update({f"hold_{name}_from": 0.0, f"hold_{name}_to": 0.0, f"hold_{name}_on": 0, f"hold_{name}_after": 0,
+                    f"pull_{name}": 0.0, f"pull_{name}_r": OPEN_RESISTANCE})
+        if output.name != case.pin:
+            continue
+        if held is not None:
+            row.update({f"hold_{name}_from": held[0], f"hold_{name}_to": held[1], f"hold_{name}_on": 1,
+                        f"hold_{name}_after": 1})
+        elif case.timing_type == ENABLE:
+            rail = other_rail(setup, case.output_edge)
+            row.update({f"hold_{name}_from": rail, f"hold_{name}_to": rail, f"hold_{name}_on": 1})
+        elif case.timing_type == DISABLE:
+            row.update({f"pull_{name}": other_rail(setup, "fall" if case.output_edge == "rise" else "rise"),
+                        f"pull_{name}_r": PULL_RESISTANCE})
+    return row
 
 
 def base_row(setup, point, reference_load):
@@ -120,10 +167,26 @@ def base_row(setup, point, reference_load):
     # other outputs are left unloaded
     for output in setup.cell.outputs:
         row[f"load_{output.name.lower()}"] = point.load if output.name == case.pin else 0.0
+    return row | three_state_fields(setup, case)
+
+
+def disable_row(setup, point, reference_load):
+    row = base_row(setup, point, reference_load)
+    edge = point.case.output_edge
+    # the pull takes the output on past half the supply long after the measured move
+    row.update({
+        "pin": point.case.pin,
+        "output_edge": edge,
+        "moved": setup.vdd * DISABLE_MOVE * (1 if edge == "rise" else -1),
+        "finish_compare": "gt" if edge == "rise" else "lt",
+        "finish": setup.vdd / 2,
+    })
     return row
 
 
 def delay_row(setup, point, reference_load):
+    if deck_kind(point.case) == "disable":
+        return disable_row(setup, point, reference_load)
     row = base_row(setup, point, reference_load)
     edge = point.case.output_edge
     lower, upper = setup.header.slew_lower[edge], setup.header.slew_upper[edge]
@@ -155,15 +218,27 @@ def deck_count(points, jobs):
 
 
 def plan(label, setup, points, work, jobs, reference_loads):
-    """Delay decks, the points dealt round so that every deck gets a similar mix."""
-    count = deck_count(points, jobs)
+    """Delay decks of each kind, the points dealt round so that every deck gets a similar mix."""
     runs = []
-    for index in range(count):
-        share = points[index::count]
-        rows = [delay_row(setup, point, reference_loads[point.case.pin]) for point in share]
-        name = f"{setup.cell.name} {setup.corner.name} {label} deck {index + 1} of {count}"
-        runs.append(Run(name, Path(work) / f"{label}-{index + 1}", render("delay", setup, rows), share))
+    for kind in DECK_FIELDS:
+        chosen = [point for point in points if deck_kind(point.case) == kind]
+        if not chosen:
+            continue
+        count = deck_count(chosen, jobs)
+        prefix = label if kind == "delay" else f"{label}-{kind}"
+        for index in range(count):
+            share = chosen[index::count]
+            rows = [delay_row(setup, point, reference_loads[point.case.pin]) for point in share]
+            name = f"{setup.cell.name} {setup.corner.name} {prefix} deck {index + 1} of {count}"
+            runs.append(Run(name, Path(work) / f"{prefix}-{index + 1}", render(kind, setup, rows), share))
     return runs
+
+
+def run_fields(run):
+    kinds = {deck_kind(point.case) for point in run.points}
+    if len(kinds) != 1:
+        raise LibertyError(f"{run.name}: points of {len(kinds)} deck kinds in one deck")
+    return DECK_FIELDS[kinds.pop()]
 
 
 def read_points(setup, run, stdout, fields):
@@ -212,7 +287,21 @@ def input_crossing(setup, point):
     return RAMP_START + ramp * (share if case.input_edge == "rise" else 1.0 - share)
 
 
+def disable_delay(setup, point, values):
+    """Delay to the point where a disabled output has moved DISABLE_MOVE of the supply; it has no transition."""
+    start = values["output_start"]
+    rising = point.case.output_edge == "rise"
+    if (start >= setup.vdd / 2) if rising else (start <= setup.vdd / 2):
+        raise LibertyError(f"{describe(setup, point)}: output held at {start:.4f} V before the edge, on the "
+                           "wrong side of half the supply")
+    if values["output_moved"] < RAMP_START:
+        raise LibertyError(f"{describe(setup, point)}: output_moved crossed before the input moved")
+    return values["output_moved"] - input_crossing(setup, point), math.nan
+
+
 def delay_and_transition(setup, point, values):
+    if deck_kind(point.case) == "disable":
+        return disable_delay(setup, point, values)
     for name in DELAY_FIELDS:
         if values[name] < RAMP_START:
             raise LibertyError(f"{describe(setup, point)}: {name} crossed before the input moved")
@@ -229,11 +318,11 @@ def collect(setup, runs, outputs, slews, loads, cases):
     delay = {case: np.full(shape[case], np.nan) for case in cases}
     transition = {case: np.full(shape[case], np.nan) for case in cases}
     for run, stdout in zip(runs, outputs):
-        for point, values in zip(run.points, read_points(setup, run, stdout, DELAY_FIELDS)):
+        for point, values in zip(run.points, read_points(setup, run, stdout, run_fields(run))):
             delay[point.case][point.position], transition[point.case][point.position] = \
                 delay_and_transition(setup, point, values)
     for case in cases:
-        if np.isnan(delay[case]).any():
+        if np.isnan(delay[case]).any() or (deck_kind(case) == "delay" and np.isnan(transition[case]).any()):
             raise LibertyError(f"{setup.cell.name} {case.label()}, corner {setup.corner.name}: points were not run")
     return [Sweep(case, delay[case], transition[case]) for case in cases]
 
@@ -244,7 +333,7 @@ def run_points(setup, label, keys, work, jobs, reference_loads):
     runs = plan(label, setup, points, work, jobs, reference_loads)
     found = {}
     for run, stdout in zip(runs, run_all(runs, jobs)):
-        for point, values in zip(run.points, read_points(setup, run, stdout, DELAY_FIELDS)):
+        for point, values in zip(run.points, read_points(setup, run, stdout, run_fields(run))):
             found[(point.case, point.slew, point.load)] = delay_and_transition(setup, point, values)
     return found, len(runs)
 

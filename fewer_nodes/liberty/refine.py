@@ -40,11 +40,12 @@ def table_name(edge, kind):
 
 
 def slowest_at(delays, transitions):
-    """Index of the slowest state by delay at each node, with its delay and transition."""
+    """Index of the slowest state by delay at each node, with its delay and transition; a group without
+    transitions (a disable arc) holds NaN in every one."""
     delays, transitions = np.asarray(delays, dtype=float), np.asarray(transitions, dtype=float)
     if delays.ndim < 1 or delays.shape != transitions.shape or delays.shape[0] == 0:
         raise LibertyError(f"side-state arrays of shapes {delays.shape} and {transitions.shape} do not match")
-    if not np.all(np.isfinite(delays)) or not np.all(np.isfinite(transitions)):
+    if not np.all(np.isfinite(delays)) or not (np.all(np.isfinite(transitions)) or np.all(np.isnan(transitions))):
         raise LibertyError("a side state's delay or transition is not a finite number")
     state = np.argmax(delays, axis=0)
     pick = state[np.newaxis]
@@ -99,11 +100,14 @@ class Group:
     pending: set = field(default_factory=set)
     left_out: str | None = None
 
+    def kind(self):
+        return self.arc.sense if self.arc.timing_type == "combinational" else self.arc.timing_type
+
     def key(self):
-        return f"{self.arc.related_pin}-{self.arc.pin}-{self.arc.sense}"
+        return f"{self.arc.related_pin}-{self.arc.pin}-{self.kind()}"
 
     def label(self):
-        return f"{self.arc.related_pin} to {self.arc.pin} {self.arc.sense}" + (
+        return f"{self.arc.related_pin} to {self.arc.pin} {self.kind()}" + (
             f" when {self.arc.when}" if self.arc.when else "")
 
     def edge_cases(self, edge):
@@ -219,6 +223,8 @@ def readings(group, slew, load):
         _, delay, transition = slowest_at(delays[:, 0, 0], transitions[:, 0, 0])
         table_delay, table_transition, _ = group.tables(edge)
         for kind, truth, table in (("delay", delay, table_delay), ("transition", transition, table_transition)):
+            if kind not in group.arc.kinds():
+                continue
             found[table_name(edge, kind)] = (bilinear(group.slews, group.loads, table, slew, load), float(truth))
     return found
 
@@ -303,7 +309,8 @@ def measure_missing(groups, evaluate, label):
             raise LibertyError(f"{group.label()}: {label} returned no record of side state {key[0].state_text()} "
                                f"at slew {key[1]:.4e} s load {key[2]:.4e} F")
         figures = tuple(float(value) for value in found[key])
-        if len(figures) != 2 or not all(math.isfinite(value) for value in figures):
+        kept = figures[:len(group.arc.kinds())]
+        if len(figures) != 2 or not all(math.isfinite(value) for value in kept):
             raise LibertyError(f"{group.label()}: {label} gave a garbled record {found[key]!r} of side state "
                                f"{key[0].state_text()} at slew {key[1]:.4e} s load {key[2]:.4e} F")
         group.values[key] = figures

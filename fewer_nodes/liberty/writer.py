@@ -23,6 +23,7 @@ class Timing:
     slews: tuple
     loads: tuple
     tables: dict
+    timing_type: str = "combinational"
 
 
 def template_name(kind, rows, columns):
@@ -89,17 +90,29 @@ def cell_group(subckt, cell, area, capacitances, max_capacitances, timings, head
                   f'        related_power_pin : "{power}";', "    }"]
     for output in cell.outputs:
         lines += [f'    pin ("{output.name}") {{', '        direction : "output";',
-                  f'        function : "{output.function}";',
-                  f"        max_capacitance : {number(max_capacitances[output.name] / scale, 7)};",
+                  f'        function : "{output.function}";']
+        if output.three_state:
+            if set(capacitances.get(output.name, {})) != {"rise", "fall"}:
+                raise LibertyError(f"{cell.name}: no capacitance for three-state output {output.name}")
+            own = sum(capacitances[output.name].values()) / 2
+            lines += [f'        three_state : "{output.three_state}";',
+                      f"        capacitance : {number(own / scale, 7)};"]
+        lines += [f"        max_capacitance : {number(max_capacitances[output.name] / scale, 7)};",
                   f'        related_ground_pin : "{ground}";',
                   f'        related_power_pin : "{power}";']
         for timing in (timing for timing in timings if timing.pin == output.name):
             lines += ["        timing () {", f'            related_pin : "{timing.related_pin}";',
-                      f'            timing_sense : "{timing.sense}";', '            timing_type : "combinational";']
+                      f'            timing_sense : "{timing.sense}";',
+                      f'            timing_type : "{timing.timing_type}";']
             if timing.when:
                 lines.append(f'            when : "{timing.when}";')
+            unknown = set(timing.tables) - {name for name, _, _ in TABLES}
+            if unknown or "cell_rise" not in timing.tables or "cell_fall" not in timing.tables:
+                raise LibertyError(f"{timing.related_pin} to {timing.pin}: tables {', '.join(sorted(timing.tables))} "
+                                   "are not both delays and known kinds")
             for name, _, _ in TABLES:
-                lines += table_lines(name, timing, timing.tables[name], header)
+                if name in timing.tables:
+                    lines += table_lines(name, timing, timing.tables[name], header)
             lines.append("        }")
         lines.append("    }")
     lines.append("}")

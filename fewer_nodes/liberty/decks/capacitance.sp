@@ -6,12 +6,14 @@
 {{inputs}}
 x1 {{ports}} {{subckt}}
 {{loads}}
+{{three_state}}
 
 .control
 {{lists}}
 foreach point {{points}}
 {{input_alters}}
 {{load_alters}}
+{{three_state_alters}}
   tran $step[$point] $stop[$point]
   meas tran input_mid when v($related[$point])=$input_mid[$point] $input_edge[$point]=1
   meas tran charge integ i($source[$point]) from=$ramp_start[$point] to=$ramp_end[$point]

@@ -6,12 +6,14 @@
 {{inputs}}
 x1 {{ports}} {{subckt}}
 {{loads}}
+{{three_state}}
 
 .control
 {{lists}}
 foreach point {{points}}
 {{input_alters}}
 {{load_alters}}
+{{three_state_alters}}
   stop when v($pin[$point]) $finish_compare[$point] $finish[$point]
   tran $step[$point] $stop[$point]
   meas tran output_mid when v($pin[$point])=$output_mid[$point] $output_edge[$point]=1
