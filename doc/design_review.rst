@@ -36,7 +36,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - Per-cell Liberty files with copied headers named one library, and OpenSTA warned on a path through two cells.
      - medium
      - One library for each corner, fewer_nodes__CORNER, merged from committed cell groups.
-     - ``test_liberty_library.py::test_merged_library_reads_in_opensta_and_yosys_without_warning``, the sign-off's liberty check, and the paths bench (``benches/paths.py``), which reads each corner's merged library beside the SPEF of every net of a path through every cell kind of that library and fails on any OpenSTA warning (rows ``path_tt`` and ``path_ss`` of ``signoff/cells.toml``; ``test_paths.py::test_missing_or_garbled_sta_report_fails`` takes a warning as a failure).
+     - ``test_liberty_library.py::test_merged_library_reads_in_opensta_and_yosys_without_warning``, the sign-off's liberty check, and the paths bench (``benches/paths.py``), which reads each corner's merged library beside the SPEF of every net of a path through every cell kind of that library and fails on any OpenSTA warning (rows ``path_tt``, ``path_ss`` and ``path_ff`` of ``signoff/cells.toml``; ``test_paths.py::test_missing_or_garbled_sta_report_fails`` takes a warning as a failure). ``test_three_state.py::test_opensta_counts_z_in_the_load_of_its_net`` reads a library of ebufn_8 and inv_1 with no warning.
    * - 6
      - The paper-sized stripline mesh resonates inside its band and its RL pencil had repeated poles, so no netlist was written.
      - high
@@ -66,7 +66,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - The Liberty could sit 2 ps from the reduced netlist and that 2 ps from the extraction, so a short delay could be far off with every gate passing.
      - high
      - The sign-off's netlist is the full extraction, so its arcs check judges reduction and characterisation together.
-     - ``netlist = "build/extracted/{cell}.spice"`` in ``signoff/cells.toml``. The arcs check judges every cell in each corner's written library (a221oi_1 and inv_1 at tt and ss).
+     - ``netlist = "build/extracted/{cell}.spice"`` in ``signoff/cells.toml``. The arcs check judges every cell in each corner's written library. For ebufn_8 it simulates index_2 as Z's external load (finding 31), so the three-state bench (``benches/three_state.py``, rows ``three_state_ebufn_8`` and ``disable_ebufn_8``) judges its tables against the full extraction at index_2 less Z's capacitance, and the reduction row ``reduction_ebufn_8`` judges the reduced netlist against the full one.
    * - 12
      - The 100 x 100 mesh kept 3,018 super nodes, and each passivity pass needed 202 dense eigenproblems.
      - medium
@@ -162,6 +162,16 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - high
      - buf_1 and nand2_1 join inv_1 and dfrtp_1 as mapping cells, characterised at every corner; the proof runs ``async2sync`` on both netlists; a library that cannot map is a listed miss naming the cells it lacks.
      - ``make mapping`` in CI on every written library (``fewer_nodes.mapping``, ``synth/map.tcl``, ``synth/prove.tcl``). ``test_mapping.py``: two gates mapped onto inv_1, buf_1 and nand2_1 and proven, with the area of two nand2_1 from the LEF; the misses of inv_1 alone, of inv_1 with nand2_1 and of buf_1 with nand2_1, each naming the cell it lacks with ABC's message; the proof failing on a copy with one cell swapped; the registered top left unmapped without a flip-flop.
+   * - 31
+     - OpenSTA counts Z's own capacitance in its net's load (12.14 fF for ebufn_8 driving inv_1), and the sign-off's arcs check puts index_2 on Z as the external load, so the plan's grid less Z's capacitance gave negative loads and a correct table read 26 percent fast in the check.
+     - high
+     - External loads run from 0.5 fF as for every cell, Z's capacitance is measured with the driver off, index_2 and max_capacitance are written as external load plus that capacitance, the failed sign-off items stand on ``signoff/pending`` as ``tool:`` rows with their figures, and an own three-state bench stands in.
+     - ``test_three_state.py::test_opensta_counts_z_in_the_load_of_its_net`` (``report_dcalc`` gives Z's capacitance plus inv_1's rise and fall capacitance), ``test_z_capacitance_agrees_with_a_plain_deck`` and ``test_typical_limit_is_the_external_load``; the rows ``three_state_ebufn_8`` and ``disable_ebufn_8`` of ``signoff/cells.toml`` at every corner, one grid point and one between for every table.
+   * - 32
+     - A disable delay into a capacitor alone never completes, because only leakage moves Z, and the sign-off does not simulate three_state_disable.
+     - medium
+     - The disable deck has a 10 kohm resistor from Z to the other rail (doc/manual.rst, Three-state outputs), and the delay runs until Z has moved 10 percent of the supply.
+     - ``test_three_state.py::test_disable_delays_agree_with_a_plain_deck_of_each_level`` against a hand-written ngspice run at both levels of A, ``test_disable_delay_fails_on_a_wrong_start_or_an_early_move``, and the row ``disable_ebufn_8``.
    * - 33
      - max_capacitance was the load for a 1.5 ns slew, but the load index comes from tt, so at ff that load lay past the last index and OpenSTA extrapolated between them with ``report_check_types -max_capacitance`` passing.
      - medium

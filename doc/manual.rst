@@ -212,6 +212,8 @@ The characteriser runs the deck templates in ``fewer_nodes/liberty/decks`` in ng
      - at every point, the slowest of all sensitising side states, with the slew from that same state
    * - pin capacitance
      - input charge over the input ramp divided by the swing, rise and fall apart, at the middle slew and the least load
+   * - three-state output capacitance
+     - charge over swing with the driver off, the mean of both edges, in the output's index_2 and ``max_capacitance``
 
 A measurement that fails stops the cell with an error that names the cell, arc, side state, corner and point. The loads of the ss and ff corners come from the typical corner's group (``--max-cap-from``). OpenSTA's ``report_check_types -max_slew -max_capacitance`` then names every pin of a design that leaves the tables, where OpenSTA would otherwise extrapolate them without a word.
 
@@ -254,6 +256,37 @@ The arcs come from each output's function. For every input the function depends 
      - 2, negative unate
      - 2
      - 4
+   * - ebufn_8
+     - 3, A to Z positive unate with TE_B low, TE_B to Z three_state_enable and three_state_disable
+     - 5
+     - 6
+
+Three-state outputs
+~~~~~~~~~~~~~~~~~~~
+
+A three-state output carries ``three_state`` (Z of ebufn_8 is off while TE_B is high) and a ``capacitance`` of its own, measured with the driver off as charge over swing. The output is driven through a 1 ohm switch by a ramp at the middle slew, with TE_B high and A low, and the capacitance is the mean of both edges. OpenSTA counts this capacitance in the load of the output's net, as the kit's own Z tables do, so every index_2 of a three-state output and its ``max_capacitance`` hold the external load plus that capacitance. The simulated loads run from 0.5 fF like every other output's, and ``CELL.json`` records both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - timing_type
+     - start
+     - delay and slew
+   * - A to Z
+     - combinational, positive_unate
+     - TE_B low
+     - as for any output
+   * - TE_B falling to Z
+     - three_state_enable, negative_unate
+     - Z held at the other rail by the switch until 10 to 15 ps, before the TE_B ramp starts at 20 ps
+     - cell_rise and rise_transition with A high, cell_fall and fall_transition with A low
+   * - TE_B rising to Z
+     - three_state_disable, positive_unate
+     - Z driven by the cell against a 10 kohm resistor to the other rail
+     - from TE_B's threshold to the time Z has moved 10 percent of the supply from its level at the ramp's start; cell_rise is 0 to Z (A low) and cell_fall is 1 to Z (A high), and the group has no transition tables
+
+Without the resistor only leakage (about 4 nA) moves a disabled output, and no transient reaches a threshold. With 10 kohm the driven level sits 6 percent of the supply off the low rail and 15 percent off the high one at tt_025C_1v80, and the resistor adds its RC time to the disable delay at large loads.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +308,7 @@ The arcs come from each output's function. For every input the function depends 
      - 1.95 V
      - -40 C
 
-Each corner has one library, ``fewer_nodes__CORNER``, merged from the committed groups in ``lib/CORNER`` of the cells that meet the kit median and all their arcs at that corner. The Makefile names them in ``LIBRARY_CORNER``. ``make characterise`` characterises those groups afresh. ``make characterise-all`` characterises every cell that has arcs (a221oi_1, xnor3_1, mux4_2, fa_2, inv_1, buf_1 and nand2_1) at every corner, including the corners where a cell is left out, and ``make commit-lib`` commits all of those groups, since the reduction bench takes each cell's load index from its typical group. CI runs ``make characterise-sample``, a221oi_1 and inv_1 at tt_025C_1v80 and ss_n40C_1v60, which the sign-off's rebuilt check compares with the committed groups. ``make baseline`` characterises the sample from the full extraction at every corner on the committed load index.
+Each corner has one library, ``fewer_nodes__CORNER``, merged from the committed groups in ``lib/CORNER`` of the cells that meet the kit median and all their arcs at that corner. The Makefile names them in ``LIBRARY_CORNER``. ``make characterise`` characterises those groups afresh. ``make characterise-all`` characterises every cell that has arcs (a221oi_1, xnor3_1, mux4_2, fa_2, ebufn_8, inv_1, buf_1 and nand2_1) at every corner, including the corners where a cell is left out, and ``make commit-lib`` commits all of those groups, since the reduction bench takes each cell's load index from its typical group. CI runs ``make characterise-sample``, a221oi_1 and inv_1 at tt_025C_1v80 and ss_n40C_1v60, which the sign-off's rebuilt check compares with the committed groups. ``make baseline`` characterises the sample from the full extraction at every corner on the committed load index.
 
 Grid refinement
 ~~~~~~~~~~~~~~~
@@ -369,7 +402,7 @@ A model of more than 1,000 super nodes, such as the 100 x 100 mesh's 4,961, take
 Timed paths
 -----------
 
-A path design is a chain of cells from an input port to an output port through one corner's library, with one stage for each cell kind that the library holds, and an RC interconnect case as every net. ``tests/cases/paths.py`` writes each design's Verilog (``path_CORNER.v``), a description that the bench reads (``path_CORNER.json``), and one case file for each net (``path_CORNER_NET.spice``), which is the named case's network with its ports renamed to the path's pins. A case's first sink is the next stage's input, and every other sink is loaded by an inv_1 whose output is left open. ``make interconnect`` reduces the net cases like the others and writes their SPEF. The li1 wire case ``rc_wire_li1`` (100 um at 0.17 um, 12.8 ohm per square, 0.09 fF/um) follows inv_1 in every path, so that the wire's own delay is a large share of the stage that drives it.
+A path design is a chain of cells from an input port to an output port through one corner's library, with one stage for each cell kind that the library holds, and an RC interconnect case as every net. ``tests/cases/paths.py`` writes each design's Verilog (``path_CORNER.v``), a description that the bench reads (``path_CORNER.json``), and one case file for each net (``path_CORNER_NET.spice``), which is the named case's network with its ports renamed to the path's pins. A case's first sink is the next stage's input, and every other sink is loaded by an inv_1 whose output is left open. ``make interconnect`` reduces the net cases like the others and writes their SPEF. The li1 wire case ``rc_wire_li1`` (100 um at 0.17 um, 12.8 ohm per square, 0.09 fF/um) follows the first stage in every path, so that the wire's own delay is a large share of the stage that drives it.
 
 .. list-table::
    :header-rows: 1
@@ -383,6 +416,9 @@ A path design is a chain of cells from an input port to an output port through o
    * - ``path_ss`` (ss_n40C_1v60)
      - inv_1 A to Y, a221oi_1 A1 to Y, xnor3_1 A to X (positive unate), inv_1 A to Y
      - rc_ladder, rc_wire_li1, rc_ladder, rc_ladder, rc_tree_unbalanced
+   * - ``path_ff`` (ff_n40C_1v95)
+     - ebufn_8 A to Z, ebufn_8 A to Z, each with TE_B tied low
+     - rc_ladder, rc_wire_li1, rc_ladder
 
 ``benches/paths.py`` times each design of its corner for a rising and a falling input. OpenSTA (``sta/paths.tcl``) reads the corner's merged library, the Verilog and every net's SPEF, sets the input transition (0.1 ns, in the library's slew measure) and the output load (5 fF), ties every side input with ``set_case_analysis`` and reports the path with its default delay calculator, dmp_ceff_elmore. A side input takes the level of the state that its stage's table holds at the stage's own input slew and load, read at the nearest node of ``CELL.states.json``. The first run takes the state held at most nodes of each table, and the ties are chosen again from each run's points until they no longer change, in at most 3 runs. Any OpenSTA warning, a path net without parasitics in ``report_parasitic_annotation`` or a pin in ``report_check_types -max_slew -max_capacitance -violators`` stops the bench with an error, because the figures would then come from extrapolated tables.
 
@@ -403,6 +439,8 @@ ngspice runs the same path with every cell's full extraction and every net's ful
    * - ``sdf_complaints_CORNER``
      - warnings when OpenSTA reads the SDF that it wrote for the design (``write_sdf``) back onto the same netlist (``sta/read_sdf.tcl``), and arcs that ``report_annotated_delay`` finds without a delay
      - 0
+
+OpenSTA's ``write_sdf`` gives a three-state pin's arcs one IOPATH with the two enable delays, and its ``read_sdf`` annotates neither the three_state_enable nor the three_state_disable arc from it, so the ff path's SDF leaves the four TE_B arcs of its two ebufn_8 without a delay. ``sdf_ff`` is printed and gates nothing while that miss stands on ``signoff/pending``.
 
 The bench prints each stage's delay and output slew from both tools as comments, which are not gated.
 
@@ -448,6 +486,9 @@ Sign-off and benches
      - 1
    * - reduction (``benches/reduction.py``)
      - worst ratio of delay or slew error to max(5 percent, 2 ps), reduced against full, at the 9 midpoints of rows and columns 1, 3 and 5 of the midpoint grid, for the slowest side state of every timing group and output edge, at each corner; the slowest state is the one of largest delay when every state of the full extraction is run at the centre of those midpoints
+     - 1
+   * - three-state (``benches/three_state.py``)
+     - worst ratio of a table's error to max(5 percent, 2 ps) at the middle grid point and at the geometric middle of the interval above it, against ngspice of the full extraction with index_2 less the output's own capacitance as the external load, at each corner; the combinational and enable tables (``three_state_ratio_CELL``) and the disable tables (``disable_ratio_CELL``) apart
      - 1
 
 ``python -m fewer_nodes.agreement`` splits each cell's kit median by cause, outside CI. Its ``ladder`` runs a ladder of netlists from the kit's schematic through Magic's device lines, the layout's sa and sb, grounded capacitance, coupling and resistance to the reduced netlist, characterises every rung on one load index, judges each rung's library with the sign-off's reference check and names the rung that moves each figure most. ``figures`` gives each cell's median and the signed median of each table kind from the sign-off's table of entries, in which a negative kit delay keeps its sense through |kit|. ``ebufn_8`` measures that cell's A-to-Z arcs with the layout's and the CDL's sa and sb at the kit's own index points. ``models`` runs the kit's schematics of a221oi_1 and inv_1 with the kit's continuous models and with its binned ones at the kit's own index points of each corner, and compares each corner's delays over the typical corner's with the kit's. The results are in ``reports/kit-agreement.md``.

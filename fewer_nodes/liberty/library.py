@@ -61,6 +61,8 @@ def read_group(path):
         for timing in pin.get_groups("timing"):
             for table in timing.groups:
                 name = unquote(table.args[0]) if table.args else ""
+                if name == "scalar":
+                    continue
                 shape = TEMPLATE.match(name)
                 if not shape or shape.group(1) not in TEMPLATE_VARIABLES:
                     raise LibertyError(f"{path}: table {table.group_name} uses unknown template {name!r}")

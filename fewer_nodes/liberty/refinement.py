@@ -37,7 +37,9 @@ def groups(record):
 
 
 def worst(entries, when, kind):
-    values = [entry["worst_ratio"][when][kind] for entry in entries if entry.get("worst_ratio")]
+    """Worst ratio of one table kind, over the groups that have it (a disable group has no transitions)."""
+    values = [entry["worst_ratio"][when][kind] for entry in entries
+              if entry.get("worst_ratio") and kind in entry["worst_ratio"][when]]
     return max(values) if values else None
 
 

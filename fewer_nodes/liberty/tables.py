@@ -54,8 +54,9 @@ def unquote(value):
     return str(value).strip('"')
 
 
-def read_table(path, pin, related_pin, name, when=None):
-    """One table of a cell group or library, in the library's units."""
+def read_table(path, pin, related_pin, name, when=None, timing_type=None):
+    """One table of a cell group or library, in the library's units; timing_type picks one of a three-state
+    pin's groups."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"no Liberty at {path}")
@@ -76,8 +77,11 @@ def read_table(path, pin, related_pin, name, when=None):
                     continue
                 if when is not None and unquote(timing.get("when")) != when:
                     continue
+                if timing_type is not None and unquote(timing.get("timing_type")) != timing_type:
+                    continue
                 found += [table for table in timing.get_groups(name)]
-    where = f"{path.name}: {related_pin} to {pin} {name}" + (f" when {when}" if when else "")
+    where = f"{path.name}: {related_pin} to {pin} {name}" + (f" when {when}" if when else "") + (
+        f" of {timing_type}" if timing_type else "")
     if len(found) != 1:
         raise LibertyError(f"{where}: {len(found)} tables, not 1")
     table = found[0]

@@ -106,13 +106,17 @@ def cell_group(subckt, cell, area, capacitances, max_capacitances, timings, head
                       f'            timing_type : "{timing.timing_type}";']
             if timing.when:
                 lines.append(f'            when : "{timing.when}";')
-            unknown = set(timing.tables) - {name for name, _, _ in TABLES}
-            if unknown or "cell_rise" not in timing.tables or "cell_fall" not in timing.tables:
-                raise LibertyError(f"{timing.related_pin} to {timing.pin}: tables {', '.join(sorted(timing.tables))} "
-                                   "are not both delays and known kinds")
+            disable = timing.timing_type == "three_state_disable"
+            expected = {name for name, _, kind in TABLES if kind == "delay" or not disable}
+            if set(timing.tables) != expected:
+                raise LibertyError(f"{timing.related_pin} to {timing.pin} {timing.timing_type}: tables "
+                                   f"{', '.join(sorted(timing.tables))}, not {', '.join(sorted(expected))}")
             for name, _, _ in TABLES:
                 if name in timing.tables:
                     lines += table_lines(name, timing, timing.tables[name], header)
+                else:
+                    # a disabled output has no slew of its own, and OpenSTA warns on a disable arc without one
+                    lines += [f'            {name} ("scalar") {{', '                values ("0");', "            }"]
             lines.append("        }")
         lines.append("    }")
     lines.append("}")

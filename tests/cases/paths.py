@@ -59,6 +59,13 @@ PATHS = {
          Stage("inv_1", "A", "Y", "negative_unate")),
         ("rc_ladder", "rc_wire_li1", "rc_ladder", "rc_ladder", "rc_tree_unbalanced"),
         0.1, 0.005),
+    # the ff library holds ebufn_8 alone, so two enabled three-state buffers drive the long wire there
+    "ff": Route(
+        "ff_n40C_1v95",
+        (Stage("ebufn_8", "A", "Z", "positive_unate"),
+         Stage("ebufn_8", "A", "Z", "positive_unate")),
+        ("rc_ladder", "rc_wire_li1", "rc_ladder"),
+        0.1, 0.005),
 }
 
 

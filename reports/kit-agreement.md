@@ -4,7 +4,7 @@ The sign-off's reference check compares every entry of a library's delay and tra
 
 ## Medians at each corner
 
-Each cell's figure is the median over its own entries of the sign-off's table of entries, and the library figure is the sign-off's own. The full extraction and the reduced netlist give the same figure to 0.01 percent at every corner. A cell is in a corner's library where it meets 10 percent there, so both cells are in the libraries of tt_025C_1v80 and ss_n40C_1v60 and left out of ff_n40C_1v95, whose library holds no cell.
+Each cell's figure is the median over its own entries of the sign-off's table of entries, and the library figure is the sign-off's own. The full extraction and the reduced netlist give the same figure to 0.01 percent at every corner. A cell is in a corner's library where it meets 10 percent there, so both cells are in the libraries of tt_025C_1v80 and ss_n40C_1v60 and left out of ff_n40C_1v95.
 
 | corner | cell | full extraction | reduced | cell_rise | rise_transition | cell_fall | fall_transition | in the library |
 |---|---|---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ xnor3_1, mux4_2 and fa_2 were characterised from their reduced netlists at every
 | ff_n40C_1v95 | mux4_2 | 1568 | 17.26 % | +13.8 % | +20.4 % | +17.1 % | +12.0 % | no |
 | ff_n40C_1v95 | fa_2 | 1764 | 18.36 % | +18.3 % | +23.7 % | +18.4 % | +10.3 % | no |
 
-At tt_025C_1v80 all three meet the bound with room. At ss_n40C_1v60 every table of the three is faster than the kit's, as a221oi_1's are, and mux4_2 and fa_2 miss by 0.8 and 2.3 points. At ff_n40C_1v95 every table is slower than the kit's, as for the sample, whose ladder puts most of that miss in the device models. Each cell that misses is left out of that corner's library and stands on signoff/pending with its figure. The library of tt_025C_1v80 holds all five characterised cells, that of ss_n40C_1v60 holds a221oi_1, xnor3_1 and inv_1, and that of ff_n40C_1v95 holds none.
+At tt_025C_1v80 all three meet the bound with room. At ss_n40C_1v60 every table of the three is faster than the kit's, as a221oi_1's are, and mux4_2 and fa_2 miss by 0.8 and 2.3 points. At ff_n40C_1v95 every table is slower than the kit's, as for the sample, whose ladder puts most of that miss in the device models. Each cell that misses is left out of that corner's library and stands on signoff/pending with its figure. The library of tt_025C_1v80 holds all five characterised cells, that of ss_n40C_1v60 holds a221oi_1, xnor3_1 and inv_1, and that of ff_n40C_1v95 held none until ebufn_8 (section ebufn_8).
 
 ## With refined grids
 
@@ -275,6 +275,18 @@ Each cell holds the median of |own - kit| / kit and the signed median of (own - 
 
 The layout's sa and sb agree better with the kit's tables than the uniform 0.265 um, at the kit's index (9.2 against 12.4 percent) and with the pin's capacitance taken off (4.3 against 5.0 percent). At the kit's index the table kinds split, and the uniform value is closer in rise_transition and cell_fall. With Z's capacitance taken off the difference is mostly in the rise, whose transition is 19 percent faster than the kit's with the uniform value and 8.3 percent faster with the layout's. The output fingers share diffusion that runs 6.5 to 7.1 um in all (sa + sb), which the uniform value replaces with the stress of a short diffusion. Taking Z's capacitance off the loads at least halves the kit median, so a characterisation of ebufn_8 for the library must settle which load the kit's index_2 stands for before its figures are judged.
 
+### Characterised
+
+ebufn_8 was characterised from its reduced netlist at every corner by `make characterise-all` with the code of this change, its A-to-Z arc with TE_B low and its TE_B arcs, and with Z's own capacitance, measured with the driver off, in every index_2 (doc/manual.rst, Three-state outputs). The medians come from `signoff run signoff/cells.toml --only reference -D libdir=build/ebufn-lib`, where build/ebufn-lib holds a library of ebufn_8 alone at each corner made by `fewer-nodes library`, and `.venv/bin/python -m fewer_nodes.agreement figures` on its three tables of entries. The reference check compares the combinational and three_state_enable tables, at the points of the own index that lie inside the kit's.
+
+| corner | Z's capacitance | entries | kit median | cell_rise | rise_transition | cell_fall | fall_transition | in the library |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 14.57 fF | 416 | 10.44 % | -11.7 % | -17.0 % | -2.8 % | -11.1 % | no |
+| ss_n40C_1v60 | 13.62 fF | 392 | 22.62 % | -22.6 % | -28.6 % | -17.9 % | -20.6 % | no |
+| ff_n40C_1v95 | 14.44 fF | 508 | 5.14 % | -1.7 % | -6.4 % | +5.3 % | -3.6 % | yes |
+
+Z's own capacitance with the driver off, charge over the ramp at the middle slew, is about 5 fF more than the 9.75 fF of the kit's Liberty, and at the same index_2 the own tables put that much less external load on Z. At tt_025C_1v80 the tables are faster than the kit's and miss the bound by 0.44 points, against 4.3 percent for the A-to-Z arc alone with 9.75 fF taken off the loads in the study above. ebufn_8 is in the library of ff_n40C_1v95 alone, and stands on signoff/pending with its figures at the other two corners.
+
 ## Coupling counted twice
 
 Magic's extresist counted each written coupling capacitor twice, once as coupling and once spread over the net's resistor nodes as substrate capacitance (Magic issue 550). fewer_nodes.coupling removes the second count. After the correction each net's capacitance of inv_1 equals Magic's capacitance-only extraction within 1e-3, the tolerance of tests/test_coupling.py. The figures below are from the earlier extraction, which wrote neither nrd and nrs nor sa and sb, and were made at the commit that added the kit baseline with JOBS=2.
@@ -286,7 +298,7 @@ Magic's extresist counted each written coupling capacitor twice, once as couplin
 
 ## Not measured
 
-The ladder was run for a221oi_1 and inv_1 only, in full at tt_025C_1v80 and with the kit median and signed medians at the other two corners. Each move is measured in the ladder's order, so a move with the rungs taken in another order is not known. The sign-off's arcs check was not run on the ladder's libraries. For ebufn_8 only the A-to-Z arc with TE_B low was measured. Its TE_B arcs, Z's capacitance with the driver off and its power were not measured, and no ladder was run for it. Which load the kit's ebufn_8 index_2 stands for is shown only by the two load readings above, not by the kit's own characterisation setup, which the kit does not ship. The model sets were run on the kit's schematics of a221oi_1 and inv_1 only. No extracted or reduced netlist and no other cell was run with the binned models, no group or library was characterised with them, and the sign-off's checks were not run on them.
+The ladder was run for a221oi_1 and inv_1 only, in full at tt_025C_1v80 and with the kit median and signed medians at the other two corners. Each move is measured in the ladder's order, so a move with the rungs taken in another order is not known. The sign-off's arcs check was not run on the ladder's libraries. For ebufn_8 the study above measured the A-to-Z arc alone, and the characterised tables add the TE_B arcs and Z's capacitance. Its power was not measured, and no ladder was run for it. Which load the kit's ebufn_8 index_2 stands for is shown only by the two load readings above, not by the kit's own characterisation setup, which the kit does not ship. The model sets were run on the kit's schematics of a221oi_1 and inv_1 only. No extracted or reduced netlist and no other cell was run with the binned models, no group or library was characterised with them, and the sign-off's checks were not run on them.
 
 ## Commands
 
