@@ -3,9 +3,11 @@ geometric midpoints of the characterisation grid, for the slowest side state of 
 
 The slowest state is the one of largest delay when every sensitising state of the full
 extraction is run at the centre midpoint; both netlists then run that state at every midpoint.
+Every point compared is kept in CELL.reduction.CORNER.json under --record.
 """
 
 import argparse
+import json
 import os
 import sys
 import tempfile
@@ -27,6 +29,7 @@ from fewer_nodes.liberty.refine import CI_MIDPOINTS, bound_ratio  # noqa: E402
 # the middle of the CI midpoints, where every side state is screened
 CENTRE = 1
 EDGES = ("rise", "fall")
+UNITS = {"slew": "s", "load": "F", "reduced": "s", "full": "s", "error_percent": "percent"}
 
 
 def midpoints(values):
@@ -51,24 +54,45 @@ def arc_kind(arc):
     return arc.sense if arc.timing_type == "combinational" else arc.timing_type
 
 
-def worst(reduced, full, chosen):
-    """The worst ratio over every chosen arc, output edge and state, delay and slew, and where it was found."""
-    found = (-1.0, None)
+def compared(reduced, full, chosen):
+    """Every point of every chosen arc, output edge and state, delay and slew, reduced against full."""
+    points = []
     for arc, edge, case in chosen:
         ours = reduced.slowest(arc.related_pin, arc.pin, edge, (case.state,), arc.timing_type)
         theirs = full.slowest(arc.related_pin, arc.pin, edge, (case.state,), arc.timing_type)
+        described = {"related_pin": arc.related_pin, "pin": arc.pin, "timing": arc_kind(arc), "edge": edge,
+                     "state": case.state_text()}
         # a disable arc has a delay alone
         for kind, mine, other in (("delay", ours.delay, theirs.delay),
                                   ("slew", ours.transition, theirs.transition))[:len(arc.kinds())]:
             ratio = bound_ratio(mine, other)
-            position = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
-            if ratio[position] > found[0]:
-                error = (mine[position] - other[position]) / other[position]
-                found = (float(ratio[position]),
-                         f"{arc.related_pin} to {arc.pin} {edge} {arc_kind(arc)} {kind} at slew {position[0]} load "
-                         f"{position[1]}: {mine[position] * 1e12:.2f} ps against {other[position] * 1e12:.2f} ps "
-                         f"({100 * error:+.2f} percent)")
-    return found
+            for position in np.ndindex(ratio.shape):
+                points.append({"arc": described, "kind": kind, "position": list(position),
+                               "slew": float(reduced.slews[position[0]]),
+                               "load": float(reduced.loads[arc.pin][position[1]]),
+                               "reduced": float(mine[position]), "full": float(other[position]),
+                               "error_percent": float(100 * (mine[position] - other[position]) / other[position]),
+                               "ratio": float(ratio[position])})
+    return points
+
+
+def worst(points):
+    """The worst ratio of the points, and where it was found."""
+    if not points:
+        raise LibertyError("no point was compared")
+    point = max(points, key=lambda each: each["ratio"])
+    arc = point["arc"]
+    where = (f"{arc['related_pin']} to {arc['pin']} {arc['edge']} {arc['timing']} {point['kind']} at slew "
+             f"{point['position'][0]} load {point['position'][1]}: {point['reduced'] * 1e12:.2f} ps against "
+             f"{point['full'] * 1e12:.2f} ps ({point['error_percent']:+.2f} percent)")
+    return point["ratio"], where
+
+
+def write_record(folder, record):
+    path = Path(folder) / f"{record['cell']}.reduction.{record['corner']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path
 
 
 def grid(cell, reduced, corner, group, header, every):
@@ -93,9 +117,8 @@ def run(cell, reduced, full, corner, group, header, work, jobs, every=False):
     cases = [case for _, _, case in chosen]
     ours = measure(cell, reduced, corner, slews, loads, work=Path(work) / "reduced", cases=cases, **common)
     theirs = measure(cell, full, corner, slews, loads, work=Path(work) / "full", cases=cases, **common)
-    ratio, where = worst(ours, theirs, chosen)
-    return ratio, where, screen.transients + ours.transients + theirs.transients, len(screen.sweeps)
-
+    transients = screen.transients + ours.transients + theirs.transients
+    return compared(ours, theirs, chosen), transients, len(screen.sweeps)
 
 
 def main(argv=None):
@@ -109,21 +132,30 @@ def main(argv=None):
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
     parser.add_argument("--all", action="store_true", help="every midpoint, not the 9 that CI runs")
+    parser.add_argument("--record", default="build/reports", help="folder for CELL.reduction.CORNER.json")
     arguments = parser.parse_args(argv)
     if not arguments.corner or not arguments.full:
         parser.error("the corner and the full netlist come from --corner and --full or from signoff")
     cell = arguments.cell
     work = Path(arguments.work or tempfile.mkdtemp(prefix="reduction-")) / cell
+    reduced = arguments.reduced.format(cell=cell)
     try:
-        ratio, where, transients, states = run(cell, arguments.reduced.format(cell=cell), arguments.full,
-                                               arguments.corner, arguments.group.format(cell=cell),
-                                               arguments.header, work, arguments.jobs, arguments.all)
+        points, transients, states = run(cell, reduced, arguments.full, arguments.corner,
+                                         arguments.group.format(cell=cell), arguments.header, work, arguments.jobs,
+                                         arguments.all)
+        ratio, where = worst(points)
     except (LibertyError, KitError) as error:
         print(f"reduction: {cell} at {arguments.corner}: {error}", file=sys.stderr)
         return 1
+    command = " ".join(["benches/reduction.py", *(sys.argv[1:] if argv is None else argv)])
+    record = write_record(arguments.record, {
+        "generator": "benches/reduction.py", "command": command, "cell": cell, "corner": arguments.corner,
+        "reduced_netlist": reduced, "full_netlist": arguments.full, "header": arguments.header,
+        "worst_ratio": ratio, "units": UNITS, "points": points})
     name = cell.split("__", 1)[-1]
     print(f"# {cell} at {arguments.corner}: {states} side states and input edges screened at the centre "
           f"midpoint, {transients} transients; worst {where}")
+    print(f"# records in {record}")
     print(f"reduction_ratio_{name} = {ratio:.6f}")
     return 0
 

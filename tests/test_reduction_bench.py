@@ -1,11 +1,13 @@
 import importlib.util
+import json
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from fewer_nodes.liberty.arcs import Arc
+from fewer_nodes.histograms import read_record
+from fewer_nodes.liberty.arcs import Arc, Case
 from fewer_nodes.liberty.errors import LibertyError
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "reduction.py"
@@ -41,7 +43,11 @@ def test_garbled_comparison_fails():
 
 
 class Fake:
-    """A measurement whose slowest state has the given delay and transition for each arc and edge."""
+    """A measurement at one slew and two loads whose slowest state has the given delay and transition for each
+    arc and edge."""
+
+    slews = (30 * PS,)
+    loads = {"Y": (2e-15, 8e-15), "Z": (2e-15, 8e-15)}
 
     def __init__(self, tables):
         self.tables = tables
@@ -52,6 +58,11 @@ class Fake:
 
 
 ARCS = [Arc(pin, "Y", "negative_unate", ((),)) for pin in ("A", "B")]
+DISABLE = Arc("TE_B", "Z", "positive_unate", ((("A", 0),),), None, "three_state_disable", ("rise",))
+
+
+def chosen_case(arc, edge, state=()):
+    return arc, edge, Case(arc.related_pin, arc.pin, "rise", edge, state, arc.timing_type)
 
 
 def tables(a_delay, b_delay):
@@ -60,25 +71,65 @@ def tables(a_delay, b_delay):
             ("B", "rise"): ([b_delay], base), ("B", "fall"): (base, base)}
 
 
-@pytest.mark.parametrize("worse", ["A", "B"])
-def test_worst_arc_is_found_in_either_order(worse):
+def compared(worse):
     full = Fake(tables([100 * PS, 200 * PS], [100 * PS, 200 * PS]))
     bad, mild = [100 * PS, 220 * PS], [101 * PS, 200 * PS]
     reduced = Fake(tables(bad if worse == "A" else mild, bad if worse == "B" else mild))
-    chosen = [(arc, edge, SimpleNamespace(state=())) for arc in ARCS for edge in ("rise", "fall")]
-    ratio, where = bench.worst(reduced, full, chosen)
+    return bench.compared(reduced, full, [chosen_case(arc, edge) for arc in ARCS for edge in ("rise", "fall")])
+
+
+@pytest.mark.parametrize("worse", ["A", "B"])
+def test_worst_arc_is_found_in_either_order(worse):
+    ratio, where = bench.worst(compared(worse))
     assert ratio == pytest.approx(2.0)
     assert where.startswith(f"{worse} to Y rise negative_unate delay at slew 0 load 1")
 
 
+def test_every_point_is_kept_with_its_arc_slew_and_load():
+    points = compared("A")
+    assert len(points) == 2 * 2 * 2 * 2
+    bad = points[1]
+    assert bad["arc"] == {"related_pin": "A", "pin": "Y", "timing": "negative_unate", "edge": "rise", "state": "none"}
+    assert (bad["kind"], bad["slew"], bad["load"]) == ("delay", 30 * PS, 8e-15)
+    assert (bad["reduced"], bad["full"]) == (220 * PS, 200 * PS)
+    assert bad["error_percent"] == pytest.approx(10.0)
+    assert bad["ratio"] == pytest.approx(2.0)
+    mild = next(point for point in points if point["arc"]["related_pin"] == "B" and point["kind"] == "delay")
+    assert mild["error_percent"] == pytest.approx(1.0)
+    assert [point["kind"] for point in points[:4]] == ["delay", "delay", "slew", "slew"]
+
+
 def test_disable_arc_is_judged_by_its_delay_alone():
-    disable = Arc("TE_B", "Z", "positive_unate", ((("A", 0),),), None, "three_state_disable", ("rise",))
     nothing = [[np.nan, np.nan]]
     full = Fake({("TE_B", "rise"): ([[100 * PS, 200 * PS]], nothing)})
     reduced = Fake({("TE_B", "rise"): ([[100 * PS, 204 * PS]], nothing)})
-    ratio, where = bench.worst(reduced, full, [(disable, "rise", SimpleNamespace(state=(("A", 0),)))])
+    points = bench.compared(reduced, full, [chosen_case(DISABLE, "rise", (("A", 0),))])
+    assert [point["kind"] for point in points] == ["delay", "delay"]
+    assert points[0]["arc"]["state"] == "A=0"
+    ratio, where = bench.worst(points)
     assert ratio == pytest.approx(0.4)
     assert "three_state_disable delay" in where
+
+
+def test_nothing_compared_fails():
+    with pytest.raises(LibertyError, match="no point"):
+        bench.worst([])
+
+
+def test_record_holds_every_point_and_the_figure_line_is_kept(tmp_path, monkeypatch, capsys):
+    points = compared("A")
+    monkeypatch.setattr(bench, "run", lambda *arguments: (points, 12, 4))
+    folder = tmp_path / "reports" / "new"
+    assert bench.main(["sky130_fd_sc_hd__inv_1", "--corner", "ss_n40C_1v60", "--full", "full.spice",
+                       "--work", str(tmp_path / "work"), "--record", str(folder)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "reduction_ratio_inv_1 = 2.000000"
+    path = folder / "sky130_fd_sc_hd__inv_1.reduction.ss_n40C_1v60.json"
+    record = json.loads(path.read_text())
+    assert (record["corner"], record["full_netlist"], record["reduced_netlist"], record["header"]) == (
+        "ss_n40C_1v60", "full.spice", "build/reduced/sky130_fd_sc_hd__inv_1.spice", None)
+    assert record["worst_ratio"] == pytest.approx(2.0)
+    assert record["points"] == points
+    read_record(path, "sky130_fd_sc_hd__inv_1")
 
 
 class Centre:
