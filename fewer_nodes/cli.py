@@ -24,6 +24,18 @@ def run_reduce(arguments):
     return 1 if failed else 0
 
 
+def run_histograms(arguments):
+    from .histograms import write
+
+    cell, folder = arguments.cell, arguments.records
+    report = arguments.report or f"{folder}/{cell}.md"
+    picture = arguments.plot or f"{folder}/{cell}.errors.png"
+    records = write(cell, folder, arguments.corners, report, picture,
+                    "fewer-nodes histograms " + " ".join(arguments.raw))
+    print(f"{cell}: {len(records)} corners into {report} and {picture}")
+    return 0
+
+
 def passivity_word(passive):
     return {True: "passive", False: "not passive", None: "passivity not tested"}[passive]
 
@@ -41,6 +53,16 @@ def parser():
     reduce_parser.add_argument("--subckt", help="subcircuit to read where the file holds several")
     reduce_parser.add_argument("--build", default="build", help="output folder")
     reduce_parser.set_defaults(func=run_reduce)
+    histograms_parser = commands.add_parser("histograms", help="delay and slew errors of a reduced cell, "
+                                            "from the records of benches/reduction.py")
+    histograms_parser.add_argument("cell", help="cell name, e.g. sky130_fd_sc_hd__inv_1")
+    histograms_parser.add_argument("--records", default="build/reports", help="folder of CELL.reduction.CORNER.json")
+    histograms_parser.add_argument("--corners", nargs="+",
+                                   help="corners that must have a record (default: every one found)")
+    histograms_parser.add_argument("--report",
+                                   help="Markdown report whose section is replaced (default: RECORDS/CELL.md)")
+    histograms_parser.add_argument("--plot", help="PNG to write (default: RECORDS/CELL.errors.png)")
+    histograms_parser.set_defaults(func=run_histograms)
     liberty_command.register(commands)
     return top
 
