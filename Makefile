@@ -26,8 +26,9 @@ REBUILT_CORNERS = tt_025C_1v80 ss_n40C_1v60
 SAMPLE_GROUPS = $(foreach corner,$(REBUILT_CORNERS),$(SAMPLE:%=build/cells/$(corner)/%.lib))
 ALL_GROUPS = $(foreach corner,$(CORNERS),$(CHARACTERISED:%=build/cells/$(corner)/%.lib))
 LIBRARIES = $(CORNERS:%=build/lib/fewer_nodes__%.lib)
+REDUCTION_RECORDS = $(foreach corner,$(CORNERS),$(SAMPLE:%=build/reports/%.reduction.$(corner).json))
 
-.PHONY: all setup test extract reduce striplines interconnect mesh-benchmark characterise characterise-sample characterise-all library mapping commit-lib commit-reports baseline clean
+.PHONY: all setup test extract reduce striplines interconnect mesh-benchmark characterise characterise-sample characterise-all library mapping reduction-errors commit-lib commit-reports baseline clean
 
 all: reduce striplines interconnect library characterise
 
@@ -96,13 +97,27 @@ library: $(LIBRARIES)
 mapping: $(LIBRARIES) | setup
 	$(PYTHON) -m fewer_nodes.mapping $(LIBRARIES) --out build/map
 
+# the sample reduced against its full extraction at every corner, as signoff compares them, with the
+# error histograms in each cell's report
+reduction-errors: $(REDUCTION_RECORDS) $(SAMPLE:%=build/reports/%.errors.png)
+
+define reduction_rules
+build/reports/%.reduction.$(1).json: build/reduced/%.spice build/extracted/%.spice lib/$(TYPICAL)/%.lib | setup
+	$$(PYTHON) benches/reduction.py $$* --corner $(1) --full build/extracted/$$*.spice --jobs $$(JOBS) \
+	    --work build/work/reduction/$(1) --record build/reports
+endef
+$(foreach corner,$(CORNERS),$(eval $(call reduction_rules,$(corner))))
+
+build/reports/%.errors.png: $(foreach corner,$(CORNERS),build/reports/%.reduction.$(corner).json) | setup
+	$(FEWER_NODES) histograms $* --records build/reports --corners $(CORNERS) --report build/reports/$*.md --plot $@
+
 # every characterised group is committed, in the library or not, since the reduction bench takes each
 # cell's load index from its typical group
 commit-lib: $(ALL_GROUPS)
 	$(foreach corner,$(CORNERS),mkdir -p lib/$(corner) && cp $(CHARACTERISED:%=build/cells/$(corner)/%.lib) $(CHARACTERISED:%=build/cells/$(corner)/%.states.json) lib/$(corner)/;)
 	$(FEWER_NODES) refinement build/cells --out reports/grid-refinement.md
 
-commit-reports: $(SAMPLE:%=build/reduced/%.spice) $(STRIPLINES:%=build/reduced/%.spice) $(INTERCONNECT:%=build/reduced/%.spice)
+commit-reports: reduction-errors $(SAMPLE:%=build/reduced/%.spice) $(STRIPLINES:%=build/reduced/%.spice) $(INTERCONNECT:%=build/reduced/%.spice)
 	mkdir -p reports
 	cp $(SAMPLE:%=build/reports/%.md) $(STRIPLINES:%=build/reports/%.md) $(INTERCONNECT:%=build/reports/%.md) reports/
 
