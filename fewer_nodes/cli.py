@@ -32,7 +32,7 @@ def run_histograms(arguments):
     picture = arguments.plot or f"{folder}/{cell}.errors.png"
     records = write(cell, folder, arguments.corners, report, picture,
                     "fewer-nodes histograms " + " ".join(arguments.raw))
-    print(f"{cell}: {len(records)} corners into {report} and {picture}")
+    print(f"{cell}: {' '.join(record['corner'] for _, record in records)} into {report} and {picture}")
     return 0
 
 

@@ -84,12 +84,16 @@ def counts(record, kind, first, last):
     return found
 
 
+def spread(errors):
+    return f"{min(errors):+.3g} to {max(errors):+.3g}" if errors else "-"
+
+
 def worst_point(record):
     point = max(record["points"], key=lambda each: each["ratio"])
     arc = point["arc"]
     return (f"{arc['related_pin']} to {arc['pin']} {arc['edge']} {arc['timing']} {point['kind']}, side state "
             f"{arc['state']}, at {point['slew'] * 1e12:.1f} ps and {point['load'] * 1e15:.2f} fF, "
-            f"{point['error_percent']:+.2f} percent")
+            f"{point['error_percent']:+.3g} percent")
 
 
 def section(records, command, plot):
@@ -103,11 +107,14 @@ def section(records, command, plot):
              f"{BOUND_PERCENT:g} percent and {BOUND_SECONDS * 1e12:g} ps, so a point past {BOUND_PERCENT:g} percent "
              f"still passes where its full value is under {BOUND_SECONDS * 100 / BOUND_PERCENT * 1e12:g} ps. "
              f"The worst ratio to the bound is the verdict.", "",
-             "| corner | delay points | slew points | worst ratio | worst point |", "|---|---|---|---|---|"]
+             "| corner | delay points | slew points | delay error (percent) | slew error (percent) | worst ratio "
+             "| worst point |", "|---|---|---|---|---|---|---|"]
     for _, record in records:
-        found = {kind: sum(1 for point in record["points"] if point["kind"] == kind) for kind in KINDS}
-        lines.append(f"| {record['corner']} | {found['delay']} | {found['slew']} | {record['worst_ratio']:.3f} | "
-                     f"{worst_point(record)} |")
+        errors = {kind: [point["error_percent"] for point in record["points"] if point["kind"] == kind]
+                  for kind in KINDS}
+        lines.append(f"| {record['corner']} | {len(errors['delay'])} | {len(errors['slew'])} | "
+                     + " | ".join(spread(errors[kind]) for kind in KINDS)
+                     + f" | {record['worst_ratio']:.3g} | {worst_point(record)} |")
     lines += ["", f"Bins are {WIDTH:g} percent wide and hold their lower edge.", "",
               "| error (percent) | " + " | ".join(f"{kind} {corner}" for kind in KINDS for corner in corners) + " |",
               "|" + "---|" * (1 + len(KINDS) * len(corners))]

@@ -58,7 +58,7 @@ def test_two_corners_are_merged(tmp_path):
     assert rows[2] == "| -0.5 to +0.0 | 0 | 0 | 1 | 0 |"
     assert rows[3] == "| +0.0 to +0.5 | 2 | 0 | 0 | 1 |"
     assert rows[-1] == "| +6.0 to +6.5 | 0 | 1 | 0 | 0 |"
-    assert "| ss_n40C_1v60 | 1 | 2 | 1.220 |" in "\n".join(lines)
+    assert "| ss_n40C_1v60 | 1 | 2 | +6.1 to +6.1 | -1.1 to +0.1 | 1.22 |" in "\n".join(lines)
     found = [record["corner"] for _, record in histograms.read_records(CELL, tmp_path)]
     assert found == ["ss_n40C_1v60", "tt_025C_1v80"]
 
