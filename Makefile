@@ -32,9 +32,10 @@ REDUCTION_RECORDS = $(foreach corner,$(CORNERS),$(SAMPLE:%=build/reports/%.reduc
 
 all: reduce striplines interconnect library characterise
 
-setup: .venv/bin/python
+setup: .venv/installed
 
-.venv/bin/python: pyproject.toml
+# a stamp of its own, since .venv/bin/python links to an interpreter outside the project
+.venv/installed: pyproject.toml
 	python3 -m venv .venv
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@

@@ -440,7 +440,7 @@ ngspice runs the same path with every cell's full extraction and every net's ful
      - warnings when OpenSTA reads the SDF that it wrote for the design (``write_sdf``) back onto the same netlist (``sta/read_sdf.tcl``), and arcs that ``report_annotated_delay`` finds without a delay
      - 0
 
-OpenSTA's ``write_sdf`` gives a three-state pin's arcs one IOPATH with the two enable delays, and its ``read_sdf`` annotates neither the three_state_enable nor the three_state_disable arc from it, so the ff path's SDF leaves the four TE_B arcs of its two ebufn_8 without a delay. ``sdf_ff`` is printed and gates nothing while that miss stands on ``signoff/pending``.
+OpenSTA's ``write_sdf`` gives a three-state pin's arcs one IOPATH with the two enable delays, and its ``read_sdf`` annotates neither the three_state_enable nor the three_state_disable arc from that. The settled run therefore prints every three-state arc's delays (0Z, Z1, 1Z and Z0) from OpenSTA's own delay calculation, and the bench writes each such IOPATH in SDF's six-value form, 01 10 0Z Z1 1Z Z0, keeping OpenSTA's first two values. An arc without its IOPATH, or a pin pair without all four delays, is an error.
 
 The bench prints each stage's delay and output slew from both tools as comments, which are not gated.
 

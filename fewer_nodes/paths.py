@@ -175,7 +175,59 @@ def run_sta(path, library, spef, levels, input_edge, work, sdf=None):
     if sdf:
         environment["SDF"] = str(Path(sdf).resolve())
     result = run(["sta", "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], environment, work, "OpenSTA")
-    return parse_sta(result, path)
+    timing = parse_sta(result, path)
+    if sdf:
+        Path(sdf).write_text(six_value_sdf(Path(sdf).read_text(), three_state_delays(section(result, "three-state"))))
+    return timing
+
+
+THREE_STATE = ("0Z", "Z1", "1Z", "Z0")
+IOPATH = re.compile(r"^(\s*\(IOPATH (\S+) (\S+) \([^()]*\) \([^()]*\))(\)\s*)$")
+INSTANCE = re.compile(r"^\s*\(INSTANCE (\S*)\)\s*$")
+
+
+def three_state_delays(text):
+    """{(instance, from pin, to pin): {transition: (min, max)}} from the report's three-state lines."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 6 or words[3] not in THREE_STATE:
+            raise PathError(f"garbled three-state delay line {line!r}")
+        try:
+            delays = (float(words[4]), float(words[5]))
+        except ValueError:
+            raise PathError(f"garbled three-state delay line {line!r}") from None
+        arcs = found.setdefault(tuple(words[:3]), {})
+        if words[3] in arcs:
+            raise PathError(f"two {words[3]} delays of {words[0]} {words[1]} to {words[2]}")
+        arcs[words[3]] = delays
+    for (instance, source, target), arcs in found.items():
+        if set(arcs) != set(THREE_STATE):
+            raise PathError(f"{instance} {source} to {target} has the three-state delays "
+                            f"{', '.join(sorted(arcs))}, not all of {', '.join(THREE_STATE)}")
+    return found
+
+
+def six_value_sdf(text, delays):
+    """The SDF with each three-state IOPATH in SDF's order 01 10 0Z Z1 1Z Z0."""
+    lines, instance, done = [], None, set()
+    for line in text.splitlines():
+        named = INSTANCE.match(line)
+        if named:
+            instance = named.group(1)
+        path = IOPATH.match(line)
+        key = (instance, path.group(2), path.group(3)) if path else None
+        if key in delays:
+            values = " ".join(f"({low:.6f}::{high:.6f})" for low, high in (delays[key][each] for each in THREE_STATE))
+            line = f"{path.group(1)} {values}{path.group(4)}"
+            done.add(key)
+        lines.append(line)
+    missing = sorted(set(delays) - done)
+    if missing:
+        raise PathError(f"the SDF has no two-value IOPATH for the three-state arc {' '.join(missing[0])}")
+    return "\n".join(lines) + "\n"
 
 
 def read_back_sdf(path, library, sdf, work):

@@ -36,5 +36,20 @@ puts "path end"
 
 if { [info exists ::env(SDF)] } {
   write_sdf -digits 6 $::env(SDF)
+
+  # write_sdf gives a three-state arc one IOPATH with the two enable delays, which read_sdf annotates onto
+  # neither the enable nor the disable arc, so every three-state delay is printed for the six-value form
+  puts "three-state begin"
+  foreach cell [get_cells *] {
+    foreach edge [concat {*}[get_timing_edges -of_objects $cell]] {
+      foreach arc [$edge timing_arcs] {
+        if { [$arc role] == "tristate enable" || [$arc role] == "tristate disable" } {
+          puts "[get_full_name $cell] [get_property [$edge from_pin] lib_pin_name]\
+            [get_property [$edge to_pin] lib_pin_name] [$arc to_edge] [$edge arc_delay_strings $arc 0 6]"
+        }
+      }
+    }
+  }
+  puts "three-state end"
 }
 exit

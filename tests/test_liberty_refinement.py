@@ -59,3 +59,20 @@ def test_report_of_a_garbled_or_missing_record_fails(tmp_path):
         report(write(tmp_path, found), "x")
     with pytest.raises(LibertyError, match="no characterisation records"):
         report(tmp_path / "none", "x")
+    folder = write(tmp_path / "cut", record())
+    path = folder / "tt_025C_1v80" / "sky130_fd_sc_hd__a221oi_1.json"
+    path.write_text(path.read_text()[:40])
+    with pytest.raises(LibertyError, match="sky130_fd_sc_hd__a221oi_1.json: garbled record"):
+        report(folder, "x")
+
+
+def test_disable_group_without_transitions_keeps_the_other_groups_worst(tmp_path):
+    found = record()
+    disable = arc("TE_B", "rise", [], 0.9, 0.5)
+    disable["sense"] = "positive_unate"
+    for when in ("ratios", "final"):
+        for name in ("rise_transition", "fall_transition"):
+            del disable["worst_ratio"][when][name]
+    found["arcs"].append(disable)
+    text = report(write(tmp_path, found), "x")
+    assert "| 0.90 / 0.50 | 0.70 / 0.40 | 0.90 / 0.50 | 0.70 / 0.40 |" in text

@@ -239,3 +239,65 @@ def test_sta_report_without_a_load_fails():
     del points[4]["capacitance"]
     with pytest.raises(PathError, match="no arrival, slew or load at u2/A1 to u2/Y"):
         parse_sta(report(path=json.dumps({"checks": [{"source_path": points}]})), PATH)
+
+
+THREE_STATE_SDF = """(DELAYFILE
+ (CELL
+  (CELLTYPE "sky130_fd_sc_hd__ebufn_8")
+  (INSTANCE u1)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Z (0.104704::0.104704) (0.142976::0.142976))
+    (IOPATH TE_B Z (0.061365::0.061365) (0.095862::0.095862))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sky130_fd_sc_hd__ebufn_8")
+  (INSTANCE u2)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH TE_B Z (0.070044::0.070044) (0.101777::0.101777))
+   )
+  )
+ )
+)
+"""
+THREE_STATE_REPORT = """
+u1 TE_B Z 0Z 0.075139 0.075139
+u1 TE_B Z 1Z 0.064992 0.064992
+u1 TE_B Z Z1 0.058134 0.058134
+u1 TE_B Z Z0 0.095563 0.095563
+u2 TE_B Z Z0 0.088670 0.088670
+u2 TE_B Z Z1 0.046230 0.046230
+u2 TE_B Z 1Z 0.056941 0.056941
+u2 TE_B Z 0Z 0.067715 0.067715
+"""
+
+
+def test_three_state_iopaths_get_the_six_value_order():
+    text = paths.six_value_sdf(THREE_STATE_SDF, paths.three_state_delays(THREE_STATE_REPORT))
+    assert ("(IOPATH TE_B Z (0.061365::0.061365) (0.095862::0.095862) (0.075139::0.075139) (0.058134::0.058134) "
+            "(0.064992::0.064992) (0.095563::0.095563))") in text
+    assert ("(IOPATH TE_B Z (0.070044::0.070044) (0.101777::0.101777) (0.067715::0.067715) (0.046230::0.046230) "
+            "(0.056941::0.056941) (0.088670::0.088670))") in text
+    assert "(IOPATH A Z (0.104704::0.104704) (0.142976::0.142976))" in text
+    assert paths.six_value_sdf(THREE_STATE_SDF, {}) == THREE_STATE_SDF
+
+
+@pytest.mark.parametrize("report, message", [
+    (THREE_STATE_REPORT.replace("u2 TE_B Z 1Z 0.056941 0.056941\n", ""), "not all of"),
+    (THREE_STATE_REPORT + "u2 TE_B Z 1Z 0.05 0.05\n", "two 1Z delays"),
+    (THREE_STATE_REPORT.replace("0.088670 0.088670", "0.088670"), "garbled"),
+    (THREE_STATE_REPORT.replace("0.088670 0.088670", "0.088670 nan?"), "garbled"),
+    (THREE_STATE_REPORT.replace(" Z0 ", " ZX "), "garbled"),
+])
+def test_garbled_or_incomplete_three_state_report_fails(report, message):
+    with pytest.raises(paths.PathError, match=message):
+        paths.three_state_delays(report)
+
+
+def test_three_state_arc_without_its_iopath_fails():
+    delays = paths.three_state_delays(THREE_STATE_REPORT)
+    with pytest.raises(paths.PathError, match="no two-value IOPATH for the three-state arc u2 TE_B Z"):
+        paths.six_value_sdf(THREE_STATE_SDF.replace("(INSTANCE u2)", "(INSTANCE u3)"), delays)

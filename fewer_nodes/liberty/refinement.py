@@ -15,7 +15,10 @@ def read_records(folder):
     for path in sorted(Path(folder).glob("*/*.json")):
         if path.name.endswith(".states.json"):
             continue
-        record = json.loads(path.read_text())
+        try:
+            record = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise LibertyError(f"{path}: garbled record ({error})") from error
         if record.get("generator") != GENERATOR:
             continue
         for key in ("cell", "corner", "arcs", "runs", "left_out"):
