@@ -5,7 +5,7 @@ KIT = sky130_fd_sc_hd
 CELLS = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 sdfrtp_4 inv_1 dfrtp_1 buf_1 nand2_1)
 SAMPLE = $(addprefix $(KIT)__,a221oi_1 inv_1)
 # the cells whose arcs the characteriser builds, at every corner
-CHARACTERISED = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 inv_1 buf_1 nand2_1)
+CHARACTERISED = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 inv_1 dfrtp_1 buf_1 nand2_1)
 STRIPLINES = stripline_coarse stripline_fine stripline_indefinite
 INTERCONNECT = rc_ladder rc_tree_balanced rc_tree_unbalanced rc_mesh_10x10 coupled_wires_2 coupled_wires_3 rc_wire_li1
 # the nets of the timed paths, each an RC case under the path's pin names (tests/cases/paths.py)
@@ -14,9 +14,9 @@ TYPICAL = tt_025C_1v80
 CORNERS = tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95
 
 # the cells that meet the kit median at each corner, as reports/kit-agreement.md gives them
-LIBRARY_tt_025C_1v80 = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 inv_1 buf_1 nand2_1)
+LIBRARY_tt_025C_1v80 = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 inv_1 dfrtp_1 buf_1 nand2_1)
 LIBRARY_ss_n40C_1v60 = $(addprefix $(KIT)__,a221oi_1 xnor3_1 inv_1 nand2_1)
-LIBRARY_ff_n40C_1v95 = $(addprefix $(KIT)__,ebufn_8)
+LIBRARY_ff_n40C_1v95 = $(addprefix $(KIT)__,ebufn_8 dfrtp_1)
 
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 REDUCED = $(CELLS:%=build/reduced/%.spice)

@@ -6,9 +6,7 @@ extraction is run at the centre midpoint; both netlists then run that state at e
 Every point compared is kept in CELL.reduction.CORNER.json under --record.
 """
 
-import argparse
 import json
-import os
 import sys
 import tempfile
 from pathlib import Path
@@ -18,13 +16,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fewer_nodes.kit import KitError  # noqa: E402
+from fewer_nodes.liberty.bench import cell_bench_parser, checked  # noqa: E402
 from fewer_nodes.liberty.arcs import timing_arcs  # noqa: E402
+from fewer_nodes.liberty.cells import cell as described_cell  # noqa: E402
 from fewer_nodes.liberty.characterise import typical_max_capacitance  # noqa: E402
 from fewer_nodes.liberty.decks import make_setup  # noqa: E402
 from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
 from fewer_nodes.liberty.grid import TYPICAL_CORNER, load_index, slew_index  # noqa: E402
+from fewer_nodes.liberty.flops import CHECKS, constraint_slews, evaluator  # noqa: E402
 from fewer_nodes.liberty.measure import measure  # noqa: E402
 from fewer_nodes.liberty.refine import CI_MIDPOINTS, bound_ratio  # noqa: E402
+from fewer_nodes.liberty.sequential import RANGES, Constraint, Flop, search_constraints  # noqa: E402
+from fewer_nodes.liberty.tables import read_table  # noqa: E402
 
 # the middle of the CI midpoints, where every side state is screened
 CENTRE = 1
@@ -121,28 +124,140 @@ def run(cell, reduced, full, corner, group, header, work, jobs, every=False):
     return compared(ours, theirs, chosen), transients, len(screen.sweeps)
 
 
+# a constraint is searched this far either side of the committed bound, and a pulse width from zero to this
+# far past it, to a resolution of RESOLUTION
+BRACKET = 16e-12
+RESOLUTION = 0.5e-12
+
+
+def flop_delays(flop, keys, work, jobs, reference_loads):
+    counts = {"transients": 0, "processes": 0}
+    return evaluator(flop, work, jobs, reference_loads, counts)("delay", keys), counts["transients"]
+
+
+def committed_bound(group, flop, constraint, header):
+    """The committed table's entry of constraint at its slews, which must be a grid point."""
+    pin_role, timing_type = CHECKS[constraint.kind]
+    pin = {"clock": flop.clock, "clear": flop.clear}.get(pin_role) or flop.data_pins()[0]
+    related = pin if timing_type == "min_pulse_width" else flop.clock
+    name = "rise_constraint" if constraint.edge == "rise" else "fall_constraint"
+    table = read_table(group, pin, related, name, timing_type=timing_type)
+    slew = constraint.related_slew / header.time_scale
+    if timing_type == "min_pulse_width":
+        return table.read(slew, None) * header.time_scale
+    return table.read(slew, constraint.constrained_slew / header.time_scale) * header.time_scale
+
+
+def centre_constraints(flop, group):
+    """Every constraint search at the middle related and constrained slew, with a range about its committed
+    bound and the steps that reach RESOLUTION."""
+    slews = constraint_slews(flop.header)
+    middle = slews[len(slews) // 2]
+    chosen = [constraint for constraint in constraints_at(middle)]
+    ranges = {}
+    for constraint in chosen:
+        bound = committed_bound(group, flop, constraint, flop.header)
+        if constraint.kind in ("clock_high", "clock_low", "clear_low"):
+            ranges[constraint] = (RANGES[constraint.kind][0], bound + BRACKET)
+        else:
+            ranges[constraint] = (bound - BRACKET, bound + BRACKET)
+    return chosen, ranges
+
+
+def constraints_at(slew):
+    found = []
+    for edge in EDGES:
+        found.append(Constraint("setup", edge, 1 if edge == "rise" else 0, slew, slew))
+        found.append(Constraint("hold", edge, 0 if edge == "rise" else 1, slew, slew))
+    found += [Constraint("recovery", "rise", 1, slew, slew), Constraint("removal", "rise", 0, slew, slew)]
+    for target in (1, 0):
+        found += [Constraint("clock_high", "rise", target, slew, slew), Constraint("clock_low", "fall", target, slew, slew),
+                  Constraint("clear_low", "fall", target, slew, slew)]
+    return found
+
+
+def search_both(flops, chosen, ranges, load, work, jobs):
+    """The bound of every chosen constraint on each netlist, each search reaching RESOLUTION."""
+    found = []
+    for label, flop in zip(("reduced", "full"), flops):
+        steps = max(int(np.ceil(np.log2((high - low) / RESOLUTION))) for low, high in ranges.values())
+        searches, probes, _ = search_constraints(flop, chosen, load, Path(work) / f"{label}-constraints", jobs,
+                                                 log=lambda line: None, ranges=ranges, steps=steps)
+        found.append((searches, probes))
+    return found
+
+
+def flop_run(cell, reduced, full, corner, group, header, work, jobs, every=False,
+             constraints_group="lib/{corner}/{cell}.lib"):
+    """Clock and clear arcs as for any cell, each from its stored state, and every constraint at its centre
+    point, searched on both netlists about the committed bound."""
+    setup, slews, loads, max_capacitance = grid(cell, reduced, corner, group, header, every)
+    flops = (Flop(setup), Flop(make_setup(cell, full, corner, "sky130A", header)))
+    centre = CENTRE if not every else len(slews) // 2
+    arcs = timing_arcs(setup.cell)
+    screen_keys = [(case, slews[centre], loads[case.pin][centre]) for arc in arcs for case in arc.cases()]
+    screen, transients = flop_delays(flops[1], screen_keys, Path(work) / "screen", jobs, max_capacitance)
+    chosen = []
+    for arc in arcs:
+        for edge in arc.output_edges():
+            keys = [key for key in screen_keys if key[0] in arc.cases() and key[0].output_edge == edge]
+            chosen.append((arc, edge, max(keys, key=lambda key: screen[key][0])[0]))
+    keys = [(case, slew, load) for _, _, case in chosen for index, slew in enumerate(slews)
+            for load in loads[case.pin]]
+    values = []
+    for label, flop in zip(("reduced", "full"), flops):
+        found, count = flop_delays(flop, keys, Path(work) / label, jobs, max_capacitance)
+        values.append(found)
+        transients += count
+    points = []
+    for arc, edge, case in chosen:
+        described = {"related_pin": arc.related_pin, "pin": arc.pin, "timing": arc_kind(arc), "edge": edge,
+                     "state": case.state_text()}
+        for row, slew in enumerate(slews):
+            for column, load in enumerate(loads[case.pin]):
+                key = (case, slew, load)
+                for position, kind in enumerate(("delay", "slew")):
+                    mine, other = values[0][key][position], values[1][key][position]
+                    points.append({"arc": described, "kind": kind, "position": [row, column], "slew": float(slew),
+                                   "load": float(load), "reduced": mine, "full": other,
+                                   "error_percent": 100 * (mine - other) / other,
+                                   "ratio": float(bound_ratio([mine], [other])[0])})
+
+    constraints_path = constraints_group.format(corner=corner, cell=setup.subckt)
+    searched, ranges = centre_constraints(flops[0], constraints_path)
+    both = search_both(flops, searched, ranges, min(load_index(max_capacitance[flops[0].output], setup.header)),
+                       work, jobs)
+    compared_constraints = []
+    for constraint in searched:
+        mine, other = both[0][0][constraint].high, both[1][0][constraint].high
+        compared_constraints.append({"constraint": constraint.label(), "reduced": mine, "full": other,
+                                     "ratio": float(bound_ratio([mine], [other])[0])})
+    transients += both[0][1] + both[1][1]
+    return points, compared_constraints, transients, len(screen_keys)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cell")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--full", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser = cell_bench_parser(__doc__)
     parser.add_argument("--reduced", default="build/reduced/{cell}.spice")
     parser.add_argument("--group", default=f"lib/{TYPICAL_CORNER}/{{cell}}.lib")
-    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
     parser.add_argument("--all", action="store_true", help="every midpoint, not the 9 that CI runs")
     parser.add_argument("--record", default="build/reports", help="folder for CELL.reduction.CORNER.json")
-    arguments = parser.parse_args(argv)
-    if not arguments.corner or not arguments.full:
-        parser.error("the corner and the full netlist come from --corner and --full or from signoff")
+    parser.add_argument("--constraints", default="lib/{corner}/{cell}.lib",
+                        help="a flop's group at the corner, whose constraints are searched about")
+    arguments = checked(parser, argv)
     cell = arguments.cell
     work = Path(arguments.work or tempfile.mkdtemp(prefix="reduction-")) / cell
     reduced = arguments.reduced.format(cell=cell)
+    constraints = []
     try:
-        points, transients, states = run(cell, reduced, arguments.full, arguments.corner,
-                                         arguments.group.format(cell=cell), arguments.header, work, arguments.jobs,
-                                         arguments.all)
+        if described_cell(cell).flop:
+            points, constraints, transients, states = flop_run(
+                cell, reduced, arguments.full, arguments.corner, arguments.group.format(cell=cell), arguments.header,
+                work, arguments.jobs, arguments.all, arguments.constraints)
+        else:
+            points, transients, states = run(cell, reduced, arguments.full, arguments.corner,
+                                             arguments.group.format(cell=cell), arguments.header, work,
+                                             arguments.jobs, arguments.all)
         ratio, where = worst(points)
     except (LibertyError, KitError) as error:
         print(f"reduction: {cell} at {arguments.corner}: {error}", file=sys.stderr)
@@ -151,7 +266,13 @@ def main(argv=None):
     record = write_record(arguments.record, {
         "generator": "benches/reduction.py", "command": command, "cell": cell, "corner": arguments.corner,
         "reduced_netlist": reduced, "full_netlist": arguments.full, "header": arguments.header,
-        "worst_ratio": ratio, "units": UNITS, "points": points})
+        "worst_ratio": ratio, "units": UNITS, "points": points} | ({"constraints": constraints} if constraints else {}))
+    # a flop's constraints, searched at the centre point, count in the figure beside its delays and slews
+    for entry in constraints:
+        if entry["ratio"] > ratio:
+            ratio = entry["ratio"]
+            where = (f"{entry['constraint']}: {entry['reduced'] * 1e12:.2f} ps against {entry['full'] * 1e12:.2f} ps "
+                     "at the centre point")
     name = cell.split("__", 1)[-1]
     print(f"# {cell} at {arguments.corner}: {states} side states and input edges screened at the centre "
           f"midpoint, {transients} transients; worst {where}")

@@ -4,9 +4,7 @@ output's own capacitance, as OpenSTA reads the table. The disable tables, which 
 simulate, have a figure of their own.
 """
 
-import argparse
 import math
-import os
 import sys
 import tempfile
 from pathlib import Path
@@ -14,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fewer_nodes.kit import KitError  # noqa: E402
+from fewer_nodes.liberty.bench import cell_bench_parser, checked  # noqa: E402
 from fewer_nodes.liberty.arcs import DISABLE, timing_arcs  # noqa: E402
 from fewer_nodes.liberty.characterise import typical_max_capacitance  # noqa: E402
 from fewer_nodes.liberty.decks import make_setup  # noqa: E402
@@ -96,18 +95,10 @@ def describe(row):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cell")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--full", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser = cell_bench_parser(__doc__)
     parser.add_argument("--group", default="lib/{corner}/{cell}.lib")
     parser.add_argument("--typical", default=f"lib/{TYPICAL_CORNER}/{{cell}}.lib")
-    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
-    arguments = parser.parse_args(argv)
-    if not arguments.corner or not arguments.full:
-        parser.error("the corner and the full netlist come from --corner and --full or from signoff")
+    arguments = checked(parser, argv)
     cell = arguments.cell
     work = Path(arguments.work or tempfile.mkdtemp(prefix="three-state-")) / f"three-state-{cell}"
     try:

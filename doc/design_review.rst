@@ -86,7 +86,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - A removal bound taken from clock-to-Q push-out lies on the captured side, so STA passes a release that captures one cycle early.
      - high
      - Removal is the latest release for which Q stays within 10 percent of its reset rail.
-     - Not built yet: sequential cells are not characterised (``sdfrtp_4`` and ``dfrtp_1`` stand on ``signoff/pending``).
+     - ``fewer_nodes/liberty/sequential.py`` judges a removal probe by Q staying within 10 percent of the swing of its low rail from the clock edge to the end of the window, and the bisection keeps the last release that did. ``test_flops.py::test_removal_is_placed_on_the_not_captured_side`` runs a hand-built outcome table where the push-out rule gives 150 ps and removal 250 ps. The sign-off's arcs check simulates dfrtp_1's removal at one grid point and 30 percent short of it in every library that holds it. sdfrtp_4 is not characterised yet and stands on ``signoff/pending``.
    * - 16
      - An arm dropped after the passivity test removed real conductance where enforcement left the least eigenvalue at zero, so the written netlist was active.
      - high

@@ -260,6 +260,10 @@ The arcs come from each output's function. For every input the function depends 
      - 3, A to Z positive unate with TE_B low, TE_B to Z three_state_enable and three_state_disable
      - 5
      - 6
+   * - dfrtp_1
+     - 3, CLK to Q rising_edge, RESET_B to Q clear with the clock low and with it high (each with its when)
+     - 4 stored states
+     - 4, and 72 constraint searches
 
 Three-state outputs
 ~~~~~~~~~~~~~~~~~~~
@@ -308,7 +312,52 @@ Without the resistor only leakage (about 4 nA) moves a disabled output, and no t
      - 1.95 V
      - -40 C
 
-Each corner has one library, ``fewer_nodes__CORNER``, merged from the committed groups in ``lib/CORNER`` of the cells that meet the kit median and all their arcs at that corner. The Makefile names them in ``LIBRARY_CORNER``. ``make characterise`` characterises those groups afresh. ``make characterise-all`` characterises every cell that has arcs (a221oi_1, xnor3_1, mux4_2, fa_2, ebufn_8, inv_1, buf_1 and nand2_1) at every corner, including the corners where a cell is left out, and ``make commit-lib`` commits all of those groups, since the reduction bench takes each cell's load index from its typical group. CI runs ``make characterise-sample``, a221oi_1 and inv_1 at tt_025C_1v80 and ss_n40C_1v60, which the sign-off's rebuilt check compares with the committed groups. ``make baseline`` characterises the sample from the full extraction at every corner on the committed load index.
+Each corner has one library, ``fewer_nodes__CORNER``, merged from the committed groups in ``lib/CORNER`` of the cells that meet the kit median and all their arcs at that corner. The Makefile names them in ``LIBRARY_CORNER``. ``make characterise`` characterises those groups afresh. ``make characterise-all`` characterises every cell that has arcs (a221oi_1, xnor3_1, mux4_2, fa_2, ebufn_8, inv_1, dfrtp_1, buf_1 and nand2_1) at every corner, including the corners where a cell is left out, and ``make commit-lib`` commits all of those groups, since the reduction bench takes each cell's load index from its typical group. CI runs ``make characterise-sample``, a221oi_1 and inv_1 at tt_025C_1v80 and ss_n40C_1v60, which the sign-off's rebuilt check compares with the committed groups. ``make baseline`` characterises the sample from the full extraction at every corner on the committed load index.
+
+Flip-flops
+~~~~~~~~~~
+
+A flip-flop (dfrtp_1) is described by its ``ff`` group: ``next_state`` (D), ``clocked_on`` (CLK) and ``clear`` (!RESET_B), and Q follows IQ. Its arcs come from that group. CLK to Q is ``rising_edge`` and non_unate, with Q rising where the data pins store a 1 and falling where they store a 0, and RESET_B to Q is ``clear`` and positive_unate, Q falling with the clock low or high. Every transient first stores the opposite state through the cell's own pins: a clock pulse at 0.05 to 0.65 ns stores it, the data pins then move to the measured state at 0.8 ns, and the measured edge starts at 2 ns. Q's load is charged to the stored level through a 1 ohm switch that opens 0.4 ns before the measured edge, because the cell alone would take many transitions of the largest load to settle it. The deck templates are ``flop_delay.sp`` and ``flop_probe.sp``. The CLK to Q and clear tables are refined like any other group.
+
+Constraints are 3 x 3 tables over the related and the constrained pin's slew (10 ps, 122.5 ps and 1.5 ns), and pulse widths are tables of 3 over the pin's own slew. Each is found by a bisection on the constrained edge, the pulse width or the release. Both ends of its range are run first, and the search stops with an error unless the generous end passes and the other fails. Then 12 steps halve the range, and the bound is the last value that passed. A probe runs with the least load of Q's index and a 5 ps step, and it is judged by its outcome at the end of the window, 1.5 ns after its last edge. Q has captured a value where it ends within 10 percent of the swing of that value's rail and crossed its threshold after the clock. A probe whose output never moves has not captured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - value
+     - a probe passes where
+     - range
+   * - ``setup_rising`` of D (rise and fall)
+     - CLK's threshold crossing less D's
+     - Q captures D's new level with clock-to-Q within 10 percent of its value at the generous end
+     - -1.5 to 2.5 ns
+   * - ``hold_rising`` of D (rise and fall)
+     - D's crossing after CLK's, D leaving the level to be captured
+     - Q captures the level D held through the clock edge, clock-to-Q as for setup
+     - -1.5 to 2.5 ns
+   * - ``recovery_rising`` of RESET_B
+     - CLK's crossing less RESET_B's release
+     - Q captures a 1, clock-to-Q as for setup
+     - -1.5 to 2.5 ns
+   * - ``removal_rising`` of RESET_B
+     - RESET_B's release after CLK's crossing
+     - Q stays within 10 percent of the swing of its low rail from the clock edge to the end
+     - -2 to 2.5 ns
+   * - ``min_pulse_width`` of CLK, rise_constraint
+     - a high pulse between threshold crossings
+     - the rising edge of the pulse captures a new level, clock-to-Q as for setup, the larger bound of either level
+     - 0 to 2.5 ns
+   * - ``min_pulse_width`` of CLK, fall_constraint
+     - a low pulse that ends in the capturing edge, the clock high before it
+     - as for the high pulse
+     - 0 to 2.5 ns
+   * - ``min_pulse_width`` of RESET_B, fall_constraint
+     - a low pulse
+     - Q ends within 10 percent of the swing of its low rail, the larger bound with the clock low or high
+     - 0 to 2.5 ns
+
+Removal asks whether the flop stays reset, so its bound lies on the not-captured side. Taking it from the clock-to-Q push-out would put it on the captured side, where a flop can capture one cycle early while STA passes. Where a pulse is shorter than its two ramps, the ramps meet at a peak below the rail, and the width is still the time between the two threshold crossings. Pin capacitance of CLK, D and RESET_B is charge over swing with the other inputs held at clock low, data low and RESET_B high.
 
 Grid refinement
 ~~~~~~~~~~~~~~~
@@ -465,7 +514,7 @@ Mapping
      - ``sta/mapped.tcl``
      - OpenSTA reads the mapped netlist with the same library and reports its longest path, from and to a virtual clock of 10 ns (or the design's clock), with 0.1 ns input transitions and 5 fF output loads
 
-``async2sync`` is needed on both sides because ``equiv_simple`` has no model of a flip-flop with an asynchronous reset. ABC needs an inverter, a buffer and a NAND2 or AND2 equivalent in the library, so a library without inv_1, buf_1 and nand2_1 cannot be mapped. Where ABC fails, the run prints a miss that names the mapping cells the library lacks with Yosys's own error line, and exits 0, since the corner's missing cells already stand on ``signoff/pending``. A library without a flip-flop maps only the combinational top. Any other failure, a cell outside the library or an equivalence that does not hold, stops the run with an error.
+``async2sync`` is needed on both sides because ``equiv_simple`` has no model of a flip-flop with an asynchronous reset. ABC needs an inverter, a buffer and a NAND2 or AND2 equivalent in the library, so a library without inv_1, buf_1 and nand2_1 cannot be mapped. Where ABC fails, the run prints a miss that names the mapping cells the library lacks with Yosys's own error line, and exits 0, since the corner's missing cells already stand on ``signoff/pending``. A library without a flip-flop maps only the combinational top. Flattening the registered top leaves a ``$scopeinfo`` record of the datapath it instantiates, which ``synth/map.tcl`` deletes before it checks that no cell outside the library is left. With dfrtp_1 in the tt_025C_1v80 library the registered top maps onto 62 cells (11 dfrtp_1) of 608.083 um2 and is proven equal to the RTL, with a longest path of 0.7445 ns, in a run of ``fewer_nodes.mapping`` on the libraries of this change. Any other failure, a cell outside the library or an equivalence that does not hold, stops the run with an error.
 
 Sign-off and benches
 --------------------
@@ -485,7 +534,7 @@ Sign-off and benches
      - written elements and nodes over the extraction's
      - 1
    * - reduction (``benches/reduction.py``)
-     - worst ratio of delay or slew error to max(5 percent, 2 ps), reduced against full, at the 9 midpoints of rows and columns 1, 3 and 5 of the midpoint grid, for the slowest side state of every timing group and output edge, at each corner; the slowest state is the one of largest delay when every state of the full extraction is run at the centre of those midpoints
+     - worst ratio of delay or slew error to max(5 percent, 2 ps), reduced against full, at the 9 midpoints of rows and columns 1, 3 and 5 of the midpoint grid, for the slowest side state of every timing group and output edge, at each corner; the slowest state is the one of largest delay when every state of the full extraction is run at the centre of those midpoints. For a flop, also every constraint and pulse width at the middle of its slews, searched on both netlists 16 ps either side of the committed bound (a pulse width from zero to 16 ps past it) to 0.5 ps, each with its settled clock-to-Q from a probe at the generous end of its kind's range
      - 1
    * - three-state (``benches/three_state.py``)
      - worst ratio of a table's error to max(5 percent, 2 ps) at the middle grid point and at the geometric middle of the interval above it, against ngspice of the full extraction with index_2 less the output's own capacitance as the external load, at each corner; the combinational and enable tables (``three_state_ratio_CELL``) and the disable tables (``disable_ratio_CELL``) apart

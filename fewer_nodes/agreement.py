@@ -38,6 +38,8 @@ KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 EDGES = {"cell_rise": ("rise", "delay"), "rise_transition": ("rise", "transition"),
          "cell_fall": ("fall", "delay"), "fall_transition": ("fall", "transition")}
 MEDIAN = "kit median"
+CONSTRAINTS = "constraints"
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 FIGURES = (MEDIAN,) + KINDS
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 DEVICE_PARAMETERS = ("w", "l", "ad", "as", "pd", "ps")
@@ -200,11 +202,19 @@ def read_reference(path):
 
 
 def cell_figures(entries, cell):
-    """Median of |own - kit| / kit over the cell's entries, and the signed median of each table kind."""
-    found = [entry for entry in entries if entry.cell == cell]
+    """Median of |own - kit| / kit over the cell's delay and slew entries, the signed median of each table kind,
+    and the median of |own - kit| / |kit| over its constraint entries (None without any), which the sign-off
+    prints and does not bound."""
+    everything = [entry for entry in entries if entry.cell == cell]
+    unknown = {entry.table for entry in everything} - set(KINDS) - set(CONSTRAINT_TABLES)
+    if unknown:
+        raise AgreementError(f"{cell} has rows of the unknown tables {', '.join(sorted(unknown))}")
+    found = [entry for entry in everything if entry.table in KINDS]
     if not found:
-        raise AgreementError(f"no row of {cell}")
+        raise AgreementError(f"no delay or slew row of {cell}")
     figures = {MEDIAN: statistics.median(abs(entry.error) for entry in found)}
+    constraints = [abs(entry.error) for entry in everything if entry.table in CONSTRAINT_TABLES]
+    figures[CONSTRAINTS] = statistics.median(constraints) if constraints else None
     for kind in KINDS:
         errors = [entry.error for entry in found if entry.table == kind]
         if not errors:
@@ -223,14 +233,16 @@ def largest_move(values):
 
 def figure_table(paths):
     """Markdown of every cell's figures in each reference table given."""
-    lines = ["| table | cell | entries | kit median | " + " | ".join(KINDS) + " |", "|---" * (len(KINDS) + 4) + "|"]
+    lines = ["| table | cell | entries | kit median | " + " | ".join(KINDS) + " | constraints |",
+             "|---" * (len(KINDS) + 5) + "|"]
     for path in paths:
         entries = read_reference(path)
         for cell in sorted({entry.cell for entry in entries}):
             values = cell_figures(entries, cell)
-            count = sum(1 for entry in entries if entry.cell == cell)
+            count = sum(1 for entry in entries if entry.cell == cell and entry.table in KINDS)
+            constraints = "-" if values[CONSTRAINTS] is None else f"{values[CONSTRAINTS] * 100:.2f} %"
             lines.append(f"| {path} | {cell.split('__')[-1]} | {count} | {values[MEDIAN] * 100:.2f} % | "
-                         + " | ".join(percent(values[kind]) for kind in KINDS) + " |")
+                         + " | ".join(percent(values[kind]) for kind in KINDS) + f" | {constraints} |")
     return "\n".join(lines) + "\n"
 
 

@@ -17,7 +17,7 @@ if { $::env(CLOCK) eq "" } {
   set inputs [all_inputs]
 } else {
   create_clock -name clock -period 10 [get_ports $::env(CLOCK)]
-  set inputs [remove_from_collection [all_inputs] [get_ports $::env(CLOCK)]]
+  set inputs [all_inputs -no_clocks]
 }
 set_input_delay 0 -clock [get_clocks *] $inputs
 set_output_delay 0 -clock [get_clocks *] [all_outputs]

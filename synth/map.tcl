@@ -29,6 +29,8 @@ if { [info exists ::env(FLOPS)] && $::env(FLOPS) } {
   dfflibmap -liberty $liberty
 }
 abc -liberty $liberty
+# flattening the registered top keeps a scope record of the datapath it instantiates, which is no cell
+delete {t:$scopeinfo}
 opt_clean
 puts "check: nothing outside the library"
 select -assert-none {*}$outside

@@ -128,6 +128,18 @@ def test_medians_worked_by_hand(tmp_path):
     assert figures["fall_transition"] == pytest.approx(-0.25)
 
 
+def test_constraints_stand_beside_the_kit_median_and_not_in_it(tmp_path):
+    # X's constraint errors are +0.40 and -0.20 (of |-50|), median 0.30; the delay and slew median stays 0.10
+    rows = ("X,CLK-D,setup_rising,rise_constraint,0 0,140,100\n"
+            "X,CLK-D,hold_rising,fall_constraint,0 0,-60,-50\n")
+    figures = agreement.cell_figures(reference(tmp_path, REFERENCE + rows), "X")
+    assert figures["kit median"] == pytest.approx(0.10)
+    assert figures["constraints"] == pytest.approx(0.30)
+    assert agreement.cell_figures(reference(tmp_path, REFERENCE), "X")["constraints"] is None
+    with pytest.raises(agreement.AgreementError, match="unknown tables rise_power"):
+        agreement.cell_figures(reference(tmp_path, REFERENCE + "X,A-Y,combinational,rise_power,0 0,1,2\n"), "X")
+
+
 def test_negative_kit_delay_keeps_its_sense(tmp_path):
     # own -10 ps against kit -40 ps is 30 ps slower, +75 percent of |kit|
     path = tmp_path / "reference.csv"
@@ -156,7 +168,7 @@ def test_missing_reference_fails(tmp_path):
 
 def test_reference_without_the_cell_fails(tmp_path):
     entries = reference(tmp_path, REFERENCE)
-    with pytest.raises(agreement.AgreementError, match="no row of V"):
+    with pytest.raises(agreement.AgreementError, match="no delay or slew row of V"):
         agreement.cell_figures(entries, "V")
     with pytest.raises(agreement.AgreementError, match="W has no rise_transition"):
         agreement.cell_figures(entries, "W")
@@ -190,6 +202,7 @@ def test_figure_table_gives_each_cell_of_each_table(tmp_path):
     assert len(rows) == 2
     # X: |errors| 0.1 0.05 0.3 0.25 0.1 0.05 0.25, median 0.1; cell_rise signed median of 0.1 -0.05 0.3 is 0.1
     assert rows[0].split(" | ")[1:5] == ["X", "7", "10.00 %", "+10.0 %"]
+    assert rows[0].endswith("| - |")
 
 
 def tables(cell_rise, rise_transition, cell_fall, fall_transition):

@@ -89,3 +89,18 @@ def test_read_table_missing_or_garbled_fails(tmp_path, text, message):
 def test_read_table_without_file_fails(tmp_path):
     with pytest.raises(LibertyError, match="no Liberty"):
         read_table(tmp_path / "none.lib", "Y", "A", "cell_rise")
+
+
+def test_one_index_table_off_the_grid_and_in_its_last_interval():
+    from fewer_nodes.liberty.tables import linear
+
+    index, values = [0.01, 0.12, 1.5], [0.15, 0.19, 0.44]
+    assert linear(index, values, 0.12) == pytest.approx(0.19)
+    assert linear(index, values, 0.065) == pytest.approx(0.15 + 0.04 * 0.5)
+    # the last interval holds its own upper end
+    assert linear(index, values, 1.5) == pytest.approx(0.44)
+    assert linear(index, values, 0.81) == pytest.approx(0.19 + 0.25 * 0.5)
+    with pytest.raises(LibertyError, match="outside"):
+        linear(index, values, 1.6)
+    with pytest.raises(LibertyError, match="finite values"):
+        linear(index, [0.15, float("nan"), 0.44], 0.5)

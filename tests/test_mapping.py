@@ -52,6 +52,15 @@ def test_registered_top_without_a_flip_flop_is_not_mapped(tmp_path):
     assert "lacks sky130_fd_sc_hd__dfrtp_1" in results[1].line()
 
 
+def test_registered_top_maps_onto_dfrtp_1_and_is_proven(tmp_path):
+    results = map_library(library(tmp_path, "inv_1", "buf_1", "nand2_1", "dfrtp_1"), "four", tmp_path / "out")
+    assert [(result.top, result.mapped) for result in results] == [("datapath", True), ("datapath_registered", True)]
+    netlist = (tmp_path / "out" / "four_datapath_registered.v").read_text()
+    # every output of the design is registered on its own flop
+    assert len(re.findall(r"^\s*sky130_fd_sc_hd__dfrtp_1\s", netlist, re.M)) == 11
+    assert 0 < results[1].longest_ns < 2
+
+
 def test_equivalence_fails_on_a_mapped_netlist_with_one_cell_swapped(tmp_path):
     liberty = library(tmp_path, "inv_1", "buf_1", "nand2_1")
     map_library(liberty, "three", tmp_path / "out", design=TWO_GATES, tops=TOPS)

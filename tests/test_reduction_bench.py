@@ -169,3 +169,39 @@ def test_netlist_is_found_through_an_include(tmp_path):
     assert subckt_ports(outer, "sky130_fd_sc_hd__inv_1") == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
     with pytest.raises(LibertyError, match="holds no .subckt sky130_fd_sc_hd__a221oi_1"):
         subckt_ports(outer, "sky130_fd_sc_hd__a221oi_1")
+
+
+def test_flop_constraints_are_searched_about_their_committed_centre_bound(tmp_path):
+    from fewer_nodes.liberty.decks import make_setup
+    from fewer_nodes.liberty.flops import constraint_slews
+    from fewer_nodes.liberty.sequential import Flop
+    from fewer_nodes.liberty.writer import Check, Timing, cell_group
+
+    setup = make_setup("dfrtp_1", Path(__file__).parent / "cases" / "liberty_dfrtp_1.spice", "tt_025C_1v80")
+    slews = list(constraint_slews(setup.header))
+    square = lambda base: (slews, slews, [[base + 10e-12 * (3 * row + column) for column in range(3)]
+                                          for row in range(3)])
+    line = lambda base: (slews, None, [base, base + 20e-12, base + 40e-12])
+    checks = [Check("D", "CLK", "setup_rising", {"rise_constraint": square(100e-12), "fall_constraint": square(200e-12)}),
+              Check("D", "CLK", "hold_rising", {"rise_constraint": square(-50e-12), "fall_constraint": square(-60e-12)}),
+              Check("RESET_B", "CLK", "recovery_rising", {"rise_constraint": square(-200e-12)}),
+              Check("RESET_B", "CLK", "removal_rising", {"rise_constraint": square(300e-12)}),
+              Check("CLK", "CLK", "min_pulse_width", {"rise_constraint": line(150e-12), "fall_constraint": line(210e-12)}),
+              Check("RESET_B", "RESET_B", "min_pulse_width", {"fall_constraint": line(280e-12)})]
+    table = np.full((2, 2), 3e-10)
+    timings = [Timing("CLK", "Q", "non_unate", None, (1e-11, 1e-10), (0.5e-15, 4e-14),
+                      {name: table for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")},
+                      "rising_edge")]
+    capacitances = {pin: {"rise": 2e-15, "fall": 2e-15} for pin in ("CLK", "D", "RESET_B")}
+    group = tmp_path / "group.lib"
+    group.write_text(cell_group(setup.subckt, setup.cell, 25.0, capacitances, {"Q": 4e-14}, timings, setup.header,
+                                "dfrtp.spice", "tt_025C_1v80", checks=checks))
+    chosen, ranges = bench.centre_constraints(Flop(setup), group)
+    centre = {(each.kind, each.edge, each.target): ranges[each] for each in chosen}
+    assert len(chosen) == 12
+    assert centre[("setup", "rise", 1)] == pytest.approx((140e-12 - bench.BRACKET, 140e-12 + bench.BRACKET))
+    assert centre[("setup", "fall", 0)] == pytest.approx((240e-12 - bench.BRACKET, 240e-12 + bench.BRACKET))
+    assert centre[("removal", "rise", 0)] == pytest.approx((340e-12 - bench.BRACKET, 340e-12 + bench.BRACKET))
+    # a pulse width's table holds the larger bound of both levels, so its search starts from zero
+    assert centre[("clock_low", "fall", 1)] == pytest.approx((0.0, 230e-12 + bench.BRACKET))
+    assert centre[("clear_low", "fall", 0)] == pytest.approx((0.0, 300e-12 + bench.BRACKET))

@@ -116,7 +116,7 @@ def test_disable_group_has_scalar_transitions_and_a_combinational_one_must_not(t
     path.write_text(text)
     assert read_group(path).three_state_capacitance == {"Z": pytest.approx(0.015)}
     with pytest.raises(LibertyError, match="not cell_fall, cell_rise"):
-        group_text(tmp_path, {"cell_rise": np.full((2, 2), 1e-10)})
+        group_text(tmp_path, delays | {"rise_transition": np.full((2, 2), 1e-10)})
 
 
 def test_typical_limit_is_the_external_load(tmp_path):

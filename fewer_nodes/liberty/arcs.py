@@ -10,8 +10,13 @@ EDGES = ("rise", "fall")
 COMBINATIONAL = "combinational"
 ENABLE = "three_state_enable"
 DISABLE = "three_state_disable"
+RISING_EDGE = "rising_edge"
+CLEAR = "clear"
+TABLES = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "transition"),
+          ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "transition"))
 # a disable arc has no transition of its own, since the output is left to whatever else drives the net
-TABLE_KINDS = {COMBINATIONAL: ("delay", "transition"), ENABLE: ("delay", "transition"), DISABLE: ("delay",)}
+TABLE_KINDS = {COMBINATIONAL: ("delay", "transition"), ENABLE: ("delay", "transition"), DISABLE: ("delay",),
+               RISING_EDGE: ("delay", "transition"), CLEAR: ("delay", "transition")}
 
 
 @dataclass(frozen=True)
@@ -40,8 +45,9 @@ class Arc:
     states: tuple[tuple[tuple[str, int], ...], ...]
     when: str | None = None
     timing_type: str = COMBINATIONAL
-    # the output edge of each state of a three-state arc, whose input switches one way only
+    # the output edge of each state of an arc whose input switches one way only
     edges: tuple[str, ...] = ()
+    related_edge: str | None = None
 
     def output_edge(self, input_edge):
         if self.sense == "positive_unate":
@@ -52,8 +58,18 @@ class Arc:
         return TABLE_KINDS[self.timing_type]
 
     def input_edge(self):
-        """The one edge of a three-state arc's input."""
+        """The one edge of the input of a three-state or sequential arc."""
+        if self.related_edge:
+            return self.related_edge
         return "rise" if self.sense == "positive_unate" else "fall"
+
+    def output_edges(self):
+        return sorted({case.output_edge for case in self.cases()}, key=EDGES.index)
+
+    def tables(self):
+        """(name, output edge, kind) of every table the arc's timing group holds."""
+        edges = self.output_edges()
+        return [table for table in TABLES if table[2] in self.kinds() and table[1] in edges]
 
     def cases(self):
         if self.timing_type == COMBINATIONAL:
@@ -135,10 +151,39 @@ def three_state_arcs(cell, output, function, side):
     return arcs
 
 
+def flop_arcs(cell):
+    """Clock to output for each assignment of the next state's inputs, whose value sets the output edge, and
+    clear to output in each state of the clock and those inputs; the clear pin is inactive in the first."""
+    flop = cell.flop
+    output = next((output for output in cell.outputs if output.function == flop.state[0]), None)
+    if output is None or len(cell.outputs) != 1:
+        raise LibertyError(f"{cell.name}: one output with the function {flop.state[0]} is needed")
+    next_state, pins = support(cell, output, flop.next_state)
+    if {flop.clocked_on, flop.clear_pin()} & set(pins) or flop.clear_pin() not in cell.inputs:
+        raise LibertyError(f"{cell.name}: next state {flop.next_state!r}, clock and clear are not separate inputs")
+    inactive = ((flop.clear_pin(), 1 - flop.clear_level()),)
+    states, edges = [], []
+    for values in itertools.product((0, 1), repeat=len(pins)):
+        states.append(tuple(zip(pins, values)) + inactive)
+        edges.append("rise" if next_state(dict(zip(pins, values))) else "fall")
+    clocked = Arc(flop.clocked_on, output.name, "non_unate", tuple(states), None, RISING_EDGE, tuple(edges), "rise")
+    # the clear brings the output to 0 from 1 with the clock low or high, one group each with its when, since
+    # their slews differ where their delays cross; the data pins keep the state that stored the 1, because a
+    # clock that rises again would store whatever they hold
+    clear_edge = "fall" if flop.clear_level() == 0 else "rise"
+    sense = "positive_unate" if flop.clear_level() == 0 else "negative_unate"
+    clears = [Arc(flop.clear_pin(), output.name, sense, (((flop.clocked_on, level),),),
+                  flop.clocked_on if level else f"!{flop.clocked_on}", CLEAR, ("fall",), clear_edge)
+              for level in (0, 1)]
+    return [clocked] + clears
+
+
 def timing_arcs(cell):
     """One arc for each input and output; a non-unate pair becomes one arc per sense, each with a when.
     A three-state output's arcs hold its enabling state, and its three-state pins get enable and disable
-    arcs."""
+    arcs. A flop has its clock and clear arcs."""
+    if cell.flop:
+        return flop_arcs(cell)
     arcs = []
     for output in cell.outputs:
         function, side = support(cell, output, output.function)

@@ -23,11 +23,29 @@ class Output:
 
 
 @dataclass(frozen=True)
+class Flop:
+    """An edge-triggered flip-flop with an active-low clear, as Liberty's ff group describes it."""
+
+    clocked_on: str
+    next_state: str
+    clear: str
+    state: tuple[str, str] = ("IQ", "IQN")
+
+    def clear_pin(self):
+        return self.clear.lstrip("!")
+
+    def clear_level(self):
+        """The level of the clear pin that clears the flop."""
+        return 0 if self.clear.startswith("!") else 1
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     inputs: tuple[str, ...]
     outputs: tuple[Output, ...]
     power_pins: tuple[tuple[str, str], ...] = POWER_PINS
+    flop: Flop | None = None
 
     def full_name(self, kit):
         return kit.cell_name(self.name)
@@ -57,6 +75,7 @@ CELLS = {
         Cell("buf_1", ("A",), (Output("X", "(A)"),)),
         Cell("nand2_1", ("A", "B"), (Output("Y", "(!A) | (!B)"),)),
         Cell("ebufn_8", ("A", "TE_B"), (Output("Z", "(A)", "(TE_B)"),)),
+        Cell("dfrtp_1", ("CLK", "D", "RESET_B"), (Output("Q", "IQ"),), flop=Flop("CLK", "D", "!RESET_B")),
         Cell(
             "a221oi_1",
             ("A1", "A2", "B1", "B2", "C1"),

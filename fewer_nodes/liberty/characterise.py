@@ -1,10 +1,7 @@
 """Characterisation of one cell at one corner into a Liberty cell group."""
 
-import json
 import time
 from pathlib import Path
-
-import numpy as np
 
 from ..kit import kit as find_kit
 from .arcs import cases as arc_cases
@@ -13,44 +10,17 @@ from .cells import area as lef_area
 from .capacitance import capacitance_points, collect_capacitance, output_points, plan_capacitance
 from .decks import make_setup
 from .errors import LibertyError
+from .flops import characterise_flop
 from .grid import LOAD_COUNT, MAX_TRANSITION, TYPICAL_CORNER, load_index, slew_index
-from .library import read_group
-from .maxcap import FIRST_LOADS, ROUNDS, SEARCH_SLEW, search, table_limits
+from .maxcap import FIRST_LOADS, ROUNDS, search
 from .measure import plan_measurement, reference_loads, run_points
 from .ngspice import run_all
-from .refine import CHECK_ROUNDS, MAX_ADDED_POINTS, MISS_SHARE, Group, refine, worst_ratio
-from .writer import GENERATOR, TABLES, Timing, cell_group, write_group
+from .record import (capacitance_record, group_timings, max_capacitance_record, models_label, netlist_label,
+                     output_limits, rounded, typical_max_capacitance, write_states)
+from .refine import CHECK_ROUNDS, MAX_ADDED_POINTS, MISS_SHARE, Group, refine
+from .writer import GENERATOR, cell_group, write_group
 
 RUN_KINDS = ("max_capacitance", "delay", "refinement", "capacitance")
-
-
-def netlist_label(netlist):
-    netlist = Path(netlist).resolve()
-    try:
-        return str(netlist.relative_to(Path.cwd().resolve()))
-    except ValueError:
-        return netlist.name
-
-
-def typical_max_capacitance(setup, group_path):
-    """The external load limit of each output in the typical group: its max_capacitance, less a three-state
-    output's own capacitance, which its index and limit hold."""
-    group = read_group(group_path)
-    if group.name != setup.subckt:
-        raise LibertyError(f"{group_path}: holds {group.name}, not {setup.subckt}")
-    if group.corner != TYPICAL_CORNER:
-        raise LibertyError(f"{group_path}: is for corner {group.corner}, not the typical {TYPICAL_CORNER}")
-    found = {}
-    for output in setup.cell.outputs:
-        if output.name not in group.max_capacitance:
-            raise LibertyError(f"{group_path}: pin {output.name} has no max_capacitance")
-        own = 0.0
-        if output.three_state:
-            if output.name not in group.three_state_capacitance:
-                raise LibertyError(f"{group_path}: three-state pin {output.name} has no capacitance")
-            own = group.three_state_capacitance[output.name]
-        found[output.name] = (group.max_capacitance[output.name] - own) * setup.header.capacitance_scale
-    return found
 
 
 def own_capacitance(cell, capacitances):
@@ -79,6 +49,10 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
     if max_cap_from is None and corner != TYPICAL_CORNER:
         raise LibertyError(f"{setup.where()}: the load index comes from the typical corner's group, "
                            "so give --max-cap-from")
+    if setup.cell.flop:
+        return characterise_flop(setup, out, jobs=jobs, work=work, max_cap_from=max_cap_from,
+                                 area=lef_area(find_kit(kit_name), setup.cell),
+                                 models=models_label(spice_header, kit_name, setup.corner), log=log)
 
     log(f"{setup.where()}: {len(arcs)} timing groups with {sum(len(arc.states) for arc in arcs)} sensitising "
         f"side states from the function, {len(cases)} cases with both input edges, "
@@ -129,25 +103,7 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
     rounds = refine(groups, evaluate, log=lambda line: log(f"{setup.where()}: {line}"))
     runs["refinement"] = dict(refinement, rounds=rounds)
 
-    timings = []
-    arcs_record = []
-    for group in groups:
-        arc = group.arc
-        if group.left_out:
-            arcs_record.append(refinement_record(group, header))
-            continue
-        tables = {}
-        for name, edge, kind in TABLES:
-            if kind not in arc.kinds():
-                continue
-            delay, transition, _ = group.tables(edge)
-            tables[name] = delay if kind == "delay" else transition
-        for edge in ("rise", "fall"):
-            arcs_record.append(arc_record(group, edge, header, own[arc.pin]))
-        # a three-state output's index holds its own capacitance, as OpenSTA counts it in the net's load
-        timings.append(Timing(arc.related_pin, arc.pin, arc.sense, arc.when, tuple(group.slews),
-                              tuple(load + own[arc.pin] for load in group.loads), tables, arc.timing_type))
-    left_out = [(group.key(), group.left_out) for group in groups if group.left_out]
+    timings, arcs_record, left_out = group_timings(groups, header, own)
     external = output_limits(groups, max_capacitance, searched)
     limits = {pin: value + own[pin] for pin, value in external.items()}
 
@@ -188,16 +144,6 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
     return group
 
 
-def models_label(spice_header, kit_name, corner):
-    if spice_header:
-        return f"SPICE header {Path(spice_header).name}"
-    return f"kit {kit_name} {corner.process}"
-
-
-def rounded(values):
-    return np.round(np.asarray(values, dtype=float), 7).tolist()
-
-
 def grid_groups(setup, arcs, measurement):
     """A group for each timing arc, holding every side state's figures on the first grid."""
     units = (setup.header.time_scale, setup.header.capacitance_scale)
@@ -215,124 +161,3 @@ def grid_groups(setup, arcs, measurement):
         groups.append(group)
     return groups
 
-
-def refinement_record(group, header):
-    time, capacitance = header.time_scale, header.capacitance_scale
-    return {
-        "related_pin": group.arc.related_pin,
-        "pin": group.arc.pin,
-        "sense": group.arc.sense,
-        "when": group.arc.when,
-        "left_out": group.left_out,
-        "added": [dict(point, value=round(point["value"] / (time if point["index"] == "slew" else capacitance), 7))
-                  for point in group.added],
-        "checks": [check_record(check, time, capacitance) for check in group.checks],
-        "worst_ratio": {when: {name: round(worst_ratio(group, name, when), 4) for name, _, kind in TABLES
-                               if kind in group.arc.kinds()}
-                        for when in ("ratios", "final")} if group.checks and group.left_out is None else None,
-    }
-
-
-def check_record(check, time, capacitance):
-    """A checked point with each table's ratio to the bound and its reading and ngspice value in ns, as first
-    checked and on the written tables."""
-    record = {"slew_ns": round(check["slew"] / time, 7), "load_pf": round(check["load"] / capacitance, 7),
-              "round": check["round"]}
-    for when in ("ratios", "final"):
-        if when in check:
-            record[when] = {name: round(value, 4) for name, value in check[when].items()}
-    for when, key in (("values", "read_ns_ngspice_ns"), ("final_values", "final_read_ns_ngspice_ns")):
-        if when in check:
-            record[key] = {name: [round(read / time, 7), round(truth / time, 7)]
-                           for name, (read, truth) in check[when].items()}
-    return record
-
-
-def arc_record(group, output_edge, header, own=0.0):
-    """The arc's figures at its nodes; loads_pf are the external loads simulated, and the written index_2 adds
-    own, the output's own capacitance."""
-    delays, transitions = group.stack(output_edge)
-    _, _, state = group.tables(output_edge)
-    cases = group.edge_cases(output_edge)
-    record = refinement_record(group, header)
-    record.update({
-        "timing_type": group.arc.timing_type,
-        "input_edge": cases[0].input_edge,
-        "output_edge": output_edge,
-        "slews_ns": rounded([slew / header.time_scale for slew in group.slews]),
-        "loads_pf": rounded([load / header.capacitance_scale for load in group.loads]),
-        "index_2_pf": rounded([(load + own) / header.capacitance_scale for load in group.loads]),
-        "slowest_state": state.tolist(),
-        "states": [{"state": case.state_text(),
-                    "delay_ns": rounded(delays[index] / header.time_scale)}
-                   | ({"transition_ns": rounded(transitions[index] / header.time_scale)}
-                      if "transition" in group.arc.kinds() else {})
-                   for index, case in enumerate(cases)],
-    })
-    return record
-
-
-def output_limits(groups, max_capacitance, searched):
-    """max_capacitance of each output: the searched load at the typical corner, elsewhere the least load at
-    which any group's transition at the last slew reaches MAX_TRANSITION, never past the last load."""
-    if searched:
-        return dict(max_capacitance)
-    rows = {}
-    for group in groups:
-        if "transition" not in group.arc.kinds():
-            continue
-        for edge in ("rise", "fall"):
-            _, transition, _ = group.tables(edge)
-            if group.slews[-1] != max(group.slews):
-                raise LibertyError(f"{group.label()}: slews are not in order")
-            rows.setdefault(group.arc.pin, []).append((group.loads, transition[-1]))
-    return table_limits(rows)
-
-
-def write_states(out, subckt, corner, groups, header, own):
-    """The slowest side state at every node of each delay table, for benches that tie side inputs to it; loads
-    are the written index_2, which holds a three-state output's own capacitance."""
-    tables = []
-    for group in groups:
-        if group.left_out:
-            continue
-        for edge in ("rise", "fall"):
-            _, _, state = group.tables(edge)
-            cases = group.edge_cases(edge)
-            tables.append({"related_pin": group.arc.related_pin, "pin": group.arc.pin, "sense": group.arc.sense,
-                           "when": group.arc.when, "timing_type": group.arc.timing_type, "table": f"cell_{edge}",
-                           "input_edge": cases[0].input_edge,
-                           "slews_ns": rounded([slew / header.time_scale for slew in group.slews]),
-                           "loads_pf": rounded([(load + own[group.arc.pin]) / header.capacitance_scale
-                                                for load in group.loads]),
-                           "states": [dict(case.state) for case in cases], "slowest": state.tolist()})
-    path = Path(out) / f"{subckt}.states.json"
-    path.write_text(json.dumps({"generator": GENERATOR, "cell": subckt, "corner": corner, "tables": tables},
-                               indent=1, sort_keys=True) + "\n")
-    return path
-
-
-def max_capacitance_record(value, limit, searched, source, header):
-    record = {"pf": round(value / header.capacitance_scale, 7), "from": source,
-              "limit_pf": round(limit / header.capacitance_scale, 7)}
-    if searched is not None:
-        record["search_slew_ns"] = SEARCH_SLEW / header.time_scale
-        record["rounds"] = [{"load_pf": round(load / header.capacitance_scale, 7),
-                             "transition_ns": round(transition / header.time_scale, 7),
-                             "slowest": slowest}
-                            for load, transition, slowest
-                            in zip(searched.loads, searched.transitions, searched.slowest)]
-    return record
-
-
-def capacitance_record(points, capacitances, header):
-    record = {}
-    for point in points:
-        pin, edge = point.case.related_pin, point.case.input_edge
-        record.setdefault(pin, {})[edge] = {
-            "pf": round(capacitances[pin][edge] / header.capacitance_scale, 7),
-            "case": point.case.label(),
-            "slew_ns": round(point.slew / header.time_scale, 7),
-            "load_pf": round(point.load / header.capacitance_scale, 7),
-        }
-    return record

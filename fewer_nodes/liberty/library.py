@@ -14,7 +14,7 @@ from .header import kit_header
 from .writer import GENERATOR, TEMPLATE_VARIABLES
 
 FIRST_LINE = re.compile(rf"^/\* {re.escape(GENERATOR)}: netlist (\S+), corner (\S+) \*/$")
-TEMPLATE = re.compile(r"^(\w+?)_(\d+)x(\d+)$")
+TEMPLATE = re.compile(r"^(\w+?)_(\d+)(?:x(\d+))?$")
 
 
 @dataclass
@@ -66,8 +66,10 @@ def read_group(path):
                 shape = TEMPLATE.match(name)
                 if not shape or shape.group(1) not in TEMPLATE_VARIABLES:
                     raise LibertyError(f"{path}: table {table.group_name} uses unknown template {name!r}")
-                rows, columns = len(table.get_array("index_1")[0]), len(table.get_array("index_2")[0])
-                if (rows, columns) != (int(shape.group(2)), int(shape.group(3))):
+                rows = len(table.get_array("index_1")[0])
+                columns = len(table.get_array("index_2")[0]) if table.get("index_2") is not None else None
+                expected = (int(shape.group(2)), int(shape.group(3)) if shape.group(3) else None)
+                if (rows, columns) != expected or (columns is None) != (len(TEMPLATE_VARIABLES[shape.group(1)]) == 1):
                     raise LibertyError(f"{path}: table {table.group_name} is {rows} x {columns}, not as {name}")
                 templates[name] = (shape.group(1), rows, columns)
     return Group(path, unquote(cell.args[0]), first.group(2), first.group(1), text, pg_pins, max_capacitance,
@@ -131,13 +133,13 @@ def merge(corner, groups, out, kit_name="sky130A"):
     lines += [f'    voltage_map ("{pin}", {number(supplies[pin])});' for pin in sorted(supplies)]
     for name in sorted(templates):
         kind, rows, columns = templates[name]
-        first, second = TEMPLATE_VARIABLES[kind]
-        lines += [f'    lu_table_template ("{name}") {{',
-                  f"        variable_1 : {first};",
-                  f"        variable_2 : {second};",
-                  f'        index_1 ("{", ".join(str(index + 1) for index in range(rows))}");',
-                  f'        index_2 ("{", ".join(str(index + 1) for index in range(columns))}");',
-                  "    }"]
+        variables = TEMPLATE_VARIABLES[kind]
+        lines += [f'    lu_table_template ("{name}") {{']
+        lines += [f"        variable_{number + 1} : {variable};" for number, variable in enumerate(variables)]
+        lines.append(f'        index_1 ("{", ".join(str(index + 1) for index in range(rows))}");')
+        if columns is not None:
+            lines.append(f'        index_2 ("{", ".join(str(index + 1) for index in range(columns))}");')
+        lines.append("    }")
     for group in sorted(read, key=lambda group: group.name):
         lines += ["    " + line if line else line for line in group.text.rstrip("\n").split("\n")]
     lines.append("}")

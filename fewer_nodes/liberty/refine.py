@@ -20,7 +20,6 @@ MAX_ADDED_POINTS = 12
 CHECK_ROUNDS = 3
 CI_MIDPOINTS = (1, 3, 5)
 AXES = ("slew", "load")
-EDGES = ("rise", "fall")
 
 
 def bound(value):
@@ -104,7 +103,9 @@ class Group:
         return self.arc.sense if self.arc.timing_type == "combinational" else self.arc.timing_type
 
     def key(self):
-        return f"{self.arc.related_pin}-{self.arc.pin}-{self.kind()}"
+        # a sequential arc split by its when keeps it in the key, where two senses tell combinational ones apart
+        split = f"-{self.arc.when}" if self.arc.when and self.arc.timing_type != "combinational" else ""
+        return f"{self.arc.related_pin}-{self.arc.pin}-{self.kind()}{split}"
 
     def label(self):
         return f"{self.arc.related_pin} to {self.arc.pin} {self.kind()}" + (
@@ -176,7 +177,7 @@ def neighbours(index, node):
 def switch_splits(group):
     """(axis, interval, checks across) of every interval where the slowest state changes on the first grid."""
     found = set()
-    for edge in EDGES:
+    for edge in group.arc.output_edges():
         delays, transitions = group.stack(edge)
         found.update(switches(delays, transitions))
     splits = {}
@@ -218,7 +219,7 @@ def containing(index, value):
 def readings(group, slew, load):
     """Each table's bilinear reading at one point and the slowest state run there, in seconds."""
     found = {}
-    for edge in EDGES:
+    for edge in group.arc.output_edges():
         delays, transitions = group.stack(edge, [slew], [load])
         _, delay, transition = slowest_at(delays[:, 0, 0], transitions[:, 0, 0])
         table_delay, table_transition, _ = group.tables(edge)

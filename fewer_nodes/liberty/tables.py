@@ -15,7 +15,9 @@ class Table:
     index_2: np.ndarray
     values: np.ndarray
 
-    def read(self, first, second):
+    def read(self, first, second=None):
+        if self.index_2 is None:
+            return linear(self.index_1, self.values, first)
         return bilinear(self.index_1, self.index_2, self.values, first, second)
 
 
@@ -31,6 +33,17 @@ def interval(index, value, name):
     if not index[0] <= value <= index[-1]:
         raise LibertyError(f"{name} {value!r} lies outside the table's {index[0]!r} to {index[-1]!r}")
     return min(int(np.searchsorted(index, value, side="right")) - 1, len(index) - 2)
+
+
+def linear(index_1, values, first):
+    """Value of a one-index table at first, linear between its two neighbouring points."""
+    index_1 = checked_index(index_1, "index_1")
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(index_1),) or not np.all(np.isfinite(values)):
+        raise LibertyError(f"table of shape {values.shape} is not {len(index_1)} finite values")
+    row = interval(index_1, first, "index_1 value")
+    across = (first - index_1[row]) / (index_1[row + 1] - index_1[row])
+    return float(values[row] * (1 - across) + values[row + 1] * across)
 
 
 def bilinear(index_1, index_2, values, first, second):
@@ -87,10 +100,15 @@ def read_table(path, pin, related_pin, name, when=None, timing_type=None):
     table = found[0]
     try:
         index_1 = np.array(table.get_array("index_1")[0], dtype=float)
-        index_2 = np.array(table.get_array("index_2")[0], dtype=float)
+        index_2 = np.array(table.get_array("index_2")[0], dtype=float) if table.get("index_2") is not None else None
         values = np.array(table.get_array("values"), dtype=float)
     except (TypeError, ValueError, IndexError) as error:
         raise LibertyError(f"{where}: garbled index or values ({error})") from error
+    if index_2 is None:
+        # a one-index table, such as a pulse width over the pin's slew
+        if values.shape != (1, len(index_1)):
+            raise LibertyError(f"{where}: values are {values.shape}, not one row of {len(index_1)}")
+        return Table(index_1, None, values[0])
     if values.shape != (len(index_1), len(index_2)):
         raise LibertyError(f"{where}: values are {values.shape}, not {len(index_1)} x {len(index_2)}")
     return Table(index_1, index_2, values)

@@ -1,0 +1,202 @@
+"""Characterisation of a flip-flop at one corner: clock and clear arcs on refined grids from a stored state,
+constraints and pulse widths by bisection, and pin capacitance."""
+
+import time
+from pathlib import Path
+
+from .arcs import Case, timing_arcs
+from .arcs import cases as arc_cases
+from .capacitance import collect_capacitance, plan_capacitance
+from .errors import LibertyError
+from .grid import LOAD_COUNT, SLEW_FIRST, SLEW_LAST, geometric, load_index, slew_index
+from .maxcap import SEARCH_SLEW, secant
+from .measure import Point
+from .ngspice import run_all
+from .record import (capacitance_record, group_timings, max_capacitance_record, netlist_label, output_limits,
+                     rounded, typical_max_capacitance, write_states)
+from .refine import CHECK_ROUNDS, MAX_ADDED_POINTS, MISS_SHARE, Group, refine
+from .sequential import STEPS, Flop, constraints, search_constraints
+from .writer import GENERATOR, Check, cell_group, write_group
+
+CONSTRAINT_SLEWS = 3
+# the Liberty group and table of each constraint kind, and which way its value is read
+CHECKS = {
+    "setup": ("D", "setup_rising"),
+    "hold": ("D", "hold_rising"),
+    "recovery": ("clear", "recovery_rising"),
+    "removal": ("clear", "removal_rising"),
+    "clock_high": ("clock", "min_pulse_width"),
+    "clock_low": ("clock", "min_pulse_width"),
+    "clear_low": ("clear", "min_pulse_width"),
+}
+
+
+def constraint_slews(header):
+    return geometric(SLEW_FIRST, SLEW_LAST, CONSTRAINT_SLEWS, header.time_scale)
+
+
+def evaluator(flop, work, jobs, reference_loads, counts):
+    """evaluate(label, [(case, slew, load)]) for refinement, each key run from its stored state."""
+
+    def evaluate(label, keys):
+        sequences = [flop.delay_sequence(case, slew, load, reference_loads[case.pin]) for case, slew, load in keys]
+        results = flop.simulate("delay", label, sequences, Path(work) / label, jobs)
+        counts["transients"] += len(sequences)
+        counts["processes"] += min(len(sequences), jobs) if sequences else 0
+        return dict(zip(keys, flop.delays(sequences, results)))
+
+    return evaluate
+
+
+def max_capacitance_search(flop, cases, work, log):
+    """The load at which the slowest case's transition at the last slew reaches the limit."""
+    counts = {"transients": 0, "processes": 0}
+
+    def evaluate(round_number, loads):
+        found = {}
+        for pin, values in loads.items():
+            keys = [(case, SEARCH_SLEW, load) for load in values for case in cases if case.pin == pin]
+            sequences = [flop.delay_sequence(case, slew, load, min(values)) for case, slew, load in keys]
+            label = f"maxcap{round_number}"
+            results = flop.delays(sequences, flop.simulate("delay", label, sequences, Path(work) / label, 1))
+            counts["transients"] += len(sequences)
+            counts["processes"] += 1
+            found[pin] = []
+            for load in values:
+                worst = max(((transition, case.label()) for (case, _, each), (_, transition) in zip(keys, results)
+                             if each == load), key=lambda item: item[0])
+                found[pin].append(worst)
+        return found
+
+    pins = sorted({case.pin for case in cases})
+    searches = secant(pins, evaluate, flop.setup.where(), flop.header.capacitance_scale, log)
+    return searches, counts
+
+
+def input_capacitance(flop, slews, loads, work):
+    """Both edges of every input, the others held at a clock low, data low and the clear inactive."""
+    setup = flop.setup
+    held = {pin: 0 for pin in setup.cell.inputs} | {flop.clear: flop.inactive}
+    points = []
+    for pin in setup.cell.inputs:
+        state = tuple((other, level) for other, level in held.items() if other != pin)
+        for edge in ("rise", "fall"):
+            case = Case(pin, flop.output, edge, edge, state, "capacitance_input")
+            points.append(Point(case, slews[len(slews) // 2], min(loads[flop.output]), (0, 0)))
+    run = plan_capacitance(setup, points, work, {flop.output: max(loads[flop.output])})
+    return points, collect_capacitance(setup, run, run_all([run], 1)[0])
+
+
+def check_tables(flop, found, slews):
+    """Check groups from the searches: a constraint table holds the bound of each related and constrained
+    slew, and a pulse width the largest bound over the captured levels or clock states."""
+    groups = {}
+    for constraint, search in found.items():
+        pin_role, timing_type = CHECKS[constraint.kind]
+        pin = {"clock": flop.clock, "clear": flop.clear}.get(pin_role, None)
+        if pin is None:
+            pins = flop.data_pins()
+            if len(pins) != 1:
+                raise LibertyError(f"{flop.cell.name}: setup and hold of {len(pins)} data pins")
+            pin = pins[0]
+        related = pin if timing_type == "min_pulse_width" else flop.clock
+        name = "rise_constraint" if constraint.edge == "rise" else "fall_constraint"
+        entry = groups.setdefault((pin, related, timing_type), {}).setdefault(name, {})
+        if timing_type == "min_pulse_width":
+            key = (constraint.related_slew,)
+            entry[key] = max(entry.get(key, float("-inf")), search.high)
+        else:
+            entry[(constraint.related_slew, constraint.constrained_slew)] = search.high
+    checks = []
+    for (pin, related, timing_type), tables in groups.items():
+        written = {}
+        for name, entry in tables.items():
+            if timing_type == "min_pulse_width":
+                written[name] = (list(slews), None, [entry[(slew,)] for slew in slews])
+            else:
+                written[name] = (list(slews), list(slews), [[entry[(first, second)] for second in slews]
+                                                            for first in slews])
+        checks.append(Check(pin, related, timing_type, written))
+    order = ["setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width"]
+    return sorted(checks, key=lambda check: (check.pin, order.index(check.timing_type)))
+
+
+def search_record(found, header):
+    scale = header.time_scale
+    return [{"search": constraint.label(), "kind": constraint.kind, "edge": constraint.edge,
+             "target": constraint.target, "related_slew_ns": round(constraint.related_slew / scale, 7),
+             "constrained_slew_ns": round(constraint.constrained_slew / scale, 7),
+             "bound_ns": round(search.high / scale, 7), "failed_at_ns": round(search.low / scale, 7),
+             "settled_ns": None if search.settled is None else round(search.settled / scale, 7),
+             "probes": [{"value_ns": round(entry["value"] / scale, 7), "passed": entry["passed"]}
+                        for entry in search.history]}
+            for constraint, search in found.items()]
+
+
+def characterise_flop(setup, out, *, jobs, work, max_cap_from, area, models, log=print):
+    """The cell group and record of a flop; the same steps as a combinational cell where they apply."""
+    started = time.monotonic()
+    header = setup.header
+    flop = Flop(setup)
+    arcs = timing_arcs(setup.cell)
+    cases = arc_cases(arcs)
+    slews = slew_index(header)
+    log(f"{setup.where()}: {len(arcs)} delay groups with {len(cases)} cases from a stored state, "
+        f"{len(slews)} slews by {LOAD_COUNT} loads")
+    runs = {}
+    searched = {}
+    if max_cap_from is None:
+        searched, runs["max_capacitance"] = max_capacitance_search(flop, cases, Path(work) / "maxcap", log)
+        max_capacitance = {pin: found.max_capacitance for pin, found in searched.items()}
+        source = "search"
+    else:
+        max_capacitance = typical_max_capacitance(setup, max_cap_from)
+        runs["max_capacitance"] = {"transients": 0, "processes": 0}
+        source = netlist_label(max_cap_from)
+    loads = {pin: load_index(value, header) for pin, value in max_capacitance.items()}
+
+    units = (header.time_scale, header.capacitance_scale)
+    groups = [Group(arc, tuple(arc.cases()), list(slews), list(loads[arc.pin]), units) for arc in arcs]
+    counts = {"transients": 0, "processes": 0}
+    rounds = refine(groups, evaluator(flop, work, jobs, max_capacitance, counts),
+                    log=lambda line: log(f"{setup.where()}: {line}"))
+    runs["delay"] = dict(counts, rounds=rounds)
+
+    chosen = constraints(constraint_slews(header))
+    constraint_load = min(loads[flop.output])
+    log(f"{setup.where()}: planned {len(chosen)} constraint searches of at most {STEPS} steps after both ends, "
+        f"at {constraint_load * 1e15:.3f} fF")
+    found, probes, probe_rounds = search_constraints(flop, chosen, constraint_load, Path(work) / "constraints",
+                                                     jobs, log)
+    runs["constraints"] = {"transients": probes, "rounds": probe_rounds}
+    checks = check_tables(flop, found, constraint_slews(header))
+
+    points, capacitances = input_capacitance(flop, slews, loads, work)
+    runs["capacitance"] = {"transients": len(points), "processes": 1}
+
+    timings, arcs_record, left_out = group_timings(groups, header, {flop.output: 0.0})
+    limits = output_limits(groups, max_capacitance, searched)
+    text = cell_group(setup.subckt, setup.cell, area, capacitances, limits, timings, header,
+                      netlist_label(setup.netlist), setup.corner.name, left_out, SLEW_LAST, checks)
+    elapsed = time.monotonic() - started
+    record = {
+        "generator": GENERATOR, "cell": setup.subckt, "corner": setup.corner.name,
+        "netlist": netlist_label(setup.netlist), "models": models, "thresholds_source": header.source,
+        "slews_ns": rounded([slew / header.time_scale for slew in slews]),
+        "loads_pf": {pin: rounded([load / header.capacitance_scale for load in values]) for pin, values in loads.items()},
+        "max_capacitance": {pin: max_capacitance_record(value, limits[pin], searched.get(pin), source, header)
+                            for pin, value in max_capacitance.items()},
+        "max_transition_ns": round(SLEW_LAST / header.time_scale, 7),
+        "pin_capacitance": capacitance_record(points, capacitances, header),
+        "arcs": arcs_record,
+        "constraints": search_record(found, header),
+        "constraint_load_pf": round(constraint_load / header.capacitance_scale, 7),
+        "refinement_limits": {"added_points": MAX_ADDED_POINTS, "check_rounds": CHECK_ROUNDS, "miss_share": MISS_SHARE},
+        "left_out": [{"arc": label, "reason": reason} for label, reason in left_out],
+        "runs": runs, "seconds": round(elapsed, 1), "jobs": jobs,
+    }
+    group_path = write_group(out, setup.subckt, text, record)
+    write_states(out, setup.subckt, setup.corner.name, groups, header, {flop.output: 0.0})
+    log(f"{setup.where()}: wrote {group_path} in {elapsed:.1f} s ({counts['transients']} delay transients, "
+        f"{probes} constraint probes)")
+    return group_path

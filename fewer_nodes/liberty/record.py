@@ -1,0 +1,194 @@
+"""Records of a characterisation: the load limits, the nodes and checks of every group, and the states."""
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from .errors import LibertyError
+from .grid import TYPICAL_CORNER
+from .library import read_group
+from .maxcap import SEARCH_SLEW, table_limits
+from .refine import worst_ratio
+from .writer import GENERATOR, Timing
+
+
+def netlist_label(netlist):
+    netlist = Path(netlist).resolve()
+    try:
+        return str(netlist.relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return netlist.name
+
+
+def typical_max_capacitance(setup, group_path):
+    """The external load limit of each output in the typical group: its max_capacitance, less a three-state
+    output's own capacitance, which its index and limit hold."""
+    group = read_group(group_path)
+    if group.name != setup.subckt:
+        raise LibertyError(f"{group_path}: holds {group.name}, not {setup.subckt}")
+    if group.corner != TYPICAL_CORNER:
+        raise LibertyError(f"{group_path}: is for corner {group.corner}, not the typical {TYPICAL_CORNER}")
+    found = {}
+    for output in setup.cell.outputs:
+        if output.name not in group.max_capacitance:
+            raise LibertyError(f"{group_path}: pin {output.name} has no max_capacitance")
+        own = 0.0
+        if output.three_state:
+            if output.name not in group.three_state_capacitance:
+                raise LibertyError(f"{group_path}: three-state pin {output.name} has no capacitance")
+            own = group.three_state_capacitance[output.name]
+        found[output.name] = (group.max_capacitance[output.name] - own) * setup.header.capacitance_scale
+    return found
+
+
+def models_label(spice_header, kit_name, corner):
+    if spice_header:
+        return f"SPICE header {Path(spice_header).name}"
+    return f"kit {kit_name} {corner.process}"
+
+
+def rounded(values):
+    return np.round(np.asarray(values, dtype=float), 7).tolist()
+
+
+def refinement_record(group, header):
+    time, capacitance = header.time_scale, header.capacitance_scale
+    return {
+        "related_pin": group.arc.related_pin,
+        "pin": group.arc.pin,
+        "sense": group.arc.sense,
+        "when": group.arc.when,
+        "left_out": group.left_out,
+        "added": [dict(point, value=round(point["value"] / (time if point["index"] == "slew" else capacitance), 7))
+                  for point in group.added],
+        "checks": [check_record(check, time, capacitance) for check in group.checks],
+        "worst_ratio": {when: {name: round(worst_ratio(group, name, when), 4) for name, _, _ in group.arc.tables()}
+                        for when in ("ratios", "final")} if group.checks and group.left_out is None else None,
+    }
+
+
+def check_record(check, time, capacitance):
+    """A checked point with each table's ratio to the bound and its reading and ngspice value in ns, as first
+    checked and on the written tables."""
+    record = {"slew_ns": round(check["slew"] / time, 7), "load_pf": round(check["load"] / capacitance, 7),
+              "round": check["round"]}
+    for when in ("ratios", "final"):
+        if when in check:
+            record[when] = {name: round(value, 4) for name, value in check[when].items()}
+    for when, key in (("values", "read_ns_ngspice_ns"), ("final_values", "final_read_ns_ngspice_ns")):
+        if when in check:
+            record[key] = {name: [round(read / time, 7), round(truth / time, 7)]
+                           for name, (read, truth) in check[when].items()}
+    return record
+
+
+def arc_record(group, output_edge, header, own=0.0):
+    """The arc's figures at its nodes; loads_pf are the external loads simulated, and the written index_2 adds
+    own, the output's own capacitance."""
+    delays, transitions = group.stack(output_edge)
+    _, _, state = group.tables(output_edge)
+    cases = group.edge_cases(output_edge)
+    record = refinement_record(group, header)
+    record.update({
+        "timing_type": group.arc.timing_type,
+        "input_edge": cases[0].input_edge,
+        "output_edge": output_edge,
+        "slews_ns": rounded([slew / header.time_scale for slew in group.slews]),
+        "loads_pf": rounded([load / header.capacitance_scale for load in group.loads]),
+        "index_2_pf": rounded([(load + own) / header.capacitance_scale for load in group.loads]),
+        "slowest_state": state.tolist(),
+        "states": [{"state": case.state_text(),
+                    "delay_ns": rounded(delays[index] / header.time_scale)}
+                   | ({"transition_ns": rounded(transitions[index] / header.time_scale)}
+                      if "transition" in group.arc.kinds() else {})
+                   for index, case in enumerate(cases)],
+    })
+    return record
+
+
+def output_limits(groups, max_capacitance, searched):
+    """max_capacitance of each output: the searched load at the typical corner, elsewhere the least load at
+    which any group's transition at the last slew reaches MAX_TRANSITION, never past the last load."""
+    if searched:
+        return dict(max_capacitance)
+    rows = {}
+    for group in groups:
+        if "transition" not in group.arc.kinds():
+            continue
+        for edge in group.arc.output_edges():
+            _, transition, _ = group.tables(edge)
+            if group.slews[-1] != max(group.slews):
+                raise LibertyError(f"{group.label()}: slews are not in order")
+            rows.setdefault(group.arc.pin, []).append((group.loads, transition[-1]))
+    return table_limits(rows)
+
+
+def write_states(out, subckt, corner, groups, header, own):
+    """The slowest side state at every node of each delay table, for benches that tie side inputs to it; loads
+    are the written index_2, which holds a three-state output's own capacitance."""
+    tables = []
+    for group in groups:
+        if group.left_out:
+            continue
+        for edge in group.arc.output_edges():
+            _, _, state = group.tables(edge)
+            cases = group.edge_cases(edge)
+            tables.append({"related_pin": group.arc.related_pin, "pin": group.arc.pin, "sense": group.arc.sense,
+                           "when": group.arc.when, "timing_type": group.arc.timing_type, "table": f"cell_{edge}",
+                           "input_edge": cases[0].input_edge,
+                           "slews_ns": rounded([slew / header.time_scale for slew in group.slews]),
+                           "loads_pf": rounded([(load + own[group.arc.pin]) / header.capacitance_scale
+                                                for load in group.loads]),
+                           "states": [dict(case.state) for case in cases], "slowest": state.tolist()})
+    path = Path(out) / f"{subckt}.states.json"
+    path.write_text(json.dumps({"generator": GENERATOR, "cell": subckt, "corner": corner, "tables": tables},
+                               indent=1, sort_keys=True) + "\n")
+    return path
+
+
+def max_capacitance_record(value, limit, searched, source, header):
+    record = {"pf": round(value / header.capacitance_scale, 7), "from": source,
+              "limit_pf": round(limit / header.capacitance_scale, 7)}
+    if searched is not None:
+        record["search_slew_ns"] = SEARCH_SLEW / header.time_scale
+        record["rounds"] = [{"load_pf": round(load / header.capacitance_scale, 7),
+                             "transition_ns": round(transition / header.time_scale, 7),
+                             "slowest": slowest}
+                            for load, transition, slowest
+                            in zip(searched.loads, searched.transitions, searched.slowest)]
+    return record
+
+
+def capacitance_record(points, capacitances, header):
+    record = {}
+    for point in points:
+        pin, edge = point.case.related_pin, point.case.input_edge
+        record.setdefault(pin, {})[edge] = {
+            "pf": round(capacitances[pin][edge] / header.capacitance_scale, 7),
+            "case": point.case.label(),
+            "slew_ns": round(point.slew / header.time_scale, 7),
+            "load_pf": round(point.load / header.capacitance_scale, 7),
+        }
+    return record
+
+
+def group_timings(groups, header, own):
+    """The timing groups to write, the record of every arc, and the groups left out with their reasons; a
+    three-state output's index holds its own capacitance, own, as OpenSTA counts it in the net's load."""
+    timings, arcs_record = [], []
+    for group in groups:
+        arc = group.arc
+        if group.left_out:
+            arcs_record.append(refinement_record(group, header))
+            continue
+        tables = {}
+        for name, edge, kind in arc.tables():
+            delay, transition, _ = group.tables(edge)
+            tables[name] = delay if kind == "delay" else transition
+        for edge in arc.output_edges():
+            arcs_record.append(arc_record(group, edge, header, own[arc.pin]))
+        timings.append(Timing(arc.related_pin, arc.pin, arc.sense, arc.when, tuple(group.slews),
+                              tuple(load + own[arc.pin] for load in group.loads), tables, arc.timing_type))
+    left_out = [(group.key(), group.left_out) for group in groups if group.left_out]
+    return timings, arcs_record, left_out

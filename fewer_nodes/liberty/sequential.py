@@ -1,0 +1,519 @@
+"""Input sequences of a flip-flop: clock-to-output and clear delays from a prior state that the cell's own pins
+store, and constraints and pulse widths by bisection on the outcome of each probe."""
+
+import itertools
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .decks import TEMPLATES, fill, word
+from .errors import LibertyError
+from .function import Function
+from .grid import full_ramp, window
+from .measure import NUMBER, deck_count
+from .ngspice import Run, run_all
+
+# the prior state is stored by a clock pulse with the data pins at that state, and the data pins then move to
+# the state of the measured edge, which starts at EVENT
+PRE_RAMP = 20e-12
+CAPTURE = (0.05e-9, 0.65e-9)
+DATA_AT = 0.8e-9
+CLOCK_HIGH_AT = 1.0e-9
+EVENT = 2.0e-9
+# the load is charged to the stored state through a switch that opens this long before the event, since the
+# cell alone would take many transitions of the largest load to settle it
+HOLD_RELEASE = (0.4e-9, 0.35e-9)
+# a probe judged by its outcome: the output at the end lies within this share of the swing of its rail, and
+# a captured value's clock-to-output is at most PUSH_OUT over the settled one
+RAIL_SHARE = 0.1
+PUSH_OUT = 0.1
+STEPS = 12
+PROBE_SETTLE = 1.5e-9
+PROBE_FIELDS = ("q_end", "q_low", "q_high", "q_mid", "q_lower", "q_upper")
+OPTIONAL = ("q_mid", "q_lower", "q_upper")
+
+
+@dataclass
+class Sequence:
+    """One transient: every input's breakpoints, the output watched from event, and the related crossing."""
+
+    label: str
+    waves: dict
+    event: float
+    output_edge: str
+    related_cross: float
+    load: float
+    slew: float
+    reference_load: float
+    stored: int
+
+
+class Waves:
+    """Breakpoints of every input, built edge by edge in time order."""
+
+    def __init__(self, inputs, levels, vdd):
+        self.vdd = vdd
+        self.points = {pin: [(0.0, vdd * levels[pin])] for pin in inputs}
+
+    def level(self, pin):
+        return self.points[pin][-1][1]
+
+    def edge(self, pin, start, length, level):
+        """A straight ramp of pin to level; a pin already there is left alone."""
+        target = self.vdd * level
+        if self.level(pin) == target:
+            return
+        self.add(pin, [(start, self.level(pin)), (start + length, target)])
+
+    def add(self, pin, points):
+        last = self.points[pin][-1][0]
+        if points[0][0] <= last:
+            raise LibertyError(f"an edge of {pin} at {points[0][0] * 1e9:.4f} ns starts before the one at "
+                               f"{last * 1e9:.4f} ns has ended")
+        self.points[pin] += points
+
+
+def cross_time(start, length, share, rising):
+    """Time at which a ramp crosses share of the swing."""
+    return start + length * (share if rising else 1.0 - share)
+
+
+def start_for_cross(cross, length, share, rising):
+    return cross - length * (share if rising else 1.0 - share)
+
+
+def pulse(start, rise, fall, width, share_rise, share_fall, vdd, positive=True):
+    """A pulse whose threshold crossings lie width apart; where the second edge starts before the first ends,
+    the two ramps meet at a peak below the rail."""
+    if width < 0:
+        raise LibertyError(f"a pulse of {width * 1e12:.3f} ps never crosses its threshold")
+    low, high = (0.0, vdd) if positive else (vdd, 0.0)
+    first_cross = cross_time(start, rise, share_rise if positive else share_fall, positive)
+    second_start = start_for_cross(first_cross + width, fall, share_fall if positive else share_rise, not positive)
+    if second_start >= start + rise:
+        return [(start, low), (start + rise, high), (second_start, high), (second_start + fall, low)]
+    # where the first edge's line meets the second's, which leaves high at second_start
+    slope_up, slope_down = (high - low) / rise, (high - low) / fall
+    meet = (high - low + slope_up * start + slope_down * second_start) / (slope_up + slope_down)
+    if meet <= start:
+        raise LibertyError(f"a pulse of {width * 1e12:.3f} ps never leaves its rail")
+    return [(start, low), (meet, low + slope_up * (meet - start)), (second_start + fall, low)]
+
+
+class Flop:
+    """Sequences of one flop cell at one corner."""
+
+    def __init__(self, setup):
+        self.setup = setup
+        self.cell = setup.cell
+        self.flop = setup.cell.flop
+        if self.flop is None:
+            raise LibertyError(f"{self.cell.name} is not a flip-flop")
+        self.header = setup.header
+        self.vdd = setup.vdd
+        self.output = self.cell.outputs[0].name
+        self.clock = self.flop.clocked_on
+        self.clear = self.flop.clear_pin()
+        self.inactive = 1 - self.flop.clear_level()
+
+    def share(self, edge):
+        return self.header.input_threshold[edge] / 100.0
+
+    def ramp(self, slew, edge):
+        return full_ramp(slew, self.header, edge)
+
+    def data_pins(self):
+        function = Function(self.flop.next_state)
+        return [pin for pin in self.cell.inputs if pin in function.support()]
+
+    def data_state(self, value):
+        """The first assignment of the data pins whose next state is value."""
+        function = Function(self.flop.next_state)
+        choice = next((state for state in assignments(self.data_pins()) if function(state) == value), None)
+        if choice is None:
+            raise LibertyError(f"{self.cell.name}: no data state stores {value}")
+        return choice
+
+    def stored(self, value, data=None):
+        """Waves that store value with a clock pulse, then move the data pins to data (pin to level)."""
+        levels = {pin: 0 for pin in self.cell.inputs} | self.data_state(value) | {self.clock: 0,
+                                                                                  self.clear: self.inactive}
+        waves = Waves(self.cell.inputs, levels, self.vdd)
+        waves.edge(self.clock, CAPTURE[0], PRE_RAMP, 1)
+        waves.edge(self.clock, CAPTURE[1], PRE_RAMP, 0)
+        for pin, level in (data or {}).items():
+            waves.edge(pin, DATA_AT, PRE_RAMP, level)
+        return waves
+
+    def delay_sequence(self, case, slew, load, reference_load):
+        """The measured edge of a clock or clear arc's case from the opposite state."""
+        state = dict(case.state)
+        if case.timing_type == "rising_edge":
+            waves = self.stored(0 if case.output_edge == "rise" else 1,
+                                {pin: level for pin, level in state.items() if pin != self.clear})
+        elif case.timing_type == "clear":
+            waves = self.stored(1)
+            if state.get(self.clock):
+                waves.edge(self.clock, CLOCK_HIGH_AT, PRE_RAMP, 1)
+        else:
+            raise LibertyError(f"{case.label()}: not a flop arc")
+        length = self.ramp(slew, case.input_edge)
+        rising = case.input_edge == "rise"
+        waves.edge(case.related_pin, EVENT, length, 1 if rising else 0)
+        return Sequence(case.label(), waves.points, EVENT, case.output_edge,
+                        cross_time(EVENT, length, self.share(case.input_edge), rising), load, slew, reference_load,
+                        0 if case.output_edge == "rise" else 1)
+
+    def rows(self, sequences, kind):
+        """One row of the deck's lists for each sequence, every input's breakpoints padded to one length."""
+        counts = {pin: max(len(sequence.waves[pin]) for sequence in sequences) for pin in self.cell.inputs}
+        rows = []
+        for sequence in sequences:
+            length = full_ramp(sequence.slew, self.header, sequence.output_edge)
+            step, stop = window(length, sequence.load, sequence.reference_load)
+            stop += sequence.event
+            if kind == "probe":
+                step = PROBE_STEP
+                stop = max(time for points in sequence.waves.values() for time, _ in points) + PROBE_SETTLE
+            row = {"step": step, "stop": stop, "final": stop - step, "event": sequence.event,
+                   "pin": self.output.lower(), "output_edge": sequence.output_edge,
+                   f"load_{self.output.lower()}": sequence.load, "hold_level": self.vdd * sequence.stored,
+                   "release_start": sequence.event - HOLD_RELEASE[0], "release_end": sequence.event - HOLD_RELEASE[1]}
+            edge = sequence.output_edge
+            lower, upper = self.header.slew_lower[edge], self.header.slew_upper[edge]
+            row.update({"output_mid": self.vdd * self.header.output_threshold[edge] / 100.0,
+                        "output_lower": self.vdd * lower / 100.0, "output_upper": self.vdd * upper / 100.0,
+                        "finish_compare": "gt" if edge == "rise" else "lt",
+                        "finish": self.vdd * ((upper + 100.0) / 2 if edge == "rise" else lower / 2) / 100.0})
+            for pin in self.cell.inputs:
+                points = list(sequence.waves[pin])
+                while len(points) < counts[pin]:
+                    points.append((max(stop, points[-1][0]) + 1e-12, points[-1][1]))
+                for index, (time, value) in enumerate(points):
+                    row[f"w_{pin.lower()}_{2 * index}"] = time
+                    row[f"w_{pin.lower()}_{2 * index + 1}"] = value
+            rows.append(row)
+        return rows, counts
+
+    def deck(self, kind, sequences):
+        rows, counts = self.rows(sequences, kind)
+        names = list(rows[0])
+        lists = [f"set {name} = ( {' '.join(word(row[name]) for row in rows)} )" for name in names]
+        cell = self.cell
+        alters = [f"  alter @v{pin}[pwl] = [ "
+                  + " ".join(f"$w_{pin.lower()}_{index}[$point]" for index in range(2 * counts[pin])) + " ]"
+                  for pin in cell.inputs]
+        template = (TEMPLATES / f"flop_{kind}.sp").read_text()
+        return fill(template, {
+            "cell": self.setup.subckt, "corner": self.setup.corner.name, "models": self.setup.models,
+            "netlist": self.setup.netlist,
+            "supplies": "\n".join(f"v{pin} {pin} 0 {cell.supply(pin, self.vdd):g}" for pin, _ in cell.power_pins),
+            "inputs": "\n".join(f"v{pin} {pin} 0 pwl(0 0)" for pin in cell.inputs),
+            "ports": " ".join(self.setup.ports), "subckt": self.setup.subckt,
+            "loads": f"c{self.output} {self.output} 0 1f",
+            "lists": "\n".join(lists), "points": " ".join(str(index + 1) for index in range(len(rows))),
+            "input_alters": "\n".join(alters), "load_alters": f"  alter c{self.output} = $load_{self.output.lower()}[$point]",
+            "hold": "\n".join([f"shold {self.output} hold hold_on 0 hold_switch", "vhold hold 0 pwl(0 0)",
+                               "vhold_on hold_on 0 pwl(0 1)",
+                               ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15"]),
+            "hold_alters": "\n".join(["  alter @vhold[pwl] = [ 0 $hold_level[$point] 1 $hold_level[$point] ]",
+                                      "  alter @vhold_on[pwl] = [ 0 1 $release_start[$point] 1 "
+                                      "$release_end[$point] 0 ]"]),
+        })
+
+    def runs(self, kind, label, sequences, work, jobs):
+        count = deck_count(sequences, jobs)
+        found = []
+        for index in range(count):
+            share = sequences[index::count]
+            name = f"{self.cell.name} {self.setup.corner.name} {label} deck {index + 1} of {count}"
+            found.append(Run(name, Path(work) / f"{label}-{index + 1}", self.deck(kind, share), share))
+        return found
+
+    def simulate(self, kind, label, sequences, work, jobs):
+        """Each sequence's result in order: a dict of the deck's fields, optional ones None where they failed."""
+        runs = self.runs(kind, label, sequences, work, jobs)
+        fields = PROBE_FIELDS if kind == "probe" else ("q_mid", "q_lower", "q_upper")
+        results = {}
+        for run, stdout in zip(runs, run_all(runs, jobs)):
+            for sequence, values in zip(run.points, read_results(run, stdout, fields, kind == "probe")):
+                results[id(sequence)] = values
+        return [results[id(sequence)] for sequence in sequences]
+
+    def delays(self, sequences, results):
+        """(delay, transition) of each delay sequence; the output must have crossed all three thresholds."""
+        found = []
+        for sequence, values in zip(sequences, results):
+            if any(values[name] is None for name in ("q_mid", "q_lower", "q_upper")):
+                raise LibertyError(f"{self.cell.name} {sequence.label}, corner {self.setup.corner.name}, slew "
+                                   f"{sequence.slew * 1e9:.4f} ns load {sequence.load * 1e15:.4f} fF: the output "
+                                   "did not switch")
+            span = values["q_upper"] - values["q_lower"]
+            if sequence.output_edge == "fall":
+                span = -span
+            if span <= 0:
+                raise LibertyError(f"{self.cell.name} {sequence.label}: output crossed its slew thresholds in the "
+                                   "wrong order")
+            found.append((values["q_mid"] - sequence.related_cross, span / self.header.slew_derate))
+        return found
+
+
+def assignments(pins):
+    return [dict(zip(pins, values)) for values in itertools.product((0, 1), repeat=len(pins))]
+
+
+def read_results(run, stdout, fields, optional_allowed):
+    """The fields of every point of a run; a field of OPTIONAL that ngspice could not measure is None."""
+    found = {}
+    for line in stdout.splitlines():
+        words = line.split()
+        if words[:1] != ["point"]:
+            continue
+        if len(words) < 2 or not words[1].isdigit() or not 1 <= int(words[1]) <= len(run.points):
+            raise LibertyError(f"{run.name}: garbled result line {line!r}")
+        index = int(words[1]) - 1
+        if index in found:
+            raise LibertyError(f"{run.name}: two result lines of point {index + 1}")
+        # a measurement that failed echoes as nothing, so each value is the word after its label, if any
+        rest = words[2:]
+        labels = [word for word in rest if word in fields]
+        if labels != list(fields) or len(rest) > 2 * len(fields):
+            raise LibertyError(f"{run.name}: garbled result line {line!r}")
+        values = {}
+        for name in fields:
+            position = rest.index(name) + 1
+            value = rest[position] if position < len(rest) and rest[position] not in fields else ""
+            if NUMBER.match(value) and math.isfinite(float(value)):
+                values[name] = float(value)
+            elif name in OPTIONAL and optional_allowed:
+                values[name] = None
+            else:
+                raise LibertyError(f"{run.name}: point {index + 1}: measurement {name} failed ({value!r})")
+        found[index] = values
+    missing = [index + 1 for index in range(len(run.points)) if index not in found]
+    if missing:
+        raise LibertyError(f"{run.name}: no result line of point {missing[0]}")
+    return [found[index] for index in range(len(run.points))]
+
+
+@dataclass
+class Search:
+    """A bisection between a value whose probe fails (low) and one whose probe passes (high)."""
+
+    key: tuple
+    low: float
+    high: float
+    settled: float | None = None
+    steps: int = 0
+    history: list = field(default_factory=list)
+    # a value that surely passes, probed first for the settled delay where the range is narrower than the kind's
+    generous: float | None = None
+    # the farthest value probed, which places the probes' edges
+    reach: float = 0.0
+
+    def __post_init__(self):
+        self.reach = max(abs(self.low), abs(self.high), abs(self.generous or 0.0))
+
+    def middle(self):
+        return (self.low + self.high) / 2
+
+    def record(self, value, passed, figure=None):
+        self.history.append({"value": value, "passed": passed, "figure": figure})
+        if passed:
+            self.high = value
+        else:
+            self.low = value
+
+
+def bisect(searches, probe, judge, steps=STEPS):
+    """Bisect every search in rounds that run one probe of each; probe(search, value) gives a Sequence and
+    judge(search, value, result) returns (passed, figure). Both ends are probed first: the high end must pass
+    and the low end fail, and a search whose ends agree is an error. Returns the number of probes run."""
+    if not searches:
+        return 0
+    # a search narrower than its kind's range takes its settled delay from a generous probe of its own
+    settling = [(search, search.generous) for search in searches if search.generous is not None]
+    ends = settling + [(search, search.high) for search in searches] + [(search, search.low) for search in searches]
+    results = probe([(search, value) for search, value in ends])
+    for index, ((search, value), result) in enumerate(zip(ends, results)):
+        passed, figure = judge(search, value, result)
+        if index < len(settling):
+            if not passed:
+                raise LibertyError(f"{search.key}: the generous probe at {value * 1e12:.2f} ps fails")
+            continue
+        search.history.append({"value": value, "passed": passed, "figure": figure, "end": True})
+    for search in searches:
+        outcomes = {entry["value"]: entry["passed"] for entry in search.history if entry.get("end")}
+        if outcomes[search.high] == outcomes[search.low]:
+            raise LibertyError(f"{search.key}: both ends of the search give the same outcome "
+                               f"({'pass' if outcomes[search.high] else 'fail'} at {search.low * 1e12:.2f} and "
+                               f"{search.high * 1e12:.2f} ps)")
+        if not outcomes[search.high]:
+            raise LibertyError(f"{search.key}: the generous end {search.high * 1e12:.2f} ps fails and the other "
+                               "passes")
+    count = len(ends)
+    for _ in range(steps):
+        middles = [(search, search.middle()) for search in searches]
+        results = probe(middles)
+        for (search, value), result in zip(middles, results):
+            passed, figure = judge(search, value, result)
+            search.record(value, passed, figure)
+            search.steps += 1
+        count += len(middles)
+    return count
+
+
+# constraints: each kind's search range, low end failing and high end passing, in seconds
+EARLIEST = DATA_AT + PRE_RAMP + 0.2e-9
+RANGES = {"setup": (-1.5e-9, 2.5e-9), "hold": (-1.5e-9, 2.5e-9), "recovery": (-1.5e-9, 2.5e-9),
+          "removal": (-2.0e-9, 2.5e-9), "clock_high": (0.0, 2.5e-9), "clock_low": (0.0, 2.5e-9),
+          "clear_low": (0.0, 2.5e-9)}
+# a probe's step: the outcome and a push-out of a tenth need no finer one
+PROBE_STEP = 5e-12
+
+
+@dataclass(frozen=True)
+class Constraint:
+    """One search: its kind, the constrained pin's edge (or the pulse's), the captured level or the clock's
+    state, and the related and constrained slews."""
+
+    kind: str
+    edge: str
+    target: int
+    related_slew: float
+    constrained_slew: float
+
+    def label(self):
+        return (f"{self.kind} {self.edge} to {self.target}, related slew {self.related_slew * 1e12:.2f} ps, "
+                f"constrained slew {self.constrained_slew * 1e12:.2f} ps")
+
+
+def constraints(slews):
+    """Every search of a flop: setup and hold of each data edge, recovery and removal of the clear's release,
+    and pulse widths of the clock (high and low, for either captured level) and of the clear (with the clock
+    low or high), over the given slews."""
+    found = []
+    for related in slews:
+        for constrained in slews:
+            for edge in ("rise", "fall"):
+                found.append(Constraint("setup", edge, 1 if edge == "rise" else 0, related, constrained))
+                found.append(Constraint("hold", edge, 0 if edge == "rise" else 1, related, constrained))
+            found.append(Constraint("recovery", "rise", 1, related, constrained))
+            found.append(Constraint("removal", "rise", 0, related, constrained))
+    for slew in slews:
+        for target in (1, 0):
+            found.append(Constraint("clock_high", "rise", target, slew, slew))
+            found.append(Constraint("clock_low", "fall", target, slew, slew))
+        for clock in (0, 1):
+            found.append(Constraint("clear_low", "fall", clock, slew, slew))
+    return found
+
+
+def probe_sequence(flop, constraint, value, load, reach):
+    """The probe of constraint at value: the related clock edge (or the pulse) starts at an event late enough for
+    every value within reach of zero."""
+    kind = constraint.kind
+    clock, clear, vdd = flop.clock, flop.clear, flop.vdd
+    related = flop.ramp(constraint.related_slew, "rise")
+    other = flop.ramp(constraint.constrained_slew, constraint.edge)
+    event = max(EVENT, EARLIEST + reach + related + other + 0.1e-9)
+    clock_cross = cross_time(event, related, flop.share("rise"), True)
+    data = flop.data_pins()
+    if kind in ("setup", "hold"):
+        captured = constraint.target
+        stored = 1 - captured
+        if kind == "setup":
+            waves = flop.stored(stored)
+            moved = flop.data_state(captured)
+            cross = clock_cross - value
+        else:
+            waves = flop.stored(stored, flop.data_state(captured))
+            moved = flop.data_state(1 - captured)
+            cross = clock_cross + value
+        rising = constraint.edge == "rise"
+        for pin in data:
+            if moved[pin] != waves.level(pin) / vdd:
+                waves.edge(pin, start_for_cross(cross, other, flop.share(constraint.edge), rising), other, moved[pin])
+        waves.edge(clock, event, related, 1)
+        return Sequence(constraint.label(), waves.points, event, "rise" if captured else "fall", clock_cross, load,
+                        constraint.related_slew, load, stored)
+    if kind in ("recovery", "removal"):
+        # the clear holds the output low from the start, and the data pins would store a 1
+        levels = {pin: 0 for pin in flop.cell.inputs} | flop.data_state(1) | {clear: flop.flop.clear_level()}
+        waves = Waves(flop.cell.inputs, levels, vdd)
+        released = clock_cross - value if kind == "recovery" else clock_cross + value
+        waves.edge(clear, start_for_cross(released, other, flop.share("rise"), True), other, flop.inactive)
+        waves.edge(clock, event, related, 1)
+        return Sequence(constraint.label(), waves.points, event, "rise", clock_cross, load,
+                        constraint.related_slew, load, 0)
+    if kind == "clock_high":
+        captured = constraint.target
+        waves = flop.stored(1 - captured, flop.data_state(captured))
+        waves.add(clock, pulse(event, related, flop.ramp(constraint.related_slew, "fall"), value, flop.share("rise"),
+                               flop.share("fall"), vdd))
+        return Sequence(constraint.label(), waves.points, event, "rise" if captured else "fall", clock_cross, load,
+                        constraint.related_slew, load, 1 - captured)
+    if kind == "clock_low":
+        # the clock stays high after storing the prior state, and a low pulse ends in the capturing edge at event
+        captured = constraint.target
+        waves = flop.stored(1 - captured)
+        waves.edge(clock, CLOCK_HIGH_AT, PRE_RAMP, 1)
+        for pin, level in flop.data_state(captured).items():
+            waves.edge(pin, CLOCK_HIGH_AT + 0.2e-9, PRE_RAMP, level)
+        falling = flop.ramp(constraint.related_slew, "fall")
+        low_start = start_for_cross(clock_cross - value, falling, flop.share("fall"), False)
+        waves.add(clock, pulse(low_start, falling, related, value, flop.share("rise"), flop.share("fall"), vdd,
+                               positive=False))
+        return Sequence(constraint.label(), waves.points, event, "rise" if captured else "fall", clock_cross, load,
+                        constraint.related_slew, load, 1 - captured)
+    if kind == "clear_low":
+        waves = flop.stored(1)
+        if constraint.target:
+            waves.edge(clock, CLOCK_HIGH_AT, PRE_RAMP, 1)
+        falling = flop.ramp(constraint.related_slew, "fall")
+        rising = flop.ramp(constraint.related_slew, "rise")
+        waves.add(clear, pulse(event, falling, rising, value, flop.share("rise"), flop.share("fall"), vdd,
+                               positive=False))
+        cross = cross_time(event, falling, flop.share("fall"), False)
+        return Sequence(constraint.label(), waves.points, event, "fall", cross, load, constraint.related_slew,
+                        load, 1)
+    raise LibertyError(f"no constraint kind {kind}")
+
+
+def judge(flop, search, value, outcome):
+    """(passed, clock-to-output or None) of one probe, from its sequence and result."""
+    sequence, result = outcome
+    constraint = search.key
+    vdd = flop.vdd
+    if constraint.kind == "removal":
+        return result["q_high"] <= RAIL_SHARE * vdd, None
+    if constraint.kind == "clear_low":
+        return result["q_end"] <= RAIL_SHARE * vdd, None
+    target = constraint.target
+    at_rail = result["q_end"] >= (1 - RAIL_SHARE) * vdd if target else result["q_end"] <= RAIL_SHARE * vdd
+    if not at_rail or result["q_mid"] is None:
+        return False, None
+    delay = result["q_mid"] - sequence.related_cross
+    if search.settled is None:
+        search.settled = delay
+        return True, delay
+    return delay <= (1 + PUSH_OUT) * search.settled, delay
+
+
+def search_constraints(flop, chosen, load, work, jobs, log=print, ranges=None, steps=STEPS):
+    """The bound of every constraint in chosen, with its searches; every round of the bisection runs its probes
+    in one set of ngspice processes. ranges, where given, maps a constraint to its own (low, high)."""
+    searches = [Search(constraint, *ranges[constraint], generous=RANGES[constraint.kind][1]) if ranges
+                else Search(constraint, *RANGES[constraint.kind]) for constraint in chosen]
+    rounds = []
+
+    def probe(pairs):
+        sequences = [probe_sequence(flop, search.key, value, load, search.reach) for search, value in pairs]
+        label = f"probe{len(rounds) + 1}"
+        results = flop.simulate("probe", label, sequences, Path(work) / label, jobs)
+        rounds.append(len(sequences))
+        return list(zip(sequences, results))
+
+    count = bisect(searches, probe, lambda search, value, outcome: judge(flop, search, value, outcome), steps)
+    log(f"{flop.setup.where()}: {len(searches)} constraint searches in {len(rounds)} rounds, {count} probes")
+    return {search.key: search for search in searches}, count, len(rounds)

@@ -26,7 +26,7 @@ Both commands create `.venv` first where it is missing. CI runs `.ci/run`, which
 |---|---|---|
 | extract | `make extract` (Magic, extract/extract.tcl; netgen, extract/lvs.tcl) | build/extracted/CELL.spice, build/lvs/CELL.out |
 | reduce | `make reduce` (`fewer-nodes reduce`) | build/reduced/CELL.spice, build/reports/CELL.json, .md and .png |
-| characterise | `make characterise` (`fewer-nodes characterise`, ngspice) for each corner's library cells; `make characterise-all JOBS=N` for a221oi_1, xnor3_1, mux4_2, fa_2, ebufn_8, inv_1, buf_1 and nand2_1 at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95, outside CI; `make characterise-sample` for the sample that CI runs | build/cells/CORNER/CELL.lib and .json, with index points added where a table's slowest side state changes or a midpoint misses |
+| characterise | `make characterise` (`fewer-nodes characterise`, ngspice) for each corner's library cells; `make characterise-all JOBS=N` for a221oi_1, xnor3_1, mux4_2, fa_2, ebufn_8, inv_1, dfrtp_1, buf_1 and nand2_1 at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95, outside CI; `make characterise-sample` for the sample that CI runs | build/cells/CORNER/CELL.lib and .json, with index points added where a table's slowest side state changes or a midpoint misses |
 | library | `make library` (`fewer-nodes library`) | build/lib/fewer_nodes__CORNER.lib from the committed groups in lib/CORNER |
 | paths | `.venv/bin/python benches/paths.py --corner CORNER`, which `signoff run signoff/cells.toml` runs at each corner (OpenSTA with sta/paths.tcl, ngspice) | the path delay of each design in tests/cases/path_CORNER.json from OpenSTA over the written SPEF against ngspice on the full extractions and nets, and the design's SDF, written and read back |
 | mapping | `make mapping` (`fewer_nodes.mapping`: Yosys with synth/map.tcl and synth/prove.tcl, OpenSTA with sta/mapped.tcl) | build/map/CORNER_TOP.v and a line for each library and top: mapped with its cell count, area and longest path and proven equal to the RTL, or a miss naming the cells that the library lacks |

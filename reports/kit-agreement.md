@@ -287,6 +287,18 @@ ebufn_8 was characterised from its reduced netlist at every corner by `make char
 
 Z's own capacitance with the driver off, charge over the ramp at the middle slew, is about 5 fF more than the 9.75 fF of the kit's Liberty, and at the same index_2 the own tables put that much less external load on Z. At tt_025C_1v80 the tables are faster than the kit's and miss the bound by 0.44 points, against 4.3 percent for the A-to-Z arc alone with 9.75 fF taken off the loads in the study above. ebufn_8 is in the library of ff_n40C_1v95 alone, and stands on signoff/pending with its figures at the other two corners.
 
+## dfrtp_1
+
+dfrtp_1 was characterised from its reduced netlist at every corner, with the code of this change (doc/manual.rst, Flip-flops). The medians come from `signoff run signoff/cells.toml --only liberty,arcs,reference,logic -D libdir=build/dff-lib`, where build/dff-lib holds a library of dfrtp_1 alone at each corner, and `.venv/bin/python -m fewer_nodes.agreement figures` on its three tables of entries. The kit median covers the delay and slew tables, as the sign-off's reference check does. The constraint column is the median of |own - kit| / |kit| over the setup, hold, recovery, removal and pulse-width entries, which the reference check prints in a note and does not bound, and the two agree at every corner. The kit's constraint tables follow their own definitions, and no bound on them is set here.
+
+| corner | entries | kit median | cell_rise | rise_transition | cell_fall | fall_transition | constraints | in the library |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 392 | 3.08 % | -1.8 % | +10.3 % | -2.2 % | +3.1 % | 11.47 % | yes |
+| ss_n40C_1v60 | 420 | 13.11 % | -14.3 % | -7.9 % | -16.0 % | -12.2 % | 18.65 % | no |
+| ff_n40C_1v95 | 420 | 6.32 % | +13.3 % | +29.1 % | +5.7 % | +6.1 % | 17.13 % | yes |
+
+The same sign-off run passed the arcs check on all 84 items of dfrtp_1 at the three corners. At the first grid point of every constraint and pulse width, the cell works at the table's bound and is disturbed 30 percent short of it. dfrtp_1 joins the libraries of tt_025C_1v80 and ff_n40C_1v95, and stands on signoff/pending with its figure at ss_n40C_1v60. There its tables are faster than the kit's, as a221oi_1's, xnor3_1's and mux4_2's are.
+
 ## Coupling counted twice
 
 Magic's extresist counted each written coupling capacitor twice, once as coupling and once spread over the net's resistor nodes as substrate capacitance (Magic issue 550). fewer_nodes.coupling removes the second count. After the correction each net's capacitance of inv_1 equals Magic's capacitance-only extraction within 1e-3, the tolerance of tests/test_coupling.py. The figures below are from the earlier extraction, which wrote neither nrd and nrs nor sa and sb, and were made at the commit that added the kit baseline with JOBS=2.
