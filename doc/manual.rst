@@ -381,7 +381,7 @@ A new point is the geometric midpoint of its interval, rounded as the index is, 
 
 The slew of a table comes from the state of largest delay, so where the slowest state changes, the slew table has a step of the two states' slew difference. Points narrow the interval that holds the step but cannot remove it, and a group whose step exceeds the bound keeps missing at the checked point nearest the step until it is left out.
 
-Refinement costs transients. In the ``make -j3 characterise-all JOBS=2`` run of commit 0f6bc3f on an 8-core machine, the five cells at three corners ran 34,104 transients on their first grids and 24,108 more for refinement, and took 62 minutes. ``reports/grid-refinement.md`` gives each cell and corner.
+Refinement costs transients. In the ``make -j3 characterise-all JOBS=2`` run of commit 0f6bc3f on an 8-core machine, the five cells at three corners ran 34,104 transients on their first grids and 24,108 more for refinement, and took 62 minutes. ``reports/grid-refinement.md`` gives each cell and corner as last characterised, with the time and workers of that run, which for this change ran on a busy machine.
 
 ``CELL.json`` keeps, for each group, the added points with their reasons and every checked point with its ratio to the bound in each table, as first checked and read again on the written tables. ``fewer-nodes refinement build/cells --out reports/grid-refinement.md`` tabulates them, and ``make commit-lib`` runs it.
 

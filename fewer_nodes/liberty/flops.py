@@ -160,7 +160,10 @@ def characterise_flop(setup, out, *, jobs, work, max_cap_from, area, models, log
     counts = {"transients": 0, "processes": 0}
     rounds = refine(groups, evaluator(flop, work, jobs, max_capacitance, counts),
                     log=lambda line: log(f"{setup.where()}: {line}"))
-    runs["delay"] = dict(counts, rounds=rounds)
+    # the first grid and the refinement, counted apart as for a combinational cell
+    runs["delay"] = {"transients": rounds["grid"]}
+    runs["refinement"] = {"transients": counts["transients"] - rounds["grid"], "processes": counts["processes"],
+                          "rounds": rounds}
 
     chosen = constraints(constraint_slews(header))
     constraint_load = min(loads[flop.output])
