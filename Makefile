@@ -7,6 +7,7 @@ SAMPLE = $(addprefix $(KIT)__,a221oi_1 inv_1)
 # the cells whose arcs the characteriser builds, at every corner
 CHARACTERISED = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 inv_1 dfrtp_1 buf_1 nand2_1)
 STRIPLINES = stripline_coarse stripline_fine stripline_indefinite
+COUPLED_LINES = coupled_lines_1ghz coupled_lines_2ghz coupled_lines_4ghz
 INTERCONNECT = rc_ladder rc_tree_balanced rc_tree_unbalanced rc_mesh_10x10 coupled_wires_2 coupled_wires_3 rc_wire_li1
 # the nets of the timed paths, each an RC case under the path's pin names (tests/cases/paths.py)
 PATH_NETS = $(basename $(notdir $(wildcard tests/cases/path_*.spice)))
@@ -53,8 +54,8 @@ reduce: $(REDUCED)
 build/reduced/%.spice: build/extracted/%.spice | setup
 	$(FEWER_NODES) reduce $<
 
-# the stripline cases, reduced at the f_max that each case file states
-striplines: $(STRIPLINES:%=build/reduced/%.spice)
+# the stripline and coupled-line cases, reduced at the f_max that each case file states
+striplines: $(STRIPLINES:%=build/reduced/%.spice) $(COUPLED_LINES:%=build/reduced/%.spice)
 
 build/reduced/stripline_%.spice: tests/cases/stripline_%.spice | setup
 	$(FEWER_NODES) reduce $<
@@ -118,9 +119,9 @@ commit-lib: $(ALL_GROUPS)
 	$(foreach corner,$(CORNERS),mkdir -p lib/$(corner) && cp $(CHARACTERISED:%=build/cells/$(corner)/%.lib) $(CHARACTERISED:%=build/cells/$(corner)/%.states.json) lib/$(corner)/;)
 	$(FEWER_NODES) refinement build/cells --out reports/grid-refinement.md
 
-commit-reports: reduction-errors $(SAMPLE:%=build/reduced/%.spice) $(STRIPLINES:%=build/reduced/%.spice) $(INTERCONNECT:%=build/reduced/%.spice)
+commit-reports: reduction-errors $(SAMPLE:%=build/reduced/%.spice) $(STRIPLINES:%=build/reduced/%.spice) $(COUPLED_LINES:%=build/reduced/%.spice) $(INTERCONNECT:%=build/reduced/%.spice)
 	mkdir -p reports
-	cp $(SAMPLE:%=build/reports/%.md) $(STRIPLINES:%=build/reports/%.md) $(INTERCONNECT:%=build/reports/%.md) reports/
+	cp $(SAMPLE:%=build/reports/%.md) $(STRIPLINES:%=build/reports/%.md) $(COUPLED_LINES:%=build/reports/%.md) $(INTERCONNECT:%=build/reports/%.md) reports/
 
 # the sample characterised from the full extraction at every corner, on the committed load index
 baseline: $(EXTRACTED) | setup

@@ -201,6 +201,11 @@ def main(argv=None):
                   f"{transient.difference_volts:.6f} V at {transient.difference_time:.4g} s, "
                   f"{transient.samples} samples")
             print(f"transient_error_pct_{case} = {transient.error_percent:.6f}")
+            for pair in transient.observed:
+                print(f"# {case}: {pair.label}: full peak {pair.peak_volts:.6f} V, worst difference "
+                      f"{pair.difference_volts:.6f} V at {pair.difference_time:.4g} s, {pair.own_percent():.4f} percent "
+                      "of its own peak")
+            print(f"transient_own_peak_pct_{case} = {max(pair.own_percent() for pair in transient.observed):.6f}")
         if "transient_failure" in result:
             print(f"# {case}: no transient figure, the run failed: {result['transient_failure']}")
             print(f"nets: {case}: transient: {result['transient_failure']}", file=sys.stderr)

@@ -177,8 +177,18 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - medium
      - max_capacitance is never more than the last load index.
      - ``test_liberty_maxcap.py::test_slew_at_the_last_load_under_the_limit_gives_the_last_load`` (a corner whose slowest slew at the last load is 1.4 ns gets the last load, one at 1.5001 ns a load inside the table), ``test_crossing_between_loads_by_hand`` and ``test_slowest_row_sets_the_limit_in_both_orders``. Every input carries ``max_transition`` at the last slew index, and the paths bench fails on any pin that ``report_check_types -max_slew -max_capacitance -violators`` lists (``test_paths.py::test_missing_or_garbled_sta_report_fails``).
+   * - 34
+     - An S-matrix error relative to each row's largest entry misses the stripline bench, whose output bridges the upper strip, and the written stripline_fine model was 0.81 percent in the admittance norm, 2.37 percent in that S error and 2.67 percent in the bench's response.
+     - medium
+     - Each S entry is held to 1 percent of its own size with a floor of 1 percent of its row's largest, and a case that states its bench's circuit also holds that response to 1 percent of its in-band peak.
+     - Not built yet as a bound (``part:rlc-error`` on ``signoff/pending``). ``fewer_nodes/terminated.py`` computes both figures, ``test_coupled_lines.py`` tests them by hand, and the reduce report of every RLC case prints them. The cases state their bench circuits in ``* bench`` lines.
    * - 35
      - A random draw of off-grid points found fa_2's CIN to COUT fall_transition at tt 1.02 times the bound at (687.8 ps, 21.696 fF), because a neighbouring node held the slew of another side state that was slowest there by 2.8 ps.
      - medium
      - Index points are added where neighbouring nodes hold different slowest states, and each table is read at fixed midpoints against ngspice, with a point added wherever one misses half the bound, for a fixed number of rounds and points.
      - ``test_liberty_refine.py``: the switch between two states in both orders, two states that tie within a tenth of the bound and two just past it, a midpoint just past and just under half the bound, a curvature along one index that adds points to that index only, a group that needs one more point than allowed, a step in the slowest state's slew that is left out after three rounds, and a missing or garbled state record. ``test_liberty_tables.py`` tests the bilinear lookup off the grid in both indices and in the last interval on a table whose corners all differ, and ``test_liberty_ngspice.py::test_midpoint_record_agrees_with_a_plain_deck_and_the_written_table`` compares a checked midpoint with a second simulation. fa_2's case is ``test_fa_2_cin_to_cout_step_at_the_drawn_point``. ``reports/grid-refinement.md`` gives the points added and the worst checked midpoint of every cell and corner.
+   * - 36
+     - Two coupled lossy lines (20 segments each) at 2 GHz stopped after 20 promotion passes at 2.85 percent with no model, where 1 and 4 GHz wrote one, and at 1 GHz the quiet line's far end was 38.7 percent off its own peak in a 50 ohm transient.
+     - high
+     - The loop is bounded by the number of internal nodes, and the RLC error of finding 34 is used.
+     - The loop bound: ``test_coupled_lines.py::test_promotion_at_two_gigahertz_ends_with_a_model`` (25 passes) and ``test_every_node_kept_reproduces_the_admittance_to_round_off``. The cases ``coupled_lines_1ghz``, ``_2ghz`` and ``_4ghz`` with their network and transient rows in ``signoff/nets.toml``; the 1 GHz transient misses (``miss:coupled_lines_1ghz-transient``), and the RLC error is not yet the bound (finding 34).

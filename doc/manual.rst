@@ -409,7 +409,11 @@ Stripline cases
      - 1 GHz
      - low enough that the promotion loop eliminates most nodes; the stimulus's 1 ps edges put much of the output's spectrum above it
 
-The strips' R/L poles lie near 1e6 rad/s, decades below either f_max. The paper's stimulus is played back in ngspice (``benches/stripline.sp``) on the full case and on the written model: a trapezoid of 1 V with 1 ps edges and 1 ns width drives IN1 through 50 ohm, OUT1 returns to ground through 50 ohm, a 50 ohm resistor joins IN2 and OUT2, and v(IN2) - v(OUT2) is the output, at a fixed 0.1 ps step to 4 ns.
+The strips' R/L poles lie near 1e6 rad/s, decades below either f_max. Each case states the circuit its bench puts on the ports in ``* bench`` lines: the source and its resistance, every load between two ports or to ground (0), and each observed pair. ``fewer_nodes.playback`` plays the stimulus back in ngspice (``benches/terminated.sp``) on the full case and on the written model with that circuit, a trapezoid of 1 V and 1 ns width, with the paper's 1 ps edges or the edge a case states, at a fixed 0.1 ps step to 4 ns. For the striplines, IN1 is driven through 50 ohm, OUT1 returns to ground through 50 ohm, a 50 ohm resistor joins IN2 and OUT2, and v(IN2) - v(OUT2) is the output. The transient figure is the worst difference over the observed pairs in percent of the largest full peak among them, and the bench also prints each pair against its own peak.
+
+``tests/cases/coupled_lines.py`` writes two coupled lossy lines, 20 segments each, with 0.5 ohm and 0.5 nH a segment, k = 0.3 between facing segments, 0.2 pF to ground and 0.04 pF between the lines a segment (half at each end), and a port at each end of each line. The three cases differ in f_max only (1, 2 and 4 GHz). Their bench drives IN1 through 50 ohm with edges of 0.35 / f_max, loads every other port with 50 ohm and observes all four.
+
+The promotion loop runs until the port-admittance error is under 1 percent, one node of each failing island at least in every pass, so it ends by the time every internal node is kept, where the model is exact. At 2 GHz the coupled lines needed 25 passes (37 of their 38 internal nodes) in a ``fewer-nodes reduce`` run of this change, where a bound of 20 passes had stopped at 2.85 percent without a model. The reduce report also gives two terminated figures of an RLC model, which do not bound promotion or the fit order yet: the worst scattering entry with a 50 ohm reference, over the larger of its own size and a hundredth of its row's largest entry, and the worst response of the stated bench at each observed pair, over that pair's own in-band peak. At 1 GHz the coupled lines' model meets the admittance bound (0.92 percent) with the scattering entries 6.7 percent off, and the quiet line's far end is 38.7 percent off its own 20 mV peak in the transient.
 
 Interconnect cases
 ------------------

@@ -1,4 +1,5 @@
-"""Stripline transient of the full and the reduced network (On Passivity of the Super Node Algorithm, sections IV and VII.A)."""
+"""Terminated transient of the full and the reduced network, with the circuit that the case's bench puts on its
+ports (On Passivity of the Super Node Algorithm, sections IV and VII.A, for the striplines)."""
 
 import math
 import re
@@ -10,21 +11,34 @@ import numpy as np
 from .liberty import ngspice
 from .liberty.errors import LibertyError
 from .netlist import NetlistError, read_netlist
+from .terminated import BenchError, read_bench
 
-DECK = Path(__file__).resolve().parent.parent / "benches" / "stripline.sp"
-PORTS = ("IN1", "OUT1", "IN2", "OUT2", "OUT3")
+DECK = Path(__file__).resolve().parent.parent / "benches" / "terminated.sp"
 STEP = 0.1e-12
 STOP = 4e-9
 # the paper's stimulus edge, 0 to 100 percent, unless the case file states another in a '* stimulus edge = 5e-10 s' line
 PAPER_EDGE = 1e-12
 STATED_EDGE = re.compile(r"^\*\s*stimulus edge\s*=")
 STATED_EDGE_FORM = re.compile(r"^\*\s*stimulus edge\s*=\s*(\S+)\s*s\s*$")
-WAVEFORM = "stripline.txt"
+WAVEFORM = "observed{number}.txt"
 SPAN_TOLERANCE = 1e-6
 
 
 class PlaybackError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Observed:
+    """One observed pair: its full peak, and the worst difference of the reduced response from the full one."""
+
+    label: str
+    peak_volts: float
+    difference_volts: float
+    difference_time: float
+
+    def own_percent(self):
+        return 100 * self.difference_volts / self.peak_volts
 
 
 @dataclass(frozen=True)
@@ -34,17 +48,14 @@ class Playback:
     difference_time: float
     error_percent: float
     samples: int
+    observed: tuple = ()
 
 
 def subcircuit(path, subckt=None):
     try:
-        netlist = read_netlist(path, subckt, passive=False)
+        return read_netlist(path, subckt, passive=False)
     except NetlistError as error:
         raise PlaybackError(str(error)) from None
-    if tuple(port.upper() for port in netlist.ports) != PORTS:
-        found = " ".join(netlist.ports) or "no ports"
-        raise PlaybackError(f"{path}: .subckt {netlist.name} has {found}, not the stripline ports {' '.join(PORTS)}")
-    return netlist
 
 
 def stated_edge(path):
@@ -66,10 +77,22 @@ def stated_edge(path):
     return found[0] if found else PAPER_EDGE
 
 
-def deck(netlist, step=STEP, stop=STOP, edge=PAPER_EDGE):
-    nodes = dict(zip((port.lower() for port in PORTS), netlist.ports))
+def node(pin):
+    return "0" if pin is None else pin.lower()
+
+
+def deck(netlist, bench, step=STEP, stop=STOP, edge=PAPER_EDGE):
+    loads = [f"rload{number} {node(first)} {node(second)} {ohms:.6g}"
+             for number, (first, second, ohms) in enumerate(bench.loads)]
+    outputs = []
+    for number, (first, second) in enumerate(bench.observed):
+        across = f"v({node(first)})" + (f" - v({node(second)})" if second else "")
+        outputs += [f"let observed{number} = {across}",
+                    f"wrdata {WAVEFORM.format(number=number)} observed{number}"]
     return DECK.read_text().format(netlist=Path(netlist.source).resolve(), subckt=netlist.name, edge=f"{edge:.6g}",
-                                   step=f"{step:.6g}", stop=f"{stop:.6g}", waveform=WAVEFORM, **nodes)
+                                   step=f"{step:.6g}", stop=f"{stop:.6g}", source=node(bench.source[0]),
+                                   source_ohms=f"{bench.source[1]:.6g}", loads="\n".join(loads),
+                                   ports=" ".join(node(port) for port in netlist.ports), outputs="\n".join(outputs))
 
 
 def read_waveform(path, stop=STOP):
@@ -127,24 +150,45 @@ def worst_difference(times, full, reduced_times, reduced):
 
 
 def playback(full_netlist, reduced_netlist, folder, subckt=None):
+    """The bench's transient of both netlists; the figure is the worst difference over the observed pairs, in
+    percent of the largest full peak among them, and each pair is also given against its own peak."""
     netlists = {"full": subcircuit(full_netlist, subckt), "reduced": subcircuit(reduced_netlist, subckt)}
+    if [port.upper() for port in netlists["reduced"].ports] != [port.upper() for port in netlists["full"].ports]:
+        raise PlaybackError(f"{reduced_netlist}: .subckt {netlists['reduced'].name} has "
+                            f"{' '.join(netlists['reduced'].ports) or 'no ports'}, not the full netlist's "
+                            f"{' '.join(netlists['full'].ports)}")
+    try:
+        bench = read_bench(full_netlist, netlists["full"].ports)
+    except BenchError as error:
+        raise PlaybackError(str(error)) from None
+    if bench is None:
+        raise PlaybackError(f"{full_netlist}: the case states no bench to play back")
     edge = stated_edge(full_netlist)
 
     waveforms = {}
     for side, netlist in netlists.items():
         run_folder = Path(folder) / side
         # a run that writes no waveform must not pass on one left by an earlier run
-        (run_folder / WAVEFORM).unlink(missing_ok=True)
+        for number in range(len(bench.observed)):
+            (run_folder / WAVEFORM.format(number=number)).unlink(missing_ok=True)
         try:
-            ngspice.run(ngspice.Run(f"{side} netlist {netlist.source}", run_folder, deck(netlist, edge=edge)))
+            ngspice.run(ngspice.Run(f"{side} netlist {netlist.source}", run_folder, deck(netlist, bench, edge=edge)))
         except LibertyError as error:
             raise PlaybackError(str(error)) from error
-        waveforms[side] = read_waveform(run_folder / WAVEFORM)
+        waveforms[side] = [read_waveform(run_folder / WAVEFORM.format(number=number))
+                           for number in range(len(bench.observed))]
 
     # comparison
-    times, full = waveforms["full"]
-    peak = float(np.max(np.abs(full)))
-    if peak == 0:
-        raise PlaybackError(f"{full_netlist}: the full response stays at 0 V, so the error has no scale")
-    difference, time = worst_difference(times, full, *waveforms["reduced"])
-    return Playback(peak, difference, time, 100 * difference / peak, len(times))
+    observed = []
+    for number, (first, second) in enumerate(bench.observed):
+        times, full = waveforms["full"][number]
+        peak = float(np.max(np.abs(full)))
+        if peak == 0:
+            raise PlaybackError(f"{full_netlist}: the full response across {first} and {second or 0} stays at 0 V, "
+                                "so the error has no scale")
+        difference, time = worst_difference(times, full, *waveforms["reduced"][number])
+        observed.append(Observed(f"{first} to {second or 0}", peak, difference, time))
+    peak = max(pair.peak_volts for pair in observed)
+    worst = max(observed, key=lambda pair: pair.difference_volts)
+    return Playback(peak, worst.difference_volts, worst.difference_time, 100 * worst.difference_volts / peak,
+                    len(waveforms["full"][0][0]), tuple(observed))

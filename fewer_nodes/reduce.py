@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import enforcement, fit as fits, foster, moments, netlist as spice, network as nets, passivity, prima
-from . import report as reports, spef, supernodes
+from . import report as reports, spef, supernodes, terminated
 from .admittance import SuperNodeAdmittance, eliminate
 from .liberty import ngspice as ngspice_runner
 from .model import reduce_rc, reduce_rlc
@@ -96,9 +96,14 @@ def reduce_netlist(path, f_max=None, datum=None, subckt=None, command="fewer-nod
     stated = stated_fit(path)
     if stated is not None and not network.has_inductance:
         raise ReductionError(f"{path}: a fit is stated, but the network has no inductance to fit")
-    sweep = Sweep(network, f_max)
+    try:
+        bench = terminated.read_bench(path, network.ports)
+    except terminated.BenchError as error:
+        raise ReductionError(str(error)) from None
+    sweep = Sweep(network, f_max, bench)
     frequencies, errors_of = sweep.frequencies, sweep.errors
-    reduce_kind = functools.partial(reduce_inductive, stated=stated) if network.has_inductance else reduce_resistive
+    reduce_kind = (functools.partial(reduce_inductive, stated=stated, sweep=sweep) if network.has_inductance
+                   else reduce_resistive)
     kept = {} if kept is None else kept
     kept["network"] = network
     try:
@@ -183,22 +188,39 @@ def has_header(path):
 
 
 class Sweep:
-    """The full network's port admittance at SWEEP_POINTS frequencies up to f_max, to measure models against."""
+    """The full network's port admittance at SWEEP_POINTS frequencies up to f_max, to measure models against,
+    and the responses of the bench that the case states, if any."""
 
-    def __init__(self, network, f_max):
+    def __init__(self, network, f_max, bench=None):
         self.ports = list(network.ports)
         self.frequencies = sweep_frequencies(f_max)
         full = SuperNodeAdmittance(network, network.ports)
         self.exact = [full.matrix(2j * np.pi * frequency) for frequency in self.frequencies]
+        self.bench = bench
+        if bench is not None:
+            self.responses = [terminated.response(exact, self.ports, bench) for exact in self.exact]
+
+    def models(self, matrix_at, nodes):
+        position = {node: place for place, node in enumerate(nodes)}
+        ports = [position[port] for port in self.ports]
+        return [eliminate(matrix_at(2j * np.pi * frequency), ports) for frequency in self.frequencies]
 
     def errors(self, matrix_at, nodes):
         """Port-admittance error at every frequency of a model given as its nodal Y(s) over nodes."""
-        position = {node: place for place, node in enumerate(nodes)}
-        ports = [position[port] for port in self.ports]
-        return reports.admittance_error(
-            lambda index: self.exact[index],
-            lambda index: eliminate(matrix_at(2j * np.pi * self.frequencies[index]), ports),
-            range(len(self.frequencies)))
+        models = self.models(matrix_at, nodes)
+        return reports.admittance_error(lambda index: self.exact[index], lambda index: models[index],
+                                        range(len(self.frequencies)))
+
+    def terminated(self, matrix_at, nodes):
+        """The worst scattering-entry error over the sweep, and the bench's response error (None without a
+        bench), each as a share of its own bound's scale."""
+        models = self.models(matrix_at, nodes)
+        scattering = max(terminated.scattering_error(exact, model) for exact, model in zip(self.exact, models))
+        if self.bench is None:
+            return scattering, None
+        found = [terminated.response(model, self.ports, self.bench) for model in models]
+        return scattering, terminated.response_error(self.responses, found)
+
 
 
 def reduce_resistive(original, network, f_max, frequencies, errors_of, kept):
@@ -238,17 +260,19 @@ def reduce_resistive(original, network, f_max, frequencies, errors_of, kept):
     return reduced, report
 
 
-def fit_inductive(network, f_max, frequencies, errors_of, stated=None):
+def fit_inductive(network, f_max, sweep, stated=None):
     """Super nodes, the model and a passive fit: at each order that meets the admittance limit the small
     arms are dropped, the model is tested and, where it fails, enforced; an order that cannot be made
     passive sends the loop to the next."""
+    frequencies = sweep.frequencies
     chosen = supernodes.refine(network, f_max,
-                               lambda choice: max(errors_of(reduce_rlc(network, choice.nodes).matrix, choice.nodes)),
+                               lambda choice: max(sweep.errors(reduce_rlc(network, choice.nodes).matrix,
+                                                               choice.nodes)),
                                frequencies)
     model = reduce_rlc(network, chosen.nodes)
 
     def fit_error(fitted):
-        return max(errors_of(fitted.matrix, model.nodes))
+        return max(sweep.errors(fitted.matrix, model.nodes))
 
     def accept(fitted):
         whole = copy.deepcopy(fitted)
@@ -296,10 +320,11 @@ def enforcement_record(done):
             "after": done.after.summary, "history": done.history}
 
 
-def reduce_inductive(original, network, f_max, frequencies, errors_of, kept, stated=None):
+def reduce_inductive(original, network, f_max, frequencies, errors_of, kept, stated=None, sweep=None):
     """Electrical-length rule and promotion, the real-pole fit, small arms dropped, the passivity test
     and enforcement, and Foster arms."""
-    chosen, model, fitted = fit_inductive(network, f_max, frequencies, errors_of, stated)
+    chosen, model, fitted = fit_inductive(network, f_max, sweep, stated)
+    scattering, bench = sweep.terminated(fitted.matrix, model.nodes)
     kept.update(model=model, fit=fitted)
     reduced = foster.realise_rlc(fitted, model.nodes, network.datum, original)
     final = fitted.history[-1]
@@ -321,6 +346,10 @@ def reduce_inductive(original, network, f_max, frequencies, errors_of, kept, sta
         "moments": {"dc_conductance": relative_error(np.diag(fitted_y0), np.diag(model.y0)),
                     "grounded_capacitance": relative_error(fitted_y1.sum(axis=1), model.y1.sum(axis=1))},
         "admittance_error": {"frequency": frequencies.tolist(), "error": errors_of(fitted.matrix, model.nodes)},
+        "terminated": {"scattering_error": scattering, "bench_response_error": bench,
+                       "bench": None if sweep.bench is None else {
+                           "source": list(sweep.bench.source), "loads": [list(load) for load in sweep.bench.loads],
+                           "observed": [list(pair) for pair in sweep.bench.observed]}},
     }
     return reduced, report
 

@@ -54,6 +54,7 @@ def markdown(report):
     sweep = report["admittance_error"]
     lines.append(f"Port-admittance error up to f_max: at most {max(sweep['error']):.3e} "
                  f"({len(sweep['error'])} frequencies), after {report['promotion_passes']} promotion passes.")
+    lines += terminated_lines(report.get("terminated"))
     written = report.get("spef", {})
     lines.append("SPEF: written." if written.get("written") else f"SPEF: not written, because {written.get('reason')}.")
     lines += sink_lines(report.get("sinks"))
@@ -152,3 +153,17 @@ def write(report, folder):
     plot(report, folder / f"{report['name']}.png")
     if report.get("sinks"):
         plot_sinks(report, folder / f"{report['name']}.sinks.png")
+
+
+def terminated_lines(found):
+    """The terminated responses that the error does not bound yet, printed beside it."""
+    if not found:
+        return []
+    lines = [f"Scattering matrix with a 50 ohm reference, over the same frequencies: the worst entry is off by "
+             f"{found['scattering_error']:.3e} of the larger of its own size and a hundredth of its row's largest."]
+    if found["bench_response_error"] is not None:
+        lines.append(f"Response of the case's bench at its observed pairs: off by {found['bench_response_error']:.3e} "
+                     "of each pair's own in-band peak at most. Neither figure bounds promotion or the fit order yet.")
+    else:
+        lines.append("The case states no bench. The figure does not bound promotion or the fit order yet.")
+    return lines

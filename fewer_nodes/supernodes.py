@@ -21,7 +21,6 @@ from .network import NetworkError
 DENSE_ISLAND = 400
 POLE_MARGIN = 10.0
 ERROR_LIMIT = 0.01
-PROMOTION_PASSES = 20
 LENGTH_SHARE = 0.1
 
 
@@ -357,16 +356,20 @@ def to_promote(scored, limit):
     return failing or [max(scored, key=lambda item: item[0])[1]]
 
 
-def refine(network, f_max, port_error, frequencies, limit=ERROR_LIMIT, passes=PROMOTION_PASSES, keep=()):
-    """The starting super nodes, then promotion until the port-admittance error is under limit.
+def refine(network, f_max, port_error, frequencies, limit=ERROR_LIMIT, passes=None, keep=()):
+    """The starting super nodes, then promotion until the model's error is under limit.
 
     port_error maps a SuperNodes choice to its worst error over frequencies. Each pass promotes
     the node of largest Elmore time constant in every cluster whose own term misses limit, or in
-    the worst cluster where none does on its own.
+    the worst cluster where none does on its own. Every pass promotes a node at least, so the loop
+    ends by the time every node is kept, which makes the model exact; passes, where given, bounds it
+    sooner.
     """
     promoted = []
     conductance = network.incidence_laplacian() if network.has_inductance else network.conductance()
     omegas = 2 * np.pi * np.asarray(frequencies)
+    if passes is None:
+        passes = len(network.nodes) - len(network.ports)
     for number in range(passes + 1):
         chosen = choose(network, f_max, keep=keep, promoted=promoted)
         chosen.promotion_passes = number
@@ -392,5 +395,5 @@ def refine(network, f_max, port_error, frequencies, limit=ERROR_LIMIT, passes=PR
         if not scored:
             break
         promoted += [network.nodes[node] for node in to_promote(scored, limit)]
-    raise MissError(f"{network.name}: port-admittance error {chosen.error:.3%} is over {limit:.0%} after "
+    raise MissError(f"{network.name}: model error {chosen.error:.3%} is over {limit:.0%} after "
                     f"{chosen.promotion_passes} promotion passes")

@@ -9,7 +9,13 @@ STRIP_OHMS = 1.0
 FEED_OHMS = 100.0
 PLATEAU = (1e-12, 1.001e-9)
 
-STRIPS = """* lower strip with the upper one fed from IN1
+BENCH = """* bench source = IN1 50
+* bench load = OUT1 0 50
+* bench load = IN2 OUT2 50
+* bench observe = IN2 OUT2
+"""
+
+STRIPS = BENCH + """* lower strip with the upper one fed from IN1
 .subckt strips IN1 OUT1 IN2 OUT2 OUT3
 r1 IN1 OUT1 {strip}
 r2 IN1 IN2 {feed}
@@ -18,7 +24,7 @@ r4 OUT3 0 1k
 .ends
 """
 
-APART = """* upper strip grounded, apart from the lower one
+APART = BENCH + """* upper strip grounded, apart from the lower one
 .subckt strips IN1 OUT1 IN2 OUT2 OUT3
 r1 IN1 OUT1 1
 r2 IN2 0 100
@@ -96,6 +102,18 @@ def test_other_ports_fail(tmp_path):
         playback(full, other, tmp_path / "run")
 
 
+def test_case_without_a_bench_fails(tmp_path):
+    full = strips(tmp_path, "full.spice", 100)
+    bare = tmp_path / "bare.spice"
+    bare.write_text(full.read_text().replace(BENCH, ""))
+    with pytest.raises(PlaybackError, match="states no bench"):
+        playback(bare, bare, tmp_path / "run")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(full.read_text().replace("* bench load = OUT1 0 50", "* bench load = OUT1 0"))
+    with pytest.raises(PlaybackError, match="not a bench source, load or observe line"):
+        playback(garbled, garbled, tmp_path / "run")
+
+
 # ngspice runs
 
 def test_full_response_at_zero_fails(tmp_path):
@@ -122,6 +140,31 @@ def test_changed_resistor_gives_the_hand_difference(tmp_path):
     assert result.difference_volts == pytest.approx(difference, rel=0.01)
     assert result.error_percent == pytest.approx(100 * difference / plateau(100), rel=0.01)
     assert PLATEAU[0] - 1e-15 <= result.difference_time <= PLATEAU[1] + 1e-15
+    (pair,) = result.observed
+    assert pair.label == "IN2 to OUT2" and pair.own_percent() == pytest.approx(result.error_percent)
+
+
+def test_each_observed_pair_against_its_own_peak(tmp_path):
+    """The quiet pair, OUT2 to ground, is small beside the driven one, so its own-peak error is the larger."""
+    full = strips(tmp_path, "full.spice", 100)
+    text = full.read_text().replace("* bench observe = IN2 OUT2", "* bench observe = IN1 0\n* bench observe = OUT2 0")
+    full.write_text(text)
+    reduced = strips(tmp_path, "reduced.spice", 200)
+    reduced.write_text(text.replace("r3 OUT2 0 100", "r3 OUT2 0 200"))
+    result = playback(full, reduced, tmp_path / "run")
+    driven, quiet = result.observed
+
+    def levels(ground):
+        """v(IN1) and v(OUT2) for a 1 V source, solved by hand."""
+        lower, upper = STRIP_OHMS + LOAD_OHMS, FEED_OHMS + ROUT_OHMS + ground
+        in1 = lower * upper / (lower + upper) / (SOURCE_OHMS + lower * upper / (lower + upper))
+        return in1, in1 * ground / upper
+
+    (in1, out2), (in1_reduced, out2_reduced) = levels(100), levels(200)
+    assert (driven.peak_volts, quiet.peak_volts) == (pytest.approx(in1, rel=0.01), pytest.approx(out2, rel=0.01))
+    assert quiet.own_percent() == pytest.approx(100 * (out2_reduced - out2) / out2, rel=0.01)
+    assert result.error_percent == pytest.approx(100 * (out2_reduced - out2) / in1, rel=0.01)
+    assert quiet.own_percent() > result.error_percent
 
 
 def test_stimulus_edge_is_the_papers_unless_stated(tmp_path):

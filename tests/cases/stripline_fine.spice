@@ -5,6 +5,10 @@
 * f_max reason: f_max is set low enough that the promotion loop eliminates most of the mesh's nodes; the stimulus's 1 ps edges put much of the output's spectrum above it.
 * first resonance with the ports shorted: 3.60 GHz (half wave, per-length partial L and C)
 * stimulus in the paper: 50 ohm source, 1 ns pulse with 1 ps edges
+* bench source = IN1 50
+* bench load = OUT1 0 50
+* bench load = IN2 OUT2 50
+* bench observe = IN2 OUT2
 * written by tests/cases/striplines.py, not edited by hand
 
 .subckt stripline_fine IN1 OUT1 IN2 OUT2 OUT3

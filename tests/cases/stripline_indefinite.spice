@@ -9,6 +9,10 @@
 * stimulus edge reason: the edge's knee, 0.5 over its 10 to 90 percent time, lies near f_max, so the stimulus stays within the band that the model is fitted over
 * first resonance with the ports shorted: 3.60 GHz (half wave, per-length partial L and C)
 * stimulus in the paper: 50 ohm source, 1 ns pulse with 1 ps edges
+* bench source = IN1 50
+* bench load = OUT1 0 50
+* bench load = IN2 OUT2 50
+* bench observe = IN2 OUT2
 * written by tests/cases/striplines.py, not edited by hand
 
 .subckt stripline_indefinite IN1 OUT1 IN2 OUT2 OUT3

@@ -48,6 +48,10 @@ EDGES = {
                                       "so the stimulus stays within the band that the model is fitted over"),
 }
 HERE = Path(__file__).resolve().parent
+# the circuit of benches/stripline.sp on the ports: the lower strip driven through 50 ohm and loaded in 50 ohm,
+# the upper strip bridged by 50 ohm, across which the response is read
+BENCH = ("* bench source = IN1 50", "* bench load = OUT1 0 50", "* bench load = IN2 OUT2 50",
+         "* bench observe = IN2 OUT2")
 
 
 class CaseError(Exception):
@@ -201,6 +205,7 @@ def case_lines(name, segments, f_max):
         f"* first resonance with the ports shorted: {resonance / 1e9:.2f} GHz "
         "(half wave, per-length partial L and C)",
         "* stimulus in the paper: 50 ohm source, 1 ns pulse with 1 ps edges",
+        *BENCH,
         "* written by tests/cases/striplines.py, not edited by hand",
         "",
         f".subckt {name} {' '.join(PORTS)}",

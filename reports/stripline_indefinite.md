@@ -27,8 +27,10 @@ Fit: 6 of 8 distinct poles (-4.078e+05, -6.942e+05, -9.76e+05, -1.49e+06, -1.662
 
 | m | admittance error | least eigenvalue of Re Y, tested | enforcement | outcome |
 |---|---|---|---|---|
-| 6 | 4.336e-03 | -2.385e-04 S at 2e+09 Hz | 2 passes, 3.7 s, to -6.410e-13 S (D -8.971e-14 S, E 1.838e-15 F) | written |
+| 6 | 4.336e-03 | -2.385e-04 S at 2e+09 Hz | 2 passes, 5.9 s, to -6.410e-13 S (D -8.971e-14 S, E 1.838e-15 F) | written |
 
 Largest relative error of the model against Y1: DC conductance 6.285e-16, grounded capacitance 1.534e-06.
 Port-admittance error up to f_max: at most 3.812e-03 (20 frequencies), after 3 promotion passes.
+Scattering matrix with a 50 ohm reference, over the same frequencies: the worst entry is off by 1.370e-02 of the larger of its own size and a hundredth of its row's largest.
+Response of the case's bench at its observed pairs: off by 4.786e-03 of each pair's own in-band peak at most. Neither figure bounds promotion or the fit order yet.
 SPEF: not written, because the netlist names no nets or pins, as a cell's parasitics do; they go to the characteriser with its devices.
