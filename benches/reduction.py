@@ -23,10 +23,10 @@ from fewer_nodes.liberty.characterise import typical_max_capacitance  # noqa: E4
 from fewer_nodes.liberty.decks import make_setup  # noqa: E402
 from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
 from fewer_nodes.liberty.grid import TYPICAL_CORNER, load_index, slew_index  # noqa: E402
-from fewer_nodes.liberty.flops import CHECKS, constraint_slews, evaluator  # noqa: E402
+from fewer_nodes.liberty.flops import check_place, constraint_slews, evaluator  # noqa: E402
 from fewer_nodes.liberty.measure import measure  # noqa: E402
 from fewer_nodes.liberty.refine import CI_MIDPOINTS, bound_ratio  # noqa: E402
-from fewer_nodes.liberty.sequential import RANGES, Constraint, Flop, search_constraints  # noqa: E402
+from fewer_nodes.liberty.sequential import RANGES, Flop, constraints, search_constraints  # noqa: E402
 from fewer_nodes.liberty.tables import read_table  # noqa: E402
 
 # the middle of the CI midpoints, where every side state is screened
@@ -137,14 +137,11 @@ def flop_delays(flop, keys, work, jobs, reference_loads):
 
 def committed_bound(group, flop, constraint, header):
     """The committed table's entry of constraint at its slews, which must be a grid point."""
-    pin_role, timing_type = CHECKS[constraint.kind]
-    pin = {"clock": flop.clock, "clear": flop.clear}.get(pin_role) or flop.data_pins()[0]
-    related = pin if timing_type == "min_pulse_width" else flop.clock
-    name = "rise_constraint" if constraint.edge == "rise" else "fall_constraint"
+    pin, related, timing_type, name = check_place(flop, constraint)
     table = read_table(group, pin, related, name, timing_type=timing_type)
     slew = constraint.related_slew / header.time_scale
     if timing_type == "min_pulse_width":
-        return table.read(slew, None) * header.time_scale
+        return table.read(slew) * header.time_scale
     return table.read(slew, constraint.constrained_slew / header.time_scale) * header.time_scale
 
 
@@ -152,8 +149,7 @@ def centre_constraints(flop, group):
     """Every constraint search at the middle related and constrained slew, with a range about its committed
     bound and the steps that reach RESOLUTION."""
     slews = constraint_slews(flop.header)
-    middle = slews[len(slews) // 2]
-    chosen = [constraint for constraint in constraints_at(middle)]
+    chosen = constraints([slews[len(slews) // 2]])
     ranges = {}
     for constraint in chosen:
         bound = committed_bound(group, flop, constraint, flop.header)
@@ -162,18 +158,6 @@ def centre_constraints(flop, group):
         else:
             ranges[constraint] = (bound - BRACKET, bound + BRACKET)
     return chosen, ranges
-
-
-def constraints_at(slew):
-    found = []
-    for edge in EDGES:
-        found.append(Constraint("setup", edge, 1 if edge == "rise" else 0, slew, slew))
-        found.append(Constraint("hold", edge, 0 if edge == "rise" else 1, slew, slew))
-    found += [Constraint("recovery", "rise", 1, slew, slew), Constraint("removal", "rise", 0, slew, slew)]
-    for target in (1, 0):
-        found += [Constraint("clock_high", "rise", target, slew, slew), Constraint("clock_low", "fall", target, slew, slew),
-                  Constraint("clear_low", "fall", target, slew, slew)]
-    return found
 
 
 def search_both(flops, chosen, ranges, load, work, jobs):
@@ -202,8 +186,7 @@ def flop_run(cell, reduced, full, corner, group, header, work, jobs, every=False
         for edge in arc.output_edges():
             keys = [key for key in screen_keys if key[0] in arc.cases() and key[0].output_edge == edge]
             chosen.append((arc, edge, max(keys, key=lambda key: screen[key][0])[0]))
-    keys = [(case, slew, load) for _, _, case in chosen for index, slew in enumerate(slews)
-            for load in loads[case.pin]]
+    keys = [(case, slew, load) for _, _, case in chosen for slew in slews for load in loads[case.pin]]
     values = []
     for label, flop in zip(("reduced", "full"), flops):
         found, count = flop_delays(flop, keys, Path(work) / label, jobs, max_capacitance)

@@ -290,7 +290,7 @@ A three-state output carries ``three_state`` (Z of ebufn_8 is off while TE_B is 
      - Z driven by the cell against a 10 kohm resistor to the other rail
      - from TE_B's threshold to the time Z has moved 10 percent of the supply from its level at the ramp's start; cell_rise is 0 to Z (A low) and cell_fall is 1 to Z (A high), and the group has no transition tables
 
-Without the resistor only leakage (about 4 nA) moves a disabled output, and no transient reaches a threshold. With 10 kohm the driven level sits 6 percent of the supply off the low rail and 15 percent off the high one at tt_025C_1v80, and the resistor adds its RC time to the disable delay at large loads.
+Without the resistor only leakage (about 4 nA) moves a disabled output, and no transient reaches a threshold. With 10 kohm the driven level sits off its rail by the drop that the resistor's current makes across the driver, which is why the move is measured from that level, and the resistor adds its RC time to the disable delay at large loads.
 
 .. list-table::
    :header-rows: 1
@@ -381,7 +381,7 @@ A new point is the geometric midpoint of its interval, rounded as the index is, 
 
 The slew of a table comes from the state of largest delay, so where the slowest state changes, the slew table has a step of the two states' slew difference. Points narrow the interval that holds the step but cannot remove it, and a group whose step exceeds the bound keeps missing at the checked point nearest the step until it is left out.
 
-Refinement costs transients. In the ``make -j3 characterise-all JOBS=2`` run of commit 0f6bc3f on an 8-core machine, the five cells at three corners ran 34,104 transients on their first grids and 24,108 more for refinement, and took 62 minutes. ``reports/grid-refinement.md`` gives each cell and corner as last characterised, with the time and workers of that run, which for this change ran on a busy machine.
+Refinement costs transients. In the ``make -j3 characterise-all JOBS=2`` run of commit 0f6bc3f on an 8-core machine, the five cells at three corners ran 34,104 transients on their first grids and 24,108 more for refinement, and took 62 minutes. ``reports/grid-refinement.md`` gives each cell and corner as last characterised, with the time and workers of that run; for commit 68055cc those runs shared the machine with others, so their times are not a budget.
 
 ``CELL.json`` keeps, for each group, the added points with their reasons and every checked point with its ratio to the bound in each table, as first checked and read again on the written tables. ``fewer-nodes refinement build/cells --out reports/grid-refinement.md`` tabulates them, and ``make commit-lib`` runs it.
 
@@ -413,7 +413,7 @@ The strips' R/L poles lie near 1e6 rad/s, decades below either f_max. Each case 
 
 ``tests/cases/coupled_lines.py`` writes two coupled lossy lines, 20 segments each, with 0.5 ohm and 0.5 nH a segment, k = 0.3 between facing segments, 0.2 pF to ground and 0.04 pF between the lines a segment (half at each end), and a port at each end of each line. The three cases differ in f_max only (1, 2 and 4 GHz). Their bench drives IN1 through 50 ohm with edges of 0.35 / f_max, loads every other port with 50 ohm and observes all four.
 
-The promotion loop runs until the port-admittance error is under 1 percent, one node of each failing island at least in every pass, so it ends by the time every internal node is kept, where the model is exact. At 2 GHz the coupled lines needed 25 passes (37 of their 38 internal nodes) in a ``fewer-nodes reduce`` run of this change, where a bound of 20 passes had stopped at 2.85 percent without a model. The reduce report also gives two terminated figures of an RLC model, which do not bound promotion or the fit order yet: the worst scattering entry with a 50 ohm reference, over the larger of its own size and a hundredth of its row's largest entry, and the worst response of the stated bench at each observed pair, over that pair's own in-band peak. At 1 GHz the coupled lines' model meets the admittance bound (0.92 percent) with the scattering entries 6.7 percent off, and the quiet line's far end is 38.7 percent off its own 20 mV peak in the transient.
+The promotion loop runs until the port-admittance error is under 1 percent, one node of each failing island at least in every pass, so it ends by the time every internal node is kept, where the model is exact. At 2 GHz the coupled lines needed 25 passes (37 of their 38 internal nodes) in the reduce stage of the ``.ci/run`` of commit 05151e6 (``reports/coupled_lines_2ghz.md``), where a bound of 20 passes had stopped at 2.85 percent without a model. The reduce report also gives two terminated figures of an RLC model, which do not bound promotion or the fit order yet: the worst scattering entry with a 50 ohm reference, over the larger of its own size and a hundredth of its row's largest entry, and the worst response of the stated bench at each observed pair, over that pair's own in-band peak. At 1 GHz the coupled lines' model meets the admittance bound (0.92 percent) with the scattering entries 6.7 percent off (``reports/coupled_lines_1ghz.md``), and the quiet line's far end is 38.7 percent off its own 20 mV peak in the transient of the nets bench in the same run.
 
 Interconnect cases
 ------------------
@@ -518,7 +518,7 @@ Mapping
      - ``sta/mapped.tcl``
      - OpenSTA reads the mapped netlist with the same library and reports its longest path, from and to a virtual clock of 10 ns (or the design's clock), with 0.1 ns input transitions and 5 fF output loads
 
-``async2sync`` is needed on both sides because ``equiv_simple`` has no model of a flip-flop with an asynchronous reset. ABC needs an inverter, a buffer and a NAND2 or AND2 equivalent in the library, so a library without inv_1, buf_1 and nand2_1 cannot be mapped. Where ABC fails, the run prints a miss that names the mapping cells the library lacks with Yosys's own error line, and exits 0, since the corner's missing cells already stand on ``signoff/pending``. A library without a flip-flop maps only the combinational top. Flattening the registered top leaves a ``$scopeinfo`` record of the datapath it instantiates, which ``synth/map.tcl`` deletes before it checks that no cell outside the library is left. With dfrtp_1 in the tt_025C_1v80 library the registered top maps onto 62 cells (11 dfrtp_1) of 608.083 um2 and is proven equal to the RTL, with a longest path of 0.7445 ns, in a run of ``fewer_nodes.mapping`` on the libraries of this change. Any other failure, a cell outside the library or an equivalence that does not hold, stops the run with an error.
+``async2sync`` is needed on both sides because ``equiv_simple`` has no model of a flip-flop with an asynchronous reset. ABC needs an inverter, a buffer and a NAND2 or AND2 equivalent in the library, so a library without inv_1, buf_1 and nand2_1 cannot be mapped. Where ABC fails, the run prints a miss that names the mapping cells the library lacks with Yosys's own error line, and exits 0, since the corner's missing cells already stand on ``signoff/pending``. A library without a flip-flop maps only the combinational top. Flattening the registered top leaves a ``$scopeinfo`` record of the datapath it instantiates, which ``synth/map.tcl`` deletes before it checks that no cell outside the library is left. With dfrtp_1 in the tt_025C_1v80 library the registered top maps onto 62 cells (11 dfrtp_1) of 608.083 um2 and is proven equal to the RTL, with a longest path of 0.7445 ns, in the ``.ci/run`` of commit 68055cc. Any other failure, a cell outside the library or an equivalence that does not hold, stops the run with an error.
 
 Sign-off and benches
 --------------------

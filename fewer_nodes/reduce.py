@@ -324,7 +324,10 @@ def reduce_inductive(original, network, f_max, frequencies, errors_of, kept, sta
     """Electrical-length rule and promotion, the real-pole fit, small arms dropped, the passivity test
     and enforcement, and Foster arms."""
     chosen, model, fitted = fit_inductive(network, f_max, sweep, stated)
-    scattering, bench = sweep.terminated(fitted.matrix, model.nodes)
+    try:
+        scattering, bench = sweep.terminated(fitted.matrix, model.nodes)
+    except terminated.BenchError as error:
+        raise ReductionError(f"{original.name}: {error}") from None
     kept.update(model=model, fit=fitted)
     reduced = foster.realise_rlc(fitted, model.nodes, network.datum, original)
     final = fitted.history[-1]

@@ -180,7 +180,7 @@ let delay = moved - middle
 print delay
 .endc""", ("delay",))
         ours = found.slowest("TE_B", "Z", edge, timing_type="three_state_disable").delay[0, 0]
-        assert ours == pytest.approx(hand["delay"], rel=0.01)
+        assert ours == pytest.approx(hand["delay"], abs=0.5e-12)
     # the two levels differ by far more than the tolerance, so a swapped table would fail
     rise = found.slowest("TE_B", "Z", "rise", timing_type="three_state_disable").delay[0, 0]
     fall = found.slowest("TE_B", "Z", "fall", timing_type="three_state_disable").delay[0, 0]
@@ -199,8 +199,8 @@ cz Z 0 {LOAD}
 .meas tran delay trig v(TE_B) val=0.9 fall=1 targ v(Z) val=0.9 rise=1
 .meas tran transition trig v(Z) val=0.36 rise=1 targ v(Z) val=1.44 rise=1""", ("delay", "transition"))
     rise = found.slowest("TE_B", "Z", "rise", timing_type="three_state_enable")
-    assert rise.delay[0, 0] == pytest.approx(hand["delay"], rel=0.01)
-    assert rise.transition[0, 0] == pytest.approx(hand["transition"], rel=0.01)
+    assert rise.delay[0, 0] == pytest.approx(hand["delay"], abs=0.5e-12)
+    assert rise.transition[0, 0] == pytest.approx(hand["transition"], abs=0.5e-12)
 
 
 def test_z_capacitance_agrees_with_a_plain_deck(tmp_path):

@@ -10,7 +10,7 @@ from .capacitance import collect_capacitance, plan_capacitance
 from .errors import LibertyError
 from .grid import LOAD_COUNT, SLEW_FIRST, SLEW_LAST, geometric, load_index, slew_index
 from .maxcap import SEARCH_SLEW, secant
-from .measure import Point
+from .measure import Point, deck_count
 from .ngspice import run_all
 from .record import (capacitance_record, group_timings, max_capacitance_record, netlist_label, output_limits,
                      rounded, typical_max_capacitance, write_states)
@@ -19,10 +19,10 @@ from .sequential import STEPS, Flop, constraints, search_constraints
 from .writer import GENERATOR, Check, cell_group, write_group
 
 CONSTRAINT_SLEWS = 3
-# the Liberty group and table of each constraint kind, and which way its value is read
+# the pin whose group holds each constraint kind, by its role in the flop, and the group's timing_type
 CHECKS = {
-    "setup": ("D", "setup_rising"),
-    "hold": ("D", "hold_rising"),
+    "setup": ("data", "setup_rising"),
+    "hold": ("data", "hold_rising"),
     "recovery": ("clear", "recovery_rising"),
     "removal": ("clear", "removal_rising"),
     "clock_high": ("clock", "min_pulse_width"),
@@ -35,6 +35,20 @@ def constraint_slews(header):
     return geometric(SLEW_FIRST, SLEW_LAST, CONSTRAINT_SLEWS, header.time_scale)
 
 
+def check_place(flop, constraint):
+    """(pin, related pin, timing_type, table name) of the group and table that hold a constraint."""
+    role, timing_type = CHECKS[constraint.kind]
+    if role == "data":
+        pins = flop.data_pins()
+        if len(pins) != 1:
+            raise LibertyError(f"{flop.cell.name}: setup and hold of {len(pins)} data pins")
+        pin = pins[0]
+    else:
+        pin = flop.clock if role == "clock" else flop.clear
+    related = pin if timing_type == "min_pulse_width" else flop.clock
+    return pin, related, timing_type, "rise_constraint" if constraint.edge == "rise" else "fall_constraint"
+
+
 def evaluator(flop, work, jobs, reference_loads, counts):
     """evaluate(label, [(case, slew, load)]) for refinement, each key run from its stored state."""
 
@@ -42,7 +56,7 @@ def evaluator(flop, work, jobs, reference_loads, counts):
         sequences = [flop.delay_sequence(case, slew, load, reference_loads[case.pin]) for case, slew, load in keys]
         results = flop.simulate("delay", label, sequences, Path(work) / label, jobs)
         counts["transients"] += len(sequences)
-        counts["processes"] += min(len(sequences), jobs) if sequences else 0
+        counts["processes"] += deck_count(sequences, jobs) if sequences else 0
         return dict(zip(keys, flop.delays(sequences, results)))
 
     return evaluate
@@ -92,15 +106,7 @@ def check_tables(flop, found, slews):
     slew, and a pulse width the largest bound over the captured levels or clock states."""
     groups = {}
     for constraint, search in found.items():
-        pin_role, timing_type = CHECKS[constraint.kind]
-        pin = {"clock": flop.clock, "clear": flop.clear}.get(pin_role, None)
-        if pin is None:
-            pins = flop.data_pins()
-            if len(pins) != 1:
-                raise LibertyError(f"{flop.cell.name}: setup and hold of {len(pins)} data pins")
-            pin = pins[0]
-        related = pin if timing_type == "min_pulse_width" else flop.clock
-        name = "rise_constraint" if constraint.edge == "rise" else "fall_constraint"
+        pin, related, timing_type, name = check_place(flop, constraint)
         entry = groups.setdefault((pin, related, timing_type), {}).setdefault(name, {})
         if timing_type == "min_pulse_width":
             key = (constraint.related_slew,)

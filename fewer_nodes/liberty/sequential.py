@@ -304,7 +304,6 @@ class Search:
     low: float
     high: float
     settled: float | None = None
-    steps: int = 0
     history: list = field(default_factory=list)
     # a value that surely passes, probed first for the settled delay where the range is narrower than the kind's
     generous: float | None = None
@@ -358,7 +357,6 @@ def bisect(searches, probe, judge, steps=STEPS):
         for (search, value), result in zip(middles, results):
             passed, figure = judge(search, value, result)
             search.record(value, passed, figure)
-            search.steps += 1
         count += len(middles)
     return count
 

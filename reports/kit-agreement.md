@@ -277,7 +277,7 @@ The layout's sa and sb agree better with the kit's tables than the uniform 0.265
 
 ### Characterised
 
-ebufn_8 was characterised from its reduced netlist at every corner by `make characterise-all` with the code of this change, its A-to-Z arc with TE_B low and its TE_B arcs, and with Z's own capacitance, measured with the driver off, in every index_2 (doc/manual.rst, Three-state outputs). The medians come from `signoff run signoff/cells.toml --only reference -D libdir=build/ebufn-lib`, where build/ebufn-lib holds a library of ebufn_8 alone at each corner made by `fewer-nodes library`, and `.venv/bin/python -m fewer_nodes.agreement figures` on its three tables of entries. The reference check compares the combinational and three_state_enable tables, at the points of the own index that lie inside the kit's.
+ebufn_8 was characterised from its reduced netlist at every corner by `make characterise-all` with the code of commit b2f72e3, its A-to-Z arc with TE_B low and its TE_B arcs, and with Z's own capacitance, measured with the driver off, in every index_2 (doc/manual.rst, Three-state outputs). The medians come from `signoff run signoff/cells.toml --only reference -D libdir=build/ebufn-lib`, where build/ebufn-lib holds a library of ebufn_8 alone at each corner made by `fewer-nodes library`, and `.venv/bin/python -m fewer_nodes.agreement figures` on its three tables of entries. The reference check compares the combinational and three_state_enable tables, at the points of the own index that lie inside the kit's.
 
 | corner | Z's capacitance | entries | kit median | cell_rise | rise_transition | cell_fall | fall_transition | in the library |
 |---|---|---|---|---|---|---|---|---|
@@ -289,7 +289,7 @@ Z's own capacitance with the driver off, charge over the ramp at the middle slew
 
 ## dfrtp_1
 
-dfrtp_1 was characterised from its reduced netlist at every corner, with the code of this change (doc/manual.rst, Flip-flops). The medians come from `signoff run signoff/cells.toml --only liberty,arcs,reference,logic -D libdir=build/dff-lib`, where build/dff-lib holds a library of dfrtp_1 alone at each corner, and `.venv/bin/python -m fewer_nodes.agreement figures` on its three tables of entries. The kit median covers the delay and slew tables, as the sign-off's reference check does. The constraint column is the median of |own - kit| / |kit| over the setup, hold, recovery, removal and pulse-width entries, which the reference check prints in a note and does not bound, and the two agree at every corner. The kit's constraint tables follow their own definitions, and no bound on them is set here.
+dfrtp_1 was characterised from its reduced netlist at every corner with the code of commit 357f8e1 (doc/manual.rst, Flip-flops). The medians come from `signoff run signoff/cells.toml --only liberty,arcs,reference,logic -D libdir=build/dff-lib`, where build/dff-lib holds a library of dfrtp_1 alone at each corner, and `.venv/bin/python -m fewer_nodes.agreement figures` on its three tables of entries. The kit median covers the delay and slew tables, as the sign-off's reference check does. The constraint column is the median of |own - kit| / |kit| over the setup, hold, recovery, removal and pulse-width entries, which the reference check prints in a note and does not bound, and the two agree at every corner. The kit's constraint tables follow their own definitions, and no bound on them is set here.
 
 | corner | entries | kit median | cell_rise | rise_transition | cell_fall | fall_transition | constraints | in the library |
 |---|---|---|---|---|---|---|---|---|
