@@ -94,9 +94,10 @@ def least_real_part(netlist, network, f_max, points=SWEEP_POINTS):
     return least, float(where), round_off_floor(resistor_conductance(netlist, network))
 
 
-def measure(case_path, reduced_path, folder, spef_path=None, liberty=None, parts=PARTS):
+def measure(case_path, reduced_path, folder, spef_path=None, liberty=None, parts=PARTS, edge=None):
     """The figures of one case: its network rows (poles, admittance error, least eigenvalue, and for RC
-    cases the invariants and SPEF) and, with inductance, its transient."""
+    cases the invariants and SPEF) and, with inductance, its transient, with the case's stimulus edge or
+    edge where given."""
     try:
         f_max = stated_f_max(case_path)
     except (OSError, ReductionError) as error:
@@ -112,7 +113,7 @@ def measure(case_path, reduced_path, folder, spef_path=None, liberty=None, parts
     if "transient" in parts and full.has_inductance:
         # a run that stops, as one whose response grows does, leaves its row without a figure
         try:
-            result["transient"] = playback.playback(case_path, reduced_path, folder)
+            result["transient"] = playback.playback(case_path, reduced_path, folder, edge=edge)
         except playback.PlaybackError as error:
             result["transient_failure"] = str(error)
     if "network" not in parts:
@@ -159,6 +160,8 @@ def main(argv=None):
     parser.add_argument("--work", help="run folder (default: a fresh temporary folder)")
     parser.add_argument("--parts", choices=("all", *PARTS), default="all",
                         help="the network rows, the transient row, or both")
+    parser.add_argument("--edge", type=float,
+                        help="stimulus edge in seconds, 0 to 100 percent, in place of the one the case states")
     arguments = parser.parse_args(argv)
     parts = PARTS if arguments.parts == "all" else (arguments.parts,)
     work = Path(arguments.work or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="nets-"))
@@ -168,7 +171,7 @@ def main(argv=None):
             case_path = arguments.case.format(case=case)
             spef_path = arguments.spef.format(case=case) if arguments.spef and has_header(case_path) else None
             result = measure(case_path, arguments.reduced.format(case=case), work / case, spef_path, arguments.liberty,
-                             parts)
+                             parts, arguments.edge)
         except (BenchError, LibertyError, spice.NetlistError, nets.NetworkError, playback.PlaybackError) as error:
             print(f"nets: {case}: {error}", file=sys.stderr)
             failed = True
@@ -197,8 +200,8 @@ def main(argv=None):
             print(f"spef_unannotated_nets_{case} = 0")
         if "transient" in result:
             transient = result["transient"]
-            print(f"# {case}: full peak {transient.peak_volts:.6f} V, worst difference "
-                  f"{transient.difference_volts:.6f} V at {transient.difference_time:.4g} s, "
+            print(f"# {case}: stimulus edge {transient.edge:.4g} s, full peak {transient.peak_volts:.6f} V, "
+                  f"worst difference {transient.difference_volts:.6f} V at {transient.difference_time:.4g} s, "
                   f"{transient.samples} samples")
             print(f"transient_error_pct_{case} = {transient.error_percent:.6f}")
             for pair in transient.observed:

@@ -134,7 +134,7 @@ At each order that meets the admittance limit, the small arms are dropped first,
    * - Re Y(j omega) non-negative
      - where D clears its floor's size, the frequencies at which an eigenvalue of Re Y crosses zero are the square roots of the real positive eigenvalues of the half-size test matrix S = A (B D^-1 C - A), with A = diag(lambda_l I), B = [I ... I] and C = [C_1 ... C_m], and each interval between them is searched for its minimum; otherwise every local minimum of the least eigenvalue over 200 points from f_max/10^6 to ten times the fastest pole (never short of f_max) is refined by a golden-section search of 40 steps in log frequency; DC and f_max are taken too, against the floor of D
 
-A model that fails is corrected by the linearised least-squares method of Gustavsen and Semlyen (section VI). The poles stay fixed. The unknowns are the changes of d, e and the residues of every branch, in the null space of that branch's two equalities, so that each port keeps its exact DC conductance and total grounded capacitance. The objective is the squared change of every branch admittance over the 200 sweep points, each point weighted as the fit weighs its match points, so its Hessian is block diagonal by branch.
+A model that fails is corrected by the linearised least-squares method of Gustavsen and Semlyen (section VI). The poles stay fixed. The unknowns are the changes of d, e and the residues of every branch, in the null space of that branch's two equalities, so that each port keeps its exact DC conductance and total grounded capacitance. The objective is the squared change of every branch admittance over the 200 sweep points, each branch's change at a point weighed against that branch's own size there, or against a hundredth of the largest branch there where it is smaller, so its Hessian is block diagonal by branch. This is the scale on which the scattering error holds each entry. Weighed against the largest branch alone, as the fit weighs its match points, enforcement of ``stripline_indefinite`` moved its small coupling branches by a large share of themselves and took the scattering error from 0.82 to 1.37 percent; weighed against each branch's own size it stays under 1 percent (``test_passivity_fit.py::test_enforcement_keeps_the_terminated_responses_of_the_indefinite_case``).
 
 The constraints are of three kinds.
 
@@ -156,7 +156,7 @@ The last order is the number of distinct poles, where the fit is the model itsel
 
 The report gives, for each order tried, its error, the least eigenvalue the test found, and the enforcement's passes, time and result.
 
-.. list-table:: Passivity of the stripline cases (``make striplines`` with OMP_NUM_THREADS=1 at commit 5654991, in ``reports/stripline_*.md``)
+.. list-table:: Passivity of the stripline cases (``make striplines -j3`` on a shared machine, for the commit that made the terminated errors the bound, in ``reports/stripline_*.md``)
    :header-rows: 1
 
    * - case
@@ -164,25 +164,25 @@ The report gives, for each order tried, its error, the least eigenvalue the test
      - before enforcement (Re Y, D, E)
      - after
      - passes, time
-     - admittance error after
+     - admittance and scattering error after
    * - stripline_coarse
-     - 5 of 8 (m = 4 met 1 percent, but enforcement took it to 4.1 percent)
+     - 5 of 8 (m = 4 missed at 1.6 percent)
      - -6.2e-10 S, -8.0e-9 S, +1.8e-13 F
-     - -6.6e-13 S, -1.1e-13 S, +1.8e-13 F, against floors of -4.4e-12 S and -1.1e-27 F
-     - 7, 15.8 s
-     - 0.20 percent
+     - -6.4e-13 S, -9.2e-14 S, +1.8e-13 F, against floors of -4.4e-12 S and -1.1e-27 F
+     - 6, 12.6 s
+     - 0.06 and 0.24 percent
    * - stripline_fine
-     - 4 of 6
-     - -9.2e-4 S, -9.8e-4 S, +1.6e-13 F
-     - -5.3e-13 S, +1.3e-14 S, +9.1e-14 F
-     - 2, 3.2 s
-     - 0.81 percent
+     - 6 of 13 (m = 5 met 1 percent, but enforcement took the scattering error to 2.6 percent)
+     - -1.4e-9 S, -3.2e-6 S, +1.0e-13 F
+     - -1.5e-12 S, -2.6e-13 S, +1.0e-13 F
+     - 3, 11.8 s (and 7, 69.7 s at m = 5)
+     - 0.16 and 0.90 percent
    * - stripline_indefinite
      - 6 of 8, stated
      - -2.4e-4 S, -2.6e-4 S, -1.4e-14 F
-     - -6.4e-13 S, -9.0e-14 S, +1.8e-15 F
-     - 2, 3.7 s
-     - 0.38 percent
+     - -7.2e-13 S, -9.9e-14 S, +5.1e-15 F
+     - 2, 3.5 s
+     - 0.38 and 0.84 percent
 
 No crossings were found on these fits, because D is singular wherever a strip floats, so the sweep path ran. The paper reports 1.06 s for enforcement on 100 samples; most of the time here goes on the test after each pass.
 
@@ -407,13 +407,61 @@ Stripline cases
      - 16
      - 34, 32
      - 1 GHz
-     - low enough that the promotion loop eliminates most nodes; the stimulus's 1 ps edges put much of the output's spectrum above it
+     - low enough that the promotion loop eliminates nodes; the stimulus's 1 ps edges put much of the output's spectrum above it
 
 The strips' R/L poles lie near 1e6 rad/s, decades below either f_max. Each case states the circuit its bench puts on the ports in ``* bench`` lines: the source and its resistance, every load between two ports or to ground (0), and each observed pair. ``fewer_nodes.playback`` plays the stimulus back in ngspice (``benches/terminated.sp``) on the full case and on the written model with that circuit, a trapezoid of 1 V and 1 ns width, with the paper's 1 ps edges or the edge a case states, at a fixed 0.1 ps step to 4 ns. For the striplines, IN1 is driven through 50 ohm, OUT1 returns to ground through 50 ohm, a 50 ohm resistor joins IN2 and OUT2, and v(IN2) - v(OUT2) is the output. The transient figure is the worst difference over the observed pairs in percent of the largest full peak among them, and the bench also prints each pair against its own peak.
 
 ``tests/cases/coupled_lines.py`` writes two coupled lossy lines, 20 segments each, with 0.5 ohm and 0.5 nH a segment, k = 0.3 between facing segments, 0.2 pF to ground and 0.04 pF between the lines a segment (half at each end), and a port at each end of each line. The three cases differ in f_max only (1, 2 and 4 GHz). Their bench drives IN1 through 50 ohm with edges of 0.35 / f_max, loads every other port with 50 ohm and observes all four.
 
-The promotion loop runs until the port-admittance error is under 1 percent, one node of each failing island at least in every pass, so it ends by the time every internal node is kept, where the model is exact. At 2 GHz the coupled lines needed 25 passes (37 of their 38 internal nodes) in the reduce stage of the ``.ci/run`` of commit 05151e6 (``reports/coupled_lines_2ghz.md``), where a bound of 20 passes had stopped at 2.85 percent without a model. The reduce report also gives two terminated figures of an RLC model, which do not bound promotion or the fit order yet: the worst scattering entry with a 50 ohm reference, over the larger of its own size and a hundredth of its row's largest entry, and the worst response of the stated bench at each observed pair, over that pair's own in-band peak. At 1 GHz the coupled lines' model meets the admittance bound (0.92 percent) with the scattering entries 6.7 percent off (``reports/coupled_lines_1ghz.md``), and the quiet line's far end is 38.7 percent off its own 20 mV peak in the transient of the nets bench in the same run.
+The promotion loop runs until the model's error is under 1 percent, one node of each failing island at least in every pass, so it ends by the time every internal node is kept, where the model is exact. For an RLC network that error, which the fit order meets as well, is the worst of three figures, each over its own scale: the port-admittance error; the worst scattering entry with a 50 ohm reference, over the larger of its own size and a hundredth of its row's largest entry; and, where the case states its bench, the response of every observed pair, computed from Y at each sweep point, over that pair's own in-band peak. With the admittance norm alone the coupled lines at 1 GHz stopped at 16 super nodes with the norm at 0.92 percent, the scattering entries 6.7 percent off their scale, and the quiet line's far end 38.7 percent off its own 20 mV peak in the transient; the fault ``admittance_norm_alone`` of ``signoff/nets.toml`` puts that back and is caught by the transient row.
+
+.. list-table:: RLC cases under the three errors (``make striplines`` and ``signoff run signoff/nets.toml`` for the commit that made them the bound; the reduce reports are ``reports/stripline_*.md`` and ``reports/coupled_lines_*.md``)
+   :header-rows: 1
+
+   * - case, f_max
+     - super nodes of nodes, passes
+     - m of distinct poles
+     - elements before, after
+     - admittance, scattering, bench error (percent)
+     - transient, edges
+   * - ``stripline_coarse``, 4 GHz
+     - 10 of 10, 2
+     - 5 of 8
+     - 59, 514
+     - 0.05, 0.24, 0.02
+     - 0.35 percent, the paper's 1 ps edges
+   * - ``stripline_fine``, 1 GHz
+     - 15 of 34, 9
+     - 6 of 13
+     - 611, 1415
+     - 0.16, 0.90, 0.27
+     - 1.13 percent with 350 ps edges; 33.2 percent with the paper's 1 ps edges
+   * - ``stripline_indefinite``, 2 GHz
+     - 10 of 10, 3
+     - 6 of 8, stated
+     - 59, 640
+     - 0.38, 0.84, 0.63
+     - 0.47 percent, 250 ps edges
+   * - ``coupled_lines_1ghz``
+     - 29 of 42, 20
+     - 2 of 3
+     - 163, 375
+     - 0.13, 0.89, 0.48
+     - 0.84 percent, 350 ps edges
+   * - ``coupled_lines_2ghz``
+     - 42 of 42, 26
+     - 2 of 2
+     - 163, 528
+     - 0.00, 0.00, 0.00
+     - 0.00 percent, 175 ps edges
+   * - ``coupled_lines_4ghz``
+     - 42 of 42, 9
+     - 2 of 2
+     - 163, 528
+     - 0.00, 0.00, 0.00
+     - 0.00 percent, 87.5 ps edges
+
+The transient row of each case is the worst difference over its observed pairs in percent of the largest full peak. The coupled lines' bench prints each port against its own peak beside it: at 1 GHz the quiet line's far end is off by 21.8 percent of its own 20 mV peak, which no row of the specification bounds and ``signoff/pending`` lists. ``stripline_fine`` keeps its row with the paper's 1 ps edges, whose spectrum lies mostly above its f_max, as a listed miss, and has a second, binding row with edges of 0.35 over f_max.
 
 Interconnect cases
 ------------------

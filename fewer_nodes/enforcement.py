@@ -26,6 +26,7 @@ NNLS_ITERATIONS = 10000
 HALVINGS = 10
 EQUALITY_RCOND = 1e-10
 MOVABLE = 1e-9
+BRANCH_FLOOR = 0.01
 
 
 class EnforcementError(NetworkError):
@@ -69,6 +70,18 @@ def real_rows(fit, kept, where, at):
     if where == "C":
         return np.concatenate([[0.0, 0.0], (kept == at).astype(float)])
     return response_rows(fit, kept, at).real
+
+
+def branch_weights(values, first, second):
+    """The weight of one branch's change at each point: the inverse of its own size, or of BRANCH_FLOOR of the
+    largest branch there where it is smaller, as the scattering error holds each entry. Weighed against the
+    largest branch alone, a small coupling branch could move by a large share of itself."""
+    values = np.asarray(values)
+    largest = np.abs(values).reshape(len(values), -1).max(axis=1)
+    sizes = np.maximum(np.abs(values[:, first, second]), BRANCH_FLOOR * largest)
+    if not np.all(np.isfinite(sizes) & (sizes > 0)):
+        raise EnforcementError("a sweep point has no branch that is finite and not zero to weigh changes against")
+    return 1.0 / sizes
 
 
 def branch_null_space(fit, kept, omega_top):
@@ -154,29 +167,36 @@ class Unknowns:
         omegas = 2 * np.pi * np.asarray(frequencies)
         self.active = [(first, second) for first in range(size) for second in range(first, size)
                        if np.any(fit.c[:, first, second])]
-        # one weight for each sweep point, the inverse of the largest branch there, as the fit weighs its points
-        sizes = fits.point_weights(np.array([fit.branches(1j * omega) for omega in omegas]))
+        values = np.array([fit.branches(1j * omega) for omega in omegas])
         self.blocks = []
         for first, second in self.active:
             kept = np.flatnonzero(fit.c[:, first, second])
             null = branch_null_space(fit, kept, omegas[-1])
             rows = np.array([response_rows(fit, kept, omega) for omega in omegas])
-            weighted = (rows * sizes[:, None]) @ null
+            weighted = (rows * branch_weights(values, first, second)[:, None]) @ null
             hessian = (weighted.conj().T @ weighted).real
             hessian += RIDGE * np.trace(hessian) / max(len(hessian), 1) * np.eye(len(hessian))
             self.blocks.append((kept, null, la.cholesky(hessian, lower=True)))
         self.size = sum(factor.shape[0] for _, _, factor in self.blocks)
 
-    def row(self, where, frequency, first_vector, second_vector):
-        """a^T (Delta M) b as a row over w, where M is Re Y at frequency, D, E or the residue of pole frequency."""
-        weights = pair_weights(first_vector, second_vector)
+    def branch_rows(self, where, frequency):
+        """Each branch's row over its own part of w, for a unit change of that branch in M, where M is Re Y at
+        frequency, D, E or the residue of pole frequency."""
         argument = frequency if where == "C" else 2 * np.pi * frequency
-        return np.concatenate([la.solve_triangular(factor, weights[first, second]
-                                                   * real_rows(self.fit, kept, where, argument) @ null, lower=True)
-                               for (first, second), (kept, null, factor) in zip(self.active, self.blocks)])
+        return [la.solve_triangular(factor, real_rows(self.fit, kept, where, argument) @ null, lower=True)
+                for kept, null, factor in self.blocks]
 
     def rows(self, items):
-        return np.array([self.row(*item[:4]) for item in items]).reshape(len(items), self.size)
+        """a^T (Delta M) b of each item (where, frequency, a, b) as a row over w."""
+        found, rows = {}, []
+        for where, frequency, first_vector, second_vector in (item[:4] for item in items):
+            key = (where, frequency)
+            if key not in found:
+                found[key] = self.branch_rows(where, frequency)
+            weights = pair_weights(first_vector, second_vector)
+            rows.append(np.concatenate([weights[first, second] * row
+                                        for (first, second), row in zip(self.active, found[key])]))
+        return np.array(rows).reshape(len(items), self.size)
 
     def steps(self, distance):
         """Each branch's change in (d, e, c_l) from w."""

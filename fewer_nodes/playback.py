@@ -49,6 +49,7 @@ class Playback:
     error_percent: float
     samples: int
     observed: tuple = ()
+    edge: float = PAPER_EDGE
 
 
 def subcircuit(path, subckt=None):
@@ -149,9 +150,10 @@ def worst_difference(times, full, reduced_times, reduced):
     return float(difference[worst]), float(times[worst])
 
 
-def playback(full_netlist, reduced_netlist, folder, subckt=None):
-    """The bench's transient of both netlists; the figure is the worst difference over the observed pairs, in
-    percent of the largest full peak among them, and each pair is also given against its own peak."""
+def playback(full_netlist, reduced_netlist, folder, subckt=None, edge=None):
+    """The bench's transient of both netlists, with the stimulus edge the case states or edge where given; the
+    figure is the worst difference over the observed pairs, in percent of the largest full peak among them, and
+    each pair is also given against its own peak."""
     netlists = {"full": subcircuit(full_netlist, subckt), "reduced": subcircuit(reduced_netlist, subckt)}
     if [port.upper() for port in netlists["reduced"].ports] != [port.upper() for port in netlists["full"].ports]:
         raise PlaybackError(f"{reduced_netlist}: .subckt {netlists['reduced'].name} has "
@@ -163,7 +165,10 @@ def playback(full_netlist, reduced_netlist, folder, subckt=None):
         raise PlaybackError(str(error)) from None
     if bench is None:
         raise PlaybackError(f"{full_netlist}: the case states no bench to play back")
-    edge = stated_edge(full_netlist)
+    if edge is None:
+        edge = stated_edge(full_netlist)
+    elif not edge > 0:
+        raise PlaybackError(f"the stimulus edge {edge:g} s is not positive")
 
     waveforms = {}
     for side, netlist in netlists.items():
@@ -191,4 +196,4 @@ def playback(full_netlist, reduced_netlist, folder, subckt=None):
     peak = max(pair.peak_volts for pair in observed)
     worst = max(observed, key=lambda pair: pair.difference_volts)
     return Playback(peak, worst.difference_volts, worst.difference_time, 100 * worst.difference_volts / peak,
-                    len(waveforms["full"][0][0]), tuple(observed))
+                    len(waveforms["full"][0][0]), tuple(observed), edge)

@@ -205,22 +205,28 @@ class Sweep:
         ports = [position[port] for port in self.ports]
         return [eliminate(matrix_at(2j * np.pi * frequency), ports) for frequency in self.frequencies]
 
-    def errors(self, matrix_at, nodes):
+    def errors(self, matrix_at, nodes, models=None):
         """Port-admittance error at every frequency of a model given as its nodal Y(s) over nodes."""
-        models = self.models(matrix_at, nodes)
+        models = self.models(matrix_at, nodes) if models is None else models
         return reports.admittance_error(lambda index: self.exact[index], lambda index: models[index],
                                         range(len(self.frequencies)))
 
-    def terminated(self, matrix_at, nodes):
+    def terminated(self, matrix_at, nodes, models=None):
         """The worst scattering-entry error over the sweep, and the bench's response error (None without a
         bench), each as a share of its own bound's scale."""
-        models = self.models(matrix_at, nodes)
+        models = self.models(matrix_at, nodes) if models is None else models
         scattering = max(terminated.scattering_error(exact, model) for exact, model in zip(self.exact, models))
         if self.bench is None:
             return scattering, None
         found = [terminated.response(model, self.ports, self.bench) for model in models]
         return scattering, terminated.response_error(self.responses, found)
 
+    def rlc_error(self, matrix_at, nodes):
+        """The error that promotion and the choice of m meet for an RLC network: the worst of the
+        port-admittance error, the scattering error and the bench's response error, each over its own scale."""
+        models = self.models(matrix_at, nodes)
+        scattering, bench = self.terminated(matrix_at, nodes, models)
+        return max(max(self.errors(matrix_at, nodes, models)), scattering, 0.0 if bench is None else bench)
 
 
 def reduce_resistive(original, network, f_max, frequencies, errors_of, kept):
@@ -266,13 +272,12 @@ def fit_inductive(network, f_max, sweep, stated=None):
     passive sends the loop to the next."""
     frequencies = sweep.frequencies
     chosen = supernodes.refine(network, f_max,
-                               lambda choice: max(sweep.errors(reduce_rlc(network, choice.nodes).matrix,
-                                                               choice.nodes)),
+                               lambda choice: sweep.rlc_error(reduce_rlc(network, choice.nodes).matrix, choice.nodes),
                                frequencies)
     model = reduce_rlc(network, chosen.nodes)
 
     def fit_error(fitted):
-        return max(sweep.errors(fitted.matrix, model.nodes))
+        return sweep.rlc_error(fitted.matrix, model.nodes)
 
     def accept(fitted):
         whole = copy.deepcopy(fitted)
@@ -336,7 +341,8 @@ def reduce_inductive(original, network, f_max, frequencies, errors_of, kept, sta
 
     fitted_y0, fitted_y1 = fits.nodal(fitted.branches_at_dc()), fits.nodal(fitted.slope_branches())
     report = {
-        "super_nodes": {reason: chosen.count(reason)
+        # a node promoted for the admittance error is promoted here for the worst of the three errors
+        "super_nodes": {("model error" if reason == "admittance error" else reason): chosen.count(reason)
                         for reason in ("port", "datum net", "named", "electrical length", "admittance error")},
         "promotion_passes": chosen.promotion_passes,
         "model_error": chosen.error,

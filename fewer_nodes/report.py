@@ -43,7 +43,8 @@ def markdown(report):
                      f"({', '.join(f'{pole:.4g}' for pole in fit['poles_rad_s'])} rad/s). Small arms of the written "
                      f"order: {arms['solved again']} solved again without them, {arms['folded']} folded, "
                      f"{arms['kept']} kept because the error would pass the limit.")
-        lines += ["", "| m | admittance error | least eigenvalue of Re Y, tested | enforcement | outcome |",
+        lines += ["", "| m | worst of admittance, scattering and bench error | least eigenvalue of Re Y, tested | "
+                  "enforcement | outcome |",
                   "|---|---|---|---|---|"]
         for item in fit["history"]:
             lines.append(order_row(item))
@@ -156,14 +157,15 @@ def write(report, folder):
 
 
 def terminated_lines(found):
-    """The terminated responses that the error does not bound yet, printed beside it."""
+    """The terminated responses, which bound promotion and the fit order beside the admittance error."""
     if not found:
         return []
     lines = [f"Scattering matrix with a 50 ohm reference, over the same frequencies: the worst entry is off by "
              f"{found['scattering_error']:.3e} of the larger of its own size and a hundredth of its row's largest."]
     if found["bench_response_error"] is not None:
         lines.append(f"Response of the case's bench at its observed pairs: off by {found['bench_response_error']:.3e} "
-                     "of each pair's own in-band peak at most. Neither figure bounds promotion or the fit order yet.")
+                     "of each pair's own in-band peak at most.")
     else:
-        lines.append("The case states no bench. The figure does not bound promotion or the fit order yet.")
+        lines.append("The case states no bench.")
+    lines.append("Promotion and the fit order meet the worst of these figures and the admittance error.")
     return lines

@@ -32,7 +32,42 @@ def test_promotion_at_two_gigahertz_ends_with_a_model():
     reduced, report = reduction.reduce_netlist(CASES / "coupled_lines_2ghz.spice")
     assert report["promotion_passes"] > 20
     assert max(report["admittance_error"]["error"]) <= 0.01
+    assert report["terminated"]["scattering_error"] <= 0.01
     assert reduced.counts()["elements"] > 0
+
+
+def test_promotion_at_one_gigahertz_meets_the_terminated_errors():
+    """The admittance norm alone stopped here at 16 super nodes, 0.92 percent, with scattering entries 6.7
+    percent off their scale and the bench's response 2.6 percent off its peak."""
+    _, report = reduction.reduce_netlist(CASES / "coupled_lines_1ghz.spice")
+    assert report["super_nodes_total"] > 16
+    assert report["terminated"]["scattering_error"] <= 0.01
+    assert report["terminated"]["bench_response_error"] <= 0.01
+    assert max(report["admittance_error"]["error"]) <= 0.01
+
+
+class Parts(reduction.Sweep):
+    """A sweep whose three errors are given, to test how they are joined."""
+
+    def __init__(self, admittance, scattering, bench):
+        self.parts = admittance, scattering, bench
+
+    def models(self, matrix_at, nodes):
+        return []
+
+    def errors(self, matrix_at, nodes, models=None):
+        return [self.parts[0] / 2, self.parts[0]]
+
+    def terminated(self, matrix_at, nodes, models=None):
+        return self.parts[1:]
+
+
+@pytest.mark.parametrize("parts, worst", [
+    ((0.003, 0.002, 0.001), 0.003), ((0.001, 0.003, 0.002), 0.003), ((0.002, 0.001, 0.003), 0.003),
+    ((0.001, 0.002, 0.003), 0.003), ((0.009, 0.011, None), 0.011), ((0.011, 0.009, None), 0.011),
+])
+def test_rlc_error_is_the_worst_of_its_parts(parts, worst):
+    assert Parts(*parts).rlc_error(None, []) == worst
 
 
 def test_every_node_kept_reproduces_the_admittance_to_round_off():

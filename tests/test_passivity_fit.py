@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from fewer_nodes import enforcement, fit as fits, foster, netlist as spice, network as nets, passivity
-from fewer_nodes import reduce as reduction, supernodes
+from fewer_nodes import reduce as reduction, supernodes, terminated
 from fewer_nodes.liberty import ngspice
 from fewer_nodes.model import reduce_rlc
 
@@ -49,6 +49,21 @@ def test_one_port_dip_between_samples_is_found_at_its_crossings():
     assert not verdict.passive
     assert verdict.least_eigenvalue == pytest.approx(-0.18182e-6, rel=1e-3)
     assert verdict.frequency * 2 * np.pi / P == pytest.approx(np.sqrt(10), rel=1e-3)
+
+
+def test_sampled_sweep_reports_the_deeper_of_two_dips():
+    # D = E = 0, so D is not definite and the sweep path runs; each pair dips at sqrt(10) of its slower pole by
+    # 9/11 of its residue scale, the pair near 1 MHz twice as deep as the pair near 1 kHz
+    p, q = 2 * np.pi * 1e3, 2 * np.pi * 1e6
+    for scales in ((1.0, 2.0), (2.0, 1.0)):
+        fit = model([-p, -10 * p, -q, -10 * q], 0.0, 0.0,
+                    [scales[0] * MILLI * p, -scales[0] * MILLI * 10 * p, scales[1] * MILLI * q,
+                     -scales[1] * MILLI * 10 * q])
+        verdict = passivity.test_fitted(fit, 1e7, *FLOORS)
+        deeper = 1e3 if scales[0] > scales[1] else 1e6
+        assert not verdict.passive
+        assert verdict.least_eigenvalue == pytest.approx(-(9 / 11) * 2 * MILLI, rel=1e-3)
+        assert verdict.frequency == pytest.approx(np.sqrt(10) * deeper, rel=1e-3)
 
 
 def test_one_port_without_capacitance_has_no_correction_that_keeps_both_equalities():
@@ -234,6 +249,39 @@ def test_indefinite_e_is_caught_and_repaired_by_enforcement():
     written = foster.realise_rlc(fit, built.nodes, "0", original)
     assert not len(bench.right_half_plane(bench.pencil_poles(nets.assemble(written, "0",
                                                                             ports=list(original.ports)))))
+
+
+def test_enforcement_keeps_the_terminated_responses_of_the_indefinite_case(monkeypatch):
+    """Weighed against the largest branch alone, enforcement took the scattering error of this case from 0.82
+    to 1.37 percent; weighed against each branch's own size it stays within 1 percent."""
+    path, built, fit = indefinite_case()
+    network = nets.assemble(spice.read_netlist(path))
+    sweep = reduction.Sweep(network, F_MAX_INDEFINITE, terminated.read_bench(path, network.ports))
+    before = sweep.terminated(fit.matrix, built.nodes)[0]
+    largest_alone = copy.deepcopy(fit)
+    enforcement.enforce(fit, F_MAX_INDEFINITE, built.y0, built.y_c)
+    scattering, response = sweep.terminated(fit.matrix, built.nodes)
+    assert before == pytest.approx(0.0082, abs=2e-4)
+    assert scattering <= 0.01 and response <= 0.01
+
+    monkeypatch.setattr(enforcement, "BRANCH_FLOOR", 1.0)
+    enforcement.enforce(largest_alone, F_MAX_INDEFINITE, built.y0, built.y_c)
+    assert sweep.terminated(largest_alone.matrix, built.nodes)[0] > 0.01
+
+
+@pytest.mark.parametrize("small, weight", [(0.99e-2, 1e2), (1.01e-2, 1 / 1.01e-2)])
+def test_branch_weight_is_its_own_size_down_to_the_floor(small, weight):
+    # the largest branch at the point is 1 S, so the floor is 0.01 S; both orders of the two branches
+    for values in (np.array([[[1.0, small], [small, 0.5]]]), np.array([[[small, 1.0], [1.0, 0.5]]])):
+        place = (0, 1) if values[0, 0, 0] == 1.0 else (0, 0)
+        assert enforcement.branch_weights(values, *place) == pytest.approx([weight])
+        assert enforcement.branch_weights(values, *((0, 0) if place == (0, 1) else (0, 1))) == pytest.approx([1.0])
+
+
+@pytest.mark.parametrize("value", [0.0, np.nan])
+def test_branch_weights_of_a_point_with_no_branch_fail(value):
+    with pytest.raises(enforcement.EnforcementError, match="no branch"):
+        enforcement.branch_weights(np.full((1, 2, 2), value), 0, 1)
 
 
 def leak(fit):

@@ -4,15 +4,15 @@ Made by `fewer-nodes reduce tests/cases/coupled_lines_1ghz.spice` from tests/cas
 
 | count | full | reduced |
 |---|---|---|
-| R | 40 | 95 |
-| C | 63 | 66 |
-| L | 40 | 49 |
+| R | 40 | 179 |
+| C | 63 | 101 |
+| L | 40 | 95 |
 | K | 20 | 0 |
-| elements | 163 | 210 |
-| nodes | 83 | 87 |
+| elements | 163 | 375 |
+| nodes | 83 | 166 |
 | devices | 0 | 0 |
 
-The assembled network has 42 nodes off the datum and 40 branches, of which 16 nodes are kept as super nodes.
+The assembled network has 42 nodes off the datum and 40 branches, of which 29 nodes are kept as super nodes.
 
 | super nodes | count |
 |---|---|
@@ -20,17 +20,18 @@ The assembled network has 42 nodes off the datum and 40 branches, of which 16 no
 | datum net | 0 |
 | named | 0 |
 | electrical length | 0 |
-| admittance error | 12 |
+| model error | 25 |
 
-Passivity: passive, every pole is negative, D and E are non-negative and the least eigenvalue of Re Y is -1.081e-15 S at 1.631e+07 Hz (round-off floor -1.210e-14).
+Passivity: passive, every pole is negative, D and E are non-negative and the least eigenvalue of Re Y is -1.536e-15 S at 5941 Hz (round-off floor -4.606e-14).
 Fit: 2 of 3 distinct poles (-7.692e+08, -1.429e+09 rad/s). Small arms of the written order: 0 solved again without them, 0 folded, 0 kept because the error would pass the limit.
 
-| m | admittance error | least eigenvalue of Re Y, tested | enforcement | outcome |
+| m | worst of admittance, scattering and bench error | least eigenvalue of Re Y, tested | enforcement | outcome |
 |---|---|---|---|---|
-| 2 | 9.207e-03 | -1.081e-15 S at 1.631e+07 Hz | not needed | written |
+| 2 | 8.918e-03 | -1.536e-15 S at 5941 Hz | not needed | written |
 
-Largest relative error of the model against Y1: DC conductance 1.332e-15, grounded capacitance 4.549e-12.
-Port-admittance error up to f_max: at most 9.207e-03 (20 frequencies), after 7 promotion passes.
-Scattering matrix with a 50 ohm reference, over the same frequencies: the worst entry is off by 6.711e-02 of the larger of its own size and a hundredth of its row's largest.
-Response of the case's bench at its observed pairs: off by 2.597e-02 of each pair's own in-band peak at most. Neither figure bounds promotion or the fit order yet.
+Largest relative error of the model against Y1: DC conductance 1.184e-15, grounded capacitance 1.392e-11.
+Port-admittance error up to f_max: at most 1.250e-03 (20 frequencies), after 20 promotion passes.
+Scattering matrix with a 50 ohm reference, over the same frequencies: the worst entry is off by 8.918e-03 of the larger of its own size and a hundredth of its row's largest.
+Response of the case's bench at its observed pairs: off by 4.831e-03 of each pair's own in-band peak at most.
+Promotion and the fit order meet the worst of these figures and the admittance error.
 SPEF: not written, because the netlist names no nets or pins, as a cell's parasitics do; they go to the characteriser with its devices.

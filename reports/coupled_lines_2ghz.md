@@ -4,15 +4,15 @@ Made by `fewer-nodes reduce tests/cases/coupled_lines_2ghz.spice` from tests/cas
 
 | count | full | reduced |
 |---|---|---|
-| R | 40 | 257 |
-| C | 63 | 125 |
-| L | 40 | 137 |
+| R | 40 | 263 |
+| C | 63 | 124 |
+| L | 40 | 141 |
 | K | 20 | 0 |
-| elements | 163 | 519 |
-| nodes | 83 | 238 |
+| elements | 163 | 528 |
+| nodes | 83 | 245 |
 | devices | 0 | 0 |
 
-The assembled network has 42 nodes off the datum and 40 branches, of which 41 nodes are kept as super nodes.
+The assembled network has 42 nodes off the datum and 40 branches, of which 42 nodes are kept as super nodes.
 
 | super nodes | count |
 |---|---|
@@ -20,17 +20,18 @@ The assembled network has 42 nodes off the datum and 40 branches, of which 41 no
 | datum net | 0 |
 | named | 0 |
 | electrical length | 0 |
-| admittance error | 37 |
+| model error | 38 |
 
-Passivity: passive, every pole is negative, D and E are non-negative and the least eigenvalue of Re Y is -2.494e-15 S at 1.755e+07 Hz (round-off floor -7.242e-14).
-Fit: 2 of 3 distinct poles (-7.692e+08, -1.429e+09 rad/s). Small arms of the written order: 0 solved again without them, 0 folded, 0 kept because the error would pass the limit.
+Passivity: passive, every pole is negative, D and E are non-negative and the least eigenvalue of Re Y is -3.617e-15 S at 3952 Hz (round-off floor -7.419e-14).
+Fit: 2 of 2 distinct poles (-7.692e+08, -1.429e+09 rad/s). Small arms of the written order: 0 solved again without them, 0 folded, 0 kept because the error would pass the limit.
 
-| m | admittance error | least eigenvalue of Re Y, tested | enforcement | outcome |
+| m | worst of admittance, scattering and bench error | least eigenvalue of Re Y, tested | enforcement | outcome |
 |---|---|---|---|---|
-| 2 | 6.353e-03 | -2.494e-15 S at 1.755e+07 Hz | not needed | written |
+| 2 | 1.929e-11 | -3.617e-15 S at 3952 Hz | not needed | written |
 
-Largest relative error of the model against Y1: DC conductance 1.221e-15, grounded capacitance 2.068e-11.
-Port-admittance error up to f_max: at most 6.353e-03 (20 frequencies), after 25 promotion passes.
-Scattering matrix with a 50 ohm reference, over the same frequencies: the worst entry is off by 2.377e-02 of the larger of its own size and a hundredth of its row's largest.
-Response of the case's bench at its observed pairs: off by 2.427e-03 of each pair's own in-band peak at most. Neither figure bounds promotion or the fit order yet.
+Largest relative error of the model against Y1: DC conductance 1.776e-15, grounded capacitance 6.204e-12.
+Port-admittance error up to f_max: at most 5.609e-14 (20 frequencies), after 26 promotion passes.
+Scattering matrix with a 50 ohm reference, over the same frequencies: the worst entry is off by 1.929e-11 of the larger of its own size and a hundredth of its row's largest.
+Response of the case's bench at its observed pairs: off by 9.232e-13 of each pair's own in-band peak at most.
+Promotion and the fit order meet the worst of these figures and the admittance error.
 SPEF: not written, because the netlist names no nets or pins, as a cell's parasitics do; they go to the characteriser with its devices.

@@ -20,17 +20,18 @@ The assembled network has 42 nodes off the datum and 40 branches, of which 42 no
 | datum net | 0 |
 | named | 0 |
 | electrical length | 0 |
-| admittance error | 38 |
+| model error | 38 |
 
 Passivity: passive, every pole is negative, D and E are non-negative and the least eigenvalue of Re Y is -4.456e-15 S at 1.419e+04 Hz (round-off floor -7.419e-14).
 Fit: 2 of 2 distinct poles (-7.692e+08, -1.429e+09 rad/s). Small arms of the written order: 0 solved again without them, 0 folded, 0 kept because the error would pass the limit.
 
-| m | admittance error | least eigenvalue of Re Y, tested | enforcement | outcome |
+| m | worst of admittance, scattering and bench error | least eigenvalue of Re Y, tested | enforcement | outcome |
 |---|---|---|---|---|
-| 2 | 5.144e-14 | -4.456e-15 S at 1.419e+04 Hz | not needed | written |
+| 2 | 1.928e-11 | -4.456e-15 S at 1.419e+04 Hz | not needed | written |
 
 Largest relative error of the model against Y1: DC conductance 1.776e-15, grounded capacitance 6.204e-12.
 Port-admittance error up to f_max: at most 5.144e-14 (20 frequencies), after 9 promotion passes.
 Scattering matrix with a 50 ohm reference, over the same frequencies: the worst entry is off by 1.928e-11 of the larger of its own size and a hundredth of its row's largest.
-Response of the case's bench at its observed pairs: off by 7.479e-13 of each pair's own in-band peak at most. Neither figure bounds promotion or the fit order yet.
+Response of the case's bench at its observed pairs: off by 7.479e-13 of each pair's own in-band peak at most.
+Promotion and the fit order meet the worst of these figures and the admittance error.
 SPEF: not written, because the netlist names no nets or pins, as a cell's parasitics do; they go to the characteriser with its devices.

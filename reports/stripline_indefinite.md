@@ -5,8 +5,8 @@ Made by `fewer-nodes reduce tests/cases/stripline_indefinite.spice` from tests/c
 | count | full | reduced |
 |---|---|---|
 | R | 8 | 315 |
-| C | 15 | 172 |
-| L | 8 | 153 |
+| C | 15 | 174 |
+| L | 8 | 151 |
 | K | 28 | 0 |
 | elements | 59 | 640 |
 | nodes | 19 | 281 |
@@ -20,17 +20,18 @@ The assembled network has 10 nodes off the datum and 8 branches, of which 10 nod
 | datum net | 0 |
 | named | 0 |
 | electrical length | 0 |
-| admittance error | 5 |
+| model error | 5 |
 
-Passivity: passive, every pole is negative, D and E are non-negative and the least eigenvalue of Re Y is -6.410e-13 S at 5145 Hz (round-off floor -4.359e-12).
+Passivity: passive, every pole is negative, D and E are non-negative and the least eigenvalue of Re Y is -7.151e-13 S at 6003 Hz (round-off floor -4.359e-12).
 Fit: 6 of 8 distinct poles (-4.078e+05, -6.942e+05, -9.76e+05, -1.49e+06, -1.662e+06, -1.824e+06 rad/s). Small arms of the written order: 15 solved again without them, 0 folded, 17 kept because the error would pass the limit.
 
-| m | admittance error | least eigenvalue of Re Y, tested | enforcement | outcome |
+| m | worst of admittance, scattering and bench error | least eigenvalue of Re Y, tested | enforcement | outcome |
 |---|---|---|---|---|
-| 6 | 4.336e-03 | -2.385e-04 S at 2e+09 Hz | 2 passes, 5.9 s, to -6.410e-13 S (D -8.971e-14 S, E 1.838e-15 F) | written |
+| 6 | 8.594e-03 | -2.385e-04 S at 2e+09 Hz | 2 passes, 3.5 s, to -7.151e-13 S (D -9.873e-14 S, E 5.128e-15 F) | written |
 
-Largest relative error of the model against Y1: DC conductance 6.285e-16, grounded capacitance 1.534e-06.
-Port-admittance error up to f_max: at most 3.812e-03 (20 frequencies), after 3 promotion passes.
-Scattering matrix with a 50 ohm reference, over the same frequencies: the worst entry is off by 1.370e-02 of the larger of its own size and a hundredth of its row's largest.
-Response of the case's bench at its observed pairs: off by 4.786e-03 of each pair's own in-band peak at most. Neither figure bounds promotion or the fit order yet.
+Largest relative error of the model against Y1: DC conductance 1.048e-15, grounded capacitance 1.074e-06.
+Port-admittance error up to f_max: at most 3.813e-03 (20 frequencies), after 3 promotion passes.
+Scattering matrix with a 50 ohm reference, over the same frequencies: the worst entry is off by 8.394e-03 of the larger of its own size and a hundredth of its row's largest.
+Response of the case's bench at its observed pairs: off by 6.318e-03 of each pair's own in-band peak at most.
+Promotion and the fit order meet the worst of these figures and the admittance error.
 SPEF: not written, because the netlist names no nets or pins, as a cell's parasitics do; they go to the characteriser with its devices.
