@@ -5,7 +5,7 @@ KIT = sky130_fd_sc_hd
 CELLS = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 sdfrtp_4 inv_1 dfrtp_1 buf_1 nand2_1)
 SAMPLE = $(addprefix $(KIT)__,a221oi_1 inv_1)
 # the cells whose arcs the characteriser builds, at every corner
-CHARACTERISED = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 inv_1 dfrtp_1 buf_1 nand2_1)
+CHARACTERISED = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 inv_1 dfrtp_1 sdfrtp_4 buf_1 nand2_1)
 STRIPLINES = stripline_coarse stripline_fine stripline_indefinite
 COUPLED_LINES = coupled_lines_1ghz coupled_lines_2ghz coupled_lines_4ghz
 INTERCONNECT = rc_ladder rc_tree_balanced rc_tree_unbalanced rc_mesh_10x10 coupled_wires_2 coupled_wires_3 rc_wire_li1
@@ -15,9 +15,9 @@ TYPICAL = tt_025C_1v80
 CORNERS = tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95
 
 # the cells that meet the kit median at each corner, as reports/kit-agreement.md gives them
-LIBRARY_tt_025C_1v80 = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 inv_1 dfrtp_1 buf_1 nand2_1)
+LIBRARY_tt_025C_1v80 = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 inv_1 dfrtp_1 sdfrtp_4 buf_1 nand2_1)
 LIBRARY_ss_n40C_1v60 = $(addprefix $(KIT)__,a221oi_1 xnor3_1 inv_1 nand2_1)
-LIBRARY_ff_n40C_1v95 = $(addprefix $(KIT)__,ebufn_8 dfrtp_1)
+LIBRARY_ff_n40C_1v95 = $(addprefix $(KIT)__,ebufn_8 dfrtp_1 sdfrtp_4)
 
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 REDUCED = $(CELLS:%=build/reduced/%.spice)
@@ -119,9 +119,9 @@ commit-lib: $(ALL_GROUPS)
 	$(foreach corner,$(CORNERS),mkdir -p lib/$(corner) && cp $(CHARACTERISED:%=build/cells/$(corner)/%.lib) $(CHARACTERISED:%=build/cells/$(corner)/%.states.json) lib/$(corner)/;)
 	$(FEWER_NODES) refinement build/cells --out reports/grid-refinement.md
 
-commit-reports: reduction-errors $(SAMPLE:%=build/reduced/%.spice) $(STRIPLINES:%=build/reduced/%.spice) $(COUPLED_LINES:%=build/reduced/%.spice) $(INTERCONNECT:%=build/reduced/%.spice)
+commit-reports: reduction-errors $(SAMPLE:%=build/reduced/%.spice) build/reduced/$(KIT)__sdfrtp_4.spice $(STRIPLINES:%=build/reduced/%.spice) $(COUPLED_LINES:%=build/reduced/%.spice) $(INTERCONNECT:%=build/reduced/%.spice)
 	mkdir -p reports
-	cp $(SAMPLE:%=build/reports/%.md) $(STRIPLINES:%=build/reports/%.md) $(COUPLED_LINES:%=build/reports/%.md) $(INTERCONNECT:%=build/reports/%.md) reports/
+	cp $(SAMPLE:%=build/reports/%.md) build/reports/$(KIT)__sdfrtp_4.md $(STRIPLINES:%=build/reports/%.md) $(COUPLED_LINES:%=build/reports/%.md) $(INTERCONNECT:%=build/reports/%.md) reports/
 
 # the sample characterised from the full extraction at every corner, on the committed load index
 baseline: $(EXTRACTED) | setup

@@ -26,7 +26,7 @@ from fewer_nodes.liberty.grid import TYPICAL_CORNER, load_index, slew_index  # n
 from fewer_nodes.liberty.flops import check_place, constraint_slews, evaluator  # noqa: E402
 from fewer_nodes.liberty.measure import measure  # noqa: E402
 from fewer_nodes.liberty.refine import CI_MIDPOINTS, bound_ratio  # noqa: E402
-from fewer_nodes.liberty.sequential import RANGES, Flop, constraints, search_constraints  # noqa: E402
+from fewer_nodes.liberty.sequential import Flop, constraints, search_constraints  # noqa: E402
 from fewer_nodes.liberty.tables import read_table  # noqa: E402
 
 # the middle of the CI midpoints, where every side state is screened
@@ -128,6 +128,8 @@ def run(cell, reduced, full, corner, group, header, work, jobs, every=False):
 # far past it, to a resolution of RESOLUTION
 BRACKET = 16e-12
 RESOLUTION = 0.5e-12
+# a table entry is written to 6 decimals of the library's time unit, and a record's bound to 7
+TABLE_ROUNDING = 1e-6
 
 
 def flop_delays(flop, keys, work, jobs, reference_loads):
@@ -137,7 +139,7 @@ def flop_delays(flop, keys, work, jobs, reference_loads):
 
 def committed_bound(group, flop, constraint, header):
     """The committed table's entry of constraint at its slews, which must be a grid point."""
-    pin, related, timing_type, name = check_place(flop, constraint)
+    pin, related, timing_type, _, name = check_place(flop, constraint)
     table = read_table(group, pin, related, name, timing_type=timing_type)
     slew = constraint.related_slew / header.time_scale
     if timing_type == "min_pulse_width":
@@ -146,29 +148,54 @@ def committed_bound(group, flop, constraint, header):
 
 
 def centre_constraints(flop, group):
-    """Every constraint search at the middle related and constrained slew, with a range about its committed
-    bound and the steps that reach RESOLUTION."""
+    """Every constraint search at the middle related and constrained slew, with a range BRACKET either side of
+    its own bound, which the states file beside the group holds. A table holds the largest bound of its
+    searches (a pulse width over its levels or clock states, the select over its side states), and the
+    bounds must give the committed table's entry."""
     slews = constraint_slews(flop.header)
-    chosen = constraints([slews[len(slews) // 2]])
+    chosen = constraints(flop, [slews[len(slews) // 2]])
+    states = Path(group).with_suffix(".states.json")
+    try:
+        bounds = {entry["search"]: entry["bound_ns"] * flop.header.time_scale
+                  for entry in json.loads(states.read_text())["constraints"]}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise LibertyError(f"{states}: no constraint bounds to search about ({error})") from None
+    largest = {}
     ranges = {}
     for constraint in chosen:
-        bound = committed_bound(group, flop, constraint, flop.header)
-        if constraint.kind in ("clock_high", "clock_low", "clear_low"):
-            ranges[constraint] = (RANGES[constraint.kind][0], bound + BRACKET)
-        else:
-            ranges[constraint] = (bound - BRACKET, bound + BRACKET)
+        if constraint.label() not in bounds:
+            raise LibertyError(f"{states}: no bound of the search {constraint.label()}")
+        bound = bounds[constraint.label()]
+        place = check_place(flop, constraint)
+        largest[place] = max(largest.get(place, float("-inf")), bound)
+        ranges[constraint] = (bound - BRACKET, bound + BRACKET)
+    for constraint in chosen:
+        place = check_place(flop, constraint)
+        committed = committed_bound(group, flop, constraint, flop.header)
+        if abs(largest[place] - committed) > TABLE_ROUNDING * flop.header.time_scale:
+            raise LibertyError(f"{states}: the largest bound of {constraint.label()}'s table is "
+                               f"{largest[place] * 1e12:.3f} ps, where {group} holds {committed * 1e12:.3f} ps")
     return chosen, ranges
 
 
 def search_both(flops, chosen, ranges, load, work, jobs):
-    """The bound of every chosen constraint on each netlist, each search reaching RESOLUTION."""
-    found = []
-    for label, flop in zip(("reduced", "full"), flops):
-        steps = max(int(np.ceil(np.log2((high - low) / RESOLUTION))) for low, high in ranges.values())
-        searches, probes, _ = search_constraints(flop, chosen, load, Path(work) / f"{label}-constraints", jobs,
-                                                 log=lambda line: None, ranges=ranges, steps=steps)
-        found.append((searches, probes))
-    return found
+    """The bound of every chosen constraint on each netlist, each search taking the steps that reach RESOLUTION
+    over its own range. The full extraction is first probed at both ends of each final interval of the
+    reduced netlist: where it passes at the upper end and fails at the lower one, its own search over the same
+    range would end in that interval, so its bound is the same. Where any search disagrees there, the full
+    extraction is searched over every range as the reduced netlist was."""
+    steps = {constraint: int(np.ceil(np.log2((high - low) / RESOLUTION))) for constraint, (low, high) in ranges.items()}
+    reduced, probes, _ = search_constraints(flops[0], chosen, load, Path(work) / "reduced-constraints", jobs,
+                                            log=lambda line: None, ranges=ranges, steps=steps)
+    ends = {constraint: (reduced[constraint].low, reduced[constraint].high) for constraint in chosen}
+    try:
+        full, checked, _ = search_constraints(flops[1], chosen, load, Path(work) / "full-ends", jobs,
+                                              log=lambda line: None, ranges=ends, steps=0)
+    except LibertyError:
+        full, searched, _ = search_constraints(flops[1], chosen, load, Path(work) / "full-constraints", jobs,
+                                               log=lambda line: None, ranges=ranges, steps=steps)
+        return [(reduced, probes), (full, 3 * len(chosen) + searched)]
+    return [(reduced, probes), (full, checked)]
 
 
 def flop_run(cell, reduced, full, corner, group, header, work, jobs, every=False,

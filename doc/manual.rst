@@ -264,6 +264,10 @@ The arcs come from each output's function. For every input the function depends 
      - 3, CLK to Q rising_edge, RESET_B to Q clear with the clock low and with it high (each with its when)
      - 4 stored states
      - 4, and 72 constraint searches
+   * - sdfrtp_4
+     - 3, as dfrtp_1, CLK to Q over the eight states of D, SCD and SCE
+     - 10 stored states
+     - 10, and 180 constraint searches (D and SCD in one side state each, SCE in two)
 
 Three-state outputs
 ~~~~~~~~~~~~~~~~~~~
@@ -312,7 +316,7 @@ Without the resistor only leakage (about 4 nA) moves a disabled output, and no t
      - 1.95 V
      - -40 C
 
-Each corner has one library, ``fewer_nodes__CORNER``, merged from the committed groups in ``lib/CORNER`` of the cells that meet the kit median and all their arcs at that corner. The Makefile names them in ``LIBRARY_CORNER``. ``make characterise`` characterises those groups afresh. ``make characterise-all`` characterises every cell that has arcs (a221oi_1, xnor3_1, mux4_2, fa_2, ebufn_8, inv_1, dfrtp_1, buf_1 and nand2_1) at every corner, including the corners where a cell is left out, and ``make commit-lib`` commits all of those groups, since the reduction bench takes each cell's load index from its typical group. CI runs ``make characterise-sample``, a221oi_1 and inv_1 at tt_025C_1v80 and ss_n40C_1v60, which the sign-off's rebuilt check compares with the committed groups. ``make baseline`` characterises the sample from the full extraction at every corner on the committed load index.
+Each corner has one library, ``fewer_nodes__CORNER``, merged from the committed groups in ``lib/CORNER`` of the cells that meet the kit median and all their arcs at that corner. The Makefile names them in ``LIBRARY_CORNER``. ``make characterise`` characterises those groups afresh. ``make characterise-all`` characterises every cell that has arcs (a221oi_1, xnor3_1, mux4_2, fa_2, ebufn_8, inv_1, dfrtp_1, sdfrtp_4, buf_1 and nand2_1) at every corner, including the corners where a cell is left out, and ``make commit-lib`` commits all of those groups, since the reduction bench takes each cell's load index from its typical group. CI runs ``make characterise-sample``, a221oi_1 and inv_1 at tt_025C_1v80 and ss_n40C_1v60, which the sign-off's rebuilt check compares with the committed groups. ``make baseline`` characterises the sample from the full extraction at every corner on the committed load index.
 
 Flip-flops
 ~~~~~~~~~~
@@ -357,7 +361,9 @@ Constraints are 3 x 3 tables over the related and the constrained pin's slew (10
      - Q ends within 10 percent of the swing of its low rail, the larger bound with the clock low or high
      - 0 to 2.5 ns
 
-Removal asks whether the flop stays reset, so its bound lies on the not-captured side. Taking it from the clock-to-Q push-out would put it on the captured side, where a flop can capture one cycle early while STA passes. Where a pulse is shorter than its two ramps, the ramps meet at a peak below the rail, and the width is still the time between the two threshold crossings. Pin capacitance of CLK, D and RESET_B is charge over swing with the other inputs held at clock low, data low and RESET_B high.
+A flop with several data pins (sdfrtp_4, ``next_state : "(D&!SCE) | (SCD&SCE)"``) has setup and hold groups on each. The characteriser finds, from the function, the states of the other data pins in which a pin sets the next state. Where those states share a level of some pins, that is the group's ``when``: D is searched with SCE low (``when : "!SCE"``) and SCD with SCE high (``when : "SCE"``), each in the first such state, the other data pin low. Where the pin captures either level across those states, as the select SCE does (D low and SCD high, or D high and SCD low), it has no ``when``, each edge is searched storing either level, and the table holds the larger bound. A probe moves the constrained pin alone, with the other data pins at its side state from 0.8 ns. The states file beside a flop's group (``CELL.states.json``) holds the bound of every search, which the reduction bench searches about; ``fewer-nodes bounds RECORD --out lib/CORNER`` adds them from the characteriser's record to the states file of a group characterised before the characteriser wrote them, as dfrtp_1's and sdfrtp_4's were. The CLK to Q table holds the slowest of the eight states of D, SCD and SCE at each point, and the clear tables store a 1 through the first state that stores one.
+
+Removal asks whether the flop stays reset, so its bound lies on the not-captured side. Taking it from the clock-to-Q push-out would put it on the captured side, where a flop can capture one cycle early while STA passes. Where a pulse is shorter than its two ramps, the ramps meet at a peak below the rail, and the width is still the time between the two threshold crossings. Pin capacitance of each input (CLK, D and RESET_B; SCD and SCE on the scan flop) is charge over swing with the other inputs held at clock low, data low and RESET_B high.
 
 Grid refinement
 ~~~~~~~~~~~~~~~
@@ -586,7 +592,7 @@ Sign-off and benches
      - written elements and nodes over the extraction's
      - 1
    * - reduction (``benches/reduction.py``)
-     - worst ratio of delay or slew error to max(5 percent, 2 ps), reduced against full, at the 9 midpoints of rows and columns 1, 3 and 5 of the midpoint grid, for the slowest side state of every timing group and output edge, at each corner; the slowest state is the one of largest delay when every state of the full extraction is run at the centre of those midpoints. For a flop, also every constraint and pulse width at the middle of its slews, searched on both netlists 16 ps either side of the committed bound (a pulse width from zero to 16 ps past it) to 0.5 ps, each with its settled clock-to-Q from a probe at the generous end of its kind's range
+     - worst ratio of delay or slew error to max(5 percent, 2 ps), reduced against full, at the 9 midpoints of rows and columns 1, 3 and 5 of the midpoint grid, for the slowest side state of every timing group and output edge, at each corner; the slowest state is the one of largest delay when every state of the full extraction is run at the centre of those midpoints. For a flop, also every constraint and pulse width at the middle of its slews, searched on the reduced netlist 16 ps either side of its own bound to 0.5 ps, each with its settled clock-to-Q from a probe at the generous end of its kind's range. Each search's bound comes from the states file beside the committed group, and the largest bound of each table's searches (a pulse width over its levels or clock states, the select SCE over its side states) must give the table's entry, or the bench stops. The full extraction is probed at both ends of each final interval, and where it passes at the upper end and fails at the lower, its search over the same range would end in that interval, so its bound is the same; where any search disagrees, the full extraction is searched over every range
      - 1
    * - three-state (``benches/three_state.py``)
      - worst ratio of a table's error to max(5 percent, 2 ps) at the middle grid point and at the geometric middle of the interval above it, against ngspice of the full extraction with index_2 less the output's own capacitance as the external load, at each corner; the combinational and enable tables (``three_state_ratio_CELL``) and the disable tables (``disable_ratio_CELL``) apart

@@ -24,6 +24,9 @@ def markdown(report):
     lines += ["", "| count | full | reduced |", "|---|---|---|"]
     for key in ("R", "C", "L", "K", "elements", "nodes", "devices"):
         lines.append(f"| {key} | {before[key]} | {after[key]} |")
+    lines += ["", f"Element ratio {after['elements'] / before['elements']:.3f} and node ratio "
+              f"{after['nodes'] / before['nodes']:.3f}, reduced against full, in {report['seconds']:.2f} s of "
+              f"fewer-nodes reduce after {report['promotion_passes']} promotion passes."]
     network = report["counts"]["network"]
     lines += ["", f"The assembled network has {network['nodes']} nodes off the datum and {network['branches']} branches, "
               f"of which {sum(report['super_nodes'].values())} nodes are kept as super nodes.",

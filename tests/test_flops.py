@@ -1,5 +1,3 @@
-import os
-import re
 import subprocess
 from pathlib import Path
 
@@ -17,7 +15,9 @@ from fewer_nodes.liberty.library import merge, read_group
 from fewer_nodes.liberty.sequential import (PUSH_OUT, RAIL_SHARE, Constraint, Flop, Search, bisect, judge, pulse,
                                             search_constraints)
 from fewer_nodes.liberty.tables import read_table
-from fewer_nodes.liberty.writer import Check, Timing, cell_group
+from fewer_nodes.liberty.writer import Check, cell_group
+
+from conftest import edge, flop_timings, plain_flop
 
 CASES = Path(__file__).parent / "cases"
 FLOP = CASES / "liberty_dfrtp_1.spice"
@@ -69,6 +69,17 @@ def test_boundary_just_past_the_last_step_is_kept_on_the_pass_side():
     probe, judging, _ = outcomes(1 * PS + 1e-18)
     bisect([search], probe, judging)
     assert search.high == pytest.approx(2 * PS) and search.low == pytest.approx(1 * PS)
+
+
+def test_each_search_takes_its_own_steps():
+    # the narrow search stops after 2 middles while the wide one takes 4, each to its own resolution
+    narrow, wide = Search("hold", 0.0, 4 * PS), Search("setup", 0.0, 16 * PS)
+    probe, judging, probed = outcomes(2.5 * PS)
+    count = bisect([narrow, wide], probe, judging, steps={"hold": 2, "setup": 4})
+    assert probed == [4, 2, 2, 1, 1] and count == 10
+    assert narrow.high - narrow.low == pytest.approx(1 * PS) and wide.high - wide.low == pytest.approx(1 * PS)
+    with pytest.raises(KeyError):
+        bisect([Search("setup", 0.0, 16 * PS)], probe, judging, steps={"hold": 2})
 
 
 @pytest.mark.parametrize("boundary, message", [(-2e-9, "give the same outcome"), (2e-9, "give the same outcome")])
@@ -155,47 +166,19 @@ def test_pulse_crossings_lie_one_width_apart_even_as_a_runt():
 
 
 def plain(tmp_path, name, data):
-    """dfrtp_1 with D following the breakpoints data and a clock pulse at 0.1 ns that stores D's first level,
-    then a clock edge at 3 ns of a 10 ps table slew; written apart from the characteriser's decks."""
+    """dfrtp_1 with D following the breakpoints data, written apart from the characteriser's decks."""
     header = kit_header(kit("sky130A"), make_setup("dfrtp_1", FLOP, CORNER).corner)
-    ramp = full_ramp(10 * PS, header, "rise")
-    folder = tmp_path / name
-    folder.mkdir()
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    (folder / "point.sp").write_text(f"""* dfrtp_1 setup or hold at one data time
-.lib "{kit('sky130A').models}" tt
-.temp 25
-.include "{FLOP.resolve()}"
-vpwr VPWR 0 1.8
-vpb VPB 0 1.8
-vgnd VGND 0 0
-vnb VNB 0 0
-vr RESET_B 0 1.8
-vclk CLK 0 pwl(0 0 0.1n 0 0.12n 1.8 0.6n 1.8 0.62n 0 3n 0 {3e-9 + ramp:.6e} 1.8)
-vd D 0 pwl({' '.join(f'{time:.6e} {value}' for time, value in data)})
-x1 CLK D RESET_B VGND VNB VPB VPWR Q sky130_fd_sc_hd__dfrtp_1
-cq Q 0 0.5f
-.tran 1p 5n
-.meas tran q_end find v(q) at=4.9n
-.meas tran delay trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 cross=1 td=3n
-.end
-""")
-    output = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1")).stdout
-    found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.M))
-    assert "q_end" in found, output
-    return float(found["q_end"]), float(found["delay"]) if "delay" in found else None
-
-
-def edge(cross, ramp, before, after):
-    return [(cross - ramp / 2, before), (cross + ramp / 2, after)]
+    return plain_flop(tmp_path / name, FLOP, "sky130_fd_sc_hd__dfrtp_1", ("CLK", "D", "RESET_B", "VGND", "VNB", "VPB",
+                      "VPWR", "Q"), {"RESET_B": 1.8, "D": data}, full_ramp(10 * PS, header, "rise"),
+                      kit("sky130A").models)
 
 
 def test_setup_and_hold_agree_with_a_plain_sweep(tmp_path):
     """The setup of a rising D and the hold of a falling D at 10 ps slews, against plain decks 3 ps either side
     of each bound; half a bound, or the other edge's, lies on the wrong side of one of them."""
     here = flop()
-    chosen = [Constraint("setup", "rise", 1, 10 * PS, 10 * PS), Constraint("hold", "fall", 1, 10 * PS, 10 * PS)]
+    chosen = [Constraint("setup", "rise", 1, 10 * PS, 10 * PS, "D"),
+              Constraint("hold", "fall", 1, 10 * PS, 10 * PS, "D")]
     found, _, _ = search_constraints(here, chosen, 0.5e-15, tmp_path / "work", 2, log=lambda line: None)
     setup, hold = found[chosen[0]].high, found[chosen[1]].high
     ramp = full_ramp(10 * PS, here.header, "rise")
@@ -222,12 +205,7 @@ def test_ff_group_reads_in_liberty_parser_opensta_and_yosys(tmp_path):
     setup = make_setup("dfrtp_1", FLOP, CORNER)
     header = setup.header
     slews, loads = (1e-11, 1e-10), (0.5e-15, 40e-15)
-    table = np.array([[3e-10, 4e-10], [5e-10, 6e-10]])
-    timings = [Timing("CLK", "Q", "non_unate", None, slews, loads,
-                      {name: table for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")},
-                      "rising_edge"),
-               Timing("RESET_B", "Q", "positive_unate", None, slews, loads,
-                      {"cell_fall": table, "fall_transition": table}, "clear")]
+    timings = flop_timings(slews, loads)
     square = (list(slews), list(slews), [[1e-10, 2e-10], [3e-10, 4e-10]])
     checks = [Check("CLK", "CLK", "min_pulse_width", {"rise_constraint": (list(slews), None, [1.5e-10, 2e-10]),
                                                        "fall_constraint": (list(slews), None, [2e-10, 3e-10])}),

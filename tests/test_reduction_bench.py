@@ -9,6 +9,8 @@ import pytest
 from fewer_nodes.histograms import read_record
 from fewer_nodes.liberty.arcs import Arc, Case
 from fewer_nodes.liberty.errors import LibertyError
+from fewer_nodes.liberty.flops import constraint_slews
+from fewer_nodes.liberty.sequential import constraints
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "reduction.py"
 spec = importlib.util.spec_from_file_location("reduction_bench", BENCH)
@@ -171,37 +173,156 @@ def test_netlist_is_found_through_an_include(tmp_path):
         subckt_ports(outer, "sky130_fd_sc_hd__a221oi_1")
 
 
-def test_flop_constraints_are_searched_about_their_committed_centre_bound(tmp_path):
+def flop_group(tmp_path, name, netlist, checks, pins):
+    """A group of the flop with the given checks and a clock arc, and the flop over it."""
     from fewer_nodes.liberty.decks import make_setup
-    from fewer_nodes.liberty.flops import constraint_slews
     from fewer_nodes.liberty.sequential import Flop
-    from fewer_nodes.liberty.writer import Check, Timing, cell_group
+    from fewer_nodes.liberty.writer import Timing, cell_group
 
-    setup = make_setup("dfrtp_1", Path(__file__).parent / "cases" / "liberty_dfrtp_1.spice", "tt_025C_1v80")
-    slews = list(constraint_slews(setup.header))
-    square = lambda base: (slews, slews, [[base + 10e-12 * (3 * row + column) for column in range(3)]
-                                          for row in range(3)])
-    line = lambda base: (slews, None, [base, base + 20e-12, base + 40e-12])
-    checks = [Check("D", "CLK", "setup_rising", {"rise_constraint": square(100e-12), "fall_constraint": square(200e-12)}),
-              Check("D", "CLK", "hold_rising", {"rise_constraint": square(-50e-12), "fall_constraint": square(-60e-12)}),
-              Check("RESET_B", "CLK", "recovery_rising", {"rise_constraint": square(-200e-12)}),
-              Check("RESET_B", "CLK", "removal_rising", {"rise_constraint": square(300e-12)}),
-              Check("CLK", "CLK", "min_pulse_width", {"rise_constraint": line(150e-12), "fall_constraint": line(210e-12)}),
-              Check("RESET_B", "RESET_B", "min_pulse_width", {"fall_constraint": line(280e-12)})]
+    setup = make_setup(name, Path(__file__).parent / "cases" / netlist, "tt_025C_1v80")
     table = np.full((2, 2), 3e-10)
     timings = [Timing("CLK", "Q", "non_unate", None, (1e-11, 1e-10), (0.5e-15, 4e-14),
                       {name: table for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")},
                       "rising_edge")]
-    capacitances = {pin: {"rise": 2e-15, "fall": 2e-15} for pin in ("CLK", "D", "RESET_B")}
-    group = tmp_path / "group.lib"
+    capacitances = {pin: {"rise": 2e-15, "fall": 2e-15} for pin in pins}
+    group = tmp_path / f"{setup.subckt}.lib"
     group.write_text(cell_group(setup.subckt, setup.cell, 25.0, capacitances, {"Q": 4e-14}, timings, setup.header,
-                                "dfrtp.spice", "tt_025C_1v80", checks=checks))
-    chosen, ranges = bench.centre_constraints(Flop(setup), group)
+                                "flop.spice", "tt_025C_1v80", checks=checks(list(constraint_slews(setup.header)))))
+    return Flop(setup), group
+
+
+def write_bounds(group, flop, bound_of):
+    """A states file beside group with the bound that bound_of gives each centre search, in ns."""
+    slews = constraint_slews(flop.header)
+    chosen = constraints(flop, [slews[len(slews) // 2]])
+    group.with_suffix(".states.json").write_text(json.dumps({"constraints": [
+        {"search": each.label(), "bound_ns": bound_of(each)} for each in chosen]}))
+
+
+def square(slews, base):
+    return (slews, slews, [[base + 10e-12 * (3 * row + column) for column in range(3)] for row in range(3)])
+
+
+def line(slews, base):
+    return (slews, None, [base, base + 20e-12, base + 40e-12])
+
+
+def dfrtp_checks(slews):
+    from fewer_nodes.liberty.writer import Check
+
+    return [Check("D", "CLK", "setup_rising", {"rise_constraint": square(slews, 100e-12),
+                                               "fall_constraint": square(slews, 200e-12)}),
+            Check("D", "CLK", "hold_rising", {"rise_constraint": square(slews, -50e-12),
+                                              "fall_constraint": square(slews, -60e-12)}),
+            Check("RESET_B", "CLK", "recovery_rising", {"rise_constraint": square(slews, -200e-12)}),
+            Check("RESET_B", "CLK", "removal_rising", {"rise_constraint": square(slews, 300e-12)}),
+            Check("CLK", "CLK", "min_pulse_width", {"rise_constraint": line(slews, 150e-12),
+                                                    "fall_constraint": line(slews, 210e-12)}),
+            Check("RESET_B", "RESET_B", "min_pulse_width", {"fall_constraint": line(slews, 280e-12)})]
+
+
+# the centre entry of each table above, in ns: a square's middle is base + 40 ps and a line's base + 20 ps
+DFRTP_CENTRE = {("setup", "rise"): 0.14, ("setup", "fall"): 0.24, ("hold", "rise"): -0.01, ("hold", "fall"): -0.02,
+                ("recovery", "rise"): -0.16, ("removal", "rise"): 0.34, ("clock_high", "rise"): 0.17,
+                ("clock_low", "fall"): 0.23, ("clear_low", "fall"): 0.3}
+
+
+def dfrtp_bound(constraint):
+    # a pulse width's table holds the larger bound of its two levels or clock states
+    lower = constraint.kind in ("clock_high", "clock_low", "clear_low") and constraint.target == 0
+    return DFRTP_CENTRE[(constraint.kind, constraint.edge)] - (0.05 if lower else 0.0)
+
+
+def test_flop_constraints_are_searched_about_their_own_centre_bounds(tmp_path):
+    flop, group = flop_group(tmp_path, "dfrtp_1", "liberty_dfrtp_1.spice", dfrtp_checks, ("CLK", "D", "RESET_B"))
+    write_bounds(group, flop, dfrtp_bound)
+    chosen, ranges = bench.centre_constraints(flop, group)
     centre = {(each.kind, each.edge, each.target): ranges[each] for each in chosen}
     assert len(chosen) == 12
     assert centre[("setup", "rise", 1)] == pytest.approx((140e-12 - bench.BRACKET, 140e-12 + bench.BRACKET))
-    assert centre[("setup", "fall", 0)] == pytest.approx((240e-12 - bench.BRACKET, 240e-12 + bench.BRACKET))
     assert centre[("removal", "rise", 0)] == pytest.approx((340e-12 - bench.BRACKET, 340e-12 + bench.BRACKET))
-    # a pulse width's table holds the larger bound of both levels, so its search starts from zero
-    assert centre[("clock_low", "fall", 1)] == pytest.approx((0.0, 230e-12 + bench.BRACKET))
-    assert centre[("clear_low", "fall", 0)] == pytest.approx((0.0, 300e-12 + bench.BRACKET))
+    # both levels of a pulse width are searched about their own bounds, the larger one the table's
+    assert centre[("clock_low", "fall", 1)] == pytest.approx((230e-12 - bench.BRACKET, 230e-12 + bench.BRACKET))
+    assert centre[("clock_low", "fall", 0)] == pytest.approx((180e-12 - bench.BRACKET, 180e-12 + bench.BRACKET))
+
+
+@pytest.mark.parametrize("change, message", [(1e-5, "where .* holds"), (-1e-5, "where .* holds"),
+                                             (None, "no bound of the search")])
+def test_bounds_that_do_not_give_the_table_fail(tmp_path, change, message):
+    flop, group = flop_group(tmp_path, "dfrtp_1", "liberty_dfrtp_1.spice", dfrtp_checks, ("CLK", "D", "RESET_B"))
+    moved = ("setup", "fall")
+    write_bounds(group, flop, lambda each: dfrtp_bound(each) + (change or 0.0) if (each.kind, each.edge) == moved
+                 else dfrtp_bound(each))
+    if change is None:
+        states = group.with_suffix(".states.json")
+        found = json.loads(states.read_text())
+        found["constraints"] = [entry for entry in found["constraints"] if not entry["search"].startswith("setup fall")]
+        states.write_text(json.dumps(found))
+    with pytest.raises(LibertyError, match=message):
+        bench.centre_constraints(flop, group)
+
+
+def test_group_without_a_states_file_fails(tmp_path):
+    flop, group = flop_group(tmp_path, "dfrtp_1", "liberty_dfrtp_1.spice", dfrtp_checks, ("CLK", "D", "RESET_B"))
+    with pytest.raises(LibertyError, match="no constraint bounds"):
+        bench.centre_constraints(flop, group)
+
+
+def test_select_constraints_are_searched_about_each_side_states_bound(tmp_path):
+    from fewer_nodes.liberty.writer import Check
+
+    def checks(slews):
+        found = []
+        for pin, when, base in (("D", "!SCE", 100e-12), ("SCD", "SCE", 120e-12), ("SCE", None, 300e-12)):
+            both = {"rise_constraint": square(slews, base), "fall_constraint": square(slews, base)}
+            held = {"rise_constraint": square(slews, -base / 2), "fall_constraint": square(slews, -base / 2)}
+            found += [Check(pin, "CLK", "setup_rising", both, when), Check(pin, "CLK", "hold_rising", held, when)]
+        return found + dfrtp_checks(slews)[2:]
+
+    flop, group = flop_group(tmp_path, "sdfrtp_4", "liberty_sdfrtp_4.spice", checks,
+                             ("CLK", "D", "RESET_B", "SCD", "SCE"))
+    base = {"D": 0.1, "SCD": 0.12, "SCE": 0.3}
+
+    def bound(each):
+        if each.pin is None:
+            return dfrtp_bound(each)
+        # the centre entry of a square is its base and 40 ps
+        value = (base[each.pin] if each.kind == "setup" else -base[each.pin] / 2) + 0.04
+        # the select's second side state has the smaller bound, so the table holds the first's
+        return value - (0.1 if each.pin == "SCE" and dict(each.side)["D"] == 1 else 0.0)
+
+    write_bounds(group, flop, bound)
+    chosen, ranges = bench.centre_constraints(flop, group)
+    found = {(each.kind, each.edge, each.pin, dict(each.side).get("D")): ranges[each] for each in chosen}
+    assert len(chosen) == 24
+    assert found[("setup", "rise", "D", None)] == pytest.approx((140e-12 - bench.BRACKET, 140e-12 + bench.BRACKET))
+    assert found[("setup", "rise", "SCE", 0)] == pytest.approx((340e-12 - bench.BRACKET, 340e-12 + bench.BRACKET))
+    assert found[("setup", "rise", "SCE", 1)] == pytest.approx((240e-12 - bench.BRACKET, 240e-12 + bench.BRACKET))
+
+
+@pytest.mark.parametrize("shift, probes", [(0.1e-12, 3), (3e-12, 3 + 3 + 6)])
+def test_full_extraction_is_probed_at_the_ends_of_the_reduced_interval(monkeypatch, shift, probes):
+    """A full bound inside the reduced netlist's final interval is the same bound after three probes (the generous
+    one and both ends); one outside it sends the full extraction through its own search of the whole range."""
+    from fewer_nodes.liberty.sequential import Search, bisect
+
+    boundary = {"reduced": 100.2e-12, "full": 100.2e-12 + shift}
+
+    def searched(flop, chosen, load, work, jobs, log, ranges, steps):
+        found, count = {}, 0
+        for constraint in chosen:
+            search = Search(constraint, *ranges[constraint], generous=1e-9)
+            count += bisect([search], lambda pairs: [value for _, value in pairs],
+                            lambda search, value, result: (result >= boundary[flop], None),
+                            steps[constraint] if isinstance(steps, dict) else steps)
+            found[constraint] = search
+        return found, count, 0
+
+    monkeypatch.setattr(bench, "search_constraints", searched)
+    chosen = ["setup"]
+    ranges = {"setup": (100e-12 - bench.BRACKET, 100e-12 + bench.BRACKET)}
+    (reduced, _), (full, count) = bench.search_both(("reduced", "full"), chosen, ranges, 1e-15, "unused", 1)
+    assert count == probes
+    assert reduced["setup"].high - reduced["setup"].low == pytest.approx(bench.RESOLUTION)
+    assert full["setup"].low < boundary["full"] <= full["setup"].high
+    assert (full["setup"].high == reduced["setup"].high) == (shift < bench.RESOLUTION)

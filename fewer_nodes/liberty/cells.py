@@ -76,6 +76,8 @@ CELLS = {
         Cell("nand2_1", ("A", "B"), (Output("Y", "(!A) | (!B)"),)),
         Cell("ebufn_8", ("A", "TE_B"), (Output("Z", "(A)", "(TE_B)"),)),
         Cell("dfrtp_1", ("CLK", "D", "RESET_B"), (Output("Q", "IQ"),), flop=Flop("CLK", "D", "!RESET_B")),
+        Cell("sdfrtp_4", ("CLK", "D", "RESET_B", "SCD", "SCE"), (Output("Q", "IQ"),),
+             flop=Flop("CLK", "(D&!SCE) | (SCD&SCE)", "!RESET_B")),
         Cell(
             "a221oi_1",
             ("A1", "A2", "B1", "B2", "C1"),

@@ -1,9 +1,10 @@
-"""characterise, library and refinement subcommands."""
+"""characterise, library, refinement and bounds subcommands."""
 
 from pathlib import Path
 
 from .characterise import characterise
 from .library import merge
+from .record import add_bounds
 from .refinement import report
 
 
@@ -25,6 +26,12 @@ def run_refinement(args):
         Path(args.out).write_text(text)
     else:
         print(text, end="")
+    return 0
+
+
+def run_bounds(args):
+    for record in args.records:
+        print(f"wrote {add_bounds(record, args.out)}")
     return 0
 
 
@@ -52,3 +59,9 @@ def register(subparsers):
     parser.add_argument("folder", help="folder of CORNER/CELL.json records, e.g. build/cells")
     parser.add_argument("--out", help="Markdown file to write (default: standard output)")
     parser.set_defaults(func=run_refinement)
+
+    parser = subparsers.add_parser("bounds", help="add a flop's constraint bounds from its characterisation "
+                                   "record to the states file beside its group")
+    parser.add_argument("records", nargs="+", help="records CORNER/CELL.json of the characteriser, e.g. in build/cells")
+    parser.add_argument("--out", required=True, help="folder of the group and its states file, e.g. lib/CORNER")
+    parser.set_defaults(func=run_bounds)

@@ -9,11 +9,11 @@ from .arcs import cases as arc_cases
 from .capacitance import collect_capacitance, plan_capacitance
 from .errors import LibertyError
 from .grid import LOAD_COUNT, SLEW_FIRST, SLEW_LAST, geometric, load_index, slew_index
-from .maxcap import SEARCH_SLEW, secant
+from .maxcap import FIRST_LOADS, ROUNDS, SEARCH_SLEW, secant
 from .measure import Point, deck_count
 from .ngspice import run_all
-from .record import (capacitance_record, group_timings, max_capacitance_record, netlist_label, output_limits,
-                     rounded, typical_max_capacitance, write_states)
+from .record import (capacitance_record, constraint_bounds, group_timings, max_capacitance_record, netlist_label,
+                     output_limits, rounded, typical_max_capacitance, write_states)
 from .refine import CHECK_ROUNDS, MAX_ADDED_POINTS, MISS_SHARE, Group, refine
 from .sequential import STEPS, Flop, constraints, search_constraints
 from .writer import GENERATOR, Check, cell_group, write_group
@@ -36,17 +36,19 @@ def constraint_slews(header):
 
 
 def check_place(flop, constraint):
-    """(pin, related pin, timing_type, table name) of the group and table that hold a constraint."""
+    """(pin, related pin, timing_type, when, table name) of the group and table that hold a constraint; a data
+    pin's setup and hold hold under the condition its side states share, if any."""
     role, timing_type = CHECKS[constraint.kind]
+    when = None
     if role == "data":
-        pins = flop.data_pins()
-        if len(pins) != 1:
-            raise LibertyError(f"{flop.cell.name}: setup and hold of {len(pins)} data pins")
-        pin = pins[0]
+        pin = constraint.pin
+        if pin not in flop.data_pins():
+            raise LibertyError(f"{flop.cell.name}: {constraint.label()} names no data pin")
+        when = flop.sides(pin)[1]
     else:
         pin = flop.clock if role == "clock" else flop.clear
     related = pin if timing_type == "min_pulse_width" else flop.clock
-    return pin, related, timing_type, "rise_constraint" if constraint.edge == "rise" else "fall_constraint"
+    return pin, related, timing_type, when, "rise_constraint" if constraint.edge == "rise" else "fall_constraint"
 
 
 def evaluator(flop, work, jobs, reference_loads, counts):
@@ -102,19 +104,18 @@ def input_capacitance(flop, slews, loads, work):
 
 
 def check_tables(flop, found, slews):
-    """Check groups from the searches: a constraint table holds the bound of each related and constrained
-    slew, and a pulse width the largest bound over the captured levels or clock states."""
+    """Check groups from the searches: a constraint table holds the largest bound over the side states of each
+    related and constrained slew, and a pulse width the largest bound over the captured levels or clock
+    states."""
     groups = {}
     for constraint, search in found.items():
-        pin, related, timing_type, name = check_place(flop, constraint)
-        entry = groups.setdefault((pin, related, timing_type), {}).setdefault(name, {})
-        if timing_type == "min_pulse_width":
-            key = (constraint.related_slew,)
-            entry[key] = max(entry.get(key, float("-inf")), search.high)
-        else:
-            entry[(constraint.related_slew, constraint.constrained_slew)] = search.high
+        pin, related, timing_type, when, name = check_place(flop, constraint)
+        entry = groups.setdefault((pin, related, timing_type, when), {}).setdefault(name, {})
+        key = ((constraint.related_slew,) if timing_type == "min_pulse_width"
+               else (constraint.related_slew, constraint.constrained_slew))
+        entry[key] = max(entry.get(key, float("-inf")), search.high)
     checks = []
-    for (pin, related, timing_type), tables in groups.items():
+    for (pin, related, timing_type, when), tables in groups.items():
         written = {}
         for name, entry in tables.items():
             if timing_type == "min_pulse_width":
@@ -122,7 +123,7 @@ def check_tables(flop, found, slews):
             else:
                 written[name] = (list(slews), list(slews), [[entry[(first, second)] for second in slews]
                                                             for first in slews])
-        checks.append(Check(pin, related, timing_type, written))
+        checks.append(Check(pin, related, timing_type, written, when))
     order = ["setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width"]
     return sorted(checks, key=lambda check: (check.pin, order.index(check.timing_type)))
 
@@ -130,7 +131,8 @@ def check_tables(flop, found, slews):
 def search_record(found, header):
     scale = header.time_scale
     return [{"search": constraint.label(), "kind": constraint.kind, "edge": constraint.edge,
-             "target": constraint.target, "related_slew_ns": round(constraint.related_slew / scale, 7),
+             "target": constraint.target, "pin": constraint.pin, "side": dict(constraint.side),
+             "related_slew_ns": round(constraint.related_slew / scale, 7),
              "constrained_slew_ns": round(constraint.constrained_slew / scale, 7),
              "bound_ns": round(search.high / scale, 7), "failed_at_ns": round(search.low / scale, 7),
              "settled_ns": None if search.settled is None else round(search.settled / scale, 7),
@@ -151,7 +153,11 @@ def characterise_flop(setup, out, *, jobs, work, max_cap_from, area, models, log
         f"{len(slews)} slews by {LOAD_COUNT} loads")
     runs = {}
     searched = {}
+    planned = {"delay": len(cases) * len(slews) * LOAD_COUNT, "capacitance": 2 * len(setup.cell.inputs)}
     if max_cap_from is None:
+        planned["max_capacitance"] = len(cases) * (ROUNDS + len(FIRST_LOADS) - 1)
+        log(f"{setup.where()}: planned max capacitance search, at most {ROUNDS} rounds of one ngspice process "
+            f"and {planned['max_capacitance']} transients")
         searched, runs["max_capacitance"] = max_capacitance_search(flop, cases, Path(work) / "maxcap", log)
         max_capacitance = {pin: found.max_capacitance for pin, found in searched.items()}
         source = "search"
@@ -163,6 +169,8 @@ def characterise_flop(setup, out, *, jobs, work, max_cap_from, area, models, log
 
     units = (header.time_scale, header.capacitance_scale)
     groups = [Group(arc, tuple(arc.cases()), list(slews), list(loads[arc.pin]), units) for arc in arcs]
+    log(f"{setup.where()}: planned {planned['delay']} delay transients on the first grid, each from its stored "
+        f"state, and at most {CHECK_ROUNDS} rounds of checked midpoints, on {jobs} workers")
     counts = {"transients": 0, "processes": 0}
     rounds = refine(groups, evaluator(flop, work, jobs, max_capacitance, counts),
                     log=lambda line: log(f"{setup.where()}: {line}"))
@@ -171,10 +179,11 @@ def characterise_flop(setup, out, *, jobs, work, max_cap_from, area, models, log
     runs["refinement"] = {"transients": counts["transients"] - rounds["grid"], "processes": counts["processes"],
                           "rounds": rounds}
 
-    chosen = constraints(constraint_slews(header))
+    chosen = constraints(flop, constraint_slews(header))
     constraint_load = min(loads[flop.output])
-    log(f"{setup.where()}: planned {len(chosen)} constraint searches of at most {STEPS} steps after both ends, "
-        f"at {constraint_load * 1e15:.3f} fF")
+    planned["constraints"] = len(chosen) * (STEPS + 2)
+    log(f"{setup.where()}: planned {len(chosen)} constraint searches of {STEPS} steps after both ends, "
+        f"{planned['constraints']} probes, at {constraint_load * 1e15:.3f} fF")
     found, probes, probe_rounds = search_constraints(flop, chosen, constraint_load, Path(work) / "constraints",
                                                      jobs, log)
     runs["constraints"] = {"transients": probes, "rounds": probe_rounds}
@@ -202,10 +211,11 @@ def characterise_flop(setup, out, *, jobs, work, max_cap_from, area, models, log
         "constraint_load_pf": round(constraint_load / header.capacitance_scale, 7),
         "refinement_limits": {"added_points": MAX_ADDED_POINTS, "check_rounds": CHECK_ROUNDS, "miss_share": MISS_SHARE},
         "left_out": [{"arc": label, "reason": reason} for label, reason in left_out],
-        "runs": runs, "seconds": round(elapsed, 1), "jobs": jobs,
+        "runs": runs, "planned": planned, "seconds": round(elapsed, 1), "jobs": jobs,
     }
     group_path = write_group(out, setup.subckt, text, record)
-    write_states(out, setup.subckt, setup.corner.name, groups, header, {flop.output: 0.0})
+    write_states(out, setup.subckt, setup.corner.name, groups, header, {flop.output: 0.0},
+                 constraint_bounds(record["constraints"]))
     log(f"{setup.where()}: wrote {group_path} in {elapsed:.1f} s ({counts['transients']} delay transients, "
         f"{probes} constraint probes)")
     return group_path

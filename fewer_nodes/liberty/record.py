@@ -124,9 +124,10 @@ def output_limits(groups, max_capacitance, searched):
     return table_limits(rows)
 
 
-def write_states(out, subckt, corner, groups, header, own):
+def write_states(out, subckt, corner, groups, header, own, bounds=None):
     """The slowest side state at every node of each delay table, for benches that tie side inputs to it; loads
-    are the written index_2, which holds a three-state output's own capacitance."""
+    are the written index_2, which holds a three-state output's own capacitance. A flop's file also holds the
+    bound of every constraint search (bounds, from constraint_bounds)."""
     tables = []
     for group in groups:
         if group.left_out:
@@ -141,9 +142,37 @@ def write_states(out, subckt, corner, groups, header, own):
                            "loads_pf": rounded([(load + own[group.arc.pin]) / header.capacitance_scale
                                                 for load in group.loads]),
                            "states": [dict(case.state) for case in cases], "slowest": state.tolist()})
+    found = {"generator": GENERATOR, "cell": subckt, "corner": corner, "tables": tables}
+    if bounds is not None:
+        found["constraints"] = bounds
     path = Path(out) / f"{subckt}.states.json"
-    path.write_text(json.dumps({"generator": GENERATOR, "cell": subckt, "corner": corner, "tables": tables},
-                               indent=1, sort_keys=True) + "\n")
+    path.write_text(json.dumps(found, indent=1, sort_keys=True) + "\n")
+    return path
+
+
+def constraint_bounds(searches):
+    """The search and bound of each constraint search of a characterisation record's "constraints" list."""
+    try:
+        return [{"search": entry["search"], "bound_ns": float(entry["bound_ns"])} for entry in searches]
+    except (KeyError, TypeError, ValueError):
+        raise LibertyError("a constraint search of the record has no search label or bound") from None
+
+
+def add_bounds(record_path, out):
+    """Add the constraint bounds of a flop's characterisation record to the states file of its group in out,
+    which must be of the same cell and corner; returns the states file."""
+    record = json.loads(Path(record_path).read_text())
+    path = Path(out) / f"{record.get('cell')}.states.json"
+    if not path.exists():
+        raise LibertyError(f"{record_path}: no states file {path} of its cell")
+    states = json.loads(path.read_text())
+    if (states.get("cell"), states.get("corner")) != (record.get("cell"), record.get("corner")):
+        raise LibertyError(f"{record_path}: {path} is of {states.get('cell')} at {states.get('corner')}, not of "
+                           f"{record.get('cell')} at {record.get('corner')}")
+    if not record.get("constraints"):
+        raise LibertyError(f"{record_path}: the record holds no constraint searches")
+    states["constraints"] = constraint_bounds(record["constraints"])
+    path.write_text(json.dumps(states, indent=1, sort_keys=True) + "\n")
     return path
 
 

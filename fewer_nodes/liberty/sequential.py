@@ -134,6 +134,32 @@ class Flop:
             raise LibertyError(f"{self.cell.name}: no data state stores {value}")
         return choice
 
+    def captured(self, pin, level, side):
+        """The next state with pin at level and the other data pins as side gives them."""
+        return Function(self.flop.next_state)(dict(side) | {pin: level})
+
+    def sides(self, pin):
+        """The states of the other data pins in which pin sets the next state, and the condition they share.
+
+        A pin whose every such state captures its own level (a data pin behind a select) is searched in the
+        first of them, under the condition; a pin that captures either level there (the select itself) is
+        searched in the first state for each level it captures, and has no condition.
+        """
+        others = [other for other in self.data_pins() if other != pin]
+        found = [tuple(state.items()) for state in assignments(others)
+                 if self.captured(pin, 0, state.items()) != self.captured(pin, 1, state.items())]
+        if not found:
+            raise LibertyError(f"{self.cell.name}: {pin} never sets the next state")
+        shared = [(other, level) for other, level in found[0]
+                  if all(dict(state)[other] == level for state in found)]
+        when = "&".join(other if level else f"!{other}" for other, level in shared) or None
+        chosen = {}
+        for state in found:
+            chosen.setdefault(self.captured(pin, 1, state), state)
+        if len(chosen) == 1:
+            return [found[0]], when
+        return list(chosen.values()), None
+
     def stored(self, value, data=None):
         """Waves that store value with a clock pulse, then move the data pins to data (pin to level)."""
         levels = {pin: 0 for pin in self.cell.inputs} | self.data_state(value) | {self.clock: 0,
@@ -327,7 +353,8 @@ class Search:
 def bisect(searches, probe, judge, steps=STEPS):
     """Bisect every search in rounds that run one probe of each; probe(search, value) gives a Sequence and
     judge(search, value, result) returns (passed, figure). Both ends are probed first: the high end must pass
-    and the low end fail, and a search whose ends agree is an error. Returns the number of probes run."""
+    and the low end fail, and a search whose ends agree is an error. steps is one count for every search, or
+    a dict of each search key's own. Returns the number of probes run."""
     if not searches:
         return 0
     # a search narrower than its kind's range takes its settled delay from a generous probe of its own
@@ -351,8 +378,9 @@ def bisect(searches, probe, judge, steps=STEPS):
             raise LibertyError(f"{search.key}: the generous end {search.high * 1e12:.2f} ps fails and the other "
                                "passes")
     count = len(ends)
-    for _ in range(steps):
-        middles = [(search, search.middle()) for search in searches]
+    own = {search.key: steps[search.key] if isinstance(steps, dict) else steps for search in searches}
+    for number in range(max(own.values())):
+        middles = [(search, search.middle()) for search in searches if number < own[search.key]]
         results = probe(middles)
         for (search, value), result in zip(middles, results):
             passed, figure = judge(search, value, result)
@@ -380,22 +408,33 @@ class Constraint:
     target: int
     related_slew: float
     constrained_slew: float
+    # the constrained data pin of a setup or hold, and the levels its other data pins hold
+    pin: str | None = None
+    side: tuple = ()
 
     def label(self):
-        return (f"{self.kind} {self.edge} to {self.target}, related slew {self.related_slew * 1e12:.2f} ps, "
+        where = ""
+        if self.side:
+            where = f" of {self.pin} with " + " ".join(f"{pin}={level}" for pin, level in self.side)
+        return (f"{self.kind} {self.edge} to {self.target}{where}, related slew {self.related_slew * 1e12:.2f} ps, "
                 f"constrained slew {self.constrained_slew * 1e12:.2f} ps")
 
 
-def constraints(slews):
-    """Every search of a flop: setup and hold of each data edge, recovery and removal of the clear's release,
-    and pulse widths of the clock (high and low, for either captured level) and of the clear (with the clock
-    low or high), over the given slews."""
+def constraints(flop, slews):
+    """Every search of a flop: setup and hold of each edge of each data pin in its side states, recovery and
+    removal of the clear's release, and pulse widths of the clock (high and low, for either captured level)
+    and of the clear (with the clock low or high), over the given slews."""
+    data = [(pin, side) for pin in flop.data_pins() for side in flop.sides(pin)[0]]
     found = []
     for related in slews:
         for constrained in slews:
-            for edge in ("rise", "fall"):
-                found.append(Constraint("setup", edge, 1 if edge == "rise" else 0, related, constrained))
-                found.append(Constraint("hold", edge, 0 if edge == "rise" else 1, related, constrained))
+            for pin, side in data:
+                for edge in ("rise", "fall"):
+                    new, old = (1, 0) if edge == "rise" else (0, 1)
+                    found.append(Constraint("setup", edge, flop.captured(pin, new, side), related, constrained,
+                                            pin, side))
+                    found.append(Constraint("hold", edge, flop.captured(pin, old, side), related, constrained,
+                                            pin, side))
             found.append(Constraint("recovery", "rise", 1, related, constrained))
             found.append(Constraint("removal", "rise", 0, related, constrained))
     for slew in slews:
@@ -416,22 +455,19 @@ def probe_sequence(flop, constraint, value, load, reach):
     other = flop.ramp(constraint.constrained_slew, constraint.edge)
     event = max(EVENT, EARLIEST + reach + related + other + 0.1e-9)
     clock_cross = cross_time(event, related, flop.share("rise"), True)
-    data = flop.data_pins()
     if kind in ("setup", "hold"):
-        captured = constraint.target
+        # the prior state is the opposite of the captured one; the data pins then hold the constrained pin's
+        # level before its edge and the side state, and the constrained pin moves alone
+        captured, pin, rising = constraint.target, constraint.pin, constraint.edge == "rise"
         stored = 1 - captured
-        if kind == "setup":
-            waves = flop.stored(stored)
-            moved = flop.data_state(captured)
-            cross = clock_cross - value
-        else:
-            waves = flop.stored(stored, flop.data_state(captured))
-            moved = flop.data_state(1 - captured)
-            cross = clock_cross + value
-        rising = constraint.edge == "rise"
-        for pin in data:
-            if moved[pin] != waves.level(pin) / vdd:
-                waves.edge(pin, start_for_cross(cross, other, flop.share(constraint.edge), rising), other, moved[pin])
+        before = dict(constraint.side) | {pin: 0 if rising else 1}
+        level = 1 - before[pin] if kind == "setup" else before[pin]
+        if (flop.captured(pin, level, constraint.side) != captured
+                or flop.captured(pin, 1 - level, constraint.side) == captured):
+            raise LibertyError(f"{constraint.label()}: the side state does not let {pin} set the next state")
+        waves = flop.stored(stored, before)
+        cross = clock_cross - value if kind == "setup" else clock_cross + value
+        waves.edge(pin, start_for_cross(cross, other, flop.share(constraint.edge), rising), other, 1 if rising else 0)
         waves.edge(clock, event, related, 1)
         return Sequence(constraint.label(), waves.points, event, "rise" if captured else "fall", clock_cross, load,
                         constraint.related_slew, load, stored)
@@ -500,7 +536,8 @@ def judge(flop, search, value, outcome):
 
 def search_constraints(flop, chosen, load, work, jobs, log=print, ranges=None, steps=STEPS):
     """The bound of every constraint in chosen, with its searches; every round of the bisection runs its probes
-    in one set of ngspice processes. ranges, where given, maps a constraint to its own (low, high)."""
+    in one set of ngspice processes. ranges, where given, maps a constraint to its own (low, high), and steps
+    may map each constraint to its own count."""
     searches = [Search(constraint, *ranges[constraint], generous=RANGES[constraint.kind][1]) if ranges
                 else Search(constraint, *RANGES[constraint.kind]) for constraint in chosen]
     rounds = []

@@ -24,6 +24,7 @@ class Check:
     related_pin: str
     timing_type: str
     tables: dict
+    when: str | None = None
 
 
 @dataclass
@@ -78,6 +79,9 @@ def check_lines(check, header):
     """A constraint or pulse-width timing group of an input pin."""
     lines = ["        timing () {", f'            related_pin : "{check.related_pin}";',
              f'            timing_type : "{check.timing_type}";']
+    if check.when:
+        lines.append(f'            when : "{check.when}";')
+    heading = len(lines)
     indent = " " * 16
     for name in ("rise_constraint", "fall_constraint"):
         if name not in check.tables:
@@ -99,7 +103,7 @@ def check_lines(check, header):
             lines += [f'{indent}index_2 ("{row([value / header.time_scale for value in index_2], 7)}");',
                       f"{indent}values ({separator.join(rows)});"]
         lines.append("            }")
-    if len(lines) == 3:
+    if len(lines) == heading:
         raise LibertyError(f"{check.pin} {check.timing_type}: no rise or fall constraint")
     return lines + ["        }"]
 

@@ -299,6 +299,18 @@ dfrtp_1 was characterised from its reduced netlist at every corner with the code
 
 The same sign-off run passed the arcs check on all 84 items of dfrtp_1 at the three corners. At the first grid point of every constraint and pulse width, the cell works at the table's bound and is disturbed 30 percent short of it. dfrtp_1 joins the libraries of tt_025C_1v80 and ff_n40C_1v95, and stands on signoff/pending with its figure at ss_n40C_1v60. There its tables are faster than the kit's, as a221oi_1's, xnor3_1's and mux4_2's are.
 
+## sdfrtp_4
+
+sdfrtp_4 was characterised from its reduced netlist at every corner by `make build/cells/CORNER/sky130_fd_sc_hd__sdfrtp_4.lib JOBS=4`, with the code that brought it into the libraries (doc/manual.rst, Flip-flops). The medians come from `signoff run signoff/cells.toml --only liberty,arcs,reference,logic -D libdir=build/sdf-lib`, where build/sdf-lib holds a library of sdfrtp_4 alone at each corner, and `.venv/bin/python -m fewer_nodes.agreement figures` on its three tables of entries. The columns are as for dfrtp_1. The constraint column covers the setup and hold of D, SCD and SCE, recovery, removal and the pulse widths. The kit's constraint groups of sdfrtp_4 have no `when`, and the own groups of D and SCD hold under !SCE and SCE.
+
+| corner | entries | kit median | cell_rise | rise_transition | cell_fall | fall_transition | constraints | in the library |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 468 | 2.52 % | -1.1 % | +2.3 % | -1.2 % | +4.2 % | 8.46 % | yes |
+| ss_n40C_1v60 | 436 | 14.41 % | -16.7 % | -13.4 % | -20.8 % | -11.0 % | 19.11 % | no |
+| ff_n40C_1v95 | 434 | 8.14 % | +13.8 % | +15.4 % | +7.2 % | +5.0 % | 17.91 % | yes |
+
+The same sign-off run passed the arcs check on all 114 items of sdfrtp_4 at the three corners, and the logic check at each. At the first grid point of every constraint and pulse width, the cell works at the table's bound and is disturbed 30 percent short of it, the select SCE storing either level. sdfrtp_4 joins the libraries of tt_025C_1v80 and ff_n40C_1v95, and stands on signoff/pending with its figure at ss_n40C_1v60, where its tables are faster than the kit's, as dfrtp_1's are.
+
 ## Coupling counted twice
 
 Magic's extresist counted each written coupling capacitor twice, once as coupling and once spread over the net's resistor nodes as substrate capacitance (Magic issue 550). fewer_nodes.coupling removes the second count. After the correction each net's capacitance of inv_1 equals Magic's capacitance-only extraction within 1e-3, the tolerance of tests/test_coupling.py. The figures below are from the earlier extraction, which wrote neither nrd and nrs nor sa and sb, and were made at the commit that added the kit baseline with JOBS=2.
