@@ -9,6 +9,8 @@ CHARACTERISED = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 inv_1 
 STRIPLINES = stripline_coarse stripline_fine stripline_indefinite
 COUPLED_LINES = coupled_lines_1ghz coupled_lines_2ghz coupled_lines_4ghz
 INTERCONNECT = rc_ladder rc_tree_balanced rc_tree_unbalanced rc_mesh_10x10 coupled_wires_2 coupled_wires_3 rc_wire_li1
+# the scaling cases, each timed against its own benchmark transient outside CI
+BENCHMARKS = rc_mesh_100x100 rc_tree_20k
 # the nets of the timed paths, each an RC case under the path's pin names (tests/cases/paths.py)
 PATH_NETS = $(basename $(notdir $(wildcard tests/cases/path_*.spice)))
 TYPICAL = tt_025C_1v80
@@ -29,7 +31,7 @@ ALL_GROUPS = $(foreach corner,$(CORNERS),$(CHARACTERISED:%=build/cells/$(corner)
 LIBRARIES = $(CORNERS:%=build/lib/fewer_nodes__%.lib)
 REDUCTION_RECORDS = $(foreach corner,$(CORNERS),$(SAMPLE:%=build/reports/%.reduction.$(corner).json))
 
-.PHONY: all setup test extract reduce striplines interconnect mesh-benchmark characterise characterise-sample characterise-all library mapping reduction-errors commit-lib commit-reports baseline clean
+.PHONY: all setup test extract reduce striplines interconnect benchmark mesh-benchmark characterise characterise-sample characterise-all library mapping reduction-errors commit-lib commit-reports baseline clean
 
 all: reduce striplines interconnect library characterise
 
@@ -60,7 +62,7 @@ striplines: $(STRIPLINES:%=build/reduced/%.spice) $(COUPLED_LINES:%=build/reduce
 build/reduced/stripline_%.spice: tests/cases/stripline_%.spice | setup
 	$(FEWER_NODES) reduce $<
 
-# the RC interconnect cases, with their SPEF and PRIMA peers; the 100 x 100 mesh is the scaling benchmark
+# the RC interconnect cases, with their SPEF and PRIMA peers; the scaling cases are left to the benchmark
 interconnect: $(INTERCONNECT:%=build/reduced/%.spice) $(PATH_NETS:%=build/reduced/%.spice)
 
 build/reduced/rc_%.spice: tests/cases/rc_%.spice | setup
@@ -72,8 +74,12 @@ build/reduced/coupled_%.spice: tests/cases/coupled_%.spice | setup
 build/reduced/path_%.spice: tests/cases/path_%.spice | setup
 	$(FEWER_NODES) reduce $<
 
+# reduction, full and reduced transient of each scaling case, one after another on one thread
+benchmark: | setup
+	$(PYTHON) benches/scale.py $(BENCHMARKS:%=tests/cases/%.spice)
+
 mesh-benchmark: | setup
-	$(PYTHON) benches/mesh_scale.py tests/cases/rc_mesh_100x100.spice
+	$(PYTHON) benches/scale.py tests/cases/rc_mesh_100x100.spice
 
 characterise: $(GROUPS)
 

@@ -20,6 +20,7 @@ CELL_DATUM = "VNB"
 SWEEP_POINTS = 20
 PRIMA_STATES = 200
 STATED_F_MAX = re.compile(r"^\*\s*f_max\s*=\s*(\S+)\s*Hz\b")
+F_MAX_LINE = re.compile(r"^\*\s*f_max\s*=")
 STATED_FIT = re.compile(r"^\*\s*fit\s*=")
 STATED_FIT_FORM = re.compile(r"^\*\s*fit\s*=\s*(\d+)\s+poles\s+at\s+(.+?)\s+rad/s\s*$")
 
@@ -42,18 +43,53 @@ def relative_error(value, exact):
     return float(errors.max()) if errors.size else 0.0
 
 
-def stated_f_max(path):
+def stated_f_max(path, lines=None):
     """The f_max that a case file states in its '* f_max = 1e9 Hz' line, or None."""
     found = []
-    for line in Path(path).read_text().splitlines():
+    lines = Path(path).read_text().splitlines() if lines is None else lines
+    for number, line in enumerate(lines, 1):
+        if not F_MAX_LINE.match(line.strip()):
+            continue
         match = STATED_F_MAX.match(line.strip())
-        if match:
-            found.append(float(match.group(1)))
+        try:
+            value = float(match.group(1)) if match else None
+        except ValueError:
+            value = None
+        if value is None:
+            raise ReductionError(f"{path}:{number}: the f_max line {line.strip()!r} is not '* f_max = VALUE Hz'")
+        if not value > 0:
+            raise ReductionError(f"{path}:{number}: the stated f_max {value:g} Hz is not positive")
+        found.append((number, value))
     if len(found) > 1:
-        raise ReductionError(f"{path}: f_max is stated {len(found)} times")
-    if found and not found[0] > 0:
-        raise ReductionError(f"{path}: the stated f_max {found[0]:g} Hz is not positive")
-    return found[0] if found else None
+        raise ReductionError(f"{path}:{found[1][0]}: f_max is stated {len(found)} times")
+    return found[0][1] if found else None
+
+
+def case_header(path, f_max=None):
+    """f_max, and the nets and pins of a case, read from the header before the netlist is read.
+
+    A netlist without devices is a case, which must state its f_max, and also its nets and pins where it
+    has no inductance, because its SPEF needs them. A cell's parasitics take CELL_F_MAX unless told.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ReductionError(f"{path}: cannot read the netlist ({error.strerror})") from None
+    stated = stated_f_max(path, lines)
+    # the first line is the title, and an element's kind is its first letter
+    kinds = {line.lstrip()[:1].upper() for line in lines[1:]}
+    if kinds & set(spice.DEVICE_KINDS):
+        return f_max or stated or CELL_F_MAX, None
+    if stated is None:
+        start = next((number for number, line in enumerate(lines, 1) if line.lower().startswith(".subckt")), 1)
+        raise ReductionError(f"{path}:{start}: a netlist without devices is a case, and a case states its f_max "
+                             "in a '* f_max = VALUE Hz' line before its .subckt")
+    if "L" in kinds and not has_header(path):
+        return f_max or stated, None
+    try:
+        return f_max or stated, spef.read_header(path)
+    except spef.SpefError as error:
+        raise ReductionError(str(error)) from None
 
 
 def stated_fit(path):
@@ -86,8 +122,8 @@ def reduce_netlist(path, f_max=None, datum=None, subckt=None, command="fewer-nod
     """
     started = time.perf_counter()
     try:
+        f_max, header = case_header(path, f_max)
         original = spice.read_netlist(path, subckt)
-        f_max = f_max or stated_f_max(path) or CELL_F_MAX
         datum = datum or cell_datum(original)
         network = nets.assemble(original, datum)
     except (spice.NetlistError, nets.NetworkError) as error:
@@ -110,7 +146,7 @@ def reduce_netlist(path, f_max=None, datum=None, subckt=None, command="fewer-nod
         reduced, report = reduce_kind(original, network, f_max, frequencies, errors_of, kept)
     except nets.NetworkError as error:
         raise ReductionError(str(error)) from None
-    report.update(interconnect(path, original, network, reduced, kept.get("model"), sweep))
+    report.update(interconnect(header, original, network, reduced, kept.get("model"), sweep))
     report.update({
         "name": original.name,
         "source": str(path),
@@ -130,12 +166,8 @@ def sweep_frequencies(f_max):
     return np.geomspace(f_max / 1e3, f_max, SWEEP_POINTS)
 
 
-def interconnect(path, original, network, reduced, model, sweep):
+def interconnect(header, original, network, reduced, model, sweep):
     """Moments, SPEF and the PRIMA peer of a case whose header names its nets and pins; a cell gets none."""
-    try:
-        header = spef.read_header(path) if has_header(path) else None
-    except spef.SpefError as error:
-        raise ReductionError(str(error)) from None
     if header is None:
         return {"spef": {"written": False, "reason": "the netlist names no nets or pins, as a cell's parasitics do; "
                                                      "they go to the characteriser with its devices"}}
@@ -245,8 +277,9 @@ def reduce_resistive(original, network, f_max, frequencies, errors_of, kept):
                         for reason in ("port", "datum net", "named", "island rule", "admittance error", "fill rule")},
         "promotion_passes": chosen.promotion_passes,
         "islands": {"eliminated": len(chosen.islands),
-                    "slowest_pole_rad_s": min((pole for _, pole in chosen.islands), default=None),
-                    "limit_rad_s": chosen.omega_limit},
+                    "slowest_pole_at_least_rad_s": min((pole for _, pole in chosen.islands), default=None),
+                    "limit_rad_s": chosen.omega_limit,
+                    "settled": {how: chosen.settled[how] for how in ("fail bound", "pass bound", "eigensolve")}},
         "passivity": {"passive": verdict.passive, "reason": verdict.reason,
                       "least_eigenvalue": verdict.least_eigenvalue, "floor": verdict.floor,
                       "frequency": verdict.frequency},
@@ -255,8 +288,8 @@ def reduce_resistive(original, network, f_max, frequencies, errors_of, kept):
                                                            np.asarray(model.y1.sum(axis=1)).ravel())},
         "admittance_error": {"frequency": frequencies.tolist(), "error": rc_errors(model)},
     }
-    if report["islands"]["slowest_pole_rad_s"] == np.inf:
-        report["islands"]["slowest_pole_rad_s"] = None
+    if report["islands"]["slowest_pole_at_least_rad_s"] == np.inf:
+        report["islands"]["slowest_pole_at_least_rad_s"] = None
     return reduced, report
 
 

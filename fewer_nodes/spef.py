@@ -27,12 +27,12 @@ def read_header(path):
         raise SpefError(f"{path}: cannot read the case header ({error.strerror})") from None
 
     nets, pins, owners, mentioned = {}, {}, {}, {}
-    subckt_ports = []
+    subckt_ports, end = [], path
     for number, line in enumerate(text.splitlines(), 1):
         where = f"{path}:{number}"
         tokens = line.split()
         if tokens and tokens[0].lower() == ".subckt":
-            subckt_ports = [(port, number) for port in tokens[2:] if "=" not in port]
+            subckt_ports, end = [(port, number) for port in tokens[2:] if "=" not in port], where
             break
         if len(tokens) < 2 or tokens[0] != "*" or tokens[1] not in ("net", "pin"):
             continue
@@ -63,7 +63,7 @@ def read_header(path):
         mentioned.setdefault(port, number)
 
     if not nets:
-        raise SpefError(f"{path}: has no '* net' line")
+        raise SpefError(f"{end}: no '* net' line comes before the .subckt")
     for port, number in [*mentioned.items(), *subckt_ports]:
         if port not in owners:
             raise SpefError(f"{path}:{number}: port {port} is on no net")

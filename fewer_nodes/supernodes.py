@@ -8,6 +8,7 @@ f_max, in electrical length, from every super node.
 """
 
 import heapq
+from collections import Counter
 from dataclasses import dataclass, field
 from itertools import combinations
 
@@ -36,6 +37,7 @@ class SuperNodes:
     omega_limit: float = 0.0
     promotion_passes: int = 0
     error: float | None = None
+    settled: Counter = field(default_factory=Counter)
 
     def count(self, reason):
         return sum(1 for value in self.reasons.values() if value == reason)
@@ -55,26 +57,63 @@ def slowest_pole(conductance, capacitance):
     return float(values[0])
 
 
+def pole_bounds(conductance, capacitance, elmore):
+    """Lower and upper bounds on the island's slowest pole, from its Elmore time constants G^-1 C 1.
+
+    The upper bound is the Rayleigh quotient of the Elmore vector, since G tau = C 1 makes
+    tau' G tau / tau' C tau equal to tau' C 1 / tau' C tau. The lower bound is 1 / max(G^-1 |C| 1):
+    G^-1 is non-negative with the super nodes grounded, so no eigenvalue of G^-1 C exceeds the largest
+    row sum of G^-1 |C|. Coupling inside the island makes |C| differ from C and costs a second solve.
+    """
+    charge = capacitance @ np.ones(len(elmore))
+    share, spread = elmore @ charge, elmore @ (capacitance @ elmore)
+    reach = elmore
+    if capacitance.nnz and capacitance.data.min() < 0:
+        reach = np.atleast_1d(sla.spsolve(conductance, abs(capacitance) @ np.ones(len(elmore))))
+    if not np.all(np.isfinite(reach)) or not np.isfinite(share) or not np.isfinite(spread):
+        raise NetworkError(f"an island of {len(elmore)} nodes has no finite Elmore time constants; "
+                           "its conductance is singular or a value is not a number")
+    largest = reach.max()
+    lower = 1.0 / largest if largest > 0 else np.inf
+    upper = share / spread if spread > 0 else np.inf
+    return lower, upper
+
+
+def settle_island(conductance, capacitance, elmore, omega_limit):
+    """Whether the island's slowest pole reaches omega_limit, what settled it, and the pole or its lower bound."""
+    lower, upper = pole_bounds(conductance, capacitance, elmore)
+    if upper < omega_limit:
+        return False, "fail bound", upper
+    if lower >= omega_limit:
+        return True, "pass bound", lower
+    pole = slowest_pole(conductance, capacitance)
+    return pole >= omega_limit, "eigensolve", pole
+
+
 def components(conductance, members):
     block = conductance[members][:, members]
     count, labels = connected_components(block, directed=False)
     return [[members[position] for position in np.flatnonzero(labels == label)] for label in range(count)]
 
 
-def island_rule(conductance, capacitance, internal, omega_limit):
-    """Promote the node of largest Elmore time constant until every island's slowest pole passes."""
+def island_rule(conductance, capacitance, internal, omega_limit, settled=None):
+    """Promote the node of largest Elmore time constant until every island's slowest pole passes.
+
+    settled, a Counter where given, counts the islands that each bound and the eigensolve decided.
+    """
     promoted, passed = [], []
+    settled = Counter() if settled is None else settled
     pending = components(conductance, internal) if internal else []
     while pending:
         island = pending.pop()
         block_g = conductance[island][:, island].tocsc()
         block_c = capacitance[island][:, island].tocsc()
-        pole = slowest_pole(block_g, block_c)
-        if pole >= omega_limit:
+        elmore = np.atleast_1d(sla.spsolve(block_g, block_c @ np.ones(len(island))))
+        passes, how, pole = settle_island(block_g, block_c, elmore, omega_limit)
+        settled[how] += 1
+        if passes:
             passed.append((island, pole))
             continue
-        elmore = sla.spsolve(block_g, block_c @ np.ones(len(island)))
-        elmore = np.atleast_1d(elmore)
         chosen = island[int(np.argmax(elmore))]
         promoted.append(chosen)
         rest = [node for node in island if node != chosen]
@@ -170,7 +209,8 @@ def choose(network, f_max, keep=(), promoted=()):
     capacitance = network.C.tocsc()
     internal = [number for number in range(len(network.nodes)) if number not in reasons]
     omega_limit = POLE_MARGIN * 2 * np.pi * f_max
-    promoted, passed = island_rule(conductance, capacitance, internal, omega_limit)
+    settled = Counter()
+    promoted, passed = island_rule(conductance, capacitance, internal, omega_limit, settled)
     for number in promoted:
         reasons[number] = "island rule"
 
@@ -179,7 +219,7 @@ def choose(network, f_max, keep=(), promoted=()):
         reasons[number] = "fill rule"
     nodes = [network.nodes[number] for number in sorted(reasons)]
     return SuperNodes(nodes, {network.nodes[number]: reason for number, reason in reasons.items()},
-                      passed, omega_limit)
+                      passed, omega_limit, settled=settled)
 
 
 def starting_reasons(network, keep, promoted):
@@ -285,34 +325,29 @@ def clusters(network, conductance, internal):
 
 
 def cluster_matrices(network, conductance, cluster):
-    """Nodal G and C of the elements that touch a cluster, over its nodes followed by its super nodes."""
-    capacitance = network.C.tocsc()
-    inside = set(cluster)
-    boundary = set()
-    for node in cluster:
-        for matrix in (conductance, capacitance):
-            boundary.update(row for row in matrix[:, node].indices.tolist() if row not in inside)
-    local = list(cluster) + sorted(boundary)
-    position = {node: place for place, node in enumerate(local)}
-    g_local = np.zeros((len(local), len(local)))
-    c_local = np.zeros((len(local), len(local)))
-    resistances = network.R.diagonal()
-    for number, (first, second, _) in enumerate(network.branches):
-        if first in inside or second in inside:
-            stamp(g_local, position.get(first), position.get(second), 1.0 / resistances[number])
-    for first, second, value in network.capacitors:
-        if first in inside or second in inside:
-            stamp(c_local, position.get(first), position.get(second), value)
-    return g_local, c_local, len(cluster), [local[place] for place in range(len(cluster), len(local))]
+    """Nodal G and C of the elements that touch a cluster, over its nodes followed by its super nodes.
 
-
-def stamp(matrix, first, second, value):
-    for node in (first, second):
-        if node is not None:
-            matrix[node, node] += value
-    if first is not None and second is not None:
-        matrix[first, second] -= value
-        matrix[second, first] -= value
+    Both are cut from the cluster's columns of the network's matrices, so the cost follows the cluster.
+    An element between two super nodes does not touch the cluster, so the super nodes' own block is
+    diagonal and holds only what joins them to the cluster.
+    """
+    inside = np.asarray(cluster)
+    columns = [matrix[:, inside] for matrix in (conductance, network.C.tocsc())]
+    touched = np.unique(np.concatenate([matrix.indices for matrix in columns]))
+    boundary = np.setdiff1d(touched, inside)
+    local = np.concatenate([inside, boundary])
+    order = np.argsort(local)
+    size = len(cluster)
+    blocks = []
+    for matrix in columns:
+        rows = order[np.searchsorted(local[order], matrix.indices)]
+        places = np.repeat(np.arange(size), np.diff(matrix.indptr))
+        block = np.zeros((len(local), len(local)))
+        np.add.at(block, (rows, places), matrix.data)
+        block[:size, size:] = block[size:, :size].T
+        block[np.arange(size, len(local)), np.arange(size, len(local))] = -block[size:, :size].sum(axis=1)
+        blocks.append(block)
+    return blocks[0], blocks[1], size, boundary.tolist()
 
 
 def lumped(c_local, size, weights):
@@ -363,15 +398,17 @@ def refine(network, f_max, port_error, frequencies, limit=ERROR_LIMIT, passes=No
     the node of largest Elmore time constant in every cluster whose own term misses limit, or in
     the worst cluster where none does on its own. Every pass promotes a node at least, so the loop
     ends by the time every node is kept, which makes the model exact; passes, where given, bounds it
-    sooner.
+    sooner. The choice's settled counts are summed over every pass.
     """
-    promoted = []
+    promoted, settled = [], Counter()
     conductance = network.incidence_laplacian() if network.has_inductance else network.conductance()
     omegas = 2 * np.pi * np.asarray(frequencies)
     if passes is None:
         passes = len(network.nodes) - len(network.ports)
     for number in range(passes + 1):
         chosen = choose(network, f_max, keep=keep, promoted=promoted)
+        settled += chosen.settled
+        chosen.settled = Counter(settled)
         chosen.promotion_passes = number
         chosen.error = port_error(chosen)
         if chosen.error <= limit:

@@ -1,11 +1,13 @@
 import importlib.util
 import json
+import resource
 import shutil
 import subprocess
 from functools import cache
 from pathlib import Path
 
 import networkx as nx
+import numpy as np
 import pytest
 
 from fewer_nodes.netlist import read_netlist
@@ -15,6 +17,9 @@ CASES = Path(__file__).parent / "cases"
 spec = importlib.util.spec_from_file_location("interconnect", CASES / "interconnect.py")
 interconnect = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(interconnect)
+spec = importlib.util.spec_from_file_location("scale", Path(__file__).parent.parent / "benches" / "scale.py")
+scale = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(scale)
 
 NAMES = list(interconnect.CASES)
 TREES = ["rc_tree_balanced", "rc_tree_unbalanced"]
@@ -128,6 +133,65 @@ def test_tree_sizes_and_sinks_at_leaves(name):
     else:
         segments = {round(item.value, 6) for item in netlist.elements if item.kind == "R"}
         assert len(paths) == len(sinks) and len(segments) > 10
+
+
+def test_large_tree_segments_and_sinks_at_leaves():
+    netlist, _, header = case("rc_tree_20k")
+    graph = resistor_graph(netlist)
+    (driver, *sinks), = header.nets.values()
+    assert nx.is_tree(graph) and graph.number_of_edges() == 20000
+    assert len(sinks) == 16
+    assert sorted(node for node, degree in graph.degree if degree == 1 and node != driver) == sorted(sinks)
+    assert all(0.5 <= value <= 20 for *_, value in graph.edges.data("weight"))
+    # each segment puts half its capacitance at either end
+    grounded = {item.nodes[0]: item.value for item in netlist.elements if item.kind == "C"}
+    assert all(0.025e-15 * graph.degree[node] <= value <= 0.25e-15 * graph.degree[node] * (1 + 1e-6)
+               for node, value in grounded.items())
+
+
+@pytest.mark.parametrize("name", interconnect.LARGE)
+def test_large_case_states_its_benchmark(name):
+    bench = scale.read_benchmark(CASES / f"{name}.spice")
+    _, _, header = case(name)
+    assert bench["driver"] == "drive" and bench["rail"] == 1.8
+    assert bench["ramp"] == pytest.approx(header.edge / 0.6, rel=1e-3)
+    assert bench["largest"] == pytest.approx(0.1 / header.f_max, rel=1e-3)
+    assert bench["slowest"] in header.nets[next(iter(header.nets))][1:]
+
+
+@pytest.mark.parametrize("line, reason", [("* benchmark stop: ", "no benchmark stop line"),
+                                          ("* benchmark step: 1 ps, ", "cannot read the benchmark step")])
+def test_benchmark_lines_missing_or_garbled_fail(tmp_path, line, reason):
+    lines = (CASES / "rc_mesh_100x100.spice").read_text().splitlines()
+    number = next(place for place, text in enumerate(lines) if text.startswith(line))
+    lines[number] = "" if "stop" in line else lines[number].replace("1 ps", "1 fortnight")
+    path = tmp_path / "broken.spice"
+    path.write_text("\n".join(lines))
+    with pytest.raises(scale.BenchmarkError, match=reason):
+        scale.read_benchmark(path)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on the path")
+def test_benchmark_transient_of_the_ladder(tmp_path):
+    # the ladder's Elmore delay at Q is 2.5 ps, so Q reaches 90 percent about that long after the ramp does
+    bench = {"driver": "P", "rail": 1.8, "ramp": 20e-12 / 0.6, "step": 1e-12, "largest": 1e-12, "stop": 100e-12}
+    result = scale.transient(CASES / "rc_ladder.spice", bench, tmp_path / "run")
+    assert result["delays"]["Q"] == pytest.approx(0.9 * bench["ramp"] - bench["ramp"] / 2 + 2.5e-12, rel=0.1)
+    assert result["finals"]["Q"] == pytest.approx(1.8, rel=1e-3)
+    # ngspice's own peak, not this process's, which a forked child would carry
+    assert 0 < result["peak_bytes"] < resource.getrusage(resource.RUSAGE_SELF).ru_maxrss * 1024
+
+
+def test_settling_of_one_rc_section_against_its_time_constant():
+    # 1 kohm and 1 pF after a 33.3 ps ramp: within 1 percent at about ramp / 2 + tau ln 100
+    case = interconnect.Case("one", "one section")
+    case.net("line", "drive", [("sink1", 1)])
+    case.resistor("drive", "sink1", 1000.0)
+    case.ground("sink1", 1e-12)
+    sink, settled = interconnect.settling_time(case, 20e-12)
+    expected = 20e-12 / 0.6 / 2 + 1e-9 * np.log(100)
+    assert sink == "sink1"
+    assert expected <= settled <= 1.1 * expected
 
 
 @pytest.mark.parametrize("name", MESHES)

@@ -16,11 +16,15 @@ invariants = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(invariants)
 
 
+# a netlist without devices is a case, so its header states f_max, its net and its pins
+CASE_HEADER = "* f_max = 1e9 Hz\n* net ladder P Q\n* pin P u_drv/Y O\n* pin Q u_sink1/A I\n"
+
+
 @pytest.fixture
 def ladder(tmp_path):
     full = tmp_path / "ladder.spice"
-    full.write_text(LADDER)
-    reduced, report = reduce_netlist(full, f_max=1e9)
+    full.write_text(LADDER.replace("\n", "\n" + CASE_HEADER, 1))
+    reduced, report = reduce_netlist(full)
     reduction.write(reduced, report, tmp_path / "build")
     return full, tmp_path / "build" / "reduced" / "ladder.spice"
 

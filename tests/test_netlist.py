@@ -82,7 +82,7 @@ def test_network_without_a_datum_fails(tmp_path):
 
 def test_failed_reduction_writes_nothing(tmp_path, capsys):
     path = tmp_path / "broken.spice"
-    path.write_text("* t\n.subckt t A B\nR1 A B 10\n")
+    path.write_text("* t\n* f_max = 1e9 Hz\n* net t A B\n* pin A u0/Y O\n* pin B u1/A I\n.subckt t A B\nR1 A B 10\n")
     assert main(["reduce", str(path), "--build", str(tmp_path / "build")]) == 1
     assert "has no .ends" in capsys.readouterr().err
     assert not (tmp_path / "build").exists()

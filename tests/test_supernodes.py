@@ -185,3 +185,40 @@ def test_datum_net_nodes_stay(tmp_path):
     lines = ["R1 A n 100", "R2 n 0 100", "C1 n 0 1f", "C2 A 0 1f"]
     network = write(tmp_path, "tied", lines, ["A"])
     assert supernodes.choose(network, 1e9).reasons["n"] == "datum net"
+
+
+def stamped(network, cluster, boundary):
+    """The cluster's G and C stamped from every branch and capacitor that touches it."""
+    position = {node: place for place, node in enumerate(cluster + boundary)}
+    matrices = np.zeros((2, len(position), len(position)))
+    resistances = network.R.diagonal()
+    elements = [(0, first, second, 1 / resistances[number])
+                for number, (first, second, _) in enumerate(network.branches)]
+    elements += [(1, first, second, value) for first, second, value in network.capacitors]
+    for kind, first, second, value in elements:
+        if first not in cluster and second not in cluster:
+            continue
+        ends = [position.get(first), position.get(second)]
+        for end in ends:
+            if end is not None:
+                matrices[kind, end, end] += value
+        if None not in ends:
+            matrices[kind, ends[0], ends[1]] -= value
+            matrices[kind, ends[1], ends[0]] -= value
+    return matrices
+
+
+def test_cluster_matrices_are_cut_from_the_network_matrices(tmp_path):
+    # parallel resistors, a resistor and a capacitor between super nodes, grounded capacitance on a super node,
+    # a resistor to the datum and coupling from the cluster to a super node
+    lines = ["R1 A a 100", "R2 a b 300", "R3 b B 200", "R4 a b 700", "R5 A B 50", "R6 b 0 5000", "R7 B C 10",
+             "C1 a 0 2f", "C2 b 0 3f", "C3 A 0 4f", "C4 a C 0.5f", "C5 A B 0.7f", "C6 b a 0.2f"]
+    network = write(tmp_path, "cut", lines, ["A", "B", "C"])
+    conductance = network.conductance()
+    cluster = [network.index["a"], network.index["b"]]
+    expected = stamped(network, cluster, sorted({network.index[node] for node in ("A", "B", "C")}))
+    network.branches = network.capacitors = None
+    g_local, c_local, size, boundary = supernodes.cluster_matrices(network, conductance, cluster)
+    assert size == 2 and [node for node in boundary] == sorted(network.index[node] for node in ("A", "B", "C"))
+    assert g_local == pytest.approx(expected[0], rel=1e-14, abs=1e-18)
+    assert c_local == pytest.approx(expected[1], rel=1e-14, abs=1e-30)

@@ -7,6 +7,8 @@ from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
+import scipy.sparse as sp
+import scipy.sparse.linalg as sla
 
 # met1 at minimum width and spacing, in SI units
 SHEET_RESISTANCE = 0.125
@@ -34,6 +36,19 @@ MESH_PITCH = 5e-6
 WIRE_SEGMENTS = 100
 WIRE_SEGMENT = 2e-6
 
+# the scaling tree: random branching to its sinks, each segment random in resistance and capacitance
+LARGE_TREE_SEED = 23
+LARGE_TREE_SEGMENTS = 20000
+LARGE_TREE_SINKS = 16
+SEGMENT_RESISTANCE = (0.5, 20.0)
+SEGMENT_CAPACITANCE = (0.05e-15, 0.5e-15)
+
+# benchmark transient of the scaling cases
+SUPPLY = 1.8
+BENCHMARK_STEP = 1e-12
+SETTLED = 0.01
+SETTLE_STEPS = 25
+
 TREE_NODES = (50, 500)
 TREE_SINKS = (4, 16)
 INVERTER = "sky130_fd_sc_hd__inv_1"
@@ -49,10 +64,11 @@ class CaseError(Exception):
 
 
 class Case:
-    def __init__(self, name, title, mixed_loads=False):
+    def __init__(self, name, title, mixed_loads=False, benchmark=False):
         self.name = name
         self.title = title
         self.mixed_loads = mixed_loads
+        self.benchmark = benchmark
         self.nets = {}
         self.pins = {}
         self.resistors = []
@@ -152,6 +168,34 @@ def unbalanced_tree(name):
     return check_tree(case)
 
 
+def large_tree(name):
+    rng = np.random.default_rng(LARGE_TREE_SEED)
+    case = Case(name, f"random tree of {LARGE_TREE_SEGMENTS} segments to {LARGE_TREE_SINKS} sinks, seed "
+                      f"{LARGE_TREE_SEED}, {SEGMENT_RESISTANCE[0]:g} to {SEGMENT_RESISTANCE[1]:g} ohm and "
+                      f"{SEGMENT_CAPACITANCE[0] * 1e15:g} to {SEGMENT_CAPACITANCE[1] * 1e15:g} fF a segment",
+                mixed_loads=True, benchmark=True)
+    case.net("tree", "drive", [(f"sink{number}", number) for number in range(1, LARGE_TREE_SINKS + 1)])
+
+    # each new sink branches off a random edge of the tree so far, so every leaf is a sink
+    edges = [("drive", "sink1")]
+    for number in range(2, LARGE_TREE_SINKS + 1):
+        start, end = edges.pop(int(rng.integers(len(edges))))
+        branch = f"b{number - 1}"
+        edges += [(start, branch), (branch, end), (branch, f"sink{number}")]
+    cuts = np.sort(rng.choice(np.arange(1, LARGE_TREE_SEGMENTS), len(edges) - 1, replace=False))
+    counts = np.diff(np.concatenate([[0], cuts, [LARGE_TREE_SEGMENTS]]))
+
+    for (start, end), count in zip(edges, counts):
+        nodes = [start] + [case.fresh() for _ in range(count - 1)] + [end]
+        resistances = rng.uniform(*SEGMENT_RESISTANCE, count)
+        capacitances = rng.uniform(*SEGMENT_CAPACITANCE, count)
+        for first, second, resistance, capacitance in zip(nodes, nodes[1:], resistances, capacitances):
+            case.resistor(first, second, float(resistance))
+            case.ground(first, float(capacitance) / 2)
+            case.ground(second, float(capacitance) / 2)
+    return case
+
+
 def check_tree(case):
     nodes, sinks = case.node_count(), len(case.pins) - 1
     if not TREE_NODES[0] <= nodes <= TREE_NODES[1] or not TREE_SINKS[0] <= sinks <= TREE_SINKS[1]:
@@ -159,9 +203,9 @@ def check_tree(case):
     return case
 
 
-def mesh(name, size):
+def mesh(name, size, benchmark=False):
     case = Case(name, f"{size} x {size} met1 grid at {MESH_PITCH * 1e6:g} um pitch, "
-                      "driven at a corner, sinks at the other corners and the centre")
+                      "driven at a corner, sinks at the other corners and the centre", benchmark=benchmark)
     nodes = {(row, column): f"g{row}_{column}" for row in range(size) for column in range(size)}
     ports = {(0, 0): "drive", (0, size - 1): "sink1", (size - 1, 0): "sink2",
              (size - 1, size - 1): "sink3", (size // 2, size // 2): "sink4"}
@@ -213,17 +257,96 @@ CASES = {
     "rc_tree_balanced": balanced_tree,
     "rc_tree_unbalanced": unbalanced_tree,
     "rc_mesh_10x10": partial(mesh, size=10),
-    "rc_mesh_100x100": partial(mesh, size=100),
+    "rc_mesh_100x100": partial(mesh, size=100, benchmark=True),
     "coupled_wires_2": partial(coupled_wires, count=2),
     "coupled_wires_3": partial(coupled_wires, count=3),
     "rc_wire_li1": li1_wire,
+    "rc_tree_20k": large_tree,
 }
+# cases for scaling, left out of CI
+LARGE = ("rc_mesh_100x100", "rc_tree_20k")
+
+
+# benchmark transient
+
+def ramp_time(edge):
+    return edge / 0.6
+
+
+def settling_time(case, edge):
+    """The time at which every sink of a one-net case has settled within SETTLED of the rail after a ramp of
+    the driver, and the sink that settles last.
+
+    Backward Euler, whose step doubles every SETTLE_STEPS steps, errs on the slow side for every decaying mode.
+    """
+    if case.coupling:
+        raise CaseError(f"{case.name}: the benchmark's settling time is found for grounded capacitance only")
+    (driver, *sinks), = case.nets.values()
+    nodes = list(dict.fromkeys([driver] + [node for first, second, _ in case.resistors for node in (first, second)]))
+    index = {node: number for number, node in enumerate(nodes)}
+    rows, columns, values = [], [], []
+    for first, second, value in case.resistors:
+        first, second = index[first], index[second]
+        rows += [first, second, first, second]
+        columns += [first, second, second, first]
+        values += [1 / value, 1 / value, -1 / value, -1 / value]
+    conductance = sp.csr_matrix((values, (rows, columns)), shape=(len(nodes),) * 2)
+    capacitance = sp.diags([case.grounded.get(node, 0.0) for node in nodes]).tocsr()
+
+    free = slice(1, None)
+    g_free, g_drive = conductance[free, free], conductance[free, 0].toarray().ravel()
+    c_free = capacitance[free, free]
+    watched = [index[sink] - 1 for sink in sinks]
+    ramp = ramp_time(edge)
+    voltages, time, step = np.zeros(len(nodes) - 1), 0.0, ramp / SETTLE_STEPS
+    outside, settled = set(sinks), {}
+    while True:
+        solve = sla.factorized((c_free / step + g_free).tocsc())
+        for _ in range(SETTLE_STEPS):
+            time += step
+            voltages = solve(c_free @ voltages / step - g_drive * min(time / ramp, 1.0))
+            for sink, number in zip(sinks, watched):
+                if abs(voltages[number] - 1.0) > SETTLED:
+                    outside.add(sink)
+                elif sink in outside:
+                    outside.discard(sink)
+                    settled[sink] = time
+        if time > ramp and not outside and time > 2 * max(settled.values()):
+            break
+        step *= 2
+    slowest = max(settled, key=settled.get)
+    return slowest, settled[slowest]
+
+
+def round_up(value):
+    """Round up to two significant figures."""
+    scale = 10.0 ** (np.floor(np.log10(value)) - 1)
+    return float(np.ceil(value / scale - 1e-9) * scale)
+
+
+def duration(value):
+    for unit, scale in (("ps", 1e-12), ("ns", 1e-9), ("us", 1e-6)):
+        if value < 1000 * scale or unit == "us":
+            return f"{value / scale:.4g} {unit}"
+
+
+def benchmark_lines(case, edge, f_max):
+    slowest, settled = settling_time(case, edge)
+    (driver, *_), = case.nets.values()
+    return [
+        f"* benchmark stimulus: {driver} ramps from 0 to {SUPPLY:g} V in {duration(ramp_time(edge))}, "
+        "the driver edge from 0 to 100 percent, with every sink open",
+        f"* benchmark step: {duration(BENCHMARK_STEP)}, largest step {duration(0.1 / f_max)}, a tenth of the "
+        "period at f_max",
+        f"* benchmark stop: {duration(round_up(settled))}, after {slowest}, the last sink to settle, has come "
+        f"within {SETTLED * 100:g} percent of the rail at {duration(settled)}",
+    ]
 
 
 # netlist
 
 def knee_frequency(edge):
-    return 0.5 / (edge / 0.6)
+    return 0.5 / ramp_time(edge)
 
 
 def short(value):
@@ -243,6 +366,8 @@ def netlist_lines(case, writer=WRITER):
     lines += [f"* net {net} {' '.join(members)}" for net, members in case.nets.items()]
     lines += [f"* pin {port} {f'{instance}/' if instance else ''}{pin} {direction}"
               for port, (instance, pin, direction) in case.pins.items()]
+    if case.benchmark:
+        lines += benchmark_lines(case, DRIVER_EDGE, knee_frequency(DRIVER_EDGE))
     lines += [f"* written by {writer}, not edited by hand", "", f".subckt {case.name} {' '.join(ports)}"]
 
     lines += [f"R{number} {first} {second} {value:.6g}"
