@@ -192,3 +192,28 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - high
      - The loop is bounded by the number of internal nodes, and the RLC error of finding 34 is used.
      - The loop bound: ``test_coupled_lines.py::test_promotion_at_two_gigahertz_ends_with_a_model`` (25 passes) and ``test_every_node_kept_reproduces_the_admittance_to_round_off``. The cases ``coupled_lines_1ghz``, ``_2ghz`` and ``_4ghz`` with their network and transient rows in ``signoff/nets.toml``; the 1 GHz transient misses (``miss:coupled_lines_1ghz-transient``), and the RLC error is not yet the bound (finding 34).
+   * - 37
+     - The plain Elmore bound on an island's slowest pole can only pass an island, and 577 of the 579 islands solved on a 20,000-segment tree failed, so it settled none of them; on an island with coupling inside it the bound is wrong (two nodes with a pole of 4.8e10 rad/s read 1e12).
+     - high
+     - A fail bound from the Rayleigh quotient of the Elmore vector, a pass bound from G^-1 \|C\| 1 with coupling inside the island counted by its absolute value, and the eigensolve only where neither decides.
+     - ``test_supernodes_bounds.py::test_bounds_hold_the_slowest_pole_from_eigh`` on a random tree, a mesh with loops, two coupled wires and a coupled two-node island; ``test_elmore_bound_passes_a_coupled_island_that_the_new_bounds_do_not`` (4.8e10 rad/s against 1e12, left to the eigensolve and promoted); ``test_quotient_just_over_the_limit_fails_by_its_bound``, ``test_quotient_at_the_limit_leaves_the_island_to_the_eigensolve``, ``test_max_bound_reaching_the_limit_passes``, ``test_max_bound_just_short_of_the_limit_goes_to_the_eigensolve``, ``test_island_without_a_path_to_its_super_nodes_fails`` and ``test_capacitance_that_is_not_a_number_fails``. A comparison of the super nodes chosen by commit a514ccb and by commit 1051fd0, at the starting set and after promotion, found them equal on all 32 netlists of ``tests/cases`` (on the two scaling cases after promotion only), the 6 of ``tests/fixtures`` and the 10 cells of ``build/extracted``. On ``rc_tree_20k`` the fail bound settled 460 islands, the pass bound 3,505 and the eigensolve 106, over its four choices (doc/manual.rst, Scaling benchmark).
+   * - 38
+     - Recomputing only the islands that a pass changed gave 71 island-rule nodes on a 3,000-segment tree where the rule gives 18, and an exact memo hit once in 36 evaluations.
+     - high
+     - No cache of islands across passes; the bounds make most evaluations one sparse solve.
+     - ``supernodes.choose`` finds the islands afresh on every pass. The comparison of finding 37 found the same super nodes as before on every case and cell.
+   * - 39
+     - A budget of a tenth of one full transient is set by the bench: the same tree's transient took 4.2 s or 44 s by its stop time and step, with the same delay.
+     - high
+     - Each scaling case states its benchmark transient in its header (stimulus, a 1 ps step and a largest step of a tenth of the period at f_max, and a stop time at which the last sink has settled within 1 percent), and the reduction and both transients run on one thread in the same run.
+     - ``make benchmark`` (``benches/scale.py``), which stops with an error where a sink of the full run has not settled by the stated stop; ``test_interconnect_cases.py::test_large_case_states_its_benchmark``, ``test_benchmark_lines_missing_or_garbled_fail``, ``test_benchmark_transient_of_the_ladder`` and ``test_settling_of_one_rc_section_against_its_time_constant``. The figures are in doc/manual.rst, Scaling benchmark.
+   * - 40
+     - Even with a free island rule the tree's reduction kept 121 s, three times the budget, and ``cluster_matrices`` alone took 48 s, looping over every element of the network for each cluster.
+     - high
+     - Cluster matrices are cut from the network's sparse matrices.
+     - ``test_supernodes.py::test_cluster_matrices_are_cut_from_the_network_matrices`` (equal to the stamps of every element that touches the cluster, with the network's element lists taken away) and the comparison of finding 37. ``make benchmark`` at commit 1051fd0 reduced ``rc_tree_20k`` in 65.0 s against a full transient of 1,721 s (ratio 26.5, budget met); ``rc_mesh_100x100`` took 116.0 s against 154.0 s (ratio 1.33) and stands on ``signoff/pending`` as ``miss:rc_mesh_100x100-reduction-budget``. Run side by side with commit a514ccb, the tree's reduction fell from 99.0 to 72.3 s and its ``supernodes.refine`` from 74.0 to 46.7 s (doc/manual.rst, Scaling benchmark).
+   * - 41
+     - A case without its ``* net`` line was taken for a cell's parasitics (no SPEF, no moments), one without ``* f_max`` fell back to 100 GHz, both without an error, and a missing ``* pin`` line was caught only after the reduction.
+     - high
+     - A netlist without devices is a case; its f_max line, and for an RC case its net and pin lines, are required and checked before the netlist is read.
+     - ``test_reduce_header.py::test_case_with_a_missing_or_garbled_header_line_fails_at_once`` (the f_max, net and pin lines missing in turn, and garbled, each named by file and line within a second), ``test_failed_header_writes_nothing``, ``test_large_case_without_a_pin_line_fails_before_it_is_read`` (``rc_tree_20k``), ``test_cell_keeps_the_default_f_max`` and ``test_case_with_inductance_needs_no_net_or_pin_lines``. Every netlist of ``tests/cases`` reduces with its header.

@@ -19,7 +19,7 @@ Flow
      - ``build/extracted/CELL.spice`` with nrd, nrs, sa and sb on every device, ``build/extracted-c/CELL.spice``, ``build/lvs/CELL.out``
    * - reduce
      - ``fewer-nodes reduce NETLIST...``
-     - an extracted netlist or a case file (``--f-max`` defaults to the f_max the file states, else 100 GHz)
+     - an extracted netlist (f_max 100 GHz unless ``--f-max`` is given) or a case file, which states its f_max
      - ``build/reduced/CELL.spice``, ``build/reports/CELL.json``, ``.md`` and ``.png``
    * - characterise
      - ``fewer-nodes characterise CELL --netlist N --corner C --out DIR``
@@ -30,7 +30,7 @@ Flow
      - cell groups
      - ``build/lib/fewer_nodes__CORNER.lib``
 
-The Makefile drives these stages. ``make`` extracts and reduces the ten planned cells, characterises the library cells of the sample (a221oi_1 and inv_1) at each corner into ``build/cells`` and merges the committed groups of ``lib/CORNER`` into each corner's library. ``make commit-lib`` copies those fresh groups into ``lib/``. ``make striplines`` and ``make interconnect`` reduce the stripline and RC cases of ``tests/cases`` at the f_max each states, ``make mesh-benchmark`` times the 100 x 100 mesh, and ``make commit-reports`` copies the sample's and the cases' reduction reports into ``reports/``.
+The Makefile drives these stages. ``make`` extracts and reduces the ten planned cells, characterises the library cells of the sample (a221oi_1 and inv_1) at each corner into ``build/cells`` and merges the committed groups of ``lib/CORNER`` into each corner's library. ``make commit-lib`` copies those fresh groups into ``lib/``. ``make striplines`` and ``make interconnect`` reduce the stripline and RC cases of ``tests/cases`` at the f_max each states, ``make benchmark`` times the two scaling cases against their own transients (Interconnect cases, Scaling benchmark), and ``make commit-reports`` copies the sample's and the cases' reduction reports into ``reports/``.
 
 Extraction
 ----------
@@ -70,6 +70,8 @@ Reduction
 
 The reader takes R, C, L and K elements as the network and every X or M card as a device whose terminals become ports. A capacitor may be negative, because ``extresist`` writes a few small negative capacitors (ebufn_8 has one of -0.018 fF). A resistor or inductor of zero or negative value (the nets bench reads a written fitted model, which may hold negative resistors, with that check off), an unknown element, a control card, a node name that cannot be parsed and a missing ``.ends`` are errors that name the line, and nothing is written.
 
+A netlist without devices (no X or M card) is a case. Its header must state f_max in a ``* f_max = VALUE Hz`` line and, where it has no inductor, name its nets and pins in ``* net`` and ``* pin`` lines, because its SPEF needs them. The header is read and checked before the netlist itself, so a missing or garbled line stops the reduction before anything is assembled, with the file and line, and nothing is written. ``--f-max`` overrides a case's stated value but does not excuse the line. A netlist with devices is a cell's parasitics and takes an f_max of 100 GHz unless ``--f-max`` gives another.
+
 The network is assembled as in section II of the paper, with R, L, C and the incidence P as scipy sparse matrices. The datum is node 0 where the netlist has one, else VNB, because Magic returns substrate capacitance to VNB. Every part of the network must have a resistive or inductive path to a port or the datum. In a network with inductance, a node that joins only two R or L elements, and is no port, touches no capacitor and no device, is not a node of the network. The series chain through it is one branch whose resistance is the sum of its resistors and whose inductance, mutual terms included, is that of its inductors carrying one current. A case written with a resistor and an inductor for each segment therefore has the paper's nodes and branches.
 
 Super nodes
@@ -85,7 +87,7 @@ Super nodes
    * - datum net
      - every node with a resistive path to the datum, because its capacitance cannot be moved with non-negative elements and exact port sums
    * - island rule
-     - an island of eliminated nodes whose slowest pole, with its super nodes grounded, lies below 10 x 2 pi f_max has its node of largest Elmore time constant promoted, until every island passes
+     - an island of eliminated nodes (joined by resistors) whose slowest pole, with its super nodes grounded, lies below 10 x 2 pi f_max has its node of largest Elmore time constant promoted, until every island passes
    * - admittance error
      - while the port-admittance error of the model exceeds 1 percent at any of the report's frequencies up to f_max, every cluster of eliminated nodes whose own term misses 1 percent (or the worst cluster, where none does on its own) has its node of largest Elmore time constant promoted, at most 20 passes
    * - fill rule
@@ -94,6 +96,10 @@ Super nodes
      - with inductance, the node farthest from every super node in electrical length, the sum of sqrt(L_b C_b) along the shortest path, is promoted while that length exceeds a tenth of the period at f_max; C_b is the mean total capacitance of the branch's ends off the datum
 
 f_max is 100 GHz for cell parasitics. The island rule depends on time constants and not on how finely a wire is cut, and gives only the starting set. An island at its pole limit has omega R C near 1 at f_max, so a uniform wire there is about 16 percent off and the promotion loop is the normal path for interconnect. A cluster is a set of eliminated nodes joined by resistors or coupling capacitors, so the internal block is block diagonal by cluster and each cluster's term, the exact Schur complement against G_red plus the lumped capacitance, is measured on its own small matrices. A network that still misses after the last pass stops with its error, and nothing is written. The ten cells meet the bound at the starting set.
+
+An island's slowest pole is bounded before it is computed. One sparse solve gives the island's Elmore time constants, tau = G^-1 C 1 with its super nodes grounded. Since G tau = C 1, the Rayleigh quotient of tau is tau^T C 1 / tau^T C tau, and the slowest pole lies at or below it, so the island fails where the quotient lies below the limit. With the super nodes grounded G^-1 is non-negative, so no eigenvalue of G^-1 C exceeds the largest entry of G^-1 \|C\| 1, and the island passes where 1 / max(G^-1 \|C\| 1) reaches the limit. \|C\| counts coupling between two nodes of the island by its absolute value, which keeps the bound valid and costs a second solve only where such coupling exists. The eigensolve (dense up to 400 nodes, shift-invert ``eigsh`` above) runs only where neither bound decides. Both bounds decide as the eigensolve would, so the super nodes are the same. The plain Elmore bound, 1 / max(tau), is not used, because it can only pass an island and it passes wrongly where coupling lies inside one (a two-node island whose pole is 4.8e10 rad/s reads 1e12 in ``tests/test_supernodes_bounds.py``). Islands are found afresh on every pass and are not cached (Design review findings, row 38). The reduce report counts the islands that each bound and the eigensolve settled, summed over the passes.
+
+Each cluster's G and C are cut from the cluster's columns of the network's sparse matrices, so their cost grows with the cluster and not with the network.
 
 With inductance the same loop runs on Y3 = Y_RL + s Y_C. Mutual inductance joins every branch, so the islands (eliminated nodes joined by branches or coupling capacitors) only say where to look. Each island's term is measured on the branches and capacitors that touch it, with the mutual terms among those branches, and the node of the island farthest in electrical length is promoted. The pass's verdict is always the error of the whole model at the ports. The fill rule does not apply, because Y_RL is dense.
 
@@ -104,7 +110,7 @@ Y1(s), Y1(0) and Y1'(0) are the Schur complement of equation 10, from a sparse L
 
 The realisation writes one resistor for each non-zero branch conductance and one capacitor for each non-zero capacitance, with the devices unchanged and the ports in the original order. The passivity test of such a model is the sign of every element. The least eigenvalue of Re Y at the ports, from f_max/10^6 to 10 f_max with DC and f_max, goes into the report, against the round-off floor -n eps ||G||_2.
 
-The report gives element and node counts before and after, the super nodes by reason, the slowest island pole, the passivity verdict, the model's largest error against Y1 in DC conductance and grounded capacitance, and the port-admittance error up to f_max, which is also plotted.
+The report gives element and node counts before and after, the super nodes by reason, a lower bound on the slowest pole of the eliminated islands with the islands settled by each bound and by the eigensolve, the passivity verdict, the model's largest error against Y1 in DC conductance and grounded capacitance, and the port-admittance error up to f_max, which is also plotted.
 
 Networks with inductance
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -430,7 +436,9 @@ Interconnect cases
    * - ``rc_tree_balanced``, ``rc_tree_unbalanced``
      - a binary tree of 129 nodes with 16 sinks, and a random tree of 143 nodes with 10 sinks
    * - ``rc_mesh_10x10``, ``rc_mesh_100x100``
-     - square grids at 5 um pitch, driven at a corner, with sinks at the other corners and the centre; the larger is the scaling benchmark
+     - square grids at 5 um pitch, driven at a corner, with sinks at the other corners and the centre; the larger is a scaling case
+   * - ``rc_tree_20k``
+     - a random tree of 20,000 segments (seed 23) to 16 sinks at its leaves, each sink branching off a random edge of the tree before it, with 0.5 to 20 ohm and 0.05 to 0.5 fF a segment, half of each capacitance at either end; a scaling case
    * - ``coupled_wires_2``, ``coupled_wires_3``
      - two and three parallel wires of 100 segments, each its own net with a driver and a sink, coupled between neighbours
    * - ``rc_wire_li1``
@@ -451,6 +459,44 @@ Each case states its f_max, from its driver edge (20 ps, 20 to 80 percent, gives
      - the PRIMA peer (block Arnoldi about 2 pi f_max/1000 on the internal block, congruence projection, port rows kept) at one block of the port count or at the super-node model's internal count, whichever is larger, realised with resistors and capacitors; the report compares its order, elements, admittance error and the time of one ngspice AC run with the super-node model's
 
 A model of more than 1,000 super nodes, such as the 100 x 100 mesh's 4,961, takes its DC weights island by island as sparse columns, because solving every super node as a dense column took 4.4 GB there in a ``make mesh-benchmark`` run before this was built. The super-node model keeps each port's DC conductance and first moment, so the Elmore delays agree to round-off, and D2M, which also reads m2, differs by up to 8.6 percent on the unbalanced tree (reports/rc_tree_unbalanced.md).
+
+Scaling benchmark
+~~~~~~~~~~~~~~~~~
+
+``rc_tree_20k`` and ``rc_mesh_100x100`` are left out of CI. Each states its benchmark transient in ``* benchmark`` lines of its header: the driver ramps from 0 to 1.8 V in 33.3 ps (the driver edge from 0 to 100 percent) with every sink open, the step is 1 ps and the largest step a tenth of the period at f_max (6.67 ps), and the stop time is one at which the last sink has settled within 1 percent of the rail. The case generator finds that time by backward Euler with a doubling step, which errs on the slow side, and rounds it up to two figures (550 ns on the tree, 930 ps on the mesh). ``make benchmark`` (``benches/scale.py``) reduces each case and then runs that transient in ngspice on the full and on the reduced netlist, all on one thread and one after another in the same run, keeping only the port voltages. It measures every sink's delay from the driver's 50 percent point to the sink's 90 percent point, stops with an error where a sink of the full run has not settled by the stop, and prints the full transient's time over the reduction's and over the reduced transient's. Peak memory is the resident peak of the reducing process itself and of each ngspice run, the latter from ``wait4`` in a fresh interpreter that starts ngspice, because a child forked from the reducing process would carry that process's peak. The budget is a reduction under a tenth of the case's own full transient, in under 2 GB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ``rc_tree_20k``
+     - ``rc_mesh_100x100``
+   * - elements, full and reduced
+     - 40,001 and 3,603
+     - 29,800 and 24,728
+   * - reduction at commit a514ccb and at commit 1051fd0, side by side in one paired run
+     - 99.0 s and 72.3 s (``supernodes.refine`` 74.0 s and 46.7 s)
+     - 104.4 s and 96.3 s (``supernodes.refine`` 14.6 s and 11.9 s)
+   * - reduction in the benchmark run
+     - 65.0 s
+     - 116.0 s
+   * - full transient, and its ratio to the reduction (at least 10)
+     - 1,721 s, 26.5
+     - 154.0 s, 1.33
+   * - reduced transient, and the full transient's ratio to it
+     - 54.3 s, 31.7
+     - 170.3 s, 0.90
+   * - 90 percent delay, full, and the reduced net's error, at three sinks (least, median and largest delay)
+     - sink11 118.7296 ns, sink13 231.6731 ns and sink16 280.7795 ns; 0, 0 and +3.6e-7, within the 0.1 ps that ngspice prints
+     - sink4 426.05 ps, sink2 429.39 ps and sink3 436.82 ps; +1.15e-5, +1.19e-5 and +1.17e-5
+   * - islands settled by the fail bound, the pass bound and the eigensolve, over every pass
+     - 460, 3,505 and 106 (3 promotion passes)
+     - 35, 0 and 2 (no promotion pass)
+   * - peak memory: reduction, full transient, reduced transient
+     - 1.26 GB, 0.064 GB and 0.026 GB
+     - 0.209 GB, 0.055 GB and 0.049 GB
+
+The figures come from ``make benchmark`` at commit 1051fd0 on a machine of the ``chip`` kind (8 cores of an Intel Xeon at 2.0 GHz under KVM, 23 GiB), which other work shared while it ran. Times move between machines and with the machine's load, while the ratios hold, because the reduction and both transients ran on one thread of the same machine in the same run. The tree meets its budget. The mesh misses it and stands on ``signoff/pending`` with its ratio. Its full transient is short (930 ps), and little of its reduction goes into the choice of super nodes: a cProfile run of its reduction with this code put 78 of 183 s in the two ngspice AC runs that the report times, 39 s in the passivity sweep of the 4,961-node model and 22 s in ``supernodes.refine``. Its reduced netlist, with half the nodes and fewer elements, also ran more slowly in ngspice than the full grid.
 
 Timed paths
 -----------
