@@ -162,7 +162,7 @@ The last order is the number of distinct poles, where the fit is the model itsel
 
 The report gives, for each order tried, its error, the least eigenvalue the test found, and the enforcement's passes, time and result.
 
-.. list-table:: Passivity of the stripline cases (``make striplines -j3`` on a shared machine, for the commit that made the terminated errors the bound, in ``reports/stripline_*.md``)
+.. list-table:: Passivity of the stripline cases (``make striplines -j3`` on a shared machine with the code committed as 6b20954, in ``reports/stripline_*.md``)
    :header-rows: 1
 
    * - case
@@ -427,7 +427,7 @@ The strips' R/L poles lie near 1e6 rad/s, decades below either f_max. Each case 
 
 The promotion loop runs until the model's error is under 1 percent, one node of each failing island at least in every pass, so it ends by the time every internal node is kept, where the model is exact. For an RLC network that error, which the fit order meets as well, is the worst of three figures, each over its own scale: the port-admittance error; the worst scattering entry with a 50 ohm reference, over the larger of its own size and a hundredth of its row's largest entry; and, where the case states its bench, the response of every observed pair, computed from Y at each sweep point, over that pair's own in-band peak. With the admittance norm alone the coupled lines at 1 GHz stopped at 16 super nodes with the norm at 0.92 percent, the scattering entries 6.7 percent off their scale, and the quiet line's far end 38.7 percent off its own 20 mV peak in the transient; the fault ``admittance_norm_alone`` of ``signoff/nets.toml`` puts that back and is caught by the transient row.
 
-.. list-table:: RLC cases under the three errors (``make striplines`` and ``signoff run signoff/nets.toml`` for the commit that made them the bound; the reduce reports are ``reports/stripline_*.md`` and ``reports/coupled_lines_*.md``)
+.. list-table:: RLC cases under the three errors (``make striplines`` and ``signoff run signoff/nets.toml`` with the code committed as 6b20954; the reduce reports are ``reports/stripline_*.md`` and ``reports/coupled_lines_*.md``)
    :header-rows: 1
 
    * - case, f_max

@@ -301,7 +301,7 @@ The same sign-off run passed the arcs check on all 84 items of dfrtp_1 at the th
 
 ## sdfrtp_4
 
-sdfrtp_4 was characterised from its reduced netlist at every corner by `make build/cells/CORNER/sky130_fd_sc_hd__sdfrtp_4.lib JOBS=4`, with the code that brought it into the libraries (doc/manual.rst, Flip-flops). The medians come from `signoff run signoff/cells.toml --only liberty,arcs,reference,logic -D libdir=build/sdf-lib`, where build/sdf-lib holds a library of sdfrtp_4 alone at each corner, and `.venv/bin/python -m fewer_nodes.agreement figures` on its three tables of entries. The columns are as for dfrtp_1. The constraint column covers the setup and hold of D, SCD and SCE, recovery, removal and the pulse widths. The kit's constraint groups of sdfrtp_4 have no `when`, and the own groups of D and SCD hold under !SCE and SCE.
+sdfrtp_4 was characterised from its reduced netlist at every corner by `make build/cells/CORNER/sky130_fd_sc_hd__sdfrtp_4.lib JOBS=4`, with the characteriser of commit 1e2fb4b as it stood before its planned-run log lines and the constraint bounds of its states file were added (doc/manual.rst, Flip-flops); the bounds came afterwards from `fewer-nodes bounds` on the same runs' records. The medians come from `signoff run signoff/cells.toml --only liberty,arcs,reference,logic -D libdir=build/sdf-lib`, where build/sdf-lib holds a library of sdfrtp_4 alone at each corner, and `.venv/bin/python -m fewer_nodes.agreement figures` on its three tables of entries. The columns are as for dfrtp_1. The constraint column covers the setup and hold of D, SCD and SCE, recovery, removal and the pulse widths. The kit's constraint groups of sdfrtp_4 have no `when`, and the own groups of D and SCD hold under !SCE and SCE.
 
 | corner | entries | kit median | cell_rise | rise_transition | cell_fall | fall_transition | constraints | in the library |
 |---|---|---|---|---|---|---|---|---|
