@@ -44,7 +44,7 @@ setup: .venv/installed
 	touch $@
 
 test: setup
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q --durations=30
 
 extract: $(EXTRACTED)
 
