@@ -1,6 +1,8 @@
 PYTHON ?= .venv/bin/python
 FEWER_NODES = $(PYTHON) -m fewer_nodes.cli
 JOBS ?= 2
+# one test worker a core that this process may use
+TEST_WORKERS ?= $(shell nproc)
 KIT = sky130_fd_sc_hd
 CELLS = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 sdfrtp_4 inv_1 dfrtp_1 buf_1 nand2_1)
 SAMPLE = $(addprefix $(KIT)__,a221oi_1 inv_1)
@@ -44,7 +46,7 @@ setup: .venv/installed
 	touch $@
 
 test: setup
-	$(PYTHON) -m pytest -q --durations=30
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadscope --durations=30
 
 extract: $(EXTRACTED)
 

@@ -26,7 +26,7 @@ from fewer_nodes.liberty.grid import TYPICAL_CORNER, load_index, slew_index  # n
 from fewer_nodes.liberty.flops import check_place, constraint_slews, evaluator  # noqa: E402
 from fewer_nodes.liberty.measure import measure  # noqa: E402
 from fewer_nodes.liberty.refine import CI_MIDPOINTS, bound_ratio  # noqa: E402
-from fewer_nodes.liberty.sequential import Flop, constraints, search_constraints  # noqa: E402
+from fewer_nodes.liberty.sequential import RANGES, STEPS, Flop, constraints, search_constraints  # noqa: E402
 from fewer_nodes.liberty.tables import read_table  # noqa: E402
 
 # the middle of the CI midpoints, where every side state is screened
@@ -124,12 +124,24 @@ def run(cell, reduced, full, corner, group, header, work, jobs, every=False):
     return compared(ours, theirs, chosen), transients, len(screen.sweeps)
 
 
-# a constraint is searched this far either side of the committed bound, and a pulse width from zero to this
-# far past it, to a resolution of RESOLUTION
+# a constraint is searched first between the ends of the committed search's last interval, and where the
+# reduced netlist does not confirm them, this far either side of the committed bound; a pulse width from zero
+# to this far past it; either way to a resolution of RESOLUTION
 BRACKET = 16e-12
 RESOLUTION = 0.5e-12
 # a table entry is written to 6 decimals of the library's time unit, and a record's bound to 7
 TABLE_ROUNDING = 1e-6
+
+
+def committed_interval(constraint, bound):
+    """The last interval of the characteriser's search that ended at bound: a bisection of the kind's whole range
+    in STEPS steps, whose passing end is the bound."""
+    low, high = RANGES[constraint.kind]
+    return bound - (high - low) / 2 ** STEPS, bound
+
+
+def bracket(bound):
+    return bound - BRACKET, bound + BRACKET
 
 
 def flop_delays(flop, keys, work, jobs, reference_loads):
@@ -148,10 +160,10 @@ def committed_bound(group, flop, constraint, header):
 
 
 def centre_constraints(flop, group):
-    """Every constraint search at the middle related and constrained slew, with a range BRACKET either side of
-    its own bound, which the states file beside the group holds. A table holds the largest bound of its
-    searches (a pulse width over its levels or clock states, the select over its side states), and the
-    bounds must give the committed table's entry."""
+    """Every constraint search at the middle related and constrained slew, with its own committed bound, which
+    the states file beside the group holds. A table holds the largest bound of its searches (a pulse width over
+    its levels or clock states, the select over its side states), and the bounds must give the committed
+    table's entry."""
     slews = constraint_slews(flop.header)
     chosen = constraints(flop, [slews[len(slews) // 2]])
     states = Path(group).with_suffix(".states.json")
@@ -161,39 +173,54 @@ def centre_constraints(flop, group):
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise LibertyError(f"{states}: no constraint bounds to search about ({error})") from None
     largest = {}
-    ranges = {}
+    found = {}
     for constraint in chosen:
         if constraint.label() not in bounds:
             raise LibertyError(f"{states}: no bound of the search {constraint.label()}")
         bound = bounds[constraint.label()]
         place = check_place(flop, constraint)
         largest[place] = max(largest.get(place, float("-inf")), bound)
-        ranges[constraint] = (bound - BRACKET, bound + BRACKET)
+        found[constraint] = bound
     for constraint in chosen:
         place = check_place(flop, constraint)
         committed = committed_bound(group, flop, constraint, flop.header)
         if abs(largest[place] - committed) > TABLE_ROUNDING * flop.header.time_scale:
             raise LibertyError(f"{states}: the largest bound of {constraint.label()}'s table is "
                                f"{largest[place] * 1e12:.3f} ps, where {group} holds {committed * 1e12:.3f} ps")
-    return chosen, ranges
+    return chosen, found
 
 
-def search_both(flops, chosen, ranges, load, work, jobs):
+def search_both(flops, chosen, bounds, load, work, jobs):
     """The bound of every chosen constraint on each netlist, each search taking the steps that reach RESOLUTION
-    over its own range. The full extraction is first probed at both ends of each final interval of the
-    reduced netlist: where it passes at the upper end and fails at the lower one, its own search over the same
-    range would end in that interval, so its bound is the same. Where any search disagrees there, the full
-    extraction is searched over every range as the reduced netlist was."""
-    steps = {constraint: int(np.ceil(np.log2((high - low) / RESOLUTION))) for constraint, (low, high) in ranges.items()}
-    reduced, probes, _ = search_constraints(flops[0], chosen, load, Path(work) / "reduced-constraints", jobs,
-                                            log=lambda line: None, ranges=ranges, steps=steps)
+    over its own range. The reduced netlist is probed first at both ends of the committed search's last
+    interval, which is then bisected once; where any search's ends do not confirm it, every search runs over
+    BRACKET either side of its committed bound. The full extraction is then probed at both ends of each final
+    interval of the reduced netlist: where it passes at the upper end and fails at the lower one, its own search
+    over the same range would end in that interval, so its bound is the same. Where any search disagrees there,
+    the full extraction is searched over BRACKET either side of every committed bound."""
+
+    def steps(ranges):
+        return {constraint: int(np.ceil(np.log2((high - low) / RESOLUTION)))
+                for constraint, (low, high) in ranges.items()}
+
+    ranges = {constraint: committed_interval(constraint, bound) for constraint, bound in bounds.items()}
+    try:
+        reduced, probes, _ = search_constraints(flops[0], chosen, load, Path(work) / "reduced-committed", jobs,
+                                                log=lambda line: None, ranges=ranges, steps=steps(ranges))
+    except LibertyError:
+        unconfirmed = 3 * len(chosen)
+        ranges = {constraint: bracket(bound) for constraint, bound in bounds.items()}
+        reduced, probes, _ = search_constraints(flops[0], chosen, load, Path(work) / "reduced-constraints", jobs,
+                                                log=lambda line: None, ranges=ranges, steps=steps(ranges))
+        probes += unconfirmed
     ends = {constraint: (reduced[constraint].low, reduced[constraint].high) for constraint in chosen}
     try:
         full, checked, _ = search_constraints(flops[1], chosen, load, Path(work) / "full-ends", jobs,
                                               log=lambda line: None, ranges=ends, steps=0)
     except LibertyError:
+        ranges = {constraint: bracket(bound) for constraint, bound in bounds.items()}
         full, searched, _ = search_constraints(flops[1], chosen, load, Path(work) / "full-constraints", jobs,
-                                               log=lambda line: None, ranges=ranges, steps=steps)
+                                               log=lambda line: None, ranges=ranges, steps=steps(ranges))
         return [(reduced, probes), (full, 3 * len(chosen) + searched)]
     return [(reduced, probes), (full, checked)]
 
@@ -234,8 +261,8 @@ def flop_run(cell, reduced, full, corner, group, header, work, jobs, every=False
                                    "ratio": float(bound_ratio([mine], [other])[0])})
 
     constraints_path = constraints_group.format(corner=corner, cell=setup.subckt)
-    searched, ranges = centre_constraints(flops[0], constraints_path)
-    both = search_both(flops, searched, ranges, min(load_index(max_capacitance[flops[0].output], setup.header)),
+    searched, bounds = centre_constraints(flops[0], constraints_path)
+    both = search_both(flops, searched, bounds, min(load_index(max_capacitance[flops[0].output], setup.header)),
                        work, jobs)
     compared_constraints = []
     for constraint in searched:

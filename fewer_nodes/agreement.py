@@ -15,7 +15,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from .coupling import SUBSTRATE, resistive_nets
-from .kit import KitError, parse_corner
+from .kit import KitError, library_section, parse_corner
 from .kit import kit as find_kit
 from .liberty.arcs import timing_arcs
 from .liberty.cells import Cell, Output
@@ -680,7 +680,7 @@ def read_currents(name, stdout):
 def write_model_header(path, library, corner):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f'.lib "{library}" {corner.process}\n.temp {corner.temperature:g}\n')
+    path.write_text("\n".join(library_section(library, corner.process) + [f".temp {corner.temperature:g}", ""]))
     return path
 
 

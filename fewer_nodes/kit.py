@@ -88,3 +88,39 @@ def kit(name="sky130A"):
     if not found.models.is_file():
         raise KitError(f"kit {name} has no combined models at {found.models}")
     return found
+
+
+# a .lib inside a section is followed no deeper than this
+SECTION_DEPTH = 4
+QUOTES = "\"'"
+
+
+def library_section(library, section, depth=0):
+    """The lines of one section of a SPICE model library, as `.lib "library" section` would read it, with every
+    include and nested library made absolute. ngspice reads a section from its own include lines in a fraction
+    of a second, where `.lib` takes about 9 s on the kit's combined library, and the two give the same
+    results."""
+    library = Path(library)
+    try:
+        lines = library.read_text().splitlines()
+    except OSError as error:
+        raise KitError(f"cannot read the model library {library} ({error.strerror})") from None
+    start = next((number for number, line in enumerate(lines)
+                  if [word.lower() for word in line.split()[:2]] == [".lib", section.lower()]), None)
+    if start is None:
+        raise KitError(f"{library} has no section {section}")
+    found = []
+    for number in range(start + 1, len(lines)):
+        words = lines[number].split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".endl":
+            return found
+        if keyword == ".include" and len(words) >= 2:
+            found.append(f'.include "{(library.parent / words[1].strip(QUOTES)).resolve()}"')
+        elif keyword == ".lib" and len(words) >= 3:
+            if depth >= SECTION_DEPTH:
+                raise KitError(f"{library} line {number + 1}: libraries nest deeper than {SECTION_DEPTH}")
+            found += library_section(library.parent / words[1].strip(QUOTES), words[2], depth + 1)
+        else:
+            found.append(lines[number])
+    raise KitError(f"{library}: section {section} has no .endl")

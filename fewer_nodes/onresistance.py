@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .kit import kit as find_kit
-from .kit import parse_corner
+from .kit import library_section, parse_corner
 from .liberty import ngspice
 from .liberty.errors import LibertyError
 from .netlist import read_netlist
@@ -126,7 +126,7 @@ def measure(netlist_path, device_name, corner_name, work, kit_name="sky130A"):
     netlist_path = Path(netlist_path)
     netlist = read_netlist(netlist_path)
     corner = parse_corner(corner_name)
-    models = f'.lib "{find_kit(kit_name).models}" {corner.process}\n.temp {corner.temperature:g}'
+    models = "\n".join(library_section(find_kit(kit_name).models, corner.process) + [f".temp {corner.temperature:g}"])
     devices = {device.name: device for device in netlist.devices}
     if device_name not in devices:
         raise ResistanceError(f"{netlist.name}: no device {device_name}")

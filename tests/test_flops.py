@@ -165,12 +165,12 @@ def test_pulse_crossings_lie_one_width_apart_even_as_a_runt():
         pulse(1e-9, 100 * PS, 100 * PS, -10 * PS, 0.5, 0.5, 1.8)
 
 
-def plain(tmp_path, name, data):
-    """dfrtp_1 with D following the breakpoints data, written apart from the characteriser's decks."""
+def plain(tmp_path, runs):
+    """dfrtp_1 with D following the breakpoints of each run, written apart from the characteriser's decks."""
     header = kit_header(kit("sky130A"), make_setup("dfrtp_1", FLOP, CORNER).corner)
-    return plain_flop(tmp_path / name, FLOP, "sky130_fd_sc_hd__dfrtp_1", ("CLK", "D", "RESET_B", "VGND", "VNB", "VPB",
-                      "VPWR", "Q"), {"RESET_B": 1.8, "D": data}, full_ramp(10 * PS, header, "rise"),
-                      kit("sky130A").models)
+    return plain_flop(tmp_path / "plain", FLOP, "sky130_fd_sc_hd__dfrtp_1", ("CLK", "D", "RESET_B", "VGND", "VNB", "VPB",
+                      "VPWR", "Q"), {name: {"RESET_B": 1.8, "D": data} for name, data in runs.items()},
+                      full_ramp(10 * PS, header, "rise"), kit("sky130A").models)
 
 
 def test_setup_and_hold_agree_with_a_plain_sweep(tmp_path):
@@ -185,19 +185,22 @@ def test_setup_and_hold_agree_with_a_plain_sweep(tmp_path):
     clock = 3e-9 + ramp / 2
 
     # setup: D low stores 0, then rises setup before the clock; the settled delay has D rise 1 ns early
-    _, settled = plain(tmp_path, "setup_settled", [(0, 0)] + edge(clock - 1e-9, ramp, 0, 1.8))
-    q_end, delay = plain(tmp_path, "setup_pass", [(0, 0)] + edge(clock - setup - 3 * PS, ramp, 0, 1.8))
-    assert q_end > (1 - RAIL_SHARE) * 1.8 and delay <= (1 + PUSH_OUT) * settled
-    q_end, delay = plain(tmp_path, "setup_fail", [(0, 0)] + edge(clock - setup + 3 * PS, ramp, 0, 1.8))
-    assert q_end < (1 - RAIL_SHARE) * 1.8 or delay is None or delay > (1 + PUSH_OUT) * settled
-
     # hold: D low stores 0, rises at 1 ns, and falls hold after the clock, so a 1 is captured
     rise = edge(1e-9, ramp, 0, 1.8)
-    _, settled = plain(tmp_path, "hold_settled", [(0, 0)] + rise + edge(clock + 1e-9, ramp, 1.8, 0))
-    q_end, delay = plain(tmp_path, "hold_pass", [(0, 0)] + rise + edge(clock + hold + 3 * PS, ramp, 1.8, 0))
-    assert q_end > (1 - RAIL_SHARE) * 1.8 and delay <= (1 + PUSH_OUT) * settled
-    q_end, delay = plain(tmp_path, "hold_fail", [(0, 0)] + rise + edge(clock + hold - 3 * PS, ramp, 1.8, 0))
-    assert q_end < (1 - RAIL_SHARE) * 1.8 or delay is None or delay > (1 + PUSH_OUT) * settled
+    runs = plain(tmp_path, {
+        "setup_settled": [(0, 0)] + edge(clock - 1e-9, ramp, 0, 1.8),
+        "setup_pass": [(0, 0)] + edge(clock - setup - 3 * PS, ramp, 0, 1.8),
+        "setup_fail": [(0, 0)] + edge(clock - setup + 3 * PS, ramp, 0, 1.8),
+        "hold_settled": [(0, 0)] + rise + edge(clock + 1e-9, ramp, 1.8, 0),
+        "hold_pass": [(0, 0)] + rise + edge(clock + hold + 3 * PS, ramp, 1.8, 0),
+        "hold_fail": [(0, 0)] + rise + edge(clock + hold - 3 * PS, ramp, 1.8, 0)})
+
+    for kind in ("setup", "hold"):
+        settled = runs[f"{kind}_settled"][1]
+        q_end, delay = runs[f"{kind}_pass"]
+        assert q_end > (1 - RAIL_SHARE) * 1.8 and delay <= (1 + PUSH_OUT) * settled
+        q_end, delay = runs[f"{kind}_fail"]
+        assert q_end < (1 - RAIL_SHARE) * 1.8 or delay is None or delay > (1 + PUSH_OUT) * settled
     assert setup > 2 * 3 * PS and abs(hold) > 2 * 3 * PS
 
 

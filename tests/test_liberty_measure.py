@@ -180,7 +180,9 @@ def test_delay_deck_has_title_models_and_lists(setup, tmp_path):
     deck = runs[0].deck
     lines = deck.splitlines()
     assert lines[0].startswith("* sky130_fd_sc_hd__inv_1 delay")
-    assert '.temp 25' in lines and any(line.startswith(".lib ") and line.endswith(" tt") for line in lines)
+    # the kit's tt section, read from its own include lines
+    assert '.temp 25' in lines and not any(line.startswith(".lib ") for line in lines)
+    assert any(line.startswith(".include ") and line.endswith('continuous/parameters_fet_tt.spice"') for line in lines)
     assert "set load_y = ( 2.000000000e-15 2.000000000e-15 )" in lines
     assert "foreach point 1 2" in lines
     assert "{{" not in deck and lines[-1] == ".end"

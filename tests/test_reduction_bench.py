@@ -10,7 +10,7 @@ from fewer_nodes.histograms import read_record
 from fewer_nodes.liberty.arcs import Arc, Case
 from fewer_nodes.liberty.errors import LibertyError
 from fewer_nodes.liberty.flops import constraint_slews
-from fewer_nodes.liberty.sequential import constraints
+from fewer_nodes.liberty.sequential import Constraint, constraints
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "reduction.py"
 spec = importlib.util.spec_from_file_location("reduction_bench", BENCH)
@@ -236,14 +236,14 @@ def dfrtp_bound(constraint):
 def test_flop_constraints_are_searched_about_their_own_centre_bounds(tmp_path):
     flop, group = flop_group(tmp_path, "dfrtp_1", "liberty_dfrtp_1.spice", dfrtp_checks, ("CLK", "D", "RESET_B"))
     write_bounds(group, flop, dfrtp_bound)
-    chosen, ranges = bench.centre_constraints(flop, group)
-    centre = {(each.kind, each.edge, each.target): ranges[each] for each in chosen}
+    chosen, bounds = bench.centre_constraints(flop, group)
+    centre = {(each.kind, each.edge, each.target): bounds[each] for each in chosen}
     assert len(chosen) == 12
-    assert centre[("setup", "rise", 1)] == pytest.approx((140e-12 - bench.BRACKET, 140e-12 + bench.BRACKET))
-    assert centre[("removal", "rise", 0)] == pytest.approx((340e-12 - bench.BRACKET, 340e-12 + bench.BRACKET))
+    assert centre[("setup", "rise", 1)] == pytest.approx(140e-12)
+    assert centre[("removal", "rise", 0)] == pytest.approx(340e-12)
     # both levels of a pulse width are searched about their own bounds, the larger one the table's
-    assert centre[("clock_low", "fall", 1)] == pytest.approx((230e-12 - bench.BRACKET, 230e-12 + bench.BRACKET))
-    assert centre[("clock_low", "fall", 0)] == pytest.approx((180e-12 - bench.BRACKET, 180e-12 + bench.BRACKET))
+    assert centre[("clock_low", "fall", 1)] == pytest.approx(230e-12)
+    assert centre[("clock_low", "fall", 0)] == pytest.approx(180e-12)
 
 
 @pytest.mark.parametrize("change, message", [(1e-5, "where .* holds"), (-1e-5, "where .* holds"),
@@ -292,21 +292,17 @@ def test_select_constraints_are_searched_about_each_side_states_bound(tmp_path):
         return value - (0.1 if each.pin == "SCE" and dict(each.side)["D"] == 1 else 0.0)
 
     write_bounds(group, flop, bound)
-    chosen, ranges = bench.centre_constraints(flop, group)
-    found = {(each.kind, each.edge, each.pin, dict(each.side).get("D")): ranges[each] for each in chosen}
+    chosen, bounds = bench.centre_constraints(flop, group)
+    found = {(each.kind, each.edge, each.pin, dict(each.side).get("D")): bounds[each] for each in chosen}
     assert len(chosen) == 24
-    assert found[("setup", "rise", "D", None)] == pytest.approx((140e-12 - bench.BRACKET, 140e-12 + bench.BRACKET))
-    assert found[("setup", "rise", "SCE", 0)] == pytest.approx((340e-12 - bench.BRACKET, 340e-12 + bench.BRACKET))
-    assert found[("setup", "rise", "SCE", 1)] == pytest.approx((240e-12 - bench.BRACKET, 240e-12 + bench.BRACKET))
+    assert found[("setup", "rise", "D", None)] == pytest.approx(140e-12)
+    assert found[("setup", "rise", "SCE", 0)] == pytest.approx(340e-12)
+    assert found[("setup", "rise", "SCE", 1)] == pytest.approx(240e-12)
 
 
-@pytest.mark.parametrize("shift, probes", [(0.1e-12, 3), (3e-12, 3 + 3 + 6)])
-def test_full_extraction_is_probed_at_the_ends_of_the_reduced_interval(monkeypatch, shift, probes):
-    """A full bound inside the reduced netlist's final interval is the same bound after three probes (the generous
-    one and both ends); one outside it sends the full extraction through its own search of the whole range."""
+def fake_search(boundary):
+    """search_constraints on a netlist named by a string, whose probe passes at or above boundary[netlist]."""
     from fewer_nodes.liberty.sequential import Search, bisect
-
-    boundary = {"reduced": 100.2e-12, "full": 100.2e-12 + shift}
 
     def searched(flop, chosen, load, work, jobs, log, ranges, steps):
         found, count = {}, 0
@@ -318,11 +314,44 @@ def test_full_extraction_is_probed_at_the_ends_of_the_reduced_interval(monkeypat
             found[constraint] = search
         return found, count, 0
 
-    monkeypatch.setattr(bench, "search_constraints", searched)
-    chosen = ["setup"]
-    ranges = {"setup": (100e-12 - bench.BRACKET, 100e-12 + bench.BRACKET)}
-    (reduced, _), (full, count) = bench.search_both(("reduced", "full"), chosen, ranges, 1e-15, "unused", 1)
-    assert count == probes
-    assert reduced["setup"].high - reduced["setup"].low == pytest.approx(bench.RESOLUTION)
-    assert full["setup"].low < boundary["full"] <= full["setup"].high
-    assert (full["setup"].high == reduced["setup"].high) == (shift < bench.RESOLUTION)
+    return searched
+
+
+# the committed search of a setup ends at 100 ps, after a bisection of 4 ns in 12 steps
+COMMITTED = Constraint("setup", "rise", 1, 1e-11, 1e-11, "D")
+LAST_STEP = 4e-9 / 2 ** 12
+
+
+@pytest.mark.parametrize("shift, probes", [(0.1e-12, 3), (3e-12, 3 + 3 + 6), (-3e-12, 3 + 3 + 6)])
+def test_full_extraction_is_probed_at_the_ends_of_the_reduced_interval(monkeypatch, shift, probes):
+    """A full bound inside the reduced netlist's final interval is the same bound after three probes (the generous
+    one and both ends); one above or below it sends the full extraction through its own search over BRACKET
+    either side of the committed bound."""
+    boundary = {"reduced": 100e-12 - 0.3e-12, "full": 100e-12 - 0.3e-12 + shift}
+    monkeypatch.setattr(bench, "search_constraints", fake_search(boundary))
+    (reduced, count), (full, checked) = bench.search_both(("reduced", "full"), [COMMITTED], {COMMITTED: 100e-12},
+                                                          1e-15, "unused", 1)
+    assert count == 4 and checked == probes
+    assert reduced[COMMITTED].high - reduced[COMMITTED].low == pytest.approx(LAST_STEP / 2)
+    assert reduced[COMMITTED].high - reduced[COMMITTED].low <= bench.RESOLUTION
+    assert full[COMMITTED].low < boundary["full"] <= full[COMMITTED].high
+    assert (full[COMMITTED].high == reduced[COMMITTED].high) == (abs(shift) < LAST_STEP / 2)
+
+
+@pytest.mark.parametrize("boundary", [100e-12 + 0.2e-12, 100e-12 - LAST_STEP - 0.2e-12])
+def test_reduced_bound_outside_the_committed_interval_is_searched_about_it(monkeypatch, boundary):
+    """A reduced netlist whose bound lies just above or just below the committed search's last interval is
+    searched over BRACKET either side of the committed bound, after the three probes that showed it."""
+    monkeypatch.setattr(bench, "search_constraints", fake_search({"reduced": boundary, "full": boundary}))
+    (reduced, count), (full, checked) = bench.search_both(("reduced", "full"), [COMMITTED], {COMMITTED: 100e-12},
+                                                          1e-15, "unused", 1)
+    assert count == 3 + 3 + 6 and checked == 3
+    assert reduced[COMMITTED].high - reduced[COMMITTED].low == pytest.approx(bench.RESOLUTION)
+    assert reduced[COMMITTED].low < boundary <= reduced[COMMITTED].high
+    assert full[COMMITTED].high == reduced[COMMITTED].high
+
+
+def test_committed_interval_is_the_last_step_of_the_kinds_range():
+    assert bench.committed_interval(COMMITTED, 100e-12) == pytest.approx((100e-12 - LAST_STEP, 100e-12))
+    width = Constraint("clock_high", "rise", 1, 1e-11, 1e-11)
+    assert bench.committed_interval(width, 200e-12) == pytest.approx((200e-12 - 2.5e-9 / 2 ** 12, 200e-12))

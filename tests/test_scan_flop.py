@@ -170,12 +170,14 @@ endmodule
         assert (yosys.returncode == 0) == proven, yosys.stdout + yosys.stderr
 
 
-def plain(tmp_path, name, scd, scan_enable=1.8):
-    """sdfrtp_4 with SCE high (or at scan_enable), D low and SCD following the breakpoints scd, written apart from
-    the characteriser's decks."""
+def plain(tmp_path, runs):
+    """sdfrtp_4 with D low and, in each run, SCE at its level and SCD following its breakpoints, written apart
+    from the characteriser's decks."""
     header = kit_header(kit("sky130A"), make_setup("sdfrtp_4", SCAN, CORNER).corner)
-    return plain_flop(tmp_path / name, SCAN, "sky130_fd_sc_hd__sdfrtp_4", ("CLK", "D", "RESET_B", "SCD", "SCE", "VGND",
-                      "VNB", "VPB", "VPWR", "Q"), {"RESET_B": 1.8, "D": 0, "SCE": scan_enable, "SCD": scd},
+    return plain_flop(tmp_path / "plain", SCAN, "sky130_fd_sc_hd__sdfrtp_4", ("CLK", "D", "RESET_B", "SCD", "SCE",
+                      "VGND", "VNB", "VPB", "VPWR", "Q"),
+                      {name: {"RESET_B": 1.8, "D": 0, "SCE": scan_enable, "SCD": scd}
+                       for name, (scd, scan_enable) in runs.items()},
                       full_ramp(10 * PS, header, "rise"), kit("sky130A").models)
 
 
@@ -190,13 +192,17 @@ def test_scd_setup_agrees_with_a_plain_sweep(tmp_path):
     ramp = full_ramp(10 * PS, here.header, "rise")
     clock = 3e-9 + ramp / 2
 
-    _, settled = plain(tmp_path, "settled", [(0, 0)] + edge(clock - 1e-9, ramp, 0, 1.8))
-    q_end, delay = plain(tmp_path, "pass", [(0, 0)] + edge(clock - setup - 3 * PS, ramp, 0, 1.8))
+    runs = plain(tmp_path, {"settled": ([(0, 0)] + edge(clock - 1e-9, ramp, 0, 1.8), 1.8),
+                            "pass": ([(0, 0)] + edge(clock - setup - 3 * PS, ramp, 0, 1.8), 1.8),
+                            "fail": ([(0, 0)] + edge(clock - setup + 3 * PS, ramp, 0, 1.8), 1.8),
+                            "not_selected": ([(0, 0)] + edge(clock - 1e-9, ramp, 0, 1.8), 0)})
+    settled = runs["settled"][1]
+    q_end, delay = runs["pass"]
     assert q_end > (1 - RAIL_SHARE) * 1.8 and delay <= (1 + PUSH_OUT) * settled
-    q_end, delay = plain(tmp_path, "fail", [(0, 0)] + edge(clock - setup + 3 * PS, ramp, 0, 1.8))
+    q_end, delay = runs["fail"]
     assert q_end < (1 - RAIL_SHARE) * 1.8 or delay is None or delay > (1 + PUSH_OUT) * settled
     assert abs(setup) > 2 * 3 * PS
-    q_end, _ = plain(tmp_path, "not_selected", [(0, 0)] + edge(clock - 1e-9, ramp, 0, 1.8), scan_enable=0)
+    q_end, _ = runs["not_selected"]
     assert q_end < RAIL_SHARE * 1.8
 
 

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..kit import kit as find_kit
+from ..kit import library_section
 from ..kit import parse_corner
 from .cells import cell as find_cell
 from .errors import LibertyError
@@ -68,7 +69,7 @@ def model_lines(kit, corner, spice_header=None):
         if not spice_header.is_file():
             raise LibertyError(f"no SPICE header at {spice_header}")
         return f'.include "{spice_header.resolve()}"'
-    return f'.lib "{kit.models}" {corner.process}\n.temp {corner.temperature:g}'
+    return "\n".join(library_section(kit.models, corner.process) + [f".temp {corner.temperature:g}"])
 
 
 def make_setup(cell_name, netlist, corner_name, kit_name="sky130A", spice_header=None):
