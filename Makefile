@@ -1,8 +1,8 @@
 PYTHON ?= .venv/bin/python
 FEWER_NODES = $(PYTHON) -m fewer_nodes.cli
 JOBS ?= 2
-# one test worker a core that this process may use
-TEST_WORKERS ?= $(shell nproc)
+# one test worker a core that this process may use; nproc would also heed OMP_NUM_THREADS, which CI sets to 1
+TEST_WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 KIT = sky130_fd_sc_hd
 CELLS = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 sdfrtp_4 inv_1 dfrtp_1 buf_1 nand2_1)
 SAMPLE = $(addprefix $(KIT)__,a221oi_1 inv_1)

@@ -43,7 +43,9 @@ def passive_deck(netlist, ports, datum):
     lines += [f"v{number} p{number} 0 dc 0 ac 1" for number in range(len(ports))]
     lines += [".control", "set numdgt=15"]
     for number in range(len(ports)):
-        lines += [f"alter v{number} dc=1", "op", f"let g{number} = -i(v{number})", f"print g{number}", f"alter v{number} dc=0"]
+        # each op's plot is destroyed once printed, because a deck that keeps them all slows as they pile up
+        lines += [f"alter v{number} dc=1", "op", f"let g{number} = -i(v{number})", f"print g{number}", "destroy all",
+                  f"alter v{number} dc=0"]
     lines.append(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
     for number in range(len(ports)):
         lines.append(f"let c{number} = imag(-i(v{number})) / (2 * pi * {AC_FREQUENCY:g})")
@@ -146,6 +148,7 @@ def main(argv=None):
               + (f" ({', '.join(missing[:6])})" if missing else ""))
     if failed:
         return 1
+    print(ngspice.cost(f"{len(arguments.cells)} cells"))
     print(f"devices_without_layout_parameters = {lacking}")
     return 0
 

@@ -15,6 +15,7 @@ import invariants  # noqa: E402
 from fewer_nodes import netlist as spice, network as nets, playback, spef, sta  # noqa: E402
 from fewer_nodes.admittance import SuperNodeAdmittance  # noqa: E402
 from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
+from fewer_nodes.liberty.ngspice import cost  # noqa: E402
 from fewer_nodes.passivity import SWEEP_POINTS, round_off_floor  # noqa: E402
 from fewer_nodes.reduce import ReductionError, has_header, stated_f_max, sweep_frequencies  # noqa: E402
 from fewer_nodes.report import admittance_error  # noqa: E402
@@ -213,6 +214,7 @@ def main(argv=None):
             print(f"# {case}: no transient figure, the run failed: {result['transient_failure']}")
             print(f"nets: {case}: transient: {result['transient_failure']}", file=sys.stderr)
             failed = True
+    print(cost(f"{len(arguments.cases)} cases"))
     return 1 if failed else 0
 
 

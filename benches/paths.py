@@ -15,6 +15,7 @@ from fewer_nodes.kit import kit as find_kit  # noqa: E402
 from fewer_nodes.kit import parse_corner  # noqa: E402
 from fewer_nodes.liberty.decks import model_lines  # noqa: E402
 from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
+from fewer_nodes.liberty.ngspice import cost  # noqa: E402
 from fewer_nodes.paths import (TIE_PASSES, PathError, load_path, parse_spice, path_error, read_back_sdf,  # noqa: E402
                                run_spice, run_sta, spice_deck, tie_levels, worst)
 
@@ -126,6 +127,8 @@ def main(argv=None):
         for design in designs:
             for line in bench(design, corner, library.resolve(), Path("lib") / corner, models, work):
                 print(line)
+        # one ngspice run of each design for each input edge
+        print(cost(f"paths at {corner}", len(designs) * len(EDGES)))
     except (PathError, LibertyError, KitError) as error:
         print(f"paths: {corner}: {error}", file=sys.stderr)
         return 1

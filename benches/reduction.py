@@ -25,6 +25,7 @@ from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
 from fewer_nodes.liberty.grid import TYPICAL_CORNER, load_index, slew_index  # noqa: E402
 from fewer_nodes.liberty.flops import check_place, constraint_slews, evaluator  # noqa: E402
 from fewer_nodes.liberty.measure import measure  # noqa: E402
+from fewer_nodes.liberty.ngspice import cost  # noqa: E402
 from fewer_nodes.liberty.refine import CI_MIDPOINTS, bound_ratio  # noqa: E402
 from fewer_nodes.liberty.sequential import RANGES, STEPS, Flop, constraints, search_constraints  # noqa: E402
 from fewer_nodes.liberty.tables import read_table  # noqa: E402
@@ -190,38 +191,40 @@ def centre_constraints(flop, group):
     return chosen, found
 
 
+def steps_to_resolution(ranges):
+    return {constraint: int(np.ceil(np.log2((high - low) / RESOLUTION))) for constraint, (low, high) in ranges.items()}
+
+
 def search_both(flops, chosen, bounds, load, work, jobs):
     """The bound of every chosen constraint on each netlist, each search taking the steps that reach RESOLUTION
     over its own range. The reduced netlist is probed first at both ends of the committed search's last
-    interval, which is then bisected once; where any search's ends do not confirm it, every search runs over
-    BRACKET either side of its committed bound. The full extraction is then probed at both ends of each final
-    interval of the reduced netlist: where it passes at the upper end and fails at the lower one, its own search
-    over the same range would end in that interval, so its bound is the same. Where any search disagrees there,
-    the full extraction is searched over BRACKET either side of every committed bound."""
+    interval, which is then bisected; a search whose ends do not bracket its bound there runs again over
+    BRACKET either side of the bound. The full extraction is then probed at both ends of each final interval of
+    the reduced netlist: where it passes at the upper end and fails at the lower one, its own search over the
+    same range would end in that interval, so its bound is the same. A search that disagrees there runs on the
+    full extraction over BRACKET either side of its committed bound. Returns each netlist's searches and
+    probe count."""
+    brackets = {constraint: bracket(bound) for constraint, bound in bounds.items()}
 
-    def steps(ranges):
-        return {constraint: int(np.ceil(np.log2((high - low) / RESOLUTION)))
-                for constraint, (low, high) in ranges.items()}
+    def searched(flop, label, ranges, steps, lenient=True):
+        return search_constraints(flop, list(ranges), load, Path(work) / label, jobs, log=lambda line: None,
+                                  ranges=ranges, steps=steps, lenient=lenient)
 
-    ranges = {constraint: committed_interval(constraint, bound) for constraint, bound in bounds.items()}
-    try:
-        reduced, probes, _ = search_constraints(flops[0], chosen, load, Path(work) / "reduced-committed", jobs,
-                                                log=lambda line: None, ranges=ranges, steps=steps(ranges))
-    except LibertyError:
-        unconfirmed = 3 * len(chosen)
-        ranges = {constraint: bracket(bound) for constraint, bound in bounds.items()}
-        reduced, probes, _ = search_constraints(flops[0], chosen, load, Path(work) / "reduced-constraints", jobs,
-                                                log=lambda line: None, ranges=ranges, steps=steps(ranges))
-        probes += unconfirmed
+    committed = {constraint: committed_interval(constraint, bound) for constraint, bound in bounds.items()}
+    reduced, probes, _ = searched(flops[0], "reduced-committed", committed, steps_to_resolution(committed))
+    missed = {constraint: brackets[constraint] for constraint in chosen if reduced[constraint].unbracketed}
+    if missed:
+        again, count, _ = searched(flops[0], "reduced-constraints", missed, steps_to_resolution(missed), False)
+        reduced |= again
+        probes += count
+
     ends = {constraint: (reduced[constraint].low, reduced[constraint].high) for constraint in chosen}
-    try:
-        full, checked, _ = search_constraints(flops[1], chosen, load, Path(work) / "full-ends", jobs,
-                                              log=lambda line: None, ranges=ends, steps=0)
-    except LibertyError:
-        ranges = {constraint: bracket(bound) for constraint, bound in bounds.items()}
-        full, searched, _ = search_constraints(flops[1], chosen, load, Path(work) / "full-constraints", jobs,
-                                               log=lambda line: None, ranges=ranges, steps=steps(ranges))
-        return [(reduced, probes), (full, 3 * len(chosen) + searched)]
+    full, checked, _ = searched(flops[1], "full-ends", ends, 0)
+    missed = {constraint: brackets[constraint] for constraint in chosen if full[constraint].unbracketed}
+    if missed:
+        again, count, _ = searched(flops[1], "full-constraints", missed, steps_to_resolution(missed), False)
+        full |= again
+        checked += count
     return [(reduced, probes), (full, checked)]
 
 
@@ -314,6 +317,7 @@ def main(argv=None):
     print(f"# {cell} at {arguments.corner}: {states} side states and input edges screened at the centre "
           f"midpoint, {transients} transients; worst {where}")
     print(f"# records in {record}")
+    print(cost(f"{cell} at {arguments.corner}"))
     print(f"reduction_ratio_{name} = {ratio:.6f}")
     return 0
 

@@ -20,6 +20,7 @@ from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
 from fewer_nodes.liberty.grid import TYPICAL_CORNER  # noqa: E402
 from fewer_nodes.liberty.library import read_group  # noqa: E402
 from fewer_nodes.liberty.measure import run_points  # noqa: E402
+from fewer_nodes.liberty.ngspice import cost  # noqa: E402
 from fewer_nodes.liberty.refine import bound_ratio  # noqa: E402
 from fewer_nodes.liberty.tables import read_table  # noqa: E402
 from fewer_nodes.liberty.writer import TABLES  # noqa: E402
@@ -117,6 +118,7 @@ def main(argv=None):
         print(f"# {describe(row)}")
     print(f"# worst driven: {describe(enabled)}")
     print(f"# worst disable: {describe(disabled)}")
+    print(cost(f"{cell} at {arguments.corner}"))
     print(f"three_state_ratio_{name} = {enabled['ratio']:.6f}")
     print(f"disable_ratio_{name} = {disabled['ratio']:.6f}")
     return 0

@@ -221,6 +221,8 @@ The characteriser runs the deck templates in ``fewer_nodes/liberty/decks`` in ng
    * - three-state output capacitance
      - charge over swing with the driver off, the mean of both edges, in the output's index_2 and ``max_capacitance``
 
+Each deck takes the models of its corner from the lines of the kit's library section (``.lib`` of ``libs.tech/combined/sky130.lib.spice`` at the corner's process), with every include made absolute, as the sign-off's own header does. One inv_1 delay deck of 18 points, run both ways one after the other on one core of this machine, took 0.44 s with those lines and 9.46 s with ``.lib``, nearly all of it in reading the library, and gave the same figures at every point; ``tests/test_kit.py`` holds the two to the same figure on inv_1.
+
 A measurement that fails stops the cell with an error that names the cell, arc, side state, corner and point. The loads of the ss and ff corners come from the typical corner's group (``--max-cap-from``). OpenSTA's ``report_check_types -max_slew -max_capacitance`` then names every pin of a design that leaves the tables, where OpenSTA would otherwise extrapolate them without a word.
 
 Beside each group the characteriser writes ``CELL.states.json``, the slowest side state at every node of each delay table, because a table without ``when`` cannot say which state it holds and ``set_case_analysis`` cannot choose another table. ``make commit-lib`` commits it with the group.
@@ -638,7 +640,7 @@ Sign-off and benches
      - written elements and nodes over the extraction's
      - 1
    * - reduction (``benches/reduction.py``)
-     - worst ratio of delay or slew error to max(5 percent, 2 ps), reduced against full, at the 9 midpoints of rows and columns 1, 3 and 5 of the midpoint grid, for the slowest side state of every timing group and output edge, at each corner; the slowest state is the one of largest delay when every state of the full extraction is run at the centre of those midpoints. For a flop, also every constraint and pulse width at the middle of its slews, searched on the reduced netlist 16 ps either side of its own bound to 0.5 ps, each with its settled clock-to-Q from a probe at the generous end of its kind's range. Each search's bound comes from the states file beside the committed group, and the largest bound of each table's searches (a pulse width over its levels or clock states, the select SCE over its side states) must give the table's entry, or the bench stops. The full extraction is probed at both ends of each final interval, and where it passes at the upper end and fails at the lower, its search over the same range would end in that interval, so its bound is the same; where any search disagrees, the full extraction is searched over every range
+     - worst ratio of delay or slew error to max(5 percent, 2 ps), reduced against full, at the 9 midpoints of rows and columns 1, 3 and 5 of the midpoint grid, for the slowest side state of every timing group and output edge, at each corner; the slowest state is the one of largest delay when every state of the full extraction is run at the centre of those midpoints. For a flop, also every constraint and pulse width at the middle of its slews, each with its settled clock-to-Q from a probe at the generous end of its kind's range. Each search's bound comes from the states file beside the committed group, and the largest bound of each table's searches (a pulse width over its levels or clock states, the select SCE over its side states) must give the table's entry, or the bench stops. The characteriser's search of that bound bisected its kind's whole range in 12 steps, so its last interval runs from the bound less a 4,096th of the range (0.98 ps for setup) up to the bound. The reduced netlist is probed at both ends of that interval and, where every search fails at the lower end and passes at the upper, bisected once more to 0.49 ps; otherwise every search runs 16 ps either side of its bound to 0.5 ps. The full extraction is probed at both ends of each final interval, and where it passes at the upper end and fails at the lower, its search over the same range would end in that interval, so its bound is the same; where any search disagrees, the full extraction is searched 16 ps either side of every bound. A search of the reduced netlist thus takes four probes and the full extraction three, where a bracket of 16 ps takes nine
      - 1
    * - three-state (``benches/three_state.py``)
      - worst ratio of a table's error to max(5 percent, 2 ps) at the middle grid point and at the geometric middle of the interval above it, against ngspice of the full extraction with index_2 less the output's own capacitance as the external load, at each corner; the combinational and enable tables (``three_state_ratio_CELL``) and the disable tables (``disable_ratio_CELL``) apart

@@ -89,6 +89,29 @@ def test_ends_that_agree_fail(boundary, message):
         bisect([Search("setup", -1e-9, 1.5e-9)], probe, judging)
 
 
+@pytest.mark.parametrize("boundary, message", [(-2e-9, "same outcome"), (2e-9, "same outcome"),
+                                             (0.2e-9, "generous end")])
+def test_lenient_bisection_marks_a_search_whose_ends_do_not_bracket_and_goes_on(boundary, message):
+    # each search has its own boundary: the first flips inside its range, the second as given
+    first, second = Search("setup", -1e-9, 1.5e-9), Search("hold", -1e-9, 1.5e-9)
+    probed = []
+
+    def probe(pairs):
+        probed.append(len(pairs))
+        return [(search.key, value) for search, value in pairs]
+
+    def judging(search, value, result):
+        key, value = result
+        if key == "setup":
+            return value >= 123.4 * PS, None
+        return (value >= boundary) == (message != "generous end"), None
+
+    count = bisect([first, second], probe, judging, steps=3, lenient=True)
+    assert probed == [4, 1, 1, 1] and count == 7
+    assert first.unbracketed is None and first.high - first.low == pytest.approx(2.5e-9 / 8)
+    assert message in second.unbracketed and (second.low, second.high) == (-1e-9, 1.5e-9)
+
+
 def test_generous_end_that_fails_is_an_error():
     probe, judging, _ = outcomes(0.2e-9, pass_above=False)
     with pytest.raises(LibertyError, match="generous end"):

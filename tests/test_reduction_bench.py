@@ -301,16 +301,17 @@ def test_select_constraints_are_searched_about_each_side_states_bound(tmp_path):
 
 
 def fake_search(boundary):
-    """search_constraints on a netlist named by a string, whose probe passes at or above boundary[netlist]."""
+    """search_constraints on a netlist named by a string, whose probe of a constraint passes at or above
+    boundary[netlist][constraint]."""
     from fewer_nodes.liberty.sequential import Search, bisect
 
-    def searched(flop, chosen, load, work, jobs, log, ranges, steps):
+    def searched(flop, chosen, load, work, jobs, log, ranges, steps, lenient=False):
         found, count = {}, 0
         for constraint in chosen:
             search = Search(constraint, *ranges[constraint], generous=1e-9)
             count += bisect([search], lambda pairs: [value for _, value in pairs],
-                            lambda search, value, result: (result >= boundary[flop], None),
-                            steps[constraint] if isinstance(steps, dict) else steps)
+                            lambda search, value, result: (result >= boundary[flop][constraint], None),
+                            steps[constraint] if isinstance(steps, dict) else steps, lenient)
             found[constraint] = search
         return found, count, 0
 
@@ -328,7 +329,8 @@ def test_full_extraction_is_probed_at_the_ends_of_the_reduced_interval(monkeypat
     one and both ends); one above or below it sends the full extraction through its own search over BRACKET
     either side of the committed bound."""
     boundary = {"reduced": 100e-12 - 0.3e-12, "full": 100e-12 - 0.3e-12 + shift}
-    monkeypatch.setattr(bench, "search_constraints", fake_search(boundary))
+    monkeypatch.setattr(bench, "search_constraints",
+                        fake_search({name: {COMMITTED: value} for name, value in boundary.items()}))
     (reduced, count), (full, checked) = bench.search_both(("reduced", "full"), [COMMITTED], {COMMITTED: 100e-12},
                                                           1e-15, "unused", 1)
     assert count == 4 and checked == probes
@@ -342,13 +344,29 @@ def test_full_extraction_is_probed_at_the_ends_of_the_reduced_interval(monkeypat
 def test_reduced_bound_outside_the_committed_interval_is_searched_about_it(monkeypatch, boundary):
     """A reduced netlist whose bound lies just above or just below the committed search's last interval is
     searched over BRACKET either side of the committed bound, after the three probes that showed it."""
-    monkeypatch.setattr(bench, "search_constraints", fake_search({"reduced": boundary, "full": boundary}))
+    monkeypatch.setattr(bench, "search_constraints",
+                        fake_search({"reduced": {COMMITTED: boundary}, "full": {COMMITTED: boundary}}))
     (reduced, count), (full, checked) = bench.search_both(("reduced", "full"), [COMMITTED], {COMMITTED: 100e-12},
                                                           1e-15, "unused", 1)
     assert count == 3 + 3 + 6 and checked == 3
     assert reduced[COMMITTED].high - reduced[COMMITTED].low == pytest.approx(bench.RESOLUTION)
     assert reduced[COMMITTED].low < boundary <= reduced[COMMITTED].high
     assert full[COMMITTED].high == reduced[COMMITTED].high
+
+
+def test_only_the_search_that_disagrees_runs_again(monkeypatch):
+    """Two searches whose committed intervals hold on the reduced netlist, of which the full extraction agrees
+    with one: the other alone is searched again over BRACKET, in either order of the two."""
+    other = Constraint("hold", "fall", 1, 1e-11, 1e-11, "D")
+    for first, second in ((COMMITTED, other), (other, COMMITTED)):
+        reduced = {COMMITTED: 99.7e-12, other: 99.7e-12}
+        full = {COMMITTED: 99.8e-12, other: 103e-12}
+        monkeypatch.setattr(bench, "search_constraints", fake_search({"reduced": reduced, "full": full}))
+        (found, count), (truth, checked) = bench.search_both(("reduced", "full"), [first, second],
+                                                             {COMMITTED: 100e-12, other: 100e-12}, 1e-15, "unused", 1)
+        assert count == 2 * 4 and checked == 2 * 3 + 3 + 6
+        assert truth[COMMITTED].high == found[COMMITTED].high
+        assert truth[other].low < 103e-12 <= truth[other].high and truth[other].high != found[other].high
 
 
 def test_committed_interval_is_the_last_step_of_the_kinds_range():

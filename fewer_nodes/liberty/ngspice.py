@@ -1,7 +1,9 @@
 """ngspice runs, each in its own folder, on a pool of workers."""
 
 import os
+import resource
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,6 +12,11 @@ from .errors import LibertyError
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 END_OF_POINTS = "end of points"
+
+
+# ngspice processes started by this process, for the cost line of a bench
+STARTED = {"processes": 0}
+STARTED_LOCK = threading.Lock()
 
 
 @dataclass
@@ -26,6 +33,8 @@ def run(job):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(job.deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with STARTED_LOCK:
+        STARTED["processes"] += 1
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                                 capture_output=True, text=True)
@@ -54,3 +63,11 @@ def run_all(runs, jobs):
             for future in futures:
                 future.cancel()
             raise
+
+
+def cost(label, processes=0):
+    """A comment line with the ngspice processes that this process started (and processes more that it ran
+    itself) and the CPU time of it and of every child it waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (f"# {label}: {STARTED['processes'] + processes} ngspice processes, CPU user "
+            f"{own.ru_utime + children.ru_utime:.1f} s, system {own.ru_stime + children.ru_stime:.1f} s")

@@ -335,6 +335,8 @@ class Search:
     generous: float | None = None
     # the farthest value probed, which places the probes' edges
     reach: float = 0.0
+    # where a lenient bisection found that the ends do not bracket the bound, why
+    unbracketed: str | None = None
 
     def __post_init__(self):
         self.reach = max(abs(self.low), abs(self.high), abs(self.generous or 0.0))
@@ -350,11 +352,12 @@ class Search:
             self.low = value
 
 
-def bisect(searches, probe, judge, steps=STEPS):
+def bisect(searches, probe, judge, steps=STEPS, lenient=False):
     """Bisect every search in rounds that run one probe of each; probe(search, value) gives a Sequence and
     judge(search, value, result) returns (passed, figure). Both ends are probed first: the high end must pass
-    and the low end fail, and a search whose ends agree is an error. steps is one count for every search, or
-    a dict of each search key's own. Returns the number of probes run."""
+    and the low end fail, and a search whose ends do not is an error, or where lenient, is marked unbracketed
+    and takes no more steps. steps is one count for every search, or a dict of each search key's own. Returns
+    the number of probes run."""
     if not searches:
         return 0
     # a search narrower than its kind's range takes its settled delay from a generous probe of its own
@@ -371,16 +374,19 @@ def bisect(searches, probe, judge, steps=STEPS):
     for search in searches:
         outcomes = {entry["value"]: entry["passed"] for entry in search.history if entry.get("end")}
         if outcomes[search.high] == outcomes[search.low]:
-            raise LibertyError(f"{search.key}: both ends of the search give the same outcome "
-                               f"({'pass' if outcomes[search.high] else 'fail'} at {search.low * 1e12:.2f} and "
-                               f"{search.high * 1e12:.2f} ps)")
-        if not outcomes[search.high]:
-            raise LibertyError(f"{search.key}: the generous end {search.high * 1e12:.2f} ps fails and the other "
-                               "passes")
+            search.unbracketed = (f"{search.key}: both ends of the search give the same outcome "
+                                  f"({'pass' if outcomes[search.high] else 'fail'} at {search.low * 1e12:.2f} and "
+                                  f"{search.high * 1e12:.2f} ps)")
+        elif not outcomes[search.high]:
+            search.unbracketed = (f"{search.key}: the generous end {search.high * 1e12:.2f} ps fails and the other "
+                                  "passes")
+        if search.unbracketed and not lenient:
+            raise LibertyError(search.unbracketed)
     count = len(ends)
-    own = {search.key: steps[search.key] if isinstance(steps, dict) else steps for search in searches}
-    for number in range(max(own.values())):
-        middles = [(search, search.middle()) for search in searches if number < own[search.key]]
+    bracketed = [search for search in searches if not search.unbracketed]
+    own = {search.key: steps[search.key] if isinstance(steps, dict) else steps for search in bracketed}
+    for number in range(max(own.values(), default=0)):
+        middles = [(search, search.middle()) for search in bracketed if number < own[search.key]]
         results = probe(middles)
         for (search, value), result in zip(middles, results):
             passed, figure = judge(search, value, result)
@@ -534,10 +540,11 @@ def judge(flop, search, value, outcome):
     return delay <= (1 + PUSH_OUT) * search.settled, delay
 
 
-def search_constraints(flop, chosen, load, work, jobs, log=print, ranges=None, steps=STEPS):
+def search_constraints(flop, chosen, load, work, jobs, log=print, ranges=None, steps=STEPS, lenient=False):
     """The bound of every constraint in chosen, with its searches; every round of the bisection runs its probes
     in one set of ngspice processes. ranges, where given, maps a constraint to its own (low, high), and steps
-    may map each constraint to its own count."""
+    may map each constraint to its own count. Where lenient, a search whose ends do not bracket its bound is
+    returned marked unbracketed instead of stopping every search."""
     searches = [Search(constraint, *ranges[constraint], generous=RANGES[constraint.kind][1]) if ranges
                 else Search(constraint, *RANGES[constraint.kind]) for constraint in chosen]
     rounds = []
@@ -549,6 +556,7 @@ def search_constraints(flop, chosen, load, work, jobs, log=print, ranges=None, s
         rounds.append(len(sequences))
         return list(zip(sequences, results))
 
-    count = bisect(searches, probe, lambda search, value, outcome: judge(flop, search, value, outcome), steps)
+    count = bisect(searches, probe, lambda search, value, outcome: judge(flop, search, value, outcome), steps,
+                   lenient)
     log(f"{flop.setup.where()}: {len(searches)} constraint searches in {len(rounds)} rounds, {count} probes")
     return {search.key: search for search in searches}, count, len(rounds)
