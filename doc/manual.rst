@@ -686,7 +686,7 @@ The invariants bench also counts the MOS device lines of the full and the reduce
      - what it plants
      - what must fail
    * - ``port_dropped``
-     - one device terminal dropped from the ports, and so from the super-node set
+     - one device terminal dropped from the ports, and so from the super-node set, with a221oi_1 alone reduced again
      - the invariants row ``dc_conductance_a221oi_1``
    * - ``sa_sb_dropped``
      - the extract stage writes no sa or sb

@@ -1,10 +1,12 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from fewer_nodes.kit import KitError, kit, library_section
+from fewer_nodes.liberty import ngspice
 from fewer_nodes.liberty.ngspice import SPICEINIT
 
 CASES = Path(__file__).parent / "cases"
@@ -63,3 +65,13 @@ def test_section_lines_give_the_results_of_lib(tmp_path):
                                 env=dict(os.environ, OMP_NUM_THREADS="1"))
         printed[name] = [line for line in result.stdout.splitlines() if line.startswith("figure ")]
     assert len(printed["lib"]) == 1 and printed["lib"][0] != "figure " and printed["lib"] == printed["section"]
+
+
+def test_cost_line_counts_each_ngspice_process(tmp_path):
+    before = ngspice.STARTED["processes"]
+    deck = "* one resistor\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"end of points\"\n.endc\n.end\n"
+    ngspice.run_all([ngspice.Run(f"deck {number}", tmp_path / str(number), deck) for number in range(3)], 2)
+    line = ngspice.cost("three decks", processes=2)
+    assert ngspice.STARTED["processes"] == before + 3
+    assert line.startswith(f"# three decks: {before + 5} ngspice processes, CPU user ")
+    assert re.search(r"user \d+\.\d s, system \d+\.\d s$", line)
