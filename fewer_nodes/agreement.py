@@ -552,19 +552,6 @@ def model_sections(path):
     return sections
 
 
-def section_lines(path, section):
-    lines, inside = [], False
-    for line in Path(path).read_text().splitlines():
-        words = line.lower().split()
-        if not inside:
-            inside = words == [".lib", section.lower()]
-        elif words[:1] == [".endl"]:
-            return lines
-        else:
-            lines.append(line)
-    raise AgreementError(f"{path}: section {section} " + ("has no .endl" if inside else "is not defined"))
-
-
 def section_files(path, section):
     """The lines of a model section and of every file it includes, as (file, lines) in include order."""
     found, seen = [], set()
@@ -583,7 +570,11 @@ def section_files(path, section):
                 raise AgreementError(f"{source}: includes {target}, which is not there")
             walk(target, target.read_text(errors="replace").splitlines())
 
-    walk(Path(path).resolve(), section_lines(path, section))
+    try:
+        lines = library_section(path, section)
+    except KitError as error:
+        raise AgreementError(str(error)) from None
+    walk(Path(path).resolve(), lines)
     return found
 
 
