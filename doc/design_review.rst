@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the fewer-nodes plan reported twelve findings in its first round and seventeen in its second (13 to 29), of which 13 to 18 also came in as the six cases of a second reading of the plan. Its third and fourth rounds (30 to 41) are added here as their parts are built. This table keeps, for each, the failing case, its severity, the fix, and the test or run that covers it in this project. A finding whose part is not built yet says so. Tests are named by file and function under ``tests/``; sign-off rows are named by their ``[[spec]]`` name in ``signoff/cells.toml`` or ``signoff/nets.toml``.
+The design review of the fewer-nodes plan reported twelve findings in its first round and seventeen in its second (13 to 29), of which 13 to 18 also came in as the six cases of a second reading of the plan. Its third, fourth and fifth rounds (30 to 50) are added here as their parts are built. This table keeps, for each, the failing case, its severity, the fix, and the test or run that covers it in this project. A finding whose part is not built yet says so. Tests are named by file and function under ``tests/``; sign-off rows are named by their ``[[spec]]`` name in ``signoff/cells.toml`` or ``signoff/nets.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,8 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - high
      - A netlist without devices is a case; its f_max line, and for an RC case its net and pin lines, are required and checked before the netlist is read.
      - ``test_reduce_header.py::test_case_with_a_missing_or_garbled_header_line_fails_at_once`` (the f_max, net and pin lines missing in turn, and garbled, each named by file and line within a second), ``test_failed_header_writes_nothing``, ``test_large_case_without_a_pin_line_fails_before_it_is_read`` (``rc_tree_20k``), ``test_cell_keeps_the_default_f_max`` and ``test_case_with_inductance_needs_no_net_or_pin_lines``. Every netlist of ``tests/cases`` reduces with its header.
+   * - 44
+     - CI on a clean clone pinned to 2 cores took 5,838 s against its 60 minutes, 2,880 s of it in the cells sign-off's spec benches; the tests ran on one core (1,096 s) and the sample's characterisation took 948 s.
+     - high
+     - Tests run with one worker a core, the flop rows' constraint searches start from the committed bound, and every stage has a budget. The screened side states and the search by Brent's method come with the characterisation speed.
+     - ``.ci/run`` prints each stage's wall and CPU time; on 2 cores it took 4,290 s at commit 1c46c71 and 2,779 s at 2e9527e, with both sign-off runs in 1,867 s and the tests in 315 s (doc/manual.rst, CI and its budgets). The kit's models are read from the section's own include lines, about 0.4 s a process against 9 s for ``.lib`` (``test_kit.py::test_section_lines_give_the_results_of_lib``). A flop row probes the committed search's last interval first, and only a search that it does not bracket runs over 16 ps (``test_reduction_bench.py::test_full_extraction_is_probed_at_the_ends_of_the_reduced_interval``, ``test_reduced_bound_outside_the_committed_interval_is_searched_about_it``, ``test_only_the_search_that_disagrees_runs_again``; ``test_flops.py::test_lenient_bisection_marks_a_search_whose_ends_do_not_bracket_and_goes_on``).

@@ -697,3 +697,52 @@ The invariants bench also counts the MOS device lines of the full and the reduce
    * - ``access_resistance_twice``
      - the extract stage writes no nrd=0 nrs=0
      - ``tests/test_devices.py::test_inv_1_on_resistance_is_channel_plus_extracted_resistors``, which compares the on-resistance of each inv_1 device's path, from a DC run at 10 mV with the gate held on, with the channel alone at nrd=nrs=0 plus the extracted series resistors, within 2 percent
+
+CI and its budgets
+~~~~~~~~~~~~~~~~~~
+
+CI (``.ci/run``) must end within 60 minutes on 2 cores, of which the two sign-off runs may take 35 and the tests 10. It prints each stage's wall time and the user and system time of the stage's processes, and every bench prints its ngspice processes and CPU time in a comment line. The tests run one pytest-xdist worker for each core that the run may use, each test module on one worker so that its fixtures run once. Under the sign-off each bench runs its ngspice points one at a time, because signoff runs one item a core, and ``signoff/cells.toml`` lists the slowest benches first, because signoff starts them in that order. A planted fault reduces again only the cell or case whose row must catch it.
+
+The figures are from ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores of an 8-core machine of the ``chip`` kind (``taskset -c 0,1``, JOBS=2) while other work ran on the other cores, at commit 1c46c71 (the review's commit ed4d475 with the CPU times added) and at commit 2e9527e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - budget
+     - 1c46c71: wall, user + system CPU
+     - 2e9527e: wall, user + system CPU
+   * - install
+     -
+     - 65 s, 64 s
+     - 77 s, 75 s
+   * - tests
+     - 10 min
+     - 767 s, 920 s (one worker)
+     - 315 s, 569 s
+   * - extract, reduce, striplines, interconnect
+     -
+     - 221 s, 350 s
+     - 241 s, 378 s
+   * - characterise (the sample)
+     -
+     - 472 s, 822 s
+     - 269 s, 473 s
+   * - library and mapping
+     -
+     - 8 s, 9 s
+     - 10 s, 9 s
+   * - sign-off of cells
+     - 35 min for both
+     - 2,542 s, 4,926 s
+     - 1,712 s, 3,371 s
+   * - sign-off of nets
+     -
+     - 215 s, 401 s
+     - 155 s, 253 s
+   * - CI
+     - 60 min
+     - 4,290 s, 7,486 s
+     - 2,779 s, 5,128 s
+
+Most of the cells sign-off is the reduction rows of the two flip-flops (sdfrtp_4 418 to 466 s of CPU a corner, dfrtp_1 113 to 152 s, at 2e9527e), and nearly all of those go into transients: a flop's delay transient runs at its output's fine step through the 2 ns in which the prior state is stored, and each constraint probe runs to 1.5 ns past its last edge. The characteriser and the benches read the kit's models from the section's own include lines, so a process costs well under a second of model loading and the number of processes no longer matters much.

@@ -4,13 +4,13 @@ fewer-nodes reduces the parasitic networks that Magic extracts from sky130_fd_sc
 
 ## Setting up and running
 
-A fresh machine needs ngspice 45, Magic 8.3, netgen, OpenSTA (`sta`), Yosys, the sky130A kit in `$PDK_ROOT`, Python 3.11 with venv, and the sign-off command `signoff`. The Python packages (numpy, scipy, networkx, liberty-parser, matplotlib, pytest) come from PyPI into `.venv`, because scipy is on no Python of the machine.
+A fresh machine needs ngspice 45, Magic 8.3, netgen, OpenSTA (`sta`), Yosys, the sky130A kit in `$PDK_ROOT`, Python 3.11 with venv, and the sign-off command `signoff`. The Python packages (numpy, scipy, networkx, liberty-parser, matplotlib, pytest, pytest-xdist) come from PyPI into `.venv`, because scipy is on no Python of the machine.
 
 The main job extracts and checks every planned cell, reduces them and the interconnect and stripline cases, characterises each corner's library cells and merges the library of each corner:
 
     make JOBS=2
 
-The tests:
+The tests, with one pytest-xdist worker for each core the run may use:
 
     make test
 
