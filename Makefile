@@ -105,7 +105,7 @@ library: $(LIBRARIES)
 
 # Yosys maps synth/datapath.v onto each corner's library and proves it; a library that cannot map is a miss
 mapping: $(LIBRARIES) | setup
-	$(PYTHON) -m fewer_nodes.mapping $(LIBRARIES) --out build/map
+	$(PYTHON) -m fewer_nodes.timing.mapping $(LIBRARIES) --out build/map
 
 # the sample reduced against its full extraction at every corner, as signoff compares them, with the
 # error histograms in each cell's report

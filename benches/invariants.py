@@ -12,10 +12,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from fewer_nodes import netlist as spice  # noqa: E402
-from fewer_nodes.liberty import ngspice  # noqa: E402
-from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
-from fewer_nodes.reduce import cell_datum, relative_error  # noqa: E402
+from fewer_nodes.reduction.reduce import cell_datum, relative_error  # noqa: E402
+from fewer_nodes.spice import netlist as spice  # noqa: E402
+from fewer_nodes.spice import ngspice  # noqa: E402
+from fewer_nodes.spice.errors import SimulationError  # noqa: E402
 
 AC_FREQUENCY = 1e6
 RESULT = re.compile(r"^(g|c)(\d+) = ([-+0-9.eE]+)$")
@@ -131,7 +131,7 @@ def main(argv=None):
         name = short_name(cell)
         try:
             result = measure(arguments.full.format(cell=cell), arguments.reduced.format(cell=cell), work / name)
-        except (BenchError, LibertyError, spice.NetlistError) as error:
+        except (BenchError, SimulationError, spice.NetlistError) as error:
             print(f"invariants: {cell}: {error}", file=sys.stderr)
             failed = True
             continue

@@ -12,13 +12,15 @@ import scipy.linalg as la
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import invariants  # noqa: E402
-from fewer_nodes import netlist as spice, network as nets, playback, spef, sta  # noqa: E402
-from fewer_nodes.admittance import SuperNodeAdmittance  # noqa: E402
-from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
-from fewer_nodes.liberty.ngspice import cost  # noqa: E402
-from fewer_nodes.passivity import SWEEP_POINTS, round_off_floor  # noqa: E402
-from fewer_nodes.reduce import ReductionError, has_header, stated_f_max, sweep_frequencies  # noqa: E402
-from fewer_nodes.report import admittance_error  # noqa: E402
+from fewer_nodes.reduction import network as nets, spef  # noqa: E402
+from fewer_nodes.reduction.admittance import SuperNodeAdmittance  # noqa: E402
+from fewer_nodes.reduction.passivity import SWEEP_POINTS, round_off_floor  # noqa: E402
+from fewer_nodes.reduction.reduce import ReductionError, has_header, stated_f_max, sweep_frequencies  # noqa: E402
+from fewer_nodes.reduction.report import admittance_error  # noqa: E402
+from fewer_nodes.spice import netlist as spice, playback  # noqa: E402
+from fewer_nodes.spice.errors import SimulationError  # noqa: E402
+from fewer_nodes.spice.ngspice import cost  # noqa: E402
+from fewer_nodes.timing import sta  # noqa: E402
 
 POLE_TOLERANCE = 1e-9
 PARTS = ("network", "transient")
@@ -173,7 +175,7 @@ def main(argv=None):
             spef_path = arguments.spef.format(case=case) if arguments.spef and has_header(case_path) else None
             result = measure(case_path, arguments.reduced.format(case=case), work / case, spef_path, arguments.liberty,
                              parts, arguments.edge)
-        except (BenchError, LibertyError, spice.NetlistError, nets.NetworkError, playback.PlaybackError) as error:
+        except (BenchError, SimulationError, spice.NetlistError, nets.NetworkError, playback.PlaybackError) as error:
             print(f"nets: {case}: {error}", file=sys.stderr)
             failed = True
             continue

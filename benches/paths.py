@@ -10,14 +10,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from fewer_nodes.kit import KitError  # noqa: E402
-from fewer_nodes.kit import kit as find_kit  # noqa: E402
-from fewer_nodes.kit import parse_corner  # noqa: E402
+from fewer_nodes.extraction.kit import KitError  # noqa: E402
+from fewer_nodes.extraction.kit import kit as find_kit  # noqa: E402
+from fewer_nodes.extraction.kit import parse_corner  # noqa: E402
 from fewer_nodes.liberty.decks import model_lines  # noqa: E402
 from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
-from fewer_nodes.liberty.ngspice import cost  # noqa: E402
-from fewer_nodes.paths import (TIE_PASSES, PathError, load_path, parse_spice, path_error, read_back_sdf,  # noqa: E402
-                               run_spice, run_sta, spice_deck, tie_levels, worst)
+from fewer_nodes.spice.ngspice import cost  # noqa: E402
+from fewer_nodes.timing.paths import (TIE_PASSES, PathError, load_path, parse_spice, path_error, read_back_sdf,
+                                      run_spice, run_sta, spice_deck, tie_levels, worst)
 
 EDGES = ("rise", "fall")
 CELL = re.compile(r'^\s*cell\s*\(\s*"?[^")\s]+"?\s*\)', re.M)

@@ -15,20 +15,21 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from fewer_nodes.kit import KitError  # noqa: E402
-from fewer_nodes.liberty.bench import cell_bench_parser, checked  # noqa: E402
+from fewer_nodes.extraction.kit import KitError  # noqa: E402
 from fewer_nodes.liberty.arcs import timing_arcs  # noqa: E402
+from fewer_nodes.liberty.bench import cell_bench_parser, checked  # noqa: E402
 from fewer_nodes.liberty.cells import cell as described_cell  # noqa: E402
 from fewer_nodes.liberty.characterise import typical_max_capacitance  # noqa: E402
 from fewer_nodes.liberty.decks import make_setup  # noqa: E402
 from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
-from fewer_nodes.liberty.grid import TYPICAL_CORNER, load_index, slew_index  # noqa: E402
 from fewer_nodes.liberty.flops import check_place, constraint_slews, evaluator  # noqa: E402
+from fewer_nodes.liberty.grid import TYPICAL_CORNER, load_index, slew_index  # noqa: E402
 from fewer_nodes.liberty.measure import measure  # noqa: E402
-from fewer_nodes.liberty.ngspice import cost  # noqa: E402
 from fewer_nodes.liberty.refine import CI_MIDPOINTS, bound_ratio  # noqa: E402
 from fewer_nodes.liberty.sequential import RANGES, STEPS, Flop, constraints, search_constraints  # noqa: E402
 from fewer_nodes.liberty.tables import read_table  # noqa: E402
+from fewer_nodes.spice.errors import SimulationError  # noqa: E402
+from fewer_nodes.spice.ngspice import cost  # noqa: E402
 
 # the middle of the CI midpoints, where every side state is screened
 CENTRE = 1
@@ -299,7 +300,7 @@ def main(argv=None):
                                              arguments.group.format(cell=cell), arguments.header, work,
                                              arguments.jobs, arguments.all)
         ratio, where = worst(points)
-    except (LibertyError, KitError) as error:
+    except (LibertyError, SimulationError, KitError) as error:
         print(f"reduction: {cell} at {arguments.corner}: {error}", file=sys.stderr)
         return 1
     command = " ".join(["benches/reduction.py", *(sys.argv[1:] if argv is None else argv)])

@@ -17,8 +17,9 @@ from pathlib import Path  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from fewer_nodes import netlist as spice, reduce as reduction  # noqa: E402
-from fewer_nodes.liberty.ngspice import SPICEINIT  # noqa: E402
+from fewer_nodes.reduction import reduce as reduction  # noqa: E402
+from fewer_nodes.spice import netlist as spice  # noqa: E402
+from fewer_nodes.spice.ngspice import SPICEINIT  # noqa: E402
 
 # the reduction must cost under a tenth of the full transient, in under 2 GB
 RATIO = 10.0

@@ -11,19 +11,20 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from fewer_nodes.kit import KitError  # noqa: E402
-from fewer_nodes.liberty.bench import cell_bench_parser, checked  # noqa: E402
+from fewer_nodes.extraction.kit import KitError  # noqa: E402
 from fewer_nodes.liberty.arcs import DISABLE, timing_arcs  # noqa: E402
+from fewer_nodes.liberty.bench import cell_bench_parser, checked  # noqa: E402
 from fewer_nodes.liberty.characterise import typical_max_capacitance  # noqa: E402
 from fewer_nodes.liberty.decks import make_setup  # noqa: E402
 from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
 from fewer_nodes.liberty.grid import TYPICAL_CORNER  # noqa: E402
 from fewer_nodes.liberty.library import read_group  # noqa: E402
 from fewer_nodes.liberty.measure import run_points  # noqa: E402
-from fewer_nodes.liberty.ngspice import cost  # noqa: E402
 from fewer_nodes.liberty.refine import bound_ratio  # noqa: E402
 from fewer_nodes.liberty.tables import read_table  # noqa: E402
 from fewer_nodes.liberty.writer import TABLES  # noqa: E402
+from fewer_nodes.spice.errors import SimulationError  # noqa: E402
+from fewer_nodes.spice.ngspice import cost  # noqa: E402
 
 
 def places(table):
@@ -108,7 +109,7 @@ def main(argv=None):
         references = typical_max_capacitance(setup, arguments.typical.format(cell=cell))
         rows, transients = compare(setup, group, work, arguments.jobs, references)
         enabled, disabled = worst(rows, False), worst(rows, True)
-    except (LibertyError, KitError) as error:
+    except (LibertyError, SimulationError, KitError) as error:
         print(f"three-state: {cell} at {arguments.corner}: {error}", file=sys.stderr)
         return 1
     name = cell.split("__", 1)[-1]

@@ -32,17 +32,47 @@ Flow
 
 The Makefile drives these stages. ``make`` extracts and reduces the ten planned cells, characterises the library cells of the sample (a221oi_1 and inv_1) at each corner into ``build/cells`` and merges the committed groups of ``lib/CORNER`` into each corner's library. ``make commit-lib`` copies those fresh groups into ``lib/``. ``make striplines`` and ``make interconnect`` reduce the stripline and RC cases of ``tests/cases`` at the f_max each states, ``make benchmark`` times the two scaling cases against their own transients (Interconnect cases, Scaling benchmark), and ``make commit-reports`` copies the sample's and the cases' reduction reports into ``reports/``.
 
+Layout
+------
+
+The package ``fewer_nodes`` is split by stage, and a folder imports only from the folders below it in the table, which ``tests/test_layout.py`` holds every module to. ``fewer_nodes/cli.py`` is the ``fewer-nodes`` command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - folder
+     - content
+     - imports
+   * - ``spice/``
+     - the netlist reader, the ngspice runner, a case's stated bench and its playback, and their errors
+     - nothing of the package
+   * - ``reduction/``
+     - network, super nodes, admittance, model, fit, passivity, enforcement, Foster realisation, PRIMA, moments, terminated responses, the reduce stage, SPEF and the reduction report
+     - ``spice/``
+   * - ``extraction/``
+     - device parameters (access resistance, sa and sb), coupling, the table of kits
+     - ``spice/``
+   * - ``liberty/``
+     - characteriser, deck templates, refinement, flip-flops, writer, library
+     - ``spice/``, ``reduction/``, ``extraction/``
+   * - ``timing/``
+     - timed paths, the OpenSTA helpers, mapping
+     - any
+   * - ``studies/``
+     - kit agreement (the ladder, ebufn_8's sa and sb, the model sets and the medians they share), on-resistance, histograms
+     - any
+
 Extraction
 ----------
 
 ``extract/extract.tcl`` runs Magic 8.3 with the kit's magicrc on the cell's .mag. It extracts with ``extresist`` and writes coupling capacitors of every size (``cthresh 0``), in the kit's port order, which the script takes from the CDL. Magic writes w, l, pd and ps in micrometres and ad and as in square micrometres, which is the kit's scale, so the netlist runs as it is with the combined models. The reader still rewrites a length with an SI suffix (the ``ngspice(si)`` extraction style) to that scale.
 
-``extresist`` adds every coupling capacitor of a net to the net's own capacitance and spreads that sum over the net's resistor nodes as capacitance to the substrate, while ``ext2spice`` still writes the coupling capacitors whose nodes survive, so that coupling is counted twice (Magic issue 550). ``fewer_nodes.coupling`` removes the written coupling of each net from that net's substrate capacitance, in proportion to each node's share. After the correction the per-net capacitance of inv_1 equals Magic's capacitance-only extraction within 1e-3 (``tests/test_coupling.py``). Coupling to a net whose node ``extresist`` removed stays as substrate capacitance.
+``extresist`` adds every coupling capacitor of a net to the net's own capacitance and spreads that sum over the net's resistor nodes as capacitance to the substrate, while ``ext2spice`` still writes the coupling capacitors whose nodes survive, so that coupling is counted twice (Magic issue 550). ``fewer_nodes.extraction.coupling`` removes the written coupling of each net from that net's substrate capacitance, in proportion to each node's share. After the correction the per-net capacitance of inv_1 equals Magic's capacitance-only extraction within 1e-3 (``tests/test_coupling.py``). Coupling to a net whose node ``extresist`` removed stays as substrate capacitance.
 
 Device parameters
 ~~~~~~~~~~~~~~~~~
 
-The kit's device subcircuits take two sets of parameters from the instance that Magic does not write, so ``fewer_nodes.devices`` adds them to every device line before ``build/extracted/CELL.spice`` is written. The characteriser, the benches and the sign-off all simulate that file, and the reducer writes the devices back unchanged.
+The kit's device subcircuits take two sets of parameters from the instance that Magic does not write, so ``fewer_nodes.extraction.devices`` adds them to every device line before ``build/extracted/CELL.spice`` is written. The characteriser, the benches and the sign-off all simulate that file, and the reducer writes the devices back unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -423,7 +453,7 @@ Stripline cases
      - 1 GHz
      - low enough that the promotion loop eliminates nodes; the stimulus's 1 ps edges put much of the output's spectrum above it
 
-The strips' R/L poles lie near 1e6 rad/s, decades below either f_max. Each case states the circuit its bench puts on the ports in ``* bench`` lines: the source and its resistance, every load between two ports or to ground (0), and each observed pair. ``fewer_nodes.playback`` plays the stimulus back in ngspice (``benches/terminated.sp``) on the full case and on the written model with that circuit, a trapezoid of 1 V and 1 ns width, with the paper's 1 ps edges or the edge a case states, at a fixed 0.1 ps step to 4 ns. For the striplines, IN1 is driven through 50 ohm, OUT1 returns to ground through 50 ohm, a 50 ohm resistor joins IN2 and OUT2, and v(IN2) - v(OUT2) is the output. The transient figure is the worst difference over the observed pairs in percent of the largest full peak among them, and the bench also prints each pair against its own peak.
+The strips' R/L poles lie near 1e6 rad/s, decades below either f_max. Each case states the circuit its bench puts on the ports in ``* bench`` lines: the source and its resistance, every load between two ports or to ground (0), and each observed pair. ``fewer_nodes.spice.playback`` plays the stimulus back in ngspice (``benches/terminated.sp``) on the full case and on the written model with that circuit, a trapezoid of 1 V and 1 ns width, with the paper's 1 ps edges or the edge a case states, at a fixed 0.1 ps step to 4 ns. For the striplines, IN1 is driven through 50 ohm, OUT1 returns to ground through 50 ohm, a 50 ohm resistor joins IN2 and OUT2, and v(IN2) - v(OUT2) is the output. The transient figure is the worst difference over the observed pairs in percent of the largest full peak among them, and the bench also prints each pair against its own peak.
 
 ``tests/cases/coupled_lines.py`` writes two coupled lossy lines, 20 segments each, with 0.5 ohm and 0.5 nH a segment, k = 0.3 between facing segments, 0.2 pF to ground and 0.04 pF between the lines a segment (half at each end), and a port at each end of each line. The three cases differ in f_max only (1, 2 and 4 GHz). Their bench drives IN1 through 50 ohm with edges of 0.35 / f_max, loads every other port with 50 ohm and observes all four.
 
@@ -602,7 +632,7 @@ The bench prints each stage's delay and output slew from both tools as comments,
 Mapping
 -------
 
-``synth/datapath.v`` holds a small design: a 4-bit adder, a less-than and an equality comparator, and a two-level mux tree of four words (``datapath``), and a second top that registers every output on a clock with an asynchronous active-low reset (``datapath_registered``). ``make mapping`` runs ``fewer_nodes.mapping`` on each corner's merged library, which runs Yosys twice and OpenSTA once for each top.
+``synth/datapath.v`` holds a small design: a 4-bit adder, a less-than and an equality comparator, and a two-level mux tree of four words (``datapath``), and a second top that registers every output on a clock with an asynchronous active-low reset (``datapath_registered``). ``make mapping`` runs ``fewer_nodes.timing.mapping`` on each corner's merged library, which runs Yosys twice and OpenSTA once for each top.
 
 .. list-table::
    :header-rows: 1
@@ -646,7 +676,7 @@ Sign-off and benches
      - worst ratio of a table's error to max(5 percent, 2 ps) at the middle grid point and at the geometric middle of the interval above it, against ngspice of the full extraction with index_2 less the output's own capacitance as the external load, at each corner; the combinational and enable tables (``three_state_ratio_CELL``) and the disable tables (``disable_ratio_CELL``) apart
      - 1
 
-``python -m fewer_nodes.agreement`` splits each cell's kit median by cause, outside CI. Its ``ladder`` runs a ladder of netlists from the kit's schematic through Magic's device lines, the layout's sa and sb, grounded capacitance, coupling and resistance to the reduced netlist, characterises every rung on one load index, judges each rung's library with the sign-off's reference check and names the rung that moves each figure most. ``figures`` gives each cell's median and the signed median of each table kind from the sign-off's table of entries, in which a negative kit delay keeps its sense through |kit|. ``ebufn_8`` measures that cell's A-to-Z arcs with the layout's and the CDL's sa and sb at the kit's own index points. ``models`` runs the kit's schematics of a221oi_1 and inv_1 with the kit's continuous models and with its binned ones at the kit's own index points of each corner, and compares each corner's delays over the typical corner's with the kit's. The results are in ``reports/kit-agreement.md``.
+``python -m fewer_nodes.studies.agreement`` splits each cell's kit median by cause, outside CI. Its ``ladder`` runs a ladder of netlists from the kit's schematic through Magic's device lines, the layout's sa and sb, grounded capacitance, coupling and resistance to the reduced netlist, characterises every rung on one load index, judges each rung's library with the sign-off's reference check and names the rung that moves each figure most. ``figures`` gives each cell's median and the signed median of each table kind from the sign-off's table of entries, in which a negative kit delay keeps its sense through |kit|. ``ebufn_8`` measures that cell's A-to-Z arcs with the layout's and the CDL's sa and sb at the kit's own index points. ``models`` runs the kit's schematics of a221oi_1 and inv_1 with the kit's continuous models and with its binned ones at the kit's own index points of each corner, and compares each corner's delays over the typical corner's with the kit's. The results are in ``reports/kit-agreement.md``.
 
 The DC conductance of a port is the current into it at 1 V with every other port at 0 V. Its total grounded capacitance is the imaginary part of its current divided by omega with every port driven together at 1 MHz. ``benches/reduction.py --all`` runs every midpoint.
 

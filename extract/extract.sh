@@ -29,7 +29,7 @@ command -v netgen >/dev/null || fail "netgen is not on PATH"
 # kit paths
 paths=$(PYTHONPATH="$root${PYTHONPATH:+:$PYTHONPATH}" "${PYTHON:-python3}" -c '
 import sys
-from fewer_nodes.kit import KitError, kit
+from fewer_nodes.extraction.kit import KitError, kit
 try:
     found = kit(sys.argv[1])
 except KitError as error:
@@ -72,11 +72,11 @@ while read -r cell mag; do
 
     # extresist counts written coupling capacitors twice
     coupled=$build/magic/$cell/$cell.coupled.spice
-    PYTHONPATH="$root${PYTHONPATH:+:$PYTHONPATH}" "${PYTHON:-python3}" -m fewer_nodes.coupling "$raw" "$coupled" \
+    PYTHONPATH="$root${PYTHONPATH:+:$PYTHONPATH}" "${PYTHON:-python3}" -m fewer_nodes.extraction.coupling "$raw" "$coupled" \
         || reject "$cell: the coupling of $raw could not be counted once"
 
     # the models' access resistance and length of diffusion, as the layout has them
-    PYTHONPATH="$root${PYTHONPATH:+:$PYTHONPATH}" "${PYTHON:-python3}" -m fewer_nodes.devices \
+    PYTHONPATH="$root${PYTHONPATH:+:$PYTHONPATH}" "${PYTHON:-python3}" -m fewer_nodes.extraction.devices \
         "$coupled" "$mag" "$build/magic/$cell/$cell.res.ext" "$extracted" \
         || reject "$cell: the device parameters of $coupled could not be taken from $mag"
     end=$(date +%s.%N)

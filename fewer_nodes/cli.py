@@ -1,8 +1,8 @@
 import argparse
 import sys
 
-from . import reduce as reduction
-from .kit import KitError
+from .extraction.kit import KitError
+from .reduction import reduce as reduction
 
 
 def run_reduce(arguments):
@@ -25,7 +25,7 @@ def run_reduce(arguments):
 
 
 def run_histograms(arguments):
-    from .histograms import write
+    from .studies.histograms import write
 
     cell, folder = arguments.cell, arguments.records
     report = arguments.report or f"{folder}/{cell}.md"
@@ -70,12 +70,13 @@ def parser():
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     from .liberty.errors import LibertyError
+    from .spice.errors import SimulationError
 
     arguments = parser().parse_args(argv)
     arguments.raw = argv[1:]
     try:
         return arguments.func(arguments)
-    except (KitError, LibertyError) as error:
+    except (KitError, LibertyError, SimulationError) as error:
         print(f"fewer-nodes {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -4,8 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fewer_nodes import netlist as spice, network as nets, reduce as reduction, terminated
-from fewer_nodes.model import reduce_rlc
+from fewer_nodes.reduction import network as nets, reduce as reduction, terminated
+from fewer_nodes.reduction.model import reduce_rlc
+from fewer_nodes.spice import netlist as spice
+from fewer_nodes.spice.bench import BenchError, read_bench
 
 CASES = Path(__file__).parent / "cases"
 spec = importlib.util.spec_from_file_location("coupled_lines", CASES / "coupled_lines.py")
@@ -75,7 +77,7 @@ def test_every_node_kept_reproduces_the_admittance_to_round_off():
     sweep = reduction.Sweep(network, 4e9)
     model = reduce_rlc(network, list(network.nodes))
     assert max(sweep.errors(model.matrix, model.nodes)) < 1e-9
-    scattering, bench = reduction.Sweep(network, 4e9, terminated.read_bench(
+    scattering, bench = reduction.Sweep(network, 4e9, read_bench(
         CASES / "coupled_lines_4ghz.spice", network.ports)).terminated(model.matrix, model.nodes)
     assert scattering < 1e-8 and bench < 1e-8
 
@@ -117,7 +119,7 @@ def test_bench_response_by_hand(tmp_path):
     port sees 50 / 200 of the source."""
     case = tmp_path / "pair.spice"
     case.write_text("* bench source = A 50\n* bench load = B 0 50\n* bench observe = B 0\n* bench observe = A B\n")
-    bench = terminated.read_bench(case, ["A", "B"])
+    bench = read_bench(case, ["A", "B"])
     y = np.array([[1, -1], [-1, 1]]) / 100
     far, across = terminated.response(y, ["A", "B"], bench)
     assert far == pytest.approx(0.25) and across == pytest.approx(0.5)
@@ -136,11 +138,11 @@ def test_bench_response_by_hand(tmp_path):
 def test_garbled_bench_fails(tmp_path, lines, message):
     case = tmp_path / "case.spice"
     case.write_text(lines)
-    with pytest.raises(terminated.BenchError, match=message):
-        terminated.read_bench(case, ["A", "B"])
+    with pytest.raises(BenchError, match=message):
+        read_bench(case, ["A", "B"])
 
 
 def test_case_without_a_bench_has_none(tmp_path):
     case = tmp_path / "case.spice"
     case.write_text("* f_max = 1e9 Hz\n")
-    assert terminated.read_bench(case, ["A"]) is None
+    assert read_bench(case, ["A"]) is None

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from fewer_nodes import coupling, netlist as spice
+from fewer_nodes.extraction import coupling
+from fewer_nodes.spice import netlist as spice
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
 

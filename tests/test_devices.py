@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from fewer_nodes import devices, onresistance
-from fewer_nodes import netlist as spice
-from fewer_nodes.kit import kit
+from fewer_nodes.extraction import devices
+from fewer_nodes.extraction.kit import kit
+from fewer_nodes.spice import netlist as spice
+from fewer_nodes.studies import onresistance
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "extract" / "extract.sh"

@@ -3,7 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from fewer_nodes.kit import kit
+from fewer_nodes.extraction.kit import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "extract" / "extract.sh"

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fewer_nodes.kit import kit
+from fewer_nodes.extraction.kit import kit
 from fewer_nodes.liberty.arcs import cases, timing_arcs
 from fewer_nodes.liberty.cells import cell
 from fewer_nodes.liberty.decks import make_setup

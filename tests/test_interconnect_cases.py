@@ -10,8 +10,8 @@ import networkx as nx
 import numpy as np
 import pytest
 
-from fewer_nodes.netlist import read_netlist
-from fewer_nodes.network import assemble
+from fewer_nodes.reduction.network import assemble
+from fewer_nodes.spice.netlist import read_netlist
 
 CASES = Path(__file__).parent / "cases"
 spec = importlib.util.spec_from_file_location("interconnect", CASES / "interconnect.py")

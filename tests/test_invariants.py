@@ -3,9 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from fewer_nodes import netlist as spice
-from fewer_nodes import reduce as reduction
-from fewer_nodes.reduce import reduce_netlist
+from fewer_nodes.reduction import reduce as reduction
+from fewer_nodes.reduction.reduce import reduce_netlist
+from fewer_nodes.spice import netlist as spice
 
 from test_ladder import LADDER
 

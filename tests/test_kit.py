@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from fewer_nodes.kit import KitError, kit, library_section
-from fewer_nodes.liberty import ngspice
-from fewer_nodes.liberty.ngspice import SPICEINIT
+from fewer_nodes.extraction.kit import KitError, kit, library_section
+from fewer_nodes.spice import ngspice
+from fewer_nodes.spice.ngspice import SPICEINIT
 
 CASES = Path(__file__).parent / "cases"
 

@@ -1,6 +1,6 @@
 import pytest
 
-from fewer_nodes.kit import Kit
+from fewer_nodes.extraction.kit import Kit
 from fewer_nodes.liberty.arcs import cases, sensitising_states, timing_arcs
 from fewer_nodes.liberty.cells import Cell, Output, area, cell
 from fewer_nodes.liberty.errors import LibertyError

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from fewer_nodes.kit import Kit, KitError, kit, parse_corner
+from fewer_nodes.extraction.kit import Kit, KitError, kit, parse_corner
 from fewer_nodes.liberty.decks import make_setup
 from fewer_nodes.liberty.errors import LibertyError
 from fewer_nodes.liberty.header import header_text, kit_header, read_header

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import pending_keys
 
-from fewer_nodes.kit import kit, parse_corner
+from fewer_nodes.extraction.kit import kit, parse_corner
 from fewer_nodes.liberty.arcs import timing_arcs
 from fewer_nodes.liberty.cells import cell
 from fewer_nodes.liberty.errors import LibertyError

@@ -10,9 +10,9 @@ from fewer_nodes.liberty.decks import fill, make_setup, render
 from fewer_nodes.liberty.errors import LibertyError
 from fewer_nodes.liberty.grid import RAMP_START, full_ramp, load_index, slew_index, window
 from fewer_nodes.liberty.header import read_header
-from fewer_nodes.liberty.measure import (MAX_POINTS_PER_DECK, Point, deck_count, delay_and_transition,
-                                         delay_row, input_crossing, plan, read_points, slowest)
-from fewer_nodes.liberty.ngspice import Run
+from fewer_nodes.liberty.measure import (MAX_POINTS_PER_DECK, Point, deck_count, delay_and_transition, delay_row,
+                                         input_crossing, plan, read_points, slowest)
+from fewer_nodes.spice.ngspice import Run
 
 CASES = Path(__file__).parent / "cases"
 INVERTER = CASES / "liberty_inv_1.spice"

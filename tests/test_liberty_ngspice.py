@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from fewer_nodes.kit import kit
+from fewer_nodes.extraction.kit import kit
 from fewer_nodes.liberty import grid, refine
 from fewer_nodes.liberty.arcs import cases, timing_arcs
 from fewer_nodes.liberty.characterise import characterise

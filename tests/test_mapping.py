@@ -4,11 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from fewer_nodes import mapping
-from fewer_nodes.kit import kit
+from fewer_nodes.extraction.kit import kit
 from fewer_nodes.liberty.cells import area, cell
 from fewer_nodes.liberty.library import merge
-from fewer_nodes.mapping import MappingError, map_library, prove
+from fewer_nodes.timing import mapping
+from fewer_nodes.timing.mapping import MappingError, map_library, prove
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "tt_025C_1v80"

@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from fewer_nodes import model as models, netlist as spice, network as nets, passivity, supernodes
-from fewer_nodes.model import RCModel, merge_small_shares, reduce_rc
-from fewer_nodes.reduce import relative_error
+from fewer_nodes.reduction import model as models, network as nets, passivity, supernodes
+from fewer_nodes.reduction.model import RCModel, merge_small_shares, reduce_rc
+from fewer_nodes.reduction.reduce import relative_error
+from fewer_nodes.spice import netlist as spice
 
 
 
@@ -87,7 +88,7 @@ def ladder_model(conductance_to_datum=0.0, series=1e-3):
 
 
 def realised(model):
-    from fewer_nodes.foster import realise_rc
+    from fewer_nodes.reduction.foster import realise_rc
     return realise_rc(model, spice.Netlist("ladder", ["P", "Q"]))
 
 
@@ -175,7 +176,7 @@ def test_sweep_reports_the_least_eigenvalue_and_its_frequency(monkeypatch, worst
 
 
 def test_island_admittance_equals_the_dense_schur_complement(tmp_path):
-    from fewer_nodes.admittance import IslandAdmittance, SuperNodeAdmittance
+    from fewer_nodes.reduction.admittance import IslandAdmittance, SuperNodeAdmittance
 
     network = tree(tmp_path)
     chosen = supernodes.choose(network, 20e9).nodes

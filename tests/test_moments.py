@@ -3,8 +3,9 @@ import re
 import numpy as np
 import pytest
 
-from fewer_nodes import moments, netlist as spice, network as nets
-from fewer_nodes.liberty import ngspice
+from fewer_nodes.reduction import moments, network as nets
+from fewer_nodes.spice import netlist as spice
+from fewer_nodes.spice import ngspice
 
 LADDER = """* three-section RC ladder
 .subckt ladder P Q

@@ -1,7 +1,9 @@
 import pytest
 
-from fewer_nodes import kit, netlist as spice, network as nets
 from fewer_nodes.cli import main
+from fewer_nodes.extraction import kit
+from fewer_nodes.reduction import network as nets
+from fewer_nodes.spice import netlist as spice
 
 CELL = """* cell
 .subckt cell A Y VGND VNB VPB VPWR

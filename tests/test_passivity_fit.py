@@ -6,10 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fewer_nodes import enforcement, fit as fits, foster, netlist as spice, network as nets, passivity
-from fewer_nodes import reduce as reduction, supernodes, terminated
-from fewer_nodes.liberty import ngspice
-from fewer_nodes.model import reduce_rlc
+from fewer_nodes.reduction import enforcement, fit as fits, foster, network as nets, passivity
+from fewer_nodes.reduction import reduce as reduction, supernodes
+from fewer_nodes.reduction.model import reduce_rlc
+from fewer_nodes.spice import netlist as spice
+from fewer_nodes.spice import ngspice
+from fewer_nodes.spice.bench import read_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -256,7 +258,7 @@ def test_enforcement_keeps_the_terminated_responses_of_the_indefinite_case(monke
     to 1.37 percent; weighed against each branch's own size it stays within 1 percent."""
     path, built, fit = indefinite_case()
     network = nets.assemble(spice.read_netlist(path))
-    sweep = reduction.Sweep(network, F_MAX_INDEFINITE, terminated.read_bench(path, network.ports))
+    sweep = reduction.Sweep(network, F_MAX_INDEFINITE, read_bench(path, network.ports))
     before = sweep.terminated(fit.matrix, built.nodes)[0]
     largest_alone = copy.deepcopy(fit)
     enforcement.enforce(fit, F_MAX_INDEFINITE, built.y0, built.y_c)

@@ -5,15 +5,15 @@ from pathlib import Path
 
 import pytest
 
-from fewer_nodes import moments
-from fewer_nodes import netlist as spice
-from fewer_nodes import network as nets
-from fewer_nodes import paths
 from fewer_nodes.liberty import grid, refine
 from fewer_nodes.liberty.characterise import characterise
 from fewer_nodes.liberty.library import merge
-from fewer_nodes.paths import PathError, parse_spice, parse_sta, path_error, slowest_state, tie_levels, worst
-from fewer_nodes.spef import read_header, write_spef
+from fewer_nodes.reduction import moments
+from fewer_nodes.reduction import network as nets
+from fewer_nodes.reduction.spef import read_header, write_spef
+from fewer_nodes.spice import netlist as spice
+from fewer_nodes.timing import paths
+from fewer_nodes.timing.paths import PathError, parse_spice, parse_sta, path_error, slowest_state, tie_levels, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -1,6 +1,6 @@
 import pytest
 
-from fewer_nodes.playback import PlaybackError, playback, read_waveform, stated_edge, worst_difference
+from fewer_nodes.spice.playback import PlaybackError, playback, read_waveform, stated_edge, worst_difference
 
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0

@@ -3,11 +3,12 @@ import re
 import numpy as np
 import pytest
 
-from fewer_nodes import netlist as spice, network as nets
-from fewer_nodes.admittance import SuperNodeAdmittance
-from fewer_nodes.liberty import ngspice
-from fewer_nodes.passivity import least_eigenvalue, round_off_floor
-from fewer_nodes.prima import element_count, realise, reduce_prima
+from fewer_nodes.reduction import network as nets
+from fewer_nodes.reduction.admittance import SuperNodeAdmittance
+from fewer_nodes.reduction.passivity import least_eigenvalue, round_off_floor
+from fewer_nodes.reduction.prima import element_count, realise, reduce_prima
+from fewer_nodes.spice import netlist as spice
+from fewer_nodes.spice import ngspice
 
 LADDER = """* three-section RC ladder
 .subckt ladder P Q

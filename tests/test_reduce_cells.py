@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from fewer_nodes import netlist as spice, reduce as reduction
+from fewer_nodes.reduction import reduce as reduction
+from fewer_nodes.spice import netlist as spice
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
 CELLS = ["sky130_fd_sc_hd__a221oi_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__sdfrtp_4"]
@@ -45,9 +46,10 @@ def test_written_netlist_has_the_model_admittance_in_ngspice(tmp_path):
 
     import numpy as np
 
-    from fewer_nodes import netlist as spice_netlist, network as nets, passivity
-    from fewer_nodes.model import reduce_rc
-    from fewer_nodes.supernodes import choose
+    from fewer_nodes.spice import netlist as spice_netlist
+    from fewer_nodes.reduction import network as nets, passivity
+    from fewer_nodes.reduction.model import reduce_rc
+    from fewer_nodes.reduction.supernodes import choose
 
     path = FIXTURES / "sky130_fd_sc_hd__inv_1.spice"
     network = nets.assemble(spice.read_netlist(path), "VNB")

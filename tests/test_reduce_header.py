@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from fewer_nodes import reduce as reduction
 from fewer_nodes.cli import main
+from fewer_nodes.reduction import reduce as reduction
 
 CASES = Path(__file__).resolve().parent / "cases"
 FIXTURES = Path(__file__).resolve().parent / "fixtures"

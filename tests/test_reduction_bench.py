@@ -6,11 +6,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from fewer_nodes.histograms import read_record
 from fewer_nodes.liberty.arcs import Arc, Case
 from fewer_nodes.liberty.errors import LibertyError
 from fewer_nodes.liberty.flops import constraint_slews
 from fewer_nodes.liberty.sequential import Constraint, constraints
+from fewer_nodes.studies.histograms import read_record
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "reduction.py"
 spec = importlib.util.spec_from_file_location("reduction_bench", BENCH)

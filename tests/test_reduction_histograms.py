@@ -2,9 +2,9 @@ import json
 
 import pytest
 
-from fewer_nodes import histograms
 from fewer_nodes.cli import main
 from fewer_nodes.liberty.errors import LibertyError
+from fewer_nodes.studies import histograms
 
 CELL = "sky130_fd_sc_hd__inv_1"
 PS = 1e-12

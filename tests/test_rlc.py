@@ -3,9 +3,10 @@ import copy
 import numpy as np
 import pytest
 
-from fewer_nodes import fit as fits, foster, netlist as spice, network as nets, supernodes
-from fewer_nodes.admittance import SuperNodeAdmittance
-from fewer_nodes.model import reduce_rlc, rl_poles
+from fewer_nodes.reduction import fit as fits, foster, network as nets, supernodes
+from fewer_nodes.reduction.admittance import SuperNodeAdmittance
+from fewer_nodes.reduction.model import reduce_rlc, rl_poles
+from fewer_nodes.spice import netlist as spice
 
 # two series R-L sections from P to Q through n, coupled by K; a third branch from D to the datum
 COUPLED = """* coupled sections

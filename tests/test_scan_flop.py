@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from fewer_nodes.kit import kit
+from fewer_nodes.extraction.kit import kit
 from fewer_nodes.liberty.arcs import cases, timing_arcs
 from fewer_nodes.liberty.cells import Cell, Flop as FlopGroup, Output, cell
 from fewer_nodes.liberty.decks import make_setup
@@ -17,8 +17,8 @@ from fewer_nodes.liberty.grid import full_ramp
 from fewer_nodes.liberty.header import kit_header
 from fewer_nodes.liberty.library import merge, read_group
 from fewer_nodes.liberty.record import add_bounds
-from fewer_nodes.liberty.sequential import (PUSH_OUT, RAIL_SHARE, Constraint, Flop, Search, assignments,
-                                            constraints, search_constraints)
+from fewer_nodes.liberty.sequential import (PUSH_OUT, RAIL_SHARE, Constraint, Flop, Search, assignments, constraints,
+                                            search_constraints)
 from fewer_nodes.liberty.tables import read_table
 from fewer_nodes.liberty.writer import Check, cell_group
 

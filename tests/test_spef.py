@@ -4,9 +4,9 @@ from pathlib import Path
 import pytest
 
 from fewer_nodes.liberty.library import merge
-from fewer_nodes.netlist import Element, Netlist, read_netlist
-from fewer_nodes.spef import SpefError, read_header, write_spef
-from fewer_nodes.sta import read_in_opensta
+from fewer_nodes.reduction.spef import SpefError, read_header, write_spef
+from fewer_nodes.spice.netlist import Element, Netlist, read_netlist
+from fewer_nodes.timing.sta import read_in_opensta
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

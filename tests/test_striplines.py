@@ -5,9 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fewer_nodes import netlist as spice, reduce as reduction
-from fewer_nodes.admittance import eliminate
-from fewer_nodes.liberty import ngspice
+from fewer_nodes.reduction import reduce as reduction
+from fewer_nodes.reduction.admittance import eliminate
+from fewer_nodes.spice import netlist as spice
+from fewer_nodes.spice import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fewer_nodes.netlist import read_netlist
-from fewer_nodes.network import assemble
+from fewer_nodes.reduction.network import assemble
+from fewer_nodes.spice.netlist import read_netlist
 
 GENERATOR = Path(__file__).parent / "cases" / "striplines.py"
 spec = importlib.util.spec_from_file_location("striplines", GENERATOR)

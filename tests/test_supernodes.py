@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from fewer_nodes import netlist as spice, network as nets, passivity, supernodes
-from fewer_nodes.admittance import SuperNodeAdmittance
-from fewer_nodes.model import reduce_rc
+from fewer_nodes.reduction import network as nets, passivity, supernodes
+from fewer_nodes.reduction.admittance import SuperNodeAdmittance
+from fewer_nodes.reduction.model import reduce_rc
+from fewer_nodes.spice import netlist as spice
 
 
 def write(tmp_path, name, lines, ports):

@@ -4,7 +4,8 @@ import scipy.linalg as la
 import scipy.sparse as sp
 import scipy.sparse.linalg as sla
 
-from fewer_nodes import netlist as spice, network as nets, supernodes
+from fewer_nodes.reduction import network as nets, supernodes
+from fewer_nodes.spice import netlist as spice
 
 
 def write(tmp_path, name, lines, ports):

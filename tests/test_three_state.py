@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fewer_nodes.kit import kit
+from fewer_nodes.extraction.kit import kit
 from fewer_nodes.liberty.arcs import cases, timing_arcs
 from fewer_nodes.liberty.capacitance import collect_capacitance, output_points, plan_capacitance
 from fewer_nodes.liberty.characterise import own_capacitance, typical_max_capacitance
@@ -18,8 +18,8 @@ from fewer_nodes.liberty.header import kit_header
 from fewer_nodes.liberty.library import merge, read_group
 from fewer_nodes.liberty.measure import (DISABLE_MOVE, PULL_RESISTANCE, Point, delay_and_transition, delay_row,
                                          input_crossing, measure)
-from fewer_nodes.liberty.ngspice import run_all
 from fewer_nodes.liberty.writer import Timing, cell_group
+from fewer_nodes.spice.ngspice import run_all
 
 CASES = Path(__file__).parent / "cases"
 BUFFER = CASES / "liberty_ebufn_8.spice"

@@ -2,11 +2,11 @@
 
 from pathlib import Path
 
+from ..spice.ngspice import Run
 from .arcs import DISABLE, EDGES, Case
 from .decks import render
 from .errors import LibertyError
 from .measure import Point, base_row, describe, input_crossing, read_points, three_state_fields
-from .ngspice import Run
 
 CAPACITANCE_FIELDS = ("input_mid", "charge")
 

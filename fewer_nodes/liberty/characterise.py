@@ -3,18 +3,18 @@
 import time
 from pathlib import Path
 
-from ..kit import kit as find_kit
+from ..extraction.kit import kit as find_kit
+from ..spice.ngspice import run_all
 from .arcs import cases as arc_cases
 from .arcs import timing_arcs
-from .cells import area as lef_area
 from .capacitance import capacitance_points, collect_capacitance, output_points, plan_capacitance
+from .cells import area as lef_area
 from .decks import make_setup
 from .errors import LibertyError
 from .flops import characterise_flop
 from .grid import LOAD_COUNT, MAX_TRANSITION, TYPICAL_CORNER, load_index, slew_index
 from .maxcap import FIRST_LOADS, ROUNDS, search
 from .measure import plan_measurement, reference_loads, run_points
-from .ngspice import run_all
 from .record import (capacitance_record, group_timings, max_capacitance_record, models_label, netlist_label,
                      output_limits, rounded, typical_max_capacitance, write_states)
 from .refine import CHECK_ROUNDS, MAX_ADDED_POINTS, MISS_SHARE, Group, refine

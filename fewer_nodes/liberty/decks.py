@@ -4,9 +4,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..kit import kit as find_kit
-from ..kit import library_section
-from ..kit import parse_corner
+from ..extraction.kit import kit as find_kit
+from ..extraction.kit import library_section
+from ..extraction.kit import parse_corner
 from .cells import cell as find_cell
 from .errors import LibertyError
 from .header import kit_header

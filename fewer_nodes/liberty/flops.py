@@ -4,6 +4,7 @@ constraints and pulse widths by bisection, and pin capacitance."""
 import time
 from pathlib import Path
 
+from ..spice.ngspice import run_all
 from .arcs import Case, timing_arcs
 from .arcs import cases as arc_cases
 from .capacitance import collect_capacitance, plan_capacitance
@@ -11,7 +12,6 @@ from .errors import LibertyError
 from .grid import LOAD_COUNT, SLEW_FIRST, SLEW_LAST, geometric, load_index, slew_index
 from .maxcap import FIRST_LOADS, ROUNDS, SEARCH_SLEW, secant
 from .measure import Point, deck_count
-from .ngspice import run_all
 from .record import (capacitance_record, constraint_bounds, group_timings, max_capacitance_record, netlist_label,
                      output_limits, rounded, typical_max_capacitance, write_states)
 from .refine import CHECK_ROUNDS, MAX_ADDED_POINTS, MISS_SHARE, Group, refine

@@ -6,8 +6,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from ..kit import kit as find_kit
-from ..kit import parse_corner
+from ..extraction.kit import kit as find_kit
+from ..extraction.kit import parse_corner
 from .cells import POWERED
 from .errors import LibertyError
 from .header import kit_header

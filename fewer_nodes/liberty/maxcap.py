@@ -2,10 +2,10 @@
 
 from dataclasses import dataclass, field
 
+from ..spice.ngspice import run_all
 from .errors import LibertyError
 from .grid import MAX_TRANSITION, SLEW_LAST, rounded
 from .measure import Point, collect, deck_kind, plan
-from .ngspice import run_all
 
 # the slowest input ramp of the index gives the slowest output, so no table entry passes MAX_TRANSITION
 SEARCH_SLEW = SLEW_LAST

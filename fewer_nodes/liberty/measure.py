@@ -8,13 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
+from ..spice.ngspice import Run, run_all
 from .arcs import COMBINATIONAL, DISABLE, ENABLE
 from .arcs import cases as arc_cases
 from .arcs import timing_arcs
 from .decks import make_setup, render
 from .errors import LibertyError
 from .grid import RAMP_START, full_ramp, window
-from .ngspice import Run, run_all
 
 # ngspice drops a control command of more than about 1000 words, and each point is one word
 # of every list, so a deck holds at most this many points

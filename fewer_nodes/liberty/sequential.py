@@ -6,12 +6,12 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..spice.ngspice import Run, run_all
 from .decks import TEMPLATES, fill, word
 from .errors import LibertyError
 from .function import Function
 from .grid import full_ramp, window
 from .measure import NUMBER, deck_count
-from .ngspice import Run, run_all
 
 # the prior state is stored by a clock pulse with the data pins at that state, and the data pins then move to
 # the state of the measured edge, which starts at EVENT

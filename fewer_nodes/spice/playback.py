@@ -8,12 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .liberty import ngspice
-from .liberty.errors import LibertyError
+from . import ngspice
+from .bench import BenchError, read_bench
+from .errors import SimulationError
 from .netlist import NetlistError, read_netlist
-from .terminated import BenchError, read_bench
 
-DECK = Path(__file__).resolve().parent.parent / "benches" / "terminated.sp"
+DECK = Path(__file__).resolve().parents[2] / "benches" / "terminated.sp"
 STEP = 0.1e-12
 STOP = 4e-9
 # the paper's stimulus edge, 0 to 100 percent, unless the case file states another in a '* stimulus edge = 5e-10 s' line
@@ -178,7 +178,7 @@ def playback(full_netlist, reduced_netlist, folder, subckt=None, edge=None):
             (run_folder / WAVEFORM.format(number=number)).unlink(missing_ok=True)
         try:
             ngspice.run(ngspice.Run(f"{side} netlist {netlist.source}", run_folder, deck(netlist, bench, edge=edge)))
-        except LibertyError as error:
+        except SimulationError as error:
             raise PlaybackError(str(error)) from error
         waveforms[side] = [read_waveform(run_folder / WAVEFORM.format(number=number))
                            for number in range(len(bench.observed))]

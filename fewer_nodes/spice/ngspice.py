@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import LibertyError
+from .errors import SimulationError
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 END_OF_POINTS = "end of points"
@@ -39,22 +39,22 @@ def run(job):
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                                 capture_output=True, text=True)
     except FileNotFoundError as error:
-        raise LibertyError(f"{job.name}: ngspice is not installed ({error})") from error
+        raise SimulationError(f"{job.name}: ngspice is not installed ({error})") from error
     (folder / "ngspice.out").write_text(result.stdout)
     (folder / "ngspice.err").write_text(result.stderr)
     if result.returncode != 0:
         first = next((line.strip() for line in result.stderr.splitlines() if line.strip()), "no message")
-        raise LibertyError(f"{job.name}: ngspice exited with {result.returncode} ({first}), "
+        raise SimulationError(f"{job.name}: ngspice exited with {result.returncode} ({first}), "
                            f"see {folder / 'ngspice.err'}")
     if END_OF_POINTS not in result.stdout.splitlines():
-        raise LibertyError(f"{job.name}: ngspice stopped before the end of its points, see {folder / 'ngspice.out'}")
+        raise SimulationError(f"{job.name}: ngspice stopped before the end of its points, see {folder / 'ngspice.out'}")
     return result.stdout
 
 
 def run_all(runs, jobs):
     """stdout of every run, in the order given."""
     if jobs < 1:
-        raise LibertyError(f"jobs must be at least 1, not {jobs}")
+        raise SimulationError(f"jobs must be at least 1, not {jobs}")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run, job) for job in runs]
         try:

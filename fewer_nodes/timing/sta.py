@@ -5,9 +5,9 @@ import re
 import subprocess
 from pathlib import Path
 
-from .spef import SpefError, spef_nets
+from ..reduction.spef import SpefError, spef_nets
 
-SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "read_spef.tcl"
+SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "read_spef.tcl"
 FOUND = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 DRIVER = re.compile(r"^driver (\S+) net (\S+)$")
 COMPLAINT = re.compile(r"\b(Warning|Error)\b")

@@ -6,7 +6,7 @@ and one capacitor at most. A fitted model gets one Foster arm for each residue.
 
 import numpy as np
 
-from .netlist import Element, Netlist
+from ..spice.netlist import Element, Netlist
 
 
 def realise_rc(model, netlist, header=()):

@@ -8,18 +8,18 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .kit import kit as find_kit
-from .kit import parse_corner
-from .liberty.decks import subckt_ports
-from .liberty.grid import full_ramp
-from .liberty.header import kit_header
-from .liberty.ngspice import SPICEINIT
+from ..extraction.kit import kit as find_kit
+from ..extraction.kit import parse_corner
+from ..liberty.decks import subckt_ports
+from ..liberty.grid import full_ramp
+from ..liberty.header import kit_header
+from ..spice.ngspice import SPICEINIT
 
 TIE_PASSES = 3
 STEP = 1e-12
 POWER = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-STA_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
-SDF_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "read_sdf.tcl"
+STA_SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "paths.tcl"
+SDF_SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "read_sdf.tcl"
 WARNING = re.compile(r"^(Warning|Error)\b", re.M)
 FLIP = {"rise": "fall", "fall": "rise"}
 

@@ -21,7 +21,7 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .netlist import NetlistError, read_netlist, write_subckt
+from ..spice.netlist import NetlistError, read_netlist, write_subckt
 
 # sky130A layouts are stored with magscale 1 2, so one unit is 5 nm
 UNIT_UM = {("sky130A", 1, 2): 0.005}

@@ -11,11 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .kit import kit as find_kit
-from .kit import library_section, parse_corner
-from .liberty import ngspice
-from .liberty.errors import LibertyError
-from .netlist import read_netlist
+from ..extraction.kit import kit as find_kit
+from ..extraction.kit import library_section, parse_corner
+from ..spice import ngspice
+from ..spice.errors import SimulationError
+from ..spice.netlist import read_netlist
 
 ACROSS = 0.01
 LIMIT = 0.02
@@ -162,7 +162,7 @@ def measure(netlist_path, device_name, corner_name, work, kit_name="sky130A"):
 def run(text, folder, where):
     try:
         output = ngspice.run(ngspice.Run(f"on-resistance of {where} in {folder.name}", folder, text))
-    except LibertyError as error:
+    except SimulationError as error:
         raise ResistanceError(str(error)) from None
     return read_current(output, where)
 

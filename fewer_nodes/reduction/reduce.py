@@ -9,10 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import enforcement, fit as fits, foster, moments, netlist as spice, network as nets, passivity, prima
+from ..spice import netlist as spice
+from ..spice import ngspice as ngspice_runner
+from ..spice.bench import BenchError, read_bench
+from . import enforcement, fit as fits, foster, moments, network as nets, passivity, prima
 from . import report as reports, spef, supernodes, terminated
 from .admittance import SuperNodeAdmittance, eliminate
-from .liberty import ngspice as ngspice_runner
 from .model import reduce_rc, reduce_rlc
 
 CELL_F_MAX = 100e9
@@ -133,8 +135,8 @@ def reduce_netlist(path, f_max=None, datum=None, subckt=None, command="fewer-nod
     if stated is not None and not network.has_inductance:
         raise ReductionError(f"{path}: a fit is stated, but the network has no inductance to fit")
     try:
-        bench = terminated.read_bench(path, network.ports)
-    except terminated.BenchError as error:
+        bench = read_bench(path, network.ports)
+    except BenchError as error:
         raise ReductionError(str(error)) from None
     sweep = Sweep(network, f_max, bench)
     frequencies, errors_of = sweep.frequencies, sweep.errors
@@ -364,7 +366,7 @@ def reduce_inductive(original, network, f_max, frequencies, errors_of, kept, sta
     chosen, model, fitted = fit_inductive(network, f_max, sweep, stated)
     try:
         scattering, bench = sweep.terminated(fitted.matrix, model.nodes)
-    except terminated.BenchError as error:
+    except BenchError as error:
         raise ReductionError(f"{original.name}: {error}") from None
     kept.update(model=model, fit=fitted)
     reduced = foster.realise_rlc(fitted, model.nodes, network.datum, original)

@@ -15,7 +15,7 @@ from collections import defaultdict
 from dataclasses import replace
 from pathlib import Path
 
-from .netlist import NetlistError, read_netlist, write_subckt
+from ..spice.netlist import NetlistError, read_netlist, write_subckt
 
 SUBSTRATE = "VNB"
 

@@ -6,8 +6,8 @@ import math
 import re
 from pathlib import Path
 
-from .liberty.errors import LibertyError
-from .liberty.refine import BOUND_PERCENT, BOUND_SECONDS
+from ..liberty.errors import LibertyError
+from ..liberty.refine import BOUND_PERCENT, BOUND_SECONDS
 
 TITLE = "Delay and slew errors, reduced against full"
 KINDS = ("delay", "slew")

@@ -8,8 +8,8 @@ from dataclasses import dataclass
 import numpy as np
 import scipy.sparse.linalg as sla
 
+from ..spice.netlist import Element, Netlist, logical_lines
 from .admittance import eliminate
-from .netlist import Element, Netlist, logical_lines
 
 SHIFT_FRACTION = 1e-3
 DEPENDENT = 1e-10

@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 MAP_SCRIPT = ROOT / "synth" / "map.tcl"
 PROVE_SCRIPT = ROOT / "synth" / "prove.tcl"
 STA_SCRIPT = ROOT / "sta" / "mapped.tcl"

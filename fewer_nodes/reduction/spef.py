@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from . import __version__
+from .. import __version__
 from .network import DATUMS
 
 DIRECTIONS = ("I", "O")
