@@ -90,11 +90,13 @@ characterise-sample: $(SAMPLE_GROUPS)
 # every characterised cell at every corner, outside CI; make -j1 JOBS=N runs one cell at a time on N workers
 characterise-all: $(ALL_GROUPS)
 
-# the other corners take their load index from the typical corner's group
+# the other corners take their load index from the typical corner's group, and a flop's searches start from
+# the constraint bounds of its committed group at the same corner
 define corner_rules
 build/cells/$(1)/%.lib: build/reduced/%.spice $(if $(filter $(TYPICAL),$(1)),,build/cells/$(TYPICAL)/%.lib) | setup
 	$$(FEWER_NODES) characterise $$* --netlist $$< --corner $(1) --out build/cells/$(1) \
-	    --jobs $$(JOBS) --work build/work/$(1)/$$* $(if $(filter $(TYPICAL),$(1)),,--max-cap-from build/cells/$(TYPICAL)/$$*.lib)
+	    --jobs $$(JOBS) --work build/work/$(1)/$$* $(if $(filter $(TYPICAL),$(1)),,--max-cap-from build/cells/$(TYPICAL)/$$*.lib) \
+	    $$(if $$(wildcard lib/$(1)/$$*.states.json),--constraints-from lib/$(1)/$$*.states.json)
 
 build/lib/fewer_nodes__$(1).lib: $$(LIBRARY_$(1):%=lib/$(1)/%.lib) | setup
 	$$(FEWER_NODES) library --corner $(1) --out $$@ $$(LIBRARY_$(1):%=lib/$(1)/%.lib)

@@ -25,8 +25,9 @@ from fewer_nodes.liberty.errors import LibertyError  # noqa: E402
 from fewer_nodes.liberty.flops import check_place, constraint_slews, evaluator  # noqa: E402
 from fewer_nodes.liberty.grid import TYPICAL_CORNER, load_index, slew_index  # noqa: E402
 from fewer_nodes.liberty.measure import measure  # noqa: E402
+from fewer_nodes.liberty.record import committed_searches  # noqa: E402
 from fewer_nodes.liberty.refine import CI_MIDPOINTS, bound_ratio  # noqa: E402
-from fewer_nodes.liberty.sequential import RANGES, STEPS, Flop, constraints, search_constraints  # noqa: E402
+from fewer_nodes.liberty.sequential import Flop, committed_brackets, constraints, search_constraints  # noqa: E402
 from fewer_nodes.liberty.tables import read_table  # noqa: E402
 from fewer_nodes.spice.errors import SimulationError  # noqa: E402
 from fewer_nodes.spice.ngspice import cost  # noqa: E402
@@ -126,24 +127,8 @@ def run(cell, reduced, full, corner, group, header, work, jobs, every=False):
     return compared(ours, theirs, chosen), transients, len(screen.sweeps)
 
 
-# a constraint is searched first between the ends of the committed search's last interval, and where the
-# reduced netlist does not confirm them, this far either side of the committed bound; a pulse width from zero
-# to this far past it; either way to a resolution of RESOLUTION
-BRACKET = 16e-12
-RESOLUTION = 0.5e-12
 # a table entry is written to 6 decimals of the library's time unit, and a record's bound to 7
 TABLE_ROUNDING = 1e-6
-
-
-def committed_interval(constraint, bound):
-    """The last interval of the characteriser's search that ended at bound: a bisection of the kind's whole range
-    in STEPS steps, whose passing end is the bound."""
-    low, high = RANGES[constraint.kind]
-    return bound - (high - low) / 2 ** STEPS, bound
-
-
-def bracket(bound):
-    return bound - BRACKET, bound + BRACKET
 
 
 def flop_delays(flop, keys, work, jobs, reference_loads):
@@ -162,70 +147,43 @@ def committed_bound(group, flop, constraint, header):
 
 
 def centre_constraints(flop, group):
-    """Every constraint search at the middle related and constrained slew, with its own committed bound, which
-    the states file beside the group holds. A table holds the largest bound of its searches (a pulse width over
-    its levels or clock states, the select over its side states), and the bounds must give the committed
-    table's entry."""
+    """Every constraint search at the middle related and constrained slew, with its committed failing end and
+    bound, which the states file beside the group holds. A table holds the largest bound of its searches (a
+    pulse width over its levels or clock states, the select over its side states), and the bounds must give the
+    committed table's entry."""
     slews = constraint_slews(flop.header)
     chosen = constraints(flop, [slews[len(slews) // 2]])
     states = Path(group).with_suffix(".states.json")
-    try:
-        bounds = {entry["search"]: entry["bound_ns"] * flop.header.time_scale
-                  for entry in json.loads(states.read_text())["constraints"]}
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise LibertyError(f"{states}: no constraint bounds to search about ({error})") from None
+    committed = committed_searches(states, flop.header.time_scale)
     largest = {}
     found = {}
     for constraint in chosen:
-        if constraint.label() not in bounds:
+        if constraint.label() not in committed:
             raise LibertyError(f"{states}: no bound of the search {constraint.label()}")
-        bound = bounds[constraint.label()]
+        found[constraint] = committed[constraint.label()]
         place = check_place(flop, constraint)
-        largest[place] = max(largest.get(place, float("-inf")), bound)
-        found[constraint] = bound
+        largest[place] = max(largest.get(place, float("-inf")), found[constraint][1])
     for constraint in chosen:
         place = check_place(flop, constraint)
-        committed = committed_bound(group, flop, constraint, flop.header)
-        if abs(largest[place] - committed) > TABLE_ROUNDING * flop.header.time_scale:
+        entry = committed_bound(group, flop, constraint, flop.header)
+        if abs(largest[place] - entry) > TABLE_ROUNDING * flop.header.time_scale:
             raise LibertyError(f"{states}: the largest bound of {constraint.label()}'s table is "
-                               f"{largest[place] * 1e12:.3f} ps, where {group} holds {committed * 1e12:.3f} ps")
+                               f"{largest[place] * 1e12:.3f} ps, where {group} holds {entry * 1e12:.3f} ps")
     return chosen, found
 
 
-def steps_to_resolution(ranges):
-    return {constraint: int(np.ceil(np.log2((high - low) / RESOLUTION))) for constraint, (low, high) in ranges.items()}
-
-
-def search_both(flops, chosen, bounds, load, work, jobs):
-    """The bound of every chosen constraint on each netlist, each search taking the steps that reach RESOLUTION
-    over its own range. The reduced netlist is probed first at both ends of the committed search's last
-    interval, which is then bisected; a search whose ends do not bracket its bound there runs again over
-    BRACKET either side of the bound. The full extraction is then probed at both ends of each final interval of
-    the reduced netlist: where it passes at the upper end and fails at the lower one, its own search over the
-    same range would end in that interval, so its bound is the same. A search that disagrees there runs on the
-    full extraction over BRACKET either side of its committed bound. Returns each netlist's searches and
-    probe count."""
-    brackets = {constraint: bracket(bound) for constraint, bound in bounds.items()}
-
-    def searched(flop, label, ranges, steps, lenient=True):
-        return search_constraints(flop, list(ranges), load, Path(work) / label, jobs, log=lambda line: None,
-                                  ranges=ranges, steps=steps, lenient=lenient)
-
-    committed = {constraint: committed_interval(constraint, bound) for constraint, bound in bounds.items()}
-    reduced, probes, _ = searched(flops[0], "reduced-committed", committed, steps_to_resolution(committed))
-    missed = {constraint: brackets[constraint] for constraint in chosen if reduced[constraint].unbracketed}
-    if missed:
-        again, count, _ = searched(flops[0], "reduced-constraints", missed, steps_to_resolution(missed), False)
-        reduced |= again
-        probes += count
-
-    ends = {constraint: (reduced[constraint].low, reduced[constraint].high) for constraint in chosen}
-    full, checked, _ = searched(flops[1], "full-ends", ends, 0)
-    missed = {constraint: brackets[constraint] for constraint in chosen if full[constraint].unbracketed}
-    if missed:
-        again, count, _ = searched(flops[1], "full-constraints", missed, steps_to_resolution(missed), False)
-        full |= again
-        checked += count
+def search_both(flops, chosen, committed, load, work, jobs):
+    """The bound of every chosen constraint on each netlist, by the characteriser's search. The reduced netlist
+    starts from the last interval of the committed search, then 16 ps either side of its bound, then the kind's
+    whole range; the full extraction starts from the reduced netlist's final interval, where a bound that lies
+    in it is the same bound after three probes, then from the same wider brackets. Returns each netlist's
+    searches and probe count."""
+    reduced, probes, _ = search_constraints(flops[0], chosen, load, Path(work) / "reduced-constraints", jobs,
+                                            log=lambda line: None, committed=committed)
+    brackets = {constraint: [(reduced[constraint].low, reduced[constraint].high)]
+                + committed_brackets(constraint, committed[constraint])[-2:] for constraint in chosen}
+    full, checked, _ = search_constraints(flops[1], chosen, load, Path(work) / "full-constraints", jobs,
+                                          log=lambda line: None, brackets=brackets)
     return [(reduced, probes), (full, checked)]
 
 
@@ -265,8 +223,8 @@ def flop_run(cell, reduced, full, corner, group, header, work, jobs, every=False
                                    "ratio": float(bound_ratio([mine], [other])[0])})
 
     constraints_path = constraints_group.format(corner=corner, cell=setup.subckt)
-    searched, bounds = centre_constraints(flops[0], constraints_path)
-    both = search_both(flops, searched, bounds, min(load_index(max_capacitance[flops[0].output], setup.header)),
+    searched, committed = centre_constraints(flops[0], constraints_path)
+    both = search_both(flops, searched, committed, min(load_index(max_capacitance[flops[0].output], setup.header)),
                        work, jobs)
     compared_constraints = []
     for constraint in searched:

@@ -221,4 +221,4 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - CI on a clean clone pinned to 2 cores took 5,838 s against its 60 minutes, 2,880 s of it in the cells sign-off's spec benches; the tests ran on one core (1,096 s) and the sample's characterisation took 948 s.
      - high
      - Tests run with one worker a core, the flop rows' constraint searches start from the committed bound, and every stage has a budget. The screened side states and the search by Brent's method come with the characterisation speed.
-     - ``.ci/run`` prints each stage's wall and CPU time; on 2 cores it took 4,290 s at commit 1c46c71 and 2,779 s at 2e9527e, with both sign-off runs in 1,867 s and the tests in 315 s (doc/manual.rst, CI and its budgets). The kit's models are read from the section's own include lines, about 0.4 s a process against 9 s for ``.lib`` (``test_kit.py::test_section_lines_give_the_results_of_lib``). A flop row probes the committed search's last interval first, and only a search that it does not bracket runs over 16 ps (``test_reduction_bench.py::test_full_extraction_is_probed_at_the_ends_of_the_reduced_interval``, ``test_reduced_bound_outside_the_committed_interval_is_searched_about_it``, ``test_only_the_search_that_disagrees_runs_again``; ``test_flops.py::test_lenient_bisection_marks_a_search_whose_ends_do_not_bracket_and_goes_on``).
+     - ``.ci/run`` prints each stage's wall and CPU time; on 2 cores it took 4,290 s at commit 1c46c71 and 2,779 s at 2e9527e, with both sign-off runs in 1,867 s and the tests in 315 s (doc/manual.rst, CI and its budgets). The kit's models are read from the section's own include lines, about 0.4 s a process against 9 s for ``.lib`` (``test_kit.py::test_section_lines_give_the_results_of_lib``). A flop row probes the committed search's last interval first, and only a search that it does not bracket runs over 16 ps (``test_reduction_bench.py::test_full_extraction_is_probed_at_the_ends_of_the_reduced_interval``, ``test_reduced_bound_outside_the_committed_interval_is_searched_about_it``, ``test_only_the_search_that_disagrees_runs_again``; ``test_flops.py::test_lenient_search_marks_a_search_that_no_bracket_serves_and_goes_on``).

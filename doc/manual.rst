@@ -361,7 +361,9 @@ Flip-flops
 
 A flip-flop (dfrtp_1) is described by its ``ff`` group: ``next_state`` (D), ``clocked_on`` (CLK) and ``clear`` (!RESET_B), and Q follows IQ. Its arcs come from that group. CLK to Q is ``rising_edge`` and non_unate, with Q rising where the data pins store a 1 and falling where they store a 0, and RESET_B to Q is ``clear`` and positive_unate, Q falling with the clock low or high. Every transient first stores the opposite state through the cell's own pins: a clock pulse at 0.05 to 0.65 ns stores it, the data pins then move to the measured state at 0.8 ns, and the measured edge starts at 2 ns. Q's load is charged to the stored level through a 1 ohm switch that opens 0.4 ns before the measured edge, because the cell alone would take many transitions of the largest load to settle it. The deck templates are ``flop_delay.sp`` and ``flop_probe.sp``. The CLK to Q and clear tables are refined like any other group.
 
-Constraints are 3 x 3 tables over the related and the constrained pin's slew (10 ps, 122.5 ps and 1.5 ns), and pulse widths are tables of 3 over the pin's own slew. Each is found by a bisection on the constrained edge, the pulse width or the release. Both ends of its range are run first, and the search stops with an error unless the generous end passes and the other fails. Then 12 steps halve the range, and the bound is the last value that passed. A probe runs with the least load of Q's index and a 5 ps step, and it is judged by its outcome at the end of the window, 1.5 ns after its last edge. Q has captured a value where it ends within 10 percent of the swing of that value's rail and crossed its threshold after the clock. A probe whose output never moves has not captured.
+Constraints are 3 x 3 tables over the related and the constrained pin's slew (10 ps, 122.5 ps and 1.5 ns), and pulse widths are tables of 3 over the pin's own slew. Each is found by a search on the constrained edge, the pulse width or the release, which ends where its interval is 0.5 ps wide, and the bound is the end that passed. A probe runs with the least load of Q's index and a 5 ps step, and it is judged by its outcome at the end of the window, 1.5 ns after its last edge. Q has captured a value where it ends within 10 percent of the swing of that value's rail and crossed its threshold after the clock. A probe whose output never moves has not captured.
+
+The search first runs a probe at the generous end of its kind's range, which gives the settled clock-to-Q, and then tries brackets in turn until the ends of one pass above and fail below: the last interval of the committed search of the same entry, 16 ps either side of its committed bound, and the kind's whole range. A search without a committed bound starts at the whole range, and one that no bracket serves is an error. Inside a bracket it takes Brent's method on the probe's margin, which is zero at the bound: clock-to-Q over its settled value less 1.1 for setup, hold, recovery and the clock's pulses, Q's excursion from its reset rail less 10 percent of the swing for removal and the reset's pulse, and infinite where Q does not capture. Each step is the inverse quadratic interpolation of the margin through both ends and the end replaced last, or the secant through both ends, where that lies inside the interval and the interval has halved over the last two steps, and otherwise the middle; a step is kept 0.25 ps inside either end, so that each narrows the interval and the last closes it. Near the bound the margin is smooth, so a search closes in fewer probes than a bisection, and where the flop stops capturing it falls back to halving. A search may take at most 26 steps in a bracket, twice a bisection's count over the widest range. The committed bounds come from the states file beside the committed group at the same corner (``--constraints-from``, which the Makefile passes where it exists); a states file written before the failing end of each search was kept starts at the 16 ps bracket. The setup of D at 10 ps slews, found this way over the whole range, passes a plain deck 1 ps early and fails it 1 ps late (``tests/test_flops.py``).
 
 .. list-table::
    :header-rows: 1
@@ -399,14 +401,16 @@ Constraints are 3 x 3 tables over the related and the constrained pin's slew (10
      - Q ends within 10 percent of the swing of its low rail, the larger bound with the clock low or high
      - 0 to 2.5 ns
 
-A flop with several data pins (sdfrtp_4, ``next_state : "(D&!SCE) | (SCD&SCE)"``) has setup and hold groups on each. The characteriser finds, from the function, the states of the other data pins in which a pin sets the next state. Where those states share a level of some pins, that is the group's ``when``: D is searched with SCE low (``when : "!SCE"``) and SCD with SCE high (``when : "SCE"``), each in the first such state, the other data pin low. Where the pin captures either level across those states, as the select SCE does (D low and SCD high, or D high and SCD low), it has no ``when``, each edge is searched storing either level, and the table holds the larger bound. A probe moves the constrained pin alone, with the other data pins at its side state from 0.8 ns. The states file beside a flop's group (``CELL.states.json``) holds the bound of every search, which the reduction bench searches about; ``fewer-nodes bounds RECORD --out lib/CORNER`` adds them from the characteriser's record to the states file of a group characterised before the characteriser wrote them, as dfrtp_1's and sdfrtp_4's were. The CLK to Q table holds the slowest of the eight states of D, SCD and SCE at each point, and the clear tables store a 1 through the first state that stores one.
+A flop with several data pins (sdfrtp_4, ``next_state : "(D&!SCE) | (SCD&SCE)"``) has setup and hold groups on each. The characteriser finds, from the function, the states of the other data pins in which a pin sets the next state. Where those states share a level of some pins, that is the group's ``when``: D is searched with SCE low (``when : "!SCE"``) and SCD with SCE high (``when : "SCE"``), each in the first such state, the other data pin low. Where the pin captures either level across those states, as the select SCE does (D low and SCD high, or D high and SCD low), it has no ``when``, each edge is searched storing either level, and the table holds the larger bound. A probe moves the constrained pin alone, with the other data pins at its side state from 0.8 ns. The states file beside a flop's group (``CELL.states.json``) holds the bound and the failing end of every search, from which the next characterisation and the reduction bench start; ``fewer-nodes bounds RECORD --out lib/CORNER`` adds them from the characteriser's record to the states file of a group. The CLK to Q table holds the slowest of the eight states of D, SCD and SCE at each point, and the clear tables store a 1 through the first state that stores one.
 
 Removal asks whether the flop stays reset, so its bound lies on the not-captured side. Taking it from the clock-to-Q push-out would put it on the captured side, where a flop can capture one cycle early while STA passes. Where a pulse is shorter than its two ramps, the ramps meet at a peak below the rail, and the width is still the time between the two threshold crossings. Pin capacitance of each input (CLK, D and RESET_B; SCD and SCE on the scan flop) is charge over swing with the other inputs held at clock low, data low and RESET_B high.
 
 Grid refinement
 ~~~~~~~~~~~~~~~
 
-Each timing group starts on the 7 x 7 grid and gains index points where a reading between its nodes would miss. Its four tables share one index_1 and one index_2, so a group that gains points is written with a larger template (``delay_9x8``, for example) and the other groups of the cell keep theirs. The bound is the arcs check's, 5 percent or 2 ps, whichever is larger.
+Each timing group starts on the 7 x 7 grid and gains index points where a reading between its nodes would miss.
+
+Its side states are screened first. Every sensitising state runs at the nine nodes of rows and columns 0, 3 and 6 of the first grid, and a state is carried to the other 40 nodes where, at one or more of those nine, its delay or its slew lies within the bound of the slowest state's. The tables take their slowest state from the carried ones. The checked points of refinement still run every state, and where a state that the screen left out is the slowest at a checked point, the group goes back to its first grid and is characterised again with every state at every node, keeping every figure measured so far; the record names such groups and the points that sent them back. ``CELL.json`` counts the states carried and left out, and the first-grid transients run and saved. Its four tables share one index_1 and one index_2, so a group that gains points is written with a larger template (``delay_9x8``, for example) and the other groups of the cell keep theirs. The bound is the arcs check's, 5 percent or 2 ps, whichever is larger.
 
 .. list-table::
    :header-rows: 1
@@ -670,7 +674,7 @@ Sign-off and benches
      - written elements and nodes over the extraction's
      - 1
    * - reduction (``benches/reduction.py``)
-     - worst ratio of delay or slew error to max(5 percent, 2 ps), reduced against full, at the 9 midpoints of rows and columns 1, 3 and 5 of the midpoint grid, for the slowest side state of every timing group and output edge, at each corner; the slowest state is the one of largest delay when every state of the full extraction is run at the centre of those midpoints. For a flop, also every constraint and pulse width at the middle of its slews, each with its settled clock-to-Q from a probe at the generous end of its kind's range. Each search's bound comes from the states file beside the committed group, and the largest bound of each table's searches (a pulse width over its levels or clock states, the select SCE over its side states) must give the table's entry, or the bench stops. The characteriser's search of that bound bisected its kind's whole range in 12 steps, so its last interval runs from the bound less a 4,096th of the range (0.98 ps for setup) up to the bound. The reduced netlist is probed at both ends of that interval and, where every search fails at the lower end and passes at the upper, bisected once more to 0.49 ps; otherwise every search runs 16 ps either side of its bound to 0.5 ps. The full extraction is probed at both ends of each final interval, and where it passes at the upper end and fails at the lower, its search over the same range would end in that interval, so its bound is the same; where any search disagrees, the full extraction is searched 16 ps either side of every bound. A search of the reduced netlist thus takes four probes and the full extraction three, where a bracket of 16 ps takes nine
+     - worst ratio of delay or slew error to max(5 percent, 2 ps), reduced against full, at the 9 midpoints of rows and columns 1, 3 and 5 of the midpoint grid, for the slowest side state of every timing group and output edge, at each corner; the slowest state is the one of largest delay when every state of the full extraction is run at the centre of those midpoints. For a flop, also every constraint and pulse width at the middle of its slews, each with its settled clock-to-Q from a probe at the generous end of its kind's range. Each search's bound comes from the states file beside the committed group, and the largest bound of each table's searches (a pulse width over its levels or clock states, the select SCE over its side states) must give the table's entry, or the bench stops. Both netlists are searched by the characteriser's own search (Flip-flops): the reduced netlist from the last interval of the committed search of the same entry, then 16 ps either side of its committed bound, then the kind's whole range, and the full extraction from the reduced netlist's final interval, then the same wider brackets. Where the full extraction passes at the upper end of that interval and fails at the lower, its bound is the same, so a search that both netlists confirm takes three probes on each
      - 1
    * - three-state (``benches/three_state.py``)
      - worst ratio of a table's error to max(5 percent, 2 ps) at the middle grid point and at the geometric middle of the interval above it, against ngspice of the full extraction with index_2 less the output's own capacitance as the external load, at each corner; the combinational and enable tables (``three_state_ratio_CELL``) and the disable tables (``disable_ratio_CELL``) apart

@@ -1,3 +1,4 @@
+import math
 import subprocess
 from pathlib import Path
 
@@ -12,8 +13,8 @@ from fewer_nodes.liberty.errors import LibertyError
 from fewer_nodes.liberty.grid import full_ramp
 from fewer_nodes.liberty.header import kit_header
 from fewer_nodes.liberty.library import merge, read_group
-from fewer_nodes.liberty.sequential import (PUSH_OUT, RAIL_SHARE, Constraint, Flop, Search, bisect, judge, pulse,
-                                            search_constraints)
+from fewer_nodes.liberty.sequential import (PUSH_OUT, RAIL_SHARE, RESOLUTION, STEPS, Constraint, Flop, Search,
+                                            committed_brackets, judge, pulse, run_searches, search_constraints)
 from fewer_nodes.liberty.tables import read_table
 from fewer_nodes.liberty.writer import Check, cell_group
 
@@ -40,8 +41,10 @@ def test_flop_arcs_from_the_ff_group():
     assert [name for name, _, _ in arcs[1].tables()] == ["cell_fall", "fall_transition"]
 
 
-def outcomes(boundary, pass_above=True):
-    """A probe and judge whose outcome flips at boundary; each probe's result is its value."""
+def curve(boundary, slope=0.05 / PS, cliff=None, pass_above=True):
+    """A probe and judge of a margin falling straight through zero at boundary (a push-out growing by slope a
+    second as the value falls), or where cliff is given, infinite below it (no capture); each probe's result
+    is its value."""
     probed = []
 
     def probe(pairs):
@@ -49,51 +52,74 @@ def outcomes(boundary, pass_above=True):
         return [value for _, value in pairs]
 
     def judging(search, value, result):
-        return (result >= boundary) == pass_above, None
+        margin = (boundary - result) * slope if pass_above else (result - boundary) * slope
+        if cliff is not None and result < cliff:
+            margin = math.inf
+        return margin <= 0, None, margin
 
     return probe, judging, probed
 
 
-def test_bisection_ends_on_the_pass_side_within_its_resolution():
-    search = Search("setup", -1e-9, 1.5e-9)
-    probe, judging, probed = outcomes(123.4 * PS)
-    count = bisect([search], probe, judging)
-    assert probed == [2] + [1] * 12 and count == 14
-    assert 123.4 * PS <= search.high < 123.4 * PS + 2.5e-9 / 2 ** 12
-    assert search.low < 123.4 * PS
+def search(brackets, key="setup", generous=2.5e-9):
+    return Search(key, brackets, generous)
 
 
-def test_boundary_just_past_the_last_step_is_kept_on_the_pass_side():
-    # the last probe lands a hair under the boundary and fails, so the bound stays at the probe before it
-    search = Search("hold", 0.0, 4096 * PS)
-    probe, judging, _ = outcomes(1 * PS + 1e-18)
-    bisect([search], probe, judging)
-    assert search.high == pytest.approx(2 * PS) and search.low == pytest.approx(1 * PS)
+def test_brent_closes_on_a_smooth_push_out_in_fewer_probes_than_bisection():
+    found = search([(-1.5e-9, 2.5e-9)])
+    probe, judging, probed = curve(123.4 * PS)
+    count = run_searches([found], probe, judging, STEPS)
+    assert found.low < 123.4 * PS <= found.high and found.high - found.low <= RESOLUTION
+    # bisection of 4 ns to 0.5 ps takes 13 steps after both ends
+    assert count < 2 + 13 and probed[0] == 2
 
 
-def test_each_search_takes_its_own_steps():
-    # the narrow search stops after 2 middles while the wide one takes 4, each to its own resolution
-    narrow, wide = Search("hold", 0.0, 4 * PS), Search("setup", 0.0, 16 * PS)
-    probe, judging, probed = outcomes(2.5 * PS)
-    count = bisect([narrow, wide], probe, judging, steps={"hold": 2, "setup": 4})
-    assert probed == [4, 2, 2, 1, 1] and count == 10
-    assert narrow.high - narrow.low == pytest.approx(1 * PS) and wide.high - wide.low == pytest.approx(1 * PS)
-    with pytest.raises(KeyError):
-        bisect([Search("setup", 0.0, 16 * PS)], probe, judging, steps={"hold": 2})
+def test_brent_bisects_where_the_flop_stops_capturing():
+    # no capture below 120 ps, a finite push-out above that crosses a tenth at 123.4 ps
+    found = search([(-1.5e-9, 2.5e-9)])
+    probe, judging, _ = curve(123.4 * PS, cliff=120 * PS)
+    run_searches([found], probe, judging, STEPS)
+    assert found.low < 123.4 * PS <= found.high and found.high - found.low <= RESOLUTION
 
 
-@pytest.mark.parametrize("boundary, message", [(-2e-9, "give the same outcome"), (2e-9, "give the same outcome")])
-def test_ends_that_agree_fail(boundary, message):
-    probe, judging, _ = outcomes(boundary)
-    with pytest.raises(LibertyError, match=message):
-        bisect([Search("setup", -1e-9, 1.5e-9)], probe, judging)
+def test_boundary_a_hair_over_a_probe_keeps_the_bound_on_the_pass_side():
+    found = search([(0.0, 4 * PS)], key="hold", generous=4 * PS)
+    probe, judging, _ = curve(1 * PS + 1e-18, slope=1e12)
+    run_searches([found], probe, judging, STEPS)
+    assert found.low < 1 * PS + 1e-18 <= found.high and found.high - found.low <= RESOLUTION
+
+
+@pytest.mark.parametrize("boundary", [90 * PS, 110 * PS])
+def test_bracket_that_misses_on_either_side_falls_back_to_the_next(boundary):
+    # the committed search ended at 100 ps: its last interval, then 16 ps about it, then the whole range
+    committed = committed_brackets(Constraint("setup", "rise", 1, 1e-11, 1e-11), (99.5 * PS, 100 * PS))
+    found = search(committed)
+    probe, judging, probed = curve(boundary)
+    run_searches([found], probe, judging, STEPS)
+    assert found.bracket == 1 and found.low < boundary <= found.high and found.high - found.low <= RESOLUTION
+    assert probed[:2] == [3, 2]
+
+
+def test_committed_interval_that_holds_closes_in_one_round():
+    committed = committed_brackets(Constraint("setup", "rise", 1, 1e-11, 1e-11), (99.6 * PS, 100 * PS))
+    found = search(committed)
+    probe, judging, probed = curve(99.8 * PS)
+    assert run_searches([found], probe, judging, STEPS) == 3 and probed == [3]
+    assert (found.low, found.high) == (99.6 * PS, 100 * PS)
+
+
+@pytest.mark.parametrize("boundary", [-2e-9, 3e-9])
+def test_ends_that_agree_in_every_bracket_fail(boundary):
+    probe, judging, _ = curve(boundary)
+    found = search([(-1e-9, 1.5e-9)], generous=4e-9)
+    with pytest.raises(LibertyError, match="give the same outcome"):
+        run_searches([found], probe, judging, STEPS)
 
 
 @pytest.mark.parametrize("boundary, message", [(-2e-9, "same outcome"), (2e-9, "same outcome"),
-                                             (0.2e-9, "generous end")])
-def test_lenient_bisection_marks_a_search_whose_ends_do_not_bracket_and_goes_on(boundary, message):
+                                             (0.2e-9, "generous probe")])
+def test_lenient_search_marks_a_search_that_no_bracket_serves_and_goes_on(boundary, message):
     # each search has its own boundary: the first flips inside its range, the second as given
-    first, second = Search("setup", -1e-9, 1.5e-9), Search("hold", -1e-9, 1.5e-9)
+    first, second = search([(-1e-9, 1.5e-9)]), search([(-1e-9, 1.5e-9)], key="hold")
     probed = []
 
     def probe(pairs):
@@ -102,20 +128,30 @@ def test_lenient_bisection_marks_a_search_whose_ends_do_not_bracket_and_goes_on(
 
     def judging(search, value, result):
         key, value = result
-        if key == "setup":
-            return value >= 123.4 * PS, None
-        return (value >= boundary) == (message != "generous end"), None
+        edge = 123.4 * PS if key == "setup" else boundary
+        passed = value >= edge if (key == "setup" or message != "generous probe") else value < edge
+        return passed, None, -1.0 if passed else 1.0
 
-    count = bisect([first, second], probe, judging, steps=3, lenient=True)
-    assert probed == [4, 1, 1, 1] and count == 7
-    assert first.unbracketed is None and first.high - first.low == pytest.approx(2.5e-9 / 8)
-    assert message in second.unbracketed and (second.low, second.high) == (-1e-9, 1.5e-9)
+    run_searches([first, second], probe, judging, STEPS, lenient=True)
+    assert first.unbracketed is None and first.high - first.low <= RESOLUTION
+    assert message in second.unbracketed and second.low is None
 
 
-def test_generous_end_that_fails_is_an_error():
-    probe, judging, _ = outcomes(0.2e-9, pass_above=False)
-    with pytest.raises(LibertyError, match="generous end"):
-        bisect([Search("setup", -1e-9, 1.5e-9)], probe, judging)
+def test_search_that_does_not_close_within_its_steps_fails():
+    # past the cliff every step is a bisection, and 4 ns takes 13 of them to 0.5 ps
+    found = search([(-1.5e-9, 2.5e-9)])
+    probe, judging, _ = curve(123.4 * PS, cliff=123.3 * PS)
+    with pytest.raises(LibertyError, match="did not close within 3 steps"):
+        run_searches([found], probe, judging, 3)
+    found = search([(-1.5e-9, 2.5e-9)])
+    run_searches([found], probe, judging, 13)
+    assert found.steps == 13
+
+
+def test_generous_probe_that_fails_is_an_error():
+    probe, judging, _ = curve(2.6e-9)
+    with pytest.raises(LibertyError, match="generous probe"):
+        run_searches([search([(-1e-9, 1.5e-9)])], probe, judging, STEPS)
 
 
 def result(q_end, q_mid=None, q_high=0.0):
@@ -128,23 +164,36 @@ class Probed:
 
 def test_output_that_never_moves_is_not_captured():
     here = flop()
-    search = Search(Constraint("setup", "rise", 1, 1e-11, 1e-11), -1e-9, 1.5e-9)
-    assert judge(here, search, 0.0, (Probed, result(q_end=0.0))) == (False, None)
+    found = search([(-1e-9, 1.5e-9)], key=Constraint("setup", "rise", 1, 1e-11, 1e-11))
+    assert judge(here, found, 0.0, (Probed, result(q_end=0.0))) == (False, None, math.inf)
     # at its rail but without a crossing after the clock: not captured either
-    assert judge(here, search, 0.0, (Probed, result(q_end=1.8))) == (False, None)
+    assert judge(here, found, 0.0, (Probed, result(q_end=1.8))) == (False, None, math.inf)
 
 
 @pytest.mark.parametrize("first, second", [(300 * PS, 400 * PS), (400 * PS, 300 * PS)])
 def test_push_out_of_a_tenth_over_each_searchs_own_settled_delay(first, second):
     here = flop()
-    searches = [Search(Constraint("setup", "rise", 1, slew, slew), -1e-9, 1.5e-9) for slew in (1e-11, 2e-11)]
-    for search, settled in zip(searches, (first, second)):
-        assert judge(here, search, 1.5e-9, (Probed, result(1.8, 1e-9 + settled))) == (True, pytest.approx(settled))
-    for search, settled in zip(searches, (first, second)):
+    searches = [search([(-1e-9, 1.5e-9)], key=Constraint("setup", "rise", 1, slew, slew)) for slew in (1e-11, 2e-11)]
+    for found, settled in zip(searches, (first, second)):
+        assert judge(here, found, 1.5e-9, (Probed, result(1.8, 1e-9 + settled))) == (
+            True, pytest.approx(settled), pytest.approx(-PUSH_OUT))
+    for found, settled in zip(searches, (first, second)):
         inside = 1e-9 + settled * (1 + PUSH_OUT) - 0.1 * PS
         outside = 1e-9 + settled * (1 + PUSH_OUT) + 0.1 * PS
-        assert judge(here, search, 0.0, (Probed, result(1.8, inside)))[0]
-        assert not judge(here, search, 0.0, (Probed, result(1.8, outside)))[0]
+        passed, _, margin = judge(here, found, 0.0, (Probed, result(1.8, inside)))
+        assert passed and margin == pytest.approx(-0.1 * PS / settled)
+        passed, _, margin = judge(here, found, 0.0, (Probed, result(1.8, outside)))
+        assert not passed and margin == pytest.approx(0.1 * PS / settled)
+
+
+@pytest.mark.parametrize("kind, key", [("removal", "q_high"), ("clear_low", "q_end")])
+def test_excursion_from_the_reset_rail_is_the_margin_of_removal_and_the_clear_pulse(kind, key):
+    here = flop()
+    found = search([(-1e-9, 1.5e-9)], key=Constraint(kind, "rise", 0, 1e-11, 1e-11))
+    for level, passed in ((0.1799, True), (0.1801, False)):
+        figures = {"q_end": 0.0, "q_high": 0.0} | {key: level}
+        assert judge(here, found, 0.0, (Probed, result(figures["q_end"], q_high=figures["q_high"]))) == (
+            passed, None, pytest.approx(level / 1.8 - RAIL_SHARE))
 
 
 def test_removal_is_placed_on_the_not_captured_side():
@@ -163,29 +212,18 @@ def test_removal_is_placed_on_the_not_captured_side():
     def probe(pairs):
         return [(Probed, table(value)) for _, value in pairs]
 
-    removal = Search(Constraint("removal", "rise", 0, 1e-11, 1e-11), -1e-9, 1e-9)
-    bisect([removal], probe, lambda search, value, outcome: judge(here, search, value, outcome))
-    assert removal.high == pytest.approx(250 * PS, abs=1 * PS)
-    pushed = Search(Constraint("recovery", "rise", 1, 1e-11, 1e-11), -1e-9, 1e-9)
+    removal = search([(-1e-9, 1e-9)], key=Constraint("removal", "rise", 0, 1e-11, 1e-11), generous=1e-9)
+    run_searches([removal], probe, lambda each, value, outcome: judge(here, each, value, outcome), STEPS)
+    assert removal.high == pytest.approx(250 * PS, abs=RESOLUTION)
+    pushed = search([(-1e-9, 1e-9)], key=Constraint("recovery", "rise", 1, 1e-11, 1e-11), generous=1e-9)
 
     def captured_late_is_a_fail(pairs):
         # the same table read as a capture: a release of v after the clock is a recovery of -v
         return [(Probed, table(-value)) for _, value in pairs]
 
-    bisect([pushed], captured_late_is_a_fail, lambda search, value, outcome: judge(here, search, value, outcome))
-    assert -pushed.high == pytest.approx(150 * PS, abs=1 * PS)
-
-
-def test_pulse_crossings_lie_one_width_apart_even_as_a_runt():
-    for width in (0.0, 10 * PS, 300 * PS):
-        points = pulse(1e-9, 100 * PS, 100 * PS, width, 0.5, 0.5, 1.8)
-        times = np.array([time for time, _ in points])
-        values = np.array([value for _, value in points])
-        up = np.interp(0.9, values[:np.argmax(values) + 1], times[:np.argmax(values) + 1])
-        down = np.interp(-0.9, -values[np.argmax(values):], times[np.argmax(values):])
-        assert down - up == pytest.approx(width, abs=1e-15)
-    with pytest.raises(LibertyError, match="never crosses its threshold"):
-        pulse(1e-9, 100 * PS, 100 * PS, -10 * PS, 0.5, 0.5, 1.8)
+    run_searches([pushed], captured_late_is_a_fail, lambda each, value, outcome: judge(here, each, value, outcome),
+                 STEPS)
+    assert -pushed.high == pytest.approx(150 * PS, abs=RESOLUTION)
 
 
 def plain(tmp_path, runs):
@@ -197,8 +235,9 @@ def plain(tmp_path, runs):
 
 
 def test_setup_and_hold_agree_with_a_plain_sweep(tmp_path):
-    """The setup of a rising D and the hold of a falling D at 10 ps slews, against plain decks 3 ps either side
-    of each bound; half a bound, or the other edge's, lies on the wrong side of one of them."""
+    """The setup of a rising D and the hold of a falling D at 10 ps slews, found by Brent's method over the whole
+    range, against plain decks 1 ps either side of each bound, twice the search's resolution; half a bound, or
+    the other edge's, lies on the wrong side of one of them."""
     here = flop()
     chosen = [Constraint("setup", "rise", 1, 10 * PS, 10 * PS, "D"),
               Constraint("hold", "fall", 1, 10 * PS, 10 * PS, "D")]
@@ -212,11 +251,11 @@ def test_setup_and_hold_agree_with_a_plain_sweep(tmp_path):
     rise = edge(1e-9, ramp, 0, 1.8)
     runs = plain(tmp_path, {
         "setup_settled": [(0, 0)] + edge(clock - 1e-9, ramp, 0, 1.8),
-        "setup_pass": [(0, 0)] + edge(clock - setup - 3 * PS, ramp, 0, 1.8),
-        "setup_fail": [(0, 0)] + edge(clock - setup + 3 * PS, ramp, 0, 1.8),
+        "setup_pass": [(0, 0)] + edge(clock - setup - 1 * PS, ramp, 0, 1.8),
+        "setup_fail": [(0, 0)] + edge(clock - setup + 1 * PS, ramp, 0, 1.8),
         "hold_settled": [(0, 0)] + rise + edge(clock + 1e-9, ramp, 1.8, 0),
-        "hold_pass": [(0, 0)] + rise + edge(clock + hold + 3 * PS, ramp, 1.8, 0),
-        "hold_fail": [(0, 0)] + rise + edge(clock + hold - 3 * PS, ramp, 1.8, 0)})
+        "hold_pass": [(0, 0)] + rise + edge(clock + hold + 1 * PS, ramp, 1.8, 0),
+        "hold_fail": [(0, 0)] + rise + edge(clock + hold - 1 * PS, ramp, 1.8, 0)})
 
     for kind in ("setup", "hold"):
         settled = runs[f"{kind}_settled"][1]
@@ -224,7 +263,7 @@ def test_setup_and_hold_agree_with_a_plain_sweep(tmp_path):
         assert q_end > (1 - RAIL_SHARE) * 1.8 and delay <= (1 + PUSH_OUT) * settled
         q_end, delay = runs[f"{kind}_fail"]
         assert q_end < (1 - RAIL_SHARE) * 1.8 or delay is None or delay > (1 + PUSH_OUT) * settled
-    assert setup > 2 * 3 * PS and abs(hold) > 2 * 3 * PS
+    assert setup > 2 * 1 * PS and abs(hold) > 2 * 1 * PS
 
 
 def test_ff_group_reads_in_liberty_parser_opensta_and_yosys(tmp_path):

@@ -69,10 +69,14 @@ def test_small_characterisation_agrees_with_plain_deck(tmp_path, monkeypatch):
     lines = []
     group = characterise("inv_1", INVERTER, CORNER, tmp_path / "out", jobs=2, work=tmp_path / "work",
                          max_cap_from=typical, log=lines.append)
-    assert any("planned 8 delay transients in 2 ngspice processes" in line for line in lines)
+    # the screen runs both edges at the one screening node that a 2 x 2 grid has, then the other three nodes
+    assert any("planned 2 screening transients" in line and "(8 transients with every state)" in line
+               for line in lines)
     assert read_group(group).templates == {"delay_2x2": ("delay", 2, 2)}
     record = json.loads(group.with_suffix(".json").read_text())
-    assert record["runs"]["delay"] == {"transients": 8, "processes": 2}
+    assert record["runs"]["delay"] == {"transients": 8, "processes": 4}
+    assert record["screen"] == {"states": 2, "carried": 2, "screened": 0, "groups_run_again": [],
+                                "first_grid_transients": 8, "saved": 0}
     assert record["loads_pf"]["Y"] == [0.0005, 0.13]
     tables = {}
     text = group.read_text()

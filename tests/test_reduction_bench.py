@@ -9,7 +9,8 @@ import pytest
 from fewer_nodes.liberty.arcs import Arc, Case
 from fewer_nodes.liberty.errors import LibertyError
 from fewer_nodes.liberty.flops import constraint_slews
-from fewer_nodes.liberty.sequential import Constraint, constraints
+from fewer_nodes.liberty.sequential import (RANGES, RESOLUTION, STEPS, Constraint, Search, committed_brackets,
+                                            constraints, run_searches)
 from fewer_nodes.studies.histograms import read_record
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "reduction.py"
@@ -196,7 +197,8 @@ def write_bounds(group, flop, bound_of):
     slews = constraint_slews(flop.header)
     chosen = constraints(flop, [slews[len(slews) // 2]])
     group.with_suffix(".states.json").write_text(json.dumps({"constraints": [
-        {"search": each.label(), "bound_ns": bound_of(each)} for each in chosen]}))
+        {"search": each.label(), "bound_ns": bound_of(each), "failed_at_ns": bound_of(each) - 0.0004}
+        for each in chosen]}))
 
 
 def square(slews, base):
@@ -236,14 +238,14 @@ def dfrtp_bound(constraint):
 def test_flop_constraints_are_searched_about_their_own_centre_bounds(tmp_path):
     flop, group = flop_group(tmp_path, "dfrtp_1", "liberty_dfrtp_1.spice", dfrtp_checks, ("CLK", "D", "RESET_B"))
     write_bounds(group, flop, dfrtp_bound)
-    chosen, bounds = bench.centre_constraints(flop, group)
-    centre = {(each.kind, each.edge, each.target): bounds[each] for each in chosen}
+    chosen, committed = bench.centre_constraints(flop, group)
+    centre = {(each.kind, each.edge, each.target): committed[each] for each in chosen}
     assert len(chosen) == 12
-    assert centre[("setup", "rise", 1)] == pytest.approx(140e-12)
-    assert centre[("removal", "rise", 0)] == pytest.approx(340e-12)
+    assert centre[("setup", "rise", 1)] == pytest.approx((139.6e-12, 140e-12))
+    assert centre[("removal", "rise", 0)] == pytest.approx((339.6e-12, 340e-12))
     # both levels of a pulse width are searched about their own bounds, the larger one the table's
-    assert centre[("clock_low", "fall", 1)] == pytest.approx(230e-12)
-    assert centre[("clock_low", "fall", 0)] == pytest.approx(180e-12)
+    assert centre[("clock_low", "fall", 1)] == pytest.approx((229.6e-12, 230e-12))
+    assert centre[("clock_low", "fall", 0)] == pytest.approx((179.6e-12, 180e-12))
 
 
 @pytest.mark.parametrize("change, message", [(1e-5, "where .* holds"), (-1e-5, "where .* holds"),
@@ -292,8 +294,8 @@ def test_select_constraints_are_searched_about_each_side_states_bound(tmp_path):
         return value - (0.1 if each.pin == "SCE" and dict(each.side)["D"] == 1 else 0.0)
 
     write_bounds(group, flop, bound)
-    chosen, bounds = bench.centre_constraints(flop, group)
-    found = {(each.kind, each.edge, each.pin, dict(each.side).get("D")): bounds[each] for each in chosen}
+    chosen, committed = bench.centre_constraints(flop, group)
+    found = {(each.kind, each.edge, each.pin, dict(each.side).get("D")): committed[each][1] for each in chosen}
     assert len(chosen) == 24
     assert found[("setup", "rise", "D", None)] == pytest.approx(140e-12)
     assert found[("setup", "rise", "SCE", 0)] == pytest.approx(340e-12)
@@ -302,74 +304,71 @@ def test_select_constraints_are_searched_about_each_side_states_bound(tmp_path):
 
 def fake_search(boundary):
     """search_constraints on a netlist named by a string, whose probe of a constraint passes at or above
-    boundary[netlist][constraint]."""
-    from fewer_nodes.liberty.sequential import Search, bisect
-
-    def searched(flop, chosen, load, work, jobs, log, ranges, steps, lenient=False):
+    boundary[netlist][constraint], with a margin that falls through zero there."""
+    def searched(flop, chosen, load, work, jobs, log, committed=None, brackets=None, lenient=False):
         found, count = {}, 0
         for constraint in chosen:
-            search = Search(constraint, *ranges[constraint], generous=1e-9)
-            count += bisect([search], lambda pairs: [value for _, value in pairs],
-                            lambda search, value, result: (result >= boundary[flop][constraint], None),
-                            steps[constraint] if isinstance(steps, dict) else steps, lenient)
+            tried = (brackets or {}).get(constraint) or committed_brackets(constraint, (committed or {})[constraint])
+            search = Search(constraint, tried, RANGES[constraint.kind][1])
+            edge = boundary[flop][constraint]
+            count += run_searches([search], lambda pairs: [value for _, value in pairs],
+                                  lambda each, value, result: (result >= edge, None, (edge - result) / 1e-12),
+                                  STEPS, lenient)
             found[constraint] = search
         return found, count, 0
 
     return searched
 
 
-# the committed search of a setup ends at 100 ps, after a bisection of 4 ns in 12 steps
+# the committed search of a setup ended between 99.6 and 100 ps
 COMMITTED = Constraint("setup", "rise", 1, 1e-11, 1e-11, "D")
-LAST_STEP = 4e-9 / 2 ** 12
+INTERVAL = (99.6e-12, 100e-12)
 
 
-@pytest.mark.parametrize("shift, probes", [(0.1e-12, 3), (3e-12, 3 + 3 + 6), (-3e-12, 3 + 3 + 6)])
+@pytest.mark.parametrize("shift, probes", [(0.1e-12, 3), (3e-12, 3 + 2), (-3e-12, 3 + 2)])
 def test_full_extraction_is_probed_at_the_ends_of_the_reduced_interval(monkeypatch, shift, probes):
     """A full bound inside the reduced netlist's final interval is the same bound after three probes (the generous
-    one and both ends); one above or below it sends the full extraction through its own search over BRACKET
-    either side of the committed bound."""
-    boundary = {"reduced": 100e-12 - 0.3e-12, "full": 100e-12 - 0.3e-12 + shift}
+    one and both ends); one above or below it is searched 16 ps either side of the committed bound, whose ends
+    take two probes more and whose steps the straight margin closes at once."""
+    boundary = {"reduced": 99.8e-12, "full": 99.8e-12 + shift}
     monkeypatch.setattr(bench, "search_constraints",
                         fake_search({name: {COMMITTED: value} for name, value in boundary.items()}))
-    (reduced, count), (full, checked) = bench.search_both(("reduced", "full"), [COMMITTED], {COMMITTED: 100e-12},
+    (reduced, count), (full, checked) = bench.search_both(("reduced", "full"), [COMMITTED], {COMMITTED: INTERVAL},
                                                           1e-15, "unused", 1)
-    assert count == 4 and checked == probes
-    assert reduced[COMMITTED].high - reduced[COMMITTED].low == pytest.approx(LAST_STEP / 2)
-    assert reduced[COMMITTED].high - reduced[COMMITTED].low <= bench.RESOLUTION
+    assert count == 3 and (reduced[COMMITTED].low, reduced[COMMITTED].high) == INTERVAL
+    assert checked - full[COMMITTED].steps == probes
     assert full[COMMITTED].low < boundary["full"] <= full[COMMITTED].high
-    assert (full[COMMITTED].high == reduced[COMMITTED].high) == (abs(shift) < LAST_STEP / 2)
+    assert full[COMMITTED].high - full[COMMITTED].low <= RESOLUTION
+    assert (full[COMMITTED].high == reduced[COMMITTED].high) == (abs(shift) < 0.2e-12)
 
 
-@pytest.mark.parametrize("boundary", [100e-12 + 0.2e-12, 100e-12 - LAST_STEP - 0.2e-12])
+@pytest.mark.parametrize("boundary", [100e-12 + 0.2e-12, 99.6e-12 - 0.2e-12])
 def test_reduced_bound_outside_the_committed_interval_is_searched_about_it(monkeypatch, boundary):
     """A reduced netlist whose bound lies just above or just below the committed search's last interval is
-    searched over BRACKET either side of the committed bound, after the three probes that showed it."""
+    searched 16 ps either side of the committed bound, after the three probes that showed it."""
     monkeypatch.setattr(bench, "search_constraints",
                         fake_search({"reduced": {COMMITTED: boundary}, "full": {COMMITTED: boundary}}))
-    (reduced, count), (full, checked) = bench.search_both(("reduced", "full"), [COMMITTED], {COMMITTED: 100e-12},
+    (reduced, count), (full, checked) = bench.search_both(("reduced", "full"), [COMMITTED], {COMMITTED: INTERVAL},
                                                           1e-15, "unused", 1)
-    assert count == 3 + 3 + 6 and checked == 3
-    assert reduced[COMMITTED].high - reduced[COMMITTED].low == pytest.approx(bench.RESOLUTION)
+    assert reduced[COMMITTED].bracket == 1 and count == 3 + 2 + reduced[COMMITTED].steps
     assert reduced[COMMITTED].low < boundary <= reduced[COMMITTED].high
-    assert full[COMMITTED].high == reduced[COMMITTED].high
+    assert checked == 3 and full[COMMITTED].high == reduced[COMMITTED].high
 
 
 def test_only_the_search_that_disagrees_runs_again(monkeypatch):
     """Two searches whose committed intervals hold on the reduced netlist, of which the full extraction agrees
-    with one: the other alone is searched again over BRACKET, in either order of the two."""
+    with one: the other alone goes on to the wider bracket, in either order of the two."""
     other = Constraint("hold", "fall", 1, 1e-11, 1e-11, "D")
     for first, second in ((COMMITTED, other), (other, COMMITTED)):
         reduced = {COMMITTED: 99.7e-12, other: 99.7e-12}
         full = {COMMITTED: 99.8e-12, other: 103e-12}
         monkeypatch.setattr(bench, "search_constraints", fake_search({"reduced": reduced, "full": full}))
         (found, count), (truth, checked) = bench.search_both(("reduced", "full"), [first, second],
-                                                             {COMMITTED: 100e-12, other: 100e-12}, 1e-15, "unused", 1)
-        assert count == 2 * 4 and checked == 2 * 3 + 3 + 6
+                                                             {COMMITTED: INTERVAL, other: INTERVAL}, 1e-15,
+                                                             "unused", 1)
+        assert count == 2 * 3 and checked == 2 * 3 + 2 + truth[other].steps
+        assert truth[COMMITTED].bracket == 0 and truth[other].bracket == 1
         assert truth[COMMITTED].high == found[COMMITTED].high
         assert truth[other].low < 103e-12 <= truth[other].high and truth[other].high != found[other].high
 
 
-def test_committed_interval_is_the_last_step_of_the_kinds_range():
-    assert bench.committed_interval(COMMITTED, 100e-12) == pytest.approx((100e-12 - LAST_STEP, 100e-12))
-    width = Constraint("clock_high", "rise", 1, 1e-11, 1e-11)
-    assert bench.committed_interval(width, 200e-12) == pytest.approx((200e-12 - 2.5e-9 / 2 ** 12, 200e-12))

@@ -16,13 +16,13 @@ from fewer_nodes.liberty.function import Function
 from fewer_nodes.liberty.grid import full_ramp
 from fewer_nodes.liberty.header import kit_header
 from fewer_nodes.liberty.library import merge, read_group
-from fewer_nodes.liberty.record import add_bounds
+from fewer_nodes.liberty.record import add_bounds, committed_searches
 from fewer_nodes.liberty.sequential import (PUSH_OUT, RAIL_SHARE, Constraint, Flop, Search, assignments, constraints,
                                             search_constraints)
 from fewer_nodes.liberty.tables import read_table
 from fewer_nodes.liberty.writer import Check, cell_group
 
-from conftest import edge, flop_timings, plain_flop
+from conftest import edge, flop_timings, listed_miss, plain_flop
 
 CASES = Path(__file__).parent / "cases"
 SCAN = CASES / "liberty_sdfrtp_4.spice"
@@ -107,7 +107,7 @@ def test_select_table_holds_the_larger_bound_of_its_two_states(bounds):
     found = {}
     for side, bound in zip(here.sides("SCE")[0], bounds):
         constraint = Constraint("setup", "rise", here.captured("SCE", 1, side), slew, slew, "SCE", side)
-        found[constraint] = Search(constraint, bound - 10 * PS, bound)
+        found[constraint] = Search(constraint, [(bound - 10 * PS, bound)], 2.5e-9, low=bound - 10 * PS, high=bound)
     (check,) = check_tables(here, found, [slew])
     assert (check.pin, check.related_pin, check.timing_type, check.when) == ("SCE", "CLK", "setup_rising", None)
     assert check.tables["rise_constraint"][2] == [[max(bounds)]]
@@ -181,9 +181,11 @@ def plain(tmp_path, runs):
                       full_ramp(10 * PS, header, "rise"), kit("sky130A").models)
 
 
-def test_scd_setup_agrees_with_a_plain_sweep(tmp_path):
-    """The setup of a rising SCD with SCE high at 10 ps slews, against plain decks 3 ps either side of the bound;
-    half the bound lies on the wrong side of one of them, and with SCE low SCD is not captured at all."""
+@pytest.fixture(scope="module")
+def scd_setup(tmp_path_factory):
+    """The setup of a rising SCD with SCE high at 10 ps slews, found by Brent's method over the whole range, and
+    one plain deck of its settled delay, of SCD 1 and 3 ps either side of the bound, and of SCE low."""
+    tmp_path = tmp_path_factory.mktemp("scd")
     here = scan()
     side = here.sides("SCD")[0][0]
     chosen = [Constraint("setup", "rise", 1, 10 * PS, 10 * PS, "SCD", side)]
@@ -191,39 +193,86 @@ def test_scd_setup_agrees_with_a_plain_sweep(tmp_path):
     setup = found[chosen[0]].high
     ramp = full_ramp(10 * PS, here.header, "rise")
     clock = 3e-9 + ramp / 2
+    runs = {"settled": ([(0, 0)] + edge(clock - 1e-9, ramp, 0, 1.8), 1.8),
+            "not_selected": ([(0, 0)] + edge(clock - 1e-9, ramp, 0, 1.8), 0)}
+    for offset in (1, 3):
+        runs[f"pass{offset}"] = ([(0, 0)] + edge(clock - setup - offset * PS, ramp, 0, 1.8), 1.8)
+        runs[f"fail{offset}"] = ([(0, 0)] + edge(clock - setup + offset * PS, ramp, 0, 1.8), 1.8)
+    return setup, plain(tmp_path, runs)
 
-    runs = plain(tmp_path, {"settled": ([(0, 0)] + edge(clock - 1e-9, ramp, 0, 1.8), 1.8),
-                            "pass": ([(0, 0)] + edge(clock - setup - 3 * PS, ramp, 0, 1.8), 1.8),
-                            "fail": ([(0, 0)] + edge(clock - setup + 3 * PS, ramp, 0, 1.8), 1.8),
-                            "not_selected": ([(0, 0)] + edge(clock - 1e-9, ramp, 0, 1.8), 0)})
+
+def agrees(runs, offset):
     settled = runs["settled"][1]
-    q_end, delay = runs["pass"]
-    assert q_end > (1 - RAIL_SHARE) * 1.8 and delay <= (1 + PUSH_OUT) * settled
-    q_end, delay = runs["fail"]
-    assert q_end < (1 - RAIL_SHARE) * 1.8 or delay is None or delay > (1 + PUSH_OUT) * settled
+    q_end, delay = runs[f"pass{offset}"]
+    passes = q_end > (1 - RAIL_SHARE) * 1.8 and delay <= (1 + PUSH_OUT) * settled
+    q_end, delay = runs[f"fail{offset}"]
+    fails = q_end < (1 - RAIL_SHARE) * 1.8 or delay is None or delay > (1 + PUSH_OUT) * settled
+    return passes and fails
+
+
+def test_scd_setup_agrees_with_a_plain_sweep(scd_setup):
+    """Plain decks 3 ps either side of the bound; half the bound lies on the wrong side of one of them, and with
+    SCE low SCD is not captured at all."""
+    setup, runs = scd_setup
+    assert agrees(runs, 3)
     assert abs(setup) > 2 * 3 * PS
     q_end, _ = runs["not_selected"]
     assert q_end < RAIL_SHARE * 1.8
+
+
+@listed_miss("sdfrtp_4-scd-setup-within-1ps")
+def test_scd_setup_within_one_ps_of_a_plain_deck(scd_setup):
+    """The probe deck steps at most 5 ps and the plain deck at 1 ps; 1 ps earlier than the bound, the plain deck
+    pushes clock-to-Q out by 10.11 percent, just past the tenth."""
+    _, runs = scd_setup
+    assert agrees(runs, 1)
 
 
 def test_bounds_of_a_record_go_into_the_states_file_of_its_group(tmp_path):
     states = tmp_path / "sky130_fd_sc_hd__sdfrtp_4.states.json"
     states.write_text(json.dumps({"cell": "sky130_fd_sc_hd__sdfrtp_4", "corner": CORNER, "tables": []}))
     record = tmp_path / "record.json"
-    searches = [{"search": "setup rise to 1 of D", "bound_ns": 0.1386719, "probes": []},
-                {"search": "hold rise to 0 of D", "bound_ns": -0.0996094, "probes": []}]
+    searches = [{"search": "setup rise to 1 of D", "bound_ns": 0.1386719, "failed_at_ns": 0.1382, "probes": []},
+                {"search": "hold rise to 0 of D", "bound_ns": -0.0996094, "failed_at_ns": -0.1, "probes": []}]
     record.write_text(json.dumps({"cell": "sky130_fd_sc_hd__sdfrtp_4", "corner": CORNER, "constraints": searches}))
     add_bounds(record, tmp_path)
     assert json.loads(states.read_text())["constraints"] == [
-        {"search": "setup rise to 1 of D", "bound_ns": 0.1386719}, {"search": "hold rise to 0 of D", "bound_ns": -0.0996094}]
+        {"search": "setup rise to 1 of D", "bound_ns": 0.1386719, "failed_at_ns": 0.1382},
+        {"search": "hold rise to 0 of D", "bound_ns": -0.0996094, "failed_at_ns": -0.1}]
     assert json.loads(states.read_text())["tables"] == []
+    assert committed_searches(states, 1e-9) == {"setup rise to 1 of D": (pytest.approx(0.1382e-9),
+                                                                          pytest.approx(0.1386719e-9)),
+                                                "hold rise to 0 of D": (pytest.approx(-0.1e-9),
+                                                                         pytest.approx(-0.0996094e-9))}
+
+
+@pytest.mark.parametrize("constraints, message", [
+    (None, "no constraint bounds to search from"),
+    ([{"search": "a", "bound_ns": "x", "failed_at_ns": 0.1}], "no constraint bounds to search from"),
+    ([{"search": "a", "failed_at_ns": 0.1}], "no constraint bounds to search from"),
+    ([{"search": "a", "bound_ns": "nan"}], "not a finite number"),
+])
+def test_garbled_or_missing_committed_bound_fails_with_its_file(tmp_path, constraints, message):
+    states = tmp_path / "sky130_fd_sc_hd__sdfrtp_4.states.json"
+    states.write_text(json.dumps({"tables": []} | ({"constraints": constraints} if constraints else {})))
+    with pytest.raises(LibertyError, match=f"{states}.*{message}"):
+        committed_searches(states, 1e-9)
+    with pytest.raises(LibertyError, match="no constraint bounds"):
+        committed_searches(tmp_path / "absent.states.json", 1e-9)
+
+
+def test_committed_search_without_a_failing_end_gives_none(tmp_path):
+    states = tmp_path / "sky130_fd_sc_hd__sdfrtp_4.states.json"
+    states.write_text(json.dumps({"constraints": [{"search": "a", "bound_ns": 0.1}]}))
+    assert committed_searches(states, 1e-9) == {"a": (None, pytest.approx(1e-10))}
 
 
 @pytest.mark.parametrize("record, message", [
     ({"corner": "ss_n40C_1v60", "constraints": [{"search": "a", "bound_ns": 0.1}]}, "not of"),
     ({"constraints": []}, "holds no constraint searches"),
-    ({"constraints": [{"search": "a"}]}, "no search label or bound"),
-    ({"constraints": [{"search": "a", "bound_ns": "x"}]}, "no search label or bound"),
+    ({"constraints": [{"search": "a"}]}, "no search label, bound or failing end"),
+    ({"constraints": [{"search": "a", "bound_ns": "x", "failed_at_ns": 0.1}]}, "no search label, bound or failing end"),
+    ({"constraints": [{"search": "a", "bound_ns": 0.1}]}, "no search label, bound or failing end"),
 ])
 def test_record_that_does_not_fit_the_states_file_fails(tmp_path, record, message):
     states = tmp_path / "sky130_fd_sc_hd__sdfrtp_4.states.json"

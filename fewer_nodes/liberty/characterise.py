@@ -14,10 +14,10 @@ from .errors import LibertyError
 from .flops import characterise_flop
 from .grid import LOAD_COUNT, MAX_TRANSITION, TYPICAL_CORNER, load_index, slew_index
 from .maxcap import FIRST_LOADS, ROUNDS, search
-from .measure import plan_measurement, reference_loads, run_points
-from .record import (capacitance_record, group_timings, max_capacitance_record, models_label, netlist_label,
-                     output_limits, rounded, typical_max_capacitance, write_states)
-from .refine import CHECK_ROUNDS, MAX_ADDED_POINTS, MISS_SHARE, Group, refine
+from .measure import reference_loads, run_points
+from .record import (capacitance_record, grid_runs, group_timings, max_capacitance_record, models_label,
+                     netlist_label, output_limits, rounded, screen_record, typical_max_capacitance, write_states)
+from .refine import CHECK_ROUNDS, MAX_ADDED_POINTS, MISS_SHARE, Group, refine, screening_nodes
 from .writer import GENERATOR, cell_group, write_group
 
 RUN_KINDS = ("max_capacitance", "delay", "refinement", "capacitance")
@@ -38,7 +38,7 @@ def own_capacitance(cell, capacitances):
 
 
 def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_header=None, max_cap_from=None,
-                 kit_name="sky130A", log=print):
+                 kit_name="sky130A", constraints_from=None, log=print):
     started = time.monotonic()
     setup = make_setup(cell_name, netlist, corner, kit_name, spice_header)
     header = setup.header
@@ -52,7 +52,8 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
     if setup.cell.flop:
         return characterise_flop(setup, out, jobs=jobs, work=work, max_cap_from=max_cap_from,
                                  area=lef_area(find_kit(kit_name), setup.cell),
-                                 models=models_label(spice_header, kit_name, setup.corner), log=log)
+                                 models=models_label(spice_header, kit_name, setup.corner),
+                                 constraints_from=constraints_from, log=log)
 
     log(f"{setup.where()}: {len(arcs)} timing groups with {sum(len(arc.states) for arc in arcs)} sensitising "
         f"side states from the function, {len(cases)} cases with both input edges, "
@@ -72,36 +73,31 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
         source = "search"
     loads = {pin: load_index(value, header) for pin, value in max_capacitance.items()}
 
-    planned = plan_measurement(setup, slews, loads, work=work, jobs=jobs, max_capacitance=max_capacitance,
-                               cases=cases)
     capacitance = capacitance_points(setup, arcs, slews, loads) + output_points(setup, arcs, slews)
     capacitance_run = plan_capacitance(setup, capacitance, work, max_capacitance)
-    runs = {
-        "max_capacitance_limit": search_limit,
-        "max_capacitance": search_runs,
-        "delay": {"transients": len(planned.points), "processes": len(planned.runs)},
-        "capacitance": {"transients": len(capacitance), "processes": 1},
-    }
-    log(f"{setup.where()}: planned {len(planned.points)} delay transients in {len(planned.runs)} ngspice "
-        f"processes and {len(capacitance)} capacitance transients in 1, on {jobs} workers")
-
-    outputs = run_all(planned.runs + [capacitance_run], jobs)
-    measurement = planned.measurement(outputs[:-1])
-    capacitances = collect_capacitance(setup, capacitance_run, outputs[-1])
+    screen_slews, screen_loads = screening_nodes(slews, next(iter(loads.values())))
+    planned = {"first grid": len(cases) * len(slews) * len(next(iter(loads.values()))),
+               "screen": len(cases) * len(screen_slews) * len(screen_loads), "capacitance": len(capacitance)}
+    log(f"{setup.where()}: planned {planned['screen']} screening transients of every side state, then the carried "
+        f"states at the other nodes of the first grid ({planned['first grid']} transients with every state), "
+        f"at most {CHECK_ROUNDS} rounds of checked midpoints, and {len(capacitance)} capacitance transients in 1 "
+        f"ngspice process, on {jobs} workers")
+    capacitances = collect_capacitance(setup, capacitance_run, run_all([capacitance_run], jobs)[0])
     own = own_capacitance(setup.cell, capacitances)
 
-    groups = grid_groups(setup, arcs, measurement)
-    refinement = {"transients": 0, "processes": 0}
-    references = reference_loads(planned.loads, max_capacitance)
+    groups = [Group(arc, tuple(arc_cases([arc])), list(slews), list(loads[arc.pin]),
+                    (header.time_scale, header.capacitance_scale)) for arc in arcs]
+    steps = {}
+    references = reference_loads(loads, max_capacitance)
 
     def evaluate(label, keys):
         found, processes = run_points(setup, label, keys, work, jobs, references)
-        refinement["transients"] += len(keys)
-        refinement["processes"] += processes
+        steps[label] = {"transients": len(keys), "processes": processes}
         return found
 
     rounds = refine(groups, evaluate, log=lambda line: log(f"{setup.where()}: {line}"))
-    runs["refinement"] = dict(refinement, rounds=rounds)
+    runs = {"max_capacitance_limit": search_limit, "max_capacitance": search_runs,
+            "capacitance": {"transients": len(capacitance), "processes": 1}} | grid_runs(rounds, steps)
 
     timings, arcs_record, left_out = group_timings(groups, header, own)
     external = output_limits(groups, max_capacitance, searched)
@@ -132,7 +128,9 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
         "refinement_limits": {"added_points": MAX_ADDED_POINTS, "check_rounds": CHECK_ROUNDS,
                               "miss_share": MISS_SHARE},
         "left_out": [{"arc": label, "reason": reason} for label, reason in left_out],
+        "screen": screen_record(groups, rounds, planned["first grid"]),
         "runs": runs,
+        "planned": planned,
         "seconds": round(elapsed, 1),
         "jobs": jobs,
     }
@@ -142,22 +140,4 @@ def characterise(cell_name, netlist, corner, out, *, jobs=1, work=None, spice_he
         f"({sum(runs[kind]['processes'] for kind in RUN_KINDS)} ngspice processes, "
         f"{sum(runs[kind]['transients'] for kind in RUN_KINDS)} transients)")
     return group
-
-
-def grid_groups(setup, arcs, measurement):
-    """A group for each timing arc, holding every side state's figures on the first grid."""
-    units = (setup.header.time_scale, setup.header.capacitance_scale)
-    groups = []
-    for arc in arcs:
-        cases = tuple(arc_cases([arc]))
-        group = Group(arc, cases, list(measurement.slews), list(measurement.loads[arc.pin]), units)
-        for sweep in measurement.sweeps:
-            if sweep.case not in cases:
-                continue
-            for row, slew in enumerate(group.slews):
-                for column, load in enumerate(group.loads):
-                    group.values[(sweep.case, slew, load)] = (float(sweep.delay[row, column]),
-                                                              float(sweep.transition[row, column]))
-        groups.append(group)
-    return groups
 

@@ -10,7 +10,8 @@ from .refinement import report
 
 def run_characterise(args):
     characterise(args.cell, args.netlist, args.corner, args.out, jobs=args.jobs, work=args.work,
-                 spice_header=args.header, max_cap_from=args.max_cap_from, kit_name=args.kit)
+                 spice_header=args.header, max_cap_from=args.max_cap_from, kit_name=args.kit,
+                 constraints_from=args.constraints_from)
     return 0
 
 
@@ -45,6 +46,8 @@ def register(subparsers):
     parser.add_argument("--work", help="folder for the ngspice runs (default build/work/liberty/CORNER/CELL)")
     parser.add_argument("--header", help="SPICE file with models and temperature, in place of the kit's")
     parser.add_argument("--max-cap-from", help="typical corner's cell group, whose max_capacitance sets the loads")
+    parser.add_argument("--constraints-from", help="a flop's committed states file at the same corner, whose "
+                        "constraint bounds its searches start from (default: each kind's whole range)")
     parser.add_argument("--kit", default="sky130A")
     parser.set_defaults(func=run_characterise)
 

@@ -1,5 +1,5 @@
 """Characterisation of a flip-flop at one corner: clock and clear arcs on refined grids from a stored state,
-constraints and pulse widths by bisection, and pin capacitance."""
+constraints and pulse widths by Brent's method on each probe's margin, and pin capacitance."""
 
 import time
 from pathlib import Path
@@ -12,10 +12,11 @@ from .errors import LibertyError
 from .grid import LOAD_COUNT, SLEW_FIRST, SLEW_LAST, geometric, load_index, slew_index
 from .maxcap import FIRST_LOADS, ROUNDS, SEARCH_SLEW, secant
 from .measure import Point, deck_count
-from .record import (capacitance_record, constraint_bounds, group_timings, max_capacitance_record, netlist_label,
-                     output_limits, rounded, typical_max_capacitance, write_states)
-from .refine import CHECK_ROUNDS, MAX_ADDED_POINTS, MISS_SHARE, Group, refine
-from .sequential import STEPS, Flop, constraints, search_constraints
+from .record import (capacitance_record, committed_searches, constraint_bounds, grid_runs, group_timings,
+                     max_capacitance_record, netlist_label, output_limits, rounded, screen_record,
+                     typical_max_capacitance, write_states)
+from .refine import CHECK_ROUNDS, MAX_ADDED_POINTS, MISS_SHARE, Group, refine, screening_nodes
+from .sequential import RESOLUTION, Flop, constraints, search_constraints
 from .writer import GENERATOR, Check, cell_group, write_group
 
 CONSTRAINT_SLEWS = 3
@@ -51,14 +52,18 @@ def check_place(flop, constraint):
     return pin, related, timing_type, when, "rise_constraint" if constraint.edge == "rise" else "fall_constraint"
 
 
-def evaluator(flop, work, jobs, reference_loads, counts):
-    """evaluate(label, [(case, slew, load)]) for refinement, each key run from its stored state."""
+def evaluator(flop, work, jobs, reference_loads, counts, steps=None):
+    """evaluate(label, [(case, slew, load)]) for refinement, each key run from its stored state; counts tallies
+    the transients and ngspice processes, and steps, where given, those of each label."""
 
     def evaluate(label, keys):
         sequences = [flop.delay_sequence(case, slew, load, reference_loads[case.pin]) for case, slew, load in keys]
         results = flop.simulate("delay", label, sequences, Path(work) / label, jobs)
+        processes = deck_count(sequences, jobs) if sequences else 0
         counts["transients"] += len(sequences)
-        counts["processes"] += deck_count(sequences, jobs) if sequences else 0
+        counts["processes"] += processes
+        if steps is not None:
+            steps[label] = {"transients": len(sequences), "processes": processes}
         return dict(zip(keys, flop.delays(sequences, results)))
 
     return evaluate
@@ -136,12 +141,14 @@ def search_record(found, header):
              "constrained_slew_ns": round(constraint.constrained_slew / scale, 7),
              "bound_ns": round(search.high / scale, 7), "failed_at_ns": round(search.low / scale, 7),
              "settled_ns": None if search.settled is None else round(search.settled / scale, 7),
+             "bracket": [round(value / scale, 7) for value in search.brackets[search.bracket]],
+             "steps": search.steps,
              "probes": [{"value_ns": round(entry["value"] / scale, 7), "passed": entry["passed"]}
                         for entry in search.history]}
             for constraint, search in found.items()]
 
 
-def characterise_flop(setup, out, *, jobs, work, max_cap_from, area, models, log=print):
+def characterise_flop(setup, out, *, jobs, work, max_cap_from, area, models, constraints_from=None, log=print):
     """The cell group and record of a flop; the same steps as a combinational cell where they apply."""
     started = time.monotonic()
     header = setup.header
@@ -153,7 +160,7 @@ def characterise_flop(setup, out, *, jobs, work, max_cap_from, area, models, log
         f"{len(slews)} slews by {LOAD_COUNT} loads")
     runs = {}
     searched = {}
-    planned = {"delay": len(cases) * len(slews) * LOAD_COUNT, "capacitance": 2 * len(setup.cell.inputs)}
+    planned = {"capacitance": 2 * len(setup.cell.inputs)}
     if max_cap_from is None:
         planned["max_capacitance"] = len(cases) * (ROUNDS + len(FIRST_LOADS) - 1)
         log(f"{setup.where()}: planned max capacitance search, at most {ROUNDS} rounds of one ngspice process "
@@ -169,23 +176,30 @@ def characterise_flop(setup, out, *, jobs, work, max_cap_from, area, models, log
 
     units = (header.time_scale, header.capacitance_scale)
     groups = [Group(arc, tuple(arc.cases()), list(slews), list(loads[arc.pin]), units) for arc in arcs]
-    log(f"{setup.where()}: planned {planned['delay']} delay transients on the first grid, each from its stored "
-        f"state, and at most {CHECK_ROUNDS} rounds of checked midpoints, on {jobs} workers")
-    counts = {"transients": 0, "processes": 0}
-    rounds = refine(groups, evaluator(flop, work, jobs, max_capacitance, counts),
+    screen_slews, screen_loads = screening_nodes(slews, next(iter(loads.values())))
+    planned["first grid"] = len(cases) * len(slews) * len(next(iter(loads.values())))
+    planned["screen"] = len(cases) * len(screen_slews) * len(screen_loads)
+    log(f"{setup.where()}: planned {planned['screen']} screening transients of every side state, each from its "
+        f"stored state, then the carried states at the other nodes of the first grid ({planned['first grid']} "
+        f"transients with every state), and at most {CHECK_ROUNDS} rounds of checked midpoints, on {jobs} workers")
+    counts, steps = {"transients": 0, "processes": 0}, {}
+    rounds = refine(groups, evaluator(flop, work, jobs, max_capacitance, counts, steps),
                     log=lambda line: log(f"{setup.where()}: {line}"))
-    # the first grid and the refinement, counted apart as for a combinational cell
-    runs["delay"] = {"transients": rounds["grid"]}
-    runs["refinement"] = {"transients": counts["transients"] - rounds["grid"], "processes": counts["processes"],
-                          "rounds": rounds}
+    # the screen and first grid, and the refinement, counted apart as for a combinational cell
+    runs |= grid_runs(rounds, steps)
 
     chosen = constraints(flop, constraint_slews(header))
     constraint_load = min(loads[flop.output])
-    planned["constraints"] = len(chosen) * (STEPS + 2)
-    log(f"{setup.where()}: planned {len(chosen)} constraint searches of {STEPS} steps after both ends, "
-        f"{planned['constraints']} probes, at {constraint_load * 1e15:.3f} fF")
+    committed = committed_searches(constraints_from, header.time_scale) if constraints_from else {}
+    committed = {constraint: committed[constraint.label()] for constraint in chosen if constraint.label() in committed}
+    intervals = sum(1 for failed, _ in committed.values() if failed is not None)
+    planned["constraints"] = {"searches": len(chosen), "from committed intervals": intervals,
+                              "from committed bounds": len(committed) - intervals}
+    log(f"{setup.where()}: planned {len(chosen)} constraint searches by Brent's method to "
+        f"{RESOLUTION * 1e12:g} ps, {intervals} from the last interval of their committed search and "
+        f"{len(committed) - intervals} from 16 ps about their committed bound, at {constraint_load * 1e15:.3f} fF")
     found, probes, probe_rounds = search_constraints(flop, chosen, constraint_load, Path(work) / "constraints",
-                                                     jobs, log)
+                                                     jobs, log, committed=committed)
     runs["constraints"] = {"transients": probes, "rounds": probe_rounds}
     checks = check_tables(flop, found, constraint_slews(header))
 
@@ -211,6 +225,7 @@ def characterise_flop(setup, out, *, jobs, work, max_cap_from, area, models, log
         "constraint_load_pf": round(constraint_load / header.capacitance_scale, 7),
         "refinement_limits": {"added_points": MAX_ADDED_POINTS, "check_rounds": CHECK_ROUNDS, "miss_share": MISS_SHARE},
         "left_out": [{"arc": label, "reason": reason} for label, reason in left_out],
+        "screen": screen_record(groups, rounds, planned["first grid"]),
         "runs": runs, "planned": planned, "seconds": round(elapsed, 1), "jobs": jobs,
     }
     group_path = write_group(out, setup.subckt, text, record)

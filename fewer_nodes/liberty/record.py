@@ -9,7 +9,7 @@ from .errors import LibertyError
 from .grid import TYPICAL_CORNER
 from .library import read_group
 from .maxcap import SEARCH_SLEW, table_limits
-from .refine import worst_ratio
+from .refine import slowest_at, worst_ratio
 from .writer import GENERATOR, Timing
 
 
@@ -84,11 +84,11 @@ def check_record(check, time, capacitance):
 
 
 def arc_record(group, output_edge, header, own=0.0):
-    """The arc's figures at its nodes; loads_pf are the external loads simulated, and the written index_2 adds
-    own, the output's own capacitance."""
+    """The arc's figures at its nodes, of every state that the screen carried; loads_pf are the external loads
+    simulated, and the written index_2 adds own, the output's own capacitance."""
     delays, transitions = group.stack(output_edge)
-    _, _, state = group.tables(output_edge)
-    cases = group.edge_cases(output_edge)
+    cases = group.table_cases(output_edge)
+    state, _, _ = slowest_at(delays, transitions)
     record = refinement_record(group, header)
     record.update({
         "timing_type": group.arc.timing_type,
@@ -103,8 +103,46 @@ def arc_record(group, output_edge, header, own=0.0):
                    | ({"transition_ns": rounded(transitions[index] / header.time_scale)}
                       if "transition" in group.arc.kinds() else {})
                    for index, case in enumerate(cases)],
+        "screened_states": [case.state_text() for case in group.edge_cases(output_edge) if case in group.screened],
+        "missed_by_screen": [{"slew_ns": round(miss["slew"] / header.time_scale, 7),
+                              "load_pf": round(miss["load"] / header.capacitance_scale, 7), "states": miss["states"]}
+                             for miss in group.missed_by_screen],
     })
     return record
+
+
+FIRST_GRID = ("screen", "grid", "unscreened grid")
+
+
+def grid_runs(rounds, steps):
+    """The delay and refinement runs of a characterisation: the screen and the first grid (again, where a group
+    gave up its screen) as "delay", the checked rounds and the nodes they left as "refinement", each with its
+    transients and ngspice processes; steps are those of each label that refine passed to evaluate."""
+
+    def label(step):
+        # "round 1" ran as round1, "unscreened round 1" as unscreened-round1
+        return step.replace("unscreened ", "unscreened-").replace(" ", "")
+
+    found = {"delay": {"transients": 0, "processes": 0}, "refinement": {"transients": 0, "processes": 0}}
+    for step, count in rounds.items():
+        kind = "delay" if step in FIRST_GRID else "refinement"
+        if count and label(step) not in steps:
+            raise LibertyError(f"the {count} transients of step {step} have no ngspice runs")
+        found[kind]["transients"] += count
+        found[kind]["processes"] += steps[label(step)]["processes"] if count else 0
+    found["refinement"]["rounds"] = dict(rounds)
+    return found
+
+
+def screen_record(groups, rounds, first_grid):
+    """How many side states the screen carried and left out, the groups that gave it up, and the first-grid
+    transients that it saved against running every state at every node."""
+    states = sum(len(group.cases) for group in groups)
+    screened = sum(len(group.screened) for group in groups)
+    run = sum(rounds.get(step, 0) for step in FIRST_GRID)
+    return {"states": states, "carried": states - screened, "screened": screened,
+            "groups_run_again": [group.label() for group in groups if group.missed_by_screen],
+            "first_grid_transients": run, "saved": first_grid - run}
 
 
 def output_limits(groups, max_capacitance, searched):
@@ -151,11 +189,31 @@ def write_states(out, subckt, corner, groups, header, own, bounds=None):
 
 
 def constraint_bounds(searches):
-    """The search and bound of each constraint search of a characterisation record's "constraints" list."""
+    """The search, bound and failing end of each constraint search of a characterisation record's
+    "constraints" list."""
     try:
-        return [{"search": entry["search"], "bound_ns": float(entry["bound_ns"])} for entry in searches]
+        return [{"search": entry["search"], "bound_ns": float(entry["bound_ns"]),
+                 "failed_at_ns": float(entry["failed_at_ns"])} for entry in searches]
     except (KeyError, TypeError, ValueError):
-        raise LibertyError("a constraint search of the record has no search label or bound") from None
+        raise LibertyError("a constraint search of the record has no search label, bound or failing end") from None
+
+
+def committed_searches(states, time_scale):
+    """(failing end, bound) in seconds of each search label in a states file's constraints; a file written
+    before failing ends were kept gives None for them."""
+    states = Path(states)
+    try:
+        entries = json.loads(states.read_text())["constraints"]
+        found = {}
+        for entry in entries:
+            failed = entry.get("failed_at_ns")
+            found[entry["search"]] = (None if failed is None else float(failed) * time_scale,
+                                      float(entry["bound_ns"]) * time_scale)
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise LibertyError(f"{states}: no constraint bounds to search from ({type(error).__name__}: {error})") from None
+    if not all(np.isfinite(bound) and (failed is None or np.isfinite(failed)) for failed, bound in found.values()):
+        raise LibertyError(f"{states}: a constraint bound is not a finite number")
+    return found
 
 
 def add_bounds(record_path, out):

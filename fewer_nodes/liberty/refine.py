@@ -19,6 +19,8 @@ MISS_SHARE = 0.5
 MAX_ADDED_POINTS = 12
 CHECK_ROUNDS = 3
 CI_MIDPOINTS = (1, 3, 5)
+# rows and columns of the first grid at which every side state runs before the screen decides which to carry
+SCREEN_NODES = (0, 3, 6)
 AXES = ("slew", "load")
 
 
@@ -98,6 +100,11 @@ class Group:
     checks: list = field(default_factory=list)
     pending: set = field(default_factory=set)
     left_out: str | None = None
+    # the side states that the screen left out of the tables, and the checked points where one was slowest;
+    # those of a screen that was then given up stay in missed_by_screen
+    screened: tuple = ()
+    screen_misses: list = field(default_factory=list)
+    missed_by_screen: list = field(default_factory=list)
 
     def kind(self):
         return self.arc.sense if self.arc.timing_type == "combinational" else self.arc.timing_type
@@ -127,26 +134,45 @@ class Group:
                                f"{case.input_edge} input at slew {slew:.4e} s load {load:.4e} F")
         return self.values[key]
 
-    def stack(self, edge, slews=None, loads=None):
-        """Delays and transitions of every state of edge, [state, slew, load]."""
+    def table_cases(self, edge):
+        """The states of edge that the tables take their slowest from: those the screen carried."""
+        return [case for case in self.edge_cases(edge) if case not in self.screened]
+
+    def stack(self, edge, slews=None, loads=None, every=False):
+        """Delays and transitions of the carried states of edge, or of every one, [state, slew, load]."""
         slews, loads = slews or self.slews, loads or self.loads
-        shape = (len(self.edge_cases(edge)), len(slews), len(loads))
+        cases = self.edge_cases(edge) if every else self.table_cases(edge)
+        shape = (len(cases), len(slews), len(loads))
         delays, transitions = np.empty(shape), np.empty(shape)
-        for state, case in enumerate(self.edge_cases(edge)):
+        for state, case in enumerate(cases):
             for row, slew in enumerate(slews):
                 for column, load in enumerate(loads):
                     delays[state, row, column], transitions[state, row, column] = self.figures(case, slew, load)
         return delays, transitions
 
     def tables(self, edge):
+        """Delay and transition tables from the slowest carried state at each node, and that state's place among
+        every state of edge."""
         delays, transitions = self.stack(edge)
         state, delay, transition = slowest_at(delays, transitions)
-        return delay, transition, state
+        places = np.array([self.edge_cases(edge).index(case) for case in self.table_cases(edge)])
+        return delay, transition, places[state]
 
     def missing(self):
-        nodes = [(slew, load) for slew in self.slews for load in self.loads] + sorted(self.pending)
-        return [(case, slew, load) for slew, load in nodes for case in self.cases
-                if (case, slew, load) not in self.values]
+        """Every carried state at the index nodes, and every state at the points queued for a check."""
+        nodes = [(slew, load, False) for slew in self.slews for load in self.loads]
+        nodes += [(slew, load, True) for slew, load in sorted(self.pending)]
+        wanted = [(case, slew, load) for slew, load, every in nodes for case in self.cases
+                  if every or case not in self.screened]
+        return [key for key in dict.fromkeys(wanted) if key not in self.values]
+
+    def restart(self, slews, loads):
+        """Back to the first grid with every state at every node, keeping every figure measured so far."""
+        self.missed_by_screen = [{"slew": record["slew"], "load": record["load"], "states": record["screen_miss"]}
+                                 for record in self.screen_misses]
+        self.slews, self.loads = list(slews), list(loads)
+        self.added, self.checks, self.pending = [], [], set()
+        self.left_out, self.screened, self.screen_misses = None, (), []
 
     def add(self, axis, value, reason):
         index = self.indices()[axis]
@@ -217,10 +243,10 @@ def containing(index, value):
 
 
 def readings(group, slew, load):
-    """Each table's bilinear reading at one point and the slowest state run there, in seconds."""
+    """Each table's bilinear reading at one point and the slowest of every state run there, in seconds."""
     found = {}
     for edge in group.arc.output_edges():
-        delays, transitions = group.stack(edge, [slew], [load])
+        delays, transitions = group.stack(edge, [slew], [load], every=True)
         _, delay, transition = slowest_at(delays[:, 0, 0], transitions[:, 0, 0])
         table_delay, table_transition, _ = group.tables(edge)
         for kind, truth, table in (("delay", delay, table_delay), ("transition", transition, table_transition)):
@@ -234,10 +260,26 @@ def ratios(found):
     return {name: float(bound_ratio(read, truth)) for name, (read, truth) in found.items()}
 
 
+def slowest_screened(group, slew, load):
+    """The screened states that are slowest at a point, where the screen left the slowest out."""
+    found = []
+    for edge in group.arc.output_edges():
+        delays, transitions = group.stack(edge, [slew], [load], every=True)
+        state, _, _ = slowest_at(delays[:, 0, 0], transitions[:, 0, 0])
+        case = group.edge_cases(edge)[int(state)]
+        if case in group.screened:
+            found.append(case)
+    return found
+
+
 def check(group, slew, load, round_number):
     found = readings(group, slew, load)
     record = {"slew": slew, "load": load, "round": round_number, "values": found, "ratios": ratios(found)}
     record["worst"] = max(record["ratios"].values())
+    missed = slowest_screened(group, slew, load)
+    if missed:
+        record["screen_miss"] = [case.state_text() for case in missed]
+        group.screen_misses.append(record)
     group.checks.append(record)
     return record
 
@@ -300,8 +342,10 @@ def refine_checked(group, record, intervals, round_number):
     group.queue(*halves)
 
 
-def measure_missing(groups, evaluate, label):
-    wanted = [(group, key) for group in groups for key in group.missing()]
+def measure_missing(groups, evaluate, label, keys=None):
+    """Measure each group's missing figures, or those that keys(group) lists; returns the transients run."""
+    wanted = [(group, key) for group in groups for key in (keys(group) if keys else group.missing())
+              if key not in group.values]
     if not wanted:
         return 0
     found = evaluate(label, [key for _, key in wanted])
@@ -337,13 +381,63 @@ def needs(group, count):
     return True
 
 
-def refine(groups, evaluate, log=print):
-    """Refine every group's indices in place; evaluate(label, [(case, slew, load)]) maps each to
-    (delay, transition) in seconds. Returns the transients run in each round.
+def screening_nodes(slews, loads):
+    """The slews and loads of rows and columns 0, 3 and 6 of a first grid, as far as it reaches."""
+    return ([slews[index] for index in SCREEN_NODES if index < len(slews)],
+            [loads[index] for index in SCREEN_NODES if index < len(loads)])
 
-    A group that would need more points than allowed keeps the grid it has, and the points queued for
-    it are still checked once so that its reason gives a measured error."""
-    runs = {"grid": measure_missing(groups, evaluate, "grid")}
+
+def screen(groups, evaluate):
+    """Every side state of each group at its screening nodes. A state is carried to the other nodes where, at
+    one or more screening nodes, its delay or its slew lies within the bound of the slowest state's; the
+    others are screened out of the tables. Returns the transients run."""
+    nodes = {id(group): screening_nodes(group.slews, group.loads) for group in groups}
+
+    def keys(group):
+        slews, loads = nodes[id(group)]
+        return [(case, slew, load) for slew in slews for load in loads for case in group.cases]
+
+    count = measure_missing(groups, evaluate, "screen", keys)
+    for group in groups:
+        carried = set()
+        for edge in group.arc.output_edges():
+            delays, transitions = group.stack(edge, *nodes[id(group)], every=True)
+            _, delay, transition = slowest_at(delays, transitions)
+            near = np.abs(delays - delay) <= bound(delay)
+            if "transition" in group.arc.kinds():
+                near |= np.abs(transitions - transition) <= bound(transition)
+            carried.update(case for case, close in zip(group.edge_cases(edge), near) if close.any())
+        group.screened = tuple(case for case in group.cases if case not in carried)
+    return count
+
+
+def refine(groups, evaluate, log=print, screened=True):
+    """Refine every group's indices in place; evaluate(label, [(case, slew, load)]) maps each to
+    (delay, transition) in seconds. Returns the transients run in each step.
+
+    Where screened, every state runs at the screening nodes first and only the carried ones at the other
+    nodes; a group in which a screened state is the slowest at a checked point is characterised again with
+    every state at every node."""
+    first = {id(group): [list(index) for index in group.indices()] for group in groups}
+    runs = {}
+    if screened:
+        runs["screen"] = screen(groups, evaluate)
+    refine_grids(groups, evaluate, log, runs)
+    missed = [group for group in groups if group.screen_misses]
+    for group in missed:
+        log(f"{group.label()}: a screened side state is the slowest at {len(group.screen_misses)} checked "
+            "points, so every state runs at every node")
+        group.restart(*first[id(group)])
+    if missed:
+        refine_grids(missed, evaluate, log, runs, "unscreened ")
+    return runs
+
+
+def refine_grids(groups, evaluate, log, runs, prefix=""):
+    """The grid of every group, then rounds of checked midpoints; a group whose check finds a screened state
+    slowest stops there."""
+    label = prefix.strip().replace(" ", "-")
+    runs[f"{prefix}grid"] = measure_missing(groups, evaluate, f"{label}-grid" if label else "grid")
     for group in groups:
         base = [list(index) for index in group.indices()]
         splits = switch_splits(group)
@@ -355,10 +449,13 @@ def refine(groups, evaluate, log=print):
         active = [group for group in groups if group.pending]
         if not active:
             break
-        runs[f"round {round_number}"] = measure_missing(active, evaluate, f"round{round_number}")
+        runs[f"{prefix}round {round_number}"] = measure_missing(
+            active, evaluate, f"{label}-round{round_number}" if label else f"round{round_number}")
         for group in active:
             points, group.pending = sorted(group.pending), set()
             records = [check(group, slew, load, round_number) for slew, load in points]
+            if group.screen_misses:
+                continue
             missed = [record for record in records if record["worst"] > MISS_SHARE]
             if group.left_out:
                 group.left_out += f"; on that grid {worst_text(records)}"
@@ -376,12 +473,13 @@ def refine(groups, evaluate, log=print):
             for record, planned in plans:
                 refine_checked(group, record, planned, round_number)
     # nodes that no round ran, where there are no rounds of checks
-    kept = [group for group in groups if group.left_out is None]
+    finished = [group for group in groups if not group.screen_misses]
+    kept = [group for group in finished if group.left_out is None]
     for group in kept:
         group.pending = set()
     if any(group.missing() for group in kept):
-        runs["nodes"] = measure_missing(kept, evaluate, "nodes")
-    for group in groups:
+        runs[f"{prefix}nodes"] = measure_missing(kept, evaluate, f"{label}-nodes" if label else "nodes")
+    for group in finished:
         if group.left_out is None:
             for record in group.checks:
                 record["final_values"] = readings(group, record["slew"], record["load"])
@@ -395,7 +493,6 @@ def refine(groups, evaluate, log=print):
         elif group.added:
             log(f"{group.label()}: {len(group.added)} index points added, {len(group.slews)} slews by "
                 f"{len(group.loads)} loads, no point checked")
-    return runs
 
 
 def worst_ratio(group, table=None, when="final"):

@@ -27,7 +27,12 @@ HOLD_RELEASE = (0.4e-9, 0.35e-9)
 # a captured value's clock-to-output is at most PUSH_OUT over the settled one
 RAIL_SHARE = 0.1
 PUSH_OUT = 0.1
-STEPS = 12
+# a search ends where its interval is this narrow, and may take at most STEPS steps in a bracket: twice the
+# bisection's count over the widest range, because Brent's method bisects at least every other step
+RESOLUTION = 0.5e-12
+STEPS = 2 * 13
+# a constraint is searched first this far either side of its committed bound
+BRACKET = 16e-12
 PROBE_SETTLE = 1.5e-9
 PROBE_FIELDS = ("q_end", "q_low", "q_high", "q_mid", "q_lower", "q_upper")
 OPTIONAL = ("q_mid", "q_lower", "q_upper")
@@ -324,75 +329,125 @@ def read_results(run, stdout, fields, optional_allowed):
 
 @dataclass
 class Search:
-    """A bisection between a value whose probe fails (low) and one whose probe passes (high)."""
+    """A search for the bound of one constraint: the brackets it tries in turn, each a value whose probe should
+    fail (low) and one whose probe should pass (high), and Brent's method inside the first that does, on a
+    margin that is positive where a probe fails and infinite where the flop does not capture at all."""
 
-    key: tuple
-    low: float
-    high: float
+    key: object
+    brackets: list
+    # a value that surely passes, probed first for the settled delay
+    generous: float
+    resolution: float = RESOLUTION
+    low: float | None = None
+    high: float | None = None
     settled: float | None = None
     history: list = field(default_factory=list)
-    # a value that surely passes, probed first for the settled delay where the range is narrower than the kind's
-    generous: float | None = None
-    # the farthest value probed, which places the probes' edges
-    reach: float = 0.0
-    # where a lenient bisection found that the ends do not bracket the bound, why
+    # the probed values with their (passed, margin), and the bracket in use
+    outcomes: dict = field(default_factory=dict)
+    bracket: int = 0
+    steps: int = 0
+    # the width of the interval before each step, and the interval's last end to be replaced
+    widths: list = field(default_factory=list)
+    replaced: tuple | None = None
     unbracketed: str | None = None
+    # the farthest value that any probe may take, which places every probe's edges
+    reach: float = 0.0
 
     def __post_init__(self):
-        self.reach = max(abs(self.low), abs(self.high), abs(self.generous or 0.0))
+        self.reach = max([abs(self.generous)] + [abs(value) for bracket in self.brackets for value in bracket])
 
-    def middle(self):
-        return (self.low + self.high) / 2
+    def done(self):
+        return self.unbracketed is not None or (self.low is not None and self.high - self.low <= self.resolution)
 
-    def record(self, value, passed, figure=None):
+    def wanted(self):
+        """The values this search probes in the next round."""
+        if self.done():
+            return []
+        if self.low is None:
+            values = [self.generous] + list(reversed(self.brackets[self.bracket]))
+            return [value for value in dict.fromkeys(values) if value not in self.outcomes]
+        return [self.propose()]
+
+    def record(self, value, passed, figure=None, margin=math.inf):
+        self.outcomes[value] = (passed, margin)
         self.history.append({"value": value, "passed": passed, "figure": figure})
-        if passed:
-            self.high = value
+
+    def advance(self, lenient=False):
+        """Take the next bracket, or move the interval to the last probe; a search that no bracket serves is an
+        error, or where lenient is marked unbracketed."""
+        if self.low is not None:
+            value = self.history[-1]["value"]
+            passed, _ = self.outcomes[value]
+            self.steps += 1
+            if passed:
+                self.replaced, self.high = (self.high, self.outcomes[self.high][1]), value
+            else:
+                self.replaced, self.low = (self.low, self.outcomes[self.low][1]), value
+            return
+        low, high = self.brackets[self.bracket]
+        if not self.outcomes[self.generous][0]:
+            self.stop(f"{self.key}: the generous probe at {self.generous * 1e12:.2f} ps fails", lenient)
+        elif self.outcomes[high][0] and not self.outcomes[low][0]:
+            self.low, self.high = low, high
+        elif self.bracket + 1 < len(self.brackets):
+            self.bracket += 1
         else:
-            self.low = value
+            agree = self.outcomes[high][0] == self.outcomes[low][0]
+            self.stop(f"{self.key}: " + (f"both ends of the search give the same outcome "
+                                         f"({'pass' if self.outcomes[high][0] else 'fail'} at {low * 1e12:.2f} "
+                                         f"and {high * 1e12:.2f} ps)" if agree else
+                                         f"the end {high * 1e12:.2f} ps fails and {low * 1e12:.2f} ps passes"),
+                      lenient)
+
+    def stop(self, reason, lenient):
+        if not lenient:
+            raise LibertyError(reason)
+        self.unbracketed = reason
+
+    def propose(self):
+        """Brent's method: inverse quadratic interpolation of the margin through both ends and the end replaced
+        last, or the secant through both ends, where that lands well inside the interval and the interval
+        halved in the last two steps; otherwise the middle. A value is kept half the resolution inside either
+        end, so that every step narrows the interval and the last one closes it."""
+        low, high = self.low, self.high
+        margin_low, margin_high = self.outcomes[low][1], self.outcomes[high][1]
+        middle = (low + high) / 2
+        self.widths.append(high - low)
+        value = middle
+        if math.isfinite(margin_low) and margin_low != margin_high:
+            value = high - margin_high * (high - low) / (margin_high - margin_low)
+            if self.replaced is not None and math.isfinite(self.replaced[1]):
+                points = ((low, margin_low), (high, margin_high), self.replaced)
+                if len({margin for _, margin in points}) == 3:
+                    value = sum(at * math.prod(other / (other - margin) for _, other in points if other != margin)
+                                for at, margin in points)
+        halved = len(self.widths) < 3 or self.widths[-1] <= self.widths[-3] / 2
+        if not (low < value < high) or not halved:
+            value = middle
+        edge = self.resolution / 2
+        return min(max(value, low + edge), high - edge)
 
 
-def bisect(searches, probe, judge, steps=STEPS, lenient=False):
-    """Bisect every search in rounds that run one probe of each; probe(search, value) gives a Sequence and
-    judge(search, value, result) returns (passed, figure). Both ends are probed first: the high end must pass
-    and the low end fail, and a search whose ends do not is an error, or where lenient, is marked unbracketed
-    and takes no more steps. steps is one count for every search, or a dict of each search key's own. Returns
-    the number of probes run."""
-    if not searches:
-        return 0
-    # a search narrower than its kind's range takes its settled delay from a generous probe of its own
-    settling = [(search, search.generous) for search in searches if search.generous is not None]
-    ends = settling + [(search, search.high) for search in searches] + [(search, search.low) for search in searches]
-    results = probe([(search, value) for search, value in ends])
-    for index, ((search, value), result) in enumerate(zip(ends, results)):
-        passed, figure = judge(search, value, result)
-        if index < len(settling):
-            if not passed:
-                raise LibertyError(f"{search.key}: the generous probe at {value * 1e12:.2f} ps fails")
-            continue
-        search.history.append({"value": value, "passed": passed, "figure": figure, "end": True})
-    for search in searches:
-        outcomes = {entry["value"]: entry["passed"] for entry in search.history if entry.get("end")}
-        if outcomes[search.high] == outcomes[search.low]:
-            search.unbracketed = (f"{search.key}: both ends of the search give the same outcome "
-                                  f"({'pass' if outcomes[search.high] else 'fail'} at {search.low * 1e12:.2f} and "
-                                  f"{search.high * 1e12:.2f} ps)")
-        elif not outcomes[search.high]:
-            search.unbracketed = (f"{search.key}: the generous end {search.high * 1e12:.2f} ps fails and the other "
-                                  "passes")
-        if search.unbracketed and not lenient:
-            raise LibertyError(search.unbracketed)
-    count = len(ends)
-    bracketed = [search for search in searches if not search.unbracketed]
-    own = {search.key: steps[search.key] if isinstance(steps, dict) else steps for search in bracketed}
-    for number in range(max(own.values(), default=0)):
-        middles = [(search, search.middle()) for search in bracketed if number < own[search.key]]
-        results = probe(middles)
-        for (search, value), result in zip(middles, results):
-            passed, figure = judge(search, value, result)
-            search.record(value, passed, figure)
-        count += len(middles)
-    return count
+def run_searches(searches, probe, judge, limit, lenient=False):
+    """Every search in rounds that run the probes each wants at once; probe(pairs) gives each (search, value)
+    its outcome and judge(search, value, outcome) returns (passed, figure, margin). The generous probe and a
+    bracket's ends come first, then Brent's steps. A search that takes more than limit steps inside its
+    bracket is an error. Returns the number of probes run."""
+    count = 0
+    while True:
+        pairs = [(search, value) for search in searches for value in search.wanted()]
+        if not pairs:
+            return count
+        # the generous probe is judged first, since it sets the settled delay that the others are judged by
+        pairs.sort(key=lambda pair: pair[1] != pair[0].generous)
+        for (search, value), outcome in zip(pairs, probe(pairs)):
+            search.record(value, *judge(search, value, outcome))
+        count += len(pairs)
+        for search in {id(search): search for search, _ in pairs}.values():
+            search.advance(lenient)
+            if search.steps > limit:
+                raise LibertyError(f"{search.key}: the search did not close within {limit} steps, at "
+                                   f"{search.low * 1e12:.3f} to {search.high * 1e12:.3f} ps")
 
 
 # constraints: each kind's search range, low end failing and high end passing, in seconds
@@ -521,32 +576,52 @@ def probe_sequence(flop, constraint, value, load, reach):
 
 
 def judge(flop, search, value, outcome):
-    """(passed, clock-to-output or None) of one probe, from its sequence and result."""
+    """(passed, clock-to-output or None, margin) of one probe, from its sequence and result. The margin is the
+    push-out of clock-to-output over the settled one less PUSH_OUT for a captured value, or Q's excursion from
+    its reset rail less RAIL_SHARE of the swing for removal and the clear's pulse, and passes at zero or below;
+    a probe that does not capture has an infinite margin."""
     sequence, result = outcome
     constraint = search.key
     vdd = flop.vdd
     if constraint.kind == "removal":
-        return result["q_high"] <= RAIL_SHARE * vdd, None
+        margin = result["q_high"] / vdd - RAIL_SHARE
+        return margin <= 0, None, margin
     if constraint.kind == "clear_low":
-        return result["q_end"] <= RAIL_SHARE * vdd, None
+        margin = result["q_end"] / vdd - RAIL_SHARE
+        return margin <= 0, None, margin
     target = constraint.target
     at_rail = result["q_end"] >= (1 - RAIL_SHARE) * vdd if target else result["q_end"] <= RAIL_SHARE * vdd
     if not at_rail or result["q_mid"] is None:
-        return False, None
+        return False, None, math.inf
     delay = result["q_mid"] - sequence.related_cross
     if search.settled is None:
         search.settled = delay
-        return True, delay
-    return delay <= (1 + PUSH_OUT) * search.settled, delay
+    margin = delay / search.settled - 1 - PUSH_OUT
+    return delay <= (1 + PUSH_OUT) * search.settled, delay, margin
 
 
-def search_constraints(flop, chosen, load, work, jobs, log=print, ranges=None, steps=STEPS, lenient=False):
-    """The bound of every constraint in chosen, with its searches; every round of the bisection runs its probes
-    in one set of ngspice processes. ranges, where given, maps a constraint to its own (low, high), and steps
-    may map each constraint to its own count. Where lenient, a search whose ends do not bracket its bound is
-    returned marked unbracketed instead of stopping every search."""
-    searches = [Search(constraint, *ranges[constraint], generous=RANGES[constraint.kind][1]) if ranges
-                else Search(constraint, *RANGES[constraint.kind]) for constraint in chosen]
+def committed_brackets(constraint, committed):
+    """The brackets a search tries in turn: the last interval of the committed search (its failing end and
+    bound), BRACKET either side of the committed bound, and the kind's whole range; committed is None or a
+    (failing end, bound) pair, whose failing end may be None."""
+    whole = RANGES[constraint.kind]
+    if committed is None:
+        return [whole]
+    failed, bound = committed
+    found = [(failed, bound)] if failed is not None and failed < bound else []
+    return found + [(bound - BRACKET, bound + BRACKET), whole]
+
+
+def search_constraints(flop, chosen, load, work, jobs, log=print, committed=None, brackets=None, lenient=False):
+    """The bound of every constraint in chosen, with its searches; every round runs its probes in one set of
+    ngspice processes. committed maps a constraint to its committed (failing end, bound), and brackets maps one
+    to its own list of brackets to try in turn; a constraint with neither is searched over its kind's whole
+    range. Where lenient, a search that no bracket serves is returned marked unbracketed instead of stopping
+    every search."""
+    committed, brackets = committed or {}, brackets or {}
+    searches = [Search(constraint, brackets.get(constraint) or committed_brackets(constraint,
+                                                                                 committed.get(constraint)),
+                       RANGES[constraint.kind][1]) for constraint in chosen]
     rounds = []
 
     def probe(pairs):
@@ -556,7 +631,7 @@ def search_constraints(flop, chosen, load, work, jobs, log=print, ranges=None, s
         rounds.append(len(sequences))
         return list(zip(sequences, results))
 
-    count = bisect(searches, probe, lambda search, value, outcome: judge(flop, search, value, outcome), steps,
-                   lenient)
+    count = run_searches(searches, probe, lambda search, value, outcome: judge(flop, search, value, outcome), STEPS,
+                         lenient)
     log(f"{flop.setup.where()}: {len(searches)} constraint searches in {len(rounds)} rounds, {count} probes")
     return {search.key: search for search in searches}, count, len(rounds)
