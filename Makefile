@@ -6,8 +6,9 @@ TEST_WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 KIT = sky130_fd_sc_hd
 CELLS = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 sdfrtp_4 inv_1 dfrtp_1 buf_1 nand2_1)
 SAMPLE = $(addprefix $(KIT)__,a221oi_1 inv_1)
-# the cells whose arcs the characteriser builds, at every corner
-CHARACTERISED = $(addprefix $(KIT)__,a221oi_1 xnor3_1 mux4_2 fa_2 ebufn_8 inv_1 dfrtp_1 sdfrtp_4 buf_1 nand2_1)
+# the cells whose arcs the characteriser builds, at every corner, the slowest first so that make -jN starts them
+# first
+CHARACTERISED = $(addprefix $(KIT)__,sdfrtp_4 dfrtp_1 mux4_2 fa_2 a221oi_1 xnor3_1 ebufn_8 inv_1 buf_1 nand2_1)
 STRIPLINES = stripline_coarse stripline_fine stripline_indefinite
 COUPLED_LINES = coupled_lines_1ghz coupled_lines_2ghz coupled_lines_4ghz
 INTERCONNECT = rc_ladder rc_tree_balanced rc_tree_unbalanced rc_mesh_10x10 coupled_wires_2 coupled_wires_3 rc_wire_li1
