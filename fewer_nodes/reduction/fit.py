@@ -252,7 +252,7 @@ def orders(model, last=LAST_ORDER):
 def fit_model(model, f_max, port_error, limit=ERROR_LIMIT, last=LAST_ORDER, accept=None, stated=None):
     """Raise the order from FIRST_ORDER until the port-admittance error is under limit.
 
-    port_error maps a Fit to its worst error up to f_max. The order never exceeds the
+    port_error maps a Fit to its worst error from f_max/1e3 to f_max. The order never exceeds the
     number of distinct poles, and each order tried is kept in the history. accept, where
     given, takes a fit that meets the limit and returns whether it stands and what to record;
     a fit it refuses sends the loop to the next order. stated, where given, is the one

@@ -222,8 +222,8 @@ def has_header(path):
 
 
 class Sweep:
-    """The full network's port admittance at SWEEP_POINTS frequencies up to f_max, to measure models against,
-    and the responses of the bench that the case states, if any."""
+    """The full network's port admittance at SWEEP_POINTS frequencies from f_max/1e3 to f_max, to measure models
+    against, and the responses of the bench that the case states, if any."""
 
     def __init__(self, network, f_max, bench=None):
         self.ports = list(network.ports)

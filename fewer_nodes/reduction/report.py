@@ -56,7 +56,7 @@ def markdown(report):
     lines.append(f"Largest relative error of the model against Y1: DC conductance {moments['dc_conductance']:.3e}, "
                  f"grounded capacitance {moments['grounded_capacitance']:.3e}.")
     sweep = report["admittance_error"]
-    lines.append(f"Port-admittance error up to f_max: at most {max(sweep['error']):.3e} "
+    lines.append(f"Port-admittance error from f_max/1e3 to f_max: at most {max(sweep['error']):.3e} "
                  f"({len(sweep['error'])} frequencies), after {report['promotion_passes']} promotion passes.")
     lines += terminated_lines(report.get("terminated"))
     written = report.get("spef", {})
@@ -88,7 +88,7 @@ def prima_lines(peer, report):
     if not peer["compared"]:
         return ["", f"PRIMA peer: not compared, because {peer['reason']}."]
     counts = report["counts"]["reduced"]
-    return ["", "| model | order | elements | worst admittance error up to f_max | ngspice AC run (s) |",
+    return ["", "| model | order | elements | worst admittance error from f_max/1e3 to f_max | ngspice AC run (s) |",
             "|---|---|---|---|---|",
             f"| super nodes | {report['super_nodes_total']} super nodes | {counts['elements']} | "
             f"{max(report['admittance_error']['error']):.3e} | {peer['seconds_ngspice_super_nodes']:.3f} |",
