@@ -181,7 +181,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - An S-matrix error relative to each row's largest entry misses the stripline bench, whose output bridges the upper strip, and the written stripline_fine model was 0.81 percent in the admittance norm, 2.37 percent in that S error and 2.67 percent in the bench's response.
      - medium
      - Each S entry is held to 1 percent of its own size with a floor of 1 percent of its row's largest, and a case that states its bench's circuit also holds that response to 1 percent of its in-band peak.
-     - Built: promotion and the fit order of an RLC network meet the worst of the port-admittance, scattering and bench-response errors (``fewer_nodes/reduce.py``, ``Sweep.rlc_error``), and enforcement weighs each branch's change against its own size, down to a hundredth of the largest branch, so that it does not undo the scattering bound. ``test_coupled_lines.py``: the scattering and bench figures by hand, ``test_rlc_error_is_the_worst_of_its_parts`` in every order, ``test_promotion_at_one_gigahertz_meets_the_terminated_errors``. ``test_passivity_fit.py``: ``test_enforcement_keeps_the_terminated_responses_of_the_indefinite_case`` (1.37 percent with the largest branch alone), ``test_branch_weight_is_its_own_size_down_to_the_floor`` just under and over the floor in both orders, and a point with no branch failing. The fault ``admittance_norm_alone`` of ``signoff/nets.toml``. ``stripline_fine`` now keeps 15 of 34 nodes and its bench response is within 0.27 percent (``reports/stripline_fine.md``, ``make striplines`` with the code committed as 6b20954); its transient with 350 ps edges is a binding row, 1.13 percent in ``signoff run signoff/nets.toml`` with the same code.
+     - Built: promotion and the fit order of an RLC network meet the worst of the port-admittance, scattering and bench-response errors (``fewer_nodes/reduce.py``, ``Sweep.rlc_error``), and enforcement weighs each branch's change against its own size, down to a hundredth of the largest branch, so that it does not undo the scattering bound. ``test_coupled_lines.py``: the scattering and bench figures by hand, ``test_rlc_error_is_the_worst_of_its_parts`` in every order, ``test_promotion_at_one_gigahertz_meets_the_terminated_errors``. ``test_passivity_fit.py``: ``test_enforcement_keeps_the_terminated_responses_of_the_indefinite_case`` (1.37 percent with the largest branch alone), ``test_branch_weight_is_its_own_size_down_to_the_floor`` just under and over the floor in both orders, and a point with no branch failing. The fault ``admittance_norm_alone`` of ``signoff/nets.toml``. ``stripline_fine`` now keeps 15 of 34 nodes and its bench response is within 0.57 percent (``reports/stripline_fine.md``); its transient with 350 ps edges is a binding row, 1.96 percent in ``signoff run signoff/nets.toml``, both in the run named in the fewer-nodes manual, Stripline cases.
    * - 35
      - A random draw of off-grid points found fa_2's CIN to COUT fall_transition at tt 1.02 times the bound at (687.8 ps, 21.696 fF), because a neighbouring node held the slew of another side state that was slowest there by 2.8 ps.
      - medium
@@ -191,7 +191,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - Two coupled lossy lines (20 segments each) at 2 GHz stopped after 20 promotion passes at 2.85 percent with no model, where 1 and 4 GHz wrote one, and at 1 GHz the quiet line's far end was 38.7 percent off its own peak in a 50 ohm transient.
      - high
      - The loop is bounded by the number of internal nodes, and the RLC error of finding 34 is used.
-     - The loop bound: ``test_coupled_lines.py::test_promotion_at_two_gigahertz_ends_with_a_model`` (more than 20 passes) and ``test_every_node_kept_reproduces_the_admittance_to_round_off``. The cases ``coupled_lines_1ghz``, ``_2ghz`` and ``_4ghz`` with their network and transient rows in ``signoff/nets.toml``, all binding; with the error of finding 34 the 1 GHz model keeps 29 of 42 nodes (``reports/coupled_lines_1ghz.md``) and its transient passes (0.84 percent in ``signoff run signoff/nets.toml``, both with the code committed as 6b20954), while the quiet line's far end against its own peak stays a listed miss (``miss:coupled_lines_1ghz-quiet-far-end``). At 2 GHz every node is kept.
+     - The loop bound: ``test_coupled_lines.py::test_promotion_at_two_gigahertz_ends_with_a_model`` (more than 20 passes) and ``test_every_node_kept_reproduces_the_admittance_to_round_off``. The cases ``coupled_lines_1ghz``, ``_2ghz`` and ``_4ghz`` with their network and transient rows in ``signoff/nets.toml``, all binding; with the error of finding 34 the 1 GHz model keeps 29 of 42 nodes (``reports/coupled_lines_1ghz.md``) and its transient passes (0.84 percent in ``signoff run signoff/nets.toml``, both in the run named in the fewer-nodes manual, Stripline cases), while the quiet line's far end against its own peak stays a listed miss (``miss:coupled_lines_1ghz-quiet-far-end``). At 2 GHz every node is kept.
    * - 37
      - The plain Elmore bound on an island's slowest pole can only pass an island, and 577 of the 579 islands solved on a 20,000-segment tree failed, so it settled none of them; on an island with coupling inside it the bound is wrong (two nodes with a pole of 4.8e10 rad/s read 1e12).
      - high

@@ -119,7 +119,7 @@ Super nodes
    * - island rule
      - an island of eliminated nodes (joined by resistors) whose slowest pole, with its super nodes grounded, lies below 10 x 2 pi f_max has its node of largest Elmore time constant promoted, until every island passes
    * - admittance error
-     - while the port-admittance error of the model exceeds 1 percent at any of the report's frequencies up to f_max, every cluster of eliminated nodes whose own term misses 1 percent (or the worst cluster, where none does on its own) has its node of largest Elmore time constant promoted, at most 20 passes
+     - while the port-admittance error of the model exceeds 1 percent at any of the report's frequencies from f_max/1e3 to f_max, every cluster of eliminated nodes whose own term misses 1 percent (or the worst cluster, where none does on its own) has its node of largest Elmore time constant promoted, at most 20 passes
    * - fill rule
      - in minimum-degree order, a node whose elimination would add more written resistors and capacitors than it removes is kept (networks without inductance)
    * - electrical length
@@ -140,7 +140,7 @@ Y1(s), Y1(0) and Y1'(0) are the Schur complement of equation 10, from a sparse L
 
 The realisation writes one resistor for each non-zero branch conductance and one capacitor for each non-zero capacitance, with the devices unchanged and the ports in the original order. The passivity test of such a model is the sign of every element. The least eigenvalue of Re Y at the ports, from f_max/10^6 to 10 f_max with DC and f_max, goes into the report, against the round-off floor -n eps ||G||_2.
 
-The report gives element and node counts before and after, the super nodes by reason, a lower bound on the slowest pole of the eliminated islands with the islands settled by each bound and by the eigensolve, the passivity verdict, the model's largest error against Y1 in DC conductance and grounded capacitance, and the port-admittance error up to f_max, which is also plotted.
+The report gives element and node counts before and after, the super nodes by reason, a lower bound on the slowest pole of the eliminated islands with the islands settled by each bound and by the eigensolve, the passivity verdict, the model's largest error against Y1 in DC conductance and grounded capacitance, and the port-admittance error from f_max/1e3 to f_max, which is also plotted.
 
 Networks with inductance
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -192,7 +192,7 @@ The last order is the number of distinct poles, where the fit is the model itsel
 
 The report gives, for each order tried, its error, the least eigenvalue the test found, and the enforcement's passes, time and result.
 
-.. list-table:: Passivity of the stripline cases (``make striplines -j3`` on a shared machine with the code committed as 6b20954, in ``reports/stripline_*.md``)
+.. list-table:: Passivity of the stripline cases (one run of ``make striplines -j3`` and ``signoff run signoff/nets.toml`` in a fresh clone and .venv (NumPy 2.4.6, SciPy 1.17.1) of the code committed as e8f4d7d, in ``reports/stripline_*.md``)
    :header-rows: 1
 
    * - case
@@ -203,26 +203,26 @@ The report gives, for each order tried, its error, the least eigenvalue the test
      - admittance and scattering error after
    * - stripline_coarse
      - 5 of 8 (m = 4 missed at 1.6 percent)
-     - -6.2e-10 S, -8.0e-9 S, +1.8e-13 F
-     - -6.4e-13 S, -9.2e-14 S, +1.8e-13 F, against floors of -4.4e-12 S and -1.1e-27 F
-     - 6, 12.6 s
-     - 0.06 and 0.24 percent
+     - -5.8e-11 S, -9.7e-9 S, +1.8e-13 F
+     - -7.5e-13 S, -5.9e-14 S, +1.8e-13 F, against floors of -4.4e-12 S and -1.1e-27 F
+     - 1, 1.2 s
+     - 0.02 and 0.16 percent
    * - stripline_fine
-     - 6 of 13 (m = 5 met 1 percent, but enforcement took the scattering error to 2.6 percent)
-     - -1.4e-9 S, -3.2e-6 S, +1.0e-13 F
-     - -1.5e-12 S, -2.6e-13 S, +1.0e-13 F
-     - 3, 11.8 s (and 7, 69.7 s at m = 5)
-     - 0.16 and 0.90 percent
+     - 6 of 13 (m = 5 met 1 percent, but enforcement took the worst of the three errors to 4.3 percent)
+     - -5.8e-8 S, -3.2e-6 S, +1.0e-13 F
+     - -1.2e-12 S, -3.3e-13 S, +2.6e-14 F
+     - 10, 18.3 s (and 14, 40.1 s at m = 5)
+     - 0.29 and 0.73 percent
    * - stripline_indefinite
      - 6 of 8, stated
      - -2.4e-4 S, -2.6e-4 S, -1.4e-14 F
-     - -7.2e-13 S, -9.9e-14 S, +5.1e-15 F
-     - 2, 3.5 s
+     - -6.8e-13 S, +1.1e-20 S, +6.7e-15 F
+     - 2, 1.3 s
      - 0.38 and 0.84 percent
 
 No crossings were found on these fits, because D is singular wherever a strip floats, so the sweep path ran. The paper reports 1.06 s for enforcement on 100 samples; most of the time here goes on the test after each pass.
 
-``stripline_indefinite`` is the paper's mesh at an f_max of 2 GHz, where it keeps every node, with a stated fit of six poles chosen by its pole count and match points so that its E has a negative eigenvalue (-14 fF). Written without enforcement, its netlist has two right-half-plane poles (1.4e10 and 1.0e13 1/s) and ngspice stops the transient with a time step too small. The fault ``enforcement_skipped`` of ``signoff/nets.toml`` is caught by the pole row. Its network rows and its transient run as two benches, since a simulation that fails voids every row of its bench, and a voided row is an error to the sign-off rather than a failure. Its stimulus has 250 ps edges, stated in the case file, so that the edge's knee lies near f_max.
+``stripline_indefinite`` is the paper's mesh at an f_max of 2 GHz, where it keeps every node, with a stated fit of six poles chosen by its pole count and match points so that its E has a negative eigenvalue (-14 fF). Written without enforcement, its netlist has two right-half-plane poles (1.4e10 and 1.0e13 1/s) and ngspice stops the transient with a time step too small. The fault ``enforcement_skipped`` of ``signoff/nets.toml`` is caught by the pole row. Its network rows and its transient run as two benches, since a simulation that fails voids every row of its bench, and a voided row is an error to the sign-off rather than a failure. Its stimulus has 250 ps edges, stated in the case file, so that the edge's knee lies near f_max. With the paper's 1 ps edges it fails the 2 percent row (3.63 percent of the 179 mV full peak in the run of the table above, listed on ``signoff/pending``). Most of that edge's spectrum lies far above the case's 2 GHz band.
 
 Characterisation
 ----------------
@@ -457,39 +457,39 @@ Stripline cases
      - 1 GHz
      - low enough that the promotion loop eliminates nodes; the stimulus's 1 ps edges put much of the output's spectrum above it
 
-The strips' R/L poles lie near 1e6 rad/s, decades below either f_max. Each case states the circuit its bench puts on the ports in ``* bench`` lines: the source and its resistance, every load between two ports or to ground (0), and each observed pair. ``fewer_nodes.spice.playback`` plays the stimulus back in ngspice (``benches/terminated.sp``) on the full case and on the written model with that circuit, a trapezoid of 1 V and 1 ns width, with the paper's 1 ps edges or the edge a case states, at a fixed 0.1 ps step to 4 ns. For the striplines, IN1 is driven through 50 ohm, OUT1 returns to ground through 50 ohm, a 50 ohm resistor joins IN2 and OUT2, and v(IN2) - v(OUT2) is the output. The transient figure is the worst difference over the observed pairs in percent of the largest full peak among them, and the bench also prints each pair against its own peak.
+The strips' R/L poles lie near 1e6 rad/s, decades below either f_max and below f_max/1e3, where the report's admittance sweep starts. Each case states the circuit its bench puts on the ports in ``* bench`` lines: the source and its resistance, every load between two ports or to ground (0), and each observed pair. ``fewer_nodes.spice.playback`` plays the stimulus back in ngspice (``benches/terminated.sp``) on the full case and on the written model with that circuit, a trapezoid of 1 V and 1 ns width, with the paper's 1 ps edges or the edge a case states, at a fixed 0.1 ps step to 4 ns. For the striplines, IN1 is driven through 50 ohm, OUT1 returns to ground through 50 ohm, a 50 ohm resistor joins IN2 and OUT2, and v(IN2) - v(OUT2) is the output. The transient figure is the worst difference over the observed pairs in percent of the largest full peak among them, and the bench also prints each pair against its own peak.
 
 ``tests/cases/coupled_lines.py`` writes two coupled lossy lines, 20 segments each, with 0.5 ohm and 0.5 nH a segment, k = 0.3 between facing segments, 0.2 pF to ground and 0.04 pF between the lines a segment (half at each end), and a port at each end of each line. The three cases differ in f_max only (1, 2 and 4 GHz). Their bench drives IN1 through 50 ohm with edges of 0.35 / f_max, loads every other port with 50 ohm and observes all four.
 
 The promotion loop runs until the model's error is under 1 percent, one node of each failing island at least in every pass, so it ends by the time every internal node is kept, where the model is exact. For an RLC network that error, which the fit order meets as well, is the worst of three figures, each over its own scale: the port-admittance error; the worst scattering entry with a 50 ohm reference, over the larger of its own size and a hundredth of its row's largest entry; and, where the case states its bench, the response of every observed pair, computed from Y at each sweep point, over that pair's own in-band peak. With the admittance norm alone the coupled lines at 1 GHz stopped at 16 super nodes with the norm at 0.92 percent, the scattering entries 6.7 percent off their scale, and the quiet line's far end 38.7 percent off its own 20 mV peak in the transient; the fault ``admittance_norm_alone`` of ``signoff/nets.toml`` puts that back and is caught by the transient row.
 
-.. list-table:: RLC cases under the three errors (``make striplines`` and ``signoff run signoff/nets.toml`` with the code committed as 6b20954; the reduce reports are ``reports/stripline_*.md`` and ``reports/coupled_lines_*.md``)
+.. list-table:: RLC cases under the three errors (one run of ``make striplines -j3`` and ``signoff run signoff/nets.toml`` in a fresh clone and .venv (NumPy 2.4.6, SciPy 1.17.1) of the code committed as e8f4d7d; the reduce reports are ``reports/stripline_*.md`` and ``reports/coupled_lines_*.md``)
    :header-rows: 1
 
    * - case, f_max
      - super nodes of nodes, passes
      - m of distinct poles
      - elements before, after
-     - admittance, scattering, bench error (percent)
+     - admittance (from f_max/1e3 to f_max), scattering, bench error (percent)
      - transient, edges
    * - ``stripline_coarse``, 4 GHz
      - 10 of 10, 2
      - 5 of 8
-     - 59, 514
-     - 0.05, 0.24, 0.02
-     - 0.35 percent, the paper's 1 ps edges
+     - 59, 511
+     - 0.02, 0.16, 0.01
+     - 0.16 percent, the paper's 1 ps edges
    * - ``stripline_fine``, 1 GHz
      - 15 of 34, 9
      - 6 of 13
-     - 611, 1415
-     - 0.16, 0.90, 0.27
-     - 1.13 percent with 350 ps edges; 33.2 percent with the paper's 1 ps edges
+     - 611, 1440
+     - 0.29, 0.73, 0.57
+     - 1.96 percent with 350 ps edges; 37.3 percent with the paper's 1 ps edges
    * - ``stripline_indefinite``, 2 GHz
      - 10 of 10, 3
      - 6 of 8, stated
      - 59, 640
-     - 0.38, 0.84, 0.63
-     - 0.47 percent, 250 ps edges
+     - 0.38, 0.84, 0.62
+     - 0.45 percent with 250 ps edges; 3.63 percent with the paper's 1 ps edges
    * - ``coupled_lines_1ghz``
      - 29 of 42, 20
      - 2 of 3
@@ -509,7 +509,7 @@ The promotion loop runs until the model's error is under 1 percent, one node of 
      - 0.00, 0.00, 0.00
      - 0.00 percent, 87.5 ps edges
 
-The transient row of each case is the worst difference over its observed pairs in percent of the largest full peak. The coupled lines' bench prints each port against its own peak beside it: at 1 GHz the quiet line's far end is off by 21.8 percent of its own 20 mV peak, which no row of the specification bounds and ``signoff/pending`` lists. ``stripline_fine`` keeps its row with the paper's 1 ps edges, whose spectrum lies mostly above its f_max, as a listed miss, and has a second, binding row with edges of 0.35 over f_max.
+The transient row of each case is the worst difference over its observed pairs in percent of the largest full peak. The coupled lines' bench prints each port against its own peak beside it: at 1 GHz the quiet line's far end is off by 21.8 percent of its own 20 mV peak, which no row of the specification bounds and ``signoff/pending`` lists. ``stripline_fine`` keeps its row with the paper's 1 ps edges, whose spectrum lies mostly above its f_max, as a listed miss, and has a second, binding row with edges of 0.35 over f_max. ``stripline_indefinite`` keeps its row with the paper's 1 ps edges as a listed miss too, beside its binding row with the 250 ps edges of its case file. The same code can write a different RLC model in another environment, for example with other NumPy, SciPy or BLAS builds, so the figures of this table are those of the named run.
 
 Interconnect cases
 ------------------

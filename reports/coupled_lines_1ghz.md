@@ -12,6 +12,8 @@ Made by `fewer-nodes reduce tests/cases/coupled_lines_1ghz.spice` from tests/cas
 | nodes | 83 | 166 |
 | devices | 0 | 0 |
 
+Element ratio 2.301 and node ratio 2.000, reduced against full, in 4.77 s of fewer-nodes reduce after 20 promotion passes.
+
 The assembled network has 42 nodes off the datum and 40 branches, of which 29 nodes are kept as super nodes.
 
 | super nodes | count |
@@ -22,15 +24,15 @@ The assembled network has 42 nodes off the datum and 40 branches, of which 29 no
 | electrical length | 0 |
 | model error | 25 |
 
-Passivity: passive, every pole is negative, D and E are non-negative and the least eigenvalue of Re Y is -1.536e-15 S at 5941 Hz (round-off floor -4.606e-14).
+Passivity: passive, every pole is negative, D and E are non-negative and the least eigenvalue of Re Y is -1.661e-15 S at 1.741e+07 Hz (round-off floor -4.606e-14).
 Fit: 2 of 3 distinct poles (-7.692e+08, -1.429e+09 rad/s). Small arms of the written order: 0 solved again without them, 0 folded, 0 kept because the error would pass the limit.
 
 | m | worst of admittance, scattering and bench error | least eigenvalue of Re Y, tested | enforcement | outcome |
 |---|---|---|---|---|
-| 2 | 8.918e-03 | -1.536e-15 S at 5941 Hz | not needed | written |
+| 2 | 8.918e-03 | -1.661e-15 S at 1.741e+07 Hz | not needed | written |
 
-Largest relative error of the model against Y1: DC conductance 1.184e-15, grounded capacitance 1.392e-11.
-Port-admittance error up to f_max: at most 1.250e-03 (20 frequencies), after 20 promotion passes.
+Largest relative error of the model against Y1: DC conductance 1.036e-15, grounded capacitance 1.130e-11.
+Port-admittance error from f_max/1e3 to f_max: at most 1.250e-03 (20 frequencies), after 20 promotion passes.
 Scattering matrix with a 50 ohm reference, over the same frequencies: the worst entry is off by 8.918e-03 of the larger of its own size and a hundredth of its row's largest.
 Response of the case's bench at its observed pairs: off by 4.831e-03 of each pair's own in-band peak at most.
 Promotion and the fit order meet the worst of these figures and the admittance error.

@@ -12,6 +12,8 @@ Made by `fewer-nodes reduce tests/cases/rc_tree_unbalanced.spice` from tests/cas
 | nodes | 144 | 13 |
 | devices | 0 | 0 |
 
+Element ratio 0.098 and node ratio 0.090, reduced against full, in 0.28 s of fewer-nodes reduce after 0 promotion passes.
+
 The assembled network has 143 nodes off the datum and 142 branches, of which 12 nodes are kept as super nodes.
 
 | super nodes | count |
@@ -25,7 +27,7 @@ The assembled network has 143 nodes off the datum and 142 branches, of which 12 
 
 Passivity: passive, pure RC with non-negative elements; least eigenvalue of Re Y over 202 frequencies is 1.301e-17 at 0 Hz (round-off floor -8.264e-16).
 Largest relative error of the model against Y1: DC conductance 1.740e-15, grounded capacitance 8.562e-16.
-Port-admittance error up to f_max: at most 3.329e-03 (20 frequencies), after 0 promotion passes.
+Port-admittance error from f_max/1e3 to f_max: at most 3.329e-03 (20 frequencies), after 0 promotion passes.
 SPEF: written.
 
 Moments of 10 sinks, reduced against full: worst Elmore difference +5.662e-14 (tree/sink7), worst D2M difference -8.628e-02 (tree/sink1).
@@ -43,7 +45,7 @@ Moments of 10 sinks, reduced against full: worst Elmore difference +5.662e-14 (t
 | tree | sink9 | 0.5164 | 0.5164 | 0.3928 | 0.3759 |
 | tree | sink10 | 0.3929 | 0.3929 | 0.2547 | 0.2504 |
 
-| model | order | elements | worst admittance error up to f_max | ngspice AC run (s) |
+| model | order | elements | worst admittance error from f_max/1e3 to f_max | ngspice AC run (s) |
 |---|---|---|---|---|
-| super nodes | 12 super nodes | 28 | 3.329e-03 | 0.013 |
-| PRIMA | 11 states and the ports | 275 | 1.655e-05 | 0.018 |
+| super nodes | 12 super nodes | 28 | 3.329e-03 | 0.006 |
+| PRIMA | 11 states and the ports | 275 | 1.655e-05 | 0.008 |

@@ -12,6 +12,8 @@ Made by `fewer-nodes reduce build/extracted/sky130_fd_sc_hd__a221oi_1.spice` fro
 | nodes | 63 | 50 |
 | devices | 10 | 10 |
 
+Element ratio 0.926 and node ratio 0.794, reduced against full, in 0.16 s of fewer-nodes reduce after 0 promotion passes.
+
 The assembled network has 62 nodes off the datum and 49 branches, of which 49 nodes are kept as super nodes.
 
 | super nodes | count |
@@ -23,9 +25,9 @@ The assembled network has 62 nodes off the datum and 49 branches, of which 49 no
 | admittance error | 0 |
 | fill rule | 0 |
 
-Passivity: passive, pure RC with non-negative elements; least eigenvalue of Re Y over 202 frequencies is -8.759e-18 at 0 Hz (round-off floor -5.482e-16).
-Largest relative error of the model against Y1: DC conductance 1.551e-14, grounded capacitance 2.143e-15.
-Port-admittance error up to f_max: at most 1.195e-03 (20 frequencies), after 0 promotion passes.
+Passivity: passive, pure RC with non-negative elements; least eigenvalue of Re Y over 202 frequencies is -1.043e-17 at 0 Hz (round-off floor -5.482e-16).
+Largest relative error of the model against Y1: DC conductance 1.047e-14, grounded capacitance 2.143e-15.
+Port-admittance error from f_max/1e3 to f_max: at most 1.195e-03 (20 frequencies), after 0 promotion passes.
 SPEF: not written, because the netlist names no nets or pins, as a cell's parasitics do; they go to the characteriser with its devices.
 
 ## Delay and slew errors, reduced against full

@@ -12,6 +12,8 @@ Made by `fewer-nodes reduce build/extracted/sky130_fd_sc_hd__inv_1.spice` from b
 | nodes | 16 | 14 |
 | devices | 2 | 2 |
 
+Element ratio 0.886 and node ratio 0.875, reduced against full, in 0.13 s of fewer-nodes reduce after 0 promotion passes.
+
 The assembled network has 15 nodes off the datum and 11 branches, of which 13 nodes are kept as super nodes.
 
 | super nodes | count |
@@ -23,9 +25,9 @@ The assembled network has 15 nodes off the datum and 11 branches, of which 13 no
 | admittance error | 0 |
 | fill rule | 0 |
 
-Passivity: passive, pure RC with non-negative elements; least eigenvalue of Re Y over 202 frequencies is -2.611e-18 at 0 Hz (round-off floor -4.767e-17).
-Largest relative error of the model against Y1: DC conductance 4.376e-16, grounded capacitance 7.235e-16.
-Port-admittance error up to f_max: at most 4.942e-04 (20 frequencies), after 0 promotion passes.
+Passivity: passive, pure RC with non-negative elements; least eigenvalue of Re Y over 202 frequencies is -6.161e-19 at 0 Hz (round-off floor -4.767e-17).
+Largest relative error of the model against Y1: DC conductance 6.564e-16, grounded capacitance 3.769e-16.
+Port-admittance error from f_max/1e3 to f_max: at most 4.942e-04 (20 frequencies), after 0 promotion passes.
 SPEF: not written, because the netlist names no nets or pins, as a cell's parasitics do; they go to the characteriser with its devices.
 
 ## Delay and slew errors, reduced against full
