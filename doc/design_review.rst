@@ -181,7 +181,7 @@ The design review of the fewer-nodes plan reported twelve findings in its first 
      - An S-matrix error relative to each row's largest entry misses the stripline bench, whose output bridges the upper strip, and the written stripline_fine model was 0.81 percent in the admittance norm, 2.37 percent in that S error and 2.67 percent in the bench's response.
      - medium
      - Each S entry is held to 1 percent of its own size with a floor of 1 percent of its row's largest, and a case that states its bench's circuit also holds that response to 1 percent of its in-band peak.
-     - Built: promotion and the fit order of an RLC network meet the worst of the port-admittance, scattering and bench-response errors (``fewer_nodes/reduce.py``, ``Sweep.rlc_error``), and enforcement weighs each branch's change against its own size, down to a hundredth of the largest branch, so that it does not undo the scattering bound. ``test_coupled_lines.py``: the scattering and bench figures by hand, ``test_rlc_error_is_the_worst_of_its_parts`` in every order, ``test_promotion_at_one_gigahertz_meets_the_terminated_errors``. ``test_passivity_fit.py``: ``test_enforcement_keeps_the_terminated_responses_of_the_indefinite_case`` (1.37 percent with the largest branch alone), ``test_branch_weight_is_its_own_size_down_to_the_floor`` just under and over the floor in both orders, and a point with no branch failing. The fault ``admittance_norm_alone`` of ``signoff/nets.toml``. ``stripline_fine`` now keeps 15 of 34 nodes and its bench response is within 0.57 percent (``reports/stripline_fine.md``); its transient with 350 ps edges is a binding row, 1.96 percent in ``signoff run signoff/nets.toml``, both in the run named in the fewer-nodes manual, Stripline cases.
+     - Built: promotion and the fit order of an RLC network meet the worst of the port-admittance, scattering and bench-response errors (``fewer_nodes/reduction/reduce.py``, ``Sweep.rlc_error``), and enforcement weighs each branch's change against its own size, down to a hundredth of the largest branch, so that it does not undo the scattering bound. ``test_coupled_lines.py``: the scattering and bench figures by hand, ``test_rlc_error_is_the_worst_of_its_parts`` in every order, ``test_promotion_at_one_gigahertz_meets_the_terminated_errors``. ``test_passivity_fit.py``: ``test_enforcement_keeps_the_terminated_responses_of_the_indefinite_case`` (1.37 percent with the largest branch alone), ``test_branch_weight_is_its_own_size_down_to_the_floor`` just under and over the floor in both orders, and a point with no branch failing. The fault ``admittance_norm_alone`` of ``signoff/nets.toml``. ``stripline_fine`` now keeps 15 of 34 nodes and its bench response is within 0.57 percent (``reports/stripline_fine.md``); its transient with 350 ps edges is a binding row, 1.96 percent in ``signoff run signoff/nets.toml``, both in the run named in the fewer-nodes manual, Stripline cases.
    * - 35
      - A random draw of off-grid points found fa_2's CIN to COUT fall_transition at tt 1.02 times the bound at (687.8 ps, 21.696 fF), because a neighbouring node held the slew of another side state that was slowest there by 2.8 ps.
      - medium
